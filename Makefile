@@ -1,0 +1,52 @@
+# friar-ladder
+
+PDK_ROOT ?= /opt/pdk
+KIT := $(PDK_ROOT)/ihp-sg13g2
+PYTHON_EXE ?= python3
+XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
+MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+export PDK := ihp-sg13g2
+
+# Spiral of the gain cell's peaking inductor Lm
+LM_ARGS := --name gain_cell_lm --w 6 --s 2.1 --dout 75
+
+.PHONY: all netlist layout test signoff clean
+
+all: netlist layout
+
+netlist: netlist/gain_cell.spice
+
+layout: build/gds/gain_cell.gds
+
+# Netlist with xschem in batch
+# xschem wants a .xschem folder in HOME and writes the schematic's absolute
+# path on its first line, which is replaced by a plain title.
+netlist/%.spice: xschem/%.sch xschem/*.sym
+	mkdir -p build/xschem/home/.xschem build/xschem/out
+	cd xschem && HOME=$(CURDIR)/build/xschem/home xschem --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; set top_is_subckt 1' -n -s -q -x \
+	    -o $(CURDIR)/build/xschem/out -N $*.spice $*.sch
+	{ echo "* $*, netlisted by xschem from xschem/$*.sch (make netlist)"; \
+	  sed 1d build/xschem/out/$*.spice; } > $@
+
+build/gds/gain_cell_lm.gds: magic/inductor2.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) magic/inductor2.py $(LM_ARGS) --gds $@ --record build/gds/gain_cell_lm.tcl
+
+build/gds/gain_cell_magic.gds: magic/gain_cell.tcl build/gds/gain_cell_lm.gds
+	mkdir -p build/mag
+	cd build/mag && magic -dnull -noconsole -rcfile $(MAGICRC) ../../magic/gain_cell.tcl > gain_cell.log 2>&1 \
+	    || { tail -20 gain_cell.log; exit 1; }
+	test -s $@
+
+build/gds/gain_cell.gds: build/gds/gain_cell_magic.gds magic/finish_gds.py
+	$(PYTHON_EXE) magic/finish_gds.py build/gds/gain_cell_magic.gds $@
+
+test:
+	bash tests/run
+
+signoff: all
+	signoff run signoff/dist_amp.toml
+
+clean:
+	rm -rf build

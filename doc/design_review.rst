@@ -1,0 +1,106 @@
+Design review
+=============
+
+Each row is a fault found in the plan of the amplifier, with its fix and the test or run that must show the fix works. The result column says what that test has shown so far. Where the part is not built yet, the test has not been run, and the row stays open in signoff/pending under the part's own name.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 17 10
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - R1
+     - With spirals of Q = 10 at 20 GHz, each signal crosses four lossy sections of each line and loses about 2.3 dB at 10 GHz, which puts mid-band S21 at slow_hot under 8 dB at the first planned cell current.
+     - high
+     - The inductor model states Q = 20 at 20 GHz and refuses a spiral whose metal alone falls short. The gain budget counts line loss and the reference resistor's spread, and the cell current (about 4 mA) is set from the mid-band row at slow_hot.
+     - Inductor model test of R and Q against a hand calculation, the sizing step's gain check at slow_hot, the S-parameter bench at slow_hot.
+     - not run yet
+   * - R2
+     - With DC-coupled ports, the external DC blocks discharge in sleep and take 0.3 to 1.4 us to recharge at wake, and an ideal block never settles.
+     - high
+     - The ports are AC-coupled on chip with about 10 pF each. The return-loss rows start at 1 GHz, stability is still judged from 10 MHz, and the wake bench starts from settled sleep with its final value from the enabled S21.
+     - Wake bench from EN low at every corner, and a bench test that a starved amplifier fails the wake row.
+     - not run yet
+   * - R3
+     - S11 under -10 dB down to 10 MHz would need the gate-bias source under about 96 ohm, which breaks the power or the wake budget.
+     - high
+     - Resolved with R2, because the return-loss band starts at 1 GHz, where a 10 pF bypass of VGB is under 20 ohm. The VGB drive is sized for the input coupling capacitor's charge at wake.
+     - S11 at 1 GHz at slow_hot, the wake bench.
+     - not run yet
+   * - R4
+     - A cascode gate fed through 10 kohm into 1.5 pF settles in 14 to 18 ns, far beyond its share of the wake budget.
+     - high
+     - Each cell's gate resistor and bypass are held under 1.5 ns on their own, and the VCAS source is sized for their sum.
+     - Wake bench at slow_hot, a sizing test of the time constant of each cell.
+     - Drawn in gain_cell as 1 kohm (rppd, w 1 um, l 3.6 um) and 1.37 pF (cap_cmim, 30 um by 30 um), 1.4 ns by hand. The benches are not run yet.
+   * - R5
+     - Kit spirals side by side reach a coupling of only about 0.06, and a floorplan with the lines on opposite edges reaches nothing, so a coupling fault planted in the sizes is either refused or clamped to a stable value.
+     - high
+     - The spirals form two facing rows, the design works with k near 0.05, the fault is planted in the mutual-inductance computation, and K cards are written for every spiral pair above 0.005.
+     - The k fault against the stability row, a mutual-inductance test against Grover's expression, the trend study on drawn geometry.
+     - not run yet
+   * - R6
+     - A voltage check that held every terminal pair to 1.32 V failed M2's drain-to-substrate junction in the nominal design.
+     - high
+     - Vgs, Vgd and Vds are held to the oxide rating, and drain and source junctions to the junction breakdown.
+     - Check-step tests with Vds of 1.31 V and 1.33 V on an lv device and a 1.7 V drain junction.
+     - not run yet
+   * - R7
+     - RD alone carries about 16 mA, so at slow_hot it drops 0.9 V, leaves under 0.9 V for the cascode and runs near the current-density limit of rppd.
+     - high
+     - A PMOS current source (PFEED) carries most of the drain current beside RD, RD is at least 10 um wide, and the drain-line supply is 2.0 V.
+     - Headroom check at slow_hot, the power bench, S22 and gain ripple with PFEED's capacitance.
+     - Open, and challenged by case C1 below.
+   * - R8
+     - At fast_cold the drain line reaches 2.2 V while M1 is off and the cascode gates are still low, so M2 sees about 2.2 V across drain and source on both enable edges.
+     - medium
+     - VCAS stays at or below 1.32 V while M1 is off, and the voltage check also reads the greatest values that the wake bench records over both edges.
+     - Wake bench at fast_cold with recorded maxima, a voltage-check test on a transient record.
+     - not run yet
+   * - R9
+     - signoff compares the project's own extraction with the schematic before it simulates it, so a cut drain line may leave the S21 row in error rather than failing.
+     - medium
+     - The fault is entered against lvs and the mid-band row. If the S21 part ends in an error, it stays open as a 'tool:' row and the project's post-layout S21 run on the cut netlist stands in.
+     - The open-drain-line fault entries.
+     - not run yet
+
+Cases of the second review
+--------------------------
+
+These cases came from a second reading of the plan, without simulation. None of the parts they concern is built yet, so none has been simulated here. Each is kept on signoff/pending until the part exists and the case has been run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 17 10
+
+   * - Row
+     - Failing case
+     - Severity
+     - Rule for the part
+     - Covered by
+     - Result
+   * - C1
+     - PFEED must carry about 12 mA with only 0.25 V across it. Saturated at that voltage, an hv PMOS needs several mm of width, whose drain capacitance (about 2 pF) shorts the reverse termination of the drain line and ruins S22. A narrower device runs in triode and shunts RD with about 20 ohm.
+     - high
+     - The drain feed must show S22 under -10 dB and the cascode headroom at slow_hot on a bench of the feed and the drain line before the amplifier schematic is drawn. A spiral feed choke from VDL with RD returned through a bypass capacitor is the first alternative to try.
+     - A bench of the drain feed with the drain line's reverse termination at slow_hot, then the S22 row.
+     - not run yet
+   * - C2
+     - Every corner moves VDD and VDDL together. With VDD at 1.08 V and VDDL at 2.2 V, the level shifter's hv NMOS has little overdrive against an hv PMOS with 2.2 V of gate drive, so a shifter sized at slow_hot may not flip.
+     - high
+     - The enable driver's bench runs VDD at 1.08 V with VDDL at 2.2 V and the reverse, at ss and ff, at -40 C and 85 C, and the shifter is sized at the worst of them.
+     - The enable driver's bench at the split supplies.
+     - not run yet
+   * - C3
+     - The wake bench starts only from settled sleep, where the drain line rises from ground and kicks the reference into life unaided. After a short sleep the drain line is still high, and only the start-up circuit can restart the reference.
+     - high
+     - The wake bench is repeated after EN-low times of 5 ns, 50 ns and 1 us, each held to 20 ns, and the start-up circuit must not depend on the drain line rising.
+     - The wake bench after each of the three sleep times.
+     - not run yet

@@ -1,0 +1,31 @@
+# friar-ladder
+
+friar-ladder is a sizing tool for distributed amplifiers on IHP SG13G2, together with the amplifier that it sizes. The amplifier is a four-stage cascode distributed amplifier with a peaking inductor in each gain cell, gate–drain transformer coupling on the first three stages, and an enable driver that switches the drain-line supply for duty-cycled operation. The tool is written in Tcl and drives ngspice, xschem, Magic, KLayout and OpenVAF to write every view of the block.
+
+The project is young. Today it holds the gain cell (schematic, layout and its inductor spiral), and the tool, the bias, the enable driver and the whole amplifier are still to come. The list of what is not built or not met yet is signoff/pending.
+
+## Getting started
+
+You need the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, ngspice, xschem, Magic, KLayout with its Python module (`$PYTHON_EXE`), Tcl 8.6 with tcllib, and the sign-off command `signoff`. Two commands do the rest:
+
+    make        # the main job: every netlist and layout from source
+    make test   # the tests, ending in a line 'N passed, N failed'
+
+`make signoff` runs `signoff run signoff/dist_amp.toml` on what `make` built. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is not a sign-off.
+
+## Where things are
+
+| Folder | Contents |
+|---|---|
+| xschem/ | schematics and symbols |
+| netlist/ | netlists that xschem writes from the schematics (generated, committed) |
+| magic/ | the Magic layout scripts and the KLayout script that draws the inductor spirals |
+| signoff/ | the sign-off configuration, the locked specification and the pending list |
+| tests/ | the tests, run by tests/run |
+| doc/ | the design notes and the design review table |
+
+Generated files (GDS, Magic views, logs) go to build/ and are never committed.
+
+## Sign-off
+
+The specification is locked. signoff/dist_amp.limits.toml is a copy of the locked file and is never edited here, and `signoff lock` compares the two. A row of signoff/pending is removed as soon as nothing fails under it.
