@@ -74,7 +74,7 @@ Findings of the first review
 Cases of the second review
 --------------------------
 
-These cases came from a second reading of the plan, without simulation. None of the parts they concern is built yet, so none has been simulated here. Each is kept on signoff/pending until the part exists and the case has been run.
+These cases came from a second reading of the plan, without simulation. None of the parts they concern is built yet. Only C1 has been probed, with one device at one corner. Each is kept on signoff/pending until the part exists and the case has been run.
 
 .. list-table::
    :header-rows: 1
@@ -91,7 +91,7 @@ These cases came from a second reading of the plan, without simulation. None of 
      - high
      - The drain feed must show S22 under -10 dB and the cascode headroom at slow_hot on a bench of the feed and the drain line before the amplifier schematic is drawn. A spiral feed choke from VDL with RD returned through a bypass capacitor is the first alternative to try.
      - A bench of the drain feed with the drain line's reverse termination at slow_hot, then the S22 row.
-     - not run yet
+     - Holds at tt by the PFEED probe: 4.8 uA per um at 1.0 V of source-gate voltage and 0.6 fF per um of drain, so about 1.5 pF at 12 mA. The feed bench is not built yet.
    * - C2
      - Every corner moves VDD and VDDL together. With VDD at 1.08 V and VDDL at 2.2 V, the level shifter's hv NMOS has little overdrive against an hv PMOS with 2.2 V of gate drive, so a shifter sized at slow_hot may not flip.
      - high
