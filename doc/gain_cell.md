@@ -28,3 +28,20 @@ Note that d is the inner width of the ring, because that is what the kit's LVS d
 The spiral is drawn by magic/inductor2.py with KLayout's Python module and read into Magic as a read-only cell, so that its layers pass through unchanged. Every vertex lies on the 5 nm grid and every edge is at 0, 45 or 90 degrees. The corners are cut as for a regular octagon, and the inner cut is rounded so that the diagonal arms are never narrower than w. The leads leave the ring at the bottom, 2.1 um apart, and end on the edge of the IND marker, which lies 10 um outside the ring. The marker also carries the PWell block and the fill blocks of every metal, and the device text 'inductor2' lies inside it.
 
 Only one turn is drawn today. A spiral of more turns needs a TopMetal1 underpass, and the generator refuses it.
+
+## Layout
+
+The layout is drawn by magic/gain_cell.tcl, which Magic runs in batch (`make layout`). The transistors, R1 and C1 come from the kit's Magic generators, and the spiral is read in as a read-only cell. A last step (magic/finish_gds.py) adds the EXTBlock layer over the resistor body, because Magic's rppd leaves it out and the kit's DRC deck asks for it.
+
+The spiral sits at the top with its leads pointing down. M2 is placed under lead LA and M1 under lead LB, so each lead drops straight onto a via stack from TopMetal2 to the device's metal2 drain or source bus. R1 sits beside M2, and a ptap ring on metal1 encloses M1, M2 and R1 and carries VSS. C1 lies to the left of the ring, with its top plate strapped on TopMetal1 to the cascode gate stack and its bottom plate tied to the ring.
+
+| Port | Layer | Place |
+|---|---|---|
+| G | metal2 | right of the guard ring, level with M1's gate bar |
+| D | metal2 | below the guard ring, under M2 |
+| VCAS | metal2 | below the guard ring, under R1 |
+| VSS | metal1 | guard ring, below M1 |
+
+The cell measures 105.5 um by 131.5 um (13873 um2), of which the spiral's IND marker takes 95 um by 95 um. The kit's KLayout DRC deck finds no violation, and the kit's LVS deck matches the 5 devices and 4 ports of the schematic with their sizes. These figures come from `signoff run signoff/dist_amp.toml` on commit 291cac1.
+
+The extraction of the cell is not written yet, because Magic's extraction drops the inductor2. Until it is, the cell has no figure after extraction.
