@@ -8,11 +8,11 @@ MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 export PDK := ihp-sg13g2
 
 # Spiral of the gain cell's peaking inductor Lm
-LM_ARGS := --name gain_cell_lm --w 6 --s 2.1 --dout 75
+LM_ARGS := --name gain_cell_lm --w 18 --s 2.1 --dout 108
 
-.PHONY: all netlist layout test signoff clean
+.PHONY: all netlist layout pex bench test signoff clean
 
-all: netlist layout
+all: netlist layout pex
 
 netlist: netlist/gain_cell.spice
 
@@ -29,7 +29,7 @@ netlist/%.spice: xschem/%.sch xschem/*.sym
 	{ echo "* $*, netlisted by xschem from xschem/$*.sch (make netlist)"; \
 	  sed 1d build/xschem/out/$*.spice; } > $@
 
-build/gds/gain_cell_lm.gds: magic/inductor2.py
+build/gds/gain_cell_lm.gds: magic/inductor2.py Makefile
 	mkdir -p build/gds
 	$(PYTHON_EXE) magic/inductor2.py $(LM_ARGS) --gds $@ --record build/gds/gain_cell_lm.tcl
 
@@ -42,7 +42,22 @@ build/gds/gain_cell_magic.gds: magic/gain_cell.tcl build/gds/gain_cell_lm.gds
 build/gds/gain_cell.gds: build/gds/gain_cell_magic.gds magic/finish_gds.py
 	$(PYTHON_EXE) magic/finish_gds.py build/gds/gain_cell_magic.gds $@
 
-test:
+pex: build/pex/gain_cell.spice
+
+# Extract a copy of the layout views, with the spiral put back as a device
+build/pex/gain_cell.spice: magic/extract_gain_cell.tcl build/gds/gain_cell_magic.gds
+	rm -rf build/pex
+	mkdir -p build/pex
+	cp build/mag/*.mag build/pex/
+	cd build/pex && magic -dnull -noconsole -rcfile $(MAGICRC) ../../magic/extract_gain_cell.tcl > extract.log 2>&1 \
+	    || { tail -20 extract.log; exit 1; }
+	test -s $@
+
+# Print the gain cell's Y-parameters on the schematic and the extraction
+bench: netlist pex
+	tclsh benches/gain_cell_y.tcl
+
+test: all
 	bash tests/run
 
 signoff: all

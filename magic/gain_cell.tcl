@@ -117,19 +117,27 @@ proc place_fet {use cx cy gate_side} {
 # Floor plan, in um from the spiral's centre
 # The devices sit below the IND marker, with M2 under lead LA and M1 under
 # lead LB, so each lead drops straight onto its own via stack.
-set row_y -60.0
+set row_y [expr {-$marker_half - 12.5}]
 set m1_x 11.0
 set m2_x -11.0
 set r1_x -19.5
 set ring_left -22.0
 set ring_right 19.0
-set ring_bottom -65.6
-set ring_top -52.0
+set ring_bottom [expr {$row_y - 5.6}]
+set ring_top [expr {$row_y + 8.0}]
 set ring_width 0.4
 set c1_left -58.0
-set c1_bottom -84.0
+set c1_bottom [expr {$row_y - 24.0}]
 set c1_size 31.2
-set port_y -68.6
+set port_y [expr {$row_y - 8.6}]
+
+# Check that both via stacks lie under their leads
+foreach {lead_x fet_x} [list $lead_a_x $m2_x $lead_b_x $m1_x] {
+    if {abs($lead_x - $fet_x) + 5.25 > $lead_w / 2 + 0.001} {
+        puts stderr "gain_cell: a lead $lead_w um wide at x = $lead_x does not cover the via stack at x = $fet_x"
+        quit -noprompt
+    }
+}
 
 # Place the common-source and cascode transistors
 place_fet m1 $m1_x $row_y 1

@@ -62,7 +62,7 @@ def geometry(w, s, dout, margin, turns=1):
     cut = round(dout / (2 + math.sqrt(2)) / GRID) * GRID
     inner_half = half - w
     inner_cut = snap_up(cut - w * (2 - math.sqrt(2)))
-    if inner_half - inner_cut < s / 2 + w or inner_cut <= 0:
+    if half - cut < s / 2 + w or inner_half - inner_cut <= s / 2 or inner_cut <= 0:
         raise SpiralError(f"dout = {dout} um leaves no room for the leads of w = {w} um")
 
     ring = db.DPolygon([db.DPoint(x, y) for x, y in octagon(half, cut)])
@@ -76,9 +76,19 @@ def geometry(w, s, dout, margin, turns=1):
     gap = db.DBox(-s / 2, -half - 1, s / 2, -half + w + 1)
     lead_left = db.DBox(-s / 2 - w, -marker_half - 1, -s / 2, -half + w / 2)
     lead_right = db.DBox(s / 2, -marker_half - 1, s / 2 + w, -half + w / 2)
+
+    # Trace the centre line from LA round the ring to LB
+    # Matching edges of the outer and inner octagons are parallel, so the
+    # mean of matching corners lies on the line midway between them.
+    corners = [((xo + xi) / 2, (yo + yi) / 2)
+               for (xo, yo), (xi, yi) in zip(octagon(half, cut), octagon(inner_half, inner_cut))]
+    middle = -half + w / 2
+    path = [(lead_left.center().x, lead_left.bottom), (lead_left.center().x, middle)]
+    path += list(reversed(corners))
+    path += [(lead_right.center().x, middle), (lead_right.center().x, lead_right.bottom)]
     return {
         "ring": ring, "gap": gap, "leads": (lead_left, lead_right), "marker": marker,
-        "half": half, "cut": cut, "inner_cut": inner_cut, "marker_half": marker_half,
+        "half": half, "cut": cut, "inner_cut": inner_cut, "marker_half": marker_half, "path": path,
     }
 
 
@@ -111,13 +121,15 @@ def draw(layout, name, w, s, dout, margin):
     return cell, shapes
 
 
-def write_record(path, name, w, s, dout, margin, shapes):
+def write_record(record_path, name, w, s, dout, margin, shapes):
     leads = shapes["leads"]
-    with open(path, "w") as record:
+    path = " ".join(f"{x:.4f} {y:.4f}" for x, y in shapes["path"])
+    with open(record_path, "w") as record:
         record.write(f"# Written by magic/inductor2.py for {name}\n")
         record.write(f"set spiral [dict create name {name} w {w:g} s {s:g} dout {dout:g} margin {margin:g} "
                      f"la_x {leads[0].center().x:.3f} lb_x {leads[1].center().x:.3f} "
-                     f"lead_y {leads[0].bottom:.3f} top {shapes['marker_half']:.3f} half {shapes['marker_half']:.3f}]\n")
+                     f"lead_y {leads[0].bottom:.3f} top {shapes['marker_half']:.3f} half {shapes['marker_half']:.3f} "
+                     f"path {{{path}}}]\n")
 
 
 def main(argv=None):

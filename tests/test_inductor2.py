@@ -16,7 +16,7 @@ import inductor2  # noqa: E402
 GENERATOR = ROOT / "magic" / "inductor2.py"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 LVS = KIT / "libs.tech/klayout/tech/lvs/run_lvs.py"
-BUILT = {"w": 6, "s": 2.1, "dout": 75}
+BUILT = {"w": 18, "s": 2.1, "dout": 108}
 results = []
 
 
@@ -77,6 +77,24 @@ def diagonal_width():
     parts = inductor2.geometry(6, 2.1, 75, 10)
     arm = (2 * 6 - parts["cut"] + parts["inner_cut"]) / math.sqrt(2)
     assert 6 <= arm < 6 + 0.005, f"arm {arm:.4f} um"
+
+
+@case("the record's centre line runs inside the drawn TopMetal2, midway across the ring")
+def centre_line():
+    record = work / "probe_lm.tcl"
+    run = draw(work, "--record", str(record))
+    assert run.returncode == 0, run.stderr
+    text = record.read_text()
+    path = [float(word) for word in re.search(r"path \{([^}]*)\}", text)[1].split()]
+    points = list(zip(path[0::2], path[1::2]))
+    metal = db.Region()
+    for polygon in shapes(work / "probe_lm.gds")[inductor2.LAYERS["topmetal2"]]:
+        metal.insert(polygon)
+    inside = metal.sized(-int(BUILT["w"] / 2 * 1000) + 5)
+    for (x1, y1), (x2, y2) in zip(points[1:-2], points[2:-1]):
+        middle = db.Point(round((x1 + x2) / 2 * 1000), round((y1 + y2) / 2 * 1000))
+        assert inside.interacting(db.Region(db.Box(middle, middle).enlarged(1, 1))).count() == 1, \
+            f"segment ({x1}, {y1}) to ({x2}, {y2}) is not midway across the ring"
 
 
 @case("width just under the TopMetal2 minimum is refused")

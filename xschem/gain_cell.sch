@@ -23,9 +23,9 @@ C {lab_pin.sym} 20 130 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 100 0 1 {name=l4 lab=VSS}
 C {inductor2.sym} 200 0 0 0 {name=Lm
 spiceprefix=X
-w=6e-6
+w=18e-6
 s=2.1e-6
-d=63e-6
+d=72e-6
 nr_r=1}
 C {lab_pin.sym} 200 30 0 1 {name=l5 lab=mid1}
 C {lab_pin.sym} 200 -30 0 1 {name=l6 lab=mid2}

@@ -1,0 +1,67 @@
+# Gain cell Y-parameter bench
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
+set views [dict create schematic netlist/gain_cell.spice extracted build/pex/gain_cell.spice]
+set names {id_ma cin_ff y21_ms y21_deg}
+
+# Pick the views asked for, or a view given as name=netlist
+set asked {}
+foreach word $argv {
+    if {[regexp {^([^=]+)=(.+)$} $word -> view netlist]} {
+        dict set views $view [file normalize $netlist]
+        set word $view
+    }
+    lappend asked $word
+}
+if {$asked eq ""} {
+    set asked [dict keys $views]
+}
+
+# Run one view in a folder of its own
+proc run_view {view netlist} {
+    global root kit names
+    set folder [file join $root build bench gain_cell_y $view]
+    file delete -force $folder
+    file mkdir $folder
+    if {![file exists $netlist]} {
+        error "gain_cell_y: $view netlist $netlist is missing"
+    }
+    file copy $netlist [file join $folder cell.spice]
+    file copy [file join $root models inductor2.spice] $folder
+    file copy [file join $root benches gain_cell_y.sp] $folder
+    file copy [file join $kit libs.tech ngspice .spiceinit] $folder
+
+    set ::env(PDK) ihp-sg13g2
+    if {[catch {exec sh -c "cd '$folder' && ngspice -b gain_cell_y.sp > run.log 2>&1"} message]} {
+        error "gain_cell_y: ngspice failed on the $view netlist, see $folder/run.log"
+    }
+    set file [open [file join $folder run.log]]
+    set log [read $file]
+    close $file
+
+    set figures [dict create]
+    foreach name $names {
+        if {![regexp -line "^figure $name (\\S+)\$" $log -> value] || ![string is double -strict $value]} {
+            error "gain_cell_y: no figure $name for the $view netlist, see $folder/run.log"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# Print a table of every view
+puts [format "%-10s %8s %10s %10s %10s" view "ID mA" "Cin fF" "Y21 mS" "Y21 deg"]
+foreach view $asked {
+    if {![dict exists $views $view]} {
+        puts stderr "gain_cell_y: unknown view $view, expected one of [dict keys $views]"
+        exit 1
+    }
+    if {[catch {run_view $view [file join $root [dict get $views $view]]} figures]} {
+        puts stderr $figures
+        exit 1
+    }
+    dict with figures {
+        puts [format "%-10s %8.2f %10.1f %10.2f %10.1f" $view $id_ma $cin_ff $y21_ms $y21_deg]
+    }
+}

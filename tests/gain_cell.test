@@ -1,0 +1,88 @@
+# Tests of the gain cell's extraction and bench
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set extracted [file join $root build pex gain_cell.spice]
+set bench [file join $root benches gain_cell_y.tcl]
+
+# Read a file whole
+proc slurp {path} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    return $text
+}
+
+# Extraction
+
+test extraction-ports {the extraction keeps the schematic's port order} -body {
+    regexp -inline -line {^\.subckt gain_cell .*$} [slurp $extracted]
+} -result {{.subckt gain_cell G D VCAS VSS}}
+
+test extraction-spiral {the spiral is one inductor2 with the drawn sizes} -body {
+    source [file join $root build gds gain_cell_lm.tcl]
+    set wanted [format "w=%gu s=%gu d=%gu nr_r=1" [dict get $spiral w] [dict get $spiral s] \
+        [expr {[dict get $spiral dout] - 2 * [dict get $spiral w]}]]
+    set found [regexp -all -inline -line {^X\S+ \S+ \S+ \S+ inductor2 (.*)$} [slurp $extracted]]
+    list [expr {[llength $found] / 2}] [string equal [lindex $found 1] $wanted]
+} -result {1 1}
+
+test extraction-fingers {the fingers of M1 and M2 come out as two devices of ng 20} -body {
+    set found [regexp -all -inline -line {^X\S+ .* sg13_lv_nmos (.*)$} [slurp $extracted]]
+    list [expr {[llength $found] / 2}] [lindex $found 1] [lindex $found 3]
+} -result {2 {w=110u l=0.13u ng=20} {w=110u l=0.13u ng=20}}
+
+test extraction-wiring {the extraction holds Magic's wiring capacitance} -body {
+    set total 0.0
+    foreach {line value} [regexp -all -inline -line {^C\S+ \S+ \S+ ([0-9.e+-]+)f$} [slurp $extracted]] {
+        set total [expr {$total + $value}]
+    }
+    expr {$total > 50 ? "ok" : "$total fF"}
+} -result ok
+
+# Bench
+
+test bench-schematic {the bench prints every figure for the schematic} -body {
+    set output [exec tclsh $bench schematic]
+    regexp -line {^schematic +(\S+) +(\S+) +(\S+) +(\S+)$} $output -> current cin y21 phase
+    list [expr {$current > 3 && $current < 5}] [expr {$cin > 100 && $cin < 300}] [expr {$y21 > 20 && $y21 < 45}]
+} -result {1 1 1}
+
+test bench-missing {the bench fails on a missing netlist} -body {
+    exec tclsh $bench probe=[file join [temporaryDirectory] none.spice]
+} -returnCodes error -match glob -result {*netlist*is missing*}
+
+test bench-garbled {the bench fails on a garbled netlist} -setup {
+    set garbled [makeFile {.subckt gain_cell G D VCAS VSS
+XM1 mid1 G VSS VSS sg13_lv_nmos w=wide l=0.13u ng=20
+.ends} garbled.spice]
+} -body {
+    exec tclsh $bench probe=$garbled
+} -cleanup {
+    removeFile garbled.spice
+} -returnCodes error -match glob -result {*ngspice failed on the probe netlist*}
+
+test bench-singular {the bench fails when the operating point cannot be found} -setup {
+    set shorted [makeFile {.subckt gain_cell G D VCAS VSS
+V1 G VSS dc 0
+.ends} shorted.spice]
+} -body {
+    exec tclsh $bench probe=$shorted
+} -cleanup {
+    removeFile shorted.spice
+} -returnCodes error -match glob -result {*ngspice failed on the probe netlist*}
+
+test bench-no-figure {the bench fails when ngspice stops before the figures} -setup {
+    set early [makeFile {.subckt gain_cell G D VCAS VSS
+R1 G VSS 1k
+.ends
+.control
+quit 0
+.endc} early.spice]
+} -body {
+    exec tclsh $bench probe=$early
+} -cleanup {
+    removeFile early.spice
+} -returnCodes error -match glob -result {*no figure id_ma for the probe netlist*}
+
+finish
