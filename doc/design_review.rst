@@ -21,7 +21,7 @@ Findings of the first review
      - high
      - The inductor model states Q = 20 at 20 GHz and refuses a spiral whose metal alone falls short. The gain budget counts line loss and the reference resistor's spread, and the cell current (about 4 mA) is set from the mid-band row at slow_hot.
      - Inductor model test of R and Q against a hand calculation, the sizing step's gain check at slow_hot, the S-parameter bench at slow_hot.
-     - not run yet
+     - The model's R and metal Q match the hand calculation, a spiral at a metal Q of 19.97 is refused and one at 20.01 accepted, in the Tcl model and in ngspice (`make test`, commit 04e234c). The first Lm was refused and was widened to 18 um. The gain check and the S-parameter bench are not run yet.
    * - R2
      - With DC-coupled ports, the external DC blocks discharge in sleep and take 0.3 to 1.4 us to recharge at wake, and an ideal block never settles.
      - high
@@ -45,7 +45,7 @@ Findings of the first review
      - high
      - The spirals form two facing rows, the design works with k near 0.05, the fault is planted in the mutual-inductance computation, and K cards are written for every spiral pair above 0.005.
      - The k fault against the stability row, a mutual-inductance test against Grover's expression, the trend study on drawn geometry.
-     - not run yet
+     - The mutual-inductance tests pass (`make test`, commit 04e234c): two parallel filaments match Grover's closed form, an offset pair matches Neumann's integral, a 45 degree pair matches a sum of short parallel pieces, M changes sign when one spiral is mirrored, and two spirals give the same M in either order. Two Lm spirals 3 um apart, one mirrored, reach k of 0.045. The k fault and the trend study are not run yet.
    * - R6
      - A voltage check that held every terminal pair to 1.32 V failed M2's drain-to-substrate junction in the nominal design.
      - high

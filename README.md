@@ -2,7 +2,7 @@
 
 friar-ladder is a sizing tool for distributed amplifiers on IHP SG13G2, together with the amplifier that it sizes. The amplifier is a four-stage cascode distributed amplifier with a peaking inductor in each gain cell, gate–drain transformer coupling on the first three stages, and an enable driver that switches the drain-line supply for duty-cycled operation. The tool is written in Tcl and drives ngspice, xschem, Magic, KLayout and OpenVAF to write every view of the block.
 
-The project is young. Today it holds the gain cell (schematic, layout and its inductor spiral), and the tool, the bias, the enable driver and the whole amplifier are still to come. The list of what is not built or not met yet is signoff/pending.
+The project is young. Today it holds the inductor model with its mutual-inductance computation, and the gain cell (schematic, layout, extraction and a Y-parameter bench). The sizing steps of the tool, the bias, the enable driver and the whole amplifier are still to come. The list of what is not built or not met yet is signoff/pending.
 
 ## Getting started
 
@@ -11,18 +11,21 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, ngspice, xschem, Magic
     make        # the main job: every netlist and layout from source
     make test   # the tests, ending in a line 'N passed, N failed'
 
-`make signoff` runs `signoff run signoff/dist_amp.toml` on what `make` built. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is not a sign-off.
+`make bench` prints the gain cell's Y-parameters on the schematic and on the extraction. `make signoff` runs `signoff run signoff/dist_amp.toml` on what `make` built. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is not a sign-off.
 
 ## Where things are
 
 | Folder | Contents |
 |---|---|
+| lib/ladder/ | the Tcl package of the tool (today the inductor model) |
+| models/ | the ngspice model of the kit's inductor2 spiral |
 | xschem/ | schematics and symbols |
 | netlist/ | netlists that xschem writes from the schematics (generated, committed) |
-| magic/ | the Magic layout scripts and the KLayout script that draws the inductor spirals |
+| magic/ | the Magic layout and extraction scripts and the KLayout script that draws the inductor spirals |
+| benches/ | bench decks and the scripts that run them |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
-| tests/ | the tests, run by tests/run |
-| doc/ | the design notes and the design review table |
+| tests/ | the tests, run by tests/run, with files drawn by the kit in tests/fixtures/ |
+| doc/ | the design notes, the inductor model and the design review table |
 
 Generated files (GDS, Magic views, logs) go to build/ and are never committed.
 
