@@ -17,6 +17,11 @@ op
 let id_ma = -i(vd) * 1000
 echo "figure id_ma $&id_ma"
 
+* Take Y21 at 100 MHz as well, for a check against a step response
+ac lin 1 100e6 100e6
+let y21_low_ms = mag(-i(vd) / v(g)) * 1000
+echo "figure y21_low_ms $&y21_low_ms"
+
 * Take the input capacitance from Y11 at 1 GHz
 ac lin 1 1e9 1e9
 let y11 = -i(vg) / v(g)

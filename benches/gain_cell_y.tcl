@@ -3,7 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
 set views [dict create schematic netlist/gain_cell.spice extracted build/pex/gain_cell.spice]
-set names {id_ma cin_ff y21_ms y21_deg}
+set names {id_ma y21_low_ms cin_ff y21_ms y21_deg}
 
 # Pick the views asked for, or a view given as name=netlist
 set asked {}
@@ -51,7 +51,7 @@ proc run_view {view netlist} {
 }
 
 # Print a table of every view
-puts [format "%-10s %8s %10s %10s %10s" view "ID mA" "Cin fF" "Y21 mS" "Y21 deg"]
+puts [format "%-10s %8s %14s %10s %10s %10s" view "ID mA" "Y21 0.1G mS" "Cin fF" "Y21 mS" "Y21 deg"]
 foreach view $asked {
     if {![dict exists $views $view]} {
         puts stderr "gain_cell_y: unknown view $view, expected one of [dict keys $views]"
@@ -62,6 +62,6 @@ foreach view $asked {
         exit 1
     }
     dict with figures {
-        puts [format "%-10s %8.2f %10.1f %10.2f %10.1f" $view $id_ma $cin_ff $y21_ms $y21_deg]
+        puts [format "%-10s %8.2f %14.2f %10.1f %10.2f %10.1f" $view $id_ma $y21_low_ms $cin_ff $y21_ms $y21_deg]
     }
 }

@@ -7,6 +7,9 @@ configure -verbose {pass error} {*}$argv
 if {![info exists ::env(PYTHON_EXE)]} {
     set ::env(PYTHON_EXE) python3
 }
+if {![info exists ::env(PDK_ROOT)]} {
+    set ::env(PDK_ROOT) /opt/pdk
+}
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib ladder inductor.tcl]
 

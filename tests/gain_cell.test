@@ -44,9 +44,26 @@ test extraction-wiring {the extraction holds Magic's wiring capacitance} -body {
 
 test bench-schematic {the bench prints every figure for the schematic} -body {
     set output [exec tclsh $bench schematic]
-    regexp -line {^schematic +(\S+) +(\S+) +(\S+) +(\S+)$} $output -> current cin y21 phase
-    list [expr {$current > 3 && $current < 5}] [expr {$cin > 100 && $cin < 300}] [expr {$y21 > 20 && $y21 < 45}]
-} -result {1 1 1}
+    regexp -line {^schematic +(\S+) +(\S+) +(\S+) +(\S+) +(\S+)$} $output -> current y21_low cin y21 phase
+    list [expr {$current > 3 && $current < 5}] [expr {$cin > 100 && $cin < 300}] [expr {$y21 > 20 && $y21 < 45}] \
+        [expr {$phase < 0 && $phase > -90}]
+} -result {1 1 1 1}
+
+test bench-step {the bench's Cin and low-frequency Y21 against a step response} -body {
+    # A 10 mV step on G gives the gate charge and the drain current step
+    set output [exec tclsh $bench schematic]
+    regexp -line {^schematic +(\S+) +(\S+) +(\S+) } $output -> current y21_low cin
+    set folder [makeDirectory step_run]
+    file copy [file join $root tests cases gain_cell_step.sp] [file join $root models inductor2.spice] $folder
+    file copy [file join $root netlist gain_cell.spice] [file join $folder cell.spice]
+    file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    set log [exec sh -c "cd '$folder' && PDK=ihp-sg13g2 ngspice -b gain_cell_step.sp 2>&1"]
+    regexp -line {^figure cstep_ff (\S+)$} $log -> cstep
+    regexp -line {^figure gstep_ms (\S+)$} $log -> gstep
+    list [near $cin $cstep 0.05] [near $y21_low $gstep 0.05]
+} -cleanup {
+    removeDirectory step_run
+} -result {ok ok}
 
 test bench-missing {the bench fails on a missing netlist} -body {
     exec tclsh $bench probe=[file join [temporaryDirectory] none.spice]
