@@ -54,11 +54,13 @@ The extraction holds 80 fF of wiring capacitance, and signoff's pex check passes
 
 ## Y-parameters
 
-`make bench` runs benches/gain_cell_y.tcl, which biases the cell at tt and 27 C (G at 0.64 V, D at 1.9 V, VCAS at 1.2 V) and prints the drain current, the input capacitance Im(Y11)/omega at 1 GHz and the forward transadmittance Y21 at 10 GHz, with D held at AC ground. Each view runs in its own folder under build/bench/gain_cell_y.
+`make bench` runs benches/gain_cell_y.tcl, which biases the cell at tt and 27 C (G at 0.64 V, D at 1.9 V, VCAS at 1.2 V) and prints the drain current, Y21 at 100 MHz, the input capacitance Im(Y11)/omega at 1 GHz and the forward transadmittance Y21 at 10 GHz, with D held at AC ground. Each view runs in its own folder under build/bench/gain_cell_y.
 
-| Netlist | Drain current | Im(Y11)/omega at 1 GHz | abs(Y21) at 10 GHz | Phase of Y21 |
-|---|---|---|---|---|
-| schematic | 4.03 mA | 185.9 fF | 32.59 mS | -26.8 degrees |
-| extraction | 4.03 mA | 195.6 fF | 32.05 mS | -30.2 degrees |
+| Netlist | Drain current | abs(Y21) at 100 MHz | Im(Y11)/omega at 1 GHz | abs(Y21) at 10 GHz | Phase of Y21 at 10 GHz |
+|---|---|---|---|---|---|
+| schematic | 4.03 mA | 32.61 mS | 185.9 fF | 32.59 mS | -26.8 degrees |
+| extraction | 4.03 mA | 32.61 mS | 195.6 fF | 32.05 mS | -30.2 degrees |
 
-The figures come from `make bench` on commit 04e234c. The extraction adds about 10 fF at the input, mostly the gate wiring, and 3.4 degrees of phase at 10 GHz, mostly from the lead and via-stack capacitance at M1's drain (26 fF to ground). A gate section of a 30 GHz line can hold at most 212 fF, of which about 180 fF was left for the cell. The schematic already takes 186 fF and the extraction 196 fF, which leaves 16 fF for the gate spiral's own capacitance and the line wiring. A 0.53 nH line spiral of two 10 um turns alone brings about 19 fF by the inductor model, so the sizing tool must narrow M1 or accept a lower line cutoff. Only tt at 27 C was run.
+The figures come from `make bench` on commit 362d25f. A test steps G by 10 mV on the schematic and compares the gate charge and the settled drain current step with the bench's input capacitance and its Y21 at 100 MHz. They agree within 5% (184.7 fF and 33.4 mS by the step).
+
+The extraction adds about 10 fF at the input, mostly the gate wiring, and 3.4 degrees of phase at 10 GHz, mostly from the lead and via-stack capacitance at M1's drain (26 fF to ground). A gate section of a 30 GHz line can hold at most 212 fF, of which about 180 fF was left for the cell. The schematic already takes 186 fF and the extraction 196 fF, which leaves 16 fF for the gate spiral's own capacitance and the line wiring. A 0.53 nH line spiral of two 10 um turns alone brings about 19 fF by the inductor model, so the sizing tool must narrow M1 or accept a lower line cutoff. Only tt at 27 C was run.
