@@ -10,9 +10,17 @@ export PDK := ihp-sg13g2
 # Spiral of the gain cell's peaking inductor Lm
 LM_ARGS := --name gain_cell_lm --w 18 --s 2.1 --dout 108
 
-.PHONY: all netlist layout pex bench test signoff clean
+.PHONY: all tables netlist layout pex bench test signoff clean
 
-all: netlist layout pex
+all: tables netlist layout pex
+
+# Characterise sg13_lv_nmos at every corner, JOBS runs at a time
+JOBS ?= 2
+tables: build/tables/.done
+
+build/tables/.done: bin/friar-ladder lib/ladder/characterise.tcl
+	PDK_ROOT=$(PDK_ROOT) tclsh bin/friar-ladder characterise -out build/tables -work build/characterise -jobs $(JOBS)
+	touch $@
 
 netlist: netlist/gain_cell.spice
 

@@ -11,7 +11,14 @@ if {![info exists ::env(PDK_ROOT)]} {
     set ::env(PDK_ROOT) /opt/pdk
 }
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root lib ladder inductor.tcl]
+lappend auto_path [file join $root lib]
+
+# Keep each suite's files under build/
+set scratch [file join $root build tests [file rootname [file tail $argv0]]]
+file delete -force $scratch
+file mkdir $scratch
+configure -tmpdir $scratch
+package require ladder::inductor
 
 # Print the tally that tests/run adds up, then leave
 proc finish {} {

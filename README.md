@@ -2,13 +2,13 @@
 
 friar-ladder is a sizing tool for distributed amplifiers on IHP SG13G2, together with the amplifier that it sizes. The amplifier is a four-stage cascode distributed amplifier with a peaking inductor in each gain cell, gate–drain transformer coupling on the first three stages, and an enable driver that switches the drain-line supply for duty-cycled operation. The tool is written in Tcl and drives ngspice, xschem, Magic, KLayout and OpenVAF to write every view of the block.
 
-The project is young. Today it holds the inductor model with its mutual-inductance computation, and the gain cell (schematic, layout, extraction and a Y-parameter bench). The sizing steps of the tool, the bias, the enable driver and the whole amplifier are still to come. The list of what is not built or not met yet is signoff/pending.
+The project is young. Today it holds the characterisation step of the tool with its tables, the inductor model with its mutual-inductance computation, and the gain cell (schematic, layout, extraction and a Y-parameter bench). The sizing steps of the tool, the bias, the enable driver and the whole amplifier are still to come. The list of what is not built or not met yet is signoff/pending.
 
 ## Getting started
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, ngspice, xschem, Magic, KLayout with its Python module (`$PYTHON_EXE`), Tcl 8.6 with tcllib, and the sign-off command `signoff`. Two commands do the rest:
 
-    make        # the main job: every netlist and layout from source
+    make        # the main job: tables, netlists, layouts and extractions from source
     make test   # the tests, ending in a line 'N passed, N failed'
 
 `make bench` prints the gain cell's Y-parameters on the schematic and on the extraction. `make signoff` runs `signoff run signoff/dist_amp.toml` on what `make` built. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is not a sign-off.
@@ -17,7 +17,9 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, ngspice, xschem, Magic
 
 | Folder | Contents |
 |---|---|
-| lib/ladder/ | the Tcl package of the tool (today the inductor model) |
+| bin/ | the friar-ladder command |
+| lib/ladder/ | the Tcl package of the tool |
+| tables/ | characterisation tables of sg13_lv_nmos, one per corner and temperature (generated, committed) |
 | models/ | the ngspice model of the kit's inductor2 spiral |
 | xschem/ | schematics and symbols |
 | netlist/ | netlists that xschem writes from the schematics (generated, committed) |
