@@ -8,7 +8,7 @@ Gain cell Y-parameters at tt and 27 C
 * Bias for about 4 mA, with both ports held at AC ground but one
 vg g 0 dc 0.64 ac 1
 vd d 0 dc 1.9
-vcas vcas 0 dc 1.2
+vcas vcas 0 dc 1.3
 x1 g d vcas 0 gain_cell
 
 .control

@@ -8,7 +8,7 @@ Gain cell step response at tt and 27 C
 * Step G by 10 mV from the bench's bias
 vg g 0 dc 0.64 pwl(0 0.64 1n 0.64 1.1n 0.65)
 vd d 0 dc 1.9
-vcas vcas 0 dc 1.2
+vcas vcas 0 dc 1.3
 x1 g d vcas 0 gain_cell
 
 .control

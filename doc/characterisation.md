@@ -32,7 +32,7 @@ The capacitances come from an AC run at 100 MHz, and never from the operating po
 
 ## Checks
 
-A test runs a second simulation at one point of every table (L 0.13 um, VDS 0.6 V, VGS 0.6 V). It compares gm with a finite difference of ID over 10 mV, and Cgg with the charge that a 10 mV gate step takes in a transient. Over the 15 tables gm agrees within 0.02% and Cgg within 0.5% (tables at commit 0e79596, `make test`).
+A test runs a second simulation at one point of every table (L 0.13 um, VDS 0.6 V, VGS 0.6 V). It compares gm with a finite difference of ID over 10 mV, and Cgg with the charge that a 10 mV gate step takes in a transient. The test holds gm to 2% and Cgg to 5%. The same deck run over every table of commit 0e79596 gave gm within 0.02% and Cgg within 0.5%, with the tables reading Cgg 0.3% to 0.5% low.
 
 ## Run time
 
