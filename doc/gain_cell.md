@@ -54,13 +54,13 @@ The extraction holds 80 fF of wiring capacitance, and signoff's pex check passes
 
 ## Y-parameters
 
-`make bench` runs benches/gain_cell_y.tcl, which biases the cell at tt and 27 C (G at 0.64 V, D at 1.9 V, VCAS at 1.2 V) and prints the drain current, Y21 at 100 MHz, the input capacitance Im(Y11)/omega at 1 GHz and the forward transadmittance Y21 at 10 GHz, with D held at AC ground. Each view runs in its own folder under build/bench/gain_cell_y.
+`make bench` runs benches/gain_cell_y.tcl, which biases the cell at tt and 27 C (G at 0.64 V, D at 1.9 V, VCAS at 1.3 V) and prints the drain current, Y21 at 100 MHz, the input capacitance Im(Y11)/omega at 1 GHz and the forward transadmittance Y21 at 10 GHz, with D held at AC ground. VCAS at 1.3 V puts the midpoint at 0.63 V, so M2 sees 1.27 V from drain to source, under the 1.32 V rating. Each view runs in its own folder under build/bench/gain_cell_y.
 
 | Netlist | Drain current | abs(Y21) at 100 MHz | Im(Y11)/omega at 1 GHz | abs(Y21) at 10 GHz | Phase of Y21 at 10 GHz |
 |---|---|---|---|---|---|
-| schematic | 4.03 mA | 32.61 mS | 185.9 fF | 32.59 mS | -26.8 degrees |
-| extraction | 4.03 mA | 32.61 mS | 195.6 fF | 32.05 mS | -30.2 degrees |
+| schematic | 4.19 mA | 33.56 mS | 184.5 fF | 33.60 mS | -26.1 degrees |
+| extraction | 4.20 mA | 33.56 mS | 194.3 fF | 33.09 mS | -29.5 degrees |
 
-The figures come from `make bench` on commit 362d25f. A test steps G by 10 mV on the schematic and compares the gate charge and the settled drain current step with the bench's input capacitance and its Y21 at 100 MHz. They agree within 5% (184.7 fF and 33.4 mS by the step).
+The figures come from `make bench` on commit daad26c. A test steps G by 10 mV on the schematic and compares the gate charge and the settled drain current step with the bench's input capacitance and its Y21 at 100 MHz. They agree within 5% (183.3 fF and 34.4 mS by the step).
 
-The extraction adds about 10 fF at the input, mostly the gate wiring, and 3.4 degrees of phase at 10 GHz, mostly from the lead and via-stack capacitance at M1's drain (26 fF to ground). A gate section of a 30 GHz line can hold at most 212 fF, of which about 180 fF was left for the cell. The schematic already takes 186 fF and the extraction 196 fF, which leaves 16 fF for the gate spiral's own capacitance and the line wiring. A 0.53 nH line spiral of two 10 um turns alone brings about 19 fF by the inductor model, so the sizing tool must narrow M1 or accept a lower line cutoff. Only tt at 27 C was run.
+The extraction adds about 10 fF at the input and 3.4 degrees of phase at 10 GHz. Its largest wiring capacitances are 26 fF from M1's drain to ground (lead LB and its via stack), 20 fF from M2's drain to its source and 7 fF on the gate. A gate section of a 30 GHz line can hold at most 212 fF, of which about 180 fF was left for the cell. The schematic already takes 185 fF and the extraction 194 fF, which leaves 18 fF for the gate spiral's own capacitance and the line wiring. A 0.53 nH line spiral of two 10 um turns alone brings about 19 fF by the inductor model, so the sizing tool must narrow M1 or accept a lower line cutoff. Only tt at 27 C was run.
