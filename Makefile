@@ -10,9 +10,9 @@ export PDK := ihp-sg13g2
 # Spiral of the gain cell's peaking inductor Lm
 LM_ARGS := --name gain_cell_lm --w 18 --s 2.1 --dout 108
 
-.PHONY: all tables netlist layout pex bench test signoff clean
+.PHONY: all tables size check netlist layout pex bench test signoff clean
 
-all: tables netlist layout pex
+all: tables size check netlist layout pex
 
 # Characterise sg13_lv_nmos at every corner, JOBS runs at a time
 JOBS ?= 2
@@ -21,6 +21,24 @@ tables: build/tables/.done
 build/tables/.done: bin/friar-ladder lib/ladder/characterise.tcl
 	PDK_ROOT=$(PDK_ROOT) tclsh bin/friar-ladder characterise -out build/tables -work build/characterise -jobs $(JOBS)
 	touch $@
+
+# Size the amplifier from the specification and the committed tables
+size: build/size/dist_amp.tcl
+
+build/size/dist_amp.tcl: spec/dist_amp.spec tables/*.csv bin/friar-ladder lib/ladder/*.tcl
+	tclsh bin/friar-ladder size -spec spec/dist_amp.spec -tables tables -out $@
+
+# Hold the sizes and the gain cell's operating point to the invariants
+check: build/size/dist_amp.tcl build/op/gain_cell_tt.txt
+	tclsh bin/friar-ladder check -sizes build/size/dist_amp.tcl -op build/op/gain_cell_tt.txt
+
+build/op/gain_cell_tt.txt: benches/gain_cell_op.sp netlist/gain_cell.spice models/inductor2.spice
+	rm -rf build/op/gain_cell_tt
+	mkdir -p build/op/gain_cell_tt
+	cp benches/gain_cell_op.sp models/inductor2.spice $(KIT)/libs.tech/ngspice/.spiceinit build/op/gain_cell_tt/
+	cp netlist/gain_cell.spice build/op/gain_cell_tt/cell.spice
+	cd build/op/gain_cell_tt && PDK=ihp-sg13g2 ngspice -b gain_cell_op.sp > run.log 2>&1
+	grep '^mos ' build/op/gain_cell_tt/run.log > $@
 
 netlist: netlist/gain_cell.spice
 

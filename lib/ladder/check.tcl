@@ -1,0 +1,207 @@
+# Invariant check of a sized design
+
+package require cmdline
+
+namespace eval ::ladder::check {
+    namespace export read_sizes read_records judge main
+
+    # Limits of the invariants
+    variable z0_tolerance 0.10
+    variable phase_tolerance 0.05
+    variable fc_ratio 1.5
+
+    # Oxide ratings and junction breakdown of each device kind in V
+    # The process specification gives 12 V for the source and drain junctions
+    # of every MOS kind, as a typical value.
+    variable ratings {
+        sg13_lv_nmos {oxide 1.32 junction 12.0}
+        sg13_lv_pmos {oxide 1.32 junction 12.0}
+        sg13_hv_nmos {oxide 3.63 junction 12.0}
+        sg13_hv_pmos {oxide 3.63 junction 12.0}
+    }
+}
+
+# Read a sizes file as data, one key and value to a line
+proc ::ladder::check::read_sizes {path} {
+    if {![file readable $path]} {
+        error "check: $path cannot be read"
+    }
+    set file [open $path]
+    set text [read $file]
+    close $file
+    set body [join [lsearch -all -inline -not -glob [split $text "\n"] "#*"] "\n"]
+    if {[catch {dict size $body} count] || $count == 0} {
+        error "check: $path is not a dictionary of sizes"
+    }
+    foreach key {spec sections} {
+        if {![dict exists $body $key]} {
+            error "check: $path has no $key"
+        }
+    }
+    return $body
+}
+
+# Read an operating-point record, a MOS device to a line
+# A line reads: mos NAME MODEL vgs=V vgd=V vds=V vdb=V vsb=V
+proc ::ladder::check::read_records {path} {
+    variable ratings
+    if {![file readable $path]} {
+        error "check: $path cannot be read"
+    }
+    set file [open $path]
+    set lines [split [read $file] "\n"]
+    close $file
+    set records {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0 || [string match "#*" [lindex $words 0]]} {
+            continue
+        }
+        if {[lindex $words 0] ne "mos" || [llength $words] != 8} {
+            error "check: $path:$number: not a MOS record: $line"
+        }
+        lassign $words kind name model
+        if {![dict exists $ratings $model]} {
+            error "check: $path:$number: no rating for the model $model"
+        }
+        set record [dict create name $name model $model]
+        foreach word [lrange $words 3 end] {
+            if {![regexp {^(vgs|vgd|vds|vdb|vsb)=(\S+)$} $word -> key value] || ![string is double -strict $value]} {
+                error "check: $path:$number: cannot read $word"
+            }
+            dict set record $key $value
+        }
+        if {[dict size $record] != 7} {
+            error "check: $path:$number: a voltage is given twice or missing"
+        }
+        lappend records $record
+    }
+    if {[llength $records] == 0} {
+        error "check: $path holds no MOS record"
+    }
+    return $records
+}
+
+# Line impedance of every section against Z0
+proc ::ladder::check::judge_z0 {sizes} {
+    variable z0_tolerance
+    set z0 [dict get $sizes spec z0_ohm]
+    set worst ""
+    foreach section [dict get $sizes sections] {
+        set gate [expr {sqrt([dict get $section lg_ph] * 1e-12 / ([dict get $section cg_ff] * 1e-15))}]
+        set drain [expr {sqrt([dict get $section ld_ph] * 1e-12 / ([dict get $section cd_ff] * 1e-15))}]
+        set off [expr {max(abs($gate - $z0), abs($drain - $z0)) / $z0}]
+        if {$worst eq "" || $off > [lindex $worst 0]} {
+            set worst [list $off [dict get $section name] $gate $drain]
+        }
+    }
+    lassign $worst off name gate drain
+    set verdict [expr {$off <= $z0_tolerance ? "PASS" : "FAIL"}]
+    return [list $verdict [format "z0: worst %s, gate %.2f ohm and drain %.2f ohm, %.1f%% off %g ohm (limit %g%%)" \
+        $name $gate $drain [expr {$off * 100}] $z0 [expr {$z0_tolerance * 100}]]]
+}
+
+# Phase per section of the two lines
+proc ::ladder::check::judge_phase {sizes} {
+    variable phase_tolerance
+    set worst ""
+    foreach section [dict get $sizes sections] {
+        set gate [expr {sqrt([dict get $section lg_ph] * [dict get $section cg_ff])}]
+        set drain [expr {sqrt([dict get $section ld_ph] * [dict get $section cd_ff])}]
+        set off [expr {abs($gate / $drain - 1)}]
+        if {$worst eq "" || $off > [lindex $worst 0]} {
+            set worst [list $off [dict get $section name]]
+        }
+    }
+    lassign $worst off name
+    set verdict [expr {$off <= $phase_tolerance ? "PASS" : "FAIL"}]
+    return [list $verdict [format "phase: worst %s, gate and drain phase %.1f%% apart (limit %g%%)" \
+        $name [expr {$off * 100}] [expr {$phase_tolerance * 100}]]]
+}
+
+# Cutoff of every gate section against the target bandwidth
+proc ::ladder::check::judge_fc {sizes} {
+    variable fc_ratio
+    set bandwidth [dict get $sizes spec bandwidth_ghz]
+    set worst ""
+    foreach section [dict get $sizes sections] {
+        set fc [expr {1 / (acos(-1.0) * sqrt([dict get $section lg_ph] * 1e-12 * [dict get $section cg_ff] * 1e-15)) / 1e9}]
+        if {$worst eq "" || $fc < [lindex $worst 0]} {
+            set worst [list $fc [dict get $section name]]
+        }
+    }
+    lassign $worst fc name
+    set ratio [expr {$fc / $bandwidth}]
+    set verdict [expr {$ratio >= $fc_ratio ? "PASS" : "FAIL"}]
+    return [list $verdict [format "fc: worst %s, %.2f GHz, %.3f times the %g GHz bandwidth (limit %g)" \
+        $name $fc $ratio $bandwidth $fc_ratio]]
+}
+
+# Voltages of every MOS device against its ratings
+proc ::ladder::check::judge_voltages {records} {
+    variable ratings
+    if {[llength $records] == 0} {
+        return [list FAIL "voltages: no operating point was given, so nothing was judged"]
+    }
+    set worst ""
+    foreach record $records {
+        set rating [dict get $ratings [dict get $record model]]
+        foreach {kind keys} {oxide {vgs vgd vds} junction {vdb vsb}} {
+            set limit [dict get $rating $kind]
+            foreach key $keys {
+                set value [expr {abs([dict get $record $key])}]
+                set use [expr {$value / $limit}]
+                if {$worst eq "" || $use > [lindex $worst 0]} {
+                    set worst [list $use [dict get $record name] $key $value $limit $kind]
+                }
+            }
+        }
+    }
+    lassign $worst use name key value limit kind
+    set verdict [expr {$use <= 1 ? "PASS" : "FAIL"}]
+    return [list $verdict [format "voltages: worst %s %s %.3f V against the %s limit of %g V, over %d devices" \
+        $name [string totitle $key] $value $kind $limit [llength $records]]]
+}
+
+# Every invariant, each as {verdict text}
+proc ::ladder::check::judge {sizes records} {
+    if {[llength [dict get $sizes sections]] == 0} {
+        error "check: the sizes hold no section"
+    }
+    return [list [judge_z0 $sizes] [judge_phase $sizes] [judge_fc $sizes] [judge_voltages $records]]
+}
+
+# Command line of the step
+proc ::ladder::check::main {arguments} {
+    set options {
+        {sizes.arg "build/size/dist_amp.tcl" "sizes file"}
+        {op.arg "" "operating-point records, separated by commas"}
+    }
+    array set given [::cmdline::getoptions arguments $options "friar-ladder check ?options?"]
+    if {[llength $arguments] > 0} {
+        error "check: unknown argument $arguments"
+    }
+    set sizes [read_sizes $given(sizes)]
+    set records {}
+    foreach path [split $given(op) ,] {
+        if {$path ne ""} {
+            lappend records {*}[read_records $path]
+        }
+    }
+    set failed 0
+    foreach result [judge $sizes $records] {
+        lassign $result verdict text
+        puts "$verdict $text"
+        if {$verdict ne "PASS"} {
+            incr failed
+        }
+    }
+    if {$failed} {
+        error "check: $failed of 4 invariants failed"
+    }
+    puts "check: every invariant holds"
+}
+
+package provide ladder::check 0.1

@@ -1,0 +1,411 @@
+# Line and cell sizing
+
+package require cmdline
+package require ladder::spec
+package require ladder::tables
+package require ladder::inductor
+
+namespace eval ::ladder::size {
+    namespace export size spiral_for main write_sizes
+
+    # Cutoff of each line against the target bandwidth, and the design's share of it
+    variable fc_ratio 1.5
+    variable cg_fill 0.97
+
+    # Corners of the sizing, with their tables and the reference resistor's spread
+    # An ngspice operating point of a 2 um by 20 um rppd read 11.0% above
+    # typical at wcs and 85 C and 10.6% below it at bcs and -40 C.
+    variable corners {
+        tt        {table mos_tt_27C.csv   resistor 1.000 supply 1.0}
+        slow_hot  {table mos_ss_85C.csv   resistor 1.110 supply 0.9}
+        fast_cold {table mos_ff_-40C.csv  resistor 0.894 supply 1.1}
+    }
+
+    # Bias of the cascode in the tables
+    variable m1_vds 0.6
+    variable m2_vds 1.2
+    variable finger 5.5
+
+    # Wiring estimates in F: each line tap, and M1's drain with lead and via
+    # stack as the gain cell's extraction found it
+    variable tap_wiring 10e-15
+    variable midpoint_wiring 26e-15
+
+    # Gain margin at slow_hot in dB, and metal Q margin of every spiral
+    variable gain_margin 0.5
+    variable q_margin 1.05
+
+    # Drain feed: RD's drop, header drop, bias current and rppd limits
+    variable rd_drop 0.25
+    variable header_drop 0.05
+    variable bias_current 1.3e-3
+    variable rppd_density 1.2e-3
+    variable rd_min_width 10.0
+
+    # Cascode gate: time constant limit, bypass and rppd of 260 ohm per
+    # square and 70 ohm um at the ends
+    variable cascode_tau 1.5e-9
+    variable bypass_side 30.0
+    variable mim_area 1.5e-15
+    variable mim_edge 0.19e-15
+    variable rppd_sheet 260.0
+    variable rppd_ends 70.0
+}
+
+# Effective transconductance of the cascode per um, M1's gm less what gds takes
+proc ::ladder::size::gm_effective {point} {
+    set gm [dict get $point gm_us_per_um]
+    set gds [dict get $point gds_us_per_um]
+    return [expr {$gm / (1 + $gds / $gm) * 1e-6}]
+}
+
+# Current density at which a width gives a transconductance
+proc ::ladder::size::density_for {table length width gm} {
+    variable m1_vds
+    set rows [dict get $table curves [list $length $m1_vds]]
+    set low [dict get [lindex $rows 0] id_ua_per_um]
+    set high [dict get [lindex $rows end] id_ua_per_um]
+    if {$width * [gm_effective [::ladder::tables::lookup $table $length $m1_vds $high]] < $gm} {
+        error "size: $width um at L $length um cannot give [format %.1f [expr {$gm * 1e3}]] mS in [dict get $table path]"
+    }
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        if {$width * [gm_effective [::ladder::tables::lookup $table $length $m1_vds $middle]] < $gm} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $high
+}
+
+# Spiral of the least outer width with inductance L and metal Q to spare
+proc ::ladder::size::spiral_for {inductance {most_turns 3}} {
+    variable q_margin
+    set best ""
+    set space 2.1
+    for {set turns 1} {$turns <= $most_turns} {incr turns} {
+        for {set width 4} {$width <= 30} {incr width} {
+            set low [expr {2.0 * $width}]
+            set high 400.0
+            if {[::ladder::inductor::inductance $width $space $low $turns] > $inductance
+                    || [::ladder::inductor::inductance $width $space $high $turns] < $inductance} {
+                continue
+            }
+            for {set step 0} {$step < 50} {incr step} {
+                set middle [expr {($low + $high) / 2}]
+                if {[::ladder::inductor::inductance $width $space $middle $turns] < $inductance} {
+                    set low $middle
+                } else {
+                    set high $middle
+                }
+            }
+            set inner [expr {ceil($high * 100) / 100.0}]
+            set q [::ladder::inductor::metal_q $width $space $inner $turns]
+            if {$q < 20 * $q_margin} {
+                continue
+            }
+            set shape [::ladder::inductor::geometry $width $space $inner $turns]
+            if {$best eq "" || [dict get $shape dout] < [dict get $best dout]} {
+                set best [dict create w [expr {double($width)}] s $space d $inner nr_r $turns \
+                    dout [dict get $shape dout] \
+                    l [::ladder::inductor::inductance $width $space $inner $turns] \
+                    r [::ladder::inductor::resistance $width $space $inner $turns] \
+                    c [::ladder::inductor::capacitance $width $space $inner $turns] q_metal $q]
+            }
+        }
+    }
+    if {$best eq ""} {
+        error [format "size: no spiral of up to %d turns gives %.1f pH with a metal Q of %.0f" \
+            $most_turns [expr {$inductance * 1e12}] [expr {20 * $q_margin}]]
+    }
+    return $best
+}
+
+# Gate section of one M1, settled with its spiral and the gm that its loss asks for
+proc ::ladder::size::design_point {spec table length fingers} {
+    variable corners
+    variable finger
+    variable m1_vds
+    variable tap_wiring
+    variable gain_margin
+    set stages [dict get $spec stages]
+    set z0 [dict get $spec z0_ohm]
+    set spread [dict get $corners slow_hot resistor]
+    set width [expr {$fingers * $finger}]
+    set cg 200e-15
+    for {set round 0} {$round < 30} {incr round} {
+        set lg [expr {$z0 * $z0 * $cg}]
+        set spiral [spiral_for $lg]
+        set loss_db [expr {20 / log(10) * $stages * [dict get $spiral r] / (2 * $z0)}]
+        set gain_db [expr {[dict get $spec s21_mid_db] + $gain_margin + $loss_db}]
+        set gm_slow [expr {2.0 / ($stages * $z0) * pow(10, $gain_db / 20)}]
+        set gm_tt [expr {$gm_slow * $spread}]
+        set density [density_for $table $length $width $gm_tt]
+        set point [::ladder::tables::lookup $table $length $m1_vds $density]
+        set cin [expr {$width * ([dict get $point cgg_ff_per_um] + [dict get $point cgd_ff_per_um]) * 1e-15}]
+        set next [expr {$cin + [dict get $spiral c] + $tap_wiring}]
+        if {abs($next - $cg) < 1e-5 * $cg} {
+            return [dict create length $length fingers $fingers width $width density $density \
+                current [expr {$width * $density * 1e-6}] cin $cin point $point cg $cg lg $lg \
+                spiral $spiral loss_db $loss_db gm_slow $gm_slow gm_tt $gm_tt]
+        }
+        set cg $next
+    }
+    error "size: the gate section of $fingers fingers at L $length um did not settle"
+}
+
+# Size the amplifier from a specification and a folder of tables
+proc ::ladder::size::size {spec folder} {
+    variable fc_ratio
+    variable cg_fill
+    variable corners
+    variable m1_vds
+    variable m2_vds
+    variable finger
+    variable tap_wiring
+    variable midpoint_wiring
+    variable gain_margin
+    variable rd_drop
+    variable header_drop
+    variable bias_current
+    variable rppd_density
+    variable rd_min_width
+    variable cascode_tau
+    variable bypass_side
+    variable mim_area
+    variable mim_edge
+    variable rppd_sheet
+    variable rppd_ends
+    set pi [expr {acos(-1.0)}]
+
+    set tables [dict create]
+    dict for {corner setting} $corners {
+        dict set tables $corner [::ladder::tables::read_table [file join $folder [dict get $setting table]]]
+    }
+    set tt [dict get $tables tt]
+    set stages [dict get $spec stages]
+    set z0 [dict get $spec z0_ohm]
+    set bandwidth [expr {[dict get $spec bandwidth_ghz] * 1e9}]
+
+    # Hold the gate section under the cutoff's capacitance
+    set fc_min [expr {$fc_ratio * $bandwidth}]
+    set cg_max [expr {1 / ($pi * $z0 * $fc_min)}]
+    set cg_target [expr {$cg_fill * $cg_max}]
+
+    # Take the widest M1 of each length that the gate section holds
+    # More fingers always take more input capacitance and less current for
+    # the same gm, so the widest that fits is the cheapest.
+    set choice ""
+    foreach length [dict get $tt lengths] {
+        set low 1
+        set high 200
+        if {[catch {design_point $spec $tt $length $low} point] || [dict get $point cg] > $cg_target} {
+            set found ""
+            while {$high - $low > 1} {
+                set middle [expr {($low + $high) / 2}]
+                if {[catch {design_point $spec $tt $length $middle} point]} {
+                    set low $middle
+                } elseif {[dict get $point cg] > $cg_target} {
+                    set high $middle
+                } else {
+                    set found $point
+                    break
+                }
+            }
+            if {$found eq ""} {
+                continue
+            }
+            set low [dict get $found fingers]
+        }
+        while {$high - $low > 1} {
+            set middle [expr {($low + $high) / 2}]
+            if {[dict get [design_point $spec $tt $length $middle] cg] <= $cg_target} {
+                set low $middle
+            } else {
+                set high $middle
+            }
+        }
+        set point [design_point $spec $tt $length $low]
+        if {[dict get $point cg] <= $cg_target && ($choice eq "" || [dict get $point current] < [dict get $choice current])} {
+            set choice $point
+        }
+    }
+    if {$choice eq ""} {
+        error [format "size: no M1 in %s holds the gate section under %.0f fF" [dict get $tt path] [expr {$cg_target * 1e15}]]
+    }
+    dict with choice {}
+
+    set half [spiral_for [expr {$lg / 2}]]
+    dict with choice {}
+
+    # Pad the drain tap so that Cd equals Cg
+    set m2 [::ladder::tables::lookup $tt $length $m2_vds $density]
+    set cd_cell [expr {$width * [dict get $m2 cdd_ff_per_um] * 1e-15}]
+    set pad [expr {$cg - $cd_cell - [dict get $spiral c] - $tap_wiring}]
+    if {$pad < 0} {
+        error [format "size: the drain tap holds %.0f fF, more than the gate tap's %.0f fF" \
+            [expr {($cd_cell + [dict get $spiral c] + $tap_wiring) * 1e15}] [expr {$cg * 1e15}]]
+    }
+    set pad_side [expr {(-4 * $mim_edge + sqrt(16 * $mim_edge * $mim_edge + 4 * $mim_area * $pad)) / (2 * $mim_area)}]
+    set pad_side [expr {ceil($pad_side * 100) / 100.0}]
+    set cd [expr {$cg}]
+    set ld $lg
+
+    # Resonate Lm with the midpoint at the line's cutoff
+    set c_mid [expr {$width * ([dict get $point cdd_ff_per_um] + [dict get $m2 cgg_ff_per_um] \
+        - [dict get $m2 cgd_ff_per_um]) * 1e-15 + $midpoint_wiring}]
+    set lm_spiral [dict create c 0.0]
+    for {set round 0} {$round < 6} {incr round} {
+        set lm [expr {1 / (pow(2 * $pi * $fc_min, 2) * ($c_mid + [dict get $lm_spiral c]))}]
+        set lm_spiral [spiral_for $lm 1]
+    }
+
+    # Share the drain current between RD and PFEED
+    set cells [expr {$stages * $current}]
+    set rd_current [expr {$rd_drop / $z0}]
+    set pfeed_current [expr {$cells - $rd_current}]
+    set rd_width [expr {max($rd_min_width, ceil($rd_current / $rppd_density * 10) / 10.0)}]
+
+    # Set the cascode gate's resistor under its time constant
+    set bypass [expr {$mim_area * $bypass_side * $bypass_side + $mim_edge * 4 * $bypass_side}]
+    set resistor_limit [expr {0.95 * $cascode_tau / $bypass}]
+    set resistor_length [expr {floor(($resistor_limit - $rppd_ends) / $rppd_sheet * 10) / 10.0}]
+    set resistor [expr {$rppd_sheet * $resistor_length + $rppd_ends}]
+
+    # Work out each corner's current, gain, power and headroom
+    set budgets [dict create]
+    dict for {corner setting} $corners {
+        set table [dict get $tables $corner]
+        set gm [expr {$gm_tt / [dict get $setting resistor]}]
+        set corner_density [density_for $table $length $width $gm]
+        set corner_point [::ladder::tables::lookup $table $length $m1_vds $corner_density]
+        set corner_current [expr {$width * $corner_density * 1e-6}]
+        set supply [expr {[dict get $spec vdrain_v] * [dict get $setting supply]}]
+        set total [expr {$stages * $corner_current + $bias_current}]
+        set rd_value [expr {$z0 * [dict get $setting resistor]}]
+        dict set budgets $corner [dict create \
+            gm_ms [expr {$gm * 1e3}] \
+            current_ma [expr {$corner_current * 1e3}] \
+            vgs_v [dict get $corner_point vgs_v] \
+            cin_ff [expr {$width * ([dict get $corner_point cgg_ff_per_um] + [dict get $corner_point cgd_ff_per_um])}] \
+            gain_db [expr {20 * log10($stages * $gm * $z0 / 2) - $loss_db}] \
+            power_mw [expr {$total * $supply * 1e3}] \
+            headroom_v [expr {$supply - $header_drop - $rd_current * $rd_value}]]
+    }
+
+    return [dict create \
+        spec $spec \
+        targets [dict create fc_min_ghz [expr {$fc_min / 1e9}] cg_max_ff [expr {$cg_max * 1e15}] \
+            gm_slow_hot_ms [expr {$gm_slow * 1e3}] gm_tt_ms [expr {$gm_tt * 1e3}] line_loss_db $loss_db] \
+        m1 [dict create model sg13_lv_nmos l_um $length w_um $width ng $fingers vds_v $m1_vds \
+            density_ua_per_um $density vgs_v [dict get $point vgs_v] current_ma [expr {$current * 1e3}] \
+            cin_ff [expr {$cin * 1e15}]] \
+        m2 [dict create model sg13_lv_nmos l_um $length w_um $width ng $fingers vds_v $m2_vds \
+            cdd_ff [expr {$cd_cell * 1e15}]] \
+        lines [dict create z0_ohm $z0 cg_ff [expr {$cg * 1e15}] cd_ff [expr {$cd * 1e15}] \
+            lg_ph [expr {$lg * 1e12}] ld_ph [expr {$ld * 1e12}] pad_ff [expr {$pad * 1e15}] pad_side_um $pad_side \
+            spiral [spiral_record $spiral] half_spiral [spiral_record $half]] \
+        sections [sections $stages $lg $cg $ld $cd] \
+        lm [dict create lm_ph [expr {$lm * 1e12}] c_mid_ff [expr {$c_mid * 1e15}] \
+            f_res_ghz [expr {$fc_min / 1e9}] spiral [spiral_record $lm_spiral]] \
+        feed [dict create rd_ohm $z0 rd_current_ma [expr {$rd_current * 1e3}] rd_width_um $rd_width \
+            pfeed_current_ma [expr {$pfeed_current * 1e3}] pfeed_share [expr {$pfeed_current / $cells}]] \
+        cascode [dict create r_ohm $resistor r_w_um 1.0 r_l_um $resistor_length bypass_pf [expr {$bypass * 1e12}] \
+            bypass_side_um $bypass_side tau_ns [expr {$resistor * $bypass * 1e9}]] \
+        budgets $budgets]
+}
+
+# Spiral in the units of the sizes file
+proc ::ladder::size::spiral_record {spiral} {
+    return [dict create w_um [dict get $spiral w] s_um [dict get $spiral s] d_um [dict get $spiral d] \
+        nr_r [dict get $spiral nr_r] dout_um [dict get $spiral dout] l_ph [expr {[dict get $spiral l] * 1e12}] \
+        r_ohm [dict get $spiral r] c_ff [expr {[dict get $spiral c] * 1e15}] q_metal [dict get $spiral q_metal]]
+}
+
+# Full sections of both lines between neighbouring taps
+proc ::ladder::size::sections {stages lg cg ld cd} {
+    set found {}
+    for {set index 1} {$index < $stages} {incr index} {
+        lappend found [dict create name section$index lg_ph [expr {$lg * 1e12}] cg_ff [expr {$cg * 1e15}] \
+            ld_ph [expr {$ld * 1e12}] cd_ff [expr {$cd * 1e15}]]
+    }
+    return $found
+}
+
+# Write the sizes as a dictionary, one key to a line at the top level
+proc ::ladder::size::write_sizes {path sizes spec_path} {
+    file mkdir [file dirname $path]
+    set file [open $path w]
+    puts $file "# Generated by bin/friar-ladder size from $spec_path (make size)"
+    dict for {key value} $sizes {
+        puts $file [list $key $value]
+    }
+    close $file
+}
+
+# Print the sizing report
+proc ::ladder::size::report {sizes} {
+    set m1 [dict get $sizes m1]
+    set lines [dict get $sizes lines]
+    set targets [dict get $sizes targets]
+    puts [format "size: M1 and M2 %s um (%d fingers) at L %s um, %.1f uA/um, VGS %.3f V, %.2f mA at tt" \
+        [dict get $m1 w_um] [dict get $m1 ng] [dict get $m1 l_um] [dict get $m1 density_ua_per_um] \
+        [dict get $m1 vgs_v] [dict get $m1 current_ma]]
+    puts [format "size: Cg %.1f fF (limit %.1f fF for fc %.0f GHz), Lg %.1f pH, pad %.1f fF on each drain tap" \
+        [dict get $lines cg_ff] [dict get $targets cg_max_ff] [dict get $targets fc_min_ghz] \
+        [dict get $lines lg_ph] [dict get $lines pad_ff]]
+    foreach {name key} {"line spiral" spiral "half spiral" half_spiral} {
+        set spiral [dict get $lines $key]
+        puts [format "size: %s w %g s %g d %g nr_r %d, %.0f um across, %.1f pH, metal Q %.1f, %.1f fF" $name \
+            [dict get $spiral w_um] [dict get $spiral s_um] [dict get $spiral d_um] [dict get $spiral nr_r] \
+            [dict get $spiral dout_um] [dict get $spiral l_ph] [dict get $spiral q_metal] [dict get $spiral c_ff]]
+    }
+    set lm [dict get $sizes lm]
+    puts [format "size: Lm %.1f pH against %.1f fF at the midpoint, w %g d %g, metal Q %.1f" [dict get $lm lm_ph] \
+        [dict get $lm c_mid_ff] [dict get $lm spiral w_um] [dict get $lm spiral d_um] [dict get $lm spiral q_metal]]
+    set feed [dict get $sizes feed]
+    set cascode [dict get $sizes cascode]
+    puts [format "size: RD carries %.2f mA (%.0f um wide), PFEED %.2f mA; cascode gate %.0f ohm and %.2f pF, %.2f ns" \
+        [dict get $feed rd_current_ma] [dict get $feed rd_width_um] [dict get $feed pfeed_current_ma] \
+        [dict get $cascode r_ohm] [dict get $cascode bypass_pf] [dict get $cascode tau_ns]]
+    puts [format "size: %-10s %8s %8s %8s %8s %9s %9s" corner "gm mS" "I mA" "Cin fF" "S21 dB" "power mW" "headroom"]
+    dict for {corner budget} [dict get $sizes budgets] {
+        puts [format "size: %-10s %8.2f %8.2f %8.1f %8.2f %9.1f %8.2f V" $corner [dict get $budget gm_ms] \
+            [dict get $budget current_ma] [dict get $budget cin_ff] [dict get $budget gain_db] \
+            [dict get $budget power_mw] [dict get $budget headroom_v]]
+    }
+
+    # Name every budget that the specification's rows do not allow
+    set spec [dict get $sizes spec]
+    dict for {corner budget} [dict get $sizes budgets] {
+        if {[dict get $budget power_mw] > [dict get $spec power_mw]} {
+            puts [format "size: OVER power at %s is %.1f mW, above the %g mW row" $corner \
+                [dict get $budget power_mw] [dict get $spec power_mw]]
+        }
+        if {[dict get $budget gain_db] < [dict get $spec s21_mid_db]} {
+            puts [format "size: UNDER S21 at %s is %.2f dB, below the %g dB row" $corner \
+                [dict get $budget gain_db] [dict get $spec s21_mid_db]]
+        }
+    }
+}
+
+# Command line of the step
+proc ::ladder::size::main {arguments} {
+    set options {
+        {spec.arg "spec/dist_amp.spec" "specification file"}
+        {tables.arg "tables" "folder of the characterisation tables"}
+        {out.arg "build/size/dist_amp.tcl" "sizes file"}
+    }
+    array set given [::cmdline::getoptions arguments $options "friar-ladder size ?options?"]
+    if {[llength $arguments] > 0} {
+        error "size: unknown argument $arguments"
+    }
+    set spec [::ladder::spec::read_spec $given(spec)]
+    set sizes [size $spec $given(tables)]
+    report $sizes
+    write_sizes $given(out) $sizes $given(spec)
+    puts "size: wrote $given(out)"
+}
+
+package provide ladder::size 0.1

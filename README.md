@@ -11,7 +11,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, ngspice, xschem, Magic
     make        # the main job: tables, netlists, layouts and extractions from source
     make test   # the tests, ending in a line 'N passed, N failed'
 
-`make bench` prints the gain cell's Y-parameters on the schematic and on the extraction. `make signoff` runs `signoff run signoff/dist_amp.toml` on what `make` built. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is not a sign-off.
+`make size` sizes the amplifier from spec/dist_amp.spec and the tables and prints the sizing report, and `make check` holds the sizes and the gain cell's operating point to the four invariants. `make bench` prints the gain cell's Y-parameters on the schematic and on the extraction. `make signoff` runs `signoff run signoff/dist_amp.toml` on what `make` built. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is not a sign-off.
 
 ## Where things are
 
@@ -19,6 +19,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, ngspice, xschem, Magic
 |---|---|
 | bin/ | the friar-ladder command |
 | lib/ladder/ | the Tcl package of the tool |
+| spec/ | the specification that the tool sizes from |
 | tables/ | characterisation tables of sg13_lv_nmos, one per corner and temperature (generated, committed) |
 | models/ | the ngspice model of the kit's inductor2 spiral |
 | xschem/ | schematics and symbols |
@@ -26,7 +27,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, ngspice, xschem, Magic
 | magic/ | the Magic layout and extraction scripts and the KLayout script that draws the inductor spirals |
 | benches/ | bench decks and the scripts that run them |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
-| tests/ | the tests, run by tests/run, with files drawn by the kit in tests/fixtures/ |
+| tests/ | the tests, run by tests/run, with the project's own inputs in tests/cases/, files drawn by the kit in tests/fixtures/ and planted faults in tests/faults/ |
 | doc/ | the design notes, the inductor model and the design review table |
 
 Generated files (GDS, Magic views, logs) go to build/ and are never committed.
