@@ -21,7 +21,7 @@ Findings of the first review
      - high
      - The inductor model states Q = 20 at 20 GHz and refuses a spiral whose metal alone falls short. The gain budget counts line loss and the reference resistor's spread, and the cell current (about 4 mA) is set from the mid-band row at slow_hot.
      - Inductor model test of R and Q against a hand calculation, the sizing step's gain check at slow_hot, the S-parameter bench at slow_hot.
-     - The model's R and metal Q match the hand calculation, a spiral at a metal Q of 19.97 is refused and one at 20.01 accepted, in the Tcl model and in ngspice (`make test`, commit 04e234c). The first Lm was refused and was widened to 18 um. The gain check and the S-parameter bench are not run yet.
+     - The model's R and metal Q match the hand calculation, a spiral at a metal Q of 19.97 is refused and one at 20.01 accepted, in the Tcl model and in ngspice (`make test`, commit 04e234c). The first Lm was refused and was widened to 18 um. The sizing step sizes gm for the mid-band row at slow_hot after the line loss at Q = 20 and the reference resistor's 11.0% spread, and its tests hold the gain and power at tt to a hand calculation from the same table values and the slow_hot gain to 8.5 dB (8 dB and the 0.5 dB margin). The S-parameter bench is not run yet.
    * - R2
      - With DC-coupled ports, the external DC blocks discharge in sleep and take 0.3 to 1.4 us to recharge at wake, and an ideal block never settles.
      - high
@@ -39,7 +39,7 @@ Findings of the first review
      - high
      - Each cell's gate resistor and bypass are held under 1.5 ns on their own, and the VCAS source is sized for their sum.
      - Wake bench at slow_hot, a sizing test of the time constant of each cell.
-     - Drawn in gain_cell as 1 kohm (rppd, w 1 um, l 3.6 um) and 1.37 pF (cap_cmim, 30 um by 30 um), 1.4 ns by hand. The benches are not run yet.
+     - Drawn in gain_cell as 1 kohm (rppd, w 1 um, l 3.6 um) and 1.37 pF (cap_cmim, 30 um by 30 um), 1.4 ns by hand. The sizing step sets 1032 ohm and 1.37 pF (1.42 ns) and a test holds it under 1.5 ns. The wake bench is not run yet.
    * - R5
      - Kit spirals side by side reach a coupling of only about 0.06, and a floorplan with the lines on opposite edges reaches nothing, so a coupling fault planted in the sizes is either refused or clamped to a stable value.
      - high
@@ -51,13 +51,13 @@ Findings of the first review
      - high
      - Vgs, Vgd and Vds are held to the oxide rating, and drain and source junctions to the junction breakdown.
      - Check-step tests with Vds of 1.31 V and 1.33 V on an lv device and a 1.7 V drain junction.
-     - not run yet
+     - The check step's tests pass: Vds of 1.31 V passes and 1.33 V fails on an lv device, a 1.7 V drain junction passes and 12.1 V fails against the 12 V junction breakdown. `make check` reads the gain cell's operating point at tt (worst M2 Vds 1.273 V). No amplifier operating point exists yet.
    * - R7
      - RD alone carries about 16 mA, so at slow_hot it drops 0.9 V, leaves under 0.9 V for the cascode and runs near the current-density limit of rppd.
      - high
      - A PMOS current source (PFEED) carries most of the drain current beside RD, RD is at least 10 um wide, and the drain-line supply is 2.0 V.
      - Headroom check at slow_hot, the power bench, S22 and gain ripple with PFEED's capacitance.
-     - Open, and challenged by case C1 below.
+     - The sizing step gives RD 5 mA (0.25 V) and 10 um of width and PFEED the other 12.8 mA, and a test holds RD's width to the current-density limit. Its headroom at slow_hot is 1.47 V. Open, and challenged by case C1 below.
    * - R8
      - At fast_cold the drain line reaches 2.2 V while M1 is off and the cascode gates are still low, so M2 sees about 2.2 V across drain and source on both enable edges.
      - medium
@@ -104,3 +104,25 @@ These cases came from a second reading of the plan, without simulation. None of 
      - The wake bench is repeated after EN-low times of 5 ns, 50 ns and 1 us, each held to 20 ns, and the start-up circuit must not depend on the drain line rising.
      - The wake bench after each of the three sleep times.
      - not run yet
+
+Findings of the sizing step
+---------------------------
+
+These come from the sizing step's budgets, which are worked out from the characterisation tables and are no simulation of the amplifier.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 17 10
+
+   * - Row
+     - Failing case
+     - Severity
+     - Rule for the part
+     - Covered by
+     - Result
+   * - S1
+     - A constant-gm bias set by rppd holds the gain at slow_hot, but rppd is 10.6% low at bcs and -40 C, so gm rises 12% there. With four stages held to fc of 30 GHz, the cells then take 4.68 mA each at fast_cold, and 2.2 V times 20.0 mA is 44.1 mW against the 40 mW row. Six stages would bring it to 38.3 mW.
+     - high
+     - The bias must not raise the cell current at fast_cold beyond what the power row allows, for example by a bias that follows the resistor less closely at the cold corner, or the stage count and gain margin must change.
+     - The sizing report's power at fast_cold, then the power row.
+     - Holds in the sizing budgets (`make size`, commit ec99c18). The bias cell is not built yet.

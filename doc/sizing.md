@@ -1,0 +1,79 @@
+# Sizing
+
+The sizing tool turns spec/dist_amp.spec and the characterisation tables into every device, section and coupling of the amplifier. `make size` runs
+
+    bin/friar-ladder size -spec spec/dist_amp.spec -tables tables -out build/size/dist_amp.tcl
+
+and `make check` holds the result to the four invariants.
+
+## Specification file
+
+The file holds one key and one value to a line, with comments after `#`. It is read as data and never evaluated. An unknown key, a key given twice, a missing key, a value that is not a number and a value out of its range each stop the tool with the file, the line and the reason.
+
+| Key | Committed value | Range | Meaning |
+|---|---|---|---|
+| stages | 4 | 2 to 8, whole | number of gain cells |
+| bandwidth_ghz | 20 | 1 to 60 | target 3-dB bandwidth |
+| s21_mid_db | 8 | 0 to 30 | least mid-band S21 at every corner |
+| z0_ohm | 50 | 25 to 100 | line impedance |
+| vdrain_v | 2.0 | 1.5 to 3.3 | drain-line supply, nominal |
+| vdd_v | 1.2 | 1.0 to 1.5 | logic supply, nominal |
+| power_mw | 40 | 1 to 500 | power over every supply |
+| wake_ns | 20 | 1 to 1000 | wake time |
+
+## How the amplifier is sized
+
+The gate section may hold at most Cg = 1/(pi Z0 fc) with fc at 1.5 times the target bandwidth, and the tool aims at 97% of that. Cg is M1's input capacitance W (Cgg + Cgd), the spiral's own capacitance and 10 fF of tap wiring. The gm that the cells need comes from the mid-band row at slow_hot, S21 = n gm Z0 / 2, with 0.5 dB of margin and the line loss of n R / (2 Z0) nepers at the inductor model's R (Q = 20 at 20 GHz). A constant-gm bias set by rppd holds gm to the resistor, which reads 11.0% high at wcs and 85 C and 10.6% low at bcs and -40 C (an ngspice operating point of a 2 um by 20 um rppd), so gm at tt is 11.0% above the slow_hot need.
+
+For each length of the tables, the tool takes the widest M1, in fingers of 5.5 um, whose gate section still fits, because for the same gm a wider device runs at a lower current density and takes less current. It then keeps the length of least current. Each candidate is settled with its own spiral, because the spiral's capacitance and loss follow Lg.
+
+| Part | Rule |
+|---|---|
+| Lg and Ld | Z0^2 Cg, with Cd equal to Cg |
+| Drain pad | Cg less M2's Cdd, the spiral and the tap wiring, as a square cap_cmim |
+| Spirals | the least outer width of up to three turns (one for Lm) of w from 4 um to 30 um at 2.1 um spacing whose metal Q is at least 21, 5% over the model's refusal |
+| Lm | resonance with the midpoint at fc, the midpoint being M1's Cdd, M2's Cgg less Cgd, 26 fF of lead and via stack and Lm's own capacitance |
+| RD and PFEED | RD carries 0.25 V over 50 ohm and PFEED the rest, RD at least 10 um wide and under 1.2 mA per um |
+| Cascode gate | a 30 um cap_cmim and the rppd of 1 um width that keeps RC under 95% of 1.5 ns |
+
+## Sizing report
+
+The committed specification gives this report (`make size` on commit ec99c18):
+
+| Part | Size |
+|---|---|
+| M1 and M2 | 99 um (18 fingers) at L 0.13 um, 45.0 uA/um, VGS 0.662 V, 4.45 mA at tt |
+| Gate section | Cg 197.6 fF against a limit of 212.2 fF, Lg 494.0 pH, fc 32.2 GHz |
+| Drain pad | 114.0 fF on each drain tap |
+| Line spiral | w 10 um, s 2.1 um, d 23.42 um, three turns, 92 um across, metal Q 21.0, 18.7 fF |
+| Half-section spiral | w 14 um, s 2.1 um, d 29.04 um, two turns, 89 um across, metal Q 21.5 |
+| Lm | 150.1 pH against 169.9 fF, w 18 um, d 72.91 um, one turn, metal Q 21.9 |
+| RD and PFEED | RD 5.00 mA and 10 um wide, PFEED 12.80 mA |
+| Cascode gate | 1032 ohm and 1.37 pF, 1.42 ns |
+
+| Corner | gm | Cell current | Cin | S21 | Power | Headroom |
+|---|---|---|---|---|---|---|
+| tt | 33.44 mS | 4.45 mA | 168.9 fF | 9.41 dB | 38.2 mW | 1.70 V |
+| slow_hot | 30.13 mS | 4.40 mA | 162.6 fF | 8.50 dB | 34.0 mW | 1.47 V |
+| fast_cold | 37.40 mS | 4.68 mA | 178.4 fF | 10.38 dB | 44.1 mW | 1.93 V |
+
+The budgets are worked out from the tables and are no simulation of the amplifier. The power includes 1.3 mA of bias from the drain-line supply, and the headroom is what the drain-line supply leaves after the header's 50 mV and RD's drop. The report marks every corner that a row does not allow, and the power at fast_cold is one of them (design review S1). Note that the Lm that the tool asks for is within 2% of the one drawn in the gain cell, while M1 is narrower than the drawn 110 um, because the drawn cell leaves no room for the gate spiral's own capacitance.
+
+## Invariant check
+
+`friar-ladder check -sizes FILE -op RECORDS` reads only the sizes and operating-point records and judges four invariants. Each prints PASS or FAIL with its numbers and its worst section or device, and any FAIL makes the step exit non-zero.
+
+| Invariant | Limit |
+|---|---|
+| z0 | sqrt(Lg/Cg) and sqrt(Ld/Cd) of every section within 10% of Z0 |
+| phase | gate and drain phase per section, sqrt(LC), within 5% of each other |
+| fc | 1/(pi sqrt(Lg Cg)) of every section at least 1.5 times the target bandwidth |
+| voltages | Vgs, Vgd and Vds of every MOS device within its oxide rating (1.32 V for sg13_lv, 3.63 V for sg13_hv), drain and source junctions within 12 V |
+
+The 12 V is the junction breakdown that the SG13G2 Process Specification gives for the NMOS, PMOS, HV-NMOS and HV-PMOS source and drain junctions (sections 2.1, 2.2, 2.4 and 2.5), as a typical value. A record is a line `mos NAME MODEL vgs=V vgd=V vds=V vdb=V vsb=V`, and a check without any record fails its voltage invariant rather than passing it. Today `make check` reads the gain cell's operating point at tt (benches/gain_cell_op.sp), because the amplifier is not built yet.
+
+On commit ec99c18 every invariant holds: 0.0% off 50 ohm, phases 0.0% apart, fc 1.611 times 20 GHz, and the worst voltage is M2's Vds of 1.273 V.
+
+## Planted fault
+
+tests/faults/cd_for_cg.patch sets Ld from the cell's own drain capacitance in place of Cg. signoff's faults check applies it to a copy of the project and runs `make check`, which must fail on phase. With the patch the drain line comes out at 26.4 ohm and the phases 89.7% apart.
