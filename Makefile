@@ -10,9 +10,9 @@ export PDK := ihp-sg13g2
 # Spiral of the gain cell's peaking inductor Lm
 LM_ARGS := --name gain_cell_lm --w 18 --s 2.1 --dout 108
 
-.PHONY: all tables size check netlist layout pex bench test signoff clean
+.PHONY: all tables size check predict trends netlist layout pex bench test signoff clean
 
-all: tables size check netlist layout pex
+all: tables size check predict trends netlist layout pex
 
 # Characterise sg13_lv_nmos at every corner, JOBS runs at a time
 JOBS ?= 2
@@ -39,6 +39,19 @@ build/op/gain_cell_tt.txt: benches/gain_cell_op.sp netlist/gain_cell.spice model
 	cp netlist/gain_cell.spice build/op/gain_cell_tt/cell.spice
 	cd build/op/gain_cell_tt && PDK=ihp-sg13g2 ngspice -b gain_cell_op.sp > run.log 2>&1
 	grep '^mos ' build/op/gain_cell_tt/run.log > $@
+
+# Predict S21, S11, S22 and K at each corner
+CORNERS := tt slow_hot fast_cold
+predict: $(foreach corner,$(CORNERS),build/predict/$(corner)_s21.csv)
+
+build/predict/%_s21.csv: build/size/dist_amp.tcl lib/ladder/predict.tcl lib/ladder/sparam.tcl
+	tclsh bin/friar-ladder predict -sizes build/size/dist_amp.tcl -tables tables -corner $* -out build/predict
+
+# Run the trend study on the ideal-line netlist
+trends: build/trends/results.md
+
+build/trends/results.md: build/size/dist_amp.tcl study/trends/run.tcl lib/ladder/*.tcl
+	PDK_ROOT=$(PDK_ROOT) tclsh study/trends/run.tcl -sizes build/size/dist_amp.tcl -tables tables -out $@
 
 netlist: netlist/gain_cell.spice
 

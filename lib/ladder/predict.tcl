@@ -1,0 +1,485 @@
+# Transmission-matrix prediction of S21
+
+package require cmdline
+package require ladder::matrix
+package require ladder::tables
+package require ladder::check
+package require ladder::sparam
+
+namespace eval ::ladder::predict {
+    namespace export cell_y chain network sweep grid bound main
+    namespace import ::ladder::matrix::*
+
+    # Tables and bias of each corner
+    variable tables {tt mos_tt_27C.csv slow_hot mos_ss_85C.csv fast_cold mos_ff_-40C.csv}
+    variable m1_vds 0.6
+    variable m2_vds 1.2
+
+    # Wiring at M1's drain in F, as in the sizing
+    variable midpoint_wiring 26e-15
+}
+
+# Complex helpers on {re im}
+proc ::ladder::predict::c {re {im 0.0}} {
+    list [expr {double($re)}] [expr {double($im)}]
+}
+
+proc ::ladder::predict::jw {omega value} {
+    list 0.0 [expr {$omega * $value}]
+}
+
+# Two-port Y parameters of the cascode with Lm, ports G and D
+# The cell is a node admittance matrix of G, M1's drain, M2's source and D,
+# with M2's gate at AC ground, and the two inner nodes are folded in.
+proc ::ladder::predict::cell_y {omega cell} {
+    dict with cell {}
+
+    # M1 between G and its drain x, M2 between its source y and D
+    set nodes 4
+    set y [lrepeat $nodes [lrepeat $nodes {0.0 0.0}]]
+    set stamp {{row column value} {
+        upvar 1 y y
+        lset y $row $column [::ladder::matrix::add [lindex $y $row $column] $value]
+    }}
+    apply $stamp 0 0 [jw $omega $cgg1]
+    apply $stamp 0 1 [jw $omega [expr {-$cgd1}]]
+    apply $stamp 1 0 [list $gm1 [expr {-$omega * $cgd1}]]
+    apply $stamp 1 1 [list $gds1 [expr {$omega * ($cdd1 + $c_x)}]]
+
+    # Lm with its series resistance, or a short
+    if {$lm > 0} {
+        set yl [div {1.0 0.0} [list $rm [expr {$omega * $lm}]]]
+    } else {
+        set yl {1e6 0.0}
+    }
+    apply $stamp 1 1 $yl
+    apply $stamp 1 2 [scale $yl -1]
+    apply $stamp 2 1 [scale $yl -1]
+    apply $stamp 2 2 $yl
+
+    # M2 in common gate
+    apply $stamp 2 2 [list [expr {$gm2 + $gds2}] [expr {$omega * ($cgg2 - $cgd2 + $c_y)}]]
+    apply $stamp 2 3 [list [expr {-$gds2}] 0.0]
+    apply $stamp 3 2 [list [expr {-$gm2 - $gds2}] 0.0]
+    apply $stamp 3 3 [list $gds2 [expr {$omega * $cdd2}]]
+
+    # Fold the inner nodes x and y into the ports
+    set inner [list [list [lindex $y 1 1] [lindex $y 1 2]] [list [lindex $y 2 1] [lindex $y 2 2]]]
+    set inverse [inverse $inner]
+    set result {}
+    foreach port {0 3} {
+        set row {}
+        foreach other {0 3} {
+            set value [lindex $y $port $other]
+            for {set i 0} {$i < 2} {incr i} {
+                for {set j 0} {$j < 2} {incr j} {
+                    set term [mul [mul [lindex $y $port [expr {$i + 1}]] [lindex $inverse $i $j]] \
+                        [lindex $y [expr {$j + 1}] $other]]
+                    set value [sub $value $term]
+                }
+            }
+            lappend row $value
+        }
+        lappend result $row
+    }
+    return $result
+}
+
+# Equivalent transconductance of the cell by the paper's equation (11)
+# Zm is Lm with its resistance and M2's source, 1/gm2, Co1 is M1's drain
+# capacitance and Ci2 M2's source capacitance. The paper's sign is kept.
+proc ::ladder::predict::gm_equivalent {omega cell} {
+    dict with cell {}
+    set zm [list [expr {$rm + 1 / $gm2}] [expr {$omega * $lm}]]
+    set co1 [expr {$cdd1 + $c_x}]
+    set ci2 [expr {$cgg2 - $cgd2 + $c_y}]
+    set first [add {1.0 0.0} [mul [list 0.0 [expr {$omega * $co1}]] $zm]]
+    set second [list 1.0 [expr {$omega * $ci2 / $gm2}]]
+    return [div [list [expr {-$gm1}] 0.0] [mul $first $second]]
+}
+
+# Cell values of one corner from the sizes and the tables
+proc ::ladder::predict::cell_values {sizes folder corner} {
+    variable tables
+    variable m1_vds
+    variable m2_vds
+    variable midpoint_wiring
+    if {![dict exists $tables $corner]} {
+        error "predict: no corner $corner, expected one of [dict keys $tables]"
+    }
+    set table [::ladder::tables::read_table [file join $folder [dict get $tables $corner]]]
+    set m1 [dict get $sizes m1]
+    set width [dict get $m1 w_um]
+    set length [dict get $m1 l_um]
+    set density [expr {[dict get $sizes budgets $corner current_ma] * 1e3 / $width}]
+    set one [::ladder::tables::lookup $table $length $m1_vds $density]
+    set two [::ladder::tables::lookup $table $length $m2_vds $density]
+    set lm [dict get $sizes lm spiral]
+    set c_lm [expr {[dict get $lm c_ff] * 1e-15 / 2}]
+    return [dict create \
+        gm1 [expr {[dict get $one gm_us_per_um] * $width * 1e-6}] \
+        gds1 [expr {[dict get $one gds_us_per_um] * $width * 1e-6}] \
+        cgg1 [expr {[dict get $one cgg_ff_per_um] * $width * 1e-15}] \
+        cgd1 [expr {[dict get $one cgd_ff_per_um] * $width * 1e-15}] \
+        cdd1 [expr {[dict get $one cdd_ff_per_um] * $width * 1e-15}] \
+        gm2 [expr {[dict get $two gm_us_per_um] * $width * 1e-6}] \
+        gds2 [expr {[dict get $two gds_us_per_um] * $width * 1e-6}] \
+        cgg2 [expr {[dict get $two cgg_ff_per_um] * $width * 1e-15}] \
+        cgd2 [expr {[dict get $two cgd_ff_per_um] * $width * 1e-15}] \
+        cdd2 [expr {[dict get $two cdd_ff_per_um] * $width * 1e-15}] \
+        lm [expr {[dict get $sizes lm lm_ph] * 1e-12}] \
+        rm [dict get $lm r_ohm] \
+        c_x [expr {$midpoint_wiring + $c_lm}] \
+        c_y $c_lm]
+}
+
+# Line values from the sizes: series L and R, and tap capacitance beside the cells
+proc ::ladder::predict::line_values {sizes} {
+    set lines [dict get $sizes lines]
+    set spiral [dict get $lines spiral]
+    set half [dict get $lines half_spiral]
+    set wiring 10e-15
+    set tap_gate [expr {[dict get $spiral c_ff] * 1e-15 + $wiring}]
+    set tap_drain [expr {$tap_gate + [dict get $lines pad_ff] * 1e-15}]
+    return [dict create \
+        stages [dict get $sizes spec stages] z0 [dict get $sizes spec z0_ohm] \
+        lg [expr {[dict get $lines lg_ph] * 1e-12}] ld [expr {[dict get $lines ld_ph] * 1e-12}] \
+        r [dict get $spiral r_ohm] \
+        lg_half [expr {[dict get $lines lg_ph] * 1e-12 / 2}] ld_half [expr {[dict get $lines ld_ph] * 1e-12 / 2}] \
+        r_half [dict get $half r_ohm] \
+        tap_gate $tap_gate tap_drain $tap_drain k 0.0]
+}
+
+# Transmission matrix of the whole amplifier, state {VD ID VG IG} left of right
+# T is H A B A ... B A H, so each column of T is a unit vector taken through
+# the element matrices from the right. Every element touches only two rows,
+# which keeps this far cheaper than full 4x4 products.
+proc ::ladder::predict::chain {omega line y} {
+    dict with line {}
+    lassign [lindex $y 0] y11 y12
+    lassign [lindex $y 1] y21 y22
+    lassign $y11 y11r y11i
+    lassign $y12 y12r y12i
+    lassign $y21 y21r y21i
+    lassign $y22 y22r y22i
+    set y11i [expr {$y11i + $omega * $tap_gate}]
+    set y22i [expr {$y22i + $omega * $tap_drain}]
+    set zhr $r_half
+    set zdhi [expr {$omega * $ld_half}]
+    set zghi [expr {$omega * $lg_half}]
+    set zr $r
+    set zdi [expr {$omega * $ld}]
+    set zgi [expr {$omega * $lg}]
+    set zmi [expr {$omega * $k * sqrt($lg * $ld)}]
+
+    # Elements from the right: half section, then cell and full section pairs
+    set elements [list half cell]
+    for {set stage 1} {$stage < $stages} {incr stage} {
+        lappend elements full cell
+    }
+    lappend elements half
+
+    set columns {}
+    foreach unit {0 1 2 3} {
+        set v [lrepeat 8 0.0]
+        lset v [expr {2 * $unit}] 1.0
+        lassign $v vdr vdi idr idi vgr vgi igr igi
+        foreach element [lreverse $elements] {
+            switch -- $element {
+                cell {
+                    set idr [expr {$idr + $y22r * $vdr - $y22i * $vdi + $y21r * $vgr - $y21i * $vgi}]
+                    set idi [expr {$idi + $y22r * $vdi + $y22i * $vdr + $y21r * $vgi + $y21i * $vgr}]
+                    set igr [expr {$igr + $y12r * $vdr - $y12i * $vdi + $y11r * $vgr - $y11i * $vgi}]
+                    set igi [expr {$igi + $y12r * $vdi + $y12i * $vdr + $y11r * $vgi + $y11i * $vgr}]
+                }
+                half {
+                    set vdr [expr {$vdr + $zhr * $idr - $zdhi * $idi}]
+                    set vdi [expr {$vdi + $zhr * $idi + $zdhi * $idr}]
+                    set vgr [expr {$vgr + $zhr * $igr - $zghi * $igi}]
+                    set vgi [expr {$vgi + $zhr * $igi + $zghi * $igr}]
+                }
+                full {
+                    set dr [expr {$zr * $idr - $zdi * $idi - $zmi * $igi}]
+                    set di [expr {$zr * $idi + $zdi * $idr + $zmi * $igr}]
+                    set gr [expr {$zr * $igr - $zgi * $igi - $zmi * $idi}]
+                    set gi [expr {$zr * $igi + $zgi * $igr + $zmi * $idr}]
+                    set vdr [expr {$vdr + $dr}]
+                    set vdi [expr {$vdi + $di}]
+                    set vgr [expr {$vgr + $gr}]
+                    set vgi [expr {$vgi + $gi}]
+                }
+            }
+        }
+        lappend columns [list [list $vdr $vdi] [list $idr $idi] [list $vgr $vgi] [list $igr $igi]]
+    }
+
+    # Turn the columns into rows
+    set rows {}
+    for {set i 0} {$i < 4} {incr i} {
+        set row {}
+        foreach column $columns {
+            lappend row [lindex $column $i]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# Transmission matrix built from full 4x4 products, kept to check the fast one
+proc ::ladder::predict::chain_products {omega line y} {
+    dict with line {}
+    lassign [lindex $y 0] y11 y12
+    lassign [lindex $y 1] y21 y22
+    set y11 [add $y11 [jw $omega $tap_gate]]
+    set y22 [add $y22 [jw $omega $tap_drain]]
+
+    set zero {0.0 0.0}
+    set one {1.0 0.0}
+    set cell [list [list $one $zero $zero $zero] [list $y22 $one $y21 $zero] \
+        [list $zero $zero $one $zero] [list $y12 $zero $y11 $one]]
+    set zd [list $r_half [expr {$omega * $ld_half}]]
+    set zg [list $r_half [expr {$omega * $lg_half}]]
+    set half [list [list $one $zd $zero $zero] [list $zero $one $zero $zero] \
+        [list $zero $zero $one $zg] [list $zero $zero $zero $one]]
+    set zd [list $r [expr {$omega * $ld}]]
+    set zg [list $r [expr {$omega * $lg}]]
+    set zm [list 0.0 [expr {$omega * $k * sqrt($lg * $ld)}]]
+    set full [list [list $one $zd $zero $zm] [list $zero $one $zero $zero] \
+        [list $zero $zm $one $zg] [list $zero $zero $zero $one]]
+
+    set total [product $half $cell]
+    for {set stage 1} {$stage < $stages} {incr stage} {
+        set total [product [product $total $full] $cell]
+    }
+    return [product $total $half]
+}
+
+# S parameters of the amplifier between 50-ohm ports, the lines ended in Z0
+# The input drives the gate line's left end, the output is the drain line's
+# right end, RD ends the drain line on the left and RG the gate line on the
+# right. The right-end conditions VD = Z0 ID + b1 and VG = Z0 IG leave two
+# unknowns, ID and IG at the right end, which the left-end conditions fix.
+proc ::ladder::predict::network {transfer z0} {
+    set zz [list $z0 0.0]
+
+    # Left-end rows, T row 1 + Z0 T row 2 for RD and T row 3 + Z0 T row 4 for the source
+    foreach name {drain gate} first {0 2} {
+        set row {}
+        for {set j 0} {$j < 4} {incr j} {
+            lappend row [add [lindex $transfer $first $j] [scale [lindex $transfer [expr {$first + 1}] $j] $z0]]
+        }
+        set $name $row
+    }
+
+    # Coefficients of ID and IG, and what VD = b1 adds
+    foreach name {drain gate} {
+        set row [set $name]
+        set coefficient($name,id) [add [mul $zz [lindex $row 0]] [lindex $row 1]]
+        set coefficient($name,ig) [add [mul $zz [lindex $row 2]] [lindex $row 3]]
+        set coefficient($name,b1) [lindex $row 0]
+    }
+    set determinant [sub [mul $coefficient(drain,id) $coefficient(gate,ig)] [mul $coefficient(drain,ig) $coefficient(gate,id)]]
+
+    # Drive the input with 1 V behind Z0, then the output
+    set results {}
+    foreach {b1 source} {0.0 1.0 1.0 0.0} {
+        set right_drain [scale $coefficient(drain,b1) [expr {-$b1}]]
+        set right_gate [sub [list $source 0.0] [scale $coefficient(gate,b1) $b1]]
+        set id [div [sub [mul $right_drain $coefficient(gate,ig)] [mul $coefficient(drain,ig) $right_gate]] $determinant]
+        set ig [div [sub [mul $coefficient(drain,id) $right_gate] [mul $right_drain $coefficient(gate,id)]] $determinant]
+        set vd [add [list $b1 0.0] [mul $zz $id]]
+        set vg [mul $zz $ig]
+        set x [list $vd $id $vg $ig]
+        set left {}
+        foreach i {2 3} {
+            set sum {0.0 0.0}
+            for {set j 0} {$j < 4} {incr j} {
+                set sum [add $sum [mul [lindex $transfer $i $j] [lindex $x $j]]]
+            }
+            lappend left $sum
+        }
+        lappend results [list $vd $id $left]
+    }
+
+    lassign [lindex $results 0] vd id left
+    set s21 [scale $vd 2]
+    set zin [div [lindex $left 0] [lindex $left 1]]
+    set s11 [div [sub $zin $zz] [add $zin $zz]]
+    lassign [lindex $results 1] vd id left
+    set s12 [scale [lindex $left 0] 2]
+    set zout [div $vd [scale $id -1]]
+    set s22 [div [sub $zout $zz] [add $zout $zz]]
+    return [list $s11 $s12 $s21 $s22]
+}
+
+# Frequencies of a bench: 20 points a decade to 1 GHz, then 250 MHz steps to 60 GHz
+proc ::ladder::predict::grid {} {
+    set frequencies {}
+    for {set step 0} {$step < 40} {incr step} {
+        lappend frequencies [expr {1e7 * pow(10, $step / 20.0)}]
+    }
+    for {set step 0} {$step <= 236} {incr step} {
+        lappend frequencies [expr {1e9 + $step * 250e6}]
+    }
+    return $frequencies
+}
+
+# S parameters of the amplifier over a list of frequencies
+proc ::ladder::predict::sweep {line cell frequencies} {
+    set curves [dict create freq $frequencies s11 {} s12 {} s21 {} s22 {}]
+    foreach frequency $frequencies {
+        set omega [expr {2 * acos(-1.0) * $frequency}]
+        set y [cell_y $omega $cell]
+        lassign [network [chain $omega $line $y] [dict get $line z0]] s11 s12 s21 s22
+        foreach name {s11 s12 s21 s22} {
+            dict lappend curves $name [set $name]
+        }
+    }
+    return $curves
+}
+
+# Least k at which K falls below 1 anywhere on the grid
+# K need not fall steadily with k, so k is first doubled from 0.001 until K
+# falls below 1, and the step where it fell is then halved down.
+proc ::ladder::predict::bound {line cell frequencies {steps 40}} {
+    dict set line k 0.0
+    if {[::ladder::sparam::k_min [sweep $line $cell $frequencies]] < 1} {
+        return 0.0
+    }
+    set low 0.0
+    set high ""
+    for {set k 0.001} {$k < 0.99 * 2} {set k [expr {2 * $k}]} {
+        set k [expr {min($k, 0.99)}]
+        dict set line k $k
+        if {[::ladder::sparam::k_min [sweep $line $cell $frequencies]] < 1} {
+            set high $k
+            break
+        }
+        set low $k
+        if {$k >= 0.99} {
+            break
+        }
+    }
+    if {$high eq ""} {
+        return ""
+    }
+    for {set step 0} {$step < $steps && $high - $low >= 1e-3 * $high} {incr step} {
+        set middle [expr {($low + $high) / 2}]
+        dict set line k $middle
+        if {[::ladder::sparam::k_min [sweep $line $cell $frequencies]] < 1} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return $high
+}
+
+package provide ladder::predict 0.1
+
+# Plot of S21, S11 and S22 in dB against a logarithmic frequency axis, as SVG
+proc ::ladder::predict::write_svg {path curves title} {
+    set width 720
+    set height 420
+    set left 60
+    set right 20
+    set top 40
+    set bottom 50
+    set fmin 1e7
+    set fmax 6e10
+    set dbmin -40.0
+    set dbmax 20.0
+    set plot_w [expr {$width - $left - $right}]
+    set plot_h [expr {$height - $top - $bottom}]
+    set x_of {{frequency} {
+        upvar 1 left left plot_w plot_w fmin fmin fmax fmax
+        expr {$left + $plot_w * log10($frequency / $fmin) / log10($fmax / $fmin)}
+    }}
+    set y_of {{value} {
+        upvar 1 top top plot_h plot_h dbmin dbmin dbmax dbmax
+        set value [expr {max($dbmin, min($dbmax, $value))}]
+        expr {$top + $plot_h * ($dbmax - $value) / ($dbmax - $dbmin)}
+    }}
+
+    set parts [list "<svg xmlns=\"http://www.w3.org/2000/svg\" width=\"$width\" height=\"$height\" font-family=\"sans-serif\" font-size=\"12\">" \
+        "<rect width=\"$width\" height=\"$height\" fill=\"white\"/>" \
+        "<text x=\"$left\" y=\"24\" font-size=\"14\">$title</text>"]
+
+    # Draw the grid
+    foreach frequency {1e7 1e8 1e9 1e10} label {"10 MHz" "100 MHz" "1 GHz" "10 GHz"} {
+        set x [apply $x_of $frequency]
+        lappend parts [format "<line x1=\"%.1f\" y1=\"%d\" x2=\"%.1f\" y2=\"%d\" stroke=\"#ccc\"/>" $x $top $x [expr {$top + $plot_h}]] \
+            [format "<text x=\"%.1f\" y=\"%d\" text-anchor=\"middle\">%s</text>" $x [expr {$height - 30}] $label]
+    }
+    for {set value $dbmin} {$value <= $dbmax} {set value [expr {$value + 10}]} {
+        set y [apply $y_of $value]
+        lappend parts [format "<line x1=\"%d\" y1=\"%.1f\" x2=\"%d\" y2=\"%.1f\" stroke=\"#ccc\"/>" $left $y [expr {$left + $plot_w}] $y] \
+            [format "<text x=\"%d\" y=\"%.1f\" text-anchor=\"end\">%g dB</text>" [expr {$left - 6}] [expr {$y + 4}] $value]
+    }
+    lappend parts [format "<text x=\"%.1f\" y=\"%d\" text-anchor=\"middle\">frequency</text>" [expr {$left + $plot_w / 2.0}] [expr {$height - 10}]]
+
+    # Draw each curve with its label
+    set place 0
+    foreach name {s21 s11 s22} color {#1f5fbf #c0392b #2e8b57} {
+        set points {}
+        foreach frequency [dict get $curves freq] value [dict get $curves $name] {
+            if {$frequency < $fmin || $frequency > $fmax} {
+                continue
+            }
+            set magnitude [expr {max(hypot([lindex $value 0], [lindex $value 1]), 1e-12)}]
+            lappend points [format "%.1f,%.1f" [apply $x_of $frequency] [apply $y_of [expr {20 * log10($magnitude)}]]]
+        }
+        lappend parts "<polyline fill=\"none\" stroke=\"$color\" stroke-width=\"1.5\" points=\"[join $points { }]\"/>" \
+            [format "<text x=\"%d\" y=\"%d\" fill=\"%s\">%s</text>" [expr {$left + 10 + 60 * $place}] [expr {$top + 16}] $color [string toupper $name]]
+        incr place
+    }
+    lappend parts "</svg>"
+
+    file mkdir [file dirname $path]
+    set file [open $path w]
+    puts $file [join $parts "\n"]
+    close $file
+}
+
+# Command line of the step
+proc ::ladder::predict::main {arguments} {
+    set options {
+        {sizes.arg "build/size/dist_amp.tcl" "sizes file"}
+        {tables.arg "tables" "folder of the characterisation tables"}
+        {corner.arg "tt" "corner of the tables"}
+        {k.arg "0" "coupling factor of every coupled pair"}
+        {out.arg "build/predict" "folder for the curve and the plot"}
+    }
+    array set given [::cmdline::getoptions arguments $options "friar-ladder predict ?options?"]
+    if {[llength $arguments] > 0} {
+        error "predict: unknown argument $arguments"
+    }
+    if {![string is double -strict $given(k)] || $given(k) < 0 || $given(k) >= 1} {
+        error "predict: k = $given(k) must be a number from 0 to under 1"
+    }
+    set sizes [::ladder::check::read_sizes $given(sizes)]
+    set cell [cell_values $sizes $given(tables) $given(corner)]
+    set line [line_values $sizes]
+    dict set line k $given(k)
+    set frequencies [grid]
+
+    set curves [sweep $line $cell $frequencies]
+    set figures [::ladder::sparam::figures $curves]
+    set csv [file join $given(out) $given(corner)_s21.csv]
+    set svg [file join $given(out) $given(corner)_s21.svg]
+    file mkdir $given(out)
+    ::ladder::sparam::write_csv $csv $curves
+    write_svg $svg $curves "Predicted S-parameters of dist_amp, $given(corner), k $given(k)"
+
+    set beyond [expr {[dict get $figures bw_beyond] ? "beyond " : ""}]
+    puts [format "predict: %s, k %g: mid-band S21 %.2f dB, bandwidth %s%.2f GHz, S11 %.1f dB, S22 %.1f dB, least K %.3f" \
+        $given(corner) $given(k) [dict get $figures s21_mid_db] $beyond [dict get $figures bw_3db_ghz] \
+        [dict get $figures s11_max_db] [dict get $figures s22_max_db] [dict get $figures k_min]]
+    set limit [bound $line $cell $frequencies]
+    if {$limit eq ""} {
+        puts "predict: K stays above 1 up to k 0.99"
+    } else {
+        puts [format "predict: stability bound on k %.3f, the least k at which K falls below 1 from 10 MHz to 60 GHz" $limit]
+    }
+    puts "predict: wrote $csv and $svg"
+}

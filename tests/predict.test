@@ -1,0 +1,199 @@
+# Tests of the transmission-matrix prediction
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+package require ladder::predict
+package require ladder::netlist
+package require ladder::sparam
+namespace import ::ladder::matrix::*
+
+set pi [expr {acos(-1.0)}]
+set sizes_path [file join $root build size dist_amp.tcl]
+set tables [file join $root tables]
+
+# Matrix of real entries
+proc real {rows} {
+    lmap row $rows {lmap value $row {list [expr {double($value)}] 0.0}}
+}
+
+# Largest difference between two matrices
+proc difference {a b} {
+    set worst 0.0
+    foreach ra $a rb $b {
+        foreach ea $ra eb $rb {
+            set worst [expr {max($worst, [abs [sub $ea $eb]])}]
+        }
+    }
+    return $worst
+}
+
+# Algebra
+
+set a [real {{1 2 0 0} {0 1 3 0} {0 0 1 4} {5 0 0 1}}]
+set b [real {{1 0 0 1} {0 2 0 0} {1 0 3 0} {0 0 0 1}}]
+
+test product-ab {A B against a hand-worked product} -body {
+    # Row 1 of A B: 1 (1 0 0 1) + 2 (0 2 0 0) = (1 4 0 1), and so on
+    difference [product $a $b] [real {{1 4 0 1} {3 2 9 0} {1 0 3 4} {5 0 0 6}}]
+} -result 0.0
+
+test product-ba {B A against a hand-worked product, which differs from A B} -body {
+    # Row 1 of B A: (1 2 0 0) + (5 0 0 1) = (6 2 0 1), and so on
+    difference [product $b $a] [real {{6 2 0 1} {0 2 6 0} {1 2 3 12} {5 0 0 1}}]
+} -result 0.0
+
+test product-complex {a complex product against a hand-worked one} -body {
+    # (1 + j) (1 - j) = 2 and j j = -1 on the diagonal of a diagonal product
+    set x [list [list {1.0 1.0} {0.0 0.0}] [list {0.0 0.0} {0.0 1.0}]]
+    set y [list [list {1.0 -1.0} {0.0 0.0}] [list {0.0 0.0} {0.0 1.0}]]
+    product $x $y
+} -result {{{2.0 0.0} {0.0 0.0}} {{0.0 0.0} {-1.0 0.0}}}
+
+test inverse-hand {the inverse of A against a hand-worked one} -body {
+    # det A = 1 - 2 3 4 5 = -119, and the cofactors give the adjugate
+    set hand [real {{1 -2 6 -24} {-60 1 -3 12} {20 -40 1 -4} {-5 10 -30 1}}]
+    set hand [lmap row $hand {lmap value $row {scale $value [expr {-1.0 / 119}]}}]
+    expr {[difference [inverse $a] $hand] < 1e-12}
+} -result 1
+
+test inverse-identity {A times its inverse is the identity} -body {
+    expr {[difference [product $a [inverse $a]] [identity 4]] < 1e-12}
+} -result 1
+
+test solve-singular {a singular system fails} -body {
+    solve [real {{1 2} {2 4}}] [list {1.0 0.0} {1.0 0.0}]
+} -returnCodes error -result {matrix: the system is singular}
+
+# Lines
+
+test lossless {ideal cells on lossless lines give n gm Z0 / 2 at low frequency} -body {
+    # Y21 = gm only, the paper's -gm in its own sign, four stages of 34 mS
+    set gm 0.034
+    set cg 200e-15
+    set line [dict create stages 4 z0 50.0 lg [expr {2500 * $cg}] ld [expr {2500 * $cg}] r 0.0 \
+        lg_half [expr {1250 * $cg}] ld_half [expr {1250 * $cg}] r_half 0.0 tap_gate $cg tap_drain $cg k 0.0]
+    set y [list {{0.0 0.0} {0.0 0.0}} [list [list $gm 0.0] {0.0 0.0}]]
+    set omega [expr {2 * $pi * 1e7}]
+    lassign [::ladder::predict::network [::ladder::predict::chain $omega $line $y] 50.0] s11 s12 s21 s22
+    near [abs $s21] [expr {4 * $gm * 50 / 2}] 0.01
+} -result ok
+
+test chain-products {the fast chain equals the product of the element matrices} -body {
+    set sizes [::ladder::check::read_sizes $sizes_path]
+    set cell [::ladder::predict::cell_values $sizes $tables tt]
+    set line [::ladder::predict::line_values $sizes]
+    dict set line k 0.03
+    set omega [expr {2 * $pi * 23e9}]
+    set y [::ladder::predict::cell_y $omega $cell]
+    set fast [::ladder::predict::chain $omega $line $y]
+    set full [::ladder::predict::chain_products $omega $line $y]
+    expr {[difference $fast $full] < 1e-9 * [abs [lindex $full 0 0]]}
+} -result 1
+
+test network-solve {the reduced network solve against a full 4x4 solve} -body {
+    set sizes [::ladder::check::read_sizes $sizes_path]
+    set cell [::ladder::predict::cell_values $sizes $tables tt]
+    set line [::ladder::predict::line_values $sizes]
+    set omega [expr {2 * $pi * 15e9}]
+    set transfer [::ladder::predict::chain $omega $line [::ladder::predict::cell_y $omega $cell]]
+
+    # Right end VD - 50 ID = 0 and VG - 50 IG = 0, left end RD and a 1 V source behind 50 ohm
+    set zero {0.0 0.0}
+    set one {1.0 0.0}
+    set minus {-50.0 0.0}
+    set left_drain [lmap first [lindex $transfer 0] second [lindex $transfer 1] {add $first [scale $second 50.0]}]
+    set left_gate [lmap first [lindex $transfer 2] second [lindex $transfer 3] {add $first [scale $second 50.0]}]
+    set x [solve [list [list $one $minus $zero $zero] [list $zero $zero $one $minus] $left_drain $left_gate] \
+        [list $zero $zero $zero $one]]
+    set s21 [scale [lindex $x 0] 2]
+    lassign [::ladder::predict::network $transfer 50.0] s11 s12 fast s22
+    expr {[abs [sub $s21 $fast]] < 1e-9 * [abs $s21]}
+} -result 1
+
+test gm-equation {the cell's Y21 against Gm of the paper's equation (11) at 1 GHz} -body {
+    # The paper's Gm carries the opposite sign and leaves out gds
+    set sizes [::ladder::check::read_sizes $sizes_path]
+    set cell [::ladder::predict::cell_values $sizes $tables tt]
+    set omega [expr {2 * $pi * 1e9}]
+    set y21 [lindex [::ladder::predict::cell_y $omega $cell] 1 0]
+    set gm [scale [::ladder::predict::gm_equivalent $omega $cell] -1]
+    set phase [expr {abs(atan2([lindex $y21 1], [lindex $y21 0]) - atan2([lindex $gm 1], [lindex $gm 0])) * 180 / $pi}]
+    list [near [abs $y21] [abs $gm] 0.1] [expr {$phase < 5}]
+} -result {ok 1}
+
+# Prediction against ngspice
+
+test ngspice-agreement {the prediction agrees with ngspice within 1.5 dB from 1 GHz to 20 GHz} -body {
+    set sizes [::ladder::check::read_sizes $sizes_path]
+    set folder [file join [temporaryDirectory] agreement]
+    file mkdir $folder
+    set control {"sp lin 77 1e9 20e9" "set wr_singlescale" "set wr_vecnames" "wrdata s.txt S_1_1 S_2_1 S_1_2 S_2_2"}
+    set file [open [file join $folder deck.sp] w]
+    puts $file [::ladder::netlist::ideal $sizes $tables tt [dict create lm 1 k 0.0 control $control]]
+    close $file
+    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    exec sh -c "cd '$folder' && PDK=ihp-sg13g2 ngspice -b deck.sp > run.log 2>&1"
+    set simulated [::ladder::sparam::read_wrdata [file join $folder s.txt] {s11 s21 s12 s22}]
+
+    set cell [::ladder::predict::cell_values $sizes $tables tt]
+    set line [::ladder::predict::line_values $sizes]
+    set predicted [::ladder::predict::sweep $line $cell [dict get $simulated freq]]
+    set worst 0.0
+    foreach a [dict get $simulated s21] b [dict get $predicted s21] {
+        set worst [expr {max($worst, abs([::ladder::sparam::db $a] - [::ladder::sparam::db $b]))}]
+    }
+    expr {$worst <= 1.5 ? "ok" : "$worst dB apart"}
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] agreement]
+} -result ok
+
+test bound-sides {K holds just under the bound and falls just over it} -body {
+    set sizes [::ladder::check::read_sizes $sizes_path]
+    set cell [::ladder::predict::cell_values $sizes $tables tt]
+    set line [::ladder::predict::line_values $sizes]
+    set frequencies [::ladder::predict::grid]
+    set bound [::ladder::predict::bound $line $cell $frequencies]
+    dict set line k [expr {0.95 * $bound}]
+    set under [::ladder::sparam::k_min [::ladder::predict::sweep $line $cell $frequencies]]
+    dict set line k [expr {1.05 * $bound}]
+    set over [::ladder::sparam::k_min [::ladder::predict::sweep $line $cell $frequencies]]
+    list [expr {$under >= 1}] [expr {$over < 1}]
+} -result {1 1}
+
+test bound-slow-hot {the bound is found at slow_hot, where K comes back above 1 at large k} -body {
+    set sizes [::ladder::check::read_sizes $sizes_path]
+    set cell [::ladder::predict::cell_values $sizes $tables slow_hot]
+    set line [::ladder::predict::line_values $sizes]
+    set frequencies [::ladder::predict::grid]
+    dict set line k 0.99
+    set far [::ladder::sparam::k_min [::ladder::predict::sweep $line $cell $frequencies]]
+    set bound [::ladder::predict::bound $line $cell $frequencies]
+    list [expr {$far >= 1}] [expr {$bound ne "" && $bound < 0.1}]
+} -result {1 1}
+
+# Failures
+
+test missing-sizes {a missing sizes file fails} -body {
+    ::ladder::predict::main [list -sizes [file join [temporaryDirectory] none.tcl]]
+} -returnCodes error -match glob -result {check: *none.tcl cannot be read}
+
+test garbled-sizes {a sizes file without the cell fails} -setup {
+    set path [makeFile "# sizes\nspec {z0_ohm 50 stages 4}\nsections {{name s1}}" garbled.tcl]
+} -body {
+    ::ladder::predict::main [list -sizes $path -out [temporaryDirectory]]
+} -cleanup {
+    removeFile garbled.tcl
+} -returnCodes error -match glob -result {*key "m1" not known in dictionary}
+
+test missing-table {a missing table fails} -body {
+    ::ladder::predict::main [list -sizes $sizes_path -tables [file join $root tests cases] -out [temporaryDirectory]]
+} -returnCodes error -match glob -result {tables: *mos_tt_27C.csv is missing}
+
+test unknown-corner {a corner that has no table fails} -body {
+    ::ladder::predict::main [list -sizes $sizes_path -corner nokit -out [temporaryDirectory]]
+} -returnCodes error -result {predict: no corner nokit, expected one of tt slow_hot fast_cold}
+
+test k-range {a k of 1 or more fails} -body {
+    ::ladder::predict::main [list -sizes $sizes_path -k 1.2 -out [temporaryDirectory]]
+} -returnCodes error -result {predict: k = 1.2 must be a number from 0 to under 1}
+
+finish
