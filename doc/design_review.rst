@@ -45,7 +45,7 @@ Findings of the first review
      - high
      - The spirals form two facing rows, the design works with k near 0.05, the fault is planted in the mutual-inductance computation, and K cards are written for every spiral pair above 0.005.
      - The k fault against the stability row, a mutual-inductance test against Grover's expression, the trend study on drawn geometry.
-     - The mutual-inductance tests pass (`make test`, commit 04e234c): two parallel filaments match Grover's closed form, an offset pair matches Neumann's integral, a 45 degree pair matches a sum of short parallel pieces, M changes sign when one spiral is mirrored, and two spirals give the same M in either order. Two Lm spirals 3 um apart, one mirrored, reach k of 0.045. The k fault and the trend study are not run yet.
+     - The mutual-inductance tests pass (`make test`, commit 04e234c): two parallel filaments match Grover's closed form, an offset pair matches Neumann's integral, a 45 degree pair matches a sum of short parallel pieces, M changes sign when one spiral is mirrored, and two spirals give the same M in either order. Two Lm spirals 3 um apart, one mirrored, reach k of 0.045. The trend study on the sized design puts the bound on k at 0.013 at tt and 0.010 at fast_cold, far under k of 0.045 (design review S2). The k fault is not run yet.
    * - R6
      - A voltage check that held every terminal pair to 1.32 V failed M2's drain-to-substrate junction in the nominal design.
      - high
@@ -126,3 +126,9 @@ These come from the sizing step's budgets, which are worked out from the charact
      - The bias must not raise the cell current at fast_cold beyond what the power row allows, for example by a bias that follows the resistor less closely at the cold corner, or the stage count and gain margin must change.
      - The sizing report's power at fast_cold, then the power row.
      - Holds in the sizing budgets (`make size`, commit ec99c18). The bias cell is not built yet.
+   * - S2
+     - The lines of the sized design resonate near their cutoff of about 32 GHz, and there the positive feedback of the coupled pairs drives K below 1 already at k of 0.013 at tt and 0.010 at fast_cold. Side-by-side spirals reach about 0.045 (two Lm spirals 3 um apart), so coupled pairs drawn as the plan intends would make the amplifier unstable.
+     - high
+     - The coupled pairs must be spaced or shielded for k under the bound at every corner, or the lines changed so that K has margin near the cutoff (for example a lower cutoff's resonance damped by the terminations or by loss), before the amplifier is drawn. The sizing step takes the bound from the prediction.
+     - The prediction's bound at each corner, the trend study, then the stability row on the extracted amplifier.
+     - Holds in the prediction and in ngspice on the ideal-line netlist (`make trends`, commit 2e0ae10, least K 0.027 at k 0.0257). The amplifier is not built yet.
