@@ -2,7 +2,7 @@
 
 friar-ladder is a sizing tool for distributed amplifiers on IHP SG13G2, together with the amplifier that it sizes. The amplifier is a four-stage cascode distributed amplifier with a peaking inductor in each gain cell, gate–drain transformer coupling on the first three stages, and an enable driver that switches the drain-line supply for duty-cycled operation. The tool is written in Tcl and drives ngspice, xschem, Magic, KLayout and OpenVAF to write every view of the block.
 
-The project is young. Today it holds the characterisation step of the tool with its tables, the inductor model with its mutual-inductance computation, and the gain cell (schematic, layout, extraction and a Y-parameter bench). The sizing steps of the tool, the bias, the enable driver and the whole amplifier are still to come. The list of what is not built or not met yet is signoff/pending.
+The project is young. Today it holds the tool's characterisation, sizing, invariant check and S21 prediction with the trend study, the inductor model with its mutual-inductance computation, and the gain cell (schematic, layout, extraction and a Y-parameter bench). The generated schematics, the layout of the whole amplifier, the bias, the enable driver and the other views are still to come. The list of what is not built or not met yet is signoff/pending.
 
 ## Getting started
 
@@ -11,7 +11,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, ngspice, xschem, Magic
     make        # the main job: tables, netlists, layouts and extractions from source
     make test   # the tests, ending in a line 'N passed, N failed'
 
-`make size` sizes the amplifier from spec/dist_amp.spec and the tables and prints the sizing report, and `make check` holds the sizes and the gain cell's operating point to the four invariants. `make bench` prints the gain cell's Y-parameters on the schematic and on the extraction. `make signoff` runs `signoff run signoff/dist_amp.toml` on what `make` built. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is not a sign-off.
+`make size` sizes the amplifier from spec/dist_amp.spec and the tables and prints the sizing report, and `make check` holds the sizes and the gain cell's operating point to the four invariants. `make predict` writes the predicted S-parameters of each corner to build/predict/ as CSV and SVG, and `make trends` runs the trend study of study/trends/. `make bench` prints the gain cell's Y-parameters on the schematic and on the extraction. `make signoff` runs `signoff run signoff/dist_amp.toml` on what `make` built. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is not a sign-off.
 
 ## Where things are
 
@@ -27,6 +27,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, ngspice, xschem, Magic
 | magic/ | the Magic layout and extraction scripts and the KLayout script that draws the inductor spirals |
 | benches/ | bench decks and the scripts that run them |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
+| study/ | the PFEED probe and the trend study, each with a short report |
 | tests/ | the tests, run by tests/run, with the project's own inputs in tests/cases/, files drawn by the kit in tests/fixtures/ and planted faults in tests/faults/ |
 | doc/ | the design notes, the inductor model and the design review table |
 
