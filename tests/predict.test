@@ -182,7 +182,7 @@ test garbled-sizes {a sizes file without the cell fails} -setup {
     ::ladder::predict::main [list -sizes $path -out [temporaryDirectory]]
 } -cleanup {
     removeFile garbled.tcl
-} -returnCodes error -match glob -result {*key "m1" not known in dictionary}
+} -returnCodes error -result {predict: the sizes hold no m1}
 
 test missing-table {a missing table fails} -body {
     ::ladder::predict::main [list -sizes $sizes_path -tables [file join $root tests cases] -out [temporaryDirectory]]

@@ -5,23 +5,10 @@ import tempfile
 from pathlib import Path
 
 import klayout.db as db
+from harness import case, tally
 
 ROOT = Path(__file__).resolve().parent.parent
 FINISH = ROOT / "magic" / "finish_gds.py"
-results = []
-
-
-def case(name):
-    def wrap(test):
-        try:
-            test()
-            results.append(True)
-            print(f"pass  {name}")
-        except Exception as error:
-            results.append(False)
-            print(f"FAIL  {name}: {error}")
-        return test
-    return wrap
 
 
 def box(cell, layout, layer, x1, y1, x2, y2):
@@ -137,5 +124,4 @@ def _():
     assert not (work / "garbled_out.gds").exists(), "wrote a target"
 
 
-print(f"{results.count(True)} passed, {results.count(False)} failed")
-sys.exit(0 if all(results) else 1)
+sys.exit(tally())

@@ -8,6 +8,7 @@ import tempfile
 from pathlib import Path
 
 import klayout.db as db
+from harness import case, tally
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "magic"))
@@ -17,20 +18,6 @@ GENERATOR = ROOT / "magic" / "inductor2.py"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 LVS = KIT / "libs.tech/klayout/tech/lvs/run_lvs.py"
 BUILT = {"w": 18, "s": 2.1, "dout": 108}
-results = []
-
-
-def case(name):
-    def wrap(test):
-        try:
-            test()
-            results.append(True)
-            print(f"pass  {name}")
-        except Exception as error:
-            results.append(False)
-            print(f"FAIL  {name}: {error}")
-        return test
-    return wrap
 
 
 def draw(folder, *extra, **sizes):
@@ -159,5 +146,4 @@ def deck_reads_schematic():
     assert int(float(measured["nr_r"])) == int(wanted["nr_r"]), "nr_r"
 
 
-print(f"{results.count(True)} passed, {results.count(False)} failed")
-sys.exit(0 if all(results) else 1)
+sys.exit(tally())

@@ -5,13 +5,6 @@ package require ladder::predict
 namespace eval ::ladder::netlist {
     namespace export ideal
 
-    # Sections of the kit's corner files for each corner
-    variable corners {
-        tt        {mos mos_tt temp 27}
-        slow_hot  {mos mos_ss temp 85}
-        fast_cold {mos mos_ff temp -40}
-    }
-
     # Bias of the study: cascode gate and drain-line supply in V
     variable vcas 1.3
     variable coupling 1e-6
@@ -22,12 +15,8 @@ namespace eval ::ladder::netlist {
 # two see the same circuit. Options: lm (1 keeps Lm, 0 shorts it), k, and the
 # names of the two wrdata files.
 proc ::ladder::netlist::ideal {sizes folder corner options} {
-    variable corners
     variable vcas
     variable coupling
-    if {![dict exists $corners $corner]} {
-        error "netlist: no corner $corner, expected one of [dict keys $corners]"
-    }
     set line [::ladder::predict::line_values $sizes]
     set cell [::ladder::predict::cell_values $sizes $folder $corner]
     set m1 [dict get $sizes m1]
@@ -39,7 +28,7 @@ proc ::ladder::netlist::ideal {sizes folder corner options} {
     set device [format "sg13_lv_nmos w=%gu l=%gu ng=%d" [dict get $m1 w_um] [dict get $m1 l_um] [dict get $m1 ng]]
 
     set lines [list "Ideal-line dist_amp, $corner, Lm [expr {$keep_lm ? "kept" : "shorted"}], k $k" \
-        ".lib cornerMOSlv.lib [dict get $corners $corner mos]" ".temp [dict get $corners $corner temp]" ""]
+        ".lib cornerMOSlv.lib [dict get $budget section]" ".temp [dict get $budget temperature]" ""]
 
     # Supplies and bias
     lappend lines "* Supplies and bias" \

@@ -5,18 +5,12 @@ package require ladder::matrix
 package require ladder::tables
 package require ladder::check
 package require ladder::sparam
+package require ladder::characterise
 
 namespace eval ::ladder::predict {
     namespace export cell_y chain network sweep grid bound main
     namespace import ::ladder::matrix::*
 
-    # Tables and bias of each corner
-    variable tables {tt mos_tt_27C.csv slow_hot mos_ss_85C.csv fast_cold mos_ff_-40C.csv}
-    variable m1_vds 0.6
-    variable m2_vds 1.2
-
-    # Wiring at M1's drain in F, as in the sizing
-    variable midpoint_wiring 26e-15
 }
 
 # Complex helpers on {re im}
@@ -100,20 +94,23 @@ proc ::ladder::predict::gm_equivalent {omega cell} {
 
 # Cell values of one corner from the sizes and the tables
 proc ::ladder::predict::cell_values {sizes folder corner} {
-    variable tables
-    variable m1_vds
-    variable m2_vds
-    variable midpoint_wiring
-    if {![dict exists $tables $corner]} {
-        error "predict: no corner $corner, expected one of [dict keys $tables]"
+    foreach key {m1 m2 lines lm budgets} {
+        if {![dict exists $sizes $key]} {
+            error "predict: the sizes hold no $key"
+        }
     }
-    set table [::ladder::tables::read_table [file join $folder [dict get $tables $corner]]]
+    if {![dict exists $sizes budgets $corner]} {
+        error "predict: no corner $corner, expected one of [dict keys [dict get $sizes budgets]]"
+    }
+    set budget [dict get $sizes budgets $corner]
+    set name [::ladder::characterise::table_name [dict get $budget section] [dict get $budget temperature]]
+    set table [::ladder::tables::read_table [file join $folder $name]]
     set m1 [dict get $sizes m1]
     set width [dict get $m1 w_um]
     set length [dict get $m1 l_um]
-    set density [expr {[dict get $sizes budgets $corner current_ma] * 1e3 / $width}]
-    set one [::ladder::tables::lookup $table $length $m1_vds $density]
-    set two [::ladder::tables::lookup $table $length $m2_vds $density]
+    set density [expr {[dict get $budget current_ma] * 1e3 / $width}]
+    set one [::ladder::tables::lookup $table $length [dict get $m1 vds_v] $density]
+    set two [::ladder::tables::lookup $table $length [dict get $sizes m2 vds_v] $density]
     set lm [dict get $sizes lm spiral]
     set c_lm [expr {[dict get $lm c_ff] * 1e-15 / 2}]
     return [dict create \
@@ -129,7 +126,7 @@ proc ::ladder::predict::cell_values {sizes folder corner} {
         cdd2 [expr {[dict get $two cdd_ff_per_um] * $width * 1e-15}] \
         lm [expr {[dict get $sizes lm lm_ph] * 1e-12}] \
         rm [dict get $lm r_ohm] \
-        c_x [expr {$midpoint_wiring + $c_lm}] \
+        c_x [expr {[dict get $sizes lm midpoint_wiring_ff] * 1e-15 + $c_lm}] \
         c_y $c_lm]
 }
 
@@ -138,7 +135,7 @@ proc ::ladder::predict::line_values {sizes} {
     set lines [dict get $sizes lines]
     set spiral [dict get $lines spiral]
     set half [dict get $lines half_spiral]
-    set wiring 10e-15
+    set wiring [expr {[dict get $lines tap_wiring_ff] * 1e-15}]
     set tap_gate [expr {[dict get $spiral c_ff] * 1e-15 + $wiring}]
     set tap_drain [expr {$tap_gate + [dict get $lines pad_ff] * 1e-15}]
     return [dict create \

@@ -4,6 +4,7 @@ package require cmdline
 package require ladder::spec
 package require ladder::tables
 package require ladder::inductor
+package require ladder::characterise
 
 namespace eval ::ladder::size {
     namespace export size spiral_for main write_sizes
@@ -16,9 +17,9 @@ namespace eval ::ladder::size {
     # An ngspice operating point of a 2 um by 20 um rppd read 11.0% above
     # typical at wcs and 85 C and 10.6% below it at bcs and -40 C.
     variable corners {
-        tt        {table mos_tt_27C.csv   resistor 1.000 supply 1.0}
-        slow_hot  {table mos_ss_85C.csv   resistor 1.110 supply 0.9}
-        fast_cold {table mos_ff_-40C.csv  resistor 0.894 supply 1.1}
+        tt        {section mos_tt temperature 27  resistor 1.000 supply 1.0}
+        slow_hot  {section mos_ss temperature 85  resistor 1.110 supply 0.9}
+        fast_cold {section mos_ff temperature -40 resistor 0.894 supply 1.1}
     }
 
     # Bias of the cascode in the tables
@@ -155,6 +156,11 @@ proc ::ladder::size::design_point {spec table length fingers} {
     error "size: the gate section of $fingers fingers at L $length um did not settle"
 }
 
+# Table of a corner, as the characterisation step names it
+proc ::ladder::size::table_name {setting} {
+    return [::ladder::characterise::table_name [dict get $setting section] [dict get $setting temperature]]
+}
+
 # Size the amplifier from a specification and a folder of tables
 proc ::ladder::size::size {spec folder} {
     variable fc_ratio
@@ -181,7 +187,7 @@ proc ::ladder::size::size {spec folder} {
 
     set tables [dict create]
     dict for {corner setting} $corners {
-        dict set tables $corner [::ladder::tables::read_table [file join $folder [dict get $setting table]]]
+        dict set tables $corner [::ladder::tables::read_table [file join $folder [table_name $setting]]]
     }
     set tt [dict get $tables tt]
     set stages [dict get $spec stages]
@@ -285,6 +291,7 @@ proc ::ladder::size::size {spec folder} {
         set total [expr {$stages * $corner_current + $bias_current}]
         set rd_value [expr {$z0 * [dict get $setting resistor]}]
         dict set budgets $corner [dict create \
+            section [dict get $setting section] temperature [dict get $setting temperature] \
             gm_ms [expr {$gm * 1e3}] \
             current_ma [expr {$corner_current * 1e3}] \
             vgs_v [dict get $corner_point vgs_v] \
@@ -303,11 +310,12 @@ proc ::ladder::size::size {spec folder} {
             cin_ff [expr {$cin * 1e15}]] \
         m2 [dict create model sg13_lv_nmos l_um $length w_um $width ng $fingers vds_v $m2_vds \
             cdd_ff [expr {$cd_cell * 1e15}]] \
-        lines [dict create z0_ohm $z0 cg_ff [expr {$cg * 1e15}] cd_ff [expr {$cd * 1e15}] \
+        lines [dict create z0_ohm $z0 tap_wiring_ff [expr {$tap_wiring * 1e15}] cg_ff [expr {$cg * 1e15}] cd_ff [expr {$cd * 1e15}] \
             lg_ph [expr {$lg * 1e12}] ld_ph [expr {$ld * 1e12}] pad_ff [expr {$pad * 1e15}] pad_side_um $pad_side \
             spiral [spiral_record $spiral] half_spiral [spiral_record $half]] \
         sections [sections $stages $lg $cg $ld $cd] \
         lm [dict create lm_ph [expr {$lm * 1e12}] c_mid_ff [expr {$c_mid * 1e15}] \
+            midpoint_wiring_ff [expr {$midpoint_wiring * 1e15}] \
             f_res_ghz [expr {$fc_min / 1e9}] spiral [spiral_record $lm_spiral]] \
         feed [dict create rd_ohm $z0 rd_current_ma [expr {$rd_current * 1e3}] rd_width_um $rd_width \
             pfeed_current_ma [expr {$pfeed_current * 1e3}] pfeed_share [expr {$pfeed_current / $cells}]] \

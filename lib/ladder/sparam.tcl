@@ -1,5 +1,7 @@
 # S-parameter curves and figures
 
+package require ladder::matrix
+
 namespace eval ::ladder::sparam {
     namespace export read_wrdata db rollett s21_mid bandwidth s11_max s22_max k_min \
         group_delay gd_ripple figures write_csv
@@ -18,22 +20,6 @@ namespace eval ::ladder::sparam {
     # Widen every band by one part in 1e9, so a grid point that was meant to
     # lie on an edge but picked up rounding in a sum of steps is still counted.
     variable edge 1e-9
-}
-
-# Complex helpers on {re im}
-proc ::ladder::sparam::multiply {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
-}
-
-proc ::ladder::sparam::subtract {a b} {
-    list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]
-}
-
-proc ::ladder::sparam::magnitude {value} {
-    lassign $value re im
-    expr {hypot($re, $im)}
 }
 
 # Test for a finite decimal number
@@ -162,7 +148,7 @@ proc ::ladder::sparam::db {value} {
     if {[llength $value] == 1} {
         lappend value 0.0
     }
-    set size [magnitude $value]
+    set size [::ladder::matrix::abs $value]
     if {$size == 0} {
         error "sparam: the magnitude is zero, so it has no value in dB"
     }
@@ -171,12 +157,12 @@ proc ::ladder::sparam::db {value} {
 
 # Rollett stability factor K
 proc ::ladder::sparam::rollett {s11 s12 s21 s22} {
-    set loop [magnitude [multiply $s12 $s21]]
+    set loop [::ladder::matrix::abs [::ladder::matrix::mul $s12 $s21]]
     if {$loop == 0} {
         error "sparam: S12 S21 is zero, so Rollett K is undefined"
     }
-    set delta [subtract [multiply $s11 $s22] [multiply $s12 $s21]]
-    expr {(1 - [magnitude $s11] ** 2 - [magnitude $s22] ** 2 + [magnitude $delta] ** 2) / (2 * $loop)}
+    set delta [::ladder::matrix::sub [::ladder::matrix::mul $s11 $s22] [::ladder::matrix::mul $s12 $s21]]
+    expr {(1 - [::ladder::matrix::abs $s11] ** 2 - [::ladder::matrix::abs $s22] ** 2 + [::ladder::matrix::abs $delta] ** 2) / (2 * $loop)}
 }
 
 # Check the curves that a figure needs
@@ -238,7 +224,7 @@ proc ::ladder::sparam::s21_mid {curves} {
     set values [dict get $curves s21]
     set least ""
     foreach index [band $curves {*}$mid_band s21_mid] {
-        set size [magnitude [lindex $values $index]]
+        set size [::ladder::matrix::abs [lindex $values $index]]
         if {$least eq "" || $size < $least} {
             set least $size
         }
@@ -279,7 +265,7 @@ proc ::ladder::sparam::peak {curves name} {
     set values [dict get $curves $name]
     set greatest ""
     foreach index [band $curves {*}$match_band ${name}_max] {
-        set size [magnitude [lindex $values $index]]
+        set size [::ladder::matrix::abs [lindex $values $index]]
         if {$greatest eq "" || $size > $greatest} {
             set greatest $size
         }
