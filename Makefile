@@ -24,6 +24,7 @@ build/tables/.done: bin/friar-ladder lib/ladder/characterise.tcl
 
 # Size the amplifier from the specification and the committed tables
 size: build/size/dist_amp.tcl
+	@cat build/size/dist_amp.report
 
 build/size/dist_amp.tcl: spec/dist_amp.spec tables/*.csv bin/friar-ladder lib/ladder/*.tcl
 	tclsh bin/friar-ladder size -spec spec/dist_amp.spec -tables tables -out $@
@@ -44,7 +45,7 @@ build/op/gain_cell_tt.txt: benches/gain_cell_op.sp netlist/gain_cell.spice model
 CORNERS := tt slow_hot fast_cold
 predict: $(foreach corner,$(CORNERS),build/predict/$(corner)_s21.csv)
 
-build/predict/%_s21.csv: build/size/dist_amp.tcl lib/ladder/predict.tcl lib/ladder/sparam.tcl
+build/predict/%_s21.csv: build/size/dist_amp.tcl lib/ladder/*.tcl
 	tclsh bin/friar-ladder predict -sizes build/size/dist_amp.tcl -tables tables -corner $* -out build/predict
 
 # Run the trend study on the ideal-line netlist

@@ -50,8 +50,59 @@ proc run_view {view netlist} {
     return $figures
 }
 
+# Frequency of each figure, from the ac analysis that the deck runs before it
+# The headers are read from the deck rather than typed here, so they cannot
+# drift from the frequencies that the figures are measured at.
+proc figure_frequencies {deck} {
+    global names
+    set file [open $deck]
+    set text [read $file]
+    close $file
+    set analysis ""
+    set frequencies [dict create]
+    foreach line [split $text "\n"] {
+        set line [string trim $line]
+        if {$line eq "op"} {
+            set analysis op
+        } elseif {[regexp {^ac\s+lin\s+1\s+(\S+)\s+(\S+)$} $line -> start stop]} {
+            if {$start ne $stop} {
+                error "gain_cell_y: $deck runs ac from $start to $stop, and a figure needs one frequency"
+            }
+            set analysis [format %gG [expr {$start / 1e9}]]
+        } elseif {[regexp {^ac\s} $line]} {
+            error "gain_cell_y: $deck runs '$line', and a figure needs an ac lin 1 at one frequency"
+        } elseif {[regexp {^let\s+(\w+)\s*=} $line -> name] && $name in $names} {
+            if {$analysis eq ""} {
+                error "gain_cell_y: $deck takes $name before any analysis"
+            }
+            dict set frequencies $name $analysis
+        }
+    }
+    foreach name $names {
+        if {![dict exists $frequencies $name]} {
+            error "gain_cell_y: $deck does not take the figure $name"
+        }
+    }
+    return $frequencies
+}
+
+# Label a header with its frequency, leaving the operating point bare
+proc header {frequencies name quantity unit} {
+    set frequency [dict get $frequencies $name]
+    if {$frequency eq "op"} {
+        return "$quantity $unit"
+    }
+    return "$quantity $frequency $unit"
+}
+
 # Print a table of every view
-puts [format "%-10s %8s %14s %10s %10s %10s" view "ID mA" "Y21 0.1G mS" "Cin fF" "Y21 mS" "Y21 deg"]
+if {[catch {figure_frequencies [file join $root benches gain_cell_y.sp]} frequencies]} {
+    puts stderr $frequencies
+    exit 1
+}
+puts [format "%-10s %8s %14s %14s %14s %14s" view [header $frequencies id_ma ID mA] \
+    [header $frequencies y21_low_ms Y21 mS] [header $frequencies cin_ff Cin fF] \
+    [header $frequencies y21_ms Y21 mS] [header $frequencies y21_deg Y21 deg]]
 foreach view $asked {
     if {![dict exists $views $view]} {
         puts stderr "gain_cell_y: unknown view $view, expected one of [dict keys $views]"
@@ -62,6 +113,6 @@ foreach view $asked {
         exit 1
     }
     dict with figures {
-        puts [format "%-10s %8.2f %14.2f %10.1f %10.2f %10.1f" $view $id_ma $y21_low_ms $cin_ff $y21_ms $y21_deg]
+        puts [format "%-10s %8.2f %14.2f %14.1f %14.2f %14.1f" $view $id_ma $y21_low_ms $cin_ff $y21_ms $y21_deg]
     }
 }

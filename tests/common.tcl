@@ -20,12 +20,59 @@ file mkdir $scratch
 configure -tmpdir $scratch
 package require ladder::inductor
 
+# Read the suite's listed misses
+proc read_misses {path suite} {
+    set misses [dict create]
+    if {![file exists $path]} {
+        return $misses
+    }
+    set file [open $path]
+    foreach line [split [read $file] "\n"] {
+        if {[regexp {^\s*(#|$)} $line]} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+(\S+)\s+(.+)$} $line -> listed name reason]} {
+            error "$path: cannot read '$line', expected a suite, a test and a reason"
+        }
+        if {$listed eq $suite} {
+            dict set misses $name $reason
+        }
+    }
+    close $file
+    return $misses
+}
+if {![info exists ::env(MISSES)]} {
+    set ::env(MISSES) [file join $root tests misses]
+}
+set misses [read_misses $::env(MISSES) [file tail $argv0]]
+set missed 0
+
+# Count a listed case that fails as a miss, and a listed case that passes as a failure
+rename test {}
+proc test {name args} {
+    global misses missed
+    if {![dict exists $misses $name]} {
+        return [uplevel 1 [list ::tcltest::test $name {*}$args]]
+    }
+    set before $::tcltest::numTests(Failed)
+    uplevel 1 [list ::tcltest::test $name {*}$args]
+    if {$::tcltest::numTests(Failed) > $before} {
+        incr ::tcltest::numTests(Failed) -1
+        incr missed
+        puts "MISS $name (listed: [dict get $misses $name])"
+    } else {
+        incr ::tcltest::numTests(Failed)
+        puts "==== $name passes but is listed in tests/misses; remove its line"
+    }
+}
+
 # Print the tally that tests/run adds up, then leave
 proc finish {} {
+    global missed
     set passed $::tcltest::numTests(Passed)
     set failed $::tcltest::numTests(Failed)
     cleanupTests
-    puts "$passed passed, $failed failed"
+    puts "$passed passed, $failed failed, $missed listed misses"
     exit [expr {$failed > 0}]
 }
 

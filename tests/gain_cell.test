@@ -46,8 +46,8 @@ test bench-schematic {the bench prints every figure for the schematic} -body {
     set output [exec tclsh $bench schematic]
     regexp -line {^schematic +(\S+) +(\S+) +(\S+) +(\S+) +(\S+)$} $output -> current y21_low cin y21 phase
     list [expr {$current > 3 && $current < 5}] [expr {$cin > 100 && $cin < 300}] [expr {$y21 > 20 && $y21 < 45}] \
-        [expr {$phase < 0 && $phase > -90}]
-} -result {1 1 1 1}
+        [expr {$phase < 0 && $phase > -90}] [regexp -inline -all {(?:Y21|Cin) \S+} [lindex [split $output "\n"] 0]]
+} -result {1 1 1 1 {{Y21 0.1G} {Cin 1G} {Y21 10G} {Y21 10G}}}
 
 test bench-step {the bench's Cin and low-frequency Y21 against a step response} -body {
     # A 10 mV step on G gives the gate charge and the drain current step

@@ -122,7 +122,9 @@ test gm-equation {the cell's Y21 against Gm of the paper's equation (11) at 1 GH
 
 # Prediction against ngspice
 
-test ngspice-agreement {the prediction agrees with ngspice within 1.5 dB from 1 GHz to 20 GHz} -body {
+# Simulate the case with Lm and no coupling, and find the widest S21 gap from 1 GHz to 20 GHz
+proc agreement {} {
+    global sizes_path tables
     set sizes [::ladder::check::read_sizes $sizes_path]
     set folder [file join [temporaryDirectory] agreement]
     file mkdir $folder
@@ -133,6 +135,7 @@ test ngspice-agreement {the prediction agrees with ngspice within 1.5 dB from 1 
     file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
     exec sh -c "cd '$folder' && PDK=ihp-sg13g2 ngspice -b deck.sp > run.log 2>&1"
     set simulated [::ladder::sparam::read_wrdata [file join $folder s.txt] {s11 s21 s12 s22}]
+    file delete -force $folder
 
     set cell [::ladder::predict::cell_values $sizes $tables tt]
     set line [::ladder::predict::line_values $sizes]
@@ -141,9 +144,19 @@ test ngspice-agreement {the prediction agrees with ngspice within 1.5 dB from 1 
     foreach a [dict get $simulated s21] b [dict get $predicted s21] {
         set worst [expr {max($worst, abs([::ladder::sparam::db $a] - [::ladder::sparam::db $b]))}]
     }
-    expr {$worst <= 1.5 ? "ok" : "$worst dB apart"}
-} -cleanup {
-    file delete -force [file join [temporaryDirectory] agreement]
+    return $worst
+}
+puts "predict.test: running the ideal-line netlist through ngspice"
+set gap [agreement]
+puts [format "predict.test: the widest S21 gap from 1 GHz to 20 GHz is %.3f dB" $gap]
+
+test ngspice-agreement {the prediction agrees with ngspice within 1.5 dB from 1 GHz to 20 GHz} -body {
+    expr {$gap <= 1.5 ? "ok" : "$gap dB apart"}
+} -result ok
+
+# Hold the figure that the prediction notes give, 0.16 dB
+test ngspice-agreement-documented {the prediction lies within 0.3 dB of ngspice, as documented} -body {
+    expr {$gap <= 0.3 ? "ok" : "$gap dB apart"}
 } -result ok
 
 test bound-sides {K holds just under the bound and falls just over it} -body {
@@ -192,8 +205,139 @@ test unknown-corner {a corner that has no table fails} -body {
     ::ladder::predict::main [list -sizes $sizes_path -corner nokit -out [temporaryDirectory]]
 } -returnCodes error -result {predict: no corner nokit, expected one of tt slow_hot fast_cold}
 
-test k-range {a k of 1 or more fails} -body {
-    ::ladder::predict::main [list -sizes $sizes_path -k 1.2 -out [temporaryDirectory]]
-} -returnCodes error -result {predict: k = 1.2 must be a number from 0 to under 1}
+foreach {value outcome} {
+    1.2    refused
+    1      refused
+    0.999  taken
+    0      taken
+    -0.999 taken
+    -1     refused
+    NaN    refused
+    0x1    refused
+    half   refused
+} {
+    test k-$value "predict -k $value is $outcome" -body {
+        set folder [file join [temporaryDirectory] k]
+        if {[catch {::ladder::predict::main [list -sizes $sizes_path -k $value -out $folder]} message]} {
+            set message
+        } else {
+            file exists [file join $folder tt_s21.csv]
+        }
+    } -cleanup {
+        file delete -force [file join [temporaryDirectory] k]
+    } -output * -match glob -result [expr {$outcome eq "taken" ? 1 : "predict: k = $value must be a decimal number between -1 and 1"}]
+}
+
+# Plots
+
+# Read a file whole
+proc slurp {path} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    return $text
+}
+
+# Points of one curve in a plot, as a list of x y pairs
+proc curve_points {text name source} {
+    if {![regexp "<polyline class=\"curve\" data-name=\"$name\" data-source=\"$source\"\[^>\]* points=\"(\[^\"\]*)\"" \
+            $text -> points]} {
+        error "no $name curve of $source in the plot"
+    }
+    lmap point $points {split $point ,}
+}
+
+# Small curves whose K is 2.6, 1 and 5.05, from S12 S21 of 0.2, 1 and 0.1
+# S11 and S22 are held at -120 dB rather than zero, which has no value in dB.
+proc small_curves {} {
+    dict create freq {1e8 1e9 1e10} s11 {{1e-6 0.0} {1e-6 0.0} {1e-6 0.0}} s22 {{1e-6 0.0} {1e-6 0.0} {1e-6 0.0}} \
+        s21 {{2.0 0.0} {2.0 0.0} {2.0 0.0}} s12 {{0.1 0.0} {0.5 0.0} {0.05 0.0}}
+}
+
+test plot-columns {the plot's columns hold S21 in dB and Rollett K} -body {
+    set columns [::ladder::predict::plot_columns [small_curves]]
+    list [near [lindex [dict get $columns s21_db] 0] [expr {20 * log10(2)}] 1e-9] \
+        {*}[lmap found [dict get $columns k] wanted {2.6 1.0 5.05} {near $found $wanted 1e-9}]
+} -result {ok ok ok ok}
+
+test plot-k-curve {the plot draws K on its own axis, through the K = 1 line where K is 1} -setup {
+    set path [file join [temporaryDirectory] small.svg]
+    file delete $path
+} -body {
+    puts "predict.test: writing $path"
+    ::ladder::predict::write_svg $path [list prediction [::ladder::predict::plot_columns [small_curves]]] "small curves"
+    set text [slurp $path]
+    set points [curve_points $text k prediction]
+    regexp {<g class="axis-k">.*?</g>} $text axis
+    regexp {<line class="k-one" x1="[^"]*" y1="([^"]*)"} $axis -> unity
+    regexp {<rect x="[^"]*" y="([^"]*)" width="[^"]*" height="([^"]*)"} $axis -> axis_top axis_height
+    set inside 1
+    foreach point $points {
+        set y [lindex $point 1]
+        set inside [expr {$inside && $y >= $axis_top && $y <= $axis_top + $axis_height}]
+    }
+    list [llength $points] [string match {*>Rollett K<*} $axis] [expr {abs([lindex $points 1 1] - $unity) < 0.05}] \
+        [expr {[lindex $points 2 1] < $unity && [lindex $points 0 1] < $unity}] $inside \
+        [llength [curve_points $text s21_db prediction]] [string match {*>K</text>*} $text]
+} -cleanup {
+    file delete $path
+} -result {3 1 1 1 1 3 1}
+
+test plot-two-sources {the trend study's plot names both sources in its legend and dashes one} -setup {
+    set path [file join [temporaryDirectory] sources.svg]
+    file delete $path
+} -body {
+    set columns [::ladder::predict::plot_columns [small_curves]]
+    ::ladder::predict::write_svg $path [list ngspice $columns prediction $columns] "two sources" s21_db
+    set text [slurp $path]
+    set legend {}
+    foreach label {"S21 ngspice" "K ngspice" "S21 prediction" "K prediction"} {
+        lappend legend [string match "*>$label</text>*" $text]
+    }
+    regexp {data-name="k" data-source="ngspice"[^>]*>} $text solid
+    regexp {data-name="k" data-source="prediction"[^>]*>} $text dashed
+    list {*}$legend [string match *dasharray* $solid] [string match *dasharray* $dashed] \
+        [regexp {data-name="s11_db"} $text]
+} -cleanup {
+    file delete $path
+} -result {1 1 1 1 0 1 0}
+
+test plot-predict {the predict step's plot holds K at every grid point} -body {
+    set folder [file join [temporaryDirectory] plot]
+    puts "predict.test: running predict into $folder"
+    ::ladder::predict::main [list -sizes $sizes_path -tables $tables -corner tt -out $folder]
+    set text [slurp [file join $folder tt_s21.svg]]
+    list [llength [curve_points $text k prediction]] [llength [::ladder::predict::grid]] \
+        [regexp {<g class="axis-k">} $text] [regexp {<line class="k-one"} $text]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] plot]
+} -result {277 277 1 1}
+
+test plot-missing-k {a plot without a K column fails and writes nothing} -setup {
+    set path [file join [temporaryDirectory] missing.svg]
+    file delete $path
+} -body {
+    set columns [dict remove [::ladder::predict::plot_columns [small_curves]] k]
+    list [catch {::ladder::predict::write_svg $path [list prediction $columns] "no K"} message] $message [file exists $path]
+} -match glob -result {1 {predict: the prediction curves have no k column, so *missing.svg cannot be drawn} 0}
+
+test plot-garbled-k {a plot whose K column is not numbers fails and writes nothing} -setup {
+    set path [file join [temporaryDirectory] garbled.svg]
+    file delete $path
+} -body {
+    set columns [::ladder::predict::plot_columns [small_curves]]
+    dict set columns k {2.6 nan 5.05}
+    list [catch {::ladder::predict::write_svg $path [list prediction $columns] "garbled K"} message] $message [file exists $path]
+} -result {1 {predict: the prediction column k holds nan, which is not a number} 0}
+
+test plot-short-k {a K column shorter than the frequencies fails} -body {
+    set columns [::ladder::predict::plot_columns [small_curves]]
+    dict set columns k {2.6 1.0}
+    ::ladder::predict::write_svg [file join [temporaryDirectory] short.svg] [list prediction $columns] "short K"
+} -returnCodes error -result {predict: the prediction column k holds 2 points and freq_hz holds 3}
+
+test plot-no-s12 {curves without S12 cannot give K and fail} -body {
+    ::ladder::predict::plot_columns [dict remove [small_curves] s12]
+} -returnCodes error -result {sparam: the curves have no s12}
 
 finish

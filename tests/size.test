@@ -18,18 +18,61 @@ test spec-committed {the committed specification is read} -body {
 
 foreach {name message} {
     unknown_key.spec  {unknown_key.spec:14: unknown key gain_db}
-    missing_key.spec  {missing_key.spec:13: z0_ohm is missing}
-    not_number.spec   {not_number.spec:12: power_mw = forty is not a number}
+    missing_key.spec  {missing_key.spec: z0_ohm is missing}
+    not_number.spec   {not_number.spec:12: power_mw = forty is not a plain decimal number}
     out_of_range.spec {out_of_range.spec:10: vdrain_v = 5.0 is outside 1.5 to 3.3}
     one_stage.spec    {one_stage.spec:4: stages = 1 is not supported, the tool sizes 2 to 8 stages}
     nine_stages.spec  {nine_stages.spec:4: stages = 9 is not supported, the tool sizes 2 to 8 stages}
     half_stage.spec   {half_stage.spec:4: stages = 4.5 is not a whole number}
     two_values.spec   {two_values.spec:7: expected a key and one value, got 'z0_ohm          50 60'}
-    empty.spec        {empty.spec:1: the file holds no keys}
+    empty.spec        {empty.spec: the file holds no keys}
+    twice.spec        {twice.spec:13: power_mw is given twice}
+    nan.spec          {nan.spec:5: bandwidth_ghz = NaN is not a plain decimal number}
+    inf.spec          {inf.spec:12: power_mw = Inf is not a plain decimal number}
+    octal.spec        {octal.spec:4: stages = 010 is not a plain decimal number}
+    hex.spec          {hex.spec:4: stages = 0x4 is not a plain decimal number}
 } {
     test spec-[file rootname $name] "the reader refuses $name with its line" -body {
         ::ladder::spec::read_spec [file join $cases $name]
     } -returnCodes error -match glob -result "*$message"
+}
+
+# Write the committed specification with one value replaced
+proc spec_with {key value} {
+    global root
+    set file [open [file join $root spec dist_amp.spec]]
+    set text [read $file]
+    close $file
+    regsub -line "^$key\\s+\\S+" $text "$key $value" text
+    set path [file join [temporaryDirectory] specs $key.spec]
+    file mkdir [file dirname $path]
+    set file [open $path w]
+    puts -nonewline $file $text
+    close $file
+    return $path
+}
+
+# Every key at both edges of its range, and just past each
+foreach {key low high below above} {
+    stages          2    8    1       9
+    bandwidth_ghz   1    60   0.999   60.001
+    s21_mid_db      0    30   -0.001  30.001
+    z0_ohm          25   100  24.999  100.001
+    vdrain_v        1.5  3.3  1.499   3.301
+    vdd_v           1.0  1.5  0.999   1.501
+    power_mw        1    500  0.999   500.001
+    wake_ns         1    1000 0.999   1000.001
+} {
+    test spec-$key-edges "$key is read at $low and at $high" -body {
+        list [dict get [::ladder::spec::read_spec [spec_with $key $low]] $key] \
+            [dict get [::ladder::spec::read_spec [spec_with $key $high]] $key]
+    } -result [list $low $high]
+
+    foreach value [list $below $above] {
+        test spec-$key-past-$value "$key = $value is refused" -body {
+            ::ladder::spec::read_spec [spec_with $key $value]
+        } -returnCodes error -match glob -result "*$key.spec:*: $key = $value *"
+    }
 }
 
 test spec-missing-file {a missing specification fails} -body {
@@ -125,15 +168,121 @@ test stages-2 {two stages cannot reach the mid-band row, and the step says why} 
     ::ladder::size::size [dict replace $spec stages 2] [file join $root tables]
 } -returnCodes error -match glob -result {size: * cannot give * mS in *mos_ss_85C.csv}
 
+# Print the report of a sizing with its power row replaced
+proc report_with {power} {
+    global sizes
+    set copy $sizes
+    dict set copy spec power_mw $power
+    ::ladder::size::report $copy
+}
+
+# Name the corners that a report marks
+proc marked {report} {
+    regexp -all -inline -line {(?:OVER|UNDER) \S+ at \S+} $report
+}
+
 test report-over {the report names the corner over the power row} -body {
     ::ladder::size::report $sizes
-} -match glob -output {*OVER power at fast_cold is 44.1 mW, above the 40 mW row*}
+} -match glob -result {*OVER power at fast_cold is 44.1 mW, above the 40 mW row*}
 
-test report-within {with a 50 mW row the report names no corner} -body {
+test report-under {a row just above the budget's gain at slow_hot marks that corner alone} -body {
     set copy $sizes
     dict set copy spec power_mw 50
-    ::ladder::size::report $copy
-} -match regexp -output {^(?:(?!OVER)[^\n]*\n)*$}
+    dict set copy spec s21_mid_db [expr {[dict get $sizes budgets slow_hot gain_db] + 0.001}]
+    marked [::ladder::size::report $copy]
+} -result {{UNDER S21 at slow_hot}}
+
+test report-within {with a 50 mW row the report marks no corner} -body {
+    marked [report_with 50]
+} -result {}
+
+test report-marked {with the budget's own fast_cold power as the row the report still passes it, just under it marks it} -body {
+    set power [dict get $sizes budgets fast_cold power_mw]
+    list [marked [report_with $power]] [marked [report_with [expr {$power * 0.999}]]]
+} -result {{} {{OVER power at fast_cold}}}
+
+test report-marked-copy {the pattern of report-within finds a corner marked in a copy of the report} -body {
+    set report [report_with 50]
+    regsub {size: tt } $report "size: UNDER S21 at tt is 7.90 dB, below the 8 dB row\nsize: tt " report
+    marked $report
+} -result {{UNDER S21 at tt}}
+
+# Command line
+
+foreach step {characterise size check predict} {
+    test help-$step "$step -help prints the usage with the program named once and exits 0" -body {
+        set text [exec tclsh [file join $root bin friar-ladder] $step -help]
+        list [regexp -all {friar-ladder} $text] [string match "friar-ladder $step ?options?*" $text]
+    } -result {1 1}
+}
+
+test unknown-option {an unknown option exits 2 and names it} -body {
+    list [catch {exec tclsh [file join $root bin friar-ladder] size -bogus} message options] \
+        [lindex [dict get $options -errorcode] end] [string match "*unknown option in '-bogus'*" $message]
+} -result {1 2 1}
+
+test report-file {the step writes the report beside the sizes} -body {
+    set out [file join [temporaryDirectory] cli dist_amp.tcl]
+    exec tclsh [file join $root bin friar-ladder] size -spec [file join $root spec dist_amp.spec] \
+        -tables [file join $root tables] -out $out
+    set file [open [file join [temporaryDirectory] cli dist_amp.report]]
+    set text [read $file]
+    close $file
+    list [string match "# Generated by*" $text] [marked $text]
+} -result {1 {{OVER power at fast_cold}}}
+
+# Candidates in both orders
+
+# At 10 GHz every length sizes, at 3.47, 4.43 and 7.88 mA
+set slower [dict replace $spec bandwidth_ghz 10]
+
+test lengths-order {the least current is picked whichever length comes first} -body {
+    set found {}
+    foreach lengths {{0.13 0.2 0.3} {0.3 0.2 0.13} {0.2 0.13 0.3}} {
+        set other [::ladder::size::size $slower [file join $root tables] $lengths]
+        lappend found [dict get $other m1 l_um] [format %.2f [dict get $other m1 current_ma]]
+    }
+    set found
+} -result {0.13 3.47 0.13 3.47 0.13 3.47}
+
+test lengths-each {each other length alone takes more current than the pick} -body {
+    set found {}
+    foreach length {0.2 0.3} {
+        lappend found [format %.2f [dict get [::ladder::size::size $slower [file join $root tables] $length] m1 current_ma]]
+    }
+    set found
+} -result {4.43 7.88}
+
+test spiral-widths-order {the least outer width is picked whichever strip width comes first} -body {
+    set forward [::ladder::size::spiral_for 494e-12 3 {14 10 12}]
+    set backward [::ladder::size::spiral_for 494e-12 3 {12 10 14}]
+    set widths {}
+    foreach width {10 12 14} {
+        lappend widths [format %.1f [dict get [::ladder::size::spiral_for 494e-12 3 $width] dout]]
+    }
+    list [expr {$forward eq $backward}] [dict get $forward w] $widths
+} -result {1 10.0 {91.8 114.9 123.1}}
+
+# Specifications across the ranges either size or are refused for a physical reason
+foreach {stages target outcome} {
+    2  20  {*cannot give * mS in *}
+    2  25  {*no M1 in * holds the gate section under 165 fF}
+    3  10  sized
+    4  25  sized
+    6  15  sized
+    6  40  {*no spiral * which Lm needs to resonate the midpoint at 60.0 GHz}
+    8  15  sized
+} {
+    test sweep-$stages-$target "$stages stages at $target GHz: $outcome" -body {
+        set case [dict replace $spec stages $stages bandwidth_ghz $target]
+        if {[catch {::ladder::size::size $case [file join $root tables]} other]} {
+            set other
+        } else {
+            list sized [near [dict get $other budgets slow_hot gain_db] 8.5 1e-6] \
+                [expr {[dict get $other lines cg_ff] <= [dict get $other targets cg_max_ff]}]
+        }
+    } -match glob -result [expr {$outcome eq "sized" ? "sized ok 1" : $outcome}]
+}
 
 test tables-missing {a missing table stops the sizing} -body {
     ::ladder::size::size $spec [file join $root tests cases]
@@ -157,4 +306,5 @@ test write-read {the sizes file reads back as the same dictionary} -body {
     file delete [file join [temporaryDirectory] sizes.tcl]
 } -result 1
 
+file delete -force [file join [temporaryDirectory] specs] [file join [temporaryDirectory] cli]
 finish

@@ -102,6 +102,20 @@ test rollett-zero {K fails when S12 S21 is zero} -body {
 
 set frequencies [grid 0.5e9 0.5e9 130]
 
+# Make a grid with points on, 1 ppm above and 1 ppm below 10 MHz and 1 GHz
+set low_grid [list 5e6 [expr {10e6 * (1 - 1e-6)}] 10e6 [expr {10e6 * (1 + 1e-6)}] 0.5e9 \
+    [expr {1e9 * (1 - 1e-6)}] 1e9 [expr {1e9 * (1 + 1e-6)}] 2e9 5e9 10e9 15e9 20e9 30e9 60e9]
+
+# Index of a frequency on the low-edge grid
+proc point {hz} {
+    global low_grid
+    set index [lsearch -exact -real $low_grid $hz]
+    if {$index < 0} {
+        error "$hz Hz is not on the low-edge grid"
+    }
+    return $index
+}
+
 test mid-dips {the least of two unequal dips is taken in either order} -body {
     set curves [put [flat $frequencies] s21 [at 0.5] 0]
     set curves [put $curves s21 [at 12] 5]
@@ -114,6 +128,18 @@ test mid-ends {dips at 1 GHz and 10 GHz are counted} -body {
     list [near [s21_mid [put [flat $frequencies] s21 [at 1] 8]] 8 1e-12] \
         [near [s21_mid [put [flat $frequencies] s21 [at 10] 8]] 8 1e-12]
 } -result {ok ok}
+
+test mid-low-edge {a dip exactly at 1 GHz is counted} -body {
+    near [s21_mid [put [flat $low_grid] s21 [point 1e9] 8]] 8 1e-12
+} -result ok
+
+test mid-low-inside {a dip 1 ppm above 1 GHz is counted} -body {
+    near [s21_mid [put [flat $low_grid] s21 [point [expr {1e9 * (1 + 1e-6)}]] 8]] 8 1e-12
+} -result ok
+
+test mid-low-outside {a dip 1 ppm below 1 GHz is not counted} -body {
+    near [s21_mid [put [flat $low_grid] s21 [point [expr {1e9 * (1 - 1e-6)}]] 8]] 10 1e-12
+} -result ok
 
 # Bandwidth
 
@@ -162,6 +188,49 @@ test s22-edge {S22 at 20 GHz is counted and at 20.5 GHz is not} -body {
         [near [s22_max [put [flat $frequencies] s22 [at 20.5] -5]] -20 1e-12]
 } -result {ok ok}
 
+test s11-two {the greater of two unequal S11 peaks is taken in either order} -body {
+    set first [put [put [flat $frequencies] s11 [at 3] -8] s11 [at 15] -12]
+    set second [put [put [flat $frequencies] s11 [at 3] -12] s11 [at 15] -8]
+    list [near [s11_max $first] -8 1e-12] [near [s11_max $second] -8 1e-12]
+} -result {ok ok}
+
+test s22-two {the greater of two unequal S22 peaks is taken in either order} -body {
+    set first [put [put [flat $frequencies] s22 [at 3] -8] s22 [at 15] -12]
+    set second [put [put [flat $frequencies] s22 [at 3] -12] s22 [at 15] -8]
+    list [near [s22_max $first] -8 1e-12] [near [s22_max $second] -8 1e-12]
+} -result {ok ok}
+
+test s11-low-edge {S11 exactly at 1 GHz is counted} -body {
+    near [s11_max [put [flat $low_grid] s11 [point 1e9] -5]] -5 1e-12
+} -result ok
+
+test s11-low-inside {S11 1 ppm above 1 GHz is counted} -body {
+    near [s11_max [put [flat $low_grid] s11 [point [expr {1e9 * (1 + 1e-6)}]] -5]] -5 1e-12
+} -result ok
+
+test s11-low-outside {S11 1 ppm below 1 GHz and at 0.5 GHz is not counted} -body {
+    list [near [s11_max [put [flat $low_grid] s11 [point [expr {1e9 * (1 - 1e-6)}]] -5]] -20 1e-12] \
+        [near [s11_max [put [flat $low_grid] s11 [point 0.5e9] -5]] -20 1e-12]
+} -result {ok ok}
+
+test s11-low-rounding {S11 a part in 1e12 below 1 GHz is taken as on the edge} -body {
+    set curves [flat [lreplace $low_grid [point 1e9] [point 1e9] [expr {1e9 * (1 - 1e-12)}]]]
+    near [s11_max [put $curves s11 [point 1e9] -5]] -5 1e-12
+} -result ok
+
+test s22-low-edge {S22 exactly at 1 GHz is counted} -body {
+    near [s22_max [put [flat $low_grid] s22 [point 1e9] -5]] -5 1e-12
+} -result ok
+
+test s22-low-inside {S22 1 ppm above 1 GHz is counted} -body {
+    near [s22_max [put [flat $low_grid] s22 [point [expr {1e9 * (1 + 1e-6)}]] -5]] -5 1e-12
+} -result ok
+
+test s22-low-outside {S22 1 ppm below 1 GHz and at 0.5 GHz is not counted} -body {
+    list [near [s22_max [put [flat $low_grid] s22 [point [expr {1e9 * (1 - 1e-6)}]] -5]] -20 1e-12] \
+        [near [s22_max [put [flat $low_grid] s22 [point 0.5e9] -5]] -20 1e-12]
+} -result {ok ok}
+
 # Stability
 
 # Make curves of K = 1.24 with S11 raised at one point to give K = 0.99
@@ -181,6 +250,36 @@ test k-dip {K dipping to 0.99 at one grid point} -body {
 test k-edge {a dip at 60 GHz is counted and at 60.5 GHz is not} -body {
     list [near [k_min [dip_curves $frequencies [at 60]]] 0.99 1e-12] \
         [near [k_min [dip_curves $frequencies [at 60.5]]] 1.24 1e-12]
+} -result {ok ok}
+
+# Make curves of K = 1.24 with K set at the given indices
+# S11 is raised to sqrt(1.25 - K) at each index, as in dip_curves.
+proc k_curves {frequencies args} {
+    set count [llength $frequencies]
+    set s11 [lrepeat $count {0.1 0.0}]
+    foreach {index k} $args {
+        lset s11 $index [list [expr {sqrt(1.25 - $k)}] 0.0]
+    }
+    dict create freq $frequencies s11 $s11 s12 [lrepeat $count {0.25 0.0}] \
+        s21 [lrepeat $count {2.0 0.0}] s22 [lrepeat $count {0.0 0.0}]
+}
+
+test k-two {the lesser of two unequal dips of K is taken in either order} -body {
+    list [near [k_min [k_curves $frequencies [at 5] 0.99 [at 30] 1.1]] 0.99 1e-12] \
+        [near [k_min [k_curves $frequencies [at 5] 1.1 [at 30] 0.99]] 0.99 1e-12]
+} -result {ok ok}
+
+test k-low-edge {a dip exactly at 10 MHz is counted} -body {
+    near [k_min [k_curves $low_grid [point 10e6] 0.99]] 0.99 1e-12
+} -result ok
+
+test k-low-inside {a dip 1 ppm above 10 MHz is counted} -body {
+    near [k_min [k_curves $low_grid [point [expr {10e6 * (1 + 1e-6)}]] 0.99]] 0.99 1e-12
+} -result ok
+
+test k-low-outside {a dip 1 ppm below 10 MHz and at 5 MHz is not counted} -body {
+    list [near [k_min [k_curves $low_grid [point [expr {10e6 * (1 - 1e-6)}]] 0.99]] 1.24 1e-12] \
+        [near [k_min [k_curves $low_grid [point 5e6] 0.99]] 1.24 1e-12]
 } -result {ok ok}
 
 test k-zero {K fails with the frequency where S12 S21 is zero} -body {
@@ -203,6 +302,18 @@ test gd-step {a delay that steps from 200 ps to 210 ps at 10 GHz has 10 ps of ri
     near [gd_ripple [delay_curves $fine 200e-12 10e9 210e-12]] 10 1e-6
 } -result ok
 
+test gd-step-down {a delay that steps from 210 ps to 200 ps at 10 GHz has 10 ps of ripple} -body {
+    near [gd_ripple [delay_curves $fine 210e-12 10e9 200e-12]] 10 1e-6
+} -result ok
+
+test gd-low-edge {a delay step in the first step above 1 GHz is counted} -body {
+    near [gd_ripple [delay_curves $fine 210e-12 1.1e9 200e-12]] 10 1e-6
+} -result ok
+
+test gd-low-outside {a delay step in the last step below 1 GHz is not counted} -body {
+    expr {[gd_ripple [delay_curves $fine 210e-12 1e9 200e-12]] < 1e-6}
+} -result 1
+
 test gd-outside {a delay step at 25 GHz is not counted} -body {
     expr {[gd_ripple [delay_curves $fine 200e-12 25e9 210e-12]] < 1e-6}
 } -result 1
@@ -222,6 +333,34 @@ test lengths-differ {curves of unequal length fail} -body {
     dict set curves s21 [lrange [dict get $curves s21] 0 end-1]
     s21_mid $curves
 } -returnCodes error -match glob -result {*s21 holds 129 points and freq holds 130*}
+
+test curves-infinite {an infinite point in S21 fails} -body {
+    set curves [flat $frequencies]
+    dict set curves s21 [lreplace [dict get $curves s21] [at 20] [at 20] {Inf 0.0}]
+    s21_mid $curves
+} -returnCodes error -match glob -result {*s21 holds Inf 0.0, which is not a complex {re im}}
+
+test curves-nan {a point of S11 that is not a number fails} -body {
+    set curves [flat $frequencies]
+    dict set curves s11 [lreplace [dict get $curves s11] [at 5] [at 5] {NaN 0.0}]
+    s11_max $curves
+} -returnCodes error -match glob -result {*s11 holds NaN 0.0, which is not a complex {re im}}
+
+test curves-hex {a point of S22 written in hexadecimal fails} -body {
+    set curves [flat $frequencies]
+    dict set curves s22 [lreplace [dict get $curves s22] [at 5] [at 5] {0x1 0.0}]
+    s22_max $curves
+} -returnCodes error -match glob -result {*s22 holds 0x1 0.0, which is not a complex {re im}}
+
+test curves-frequency {a frequency that is not a number fails} -body {
+    s11_max [flat [lreplace [grid 1e9 1e9 5] 2 2 3e9x]]
+} -returnCodes error -match glob -result {*the frequency 3e9x is not a number}
+
+test curves-k-missing {K without S12 fails} -body {
+    set curves [flat $frequencies]
+    dict unset curves s12
+    k_min $curves
+} -returnCodes error -match glob -result {*the curves have no s12}
 
 # Every figure and the CSV
 

@@ -207,6 +207,7 @@ proc ::ladder::characterise::run {corners out work workers} {
     variable ngspice
     set files [kit_files]
     set known [sections_in_kit]
+    set seen {}
     foreach corner $corners {
         lassign $corner section temperature
         if {$section ni $known} {
@@ -215,6 +216,20 @@ proc ::ladder::characterise::run {corners out work workers} {
         if {![string is double -strict $temperature]} {
             error "characterise: temperature '$temperature' is not a number"
         }
+
+        # Refuse a corner given twice
+        # Two runs of one corner would share a folder. Temperatures are compared
+        # as numbers, because 27 and 27.0 name the same corner.
+        foreach {other_section other_temperature} $seen {
+            if {$section eq $other_section && $temperature == $other_temperature} {
+                set spellings ""
+                if {$temperature ne $other_temperature} {
+                    set spellings " (as $other_temperature and $temperature)"
+                }
+                error "characterise: the corner $section at $other_temperature C is given twice$spellings"
+            }
+        }
+        lappend seen $section $temperature
     }
 
     set staging [file join $work staging]
@@ -292,7 +307,7 @@ proc ::ladder::characterise::collect {pipe staging total} {
     } message]} {
         lappend failures $message
     } else {
-        puts "characterise: done $where ([expr {$total - [dict size $jobs]}] of $total started runs)"
+        puts "characterise: done $where ([expr {$finished + 1}] of $total finished)"
     }
     incr finished
 }
@@ -307,7 +322,7 @@ proc ::ladder::characterise::main {arguments} {
         {work.arg "build/characterise" "folder for the runs"}
         {jobs.arg 2 "workers, one ngspice run each"}
     }
-    set usage "friar-ladder characterise ?options?"
+    set usage "characterise ?options?"
     array set given [::cmdline::getoptions arguments $options $usage]
     if {[llength $arguments] > 0} {
         error "characterise: unknown argument $arguments"

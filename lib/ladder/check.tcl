@@ -21,6 +21,16 @@ namespace eval ::ladder::check {
     }
 }
 
+# Test for a finite decimal number
+# string is double would also take 0x1, nan and inf, which no writer of sizes
+# or records means as a value.
+proc ::ladder::check::is_number {word} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $word]} {
+        return 0
+    }
+    expr {abs(double($word)) < Inf}
+}
+
 # Read a sizes file as data, one key and value to a line
 proc ::ladder::check::read_sizes {path} {
     if {![file readable $path]} {
@@ -68,7 +78,7 @@ proc ::ladder::check::read_records {path} {
         }
         set record [dict create name $name model $model]
         foreach word [lrange $words 3 end] {
-            if {![regexp {^(vgs|vgd|vds|vdb|vsb)=(\S+)$} $word -> key value] || ![string is double -strict $value]} {
+            if {![regexp {^(vgs|vgd|vds|vdb|vsb)=(\S+)$} $word -> key value] || ![is_number $value]} {
                 error "check: $path:$number: cannot read $word"
             }
             dict set record $key $value
@@ -165,11 +175,44 @@ proc ::ladder::check::judge_voltages {records} {
         $name [string totitle $key] $value $kind $limit [llength $records]]]
 }
 
-# Every invariant, each as {verdict text}
-proc ::ladder::check::judge {sizes records} {
+# Check that the spec and every section give positive numbers
+# A section of negative inductance and capacitance would pass all three line
+# invariants, so it is stopped here.
+proc ::ladder::check::check_sizes {sizes} {
+    foreach key {z0_ohm bandwidth_ghz} {
+        if {![dict exists $sizes spec $key]} {
+            error "check: the spec has no $key"
+        }
+        set value [dict get $sizes spec $key]
+        if {![is_number $value] || $value <= 0} {
+            error "check: the spec gives $key as $value, which is not a positive number"
+        }
+    }
     if {[llength [dict get $sizes sections]] == 0} {
         error "check: the sizes hold no section"
     }
+    set number 0
+    foreach section [dict get $sizes sections] {
+        incr number
+        if {[catch {dict size $section}] || ![dict exists $section name]} {
+            error "check: section $number has no name"
+        }
+        set name [dict get $section name]
+        foreach key {lg_ph cg_ff ld_ph cd_ff} {
+            if {![dict exists $section $key]} {
+                error "check: section $name has no $key"
+            }
+            set value [dict get $section $key]
+            if {![is_number $value] || $value <= 0} {
+                error "check: section $name gives $key as $value, which is not a positive number"
+            }
+        }
+    }
+}
+
+# Every invariant, each as {verdict text}
+proc ::ladder::check::judge {sizes records} {
+    check_sizes $sizes
     return [list [judge_z0 $sizes] [judge_phase $sizes] [judge_fc $sizes] [judge_voltages $records]]
 }
 
@@ -179,7 +222,7 @@ proc ::ladder::check::main {arguments} {
         {sizes.arg "build/size/dist_amp.tcl" "sizes file"}
         {op.arg "" "operating-point records, separated by commas"}
     }
-    array set given [::cmdline::getoptions arguments $options "friar-ladder check ?options?"]
+    array set given [::cmdline::getoptions arguments $options "check ?options?"]
     if {[llength $arguments] > 0} {
         error "check: unknown argument $arguments"
     }

@@ -374,61 +374,163 @@ proc ::ladder::predict::bound {line cell frequencies {steps 40}} {
 
 package provide ladder::predict 0.1
 
-# Plot of S21, S11 and S22 in dB against a logarithmic frequency axis, as SVG
-proc ::ladder::predict::write_svg {path curves title} {
+# Curves of a sweep as the CSV's columns, S-parameters in dB and Rollett K
+proc ::ladder::predict::plot_columns {curves} {
+    ::ladder::sparam::check $curves {s11 s12 s21 s22}
+    set columns [dict create freq_hz [dict get $curves freq] s21_db {} s11_db {} s22_db {} k {}]
+    foreach frequency [dict get $curves freq] s11 [dict get $curves s11] s12 [dict get $curves s12] \
+            s21 [dict get $curves s21] s22 [dict get $curves s22] {
+        if {[catch {list [::ladder::sparam::db $s21] [::ladder::sparam::db $s11] [::ladder::sparam::db $s22] \
+                [::ladder::sparam::rollett $s11 $s12 $s21 $s22]} values]} {
+            error [format "%s at %g GHz, so the curves cannot be plotted" $values [expr {$frequency / 1e9}]]
+        }
+        foreach name {s21_db s11_db s22_db k} value $values {
+            dict lappend columns $name $value
+        }
+    }
+    return $columns
+}
+
+# Text made safe for SVG
+proc ::ladder::predict::escape {text} {
+    string map {& &amp; < &lt; > &gt; \" &quot;} $text
+}
+
+# Plot of S-parameters in dB over Rollett K against a logarithmic frequency axis, as SVG
+# Sources is a list of a label and the columns of plot_columns for each source,
+# and names picks the dB columns. Each quantity keeps its colour, and the
+# sources are told apart by their dash.
+proc ::ladder::predict::write_svg {path sources title {names {s21_db s11_db s22_db}}} {
     set width 720
-    set height 420
-    set left 60
+    set height 580
+    set left 70
     set right 20
     set top 40
-    set bottom 50
+    set plot_w [expr {$width - $left - $right}]
     set fmin 1e7
     set fmax 6e10
-    set dbmin -40.0
-    set dbmax 20.0
-    set plot_w [expr {$width - $left - $right}]
-    set plot_h [expr {$height - $top - $bottom}]
+    set panels [dict create \
+        db [dict create top $top height 300 low -40.0 high 20.0 step 10.0 unit " dB" title "S-parameters"] \
+        k [dict create top [expr {$top + 320}] height 160 low -1.0 high 7.0 step 1.0 unit "" title "Rollett K"]]
+    set bottom [expr {$top + 320 + 160}]
+    set colors [dict create s21_db #1f5fbf s11_db #c0392b s22_db #2e8b57 k #7b3fa0]
+    set dashes {"" "7,4" "2,3"}
     set x_of {{frequency} {
         upvar 1 left left plot_w plot_w fmin fmin fmax fmax
         expr {$left + $plot_w * log10($frequency / $fmin) / log10($fmax / $fmin)}
     }}
-    set y_of {{value} {
-        upvar 1 top top plot_h plot_h dbmin dbmin dbmax dbmax
-        set value [expr {max($dbmin, min($dbmax, $value))}]
-        expr {$top + $plot_h * ($dbmax - $value) / ($dbmax - $dbmin)}
+
+    # Clip a value to its panel, because K reaches 1e7 at the ends of the grid
+    set y_of {{panel value} {
+        dict with panel {}
+        set value [expr {max($low, min($high, $value))}]
+        expr {$top + $height * ($high - $value) / ($high - $low)}
     }}
+
+    # Check every source before anything is written
+    if {[llength $sources] == 0 || [llength $sources] % 2 != 0} {
+        error "predict: the plot $path needs a label and columns for each source"
+    }
+    foreach {label columns} $sources {
+        set count ""
+        foreach name [list freq_hz {*}$names k] {
+            if {[catch {dict exists $columns $name} found] || !$found} {
+                error "predict: the $label curves have no $name column, so $path cannot be drawn"
+            }
+            set values [dict get $columns $name]
+            if {$count eq ""} {
+                set count [llength $values]
+            } elseif {[llength $values] != $count} {
+                error "predict: the $label column $name holds [llength $values] points and freq_hz holds $count"
+            }
+            foreach value $values {
+                if {![::ladder::sparam::is_number $value]} {
+                    error "predict: the $label column $name holds $value, which is not a number"
+                }
+            }
+        }
+        set inside 0
+        foreach frequency [dict get $columns freq_hz] {
+            if {$frequency >= $fmin && $frequency <= $fmax} {
+                incr inside
+            }
+        }
+        if {$inside < 2} {
+            error "predict: the $label curves have $inside points from 10 MHz to 60 GHz and at least 2 are needed"
+        }
+    }
 
     set parts [list "<svg xmlns=\"http://www.w3.org/2000/svg\" width=\"$width\" height=\"$height\" font-family=\"sans-serif\" font-size=\"12\">" \
         "<rect width=\"$width\" height=\"$height\" fill=\"white\"/>" \
-        "<text x=\"$left\" y=\"24\" font-size=\"14\">$title</text>"]
+        "<text x=\"$left\" y=\"24\" font-size=\"14\">[escape $title]</text>"]
 
-    # Draw the grid
+    # Draw the frequency grid through both panels
     foreach frequency {1e7 1e8 1e9 1e10} label {"10 MHz" "100 MHz" "1 GHz" "10 GHz"} {
         set x [apply $x_of $frequency]
-        lappend parts [format "<line x1=\"%.1f\" y1=\"%d\" x2=\"%.1f\" y2=\"%d\" stroke=\"#ccc\"/>" $x $top $x [expr {$top + $plot_h}]] \
-            [format "<text x=\"%.1f\" y=\"%d\" text-anchor=\"middle\">%s</text>" $x [expr {$height - 30}] $label]
-    }
-    for {set value $dbmin} {$value <= $dbmax} {set value [expr {$value + 10}]} {
-        set y [apply $y_of $value]
-        lappend parts [format "<line x1=\"%d\" y1=\"%.1f\" x2=\"%d\" y2=\"%.1f\" stroke=\"#ccc\"/>" $left $y [expr {$left + $plot_w}] $y] \
-            [format "<text x=\"%d\" y=\"%.1f\" text-anchor=\"end\">%g dB</text>" [expr {$left - 6}] [expr {$y + 4}] $value]
-    }
-    lappend parts [format "<text x=\"%.1f\" y=\"%d\" text-anchor=\"middle\">frequency</text>" [expr {$left + $plot_w / 2.0}] [expr {$height - 10}]]
-
-    # Draw each curve with its label
-    set place 0
-    foreach name {s21 s11 s22} color {#1f5fbf #c0392b #2e8b57} {
-        set points {}
-        foreach frequency [dict get $curves freq] value [dict get $curves $name] {
-            if {$frequency < $fmin || $frequency > $fmax} {
-                continue
-            }
-            set magnitude [expr {max(hypot([lindex $value 0], [lindex $value 1]), 1e-12)}]
-            lappend points [format "%.1f,%.1f" [apply $x_of $frequency] [apply $y_of [expr {20 * log10($magnitude)}]]]
+        dict for {panel_name panel} $panels {
+            set panel_top [dict get $panel top]
+            lappend parts [format "<line x1=\"%.1f\" y1=\"%d\" x2=\"%.1f\" y2=\"%d\" stroke=\"#ccc\"/>" \
+                $x $panel_top $x [expr {$panel_top + [dict get $panel height]}]]
         }
-        lappend parts "<polyline fill=\"none\" stroke=\"$color\" stroke-width=\"1.5\" points=\"[join $points { }]\"/>" \
-            [format "<text x=\"%d\" y=\"%d\" fill=\"%s\">%s</text>" [expr {$left + 10 + 60 * $place}] [expr {$top + 16}] $color [string toupper $name]]
-        incr place
+        lappend parts [format "<text x=\"%.1f\" y=\"%d\" text-anchor=\"middle\">%s</text>" $x [expr {$bottom + 18}] $label]
+    }
+    lappend parts [format "<text x=\"%.1f\" y=\"%d\" text-anchor=\"middle\">frequency</text>" \
+        [expr {$left + $plot_w / 2.0}] [expr {$bottom + 40}]]
+
+    # Draw each panel's axis, the K panel with its line at K = 1
+    dict for {panel_name panel} $panels {
+        set panel_top [dict get $panel top]
+        set panel_height [dict get $panel height]
+        lappend parts "<g class=\"axis-$panel_name\">" \
+            [format "<rect x=\"%d\" y=\"%d\" width=\"%d\" height=\"%d\" fill=\"none\" stroke=\"#888\"/>" \
+                $left $panel_top $plot_w $panel_height]
+        for {set value [dict get $panel low]} {$value <= [dict get $panel high]} {set value [expr {$value + [dict get $panel step]}]} {
+            set y [apply $y_of $panel $value]
+            lappend parts [format "<line x1=\"%d\" y1=\"%.1f\" x2=\"%d\" y2=\"%.1f\" stroke=\"#ccc\"/>" $left $y [expr {$left + $plot_w}] $y] \
+                [format "<text x=\"%d\" y=\"%.1f\" text-anchor=\"end\">%g%s</text>" [expr {$left - 6}] [expr {$y + 4}] \
+                    $value [dict get $panel unit]]
+        }
+        set middle [expr {$panel_top + $panel_height / 2.0}]
+        lappend parts [format "<text x=\"16\" y=\"%.1f\" text-anchor=\"middle\" transform=\"rotate(-90 16 %.1f)\">%s</text>" \
+            $middle $middle [dict get $panel title]]
+        if {$panel_name eq "k"} {
+            set y [apply $y_of $panel 1.0]
+            lappend parts [format "<line class=\"k-one\" x1=\"%d\" y1=\"%.1f\" x2=\"%d\" y2=\"%.1f\" stroke=\"black\" stroke-dasharray=\"5,3\"/>" \
+                $left $y [expr {$left + $plot_w}] $y]
+        }
+        lappend parts "</g>"
+    }
+
+    # Draw each curve of each source with its legend entry
+    set place [expr {$left + 10}]
+    set index 0
+    foreach {label columns} $sources {
+        set dash [lindex $dashes [expr {$index % [llength $dashes]}]]
+        set dash_attribute [expr {$dash eq "" ? "" : " stroke-dasharray=\"$dash\""}]
+        foreach name [list {*}$names k] {
+            set panel [dict get $panels [expr {$name eq "k" ? "k" : "db"}]]
+            set color [expr {[dict exists $colors $name] ? [dict get $colors $name] : "#555"}]
+            set points {}
+            foreach frequency [dict get $columns freq_hz] value [dict get $columns $name] {
+                if {$frequency < $fmin || $frequency > $fmax} {
+                    continue
+                }
+                lappend points [format "%.1f,%.1f" [apply $x_of $frequency] [apply $y_of $panel $value]]
+            }
+            lappend parts "<polyline class=\"curve\" data-name=\"$name\" data-source=\"[escape $label]\" fill=\"none\" stroke=\"$color\" stroke-width=\"1.5\"$dash_attribute points=\"[join $points { }]\"/>"
+
+            # Name the source in the legend only when there is more than one
+            set text [string toupper [string map {_db ""} $name]]
+            if {[llength $sources] > 2} {
+                append text " $label"
+            }
+            set y [expr {$top + 16}]
+            lappend parts [format "<line x1=\"%d\" y1=\"%d\" x2=\"%d\" y2=\"%d\" stroke=\"%s\" stroke-width=\"1.5\"%s/>" \
+                    $place [expr {$y - 4}] [expr {$place + 20}] [expr {$y - 4}] $color $dash_attribute] \
+                [format "<text x=\"%d\" y=\"%d\" fill=\"%s\">%s</text>" [expr {$place + 24}] $y $color [escape $text]]
+            incr place [expr {34 + 7 * [string length $text]}]
+        }
+        incr index
     }
     lappend parts "</svg>"
 
@@ -436,6 +538,7 @@ proc ::ladder::predict::write_svg {path curves title} {
     set file [open $path w]
     puts $file [join $parts "\n"]
     close $file
+    return $path
 }
 
 # Command line of the step
@@ -447,12 +550,12 @@ proc ::ladder::predict::main {arguments} {
         {k.arg "0" "coupling factor of every coupled pair"}
         {out.arg "build/predict" "folder for the curve and the plot"}
     }
-    array set given [::cmdline::getoptions arguments $options "friar-ladder predict ?options?"]
+    array set given [::cmdline::getoptions arguments $options "predict ?options?"]
     if {[llength $arguments] > 0} {
         error "predict: unknown argument $arguments"
     }
-    if {![string is double -strict $given(k)] || $given(k) < 0 || $given(k) >= 1} {
-        error "predict: k = $given(k) must be a number from 0 to under 1"
+    if {![regexp {^-?(0|[1-9][0-9]*)(\.[0-9]+)?$} $given(k)] || $given(k) <= -1 || $given(k) >= 1} {
+        error "predict: k = $given(k) must be a decimal number between -1 and 1"
     }
     set sizes [::ladder::check::read_sizes $given(sizes)]
     set cell [cell_values $sizes $given(tables) $given(corner)]
@@ -466,7 +569,7 @@ proc ::ladder::predict::main {arguments} {
     set svg [file join $given(out) $given(corner)_s21.svg]
     file mkdir $given(out)
     ::ladder::sparam::write_csv $csv $curves
-    write_svg $svg $curves "Predicted S-parameters of dist_amp, $given(corner), k $given(k)"
+    write_svg $svg [list prediction [plot_columns $curves]] "Predicted S-parameters and K of dist_amp, $given(corner), k $given(k)"
 
     set beyond [expr {[dict get $figures bw_beyond] ? "beyond " : ""}]
     puts [format "predict: %s, k %g: mid-band S21 %.2f dB, bandwidth %s%.2f GHz, S11 %.1f dB, S22 %.1f dB, least K %.3f" \

@@ -81,12 +81,17 @@ proc ::ladder::size::density_for {table length width gm} {
 }
 
 # Spiral of the least outer width with inductance L and metal Q to spare
-proc ::ladder::size::spiral_for {inductance {most_turns 3}} {
+proc ::ladder::size::spiral_for {inductance {most_turns 3} {widths {}}} {
     variable q_margin
     set best ""
     set space 2.1
-    for {set turns 1} {$turns <= $most_turns} {incr turns} {
+    if {$widths eq ""} {
         for {set width 4} {$width <= 30} {incr width} {
+            lappend widths $width
+        }
+    }
+    for {set turns 1} {$turns <= $most_turns} {incr turns} {
+        foreach width $widths {
             set low [expr {2.0 * $width}]
             set high 400.0
             if {[::ladder::inductor::inductance $width $space $low $turns] > $inductance
@@ -135,9 +140,19 @@ proc ::ladder::size::design_point {spec table length fingers} {
     set spread [dict get $corners slow_hot resistor]
     set width [expr {$fingers * $finger}]
     set cg 200e-15
-    for {set round 0} {$round < 30} {incr round} {
+    set widths {}
+    set seen {}
+    for {set round 0} {$round < 40} {incr round} {
         set lg [expr {$z0 * $z0 * $cg}]
-        set spiral [spiral_for $lg]
+        set spiral [spiral_for $lg 3 $widths]
+
+        # Hold the widest strip seen once the choice swaps back and forth
+        # Two strip widths can each move Cg to where the other is the least,
+        # so the loop cycles unless one is held.
+        lappend seen [dict get $spiral w]
+        if {$round == 10 && $widths eq ""} {
+            set widths [expr {int([tcl::mathfunc::max {*}[lrange $seen 5 end]])}]
+        }
         set loss_db [expr {20 / log(10) * $stages * [dict get $spiral r] / (2 * $z0)}]
         set gain_db [expr {[dict get $spec s21_mid_db] + $gain_margin + $loss_db}]
         set gm_slow [expr {2.0 / ($stages * $z0) * pow(10, $gain_db / 20)}]
@@ -162,7 +177,7 @@ proc ::ladder::size::table_name {setting} {
 }
 
 # Size the amplifier from a specification and a folder of tables
-proc ::ladder::size::size {spec folder} {
+proc ::ladder::size::size {spec folder {lengths {}}} {
     variable fc_ratio
     variable cg_fill
     variable corners
@@ -203,7 +218,10 @@ proc ::ladder::size::size {spec folder} {
     # More fingers always take more input capacitance and less current for
     # the same gm, so the widest that fits is the cheapest.
     set choice ""
-    foreach length [dict get $tt lengths] {
+    if {$lengths eq ""} {
+        set lengths [dict get $tt lengths]
+    }
+    foreach length $lengths {
         set low 1
         set high 200
         if {[catch {design_point $spec $tt $length $low} point] || [dict get $point cg] > $cg_target} {
@@ -264,7 +282,9 @@ proc ::ladder::size::size {spec folder} {
     set lm_spiral [dict create c 0.0]
     for {set round 0} {$round < 6} {incr round} {
         set lm [expr {1 / (pow(2 * $pi * $fc_min, 2) * ($c_mid + [dict get $lm_spiral c]))}]
-        set lm_spiral [spiral_for $lm 1]
+        if {[catch {spiral_for $lm 1} lm_spiral]} {
+            error [format "%s, which Lm needs to resonate the midpoint at %.1f GHz" $lm_spiral [expr {$fc_min / 1e9}]]
+        }
     }
 
     # Share the drain current between RD and PFEED
@@ -352,34 +372,35 @@ proc ::ladder::size::write_sizes {path sizes spec_path} {
     close $file
 }
 
-# Print the sizing report
+# Sizing report as text
 proc ::ladder::size::report {sizes} {
+    set out {}
     set m1 [dict get $sizes m1]
     set lines [dict get $sizes lines]
     set targets [dict get $sizes targets]
-    puts [format "size: M1 and M2 %s um (%d fingers) at L %s um, %.1f uA/um, VGS %.3f V, %.2f mA at tt" \
+    lappend out [format "size: M1 and M2 %s um (%d fingers) at L %s um, %.1f uA/um, VGS %.3f V, %.2f mA at tt" \
         [dict get $m1 w_um] [dict get $m1 ng] [dict get $m1 l_um] [dict get $m1 density_ua_per_um] \
         [dict get $m1 vgs_v] [dict get $m1 current_ma]]
-    puts [format "size: Cg %.1f fF (limit %.1f fF for fc %.0f GHz), Lg %.1f pH, pad %.1f fF on each drain tap" \
+    lappend out [format "size: Cg %.1f fF (limit %.1f fF for fc %.0f GHz), Lg %.1f pH, pad %.1f fF on each drain tap" \
         [dict get $lines cg_ff] [dict get $targets cg_max_ff] [dict get $targets fc_min_ghz] \
         [dict get $lines lg_ph] [dict get $lines pad_ff]]
     foreach {name key} {"line spiral" spiral "half spiral" half_spiral} {
         set spiral [dict get $lines $key]
-        puts [format "size: %s w %g s %g d %g nr_r %d, %.0f um across, %.1f pH, metal Q %.1f, %.1f fF" $name \
+        lappend out [format "size: %s w %g s %g d %g nr_r %d, %.0f um across, %.1f pH, metal Q %.1f, %.1f fF" $name \
             [dict get $spiral w_um] [dict get $spiral s_um] [dict get $spiral d_um] [dict get $spiral nr_r] \
             [dict get $spiral dout_um] [dict get $spiral l_ph] [dict get $spiral q_metal] [dict get $spiral c_ff]]
     }
     set lm [dict get $sizes lm]
-    puts [format "size: Lm %.1f pH against %.1f fF at the midpoint, w %g d %g, metal Q %.1f" [dict get $lm lm_ph] \
+    lappend out [format "size: Lm %.1f pH against %.1f fF at the midpoint, w %g d %g, metal Q %.1f" [dict get $lm lm_ph] \
         [dict get $lm c_mid_ff] [dict get $lm spiral w_um] [dict get $lm spiral d_um] [dict get $lm spiral q_metal]]
     set feed [dict get $sizes feed]
     set cascode [dict get $sizes cascode]
-    puts [format "size: RD carries %.2f mA (%.0f um wide), PFEED %.2f mA; cascode gate %.0f ohm and %.2f pF, %.2f ns" \
+    lappend out [format "size: RD carries %.2f mA (%.0f um wide), PFEED %.2f mA; cascode gate %.0f ohm and %.2f pF, %.2f ns" \
         [dict get $feed rd_current_ma] [dict get $feed rd_width_um] [dict get $feed pfeed_current_ma] \
         [dict get $cascode r_ohm] [dict get $cascode bypass_pf] [dict get $cascode tau_ns]]
-    puts [format "size: %-10s %8s %8s %8s %8s %9s %9s" corner "gm mS" "I mA" "Cin fF" "S21 dB" "power mW" "headroom"]
+    lappend out [format "size: %-10s %8s %8s %8s %8s %9s %9s" corner "gm mS" "I mA" "Cin fF" "S21 dB" "power mW" "headroom"]
     dict for {corner budget} [dict get $sizes budgets] {
-        puts [format "size: %-10s %8.2f %8.2f %8.1f %8.2f %9.1f %8.2f V" $corner [dict get $budget gm_ms] \
+        lappend out [format "size: %-10s %8.2f %8.2f %8.1f %8.2f %9.1f %8.2f V" $corner [dict get $budget gm_ms] \
             [dict get $budget current_ma] [dict get $budget cin_ff] [dict get $budget gain_db] \
             [dict get $budget power_mw] [dict get $budget headroom_v]]
     }
@@ -388,14 +409,15 @@ proc ::ladder::size::report {sizes} {
     set spec [dict get $sizes spec]
     dict for {corner budget} [dict get $sizes budgets] {
         if {[dict get $budget power_mw] > [dict get $spec power_mw]} {
-            puts [format "size: OVER power at %s is %.1f mW, above the %g mW row" $corner \
+            lappend out [format "size: OVER power at %s is %.1f mW, above the %g mW row" $corner \
                 [dict get $budget power_mw] [dict get $spec power_mw]]
         }
         if {[dict get $budget gain_db] < [dict get $spec s21_mid_db]} {
-            puts [format "size: UNDER S21 at %s is %.2f dB, below the %g dB row" $corner \
+            lappend out [format "size: UNDER S21 at %s is %.2f dB, below the %g dB row" $corner \
                 [dict get $budget gain_db] [dict get $spec s21_mid_db]]
         }
     }
+    return [join $out "\n"]
 }
 
 # Command line of the step
@@ -405,15 +427,21 @@ proc ::ladder::size::main {arguments} {
         {tables.arg "tables" "folder of the characterisation tables"}
         {out.arg "build/size/dist_amp.tcl" "sizes file"}
     }
-    array set given [::cmdline::getoptions arguments $options "friar-ladder size ?options?"]
+    array set given [::cmdline::getoptions arguments $options "size ?options?"]
     if {[llength $arguments] > 0} {
         error "size: unknown argument $arguments"
     }
     set spec [::ladder::spec::read_spec $given(spec)]
     set sizes [size $spec $given(tables)]
-    report $sizes
+    set text [report $sizes]
+    puts $text
     write_sizes $given(out) $sizes $given(spec)
-    puts "size: wrote $given(out)"
+    set path [file rootname $given(out)].report
+    set file [open $path w]
+    puts $file "# Generated by bin/friar-ladder size from $given(spec) (make size)"
+    puts $file $text
+    close $file
+    puts "size: wrote $given(out) and $path"
 }
 
 package provide ladder::size 0.1

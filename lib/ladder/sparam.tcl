@@ -166,6 +166,8 @@ proc ::ladder::sparam::rollett {s11 s12 s21 s22} {
 }
 
 # Check the curves that a figure needs
+# Every number goes through is_number, because string is double would take
+# Inf, NaN and hexadecimal, and a single such point could slip past a figure.
 proc ::ladder::sparam::check {curves names} {
     if {![dict exists $curves freq]} {
         error "sparam: the curves have no freq"
@@ -177,11 +179,15 @@ proc ::ladder::sparam::check {curves names} {
     }
     set previous ""
     foreach frequency $frequencies {
-        if {![string is double -strict $frequency] || ($previous ne "" && $frequency <= $previous)} {
+        if {![is_number $frequency]} {
+            error "sparam: the frequency $frequency is not a number"
+        }
+        if {$previous ne "" && $frequency <= $previous} {
             error "sparam: the frequencies do not rise at $frequency after $previous"
         }
         set previous $frequency
     }
+
     foreach name $names {
         if {![dict exists $curves $name]} {
             error "sparam: the curves have no $name"
@@ -191,8 +197,7 @@ proc ::ladder::sparam::check {curves names} {
             error "sparam: $name holds [llength $values] points and freq holds $points"
         }
         foreach value $values {
-            if {[llength $value] != 2 || ![string is double -strict [lindex $value 0]]
-                    || ![string is double -strict [lindex $value 1]]} {
+            if {[llength $value] != 2 || ![is_number [lindex $value 0]] || ![is_number [lindex $value 1]]} {
                 error "sparam: $name holds $value, which is not a complex {re im}"
             }
         }

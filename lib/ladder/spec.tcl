@@ -46,11 +46,13 @@ proc ::ladder::spec::read_spec {path} {
         if {[dict exists $spec $key]} {
             error "$path:$number: $key is given twice"
         }
-        if {![string is double -strict $value]} {
-            error "$path:$number: $key = $value is not a number"
+
+        # Take plain decimals only, because Tcl reads 010 as octal and 0x4 as hexadecimal
+        if {![regexp {^-?(0|[1-9][0-9]*)(\.[0-9]+)?$} $value]} {
+            error "$path:$number: $key = $value is not a plain decimal number"
         }
         lassign [dict get $keys $key] low high kind
-        if {$kind eq "whole" && ![string is integer -strict $value]} {
+        if {$kind eq "whole" && [string first . $value] >= 0} {
             error "$path:$number: $key = $value is not a whole number"
         }
         if {$value < $low || $value > $high} {
@@ -63,11 +65,11 @@ proc ::ladder::spec::read_spec {path} {
     }
 
     if {[dict size $spec] == 0} {
-        error "$path:1: the file holds no keys"
+        error "$path: the file holds no keys"
     }
     foreach key [dict keys $keys] {
         if {![dict exists $spec $key]} {
-            error "$path:$number: $key is missing"
+            error "$path: $key is missing"
         }
     }
     return $spec

@@ -10,6 +10,13 @@ namespace eval ::ladder::tables {
     variable keys {l_um vds_v id_ua_per_um}
 }
 
+# Whether a value is a number
+# Tcl takes NaN for a double, and a NaN passes every range check, so it is
+# refused here.
+proc ::ladder::tables::is_number {value} {
+    expr {[string is double -strict $value] && $value == $value}
+}
+
 # Read a table into curves of rising current density, one for each length and VDS
 proc ::ladder::tables::read_table {path} {
     variable figures
@@ -18,64 +25,103 @@ proc ::ladder::tables::read_table {path} {
         error "tables: $path is missing"
     }
     set file [open $path]
-    set lines [split [string trim [read $file]] "\n"]
+    set lines [split [read $file] "\n"]
     close $file
+    if {[llength $lines] > 1 && [lindex $lines end] eq ""} {
+        set lines [lrange $lines 0 end-1]
+    }
 
-    set lines [lsearch -all -inline -not -glob $lines "#*"]
-    set header [::csv::split [lindex $lines 0]]
+    # Find the header and the rows
+    # Comment and blank lines are skipped but still counted, so that every
+    # error names the line as an editor shows it.
+    set header_line 0
+    set data {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[string trim $line] eq "" || [string match "#*" $line]} {
+            continue
+        }
+        if {$header_line == 0} {
+            set header_line $number
+            set header [::csv::split $line]
+        } else {
+            lappend data $number $line
+        }
+    }
+    if {$header_line == 0} {
+        error "$path:[expr {max($number, 1)}]: the table ends before its header"
+    }
+
+    # Locate the columns
     set index [dict create]
     foreach name [concat $keys $figures] {
         set column [lsearch -exact $header $name]
         if {$column < 0} {
-            error "tables: $path has no column $name"
+            error "$path:$header_line: the header has no column $name"
         }
         dict set index $name $column
     }
 
+    # Check each row and file it under its length and VDS
     set curves [dict create]
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
+    set first_length [dict create]
+    set first_drain [dict create]
+    foreach {number line} $data {
         set values [::csv::split $line]
         if {[llength $values] != [llength $header]} {
-            error "tables: $path row $number has [llength $values] values, not [llength $header]"
+            error "$path:$number: the row has [llength $values] values, not [llength $header]"
         }
         set row [dict create]
         dict for {name column} $index {
             set value [lindex $values $column]
-            if {![string is double -strict $value]} {
-                error "tables: $path row $number: $name '$value' is not a number"
+            if {![is_number $value]} {
+                error "$path:$number: $name '$value' is not a number"
             }
             dict set row $name $value
         }
         if {!([dict get $row id_ua_per_um] > 0)} {
-            error "tables: $path row $number: the current density must be above zero"
+            error "$path:$number: the current density must be above zero"
         }
-        dict lappend curves [list [dict get $row l_um] [dict get $row vds_v]] $row
+        set length [dict get $row l_um]
+        set drain [dict get $row vds_v]
+        if {![dict exists $first_length $length]} {
+            dict set first_length $length $number
+        }
+        if {![dict exists $first_drain $drain]} {
+            dict set first_drain $drain $number
+        }
+        dict lappend curves [list $length $drain] [list $number $row]
     }
     if {[dict size $curves] == 0} {
-        error "tables: $path holds no rows"
+        error "$path:$header_line: the table holds no rows after its header"
     }
 
     # Sort each curve by density, which must rise strictly
-    dict for {key rows} $curves {
+    # lsort is stable, so of two rows of one density the later one in the file
+    # comes second and is the one named.
+    dict for {key entries} $curves {
         set sorted [lsort -command [list apply {{a b} {
-            expr {[dict get $a id_ua_per_um] < [dict get $b id_ua_per_um] ? -1 :
-                  [dict get $a id_ua_per_um] > [dict get $b id_ua_per_um] ? 1 : 0}
-        }}] $rows]
+            set da [dict get [lindex $a 1] id_ua_per_um]
+            set db [dict get [lindex $b 1] id_ua_per_um]
+            expr {$da < $db ? -1 : $da > $db ? 1 : 0}
+        }}] $entries]
         foreach a [lrange $sorted 0 end-1] b [lrange $sorted 1 end] {
-            if {[dict get $a id_ua_per_um] == [dict get $b id_ua_per_um]} {
-                error "tables: $path has two rows of density [dict get $a id_ua_per_um] at L and VDS $key"
+            set density [dict get [lindex $a 1] id_ua_per_um]
+            if {$density == [dict get [lindex $b 1] id_ua_per_um]} {
+                error "$path:[lindex $b 0]: density $density at L and VDS $key repeats line [lindex $a 0]"
             }
         }
-        dict set curves $key $sorted
+        dict set curves $key [lmap entry $sorted {lindex $entry 1}]
     }
+
+    # Check that the rows fill the grid of lengths and VDS
     set lengths [lsort -real -unique [lmap key [dict keys $curves] {lindex $key 0}]]
     set drains [lsort -real -unique [lmap key [dict keys $curves] {lindex $key 1}]]
     foreach length $lengths {
         foreach drain $drains {
             if {![dict exists $curves [list $length $drain]]} {
-                error "tables: $path has no rows at L $length and VDS $drain"
+                error "$path:[dict get $first_length $length]: L $length has no rows at VDS $drain, which line [dict get $first_drain $drain] holds"
             }
         }
     }
@@ -124,7 +170,7 @@ proc ::ladder::tables::along {rows density where} {
 proc ::ladder::tables::lookup {table length drain density} {
     variable figures
     foreach {name value} [list L $length VDS $drain density $density] {
-        if {![string is double -strict $value]} {
+        if {![is_number $value]} {
             error "tables: $name '$value' is not a number"
         }
     }

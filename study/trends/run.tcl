@@ -126,6 +126,15 @@ foreach {name keep_lm k} $cases {
     set predicted [::ladder::predict::sweep $case_line $case_cell [dict get $simulated freq]]
 
     set figures [dict create ngspice [::ladder::sparam::figures $simulated] prediction [::ladder::sparam::figures $predicted]]
+
+    # Plot S21 and K of both sources
+    set plot [file join $given(work) $name.svg]
+    set sources [list ngspice [::ladder::predict::plot_columns $simulated] prediction [::ladder::predict::plot_columns $predicted]]
+    set title [format "S21 and K of dist_amp, %s, %s, Lm %s, k %s" \
+        $name $given(corner) [expr {$keep_lm ? "kept" : "shorted"}] $k]
+    ::ladder::predict::write_svg $plot $sources $title s21_db
+    puts "trends: wrote $plot"
+
     lappend rows [list $name $keep_lm $k $figures [s21_difference $simulated $predicted]]
 }
 

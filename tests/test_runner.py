@@ -1,0 +1,62 @@
+# Tests of the test runner and its listed misses
+import os
+import subprocess
+import sys
+
+from harness import case, tally
+
+root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+cases = os.path.join("tests", "cases", "runner")
+
+
+# Run tests/run on the runner cases named
+def run(*names):
+    environment = dict(os.environ, MISSES=os.path.join(cases, "misses"))
+    done = subprocess.run(["bash", "tests/run", *[os.path.join(cases, name) for name in names]],
+                          cwd=root, env=environment, capture_output=True, text=True, timeout=300)
+    lines = done.stdout.strip().splitlines()
+    return done.returncode, lines
+
+
+@case("a suite without a tally counts as one failure and the run ends with its tally")
+def no_tally():
+    code, lines = run("no_tally.test", "miss.test")
+    assert code == 1, code
+    assert lines[-1] == "1 passed, 1 failed, 1 listed misses", lines[-1]
+
+
+@case("a suite that exits non-zero with no failed test counts as a failure")
+def crash():
+    code, lines = run("crash.test")
+    assert code == 1, code
+    assert lines[-1] == "1 passed, 1 failed, 0 listed misses", lines[-1]
+
+
+@case("a listed case that fails is a miss and does not fail the run")
+def listed_miss():
+    code, lines = run("miss.test")
+    assert code == 0, code
+    assert lines[-1] == "1 passed, 0 failed, 1 listed misses", lines[-1]
+    assert any(line.startswith("MISS listed") for line in lines), lines
+
+
+@case("a listed case that passes fails the run")
+def listed_passes():
+    code, lines = run("passing_listed.test")
+    assert code == 1, code
+    assert lines[-1] == "1 passed, 1 failed, 0 listed misses", lines[-1]
+
+
+@case("a misses file with a garbled line fails the suite")
+def garbled_misses():
+    path = os.path.join(root, "build", "tests", "runner_garbled_misses")
+    with open(path, "w") as file:
+        file.write("miss.test\n")
+    environment = dict(os.environ, MISSES=path)
+    done = subprocess.run(["bash", "tests/run", os.path.join(cases, "miss.test")],
+                          cwd=root, env=environment, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 1, done.returncode
+    assert done.stdout.strip().splitlines()[-1] == "0 passed, 1 failed, 0 listed misses", done.stdout
+
+
+sys.exit(tally())

@@ -9,9 +9,11 @@ The project is young. Today it holds the tool's characterisation, sizing, invari
 You need the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, ngspice, xschem, Magic, KLayout with its Python module (`$PYTHON_EXE`), Tcl 8.6 with tcllib, and the sign-off command `signoff`. Two commands do the rest:
 
     make        # the main job: tables, netlists, layouts and extractions from source
-    make test   # the tests, ending in a line 'N passed, N failed'
+    make test   # the tests, ending in a line 'N passed, N failed, N listed misses'
 
-`make size` sizes the amplifier from spec/dist_amp.spec and the tables and prints the sizing report, and `make check` holds the sizes and the gain cell's operating point to the four invariants. `make predict` writes the predicted S-parameters of each corner to build/predict/ as CSV and SVG, and `make trends` runs the trend study of study/trends/. `make bench` prints the gain cell's Y-parameters on the schematic and on the extraction. `make signoff` runs `signoff run signoff/dist_amp.toml` on what `make` built. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is not a sign-off.
+`make size` sizes the amplifier from spec/dist_amp.spec and the tables and prints the sizing report, which is kept in build/size/dist_amp.report, and `make check` holds the sizes and the gain cell's operating point to the four invariants. `make predict` writes the predicted S-parameters and K of each corner to build/predict/ as CSV and SVG, and `make trends` runs the trend study of study/trends/. `make bench` prints the gain cell's Y-parameters on the schematic and on the extraction. `make signoff` runs `signoff run signoff/dist_amp.toml` on what `make` built. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is not a sign-off.
+
+A test case that fails today and is kept stands in tests/misses with its reason. The run counts it as a listed miss and prints the list, and a listed case that passes fails the run until its line is removed.
 
 ## Where things are
 

@@ -4,11 +4,11 @@ The sizing tool turns spec/dist_amp.spec and the characterisation tables into ev
 
     bin/friar-ladder size -spec spec/dist_amp.spec -tables tables -out build/size/dist_amp.tcl
 
-and `make check` holds the result to the four invariants.
+and writes the sizing report beside the sizes (build/size/dist_amp.report). `make size` prints the report every time, also when nothing had to be sized again, and `make check` holds the result to the four invariants.
 
 ## Specification file
 
-The file holds one key and one value to a line, with comments after `#`. It is read as data and never evaluated. An unknown key, a key given twice, a missing key, a value that is not a number and a value out of its range each stop the tool with the file, the line and the reason.
+The file holds one key and one value to a line, with comments after `#`. It is read as data and never evaluated. Every value must be a plain decimal number such as `4`, `0.13` or `-1.5`, so forms that Tcl would also read (`010` as octal 8, `0x4`, `NaN`, `Inf`, `1e3`) are refused. An unknown key, a key given twice, a value that is not a plain decimal and a value out of its range each stop the tool with the file, the line and the reason. A missing key is reported against the file alone.
 
 | Key | Committed value | Range | Meaning |
 |---|---|---|---|
@@ -25,7 +25,9 @@ The file holds one key and one value to a line, with comments after `#`. It is r
 
 The gate section may hold at most Cg = 1/(pi Z0 fc) with fc at 1.5 times the target bandwidth, and the tool aims at 97% of that. Cg is M1's input capacitance W (Cgg + Cgd), the spiral's own capacitance and 10 fF of tap wiring. The gm that the cells need comes from the mid-band row at slow_hot, S21 = n gm Z0 / 2, with 0.5 dB of margin and the line loss of n R / (2 Z0) nepers at the inductor model's R (Q = 20 at 20 GHz). A constant-gm bias set by rppd holds gm to the resistor, which reads 11.0% high at wcs and 85 C and 10.6% low at bcs and -40 C (an ngspice operating point of a 2 um by 20 um rppd), so gm at tt is 11.0% above the slow_hot need.
 
-For each length of the tables, the tool takes the widest M1, in fingers of 5.5 um, whose gate section still fits, because for the same gm a wider device runs at a lower current density and takes less current. It then keeps the length of least current. Each candidate is settled with its own spiral, because the spiral's capacitance and loss follow Lg.
+For each length of the tables, the tool takes the widest M1, in fingers of 5.5 um, whose gate section still fits, because for the same gm a wider device runs at a lower current density and takes less current. It then keeps the length of least current. Each candidate is settled with its own spiral, because the spiral's capacitance and loss follow Lg. Where the least outer width swaps back and forth between two strip widths, each moving Cg to where the other one wins, the wider strip is held and the section settles on it.
+
+Every specification inside the ranges either sizes or stops with the physical limit that it runs into: no M1 of any length that holds the gate section under the cutoff's capacitance (two stages at 25 GHz), no width that gives the gm of the mid-band row after line loss (two stages at 20 GHz), or no spiral with the metal Q that Lm needs at the line cutoff (six stages at 40 GHz, or any design at 1 GHz). The test suite sizes such a sweep of stage counts and targets and holds each outcome to one of the two.
 
 | Part | Rule |
 |---|---|

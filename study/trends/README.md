@@ -4,7 +4,7 @@ The study shows whether the amplifier as sized follows the trends of "CMOS Distr
 
     tclsh study/trends/run.tcl -sizes build/size/dist_amp.tcl -tables tables -out build/trends/results.md
 
-For each case the script writes an ideal-line netlist (ideal L, C, R and K elements with the sized values, real sg13_lv_nmos cells, ideal bias sources and 1 uF port coupling) and runs ngspice's `sp` analysis on the bench's grid, 20 points a decade from 10 MHz to 1 GHz and 250 MHz steps to 60 GHz. It runs the prediction on the same grid, and both curves go through the same post-processing. results.md holds the table, and signoff's rebuilt check holds it to the one that `make` builds.
+For each case the script writes an ideal-line netlist (ideal L, C, R and K elements with the sized values, real sg13_lv_nmos cells, ideal bias sources and 1 uF port coupling) and runs ngspice's `sp` analysis on the bench's grid, 20 points a decade from 10 MHz to 1 GHz and 250 MHz steps to 60 GHz. It runs the prediction on the same grid, and both curves go through the same post-processing. results.md holds the table, and signoff's rebuilt check holds it to the one that `make` builds. Beside results.md, build/trends/CASE.svg plots S21 in dB over K for each case, with ngspice's curves solid and the prediction's dashed.
 
 ## Cases
 
