@@ -4,7 +4,7 @@ The sizing tool sizes the gain cells from tables of sg13_lv_nmos that it writes 
 
     bin/friar-ladder characterise -out build/tables -work build/characterise -jobs 2
 
-Each corner section of the kit's cornerMOSlv (mos_tt, mos_ss, mos_ff, mos_sf and mos_fs) is run at -40 C, 27 C and 85 C, the temperatures of the specification's corners and crossings, which gives 15 tables. Each run gets a folder of its own under build/characterise with the deck, a copy of the kit's .spiceinit and the log. ngspice runs in batch with one thread and PDK set to ihp-sg13g2, and `-jobs` sets how many runs go at once. The step prints a line as each run starts and ends. `-corners mos_tt:27,mos_ss:85` runs only the corners named.
+Each corner section of the kit's cornerMOSlv (mos_tt, mos_ss, mos_ff, mos_sf and mos_fs) is run at -40 C, 27 C and 85 C, the temperatures of the specification's corners and crossings, which gives 15 tables. Each run gets a folder of its own under build/characterise with the deck, a copy of the kit's .spiceinit and the log. ngspice runs in batch with one thread and PDK set to ihp-sg13g2, and `-jobs` sets how many runs go at once. The step prints a line as each run starts and ends. `-corners mos_tt:27,mos_ss:85` runs only the corners named, and a corner named twice (also as 27 and 27.0) is refused before any run starts.
 
 The tables are written to a staging folder and moved out only when every run has passed, so a failed run leaves no table behind. A run fails when ngspice exits with an error, when its log lacks a line that the deck should have printed, or when a value is not a number. A corner that the kit's cornerMOSlv does not hold and a missing kit file stop the step before anything runs.
 
@@ -38,9 +38,9 @@ A test runs a second simulation at one point of every table (L 0.13 um, VDS 0.6 
 
 | Run | Median wall time | Ratio |
 |---|---|---|
-| one ngspice run of a single corner | 0.47 s | 1 |
-| every corner, 2 workers | 3.98 s | 8.2 |
+| one ngspice run of a single corner | 1.08 s to 1.21 s | 1 |
+| every corner, 2 workers | 8.06 s to 9.18 s | 6.9 to 8.1 |
 
-The characterisation of every corner takes 8.2 times one ngspice run of a single corner in wall time with two workers, and 15.7 times in processor time. The figures come from this command on an 8-core host, five runs each after `make tables`, on commit 0e79596:
+The characterisation of every corner takes 6.9 to 8.1 times one ngspice run of a single corner in wall time with two workers, and 13.3 to 15.6 times in processor time. Each range spans the medians of two farm-bench runs of five pairs each, on an 8-core host that was not pinned, on commit a14c686 after `make tables`. The ratio moves with the load of the host, so quote it as a range. The command was:
 
     farm-bench -n 5 --timeout 300 --vs "sh -c 'cd build/characterise/mos_tt_27C && PDK=ihp-sg13g2 ngspice -b deck.sp > run_bench.log 2>&1'" -- tclsh bin/friar-ladder characterise -out build/bench_tables -work build/bench_characterise -jobs 2

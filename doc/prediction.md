@@ -4,7 +4,7 @@ The tool predicts S21, S11, S22 and the Rollett factor K of the amplifier from t
 
     bin/friar-ladder predict -sizes build/size/dist_amp.tcl -tables tables -corner tt -out build/predict
 
-It writes build/predict/CORNER_s21.csv (S21, S11, S22 in dB and K against frequency) and a plot of the same curves, build/predict/CORNER_s21.svg, which a browser opens. It prints the figures of the specification's S-parameter rows and the stability bound on k, the least coupling factor at which K falls below 1 anywhere from 10 MHz to 60 GHz. `-k` sets the coupling of every coupled pair. The grid is that of the benches, 20 points a decade from 10 MHz to 1 GHz and 250 MHz steps from 1 GHz to 60 GHz.
+It writes build/predict/CORNER_s21.csv (S21, S11, S22 in dB and K against frequency) and a plot of the same curves, build/predict/CORNER_s21.svg, which a browser opens. The plot draws the S-parameters in dB above and K on an axis of its own below, with a line at K = 1. It prints the figures of the specification's S-parameter rows and the stability bound on k, the least coupling factor at which K falls below 1 anywhere from 10 MHz to 60 GHz. `-k` sets the coupling of every coupled pair, from -1 to 1 exclusive, with positive k in the paper's sense. The grid is that of the benches, 20 points a decade from 10 MHz to 1 GHz and 250 MHz steps from 1 GHz to 60 GHz.
 
 | Corner | Mid-band S21 | Bandwidth | Least K at k = 0 | Bound on k |
 |---|---|---|---|---|
@@ -36,11 +36,11 @@ Equations (9), (10) and (12) close the chain with the terminations. The tool imp
 
 ## Agreement with ngspice
 
-The trend study (study/trends) runs the same circuit through ngspice's `sp` analysis as an ideal-line netlist with real sg13_lv_nmos cells. Over its four cases at tt the predicted S21 lies within 0.16 dB of ngspice's from 1 GHz to 20 GHz, and a test holds one case to 1.5 dB. Near the line cutoff the two part, and at 31 GHz the prediction of the case with Lm and no coupling reads 2.1 dB above ngspice.
+The trend study (study/trends) runs the same circuit through ngspice's `sp` analysis as an ideal-line netlist with real sg13_lv_nmos cells. Over its four cases at tt the predicted S21 lies within 0.16 dB of ngspice's from 1 GHz to 20 GHz (the case with Lm and no coupling). A test holds that case to the required 1.5 dB, and a second test holds it to 0.3 dB, so that this figure and the tests cannot drift apart. Near the line cutoff the two part, and at 31 GHz the prediction of the case with Lm and no coupling reads 2.1 dB above ngspice.
 
 ## Run time
 
-A curve of 250 points from 1 GHz to 60 GHz takes about 0.8 times as long as ngspice's `sp` analysis of the same ideal-line netlist with 250 points, both counted with their start-up (median of the pair ratios 0.78, over five pairs from 0.57 to 1.35). The figures come from this command on commit 2e0ae10, after `tclsh study/trends/run.tcl -curve_deck 250` had written the deck:
+The prediction is not faster than ngspice's `sp` analysis today. A curve of 250 points from 1 GHz to 60 GHz takes 1.11 to 1.12 times as long as the `sp` analysis of the same ideal-line netlist with 250 points, both counted with their start-up (medians of two farm-bench runs of five pairs each on commit a14c686, about 0.32 s against 0.29 s). Earlier runs of the same command gave medians from 0.8 to 1.05. The figures come from this command, after `tclsh study/trends/run.tcl -curve_deck 250` had written the deck:
 
     farm-bench -n 5 --timeout 300 --vs "sh -c 'cd build/trends/curve && PDK=ihp-sg13g2 exec ngspice -b deck.sp > run.log 2>&1'" -- tclsh study/trends/run.tcl -curve 250
 

@@ -27,4 +27,4 @@ The figures come from `make trends` on commit 2e0ae10 at tt, where the bound on 
 | A moderate k widens it further | 31.32 GHz to 31.46 GHz | 31.72 GHz to 31.78 GHz | yes, by 0.14 GHz and 0.06 GHz only |
 | A k past the bound drives K below 1 | least K 0.027 | least K -0.279 | yes |
 
-The second trend holds, but only just. The bandwidth of this design is set by the line cutoff near 32 GHz, where S21 falls off steeply, and the coupling's gain near the band edge moves that edge very little. The same resonance of the lines near their cutoff is where K falls, so the bound on k is small, about 0.013 at tt and 0.010 at fast_cold. The paper's k of 0.2 and even the 0.05 that side-by-side spirals give would make this amplifier unstable (design review S2). Only tt was run.
+The second trend holds, but only just. The bandwidth of this design is set by the line cutoff near 32 GHz, where S21 falls off steeply, and the coupling's gain near the band edge moves that edge very little. The same resonance of the lines near their cutoff is where K falls, so the bound on k is small, about 0.013 at tt and 0.010 at fast_cold. The paper's k of 0.2 and even the 0.045 that side-by-side spirals give would make this amplifier unstable (design review S2). Only tt was run.
