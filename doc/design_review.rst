@@ -131,4 +131,44 @@ These come from the sizing step's budgets, which are worked out from the charact
      - high
      - The coupled pairs must be spaced or shielded for k under the bound at every corner, or the lines changed so that K has margin near the cutoff (for example a lower cutoff's resonance damped by the terminations or by loss), before the amplifier is drawn. The sizing step takes the bound from the prediction.
      - The prediction's bound at each corner, the trend study, then the stability row on the extracted amplifier.
-     - Holds in the prediction and in ngspice on the ideal-line netlist (`make trends`, commit 2e0ae10, least K 0.027 at k 0.0257). The amplifier is not built yet.
+     - Holds in the prediction and in ngspice on the ideal-line netlist (`make trends`, commit 2e0ae10, least K 0.027 at k 0.0257). The positive bound at tt is +0.0178 in ngspice. The prediction read +0.0129 until its cell took M1's forward capacitance Cdg in place of Cgd, and now reads +0.0146, with -0.1048 against ngspice's -0.1191 in the negative sense (`tclsh tests/couple.test`). In the negative sense there is no resonance, and the sizing step now takes k of -0.032 (facing spirals unmirrored at 2.1 um by the mutual-inductance model) with least K 1.256 at fast_cold by the prediction, under the fast_cold bound of -0.037 for K 1.2 (`make size`, `make predict`). The couplings of each Lm to the line spirals (up to -0.016) are not in the prediction yet. The amplifier is not built yet.
+
+Findings of the review of the changed feed, bias and coupling
+-------------------------------------------------------------
+
+The first reviews and the sizing step led to a new drain feed, bias law and coupling sense. A further reading of that change, with hand cases and short ngspice checks, found the four cases below. None of the parts they concern is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 17 10
+
+   * - Row
+     - Failing case
+     - Severity
+     - Rule for the part
+     - Covered by
+     - Result
+   * - A1
+     - A reference that is purely PTAT across rppd rises about 1.5 times from -40 C to 85 C, where holding gm needs about 1.27 times. Hot corners then run over the power row, and the cold corner with the high resistor falls under the gain row.
+     - high
+     - The reference blends a PTAT share with a flat share. The sizing step finds the window of cell current for every pairing of temperature, resistor corner, process and supply, picks the blend that fits most of them, and lists every pairing that cannot hold both rows with its figures.
+     - The sizing step's window report with a test just past each edge, then the corner crossings.
+     - not run yet
+   * - A2
+     - Fed through RD alone, the drain line puts about 18 mA through RD at slow_hot and more at the hot crossing with the low resistor. A 10 um rppd allows 12 mA, and its ends need far more contacts than one row holds. DRC and the voltage check do not look at current.
+     - high
+     - RD is sized for its greatest current at any pairing, with enough width or legs and contact rows, and the check step holds every rppd and its contacts to their current-density limits at every operating point.
+     - Check-step tests just inside and just past 1.2 mA per um and 0.3 mA per contact.
+     - not run yet
+   * - A3
+     - With RD alone the drain line's DC level moves from under half of VDL at slow_hot to about 0.7 of it at fast_cold, so a VCAS set as a fixed share of VDL either leaves no saturation margin at slow_hot or goes over 1.32 V at fast_cold while M1 is off.
+     - high
+     - VCAS follows the drain line's DC level and is held at or under 1.32 V until VGB has settled.
+     - The feed bench's VCAS window at every corner, and the voltage check on the wake bench's transient maxima.
+     - not run yet
+   * - A4
+     - A diode-connected replica sits well above the VDS that M1 sees at slow_hot, so a cell mirrored from it draws about 0.5 mA less than the reference and loses about 0.5 dB against a budget that assumed an exact current.
+     - high
+     - The mirror uses a whole cascode replica with its drain held at the drain line's DC level, and the gain benches run from the real mirror.
+     - The bias cell's DC bench against the sized cell current at every corner, then S21 at slow_hot.
+     - not run yet

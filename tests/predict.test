@@ -70,7 +70,7 @@ test lossless {ideal cells on lossless lines give n gm Z0 / 2 at low frequency} 
     set gm 0.034
     set cg 200e-15
     set line [dict create stages 4 z0 50.0 lg [expr {2500 * $cg}] ld [expr {2500 * $cg}] r 0.0 \
-        lg_half [expr {1250 * $cg}] ld_half [expr {1250 * $cg}] r_half 0.0 tap_gate $cg tap_drain $cg k 0.0]
+        lg_half [expr {1250 * $cg}] ld_half [expr {1250 * $cg}] r_half 0.0 tap_gate $cg tap_drain $cg k 0.0 k_half 0.0]
     set y [list {{0.0 0.0} {0.0 0.0}} [list [list $gm 0.0] {0.0 0.0}]]
     set omega [expr {2 * $pi * 1e7}]
     lassign [::ladder::predict::network [::ladder::predict::chain $omega $line $y] 50.0] s11 s12 s21 s22
@@ -82,6 +82,7 @@ test chain-products {the fast chain equals the product of the element matrices} 
     set cell [::ladder::predict::cell_values $sizes $tables tt]
     set line [::ladder::predict::line_values $sizes]
     dict set line k 0.03
+    dict set line k_half -0.02
     set omega [expr {2 * $pi * 23e9}]
     set y [::ladder::predict::cell_y $omega $cell]
     set fast [::ladder::predict::chain $omega $line $y]
@@ -171,6 +172,23 @@ test bound-sides {K holds just under the bound and falls just over it} -body {
     set over [::ladder::sparam::k_min [::ladder::predict::sweep $line $cell $frequencies]]
     list [expr {$under >= 1}] [expr {$over < 1}]
 } -result {1 1}
+
+test bound-negative {in the negative sense K holds just inside the bound for K 1.2 and falls under 1.2 just past it} -body {
+    set sizes [::ladder::check::read_sizes $sizes_path]
+    set cell [::ladder::predict::cell_values $sizes $tables tt]
+    set line [::ladder::predict::line_values $sizes]
+    set frequencies [::ladder::predict::grid]
+    set bound [::ladder::predict::bound $line $cell $frequencies -1 1.2]
+    set inside [lindex [::ladder::predict::k_least $line $cell $frequencies [expr {0.95 * $bound}]] 0]
+    set past [lindex [::ladder::predict::k_least $line $cell $frequencies [expr {1.05 * $bound}]] 0]
+    list [expr {$bound < 0}] [expr {$inside >= 1.2}] [expr {$past < 1.2}]
+} -result {1 1 1}
+
+test bound-sense {a sense other than 1 or -1 fails} -body {
+    set sizes [::ladder::check::read_sizes $sizes_path]
+    ::ladder::predict::bound [::ladder::predict::line_values $sizes] \
+        [::ladder::predict::cell_values $sizes $tables tt] [::ladder::predict::grid] 0
+} -returnCodes error -result {predict: the sense of k is 0, expected 1 or -1}
 
 test bound-slow-hot {the bound is found at slow_hot, where K comes back above 1 at large k} -body {
     set sizes [::ladder::check::read_sizes $sizes_path]

@@ -269,6 +269,12 @@ test k-two {the lesser of two unequal dips of K is taken in either order} -body 
         [near [k_min [k_curves $frequencies [at 5] 1.1 [at 30] 0.99]] 0.99 1e-12]
 } -result {ok ok}
 
+test k-where {the frequency of the lesser dip of K is given in either order} -body {
+    set first [::ladder::sparam::k_min_at [k_curves $frequencies [at 5] 0.99 [at 30] 1.1]]
+    set second [::ladder::sparam::k_min_at [k_curves $frequencies [at 5] 1.1 [at 30] 0.99]]
+    list [lindex $first 1] [lindex $second 1]
+} -result [list [lindex $frequencies [at 5]] [lindex $frequencies [at 30]]]
+
 test k-low-edge {a dip exactly at 10 MHz is counted} -body {
     near [k_min [k_curves $low_grid [point 10e6] 0.99]] 0.99 1e-12
 } -result ok

@@ -289,6 +289,50 @@ proc ::ladder::inductor::record_segments {record {dx 0} {dy 0} {mirror 0}} {
     return $segments
 }
 
+# Centre line of a planned spiral as a path from LA to LB, centred on 0 0
+# Each turn is a closed octagon entered and left at the middle of its bottom
+# flat, and a short radial step joins neighbouring turns. The inner end leaves
+# by an underpass beside the LA lead, and both leads run down by lead um.
+proc ::ladder::inductor::spiral_path {w s d nr {lead 20.0}} {
+    set shape [geometry $w $s $d $nr]
+    set nr [dict get $shape nr]
+    set outer [expr {([dict get $shape dout] - $w) / 2}]
+    set side [expr {tan(acos(-1.0) / 8)}]
+    set path [list 0.0 [expr {-$outer - $lead}]]
+    for {set turn 0} {$turn < $nr} {incr turn} {
+        set h [expr {$outer - $turn * ($w + $s)}]
+        set c [expr {$h * $side}]
+        lappend path 0.0 [expr {-$h}] $c [expr {-$h}] $h [expr {-$c}] $h $c $c $h \
+            [expr {-$c}] $h [expr {-$h}] $c [expr {-$h}] [expr {-$c}] [expr {-$c}] [expr {-$h}] 0.0 [expr {-$h}]
+    }
+    set inner [expr {$outer - ($nr - 1) * ($w + $s)}]
+    set aside [expr {$w + $s}]
+    lappend path 0.0 [expr {-$inner}] $aside [expr {-$inner}] $aside [expr {-$outer - $lead}]
+    return $path
+}
+
+# Segments of a path placed at dx dy, mirrored in x and turned by 180 degrees first where asked
+proc ::ladder::inductor::path_segments {path dx dy {mirror 0} {turn 0}} {
+    set points {}
+    foreach {x y} $path {
+        if {$mirror} {
+            set x [expr {-$x}]
+        }
+        if {$turn} {
+            set x [expr {-$x}]
+            set y [expr {-$y}]
+        }
+        lappend points [expr {$x + $dx}] [expr {$y + $dy}]
+    }
+    set segments {}
+    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
+        if {$x1 != $x2 || $y1 != $y2} {
+            lappend segments [list $x1 $y1 $x2 $y2]
+        }
+    }
+    return $segments
+}
+
 # Mutual inductance in H of two spirals given as segment lists
 proc ::ladder::inductor::mutual {first second} {
     set sum 0.0

@@ -13,7 +13,8 @@ namespace eval ::ladder::netlist {
 # Deck of the amplifier with ideal L, C, R and K and real sg13_lv_nmos cells
 # The line, cell and coupling values are those of the prediction, so that the
 # two see the same circuit. Options: lm (1 keeps Lm, 0 shorts it), k, and the
-# names of the two wrdata files.
+# names of the two wrdata files. k_half, where given, replaces the sizes'
+# coupling of the half sections.
 proc ::ladder::netlist::ideal {sizes folder corner options} {
     variable vcas
     variable coupling
@@ -23,6 +24,9 @@ proc ::ladder::netlist::ideal {sizes folder corner options} {
     set stages [dict get $line stages]
     set z0 [dict get $line z0]
     set k [dict get $options k]
+    if {[dict exists $options k_half]} {
+        dict set line k_half [dict get $options k_half]
+    }
     set keep_lm [dict get $options lm]
     set budget [dict get $sizes budgets $corner]
     set device [format "sg13_lv_nmos w=%gu l=%gu ng=%d" [dict get $m1 w_um] [dict get $m1 l_um] [dict get $m1 ng]]
@@ -49,7 +53,11 @@ proc ::ladder::netlist::ideal {sizes folder corner options} {
         [format "lgh1 gin gh1 %.6g" [dict get $line lg_half]] [format "rgh1 gh1 g1 %.6g" [dict get $line r_half]] \
         [format "ldh1 din dh1 %.6g" [dict get $line ld_half]] [format "rdh1 dh1 d1 %.6g" [dict get $line r_half]] \
         [format "lgh2 g$stages gh2 %.6g" [dict get $line lg_half]] [format "rgh2 gh2 gout %.6g" [dict get $line r_half]] \
-        [format "ldh2 d$stages dh2 %.6g" [dict get $line ld_half]] [format "rdh2 dh2 dout %.6g" [dict get $line r_half]] ""
+        [format "ldh2 d$stages dh2 %.6g" [dict get $line ld_half]] [format "rdh2 dh2 dout %.6g" [dict get $line r_half]]
+    if {[dict get $line k_half] != 0} {
+        lappend lines [format "kh1 lgh1 ldh1 %.6g" [dict get $line k_half]] [format "kh2 lgh2 ldh2 %.6g" [dict get $line k_half]]
+    }
+    lappend lines ""
 
     # Full sections, each pair coupled
     lappend lines "* Full sections"

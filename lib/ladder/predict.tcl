@@ -37,7 +37,8 @@ proc ::ladder::predict::cell_y {omega cell} {
     }}
     apply $stamp 0 0 [jw $omega $cgg1]
     apply $stamp 0 1 [jw $omega [expr {-$cgd1}]]
-    apply $stamp 1 0 [list $gm1 [expr {-$omega * $cgd1}]]
+    # Take the forward capacitance Cdg, which is about 1.5 times Cgd in the PSP model
+    apply $stamp 1 0 [list $gm1 [expr {-$omega * $cdg1}]]
     apply $stamp 1 1 [list $gds1 [expr {$omega * ($cdd1 + $c_x)}]]
 
     # Lm with its series resistance, or a short
@@ -119,6 +120,7 @@ proc ::ladder::predict::cell_values {sizes folder corner} {
         cgg1 [expr {[dict get $one cgg_ff_per_um] * $width * 1e-15}] \
         cgd1 [expr {[dict get $one cgd_ff_per_um] * $width * 1e-15}] \
         cdd1 [expr {[dict get $one cdd_ff_per_um] * $width * 1e-15}] \
+        cdg1 [expr {[dict get $one cdg_ff_per_um] * $width * 1e-15}] \
         gm2 [expr {[dict get $two gm_us_per_um] * $width * 1e-6}] \
         gds2 [expr {[dict get $two gds_us_per_um] * $width * 1e-6}] \
         cgg2 [expr {[dict get $two cgg_ff_per_um] * $width * 1e-15}] \
@@ -144,7 +146,9 @@ proc ::ladder::predict::line_values {sizes} {
         r [dict get $spiral r_ohm] \
         lg_half [expr {[dict get $lines lg_ph] * 1e-12 / 2}] ld_half [expr {[dict get $lines ld_ph] * 1e-12 / 2}] \
         r_half [dict get $half r_ohm] \
-        tap_gate $tap_gate tap_drain $tap_drain k 0.0]
+        tap_gate $tap_gate tap_drain $tap_drain \
+        k [expr {[dict exists $sizes coupling] ? [dict get $sizes coupling k_model] : 0.0}] \
+        k_half [expr {[dict exists $sizes coupling] ? [dict get $sizes coupling k_half] : 0.0}]]
 }
 
 # Transmission matrix of the whole amplifier, state {VD ID VG IG} left of right
@@ -168,6 +172,7 @@ proc ::ladder::predict::chain {omega line y} {
     set zdi [expr {$omega * $ld}]
     set zgi [expr {$omega * $lg}]
     set zmi [expr {$omega * $k * sqrt($lg * $ld)}]
+    set zmhi [expr {$omega * $k_half * sqrt($lg_half * $ld_half)}]
 
     # Elements from the right: half section, then cell and full section pairs
     set elements [list half cell]
@@ -190,10 +195,14 @@ proc ::ladder::predict::chain {omega line y} {
                     set igi [expr {$igi + $y12r * $vdi + $y12i * $vdr + $y11r * $vgi + $y11i * $vgr}]
                 }
                 half {
-                    set vdr [expr {$vdr + $zhr * $idr - $zdhi * $idi}]
-                    set vdi [expr {$vdi + $zhr * $idi + $zdhi * $idr}]
-                    set vgr [expr {$vgr + $zhr * $igr - $zghi * $igi}]
-                    set vgi [expr {$vgi + $zhr * $igi + $zghi * $igr}]
+                    set dr [expr {$zhr * $idr - $zdhi * $idi - $zmhi * $igi}]
+                    set di [expr {$zhr * $idi + $zdhi * $idr + $zmhi * $igr}]
+                    set gr [expr {$zhr * $igr - $zghi * $igi - $zmhi * $idi}]
+                    set gi [expr {$zhr * $igi + $zghi * $igr + $zmhi * $idr}]
+                    set vdr [expr {$vdr + $dr}]
+                    set vdi [expr {$vdi + $di}]
+                    set vgr [expr {$vgr + $gr}]
+                    set vgi [expr {$vgi + $gi}]
                 }
                 full {
                     set dr [expr {$zr * $idr - $zdi * $idi - $zmi * $igi}]
@@ -236,8 +245,9 @@ proc ::ladder::predict::chain_products {omega line y} {
         [list $zero $zero $one $zero] [list $y12 $zero $y11 $one]]
     set zd [list $r_half [expr {$omega * $ld_half}]]
     set zg [list $r_half [expr {$omega * $lg_half}]]
-    set half [list [list $one $zd $zero $zero] [list $zero $one $zero $zero] \
-        [list $zero $zero $one $zg] [list $zero $zero $zero $one]]
+    set zm [list 0.0 [expr {$omega * $k_half * sqrt($lg_half * $ld_half)}]]
+    set half [list [list $one $zd $zero $zm] [list $zero $one $zero $zero] \
+        [list $zero $zm $one $zg] [list $zero $zero $zero $one]]
     set zd [list $r [expr {$omega * $ld}]]
     set zg [list $r [expr {$omega * $lg}]]
     set zm [list 0.0 [expr {$omega * $k * sqrt($lg * $ld)}]]
@@ -335,25 +345,33 @@ proc ::ladder::predict::sweep {line cell frequencies} {
     return $curves
 }
 
-# Least k at which K falls below 1 anywhere on the grid
-# K need not fall steadily with k, so k is first doubled from 0.001 until K
-# falls below 1, and the step where it fell is then halved down.
-proc ::ladder::predict::bound {line cell frequencies {steps 40}} {
-    dict set line k 0.0
-    if {[::ladder::sparam::k_min [sweep $line $cell $frequencies]] < 1} {
+# Least K over the band and the frequency where it falls
+proc ::ladder::predict::k_least {line cell frequencies k} {
+    dict set line k $k
+    return [::ladder::sparam::k_min_at [sweep $line $cell $frequencies]]
+}
+
+# Bound on k in one sense, the k of least size at which K falls below a limit
+# K need not fall steadily with k, so the search doubles k from 0.001 until K
+# is under the limit and then halves the last step. Returns {} where K stays
+# above the limit up to 0.99.
+proc ::ladder::predict::bound {line cell frequencies {sense 1} {limit 1.0} {steps 40}} {
+    if {$sense ni {1 -1}} {
+        error "predict: the sense of k is $sense, expected 1 or -1"
+    }
+    if {[lindex [k_least $line $cell $frequencies 0.0] 0] < $limit} {
         return 0.0
     }
     set low 0.0
     set high ""
-    for {set k 0.001} {$k < 0.99 * 2} {set k [expr {2 * $k}]} {
-        set k [expr {min($k, 0.99)}]
-        dict set line k $k
-        if {[::ladder::sparam::k_min [sweep $line $cell $frequencies]] < 1} {
-            set high $k
+    for {set size 0.001} {$size < 0.99 * 2} {set size [expr {2 * $size}]} {
+        set size [expr {min($size, 0.99)}]
+        if {[lindex [k_least $line $cell $frequencies [expr {$sense * $size}]] 0] < $limit} {
+            set high $size
             break
         }
-        set low $k
-        if {$k >= 0.99} {
+        set low $size
+        if {$size >= 0.99} {
             break
         }
     }
@@ -362,14 +380,13 @@ proc ::ladder::predict::bound {line cell frequencies {steps 40}} {
     }
     for {set step 0} {$step < $steps && $high - $low >= 1e-3 * $high} {incr step} {
         set middle [expr {($low + $high) / 2}]
-        dict set line k $middle
-        if {[::ladder::sparam::k_min [sweep $line $cell $frequencies]] < 1} {
+        if {[lindex [k_least $line $cell $frequencies [expr {$sense * $middle}]] 0] < $limit} {
             set high $middle
         } else {
             set low $middle
         }
     }
-    return $high
+    return [expr {$sense * $high}]
 }
 
 package provide ladder::predict 0.1
@@ -547,20 +564,23 @@ proc ::ladder::predict::main {arguments} {
         {sizes.arg "build/size/dist_amp.tcl" "sizes file"}
         {tables.arg "tables" "folder of the characterisation tables"}
         {corner.arg "tt" "corner of the tables"}
-        {k.arg "0" "coupling factor of every coupled pair"}
+        {k.arg "" "coupling factor of every coupled pair, the sizes' own by default"}
         {out.arg "build/predict" "folder for the curve and the plot"}
     }
     array set given [::cmdline::getoptions arguments $options "predict ?options?"]
     if {[llength $arguments] > 0} {
         error "predict: unknown argument $arguments"
     }
-    if {![regexp {^-?(0|[1-9][0-9]*)(\.[0-9]+)?$} $given(k)] || $given(k) <= -1 || $given(k) >= 1} {
+    if {$given(k) ne "" && (![regexp {^-?(0|[1-9][0-9]*)(\.[0-9]+)?$} $given(k)] || $given(k) <= -1 || $given(k) >= 1)} {
         error "predict: k = $given(k) must be a decimal number between -1 and 1"
     }
     set sizes [::ladder::check::read_sizes $given(sizes)]
     set cell [cell_values $sizes $given(tables) $given(corner)]
     set line [line_values $sizes]
-    dict set line k $given(k)
+    if {$given(k) ne ""} {
+        dict set line k $given(k)
+    }
+    set given(k) [format %.4g [dict get $line k]]
     set frequencies [grid]
 
     set curves [sweep $line $cell $frequencies]
@@ -575,11 +595,21 @@ proc ::ladder::predict::main {arguments} {
     puts [format "predict: %s, k %g: mid-band S21 %.2f dB, bandwidth %s%.2f GHz, S11 %.1f dB, S22 %.1f dB, least K %.3f" \
         $given(corner) $given(k) [dict get $figures s21_mid_db] $beyond [dict get $figures bw_3db_ghz] \
         [dict get $figures s11_max_db] [dict get $figures s22_max_db] [dict get $figures k_min]]
-    set limit [bound $line $cell $frequencies]
-    if {$limit eq ""} {
-        puts "predict: K stays above 1 up to k 0.99"
-    } else {
-        puts [format "predict: stability bound on k %.3f, the least k at which K falls below 1 from 10 MHz to 60 GHz" $limit]
+
+    # Print the bounds on k in both senses, for K of 1 and of 1.2
+    foreach limit {1.0 1.2} {
+        set found {}
+        foreach sense {1 -1} {
+            set edge [bound $line $cell $frequencies $sense $limit]
+            if {$edge eq ""} {
+                lappend found [format "none in the %s sense up to 0.99" [expr {$sense > 0 ? "positive" : "negative"}]]
+            } else {
+                lassign [k_least $line $cell $frequencies $edge] least frequency
+                lappend found [format "%+.4f (least K %.3f at %.2f GHz)" $edge $least [expr {$frequency / 1e9}]]
+            }
+        }
+        puts [format "predict: %s, bound on k for K %g from 10 MHz to 60 GHz: %s and %s" \
+            $given(corner) $limit {*}$found]
     }
     puts "predict: wrote $csv and $svg"
 }

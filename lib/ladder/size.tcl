@@ -405,6 +405,23 @@ proc ::ladder::size::report {sizes} {
             [dict get $budget power_mw] [dict get $budget headroom_v]]
     }
 
+    # Give the coupled pairs and the strays
+    if {[dict exists $sizes coupling]} {
+        set coupling [dict get $sizes coupling]
+        lappend out [format "size: coupled pairs k %+.4f by the model (%+.4f wanted, bound %+.4f for K 1.2), %s sense, facing spirals %s at a gap of %g um, half sections %+.4f" \
+            [dict get $coupling k_model] [dict get $coupling k] [dict get $coupling bound] \
+            [expr {[dict get $coupling sense] > 0 ? "positive" : "negative"}] \
+            [expr {[dict get $coupling mirror] ? "mirrored" : "unmirrored"}] [dict get $coupling gap_um] [dict get $coupling k_half]]
+        dict for {corner figures} [dict get $coupling corners] {
+            lappend out [format "size: %-10s least K %.3f at %.2f GHz, mid-band S21 %.2f dB, bandwidth %.2f GHz" $corner \
+                [dict get $figures k_least] [dict get $figures k_least_ghz] [dict get $figures s21_mid_db] [dict get $figures bw_3db_ghz]]
+        }
+        foreach stray [dict get $coupling strays] {
+            set where [expr {$stray in [dict get $coupling strays_left_out] ? "not in the prediction" : "in the prediction"}]
+            lappend out [format "size: stray %s to %s k %+.4f, %s" {*}$stray $where]
+        }
+    }
+
     # Name every budget that the specification's rows do not allow
     set spec [dict get $sizes spec]
     dict for {corner budget} [dict get $sizes budgets] {
@@ -433,6 +450,12 @@ proc ::ladder::size::main {arguments} {
     }
     set spec [::ladder::spec::read_spec $given(spec)]
     set sizes [size $spec $given(tables)]
+    package require ladder::couple
+    set coupling [::ladder::couple::choose $sizes $given(tables)]
+    dict set sizes coupling [dict create k [dict get $coupling wanted] k_model [dict get $coupling k_model] \
+        k_half [dict get $coupling k_half] sense [dict get $coupling sense] bound [dict get $coupling bound] \
+        gap_um [dict get $coupling gap_um] mirror [dict get $coupling mirror] corners [dict get $coupling corners] \
+        strays [dict get $coupling strays] strays_left_out [dict get $coupling strays_left_out]]
     set text [report $sizes]
     puts $text
     write_sizes $given(out) $sizes $given(spec)

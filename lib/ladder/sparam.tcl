@@ -288,22 +288,30 @@ proc ::ladder::sparam::s22_max {curves} {
 
 # Least Rollett K in the stability band
 proc ::ladder::sparam::k_min {curves} {
+    return [lindex [k_min_at $curves] 0]
+}
+
+# Least Rollett K in the stability band and the frequency where it falls
+proc ::ladder::sparam::k_min_at {curves} {
     variable stability_band
     check $curves {s11 s12 s21 s22}
     set least ""
+    set where ""
     foreach index [band $curves {*}$stability_band k_min] {
         set arguments {}
         foreach name {s11 s12 s21 s22} {
             lappend arguments [lindex [dict get $curves $name] $index]
         }
+        set frequency [lindex [dict get $curves freq] $index]
         if {[catch {rollett {*}$arguments} k]} {
-            error [format "%s at %g GHz" $k [expr {[lindex [dict get $curves freq] $index] / 1e9}]]
+            error [format "%s at %g GHz" $k [expr {$frequency / 1e9}]]
         }
         if {$least eq "" || $k < $least} {
             set least $k
+            set where $frequency
         }
     }
-    return $least
+    return [list $least $where]
 }
 
 # Group delay in s between neighbouring grid points from first to last

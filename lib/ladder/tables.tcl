@@ -6,7 +6,7 @@ namespace eval ::ladder::tables {
     namespace export read_table lookup
 
     # Columns that a lookup interpolates
-    variable figures {vgs_v gm_id_per_v gm_us_per_um gds_us_per_um cgg_ff_per_um cdd_ff_per_um cgd_ff_per_um}
+    variable figures {vgs_v gm_id_per_v gm_us_per_um gds_us_per_um cgg_ff_per_um cdd_ff_per_um cgd_ff_per_um cdg_ff_per_um}
     variable keys {l_um vds_v id_ua_per_um}
 }
 

@@ -4,19 +4,19 @@ The tool predicts S21, S11, S22 and the Rollett factor K of the amplifier from t
 
     bin/friar-ladder predict -sizes build/size/dist_amp.tcl -tables tables -corner tt -out build/predict
 
-It writes build/predict/CORNER_s21.csv (S21, S11, S22 in dB and K against frequency) and a plot of the same curves, build/predict/CORNER_s21.svg, which a browser opens. The plot draws the S-parameters in dB above and K on an axis of its own below, with a line at K = 1. It prints the figures of the specification's S-parameter rows and the stability bound on k, the least coupling factor at which K falls below 1 anywhere from 10 MHz to 60 GHz. `-k` sets the coupling of every coupled pair, from -1 to 1 exclusive, with positive k in the paper's sense. The grid is that of the benches, 20 points a decade from 10 MHz to 1 GHz and 250 MHz steps from 1 GHz to 60 GHz.
+It writes build/predict/CORNER_s21.csv (S21, S11, S22 in dB and K against frequency) and a plot of the same curves, build/predict/CORNER_s21.svg, which a browser opens. The plot draws the S-parameters in dB above and K on an axis of its own below, with a line at K = 1. It prints the figures of the specification's S-parameter rows and the bounds on k in both senses, the k of least size at which K falls below 1 and below 1.2 anywhere from 10 MHz to 60 GHz, each with the frequency where K is least. The coupling of the pairs and of the facing half sections is the sizes' own (see Coupled pairs in the sizing notes), and `-k` replaces that of the pairs, from -1 to 1 exclusive, with positive k in the paper's sense. The grid is that of the benches, 20 points a decade from 10 MHz to 1 GHz and 250 MHz steps from 1 GHz to 60 GHz.
 
-| Corner | Mid-band S21 | Bandwidth | Least K at k = 0 | Bound on k |
-|---|---|---|---|---|
-| tt | 9.56 dB | 31.72 GHz | 3.161 | 0.013 |
-| slow_hot | 8.64 dB | 31.97 GHz | 4.072 | 0.015 |
-| fast_cold | 10.50 dB | 31.27 GHz | 2.550 | 0.010 |
+| Corner | Mid-band S21 | Bandwidth | Least K | Bounds on k for K 1 | Bounds on k for K 1.2 |
+|---|---|---|---|---|---|
+| tt | 9.80 dB | 28.50 GHz | 1.481 | +0.0152 and -0.1060 | +0.0144 and -0.0590 |
+| slow_hot | 8.86 dB | 29.01 GHz | 1.751 | +0.0177 and -0.1435 | +0.0169 and -0.0814 |
+| fast_cold | 10.76 dB | 27.70 GHz | 1.256 | +0.0132 and -0.0671 | +0.0126 and -0.0369 |
 
-These come from `make predict` on commit 2e0ae10. The prediction sees the lines and cells only, without the coupling capacitors, the bias network or the enable driver.
+These come from `make predict` with the sizes' k of -0.032 and half-section k of -0.025, on the commit that added the coupled pairs (see the repository log). The prediction sees the lines and cells only, without the coupling capacitors, the bias network, the enable driver or the stray coupling of each Lm to the lines.
 
 ## The cell
 
-Each gain cell is a nodal model of the cascode. M1 sits between the gate tap and its drain, and M2 between its source and the drain tap with its gate at AC ground. Lm with its model resistance joins the two inner nodes, which also carry M1's drain wiring (26 fF) and half of Lm's own capacitance each. The transistors take gm, gds, Cgg, Cgd and Cdd from the tables at the corner's current density, M1 at VDS 0.6 V and M2 at 1.2 V, and M2's source capacitance is taken as Cgg - Cgd. The inner nodes are folded into a two-port Y matrix between the gate tap and the drain tap.
+Each gain cell is a nodal model of the cascode. M1 sits between the gate tap and its drain, and M2 between its source and the drain tap with its gate at AC ground. Lm with its model resistance joins the two inner nodes, which also carry M1's drain wiring (26 fF) and half of Lm's own capacitance each. The transistors take gm, gds, Cgg, Cgd and Cdd from the tables at the corner's current density, M1 at VDS 0.6 V and M2 at 1.2 V, and M2's source capacitance is taken as Cgg - Cgd. M1's forward term is gm - jw Cdg with the table's Cdg, which the PSP model makes about 1.5 times Cgd (61 fF against 42 fF at 99 um). With Cgd in its place, as in the first version, the cell's input conductance at 30 GHz read half of ngspice's and the bounds on k read 28% (positive) and 36% (negative) under ngspice's at tt. With Cdg they read 18% and 12% under, and a test holds each sense to 20%. The rest comes from M2, whose bulk sits at ground while the tables hold source and bulk together, so the cell's reverse transfer Y12 reads about 18% low and 12 degrees early at 30 GHz. The inner nodes are folded into a two-port Y matrix between the gate tap and the drain tap.
 
 The tool uses the usual two-port sign, currents into the ports, so an ideal transconductor has Y21 = +gm. The paper writes the cell's equivalent transconductance of equation (11) as Gm = -gm1 (...), the same quantity with the opposite sign. A test holds the cell's Y21 to equation (11) at 1 GHz. At tt the two read 33.4 mS and 35.2 mS, which differ by M1's gds that equation (11) leaves out.
 
@@ -28,9 +28,9 @@ The state at any cut through the two lines is {VD, ID, VG, IG}, the two line vol
 |---|---|
 | Gain cell, equation (6) | ID grows by Y22 VD + Y21 VG and IG by Y12 VD + Y11 VG, the voltages pass. This is equation (6) as printed. |
 | Coupled full section, equation (7) | VD grows by Zd ID + jwM IG and VG by jwM ID + Zg IG, the currents pass, with Zd = R + jwLd, Zg = R + jwLg and M = k sqrt(Lg Ld). The text copy of equation (7) puts jwLg in the third row's second column and jwM in its fourth, which would couple the gate voltage to the drain current through Lg, so the tool uses the reading derived from the two coupled inductors. |
-| Half section | as a full section with L/2 and the half spiral's R, uncoupled |
+| Half section | as a full section with L/2, the half spiral's R and the facing half sections' own k |
 
-The tap capacitance beside each cell (the spiral's own capacitance, 10 fF of wiring and, on the drain line, the pad) is added to Y11 and Y22. The whole amplifier is H A B A ... B A H, where each full section between neighbouring cells is coupled and the half sections are not. The tool does not multiply out equation (8), but forms each product from the element matrices, and a test holds the fast product to full 4x4 products.
+The tap capacitance beside each cell (the spiral's own capacitance, 10 fF of wiring and, on the drain line, the pad) is added to Y11 and Y22. The whole amplifier is H A B A ... B A H, where each full section between neighbouring cells is coupled by the pairs' k and the half sections by theirs. The tool does not multiply out equation (8), but forms each product from the element matrices, and a test holds the fast product to full 4x4 products.
 
 Equations (9), (10) and (12) close the chain with the terminations. The tool imposes the same conditions directly: RD ends the drain line on the left, RG the gate line on the right, the 50-ohm source drives the gate line's left end and the 50-ohm load takes the drain line's right end. Two unknowns remain, the right-end currents, and a 2x2 solve gives them for a drive at the input and for one at the output. S21 and S11 follow from the first, S12 and S22 from the second. A test holds this reduced solve to a full 4x4 solve, and a test of ideal cells on lossless lines gives S21 = n gm Z0 / 2 at low frequency.
 

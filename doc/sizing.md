@@ -61,6 +61,37 @@ The committed specification gives this report (`make size` on commit ec99c18):
 
 The budgets are worked out from the tables and are no simulation of the amplifier. The power includes 1.3 mA of bias from the drain-line supply, and the headroom is what the drain-line supply leaves after the header's 50 mV and RD's drop. The report marks every corner that a row does not allow, and the power at fast_cold is one of them (design review S1). Note that the Lm that the tool asks for is within 2% of the one drawn in the gain cell, while M1 is narrower than the drawn 110 um, because the drawn cell leaves no room for the gate spiral's own capacitance.
 
+## Coupled pairs
+
+The lines of this design cut off near 32 GHz and already reach about 31 GHz without coupling, so the coupled pairs cannot widen the band. In the paper's sense (positive k) they raise a peak just under the cutoff and K falls under 1 at a small k. In the opposite sense they narrow the band and add mid-band gain, which is what the gain row at slow_hot can use.
+
+After the lines are sized, `make size` picks the sense and size of k for the coupled pairs as follows:
+
+1. For each sense, the prediction finds the least |k| at which K falls under 1.2 anywhere from 10 MHz to 60 GHz, at every corner, and takes 90% of the smallest.
+2. The mutual-inductance model of the planned spirals gives the k that facing spirals reach at TopMetal2's least spacing of 2.1 um, unmirrored for the negative sense and mirrored for the positive one. Where this falls short of the wanted k, the reachable k is taken.
+3. The gap is found by halving until the model's k equals the wanted one, and a wanted k that no gap reaches within 10% stops the step with the k that the least gap gives.
+4. The prediction checks K at every corner with the model's k of the pairs and of the facing half sections. A candidate with K under 1.2 at any corner is refused.
+5. Of the candidates that hold K and the bandwidth row at every corner, the greatest mid-band S21 at slow_hot wins, and of equal gains the smaller |k|.
+
+The planned floorplan has the gate spirals in a lower row and the drain spirals in an upper row, turned by 180 degrees, with a column pitch of the widest spiral plus 128 um for a gain cell, and each cell's Lm midway between the rows. The centre line of every planned spiral is a chain of closed octagons joined by short radial steps, with an underpass and two leads of 20 um. The step computes the mutual inductance of every pair of spirals in this floorplan and reports each |k| above 0.005. The facing half sections are in the prediction. The couplings between each Lm and the line spirals are reported but are not in the prediction, because its chain has no place for a coupling into a cell (a listed miss of the tests).
+
+The committed specification gives this choice (`make size`):
+
+| Figure | Value |
+|---|---|
+| k of the coupled pairs | -0.0320 by the model, negative sense, facing spirals unmirrored at a gap of 2.1 um |
+| Bound for K 1.2 over the corners | -0.0398 (fast_cold, with the half sections uncoupled) |
+| k of the facing half sections | -0.0252 |
+| Strays of each Lm to the line spirals | -0.0115 to -0.0162, not in the prediction |
+
+| Corner | Least K | At | Mid-band S21 | Bandwidth |
+|---|---|---|---|---|
+| tt | 1.481 | 26.25 GHz | 9.80 dB | 28.50 GHz |
+| slow_hot | 1.751 | 26.50 GHz | 8.86 dB | 29.01 GHz |
+| fast_cold | 1.256 | 25.75 GHz | 10.76 dB | 27.70 GHz |
+
+The positive sense would allow only about +0.011 and gives less gain at slow_hot. Note that the multi-turn line spirals are not drawn yet, so the floorplan and its paths are the plan that the layout must follow.
+
 ## Invariant check
 
 `friar-ladder check -sizes FILE -op RECORDS` reads only the sizes and operating-point records and judges four invariants. Each prints PASS or FAIL with its numbers and its worst section or device, and any FAIL makes the step exit non-zero.
