@@ -23,16 +23,17 @@ The device is drawn as in the gain cell, 20 fingers of 5.5 um. Each table holds 
 | cgg_ff_per_um | Im(Y11)/omega |
 | cdd_ff_per_um | Im(Y22)/omega |
 | cgd_ff_per_um | -Im(Y12)/omega |
+| cdg_ff_per_um | -Im(Y21)/omega |
 
-The capacitances come from an AC run at 100 MHz, and never from the operating point, whose cgg reads about four times low for this model. Note that fT falls to about 20 MHz at VGS 0.2 V. The kit's model is quasi-static there, and a probe at VGS 0.2 V gave the same Cgg, Cdd and Cgd at 1 MHz as at 100 MHz. Each bias has two copies of the device, one with AC on the gate and one with AC on the drain, so one AC run gives all four Y parameters.
+The capacitances come from an AC run at 100 MHz, and never from the operating point, whose cgg reads about four times low for this model. Note that fT falls to about 20 MHz at VGS 0.2 V. The kit's model is quasi-static there, and a probe at VGS 0.2 V gave the same Cgg, Cdd and Cgd at 1 MHz as at 100 MHz. Each bias has two copies of the device, one with AC on the gate and one with AC on the drain, so one AC run gives all four Y parameters. Note that Cdg is not Cgd in this model. At the gain cell's bias Cdg reads about 1.5 times Cgd, and the prediction needs it for the forward transfer of M1.
 
 ## Lookup
 
-`::ladder::tables::lookup TABLE L VDS DENSITY` returns VGS, gm/ID, gm, gds, Cgg, Cdd and Cgd at a current density in uA/um. Between the tabulated lengths and VDS values it interpolates linearly, and along each curve it interpolates linearly in the logarithm of the current density. A point outside the table in any of the three is refused with the range it missed.
+`::ladder::tables::lookup TABLE L VDS DENSITY` returns VGS, gm/ID, gm, gds, Cgg, Cdd, Cgd and Cdg at a current density in uA/um. Between the tabulated lengths and VDS values it interpolates linearly, and along each curve it interpolates linearly in the logarithm of the current density. A point outside the table in any of the three is refused with the range it missed.
 
 ## Checks
 
-A test runs a second simulation at one point of every table (L 0.13 um, VDS 0.6 V, VGS 0.6 V). It compares gm with a finite difference of ID over 10 mV, and Cgg with the charge that a 10 mV gate step takes in a transient. The test holds gm to 2% and Cgg to 5%. The same deck run over every table of commit 0e79596 gave gm within 0.02% and Cgg within 0.5%, with the tables reading Cgg 0.3% to 0.5% low.
+A test runs a second simulation at one point of every table (L 0.13 um, VDS 0.6 V, VGS 0.6 V). It compares gm with a finite difference of ID over 10 mV, and Cgg with the charge that a 10 mV gate step takes in a transient. It also drives the gate of a second copy with 1 mV at 10 GHz in a transient and takes Cdg from the drain current in quadrature with the drive over five periods. The test holds gm to 2%, Cgg to 5% and Cdg to 5%, and passes on every table of commit 0420e6e. The same deck run over every table of commit 0e79596 gave gm within 0.02% and Cgg within 0.5%, with the tables reading Cgg 0.3% to 0.5% low.
 
 ## Run time
 

@@ -12,7 +12,7 @@ It writes build/predict/CORNER_s21.csv (S21, S11, S22 in dB and K against freque
 | slow_hot | 8.86 dB | 29.01 GHz | 1.751 | +0.0177 and -0.1435 | +0.0169 and -0.0814 |
 | fast_cold | 10.76 dB | 27.70 GHz | 1.256 | +0.0132 and -0.0671 | +0.0126 and -0.0369 |
 
-These come from `make predict` with the sizes' k of -0.032 and half-section k of -0.025, on the commit that added the coupled pairs (see the repository log). The prediction sees the lines and cells only, without the coupling capacitors, the bias network, the enable driver or the stray coupling of each Lm to the lines.
+These come from `make predict` with the sizes' k of -0.032 and half-section k of -0.025, on commit 0420e6e. The prediction sees the lines and cells only, without the coupling capacitors, the bias network, the enable driver or the stray coupling of each Lm to the lines.
 
 ## The cell
 
