@@ -29,8 +29,17 @@
 .param rmetal = {0.011 * 3e-6 / tmetal * length / wu}
 .param qmetal = {2 * 3.14159265359 * 20e9 * lcalc / rmetal}
 
+* Series resistance of the metal at DC, rising to Q = 20 at 20 GHz
+* Rp in parallel with Lp adds the rest of the resistance, with its corner at
+* 20 GHz, and l1 gives back the reactance that the pair adds there. Below
+* 20 GHz the inductance rises by up to rextra / (2 pi 20 GHz) towards DC.
 .param lval = {lcalc}
 .param rval = {2 * 3.14159265359 * 20e9 * lval / 20}
+.param rdc = {0.011 * length / wu}
+.param rextra = {max(rval - rdc, 1e-6)}
+.param rpar = {2 * rextra}
+.param lpar = {rpar / (2 * 3.14159265359 * 20e9)}
+.param lseries = {lval - rextra / (2 * 3.14159265359 * 20e9)}
 
 * Shunt capacitance at 3.26 aF/um2, the TopMetal2-to-substrate stack in series
 .param cval = {length * wu * 3.2612e-18}
@@ -43,8 +52,10 @@ r_refused_size_missing_or_not_positive check_size sub {1 + 0 * sqrt(min(min(w, s
 r_refused_nr_r_not_whole check_turns sub {1 + 0 * sqrt(1e-6 - abs(nr_r - int(nr_r + 0.5)))}
 r_refused_topmetal2_q_under_20_at_20ghz check_q sub {1 + 0 * sqrt(qmetal - 20)}
 
-l1 la mid {lval}
-r1 mid lb {rval}
+l1 la mid {lseries}
+r1 mid ac {rdc}
+r2 ac lb {rpar}
+l2 ac lb {lpar}
 c1 la sub {cval / 2}
 c2 lb sub {cval / 2}
 .ends inductor2

@@ -61,12 +61,57 @@ set lm {w=18u s=2.1u d=72u nr_r=1}
 
 test model-l {L at 1 GHz against the Tcl model} -body {
     set log [spice l [drive $lm 0]]
-    near [figure $log zl] [inductance 18 2.1 72 1] 0.002
+    near [figure $log zl] [expr {[lindex [series_impedance 18 2.1 72 1 1e9] 1] / (2 * $pi * 1e9)}] 0.002
 } -result ok
 
 test model-r {R at 1 GHz against the Tcl model} -body {
     set log [spice r [drive $lm 0]]
-    near [figure $log zr] [resistance 18 2.1 72 1] 0.002
+    near [figure $log zr] [lindex [series_impedance 18 2.1 72 1 1e9] 0] 0.002
+} -result ok
+
+test model-l-stated {L at 20 GHz is the current-sheet L, and 1.04 times it at 1 GHz at most} -body {
+    set high [expr {[lindex [series_impedance 10 2.1 23.42 3 20e9] 1] / (2 * $pi * 20e9)}]
+    set low [expr {[lindex [series_impedance 10 2.1 23.42 3 1e9] 1] / (2 * $pi * 1e9)}]
+    set stated [inductance 10 2.1 23.42 3]
+    list [near $high $stated 1e-9] [expr {$low > $stated && $low < 1.04 * $stated}]
+} -result {ok 1}
+
+# Three-turn line spiral
+set line {w=10u s=2.1u d=23.42u nr_r=3}
+
+test model-dc-drop {1 mA through a three-turn line spiral drops what its TopMetal2 drops} -body {
+    set log [spice dc "x1 la 0 0 inductor2 $line
+i1 0 la dc 1m
+.control
+set num_threads=1
+op
+let drop = v(la)
+echo \"drop \$&drop\"
+.endc
+.end"]
+
+    # 11 mohm per square over centre lines of 8 tan(22.5) (dout - w - 2 t (w + s)) for t = 0 to 2, dout 91.82 um
+    set length 0.0
+    foreach turn {0 1 2} {
+        set length [expr {$length + 8 * tan($pi / 8) * (91.82 - 10 - 2 * $turn * 12.1)}]
+    }
+    near [figure $log drop] [expr {1e-3 * 0.011 * $length / 10}] 1e-4
+} -result ok
+
+# Take the series branch's current at LB, where the shunt capacitance sees no voltage
+test model-q-20 {the line spiral's Q at 20 GHz is the stated 20} -body {
+    set log [spice q "x1 la lb 0 inductor2 $line
+vlb lb 0 dc 0
+i1 0 la dc 0 ac 1
+.control
+set num_threads=1
+ac lin 1 20e9 20e9
+let z = v(la) / i(vlb)
+let q = imag(z) / real(z)
+echo \"q \$&q\"
+.endc
+.end"]
+    near [figure $log q] 20 0.01
 } -result ok
 
 test model-c {C seen with LB open against the Tcl model} -body {
@@ -76,7 +121,7 @@ test model-c {C seen with LB open against the Tcl model} -body {
 
 test model-two-turns {L of two turns against the Tcl model} -body {
     set log [spice two [drive {w=10u s=2.1u d=66u nr_r=2} 0]]
-    near [figure $log zl] [inductance 10 2.1 66 2] 0.002
+    near [figure $log zl] [expr {[lindex [series_impedance 10 2.1 66 2 1e9] 1] / (2 * $pi * 1e9)}] 0.002
 } -result ok
 
 # Refusals
@@ -87,7 +132,7 @@ test refuse-q-under {a spiral just under Q = 20 from metal alone is refused} -bo
 
 test refuse-q-over {a spiral just over Q = 20 from metal alone is accepted} -body {
     set log [spice q_over [drive {w=15.9u s=2.1u d=72u nr_r=1} 0]]
-    near [figure $log zl] [inductance 15.9 2.1 72 1] 0.002
+    near [figure $log zl] [expr {[lindex [series_impedance 15.9 2.1 72 1 1e9] 1] / (2 * $pi * 1e9)}] 0.002
 } -result ok
 
 test refuse-missing {a missing size is refused} -body {
@@ -127,11 +172,13 @@ echo \"ratio \$&ratio\"
 }
 
 test k-card {one K card on l.xdut.xl1.l1 couples the two spirals} -body {
-    # R equals omega L at 1 GHz, because Q is 20 at 20 GHz, so the open
-    # spiral sees k / sqrt(2) of the driven one's voltage
+    # The open spiral sees w k l1 of the driven one's series impedance,
+    # where l1 is L less the reactance that the resistance pair adds at 20 GHz
     set with [figure [spice k_with [coupled] {cards.spice {k1 l.xdut.xl1.l1 l.xdut.xl2.l1 0.05}}] ratio]
     set without [figure [spice k_without [coupled] {cards.spice {* no coupling}}] ratio]
-    list [near $with [expr {0.05 / sqrt(2)}] 0.02] [expr {$without < 0.005}]
+    set l1 [expr {[inductance 18 2.1 72 1] - ([resistance 18 2.1 72 1] - [dc_resistance 18 2.1 72 1]) / (2 * $pi * 20e9)}]
+    lassign [series_impedance 18 2.1 72 1 1e9] re im
+    list [near $with [expr {2 * $pi * 1e9 * 0.05 * $l1 / hypot($re, $im)}] 0.02] [expr {$without < 0.005}]
 } -result {ok 1}
 
 finish

@@ -1,7 +1,7 @@
 # Inductive model of inductor2 spirals
 
 namespace eval ::ladder::inductor {
-    namespace export geometry inductance resistance capacitance area_cap metal_q check model \
+    namespace export geometry inductance resistance dc_resistance series_impedance capacitance area_cap metal_q check model \
         filament_mutual mutual record_segments
 
     variable pi [expr {acos(-1.0)}]
@@ -92,6 +92,31 @@ proc ::ladder::inductor::resistance {w s d nr} {
     variable q_stated
     variable f_q
     return [expr {2 * $pi * $f_q * [inductance $w $s $d $nr] / $q_stated}]
+}
+
+# Resistance of the drawn TopMetal2 at DC in ohm
+proc ::ladder::inductor::dc_resistance {w s d nr} {
+    variable tm2_sheet
+    set shape [geometry $w $s $d $nr]
+    return [expr {$tm2_sheet * [dict get $shape length] / [dict get $shape w]}]
+}
+
+# Series impedance {re im} in ohm at frequency f, without the shunt capacitance
+# The metal's DC resistance is in series with L, and Rp in parallel with Lp
+# adds the rest of the stated R at 20 GHz, where their corner lies. L gives
+# back the reactance that the pair adds there, so the inductance is L at
+# 20 GHz and rises towards DC by the added resistance over 2 pi 20 GHz.
+proc ::ladder::inductor::series_impedance {w s d nr f} {
+    variable pi
+    variable f_q
+    set rdc [dc_resistance $w $s $d $nr]
+    set extra [expr {max([resistance $w $s $d $nr] - $rdc, 1e-6)}]
+    set rp [expr {2 * $extra}]
+    set x [expr {double($f) / $f_q}]
+    set series [expr {[inductance $w $s $d $nr] - $extra / (2 * $pi * $f_q)}]
+    set re [expr {$rdc + $rp * $x * $x / (1 + $x * $x)}]
+    set im [expr {2 * $pi * $f * $series + $rp * $x / (1 + $x * $x)}]
+    return [list $re $im]
 }
 
 # TopMetal2-to-substrate capacitance in aF/um2

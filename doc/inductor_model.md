@@ -17,11 +17,14 @@ Note that the deck's d is not the PCell's d. The outer width across the flats is
 
 | Element | Value | Source |
 |---|---|---|
-| l1, LA to an inner node | L | current-sheet expression for octagons (Mohan, Hershenson, Boyd and Lee, "Simple Accurate Expressions for Planar Spiral Inductances", 1999) with c1 1.07, c2 2.29, c3 0 and c4 0.19 |
-| r1, inner node to LB | 2 pi 20 GHz L / 20 | a stated Q of 20 at 20 GHz, constant with frequency |
+| l1, LA to an inner node | L - Rx / (2 pi 20 GHz) | L from the current-sheet expression for octagons (Mohan, Hershenson, Boyd and Lee, "Simple Accurate Expressions for Planar Spiral Inductances", 1999) with c1 1.07, c2 2.29, c3 0 and c4 0.19 |
+| r1, in series | Rdc, the trace length times 11 mohm per square over w | TopMetal2 at DC |
+| r2 in parallel with l2, in series | 2 Rx and 2 Rx / (2 pi 20 GHz) | Rx = 2 pi 20 GHz L / 20 - Rdc, the rest of the stated Q of 20 at 20 GHz |
 | c1 and c2, each end to SUB | C / 2 each | drawn TopMetal2 area times 3.26 aF/um2 |
 
 The drawn area is the centre-line length of the turns, each a regular octagon, times w. The leads are not counted.
+
+A DC run through a spiral drops what its metal drops, 0.63 ohm for the three-turn line spiral, and at 20 GHz the series impedance is exactly R + j 2 pi f L with Q = 20. The corner of r2 and l2 lies at 20 GHz, so the resistance rises steadily between, and the inductance rises below 20 GHz by up to Rx / (2 pi 20 GHz), about 4% for the line spiral at DC. A K card couples the l1 of two spirals, so the k that it carries is M over the square root of the two l1 values. `::ladder::inductor::series_impedance` gives the same series impedance in Tcl, and the tests hold the two together at 1 GHz and 20 GHz and the DC drop to a hand calculation.
 
 The TopMetal2-to-substrate capacitance is not listed directly in the SG13G2 Process Specification. Section 2.17 gives the plate capacitance between neighbouring layers (Metal1 to substrate 37 aF/um2, between metals 68 aF/um2, TopMetal1 to Metal5 42.5 aF/um2, TopMetal2 to TopMetal1 13 aF/um2). The spiral's fill block leaves every metal out under the spiral, so these are taken in series, and the metal thicknesses of section 2.16 are added as dielectric with the permittivity of the TopMetal2-to-TopMetal1 entry. The result is 3.26 aF/um2. Magic's extraction rules for the kit use 3.233 aF/um2 for the same pair, which a test compares.
 
