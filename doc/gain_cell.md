@@ -58,9 +58,9 @@ The extraction holds 80 fF of wiring capacitance, and signoff's pex check passes
 
 | Netlist | Drain current | abs(Y21) at 100 MHz | Im(Y11)/omega at 1 GHz | abs(Y21) at 10 GHz | Phase of Y21 at 10 GHz |
 |---|---|---|---|---|---|
-| schematic | 4.19 mA | 33.56 mS | 184.5 fF | 33.60 mS | -26.1 degrees |
-| extraction | 4.20 mA | 33.56 mS | 194.3 fF | 33.09 mS | -29.5 degrees |
+| schematic | 4.20 mA | 33.64 mS | 183.4 fF | 33.70 mS | -26.0 degrees |
+| extraction | 4.20 mA | 33.64 mS | 193.1 fF | 33.22 mS | -29.3 degrees |
 
-The figures come from `make bench` on commit daad26c. A test steps G by 10 mV on the schematic and compares the gate charge and the settled drain current step with the bench's input capacitance and its Y21 at 100 MHz. They agree within 5% (183.3 fF and 34.4 mS by the step).
+The figures come from `make bench` on commit ea20d51, with the spiral model that takes the metal's DC resistance. A test steps G by 10 mV on the schematic and compares the gate charge and the settled drain current step with the bench's input capacitance and its Y21 at 100 MHz. They agree within 5% (183.3 fF and 34.4 mS by the step).
 
-The extraction adds about 10 fF at the input and 3.4 degrees of phase at 10 GHz. Its largest wiring capacitances are 26 fF from M1's drain to ground (lead LB and its via stack), 20 fF from M2's drain to its source and 7 fF on the gate. A gate section of a 30 GHz line can hold at most 212 fF, of which about 180 fF was left for the cell. The schematic already takes 185 fF and the extraction 194 fF, which leaves 18 fF for the gate spiral's own capacitance and the line wiring. A 0.53 nH line spiral of two 10 um turns alone brings about 19 fF by the inductor model, so the sizing tool must narrow M1 or accept a lower line cutoff. Only tt at 27 C was run.
+The extraction adds about 10 fF at the input and 3.3 degrees of phase at 10 GHz. Its largest wiring capacitances are 26 fF from M1's drain to ground (lead LB and its via stack), 20 fF from M2's drain to its source and 7 fF on the gate. A gate section of a 30 GHz line can hold at most 212 fF, of which about 180 fF was left for the cell. The schematic already takes 183 fF and the extraction 193 fF, which leaves 19 fF for the gate spiral's own capacitance and the line wiring. A 0.53 nH line spiral of two 10 um turns alone brings about 19 fF by the inductor model, so the sizing tool must narrow M1 or accept a lower line cutoff. Only tt at 27 C was run.
