@@ -43,7 +43,7 @@ A moderate k is one between 0 and the tool's own positive bound. In ngspice the 
 
 With Lm, the paper-like band reaches 81 percent of its line cutoff in ngspice, so the lines again stand close to the edge and the coupling's widening is small next to the paper's. The prediction's least K from 60.25 GHz to 120 GHz stays above its least K on the grid in every paper-like case, so the grid's top at 60 GHz hides no crossing of K = 1 in the prediction. ngspice was not run above 60 GHz.
 
-These figures come from `make trends` at tt. Only tt was run.
+These figures come from `make trends` at tt on commit ae670e7. Only tt was run.
 
 ## Step response near the bound
 
@@ -61,4 +61,4 @@ It first finds ngspice's bounds on k by the bisection that run.tcl uses, then ru
 | negative_bound | -0.11906 | 1.000 at 19.25 GHz | 8.85 uV | 0.03 uV | -45.2 dB/ns | 24.65 GHz | decaying |
 | negative_twice | -0.23812 | 0.085 at 23.00 GHz | 78.6 uV | 0.08 uV | -8.7 dB/ns | 22.55 GHz | decaying |
 
-K under 1 comes with growing ringing only in the positive sense. At twice the positive bound the ringing grows by 17 dB/ns at 30.1 GHz, just under the line cutoff, until the cells limit it at about 1.1 V peak-to-peak, which is a sustained oscillation. At twice the negative bound K falls to 0.085, yet the ringing decays by 8.7 dB/ns at 22.6 GHz. K under 1 only says that some passive source or load can make the amplifier oscillate, and 50-ohm ports are not such a pair in the negative sense. At both bounds the ringing decays. These figures come from `tclsh study/trends/transient.tcl` at tt. Only tt was run.
+K under 1 comes with growing ringing only in the positive sense. At twice the positive bound the ringing grows by 17 dB/ns at 30.1 GHz, just under the line cutoff, until the cells limit it at about 1.1 V peak-to-peak, which is a sustained oscillation. At twice the negative bound K falls to 0.085, yet the ringing decays by 8.7 dB/ns at 22.6 GHz. K under 1 only says that some passive source or load can make the amplifier oscillate, and 50-ohm ports are not such a pair in the negative sense. At both bounds the ringing decays. These figures come from `tclsh study/trends/transient.tcl` at tt on commit ae670e7. Only tt was run.
