@@ -28,7 +28,7 @@ proc design {args} {
 
 # One MOS record
 proc mos {name model vgs vgd vds {vdb 0.5} {vsb 0}} {
-    return [dict create name $name model $model vgs $vgs vgd $vgd vds $vds vdb $vdb vsb $vsb]
+    return [dict create kind mos name $name model $model vgs $vgs vgd $vgd vds $vds vdb $vdb vsb $vsb]
 }
 
 # Verdict of one invariant
@@ -284,7 +284,7 @@ test record-short {a record without its Vsb fails} -setup {
     ::ladder::check::read_records $path
 } -cleanup {
     removeFile short.txt
-} -returnCodes error -match glob -result {*:1: not a MOS record*}
+} -returnCodes error -match glob -result {*:1: not a MOS or resistor record*}
 
 test record-empty {a record file without a device fails} -setup {
     set path [makeFile "" empty.txt]
@@ -292,7 +292,7 @@ test record-empty {a record file without a device fails} -setup {
     ::ladder::check::read_records $path
 } -cleanup {
     removeFile empty.txt
-} -returnCodes error -match glob -result {*holds no MOS record}
+} -returnCodes error -match glob -result {*holds no record}
 
 test record-missing {a missing record file fails} -body {
     ::ladder::check::read_records [file join [temporaryDirectory] none.txt]
@@ -413,5 +413,58 @@ test command-no-sizes {the command exits 1 when the sizes file is missing} -setu
 } -cleanup {
     removeFile lone_op.txt
 } -match glob -result {1 {check: *none.tcl cannot be read}}
+
+# Resistor currents
+
+# Resistor record as read_records gives it
+proc res {name w current contacts} {
+    return [dict create kind res name $name model rppd w $w i $current contacts $contacts]
+}
+
+foreach {name w current contacts verdict} {
+    width-inside    10 11.99e-3 100 PASS
+    width-past      10 12.01e-3 100 FAIL
+    contacts-inside 20 8.99e-3  30  PASS
+    contacts-past   20 9.01e-3  30  FAIL
+} {
+    test current-$name "an rppd of $w um with $contacts contacts at [expr {$current * 1e3}] mA is $verdict" -body {
+        verdict [::ladder::check::judge_currents [list [res rd $w $current $contacts]]]
+    } -result $verdict
+}
+
+test current-worst {the worst resistor and limit are named in either order} -body {
+    set width [res ra 10 11.0e-3 100]
+    set contacts [res rb 20 8.95e-3 30]
+    list [lindex [::ladder::check::judge_currents [list $width $contacts]] 1] \
+        [lindex [::ladder::check::judge_currents [list $contacts $width]] 1]
+} -match glob -result {{currents: worst rb 8.950 mA against 9.000 mA, the rppd limit per contact, over 2 resistors} {currents: worst rb 8.950 mA*}}
+
+test current-none {without a resistor record the currents are not judged, and say so} -body {
+    ::ladder::check::judge_currents [list [mos m1 sg13_lv_nmos 0.6 0.1 0.5]]
+} -result {N/A {currents: no resistor record was given, so no current was judged}}
+
+foreach {name line message} {
+    model    {res r1 rhigh w=10 i=1e-3 contacts=10}  {no current limit for the resistor model rhigh}
+    garbled  {res r1 rppd w=10 i=one contacts=10}    {cannot read i=one}
+    twice    {res r1 rppd w=10 w=10 contacts=10}     {a value is given twice or missing}
+    zero     {res r1 rppd w=10 i=1e-3 contacts=0}    {a width of 10 um and 0 contacts cannot carry a current}
+} {
+    test record-res-$name "a resistor record with $name values fails" -setup {
+        set path [makeFile $line res.txt]
+    } -body {
+        ::ladder::check::read_records $path
+    } -cleanup {
+        removeFile res.txt
+    } -returnCodes error -match glob -result "*:1: $message"
+}
+
+test record-res-read {a resistor record is read beside MOS records} -setup {
+    set path [makeFile "mos x1.xm1 sg13_lv_nmos vgs=0.64 vgd=0.02 vds=0.62 vdb=0.62 vsb=0\nres x1.rd rppd w=10 i=5e-3 contacts=40" mixed.txt]
+} -body {
+    set records [::ladder::check::read_records $path]
+    list [llength $records] [dict get [lindex $records 1] contacts] [verdict [::ladder::check::judge_currents $records]]
+} -cleanup {
+    removeFile mixed.txt
+} -result {2 40 PASS}
 
 finish

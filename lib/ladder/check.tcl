@@ -19,6 +19,10 @@ namespace eval ::ladder::check {
         sg13_hv_nmos {oxide 3.63 junction 12.0}
         sg13_hv_pmos {oxide 3.63 junction 12.0}
     }
+
+    # Current of rppd in A per um of width and per contact at each end
+    variable rppd_density 1.2e-3
+    variable contact_current 0.3e-3
 }
 
 # Test for a finite decimal number
@@ -69,29 +73,57 @@ proc ::ladder::check::read_records {path} {
         if {[llength $words] == 0 || [string match "#*" [lindex $words 0]]} {
             continue
         }
+        if {[lindex $words 0] eq "res" && [llength $words] == 6} {
+            lappend records [read_resistor $path $number $words]
+            continue
+        }
         if {[lindex $words 0] ne "mos" || [llength $words] != 8} {
-            error "check: $path:$number: not a MOS record: $line"
+            error "check: $path:$number: not a MOS or resistor record: $line"
         }
         lassign $words kind name model
         if {![dict exists $ratings $model]} {
             error "check: $path:$number: no rating for the model $model"
         }
-        set record [dict create name $name model $model]
+        set record [dict create kind mos name $name model $model]
         foreach word [lrange $words 3 end] {
             if {![regexp {^(vgs|vgd|vds|vdb|vsb)=(\S+)$} $word -> key value] || ![is_number $value]} {
                 error "check: $path:$number: cannot read $word"
             }
             dict set record $key $value
         }
-        if {[dict size $record] != 7} {
+        if {[dict size $record] != 8} {
             error "check: $path:$number: a voltage is given twice or missing"
         }
         lappend records $record
     }
     if {[llength $records] == 0} {
-        error "check: $path holds no MOS record"
+        error "check: $path holds no record"
     }
     return $records
+}
+
+# One resistor record, res NAME rppd w=UM i=A contacts=N
+# The current is the one through the resistor and contacts are those of one
+# end, where the whole current passes.
+proc ::ladder::check::read_resistor {path number words} {
+    lassign $words kind name model
+    if {$model ne "rppd"} {
+        error "check: $path:$number: no current limit for the resistor model $model"
+    }
+    set record [dict create kind res name $name model $model]
+    foreach word [lrange $words 3 end] {
+        if {![regexp {^(w|i|contacts)=(\S+)$} $word -> key value] || ![is_number $value]} {
+            error "check: $path:$number: cannot read $word"
+        }
+        dict set record $key $value
+    }
+    if {[dict size $record] != 6} {
+        error "check: $path:$number: a value is given twice or missing"
+    }
+    if {[dict get $record w] <= 0 || [dict get $record contacts] < 1 || [dict get $record contacts] != round([dict get $record contacts])} {
+        error "check: $path:$number: a width of [dict get $record w] um and [dict get $record contacts] contacts cannot carry a current"
+    }
+    return $record
 }
 
 # Line impedance of every section against Z0
@@ -152,6 +184,7 @@ proc ::ladder::check::judge_fc {sizes} {
 # Voltages of every MOS device against its ratings
 proc ::ladder::check::judge_voltages {records} {
     variable ratings
+    set records [lsearch -all -inline -index 1 $records mos]
     if {[llength $records] == 0} {
         return [list FAIL "voltages: no operating point was given, so nothing was judged"]
     }
@@ -173,6 +206,31 @@ proc ::ladder::check::judge_voltages {records} {
     set verdict [expr {$use <= 1 ? "PASS" : "FAIL"}]
     return [list $verdict [format "voltages: worst %s %s %.3f V against the %s limit of %g V, over %d devices" \
         $name [string totitle $key] $value $kind $limit [llength $records]]]
+}
+
+# Worst rppd current against its width and against the contacts of one end
+proc ::ladder::check::judge_currents {records} {
+    variable rppd_density
+    variable contact_current
+    set records [lsearch -all -inline -index 1 $records res]
+    if {[llength $records] == 0} {
+        return [list N/A "currents: no resistor record was given, so no current was judged"]
+    }
+    set worst ""
+    foreach record $records {
+        set current [expr {abs([dict get $record i])}]
+        foreach {what limit} [list "per um of width" [expr {$rppd_density * [dict get $record w]}] \
+                "per contact" [expr {$contact_current * [dict get $record contacts]}]] {
+            set use [expr {$current / $limit}]
+            if {$worst eq "" || $use > [lindex $worst 0]} {
+                set worst [list $use [dict get $record name] $current $limit $what]
+            }
+        }
+    }
+    lassign $worst use name current limit what
+    set verdict [expr {$use <= 1 ? "PASS" : "FAIL"}]
+    return [list $verdict [format "currents: worst %s %.3f mA against %.3f mA, the rppd limit %s, over %d resistors" \
+        $name [expr {$current * 1e3}] [expr {$limit * 1e3}] $what [llength $records]]]
 }
 
 # Check that the spec and every section give positive numbers
@@ -234,15 +292,20 @@ proc ::ladder::check::main {arguments} {
         }
     }
     set failed 0
-    foreach result [judge $sizes $records] {
+    set judged 0
+    foreach result [concat [judge $sizes $records] [list [judge_currents $records]]] {
         lassign $result verdict text
         puts "$verdict $text"
+        if {$verdict eq "N/A"} {
+            continue
+        }
+        incr judged
         if {$verdict ne "PASS"} {
             incr failed
         }
     }
     if {$failed} {
-        error "check: $failed of 4 invariants failed"
+        error "check: $failed of $judged invariants failed"
     }
     puts "check: every invariant holds"
 }

@@ -94,7 +94,7 @@ The positive sense would allow only about +0.011 and gives less gain at slow_hot
 
 ## Invariant check
 
-`friar-ladder check -sizes FILE -op RECORDS` reads only the sizes and operating-point records and judges four invariants. Each prints PASS or FAIL with its numbers and its worst section or device, and any FAIL makes the step exit non-zero.
+`friar-ladder check -sizes FILE -op RECORDS` reads only the sizes and operating-point records and judges four invariants, and a fifth on resistor currents where the records hold resistors. Each prints PASS or FAIL with its numbers and its worst section or device, and any FAIL makes the step exit non-zero.
 
 | Invariant | Limit |
 |---|---|
@@ -102,8 +102,9 @@ The positive sense would allow only about +0.011 and gives less gain at slow_hot
 | phase | gate and drain phase per section, sqrt(LC), within 5% of each other |
 | fc | 1/(pi sqrt(Lg Cg)) of every section at least 1.5 times the target bandwidth |
 | voltages | Vgs, Vgd and Vds of every MOS device within its oxide rating (1.32 V for sg13_lv, 3.63 V for sg13_hv), drain and source junctions within 12 V |
+| currents | the current of every rppd within 1.2 mA per um of width and 0.3 mA per contact of one end (SG13G2 Process Specification, sections 2.8 and 2.15) |
 
-The 12 V is the junction breakdown that the SG13G2 Process Specification gives for the NMOS, PMOS, HV-NMOS and HV-PMOS source and drain junctions (sections 2.1, 2.2, 2.4 and 2.5), as a typical value. A record is a line `mos NAME MODEL vgs=V vgd=V vds=V vdb=V vsb=V`, and a check without any record fails its voltage invariant rather than passing it. Today `make check` reads the gain cell's operating point at tt (benches/gain_cell_op.sp), because the amplifier is not built yet.
+The 12 V is the junction breakdown that the SG13G2 Process Specification gives for the NMOS, PMOS, HV-NMOS and HV-PMOS source and drain junctions (sections 2.1, 2.2, 2.4 and 2.5), as a typical value. A record is a line `mos NAME MODEL vgs=V vgd=V vds=V vdb=V vsb=V`, and a check without any record fails its voltage invariant rather than passing it. A resistor record is a line `res NAME rppd w=UM i=A contacts=N`, with the contacts of one end, and without any resistor record the current invariant prints N/A and judges nothing. No bench writes resistor records yet. Today `make check` reads the gain cell's operating point at tt (benches/gain_cell_op.sp), because the amplifier is not built yet.
 
 On commit ec99c18 every invariant holds: 0.0% off 50 ohm, phases 0.0% apart, fc 1.611 times 20 GHz, and the worst voltage is M2's Vds of 1.273 V.
 
