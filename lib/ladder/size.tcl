@@ -405,6 +405,12 @@ proc ::ladder::size::report {sizes} {
             [dict get $budget power_mw] [dict get $budget headroom_v]]
     }
 
+    # Give the bias law and every pairing
+    if {[dict exists $sizes bias]} {
+        package require ladder::bias
+        lappend out {*}[::ladder::bias::report_lines [dict get $sizes bias] [dict get $sizes bias rows]]
+    }
+
     # Give the coupled pairs and the strays
     if {[dict exists $sizes coupling]} {
         set coupling [dict get $sizes coupling]
@@ -450,6 +456,10 @@ proc ::ladder::size::main {arguments} {
     }
     set spec [::ladder::spec::read_spec $given(spec)]
     set sizes [size $spec $given(tables)]
+    package require ladder::bias
+    set law [::ladder::bias::fit $sizes $given(tables)]
+    dict set sizes bias [dict merge $law \
+        [dict create rows [::ladder::bias::rows $sizes $given(tables) [dict get $law ptat] [dict get $law scale]]]]
     package require ladder::couple
     set coupling [::ladder::couple::choose $sizes $given(tables)]
     dict set sizes coupling [dict create k [dict get $coupling wanted] k_model [dict get $coupling k_model] \

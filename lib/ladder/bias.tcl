@@ -1,0 +1,246 @@
+# Bias law of the cell current
+
+package require ladder::tables
+package require ladder::size
+package require ladder::characterise
+
+namespace eval ::ladder::bias {
+    namespace export pairings window law fit report_lines
+
+    # rppd against its typical value at 27 C, by corner and temperature
+    # An ngspice operating point of a 2 um by 20 um rppd at each section of
+    # the kit's cornerRES.lib gave these, 2619.5 ohm at res_typ and 27 C.
+    variable resistor {
+        typ {-40 0.99139 27 1.0 85 1.01032}
+        bcs {-40 0.89367 27 0.90134 85 0.91055}
+        wcs {-40 1.08911 27 1.09867 85 1.11009}
+    }
+
+    # Pairings of temperature, resistor corner, process and drain-line supply
+    variable temperatures {-40 27 85}
+    variable corners {bcs typ wcs}
+    variable processes {ss tt ff}
+    variable supplies {1.8 2.0 2.2}
+
+    # Margins in hand: gain in dB over the mid-band row, power in mW under its row
+    variable gain_margin 0.5
+    variable power_margin 2.0
+
+    # Current of the bias branches from the drain-line supply
+    variable bias_current 1.3e-3
+
+    # The specification's corners as pairings
+    variable named {
+        tt        {temperature 27 corner typ process tt supply 2.0}
+        slow_hot  {temperature 85 corner wcs process ss supply 1.8}
+        fast_cold {temperature -40 corner bcs process ff supply 2.2}
+    }
+}
+
+# Every pairing, each a dictionary
+proc ::ladder::bias::pairings {} {
+    variable temperatures
+    variable corners
+    variable processes
+    variable supplies
+    set found {}
+    foreach temperature $temperatures {
+        foreach corner $corners {
+            foreach process $processes {
+                foreach supply $supplies {
+                    lappend found [dict create temperature $temperature corner $corner process $process supply $supply]
+                }
+            }
+        }
+    }
+    return $found
+}
+
+# Name of a pairing
+proc ::ladder::bias::label {pairing} {
+    dict with pairing {
+        return [format "%s %s %g C %.1f V" $process $corner $temperature $supply]
+    }
+}
+
+# Table of a pairing's process and temperature
+proc ::ladder::bias::table {folder pairing} {
+    variable cache
+    set name [::ladder::characterise::table_name mos_[dict get $pairing process] [dict get $pairing temperature]]
+    if {![info exists cache($folder,$name)]} {
+        set cache($folder,$name) [::ladder::tables::read_table [file join $folder $name]]
+    }
+    return $cache($folder,$name)
+}
+
+# Gain in dB and power in mW of a pairing at a cell current in A
+proc ::ladder::bias::figures {sizes folder pairing current} {
+    variable bias_current
+    set m1 [dict get $sizes m1]
+    set width [dict get $m1 w_um]
+    set stages [dict get $sizes spec stages]
+    set z0 [dict get $sizes spec z0_ohm]
+    set point [::ladder::tables::lookup [table $folder $pairing] [dict get $m1 l_um] [dict get $m1 vds_v] \
+        [expr {$current / $width * 1e6}]]
+    set gm [expr {$width * [::ladder::size::gm_effective $point]}]
+    set gain [expr {20 * log10($stages * $gm * $z0 / 2) - [dict get $sizes targets line_loss_db]}]
+    set power [expr {($stages * $current + $bias_current) * [dict get $pairing supply] * 1e3}]
+    return [list $gain $power]
+}
+
+# Window of cell current in A, the least for the gain and the greatest for the power
+proc ::ladder::bias::window {sizes folder pairing} {
+    variable gain_margin
+    variable power_margin
+    variable bias_current
+    set m1 [dict get $sizes m1]
+    set stages [dict get $sizes spec stages]
+    set z0 [dict get $sizes spec z0_ohm]
+    set gain [expr {[dict get $sizes spec s21_mid_db] + $gain_margin + [dict get $sizes targets line_loss_db]}]
+    set gm [expr {2.0 / ($stages * $z0) * pow(10, $gain / 20)}]
+    set density [::ladder::size::density_for [table $folder $pairing] [dict get $m1 l_um] [dict get $m1 w_um] $gm]
+    set least [expr {[dict get $m1 w_um] * $density * 1e-6}]
+    set greatest [expr {(([dict get $sizes spec power_mw] - $power_margin) * 1e-3 / [dict get $pairing supply] \
+        - $bias_current) / $stages}]
+    return [list $least $greatest]
+}
+
+# Cell current in A of a law at a pairing
+# The reference takes a share ptat of a voltage that rises with absolute
+# temperature and the rest from a flat one, across rppd, so the current at
+# 27 C and typical rppd is scale.
+proc ::ladder::bias::law {ptat scale pairing} {
+    variable resistor
+    set temperature [dict get $pairing temperature]
+    set corner [dict get $pairing corner]
+    if {![dict exists $resistor $corner $temperature]} {
+        error "bias: no rppd value for the corner $corner at $temperature C"
+    }
+    set ratio [dict get $resistor $corner $temperature]
+    set kelvin [expr {($temperature + 273.15) / 300.15}]
+    return [expr {$scale * ($ptat * $kelvin + 1 - $ptat) / $ratio}]
+}
+
+# Share and scale of the law that fits the most pairings, the named corners first
+# For each share, every pairing allows an interval of scale, and the scale that
+# lies in the most intervals, within those of the named corners, is kept.
+# Of equal counts the widest stretch of scale wins.
+proc ::ladder::bias::fit {sizes folder {steps 100}} {
+    variable named
+    set all [pairings]
+    set windows {}
+    foreach pairing $all {
+        lappend windows [window $sizes $folder $pairing]
+    }
+    set best ""
+    for {set step 0} {$step <= $steps} {incr step} {
+        set ptat [expr {double($step) / $steps}]
+        set intervals {}
+        foreach pairing $all bounds $windows {
+            set unit [law $ptat 1.0 $pairing]
+            lappend intervals [list [expr {[lindex $bounds 0] / $unit}] [expr {[lindex $bounds 1] / $unit}]]
+        }
+
+        # Hold the scale inside every named corner's interval
+        set low 0.0
+        set high Inf
+        dict for {name pairing} $named {
+            lassign [lindex $intervals [lsearch -exact $all $pairing]] from to
+            set low [expr {max($low, $from)}]
+            set high [expr {min($high, $to)}]
+        }
+        if {$low > $high} {
+            continue
+        }
+
+        # Count the pairings between neighbouring edges
+        set edges [list $low $high]
+        foreach interval $intervals {
+            foreach edge $interval {
+                if {$edge > $low && $edge < $high} {
+                    lappend edges $edge
+                }
+            }
+        }
+        set edges [lsort -real -unique $edges]
+        if {[llength $edges] == 1} {
+            lappend edges [lindex $edges 0]
+        }
+        foreach from [lrange $edges 0 end-1] to [lrange $edges 1 end] {
+            set middle [expr {($from + $to) / 2}]
+            set count 0
+            foreach interval $intervals {
+                if {$middle >= [lindex $interval 0] && $middle <= [lindex $interval 1]} {
+                    incr count
+                }
+            }
+            set width [expr {($to - $from) / $middle}]
+            if {$best eq "" || $count > [dict get $best count] \
+                    || ($count == [dict get $best count] && $width > [dict get $best width])} {
+                set best [dict create ptat $ptat scale $middle count $count width $width]
+            }
+        }
+    }
+    if {$best eq ""} {
+        error "size: no blend of PTAT and flat current holds tt, slow_hot and fast_cold in their windows"
+    }
+    return [dict merge $best [dict create pairings [llength $all]]]
+}
+
+# Every pairing with its window, its current and its margins, misses marked
+proc ::ladder::bias::rows {sizes folder ptat scale {chosen {}}} {
+    variable gain_margin
+    variable power_margin
+    if {$chosen eq ""} {
+        set chosen [pairings]
+    }
+    set found {}
+    foreach pairing $chosen {
+        lassign [window $sizes $folder $pairing] least greatest
+        set current [law $ptat $scale $pairing]
+        lassign [figures $sizes $folder $pairing $current] gain power
+        set marks {}
+        if {$gain < [dict get $sizes spec s21_mid_db] + $gain_margin} {
+            lappend marks UNDER
+        }
+        if {$power > [dict get $sizes spec power_mw] - $power_margin} {
+            lappend marks OVER
+        }
+        lappend found [dict create pairing $pairing least $least greatest $greatest current $current \
+            gain_db $gain power_mw $power marks $marks]
+    }
+    return $found
+}
+
+# Pairing of least gain or greatest power among rows
+proc ::ladder::bias::worst {rows key} {
+    set worst ""
+    foreach row $rows {
+        set value [dict get $row $key]
+        if {$worst eq "" || ($key eq "gain_db" ? $value < [dict get $worst $key] : $value > [dict get $worst $key])} {
+            set worst $row
+        }
+    }
+    return $worst
+}
+
+# Report lines of the law and every pairing
+proc ::ladder::bias::report_lines {law rows} {
+    set out [list [format "size: bias law %.0f%% PTAT and %.0f%% flat across rppd, %.3f mA at 27 C and typical rppd, fits %d of %d pairings" \
+        [expr {[dict get $law ptat] * 100}] [expr {(1 - [dict get $law ptat]) * 100}] [expr {[dict get $law scale] * 1e3}] \
+        [dict get $law count] [dict get $law pairings]]]
+    lappend out [format "size: %-22s %7s %7s %7s %8s %9s" pairing "least" "most" "current" "S21 dB" "power mW"]
+    foreach row $rows {
+        lappend out [string trimright [format "size: %-22s %7.3f %7.3f %7.3f %8.2f %9.2f %s" [label [dict get $row pairing]] \
+            [expr {[dict get $row least] * 1e3}] [expr {[dict get $row greatest] * 1e3}] \
+            [expr {[dict get $row current] * 1e3}] [dict get $row gain_db] [dict get $row power_mw] \
+            [join [dict get $row marks] " "]]]
+    }
+    set low [worst $rows gain_db]
+    set high [worst $rows power_mw]
+    lappend out [format "size: least S21 %.2f dB at %s, greatest power %.2f mW at %s" [dict get $low gain_db] \
+        [label [dict get $low pairing]] [dict get $high power_mw] [label [dict get $high pairing]]]
+    return $out
+}
+
+package provide ladder::bias 0.1

@@ -92,6 +92,22 @@ The committed specification gives this choice (`make size` on commit 0420e6e):
 
 The positive sense would allow only about +0.011 and gives less gain at slow_hot. Note that the multi-turn line spirals are not drawn yet, so the floorplan and its paths are the plan that the layout must follow.
 
+## Bias law
+
+A constant-gm bias holds the gain at slow_hot but puts the power at fast_cold over its row (design review S1). The reference therefore blends a share that rises with absolute temperature with a flat share, both across rppd, so the cell current is I = I0 (a T / 300.15 K + 1 - a) / (R / R0), where R / R0 is rppd against its typical value at 27 C. An ngspice operating point of a 2 um by 20 um rppd at each section of the kit's cornerRES.lib gave R / R0 from 0.894 (bcs, -40 C) to 1.110 (wcs, 85 C), and a test repeats it at wcs and 85 C.
+
+For each of the 81 pairings of temperature (-40, 27 and 85 C), resistor corner (bcs, typical, wcs), process (ss, tt, ff) and drain-line supply (1.8, 2.0 and 2.2 V), `make size` finds the window of cell current. The least current meets the mid-band row with 0.5 dB in hand after line loss, with gm from that pairing's table. The greatest meets the power row with 2 mW in hand, with four cells and 1.3 mA of bias from the drain-line supply. The feed through RD alone adds no loss at mid-band, so none is counted. The step then tries shares a from 0 to 1 in steps of 0.01, keeps I0 inside the windows of tt, slow_hot and fast_cold, and takes the a and I0 that fit the most pairings. The report lists every pairing with its window, current, S21 and power, and marks a pairing UNDER or OVER where a margin is not met.
+
+The committed specification gives 88% PTAT and 12% flat with I0 = 4.185 mA, which fits 45 of the 81 pairings (`make size` on commit COMMIT):
+
+| Corner | Window | Current | S21 | Power |
+|---|---|---|---|---|
+| tt (tt, typical, 27 C, 2.0 V) | 3.755 to 4.425 mA | 4.185 mA | 9.08 dB | 36.08 mW |
+| slow_hot (ss, wcs, 85 C, 1.8 V) | 4.398 to 4.953 mA | 4.411 mA | 8.51 dB | 34.10 mW |
+| fast_cold (ff, bcs, -40 C, 2.2 V) | 3.329 to 3.993 mA | 3.763 mA | 9.19 dB | 35.98 mW |
+
+The 36 pairings that miss are the hot or high-supply ones with bcs rppd or at 2.2 V, which are marked OVER (up to 50.2 mW at ss, bcs, 85 C and 2.2 V), and wcs rppd at -40 C, which is marked UNDER (7.99 dB at its lowest). No blend holds both rows there, because the window at 85 C and 2.2 V is empty at every process (4.20 mA to 4.40 mA are needed for the gain and 3.99 mA is allowed by the power). Note that the budgets of the sizing report above still take the constant-gm bias, and the feed bench and bias cell that will carry this law are not built yet.
+
 ## Invariant check
 
 `friar-ladder check -sizes FILE -op RECORDS` reads only the sizes and operating-point records and judges four invariants, and a fifth on resistor currents where the records hold resistors. Each prints PASS or FAIL with its numbers and its worst section or device, and any FAIL makes the step exit non-zero.
