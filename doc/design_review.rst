@@ -125,7 +125,7 @@ These come from the sizing step's budgets, which are worked out from the charact
      - high
      - The bias must not raise the cell current at fast_cold beyond what the power row allows, for example by a bias that follows the resistor less closely at the cold corner, or the stage count and gain margin must change.
      - The sizing report's power at fast_cold, then the power row.
-     - Holds in the sizing budgets (`make size`, commit ec99c18). The sizing step now fits a blend of 88% PTAT and 12% flat current across rppd, which holds tt, slow_hot and fast_cold in their windows (36.0 mW at fast_cold) and 45 of the 81 pairings of temperature, resistor corner, process and supply (`make size`, commit COMMIT). The bias cell is not built yet.
+     - Holds in the sizing budgets (`make size`, commit ec99c18). The sizing step now fits a blend of 88% PTAT and 12% flat current across rppd, which holds tt, slow_hot and fast_cold in their windows (36.0 mW at fast_cold) and 45 of the 81 pairings of temperature, resistor corner, process and supply (`make size`, commit ce8faa9). The bias cell is not built yet.
    * - S2
      - The lines of the sized design resonate near their cutoff of about 32 GHz, and there the positive feedback of the coupled pairs drives K below 1 already at k of 0.013 at tt and 0.010 at fast_cold. Side-by-side spirals reach about 0.045 (two Lm spirals 3 um apart), so coupled pairs drawn as the plan intends would make the amplifier unstable.
      - high
@@ -153,7 +153,7 @@ The first reviews and the sizing step led to a new drain feed, bias law and coup
      - high
      - The reference blends a PTAT share with a flat share. The sizing step finds the window of cell current for every pairing of temperature, resistor corner, process and supply, picks the blend that fits most of them, and lists every pairing that cannot hold both rows with its figures.
      - The sizing step's window report with a test just past each edge, then the corner crossings.
-     - The window report exists, with tests just past the power and gain margins and of the law against a hand calculation (`tclsh tests/bias.test`, commit COMMIT). The law fits the three specification corners and 45 of 81 pairings. Every pairing at 85 C and 2.2 V misses at any blend, because its window is empty. The corner crossings are not run yet.
+     - The window report exists, with tests just past the power and gain margins and of the law against a hand calculation (`tclsh tests/bias.test`, commit ce8faa9). The law fits the three specification corners and 45 of 81 pairings. Every pairing at 85 C and 2.2 V misses at any blend, because its window is empty. The corner crossings are not run yet.
    * - A2
      - Fed through RD alone, the drain line puts about 18 mA through RD at slow_hot and more at the hot crossing with the low resistor. A 10 um rppd allows 12 mA, and its ends need far more contacts than one row holds. DRC and the voltage check do not look at current.
      - high

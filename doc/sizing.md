@@ -98,7 +98,7 @@ A constant-gm bias holds the gain at slow_hot but puts the power at fast_cold ov
 
 For each of the 81 pairings of temperature (-40, 27 and 85 C), resistor corner (bcs, typical, wcs), process (ss, tt, ff) and drain-line supply (1.8, 2.0 and 2.2 V), `make size` finds the window of cell current. The least current meets the mid-band row with 0.5 dB in hand after line loss, with gm from that pairing's table. The greatest meets the power row with 2 mW in hand, with four cells and 1.3 mA of bias from the drain-line supply. The feed through RD alone adds no loss at mid-band, so none is counted. The step then tries shares a from 0 to 1 in steps of 0.01, keeps I0 inside the windows of tt, slow_hot and fast_cold, and takes the a and I0 that fit the most pairings. The report lists every pairing with its window, current, S21 and power, and marks a pairing UNDER or OVER where a margin is not met.
 
-The committed specification gives 88% PTAT and 12% flat with I0 = 4.185 mA, which fits 45 of the 81 pairings (`make size` on commit COMMIT):
+The committed specification gives 88% PTAT and 12% flat with I0 = 4.185 mA, which fits 45 of the 81 pairings (`make size` on commit ce8faa9):
 
 | Corner | Window | Current | S21 | Power |
 |---|---|---|---|---|
