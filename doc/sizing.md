@@ -90,7 +90,7 @@ The committed specification gives this choice (`make size` on commit 0420e6e):
 | slow_hot | 1.751 | 26.50 GHz | 8.86 dB | 29.01 GHz |
 | fast_cold | 1.256 | 25.75 GHz | 10.76 dB | 27.70 GHz |
 
-The positive sense would allow only about +0.011 and gives less gain at slow_hot. Note that the multi-turn line spirals are not drawn yet, so the floorplan and its paths are the plan that the layout must follow.
+The positive sense would allow only +0.0106 (mirrored spirals 29.75 um apart), which gives 8.56 dB at slow_hot against 8.86 dB in the negative sense (`::ladder::couple::choose` with the positive sense alone, on the same sizes). Note that the multi-turn line spirals are not drawn yet, so the floorplan and its paths are the plan that the layout must follow.
 
 ## Bias law
 
