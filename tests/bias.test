@@ -59,7 +59,7 @@ echo \"r \$&r\"
 }
 
 test rppd-wcs-hot {the law's rppd at wcs and 85 C against an operating point} -body {
-    near [expr {[rppd res_wcs 85] / [rppd res_typ 27]}] [dict get $::ladder::bias::resistor wcs 85] 0.002
+    near [expr {[rppd res_wcs 85] / [rppd res_typ 27]}] [dict get $::ladder::size::rppd_ratio wcs 85] 0.002
 } -result ok
 
 # Marks just past each edge
@@ -109,7 +109,7 @@ test worst-order {the least gain and the greatest power are found in either orde
 test fit-corners {the fitted law holds tt, slow_hot and fast_cold in their windows} -body {
     set law [dict get $sizes bias]
     set found {}
-    dict for {name pairing} $::ladder::bias::named {
+    dict for {name pairing} [::ladder::bias::named $sizes] {
         lappend found $name [dict get [lindex [::ladder::bias::rows $sizes $tables [dict get $law ptat] [dict get $law scale] \
             [list $pairing]] 0] marks]
     }

@@ -159,19 +159,9 @@ proc ngspice_k {k} {
     return [::ladder::sparam::k_min [::ladder::sparam::read_wrdata [file join $folder s.txt] {s11 s21 s12 s22}]]
 }
 
-# Bound of ngspice in one sense by halving, 12 runs
-proc ngspice_bound {sense} {
-    set low 0.0
-    set high [expr {$sense * 0.3}]
-    for {set step 0} {$step < 12} {incr step} {
-        set middle [expr {($low + $high) / 2}]
-        if {[ngspice_k $middle] < 1} {
-            set high $middle
-        } else {
-            set low $middle
-        }
-    }
-    return $high
+# Test of ngspice that K falls below 1 at k
+proc ngspice_falls {k} {
+    expr {[ngspice_k $k] < 1}
 }
 
 set frequencies {}
@@ -181,7 +171,7 @@ for {set step 0} {$step <= 236} {incr step} {
 set tt_cell [::ladder::predict::cell_values $bare $tables tt]
 foreach sense {1 -1} {
     puts "couple.test: finding the bound in sense $sense by ngspice"
-    set simulated [ngspice_bound $sense]
+    set simulated [::ladder::predict::search_bound ngspice_falls $sense]
     set predicted [::ladder::predict::bound $line $tt_cell $frequencies $sense 1.0]
     puts [format "couple.test: bound %+.4f by ngspice, %+.4f by the prediction" $simulated $predicted]
     test bound-ngspice-$sense "the predicted bound in sense $sense lies within 20% of ngspice's at tt" -body {

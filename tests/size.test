@@ -233,7 +233,7 @@ test report-file {the step writes the report beside the sizes} -body {
 
 # Candidates in both orders
 
-# At 10 GHz every length sizes, at 3.47, 4.43 and 7.88 mA
+# At 10 GHz every length sizes, at 3.47, 4.43 and 7.89 mA
 set slower [dict replace $spec bandwidth_ghz 10]
 
 test lengths-order {the least current is picked whichever length comes first} -body {
@@ -251,7 +251,7 @@ test lengths-each {each other length alone takes more current than the pick} -bo
         lappend found [format %.2f [dict get [::ladder::size::size $slower [file join $root tables] $length] m1 current_ma]]
     }
     set found
-} -result {4.43 7.88}
+} -result {4.43 7.89}
 
 test spiral-widths-order {the least outer width is picked whichever strip width comes first} -body {
     set forward [::ladder::size::spiral_for 494e-12 3 {14 10 12}]

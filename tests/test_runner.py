@@ -9,9 +9,9 @@ root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 cases = os.path.join("tests", "cases", "runner")
 
 
-# Run tests/run on the runner cases named
-def run(*names):
-    environment = dict(os.environ, MISSES=os.path.join(cases, "misses"))
+# Run tests/run on the runner cases named, with a misses file
+def run(*names, misses=os.path.join(cases, "misses")):
+    environment = dict(os.environ, MISSES=misses)
     done = subprocess.run(["bash", "tests/run", *[os.path.join(cases, name) for name in names]],
                           cwd=root, env=environment, capture_output=True, text=True, timeout=300)
     lines = done.stdout.strip().splitlines()
@@ -52,11 +52,9 @@ def garbled_misses():
     path = os.path.join(root, "build", "tests", "runner_garbled_misses")
     with open(path, "w") as file:
         file.write("miss.test\n")
-    environment = dict(os.environ, MISSES=path)
-    done = subprocess.run(["bash", "tests/run", os.path.join(cases, "miss.test")],
-                          cwd=root, env=environment, capture_output=True, text=True, timeout=300)
-    assert done.returncode == 1, done.returncode
-    assert done.stdout.strip().splitlines()[-1] == "0 passed, 1 failed, 0 listed misses", done.stdout
+    code, lines = run("miss.test", misses=path)
+    assert code == 1, code
+    assert lines[-1] == "0 passed, 1 failed, 0 listed misses", lines[-1]
 
 
 sys.exit(tally())

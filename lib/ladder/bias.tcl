@@ -7,38 +7,18 @@ package require ladder::characterise
 namespace eval ::ladder::bias {
     namespace export pairings window law fit report_lines
 
-    # rppd against its typical value at 27 C, by corner and temperature
-    # An ngspice operating point of a 2 um by 20 um rppd at each section of
-    # the kit's cornerRES.lib gave these, 2619.5 ohm at res_typ and 27 C.
-    variable resistor {
-        typ {-40 0.99139 27 1.0 85 1.01032}
-        bcs {-40 0.89367 27 0.90134 85 0.91055}
-        wcs {-40 1.08911 27 1.09867 85 1.11009}
-    }
-
     # Pairings of temperature, resistor corner, process and drain-line supply
     variable temperatures {-40 27 85}
     variable corners {bcs typ wcs}
     variable processes {ss tt ff}
-    variable supplies {1.8 2.0 2.2}
+    variable supplies {0.9 1.0 1.1}
 
-    # Margins in hand: gain in dB over the mid-band row, power in mW under its row
-    variable gain_margin 0.5
+    # Power in hand under its row in mW
     variable power_margin 2.0
-
-    # Current of the bias branches from the drain-line supply
-    variable bias_current 1.3e-3
-
-    # The specification's corners as pairings
-    variable named {
-        tt        {temperature 27 corner typ process tt supply 2.0}
-        slow_hot  {temperature 85 corner wcs process ss supply 1.8}
-        fast_cold {temperature -40 corner bcs process ff supply 2.2}
-    }
 }
 
-# Every pairing, each a dictionary
-proc ::ladder::bias::pairings {} {
+# Every pairing, each a dictionary, the supply as a share of the nominal
+proc ::ladder::bias::pairings {sizes} {
     variable temperatures
     variable corners
     variable processes
@@ -47,13 +27,40 @@ proc ::ladder::bias::pairings {} {
     foreach temperature $temperatures {
         foreach corner $corners {
             foreach process $processes {
-                foreach supply $supplies {
-                    lappend found [dict create temperature $temperature corner $corner process $process supply $supply]
+                foreach share $supplies {
+                    lappend found [dict create temperature $temperature corner $corner process $process \
+                        supply [expr {$share * [dict get $sizes spec vdrain_v]}]]
                 }
             }
         }
     }
     return $found
+}
+
+# The sizing's corners as pairings, each with its name
+proc ::ladder::bias::named {sizes} {
+    set found [dict create]
+    dict for {name setting} $::ladder::size::corners {
+        dict set found $name [dict create temperature [dict get $setting temperature] corner [dict get $setting rppd] \
+            process [string range [dict get $setting section] 4 end] \
+            supply [expr {[dict get $sizes spec vdrain_v] * [dict get $setting supply]}]]
+    }
+    return $found
+}
+
+# Place of a pairing in a list, comparing the supply as a number
+proc ::ladder::bias::find {pairings pairing} {
+    set index 0
+    foreach other $pairings {
+        if {[dict get $other temperature] == [dict get $pairing temperature]
+                && [dict get $other corner] eq [dict get $pairing corner]
+                && [dict get $other process] eq [dict get $pairing process]
+                && abs([dict get $other supply] - [dict get $pairing supply]) < 1e-9} {
+            return $index
+        }
+        incr index
+    }
+    error "bias: the corner [label $pairing] is not among the pairings"
 }
 
 # Name of a pairing
@@ -75,7 +82,7 @@ proc ::ladder::bias::table {folder pairing} {
 
 # Gain in dB and power in mW of a pairing at a cell current in A
 proc ::ladder::bias::figures {sizes folder pairing current} {
-    variable bias_current
+    set bias_current $::ladder::size::bias_current
     set m1 [dict get $sizes m1]
     set width [dict get $m1 w_um]
     set stages [dict get $sizes spec stages]
@@ -90,9 +97,9 @@ proc ::ladder::bias::figures {sizes folder pairing current} {
 
 # Window of cell current in A, the least for the gain and the greatest for the power
 proc ::ladder::bias::window {sizes folder pairing} {
-    variable gain_margin
     variable power_margin
-    variable bias_current
+    set gain_margin $::ladder::size::gain_margin
+    set bias_current $::ladder::size::bias_current
     set m1 [dict get $sizes m1]
     set stages [dict get $sizes spec stages]
     set z0 [dict get $sizes spec z0_ohm]
@@ -110,13 +117,12 @@ proc ::ladder::bias::window {sizes folder pairing} {
 # temperature and the rest from a flat one, across rppd, so the current at
 # 27 C and typical rppd is scale.
 proc ::ladder::bias::law {ptat scale pairing} {
-    variable resistor
     set temperature [dict get $pairing temperature]
     set corner [dict get $pairing corner]
-    if {![dict exists $resistor $corner $temperature]} {
+    if {![dict exists $::ladder::size::rppd_ratio $corner $temperature]} {
         error "bias: no rppd value for the corner $corner at $temperature C"
     }
-    set ratio [dict get $resistor $corner $temperature]
+    set ratio [dict get $::ladder::size::rppd_ratio $corner $temperature]
     set kelvin [expr {($temperature + 273.15) / 300.15}]
     return [expr {$scale * ($ptat * $kelvin + 1 - $ptat) / $ratio}]
 }
@@ -126,8 +132,8 @@ proc ::ladder::bias::law {ptat scale pairing} {
 # lies in the most intervals, within those of the named corners, is kept.
 # Of equal counts the widest stretch of scale wins.
 proc ::ladder::bias::fit {sizes folder {steps 100}} {
-    variable named
-    set all [pairings]
+    set named [named $sizes]
+    set all [pairings $sizes]
     set windows {}
     foreach pairing $all {
         lappend windows [window $sizes $folder $pairing]
@@ -145,7 +151,7 @@ proc ::ladder::bias::fit {sizes folder {steps 100}} {
         set low 0.0
         set high Inf
         dict for {name pairing} $named {
-            lassign [lindex $intervals [lsearch -exact $all $pairing]] from to
+            lassign [lindex $intervals [find $all $pairing]] from to
             set low [expr {max($low, $from)}]
             set high [expr {min($high, $to)}]
         }
@@ -189,10 +195,10 @@ proc ::ladder::bias::fit {sizes folder {steps 100}} {
 
 # Every pairing with its window, its current and its margins, misses marked
 proc ::ladder::bias::rows {sizes folder ptat scale {chosen {}}} {
-    variable gain_margin
     variable power_margin
+    set gain_margin $::ladder::size::gain_margin
     if {$chosen eq ""} {
-        set chosen [pairings]
+        set chosen [pairings $sizes]
     }
     set found {}
     foreach pairing $chosen {

@@ -165,21 +165,17 @@ proc ::ladder::predict::chain {omega line y} {
     lassign $y22 y22r y22i
     set y11i [expr {$y11i + $omega * $tap_gate}]
     set y22i [expr {$y22i + $omega * $tap_drain}]
-    set zhr $r_half
-    set zdhi [expr {$omega * $ld_half}]
-    set zghi [expr {$omega * $lg_half}]
-    set zr $r
-    set zdi [expr {$omega * $ld}]
-    set zgi [expr {$omega * $lg}]
-    set zmi [expr {$omega * $k * sqrt($lg * $ld)}]
-    set zmhi [expr {$omega * $k_half * sqrt($lg_half * $ld_half)}]
 
     # Elements from the right: half section, then cell and full section pairs
-    set elements [list half cell]
+    # Each section is {R, drain reactance, gate reactance, mutual reactance}.
+    set half [list $r_half [expr {$omega * $ld_half}] [expr {$omega * $lg_half}] \
+        [expr {$omega * $k_half * sqrt($lg_half * $ld_half)}]]
+    set full [list $r [expr {$omega * $ld}] [expr {$omega * $lg}] [expr {$omega * $k * sqrt($lg * $ld)}]]
+    set elements [list $half cell]
     for {set stage 1} {$stage < $stages} {incr stage} {
-        lappend elements full cell
+        lappend elements $full cell
     }
-    lappend elements half
+    lappend elements $half
 
     set columns {}
     foreach unit {0 1 2 3} {
@@ -194,17 +190,8 @@ proc ::ladder::predict::chain {omega line y} {
                     set igr [expr {$igr + $y12r * $vdr - $y12i * $vdi + $y11r * $vgr - $y11i * $vgi}]
                     set igi [expr {$igi + $y12r * $vdi + $y12i * $vdr + $y11r * $vgi + $y11i * $vgr}]
                 }
-                half {
-                    set dr [expr {$zhr * $idr - $zdhi * $idi - $zmhi * $igi}]
-                    set di [expr {$zhr * $idi + $zdhi * $idr + $zmhi * $igr}]
-                    set gr [expr {$zhr * $igr - $zghi * $igi - $zmhi * $idi}]
-                    set gi [expr {$zhr * $igi + $zghi * $igr + $zmhi * $idr}]
-                    set vdr [expr {$vdr + $dr}]
-                    set vdi [expr {$vdi + $di}]
-                    set vgr [expr {$vgr + $gr}]
-                    set vgi [expr {$vgi + $gi}]
-                }
-                full {
+                default {
+                    lassign $element zr zdi zgi zmi
                     set dr [expr {$zr * $idr - $zdi * $idi - $zmi * $igi}]
                     set di [expr {$zr * $idi + $zdi * $idr + $zmi * $igr}]
                     set gr [expr {$zr * $igr - $zgi * $igi - $zmi * $idi}]
@@ -351,22 +338,22 @@ proc ::ladder::predict::k_least {line cell frequencies k} {
     return [::ladder::sparam::k_min_at [sweep $line $cell $frequencies]]
 }
 
-# Bound on k in one sense, the k of least size at which K falls below a limit
-# K need not fall steadily with k, so the search doubles k from 0.001 until K
-# is under the limit and then halves the last step. Returns {} where K stays
-# above the limit up to 0.99.
-proc ::ladder::predict::bound {line cell frequencies {sense 1} {limit 1.0} {steps 40}} {
+# Least size of k in one sense at which a test says that K has fallen
+# K need not fall steadily with k, so the search doubles k from 0.001 until
+# the test holds and then halves the last step. falls is a command prefix
+# that takes a signed k. Returns {} where K holds up to 0.99.
+proc ::ladder::predict::search_bound {falls sense {steps 40}} {
     if {$sense ni {1 -1}} {
         error "predict: the sense of k is $sense, expected 1 or -1"
     }
-    if {[lindex [k_least $line $cell $frequencies 0.0] 0] < $limit} {
+    if {[{*}$falls 0.0]} {
         return 0.0
     }
     set low 0.0
     set high ""
     for {set size 0.001} {$size < 0.99 * 2} {set size [expr {2 * $size}]} {
         set size [expr {min($size, 0.99)}]
-        if {[lindex [k_least $line $cell $frequencies [expr {$sense * $size}]] 0] < $limit} {
+        if {[{*}$falls [expr {$sense * $size}]]} {
             set high $size
             break
         }
@@ -380,7 +367,7 @@ proc ::ladder::predict::bound {line cell frequencies {sense 1} {limit 1.0} {step
     }
     for {set step 0} {$step < $steps && $high - $low >= 1e-3 * $high} {incr step} {
         set middle [expr {($low + $high) / 2}]
-        if {[lindex [k_least $line $cell $frequencies [expr {$sense * $middle}]] 0] < $limit} {
+        if {[{*}$falls [expr {$sense * $middle}]]} {
             set high $middle
         } else {
             set low $middle
@@ -389,7 +376,16 @@ proc ::ladder::predict::bound {line cell frequencies {sense 1} {limit 1.0} {step
     return [expr {$sense * $high}]
 }
 
-package provide ladder::predict 0.1
+# Test of the prediction that K falls below a limit at k
+proc ::ladder::predict::falls_below {line cell frequencies limit k} {
+    expr {[lindex [k_least $line $cell $frequencies $k] 0] < $limit}
+}
+
+# Bound on k in one sense, the k of least size at which K falls below a limit
+proc ::ladder::predict::bound {line cell frequencies {sense 1} {limit 1.0} {steps 40}} {
+    return [search_bound [list ::ladder::predict::falls_below $line $cell $frequencies $limit] $sense $steps]
+}
+
 
 # Curves of a sweep as the CSV's columns, S-parameters in dB and Rollett K
 proc ::ladder::predict::plot_columns {curves} {
@@ -613,3 +609,5 @@ proc ::ladder::predict::main {arguments} {
     }
     puts "predict: wrote $csv and $svg"
 }
+
+package provide ladder::predict 0.1

@@ -13,13 +13,20 @@ namespace eval ::ladder::size {
     variable fc_ratio 1.5
     variable cg_fill 0.97
 
-    # Corners of the sizing, with their tables and the reference resistor's spread
-    # An ngspice operating point of a 2 um by 20 um rppd read 11.0% above
-    # typical at wcs and 85 C and 10.6% below it at bcs and -40 C.
+    # rppd against its typical value at 27 C, by corner and temperature
+    # An ngspice operating point of a 2 um by 20 um rppd at each section of
+    # the kit's cornerRES.lib gave these, 2619.5 ohm at res_typ and 27 C.
+    variable rppd_ratio {
+        typ {-40 0.99139 27 1.0 85 1.01032}
+        bcs {-40 0.89367 27 0.90134 85 0.91055}
+        wcs {-40 1.08911 27 1.09867 85 1.11009}
+    }
+
+    # Corners of the sizing, with their tables, rppd corner and supply
     variable corners {
-        tt        {section mos_tt temperature 27  resistor 1.000 supply 1.0}
-        slow_hot  {section mos_ss temperature 85  resistor 1.110 supply 0.9}
-        fast_cold {section mos_ff temperature -40 resistor 0.894 supply 1.1}
+        tt        {section mos_tt temperature 27  rppd typ supply 1.0}
+        slow_hot  {section mos_ss temperature 85  rppd wcs supply 0.9}
+        fast_cold {section mos_ff temperature -40 rppd bcs supply 1.1}
     }
 
     # Bias of the cascode in the tables
@@ -51,6 +58,12 @@ namespace eval ::ladder::size {
     variable mim_edge 0.19e-15
     variable rppd_sheet 260.0
     variable rppd_ends 70.0
+}
+
+# rppd of a corner against its typical value at 27 C
+proc ::ladder::size::resistor {setting} {
+    variable rppd_ratio
+    return [dict get $rppd_ratio [dict get $setting rppd] [dict get $setting temperature]]
 }
 
 # Effective transconductance of the cascode per um, M1's gm less what gds takes
@@ -137,7 +150,7 @@ proc ::ladder::size::design_point {spec table length fingers} {
     variable gain_margin
     set stages [dict get $spec stages]
     set z0 [dict get $spec z0_ohm]
-    set spread [dict get $corners slow_hot resistor]
+    set spread [resistor [dict get $corners slow_hot]]
     set width [expr {$fingers * $finger}]
     set cg 200e-15
     set widths {}
@@ -303,13 +316,13 @@ proc ::ladder::size::size {spec folder {lengths {}}} {
     set budgets [dict create]
     dict for {corner setting} $corners {
         set table [dict get $tables $corner]
-        set gm [expr {$gm_tt / [dict get $setting resistor]}]
+        set gm [expr {$gm_tt / [resistor $setting]}]
         set corner_density [density_for $table $length $width $gm]
         set corner_point [::ladder::tables::lookup $table $length $m1_vds $corner_density]
         set corner_current [expr {$width * $corner_density * 1e-6}]
         set supply [expr {[dict get $spec vdrain_v] * [dict get $setting supply]}]
         set total [expr {$stages * $corner_current + $bias_current}]
-        set rd_value [expr {$z0 * [dict get $setting resistor]}]
+        set rd_value [expr {$z0 * [resistor $setting]}]
         dict set budgets $corner [dict create \
             section [dict get $setting section] temperature [dict get $setting temperature] \
             gm_ms [expr {$gm * 1e3}] \

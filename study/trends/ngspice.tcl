@@ -55,43 +55,13 @@ proc ::trends::sp_curves {sizes tables corner keep_lm k folder} {
     return [join_sweeps $low $high]
 }
 
-# Bound on k in one sense from ngspice, with Lm
-# The search is that of ::ladder::predict::bound: k doubles from 0.001 until
-# K is under 1, then the last step is halved down to a part in 1000. Returns
-# {} where K stays above 1 up to 0.99.
+# Test of ngspice that K falls below 1 at k, with Lm
+proc ::trends::sp_falls {sizes tables corner folder k} {
+    set curves [::trends::sp_curves $sizes $tables $corner 1 $k $folder]
+    expr {[::ladder::sparam::k_min $curves] < 1}
+}
+
+# Bound on k in one sense from ngspice, by the prediction's own search
 proc ::trends::sp_bound {sizes tables corner sense folder {steps 40}} {
-    set probe {{size} {
-        upvar 1 sizes sizes tables tables corner corner sense sense folder folder
-        set k [expr {$sense * $size}]
-        set curves [::trends::sp_curves $sizes $tables $corner 1 $k $folder]
-        expr {[::ladder::sparam::k_min $curves] < 1}
-    }}
-    if {[apply $probe 0.0]} {
-        return 0.0
-    }
-    set low 0.0
-    set high ""
-    for {set size 0.001} {$size < 0.99 * 2} {set size [expr {2 * $size}]} {
-        set size [expr {min($size, 0.99)}]
-        if {[apply $probe $size]} {
-            set high $size
-            break
-        }
-        set low $size
-        if {$size >= 0.99} {
-            break
-        }
-    }
-    if {$high eq ""} {
-        return ""
-    }
-    for {set step 0} {$step < $steps && $high - $low >= 1e-3 * $high} {incr step} {
-        set middle [expr {($low + $high) / 2}]
-        if {[apply $probe $middle]} {
-            set high $middle
-        } else {
-            set low $middle
-        }
-    }
-    return [expr {$sense * $high}]
+    return [::ladder::predict::search_bound [list ::trends::sp_falls $sizes $tables $corner $folder] $sense $steps]
 }

@@ -75,12 +75,12 @@ After the lines are sized, `make size` picks the sense and size of k for the cou
 
 The planned floorplan has the gate spirals in a lower row and the drain spirals in an upper row, turned by 180 degrees, with a column pitch of the widest spiral plus 128 um for a gain cell, and each cell's Lm midway between the rows. The centre line of every planned spiral is a chain of closed octagons joined by short radial steps, with an underpass and two leads of 20 um. The step computes the mutual inductance of every pair of spirals in this floorplan and reports each |k| above 0.005. The facing half sections are in the prediction. The couplings between each Lm and the line spirals are reported but are not in the prediction, because its chain has no place for a coupling into a cell (a listed miss of the tests).
 
-The committed specification gives this choice (`make size` on commit 0420e6e):
+The committed specification gives this choice (`make size` on commit NEWCOMMIT):
 
 | Figure | Value |
 |---|---|
 | k of the coupled pairs | -0.0320 by the model, negative sense, facing spirals unmirrored at a gap of 2.1 um |
-| Bound for K 1.2 over the corners | -0.0398 (fast_cold, with the half sections uncoupled) |
+| Bound for K 1.2 over the corners | -0.0397 (fast_cold, with the half sections uncoupled) |
 | k of the facing half sections | -0.0252 |
 | Strays of each Lm to the line spirals | -0.0115 to -0.0162, not in the prediction |
 
@@ -88,9 +88,9 @@ The committed specification gives this choice (`make size` on commit 0420e6e):
 |---|---|---|---|---|
 | tt | 1.481 | 26.25 GHz | 9.80 dB | 28.50 GHz |
 | slow_hot | 1.751 | 26.50 GHz | 8.86 dB | 29.01 GHz |
-| fast_cold | 1.256 | 25.75 GHz | 10.76 dB | 27.70 GHz |
+| fast_cold | 1.255 | 25.75 GHz | 10.76 dB | 27.70 GHz |
 
-The positive sense would allow only +0.0106 (mirrored spirals 29.75 um apart), which gives 8.56 dB at slow_hot against 8.86 dB in the negative sense (`::ladder::couple::choose` with the positive sense alone, on the same sizes). Note that the multi-turn line spirals are not drawn yet, so the floorplan and its paths are the plan that the layout must follow.
+The positive sense would allow only +0.0106 (mirrored spirals 29.75 um apart), which gives 8.56 dB at slow_hot against 8.86 dB in the negative sense (`::ladder::couple::choose` with the positive sense alone, on the sizes of commit ff73452). Note that the multi-turn line spirals are not drawn yet, so the floorplan and its paths are the plan that the layout must follow.
 
 ## Bias law
 

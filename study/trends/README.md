@@ -18,9 +18,9 @@ The product's cases take the prediction's bound on k in the positive sense (0.01
 
 | Case | k | Bandwidth, ngspice | Peak, ngspice | Least K, ngspice | Least K, prediction |
 |---|---|---|---|---|---|
-| no_lm | 0 | 27.59 GHz | +0.00 dB | 13.239 | 13.912 |
-| lm | 0 | 31.32 GHz, not flat | +1.70 dB at 23.50 GHz | 4.055 | 3.819 |
-| lm_k | 0.0073 | 31.48 GHz, not flat | +2.55 dB at 29.75 GHz | 4.243 | 3.030 |
+| no_lm | 0 | 27.59 GHz | +0.00 dB | 13.240 | 13.910 |
+| lm | 0 | 31.32 GHz, not flat | +1.70 dB at 23.50 GHz | 4.055 | 3.818 |
+| lm_k | 0.0073 | 31.47 GHz, not flat | +2.55 dB at 29.75 GHz | 4.244 | 3.030 |
 | lm_k_past | 0.0292 | 31.40 GHz, not flat | +27.08 dB at 30.25 GHz | -0.227 | -0.417 |
 
 The coupling cannot widen the product's band, because the line cutoff (32.2 GHz) lies just above the 31.3 GHz edge and sets it, so a positive k only raises a peak under the cutoff while the edge stays where it is. Note that the product's band is not flat even without coupling: S21 reads 10.38 dB at 1 GHz, falls to its mid-band value of 9.54 dB near 10 GHz and rises 1.70 dB above it at 23.5 GHz.
@@ -37,13 +37,13 @@ The cases take fractions of ngspice's bounds on k, which are +0.0622 and -0.338 
 |---|---|---|---|---|
 | Lm widens the bandwidth | 26.91 GHz to 46.00 GHz | yes | 28.19 GHz to 50.22 GHz | yes |
 | A moderate k widens it further | 46.00 GHz to 49.04 GHz at k 0.0311 | yes | 50.22 GHz to 50.31 GHz at k 0.0062 | only by 0.09 GHz |
-| A k past the bound drives K below 1 | least K -2.717 at k 0.1243 | yes | least K -7.694 at k 0.1243 | yes |
+| A k past the bound drives K below 1 | least K -2.717 at k 0.1243 | yes | least K -7.695 at k 0.1243 | yes |
 
 A moderate k is one between 0 and the tool's own positive bound. In ngspice the band stays flat up to k 0.0311 (a peak of +0.68 dB at 39.75 GHz) and grows by 3.03 GHz, and at 75 percent of the bound the peak passes 1 dB. The prediction widens the band by 0.09 GHz at most, about a third of a grid step, and its band is not flat at k 0.0155 (a dip of 1.15 dB) and from k 0.0311 on (a peak), so the second trend holds in the prediction only nominally. The prediction reads the band with Lm 4.2 GHz wider than ngspice and puts the positive bound at two thirds of ngspice's. A negative k narrows the band in both tools (to 22.44 GHz at k -0.3211 in ngspice) and raises the mid-band S21 by up to 1.2 dB. The paper's k of 0.2 lies past the positive bound in both sizings.
 
 With Lm, the paper-like band reaches 81 percent of its line cutoff in ngspice, so the lines again stand close to the edge and the coupling's widening is small next to the paper's. The prediction's least K from 60.25 GHz to 120 GHz stays above its least K on the grid in every paper-like case, so the grid's top at 60 GHz hides no crossing of K = 1 in the prediction. ngspice was not run above 60 GHz.
 
-These figures come from `make trends` at tt on commit ae670e7. Only tt was run.
+These figures come from `make trends` at tt on commit NEWCOMMIT. Only tt was run.
 
 ## Step response near the bound
 

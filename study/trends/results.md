@@ -5,9 +5,9 @@ Corner tt, predicted stability bound on k 0.0146.
 
 | Case | Lm | k | Bandwidth, ngspice | Peak, ngspice | Bandwidth, prediction | Peak, prediction | Least K, ngspice | Least K, prediction | Mid-band S21, ngspice | S21 difference 1 to 20 GHz |
 |---|---|---|---|---|---|---|---|---|---|---|
-| no_lm | shorted | 0.0 | 27.59 GHz | +0.00 dB at 10.00 GHz | 29.54 GHz, not flat (dip -1.03 dB) | +0.00 dB at 10.00 GHz | 13.239 | 13.912 | 8.90 dB | 0.10 dB |
-| lm | kept | 0.0 | 31.32 GHz, not flat (peak) | +1.70 dB at 23.50 GHz | 31.56 GHz, not flat (peak) | +1.91 dB at 23.50 GHz | 4.055 | 3.819 | 9.54 dB | 0.07 dB |
-| lm_k | kept | 0.0073 | 31.48 GHz, not flat (peak) | +2.55 dB at 29.75 GHz | 31.65 GHz, not flat (peak) | +3.83 dB at 30.00 GHz | 4.243 | 3.030 | 9.49 dB | 0.06 dB |
+| no_lm | shorted | 0.0 | 27.59 GHz | +0.00 dB at 10.00 GHz | 29.54 GHz, not flat (dip -1.03 dB) | +0.00 dB at 10.00 GHz | 13.240 | 13.910 | 8.90 dB | 0.10 dB |
+| lm | kept | 0.0 | 31.32 GHz, not flat (peak) | +1.70 dB at 23.50 GHz | 31.56 GHz, not flat (peak) | +1.91 dB at 23.50 GHz | 4.055 | 3.818 | 9.54 dB | 0.07 dB |
+| lm_k | kept | 0.0073 | 31.47 GHz, not flat (peak) | +2.55 dB at 29.75 GHz | 31.65 GHz, not flat (peak) | +3.83 dB at 30.00 GHz | 4.244 | 3.030 | 9.49 dB | 0.06 dB |
 | lm_k_past | kept | 0.0292 | 31.40 GHz, not flat (peak) | +27.08 dB at 30.25 GHz | 31.50 GHz, not flat (peak) | +13.92 dB at 30.25 GHz | -0.227 | -0.417 | 9.35 dB | 0.05 dB |
 
 ## Bounds on k
@@ -23,17 +23,17 @@ Corner tt, predicted stability bound on k 0.0146.
 
 | Case | Lm | k | Bandwidth, ngspice | Peak, ngspice | Bandwidth, prediction | Peak, prediction | Least K, ngspice | Least K, prediction | Least K 60 to 120 GHz, prediction | Mid-band S21, ngspice | S21 difference 1 to 20 GHz |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| paper_no_lm | shorted | 0.0 | 26.91 GHz | +0.00 dB at 10.00 GHz | 28.19 GHz | +0.00 dB at 10.00 GHz | 32.557 | 35.116 | 275.328 | 6.22 dB | 0.14 dB |
-| paper_lm | kept | 0.0 | 46.00 GHz | +0.00 dB at 10.00 GHz | 50.22 GHz | +0.20 dB at 40.25 GHz | 11.774 | 10.419 | 7896.905 | 6.79 dB | 0.10 dB |
-| paper_pos_10 | kept | 0.0062 | 47.12 GHz | +0.00 dB at 10.00 GHz | 50.31 GHz | +0.45 dB at 40.25 GHz | 10.057 | 7.294 | 3844.741 | 6.76 dB | 0.10 dB |
-| paper_pos_25 | kept | 0.0155 | 48.69 GHz | +0.08 dB at 39.50 GHz | 50.34 GHz, not flat (dip -1.15 dB) | +0.84 dB at 40.50 GHz | 5.278 | 3.844 | 2664.631 | 6.71 dB | 0.10 dB |
-| paper_pos_50 | kept | 0.0311 | 49.04 GHz | +0.68 dB at 39.75 GHz | 50.25 GHz, not flat (peak) | +1.51 dB at 40.50 GHz | 2.480 | 1.723 | 2241.930 | 6.62 dB | 0.09 dB |
-| paper_pos_75 | kept | 0.0466 | 49.04 GHz, not flat (peak) | +1.31 dB at 39.75 GHz | 50.06 GHz, not flat (peak) | +3.51 dB at 53.25 GHz | 1.545 | -0.017 | 2153.066 | 6.53 dB | 0.09 dB |
-| paper_pos_95 | kept | 0.0590 | 48.95 GHz, not flat (peak) | +1.83 dB at 39.75 GHz | 49.87 GHz, not flat (peak) | +13.97 dB at 53.00 GHz | 1.101 | -1.827 | 2074.980 | 6.47 dB | 0.09 dB |
-| paper_pos_200 | kept | 0.1243 | 48.05 GHz, not flat (peak) | +18.34 dB at 46.50 GHz | 48.59 GHz, not flat (peak) | +9.98 dB at 47.25 GHz | -2.717 | -7.694 | 1023.843 | 6.09 dB | 0.07 dB |
-| paper_neg_50 | kept | -0.1690 | 28.90 GHz | +0.00 dB at 10.00 GHz | 30.27 GHz | +0.00 dB at 10.00 GHz | 1.183 | 1.152 | 4.294 | 7.66 dB | 0.16 dB |
-| paper_neg_95 | kept | -0.3211 | 22.44 GHz | +0.43 dB at 10.00 GHz | 23.59 GHz | +0.53 dB at 10.00 GHz | 1.005 | 0.999 | 1.999 | 7.95 dB | 0.26 dB |
-| paper_neg_200 | kept | -0.6760 | 16.16 GHz, not flat (peak) | +1.97 dB at 10.00 GHz | 16.61 GHz, not flat (peak) | +2.14 dB at 10.00 GHz | 0.976 | 0.951 | 2.154 | 7.99 dB | 0.74 dB |
+| paper_no_lm | shorted | 0.0 | 26.91 GHz | +0.00 dB at 10.00 GHz | 28.19 GHz | +0.00 dB at 10.00 GHz | 32.558 | 35.110 | 275.349 | 6.22 dB | 0.14 dB |
+| paper_lm | kept | 0.0 | 46.00 GHz | +0.00 dB at 10.00 GHz | 50.22 GHz | +0.20 dB at 40.25 GHz | 11.775 | 10.417 | 7899.484 | 6.79 dB | 0.10 dB |
+| paper_pos_10 | kept | 0.0062 | 47.12 GHz | +0.00 dB at 10.00 GHz | 50.31 GHz | +0.45 dB at 40.25 GHz | 10.058 | 7.294 | 3846.007 | 6.76 dB | 0.10 dB |
+| paper_pos_25 | kept | 0.0155 | 48.69 GHz | +0.08 dB at 39.50 GHz | 50.34 GHz, not flat (dip -1.15 dB) | +0.84 dB at 40.50 GHz | 5.278 | 3.844 | 2665.529 | 6.71 dB | 0.10 dB |
+| paper_pos_50 | kept | 0.0311 | 49.04 GHz | +0.68 dB at 39.75 GHz | 50.25 GHz, not flat (peak) | +1.51 dB at 40.50 GHz | 2.480 | 1.723 | 2242.720 | 6.62 dB | 0.09 dB |
+| paper_pos_75 | kept | 0.0466 | 49.04 GHz, not flat (peak) | +1.31 dB at 39.75 GHz | 50.06 GHz, not flat (peak) | +3.51 dB at 53.25 GHz | 1.545 | -0.017 | 2153.859 | 6.53 dB | 0.09 dB |
+| paper_pos_95 | kept | 0.0590 | 48.95 GHz, not flat (peak) | +1.83 dB at 39.75 GHz | 49.87 GHz, not flat (peak) | +14.01 dB at 53.00 GHz | 1.101 | -1.828 | 2075.763 | 6.47 dB | 0.09 dB |
+| paper_pos_200 | kept | 0.1243 | 48.05 GHz, not flat (peak) | +18.34 dB at 46.50 GHz | 48.59 GHz, not flat (peak) | +9.98 dB at 47.25 GHz | -2.717 | -7.695 | 1024.206 | 6.09 dB | 0.08 dB |
+| paper_neg_50 | kept | -0.1690 | 28.90 GHz | +0.00 dB at 10.00 GHz | 30.27 GHz | +0.00 dB at 10.00 GHz | 1.183 | 1.151 | 4.294 | 7.66 dB | 0.16 dB |
+| paper_neg_95 | kept | -0.3211 | 22.44 GHz | +0.43 dB at 10.00 GHz | 23.59 GHz | +0.53 dB at 10.00 GHz | 1.005 | 0.999 | 1.998 | 7.95 dB | 0.26 dB |
+| paper_neg_200 | kept | -0.6760 | 16.16 GHz, not flat (peak) | +1.97 dB at 10.00 GHz | 16.61 GHz, not flat (peak) | +2.14 dB at 10.00 GHz | 0.976 | 0.951 | 2.153 | 7.99 dB | 0.74 dB |
 
 ## Trends on the paper-like sizing
 
@@ -41,4 +41,4 @@ Corner tt, predicted stability bound on k 0.0146.
 |---|---|---|---|---|
 | Lm widens the bandwidth | 26.91 GHz to 46.00 GHz | yes | 28.19 GHz to 50.22 GHz | yes |
 | A moderate k widens it further | 46.00 GHz to 49.04 GHz at k 0.0311 (+3.03 GHz) | yes | 50.22 GHz to 50.31 GHz at k 0.0062 (+0.09 GHz) | yes |
-| A k past the bound drives K below 1 | least K -2.717 at k 0.1243 | yes | least K -7.694 at k 0.1243 | yes |
+| A k past the bound drives K below 1 | least K -2.717 at k 0.1243 | yes | least K -7.695 at k 0.1243 | yes |
