@@ -131,7 +131,7 @@ These come from the sizing step's budgets, which are worked out from the charact
      - high
      - The coupled pairs must be spaced or shielded for k under the bound at every corner, or the lines changed so that K has margin near the cutoff (for example a lower cutoff's resonance damped by the terminations or by loss), before the amplifier is drawn. The sizing step takes the bound from the prediction.
      - The prediction's bound at each corner, the trend study, then the stability row on the extracted amplifier.
-     - Holds in the prediction and in ngspice on the ideal-line netlist (`make trends`, commit 2e0ae10, least K 0.027 at k 0.0257). The positive bound at tt is +0.0178 in ngspice. The prediction read +0.0129 until its cell took M1's forward capacitance Cdg in place of Cgd, and now reads +0.0146, with -0.1048 against ngspice's -0.1191 in the negative sense (`tclsh tests/couple.test`, commit 0420e6e). In the negative sense there is no resonance, and the sizing step now takes k of -0.032 (facing spirals unmirrored at 2.1 um by the mutual-inductance model) with least K 1.255 at fast_cold by the prediction, under the fast_cold bound of -0.037 for K 1.2 (`make size` and `make predict`, commit NEWCOMMIT). The couplings of each Lm to the line spirals (up to -0.016) are not in the prediction yet. The amplifier is not built yet.
+     - Holds in the prediction and in ngspice on the ideal-line netlist (`make trends`, commit 2e0ae10, least K 0.027 at k 0.0257). The positive bound at tt is +0.0178 in ngspice. The prediction read +0.0129 until its cell took M1's forward capacitance Cdg in place of Cgd, and now reads +0.0146, with -0.1048 against ngspice's -0.1191 in the negative sense (`tclsh tests/couple.test`, commit 0420e6e). In the negative sense there is no resonance, and the sizing step now takes k of -0.032 (facing spirals unmirrored at 2.1 um by the mutual-inductance model) with least K 1.255 at fast_cold by the prediction, under the fast_cold bound of -0.037 for K 1.2 (`make size` and `make predict`, commit fbf0131). The couplings of each Lm to the line spirals (up to -0.016) are not in the prediction yet. The amplifier is not built yet.
 
 Findings of the review of the changed feed, bias and coupling
 -------------------------------------------------------------

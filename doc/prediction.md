@@ -12,7 +12,7 @@ It writes build/predict/CORNER_s21.csv (S21, S11, S22 in dB and K against freque
 | slow_hot | 8.86 dB | 29.01 GHz | 1.751 | +0.0177 and -0.1435 | +0.0169 and -0.0814 |
 | fast_cold | 10.76 dB | 27.70 GHz | 1.255 | +0.0132 and -0.0669 | +0.0126 and -0.0368 |
 
-These come from `make predict` with the sizes' k of -0.032 and half-section k of -0.025, on commit NEWCOMMIT. The prediction sees the lines and cells only, without the coupling capacitors, the bias network, the enable driver or the stray coupling of each Lm to the lines.
+These come from `make predict` with the sizes' k of -0.032 and half-section k of -0.025, on commit fbf0131. The prediction sees the lines and cells only, without the coupling capacitors, the bias network, the enable driver or the stray coupling of each Lm to the lines.
 
 ## The cell
 
@@ -36,7 +36,7 @@ Equations (9), (10) and (12) close the chain with the terminations. The tool imp
 
 ## Agreement with ngspice
 
-The trend study (study/trends) runs the same circuit through ngspice's `sp` analysis as an ideal-line netlist with real sg13_lv_nmos cells. Over the product-sized cases at tt the predicted S21 lies within 0.10 dB of ngspice's from 1 GHz to 20 GHz, and within 0.07 dB for the case with Lm and no coupling. A test holds that case to the required 1.5 dB, and a second test holds it to 0.3 dB, so that this figure and the tests cannot drift apart. On the study's paper-like sizing the two lie within 0.26 dB up to a k of -0.32 and 0.74 dB at -0.68. Near the line cutoff the two part. The prediction puts the product's peak under the cutoff higher at small positive k (3.83 dB against 2.55 dB at k 0.0073) and lower far past the bound, and it reads the paper-like band with Lm 4.2 GHz wider than ngspice, with a positive bound at two thirds of ngspice's. These figures come from `make trends` on commit NEWCOMMIT (study/trends/results.md).
+The trend study (study/trends) runs the same circuit through ngspice's `sp` analysis as an ideal-line netlist with real sg13_lv_nmos cells. Over the product-sized cases at tt the predicted S21 lies within 0.10 dB of ngspice's from 1 GHz to 20 GHz, and within 0.07 dB for the case with Lm and no coupling. A test holds that case to the required 1.5 dB, and a second test holds it to 0.3 dB, so that this figure and the tests cannot drift apart. On the study's paper-like sizing the two lie within 0.26 dB up to a k of -0.32 and 0.74 dB at -0.68. Near the line cutoff the two part. The prediction puts the product's peak under the cutoff higher at small positive k (3.83 dB against 2.55 dB at k 0.0073) and lower far past the bound, and it reads the paper-like band with Lm 4.2 GHz wider than ngspice, with a positive bound at two thirds of ngspice's. These figures come from `make trends` on commit fbf0131 (study/trends/results.md).
 
 ## Run time
 

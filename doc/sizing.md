@@ -75,7 +75,7 @@ After the lines are sized, `make size` picks the sense and size of k for the cou
 
 The planned floorplan has the gate spirals in a lower row and the drain spirals in an upper row, turned by 180 degrees, with a column pitch of the widest spiral plus 128 um for a gain cell, and each cell's Lm midway between the rows. The centre line of every planned spiral is a chain of closed octagons joined by short radial steps, with an underpass and two leads of 20 um. The step computes the mutual inductance of every pair of spirals in this floorplan and reports each |k| above 0.005. The facing half sections are in the prediction. The couplings between each Lm and the line spirals are reported but are not in the prediction, because its chain has no place for a coupling into a cell (a listed miss of the tests).
 
-The committed specification gives this choice (`make size` on commit NEWCOMMIT):
+The committed specification gives this choice (`make size` on commit fbf0131):
 
 | Figure | Value |
 |---|---|

@@ -43,7 +43,7 @@ A moderate k is one between 0 and the tool's own positive bound. In ngspice the 
 
 With Lm, the paper-like band reaches 81 percent of its line cutoff in ngspice, so the lines again stand close to the edge and the coupling's widening is small next to the paper's. The prediction's least K from 60.25 GHz to 120 GHz stays above its least K on the grid in every paper-like case, so the grid's top at 60 GHz hides no crossing of K = 1 in the prediction. ngspice was not run above 60 GHz.
 
-These figures come from `make trends` at tt on commit NEWCOMMIT. Only tt was run.
+These figures come from `make trends` at tt on commit fbf0131. Only tt was run.
 
 ## Step response near the bound
 
