@@ -10,9 +10,13 @@ export PDK := ihp-sg13g2
 # Spiral of the gain cell's peaking inductor Lm
 LM_ARGS := --name gain_cell_lm --w 18 --s 2.1 --dout 108
 
-.PHONY: all tables size check predict trends netlist layout pex bench test signoff clean
+.PHONY: all tables size feed check predict trends netlist layout pex bench test signoff clean
 
-all: tables size check predict trends netlist layout pex
+all: tables size feed check predict trends netlist layout pex
+
+comma := ,
+empty :=
+space := $(empty) $(empty)
 
 # Characterise sg13_lv_nmos at every corner, JOBS runs at a time
 JOBS ?= 2
@@ -29,9 +33,17 @@ size: build/size/dist_amp.tcl
 build/size/dist_amp.tcl: spec/dist_amp.spec tables/*.csv bin/friar-ladder lib/ladder/*.tcl
 	tclsh bin/friar-ladder size -spec spec/dist_amp.spec -tables tables -out $@
 
-# Hold the sizes and the gain cell's operating point to the invariants
-check: build/size/dist_amp.tcl build/op/gain_cell_tt.txt
-	tclsh bin/friar-ladder check -sizes build/size/dist_amp.tcl -op build/op/gain_cell_tt.txt
+# Run the feed bench, which also holds the sizing's feed and loss to its own
+feed: build/feed/results.md
+
+build/feed/results.md: build/size/dist_amp.tcl benches/feed.tcl lib/ladder/*.tcl models/inductor2.spice
+	PDK_ROOT=$(PDK_ROOT) tclsh benches/feed.tcl -sizes build/size/dist_amp.tcl -tables tables -work build/feed -out $@
+
+# Hold the sizes, the gain cell's operating point and the chosen feed's
+# operating points to the invariants
+FEED_OPS := $(foreach corner,tt slow_hot fast_cold,build/feed/chosen_$(corner).op)
+check: build/size/dist_amp.tcl build/op/gain_cell_tt.txt build/feed/results.md
+	tclsh bin/friar-ladder check -sizes build/size/dist_amp.tcl -op build/op/gain_cell_tt.txt,$(subst $(space),$(comma),$(FEED_OPS))
 
 build/op/gain_cell_tt.txt: benches/gain_cell_op.sp netlist/gain_cell.spice models/inductor2.spice
 	rm -rf build/op/gain_cell_tt

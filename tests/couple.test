@@ -63,18 +63,25 @@ test spacing-zero {a coupling of 0 has no spacing} -body {
 
 # Stability margin
 
-puts "couple.test: finding the bound at fast_cold"
+puts "couple.test: finding the K 1.2 bound at each corner"
 set line [::ladder::predict::line_values $bare]
-set fast [::ladder::predict::bound $line [::ladder::predict::cell_values $bare $tables fast_cold] \
-    [::ladder::predict::grid] -1 1.2]
+set bounds [dict create]
+foreach corner {tt slow_hot fast_cold} {
+    dict set bounds $corner [::ladder::predict::bound $line [::ladder::predict::cell_values $bare $tables $corner] \
+        [::ladder::predict::grid] -1 1.2]
+}
 
-test judge-inside {just inside the K 1.2 bound at fast_cold, no corner is refused} -body {
-    dict get [::ladder::couple::judge $bare $tables [expr {0.98 * $fast}] 0.0] refused
+# The corner of the tightest bound, and the bound itself
+set tightest [lindex [lsort -real -decreasing -stride 2 -index 1 $bounds] 0]
+set tight [dict get $bounds $tightest]
+
+test judge-inside {just inside the tightest K 1.2 bound, no corner is refused} -body {
+    dict get [::ladder::couple::judge $bare $tables [expr {0.98 * $tight}] 0.0] refused
 } -result {}
 
-test judge-past {just past the K 1.2 bound at fast_cold, that corner alone is refused} -body {
-    set refused [dict get [::ladder::couple::judge $bare $tables [expr {1.02 * $fast}] 0.0] refused]
-    list [llength $refused] [string match "K 1.1* at fast_cold" [lindex $refused 0]]
+test judge-past {just past the tightest K 1.2 bound, that corner alone is refused} -body {
+    set refused [dict get [::ladder::couple::judge $bare $tables [expr {1.02 * $tight}] 0.0] refused]
+    list [llength $refused] [string match "K 1.1* at $tightest" [lindex $refused 0]]
 } -result {1 1}
 
 # Choice among candidates

@@ -43,12 +43,28 @@ namespace eval ::ladder::size {
     variable gain_margin 0.5
     variable q_margin 1.05
 
-    # Drain feed: RD's drop, header drop, bias current and rppd limits
-    variable rd_drop 0.25
+    # Drain feeds that the feed bench tries: RD alone, or RD beside a spiral
+    # choke from the reverse end to VDL, given as inductor2 sizes in um
+    variable feeds {
+        rd      {}
+        choke16 {w 4 s 2.1 d 160 nr_r 7}
+        choke26 {w 4 s 2.1 d 160 nr_r 9}
+    }
+
+    # The feed that the bench chose and the mid-band S21 it loses at
+    # slow_hot against a current-source feed, in dB (benches/feed.tcl,
+    # study/feed/README.md); tests/feed.test holds both to the bench
+    variable feed_name choke16
+    variable feed_loss_db 0.17
+
+    # Header drop at tt's current, bias current from the drain-line supply,
+    # and RD's least width in um
     variable header_drop 0.05
     variable bias_current 1.3e-3
-    variable rppd_density 1.2e-3
     variable rd_min_width 10.0
+
+    # Drop across RD in the ideal-line study, whose feed is a current source
+    variable rd_drop 0.25
 
     # Cascode gate: time constant limit, bypass and rppd of 260 ohm per
     # square and 70 ohm um at the ends
@@ -148,6 +164,7 @@ proc ::ladder::size::design_point {spec table length fingers} {
     variable m1_vds
     variable tap_wiring
     variable gain_margin
+    variable feed_loss_db
     set stages [dict get $spec stages]
     set z0 [dict get $spec z0_ohm]
     set spread [resistor [dict get $corners slow_hot]]
@@ -167,7 +184,7 @@ proc ::ladder::size::design_point {spec table length fingers} {
             set widths [expr {int([tcl::mathfunc::max {*}[lrange $seen 5 end]])}]
         }
         set loss_db [expr {20 / log(10) * $stages * [dict get $spiral r] / (2 * $z0)}]
-        set gain_db [expr {[dict get $spec s21_mid_db] + $gain_margin + $loss_db}]
+        set gain_db [expr {[dict get $spec s21_mid_db] + $gain_margin + $loss_db + $feed_loss_db}]
         set gm_slow [expr {2.0 / ($stages * $z0) * pow(10, $gain_db / 20)}]
         set gm_tt [expr {$gm_slow * $spread}]
         set density [density_for $table $length $width $gm_tt]
@@ -200,11 +217,6 @@ proc ::ladder::size::size {spec folder {lengths {}}} {
     variable tap_wiring
     variable midpoint_wiring
     variable gain_margin
-    variable rd_drop
-    variable header_drop
-    variable bias_current
-    variable rppd_density
-    variable rd_min_width
     variable cascode_tau
     variable bypass_side
     variable mim_area
@@ -231,6 +243,7 @@ proc ::ladder::size::size {spec folder {lengths {}}} {
     # More fingers always take more input capacitance and less current for
     # the same gm, so the widest that fits is the cheapest.
     set choice ""
+    set reason ""
     if {$lengths eq ""} {
         set lengths [dict get $tt lengths]
     }
@@ -242,6 +255,7 @@ proc ::ladder::size::size {spec folder {lengths {}}} {
             while {$high - $low > 1} {
                 set middle [expr {($low + $high) / 2}]
                 if {[catch {design_point $spec $tt $length $middle} point]} {
+                    set reason $point
                     set low $middle
                 } elseif {[dict get $point cg] > $cg_target} {
                     set high $middle
@@ -269,7 +283,11 @@ proc ::ladder::size::size {spec folder {lengths {}}} {
         }
     }
     if {$choice eq ""} {
-        error [format "size: no M1 in %s holds the gate section under %.0f fF" [dict get $tt path] [expr {$cg_target * 1e15}]]
+        set text [format "size: no M1 in %s holds the gate section under %.0f fF" [dict get $tt path] [expr {$cg_target * 1e15}]]
+        if {$reason ne ""} {
+            append text ", and the last M1 tried was refused: $reason"
+        }
+        error $text
     }
     dict with choice {}
 
@@ -300,11 +318,8 @@ proc ::ladder::size::size {spec folder {lengths {}}} {
         }
     }
 
-    # Share the drain current between RD and PFEED
-    set cells [expr {$stages * $current}]
-    set rd_current [expr {$rd_drop / $z0}]
-    set pfeed_current [expr {$cells - $rd_current}]
-    set rd_width [expr {max($rd_min_width, ceil($rd_current / $rppd_density * 10) / 10.0)}]
+    # Take the chosen feed and its choke
+    set feed [feed_record $z0]
 
     # Set the cascode gate's resistor under its time constant
     set bypass [expr {$mim_area * $bypass_side * $bypass_side + $mim_edge * 4 * $bypass_side}]
@@ -312,26 +327,13 @@ proc ::ladder::size::size {spec folder {lengths {}}} {
     set resistor_length [expr {floor(($resistor_limit - $rppd_ends) / $rppd_sheet * 10) / 10.0}]
     set resistor [expr {$rppd_sheet * $resistor_length + $rppd_ends}]
 
-    # Work out each corner's current, gain, power and headroom
+    # Work out each corner's current, gain, power and headroom at constant gm
     set budgets [dict create]
     dict for {corner setting} $corners {
         set table [dict get $tables $corner]
         set gm [expr {$gm_tt / [resistor $setting]}]
-        set corner_density [density_for $table $length $width $gm]
-        set corner_point [::ladder::tables::lookup $table $length $m1_vds $corner_density]
-        set corner_current [expr {$width * $corner_density * 1e-6}]
-        set supply [expr {[dict get $spec vdrain_v] * [dict get $setting supply]}]
-        set total [expr {$stages * $corner_current + $bias_current}]
-        set rd_value [expr {$z0 * [resistor $setting]}]
-        dict set budgets $corner [dict create \
-            section [dict get $setting section] temperature [dict get $setting temperature] \
-            gm_ms [expr {$gm * 1e3}] \
-            current_ma [expr {$corner_current * 1e3}] \
-            vgs_v [dict get $corner_point vgs_v] \
-            cin_ff [expr {$width * ([dict get $corner_point cgg_ff_per_um] + [dict get $corner_point cgd_ff_per_um])}] \
-            gain_db [expr {20 * log10($stages * $gm * $z0 / 2) - $loss_db}] \
-            power_mw [expr {$total * $supply * 1e3}] \
-            headroom_v [expr {$supply - $header_drop - $rd_current * $rd_value}]]
+        set corner_current [expr {$width * [density_for $table $length $width $gm] * 1e-6}]
+        dict set budgets $corner [corner_budget $spec $table $setting $length $width $corner_current $loss_db $feed]
     }
 
     return [dict create \
@@ -350,11 +352,79 @@ proc ::ladder::size::size {spec folder {lengths {}}} {
         lm [dict create lm_ph [expr {$lm * 1e12}] c_mid_ff [expr {$c_mid * 1e15}] \
             midpoint_wiring_ff [expr {$midpoint_wiring * 1e15}] \
             f_res_ghz [expr {$fc_min / 1e9}] spiral [spiral_record $lm_spiral]] \
-        feed [dict create rd_ohm $z0 rd_current_ma [expr {$rd_current * 1e3}] rd_width_um $rd_width \
-            pfeed_current_ma [expr {$pfeed_current * 1e3}] pfeed_share [expr {$pfeed_current / $cells}]] \
+        feed $feed \
         cascode [dict create r_ohm $resistor r_w_um 1.0 r_l_um $resistor_length bypass_pf [expr {$bypass * 1e12}] \
             bypass_side_um $bypass_side tau_ns [expr {$resistor * $bypass * 1e9}]] \
         budgets $budgets]
+}
+
+# Current, gain, power and headroom of one corner at a cell current in A
+# The gain takes the line's loss and the feed's, and the headroom is what
+# the drain line keeps of the supply after the header and the feed's DC path.
+proc ::ladder::size::corner_budget {spec table setting length width current loss_db feed} {
+    variable m1_vds
+    variable bias_current
+    variable header_drop
+    variable feed_loss_db
+    set stages [dict get $spec stages]
+    set z0 [dict get $spec z0_ohm]
+    set point [::ladder::tables::lookup $table $length $m1_vds [expr {$current / $width * 1e6}]]
+    set gm [expr {$width * [gm_effective $point]}]
+    set supply [expr {[dict get $spec vdrain_v] * [dict get $setting supply]}]
+    set path [feed_path_ohm $feed [expr {$z0 * [resistor $setting]}]]
+    return [dict create section [dict get $setting section] temperature [dict get $setting temperature] \
+        gm_ms [expr {$gm * 1e3}] current_ma [expr {$current * 1e3}] vgs_v [dict get $point vgs_v] \
+        cin_ff [expr {$width * ([dict get $point cgg_ff_per_um] + [dict get $point cgd_ff_per_um])}] \
+        gain_db [expr {20 * log10($stages * $gm * $z0 / 2) - $loss_db - $feed_loss_db}] \
+        power_mw [expr {($stages * $current + $bias_current) * $supply * 1e3}] \
+        headroom_v [expr {$supply - $header_drop - $stages * $current * $path}]]
+}
+
+# The chosen feed, with RD at z0 and its choke's inductance and DC resistance
+proc ::ladder::size::feed_record {z0} {
+    variable feeds
+    variable feed_name
+    if {![dict exists $feeds $feed_name]} {
+        error "size: no feed $feed_name, only [join [dict keys $feeds] {, }]"
+    }
+    set record [dict create name $feed_name rd_ohm $z0]
+    set choke [dict get $feeds $feed_name]
+    if {$choke ne ""} {
+        dict with choke {
+            set model [::ladder::inductor::model $w $s $d $nr_r]
+            set shape [::ladder::inductor::geometry $w $s $d $nr_r]
+            dict set record choke [dict create w_um $w s_um $s d_um $d nr_r $nr_r \
+                dout_um [dict get $shape dout] l_nh [expr {[dict get $model l] * 1e9}] \
+                rdc_ohm [::ladder::inductor::dc_resistance $w $s $d $nr_r] c_ff [expr {[dict get $model c] * 1e15}] \
+                q_metal [dict get $model q_metal]]
+        }
+    }
+    return $record
+}
+
+# DC resistance from VDL to the drain line: RD of rd ohm beside the choke
+proc ::ladder::size::feed_path_ohm {feed rd} {
+    if {![dict exists $feed choke]} {
+        return $rd
+    }
+    set metal [dict get $feed choke rdc_ohm]
+    return [expr {$rd * $metal / ($rd + $metal)}]
+}
+
+# Budgets of the sizing's corners at the currents of the bias law
+proc ::ladder::size::law_budgets {sizes folder} {
+    variable corners
+    package require ladder::bias
+    set named [::ladder::bias::named $sizes]
+    set budgets [dict create]
+    dict for {corner setting} $corners {
+        set pairing [dict get $named $corner]
+        set current [::ladder::bias::law [dict get $sizes bias ptat] [dict get $sizes bias scale] $pairing]
+        dict set budgets $corner [corner_budget [dict get $sizes spec] [::ladder::bias::table $folder $pairing] $setting \
+            [dict get $sizes m1 l_um] [dict get $sizes m1 w_um] $current [dict get $sizes targets line_loss_db] \
+            [dict get $sizes feed]]
+    }
+    return $budgets
 }
 
 # Spiral in the units of the sizes file
@@ -408,10 +478,23 @@ proc ::ladder::size::report {sizes} {
         [dict get $lm c_mid_ff] [dict get $lm spiral w_um] [dict get $lm spiral d_um] [dict get $lm spiral q_metal]]
     set feed [dict get $sizes feed]
     set cascode [dict get $sizes cascode]
-    lappend out [format "size: RD carries %.2f mA (%.0f um wide), PFEED %.2f mA; cascode gate %.0f ohm and %.2f pF, %.2f ns" \
-        [dict get $feed rd_current_ma] [dict get $feed rd_width_um] [dict get $feed pfeed_current_ma] \
+    if {[dict exists $feed choke]} {
+        set choke [dict get $feed choke]
+        lappend out [format "size: feed %s, RD %g ohm beside a %.1f nH choke (w %g d %g nr_r %d, %.0f um across, %.2f ohm at DC, metal Q %.1f), %.2f dB of mid-band S21 lost at slow_hot" \
+            [dict get $feed name] [dict get $feed rd_ohm] [dict get $choke l_nh] [dict get $choke w_um] [dict get $choke d_um] \
+            [dict get $choke nr_r] [dict get $choke dout_um] [dict get $choke rdc_ohm] [dict get $choke q_metal] $::ladder::size::feed_loss_db]
+    } else {
+        lappend out [format "size: feed %s, RD %g ohm alone, %.2f dB of mid-band S21 lost at slow_hot" \
+            [dict get $feed name] [dict get $feed rd_ohm] $::ladder::size::feed_loss_db]
+    }
+    if {[dict exists $feed rd_w_um]} {
+        lappend out [format "size: RD as rppd %g um by %g um with %d contacts at each end, for at most %.2f mA at any pairing" \
+            [dict get $feed rd_w_um] [dict get $feed rd_l_um] [dict get $feed rd_contacts] [dict get $feed rd_current_ma]]
+    }
+    lappend out [format "size: cascode gate %.0f ohm and %.2f pF, %.2f ns" \
         [dict get $cascode r_ohm] [dict get $cascode bypass_pf] [dict get $cascode tau_ns]]
-    lappend out [format "size: %-10s %8s %8s %8s %8s %9s %9s" corner "gm mS" "I mA" "Cin fF" "S21 dB" "power mW" "headroom"]
+    lappend out [format "size: %-10s %8s %8s %8s %8s %9s %9s  (%s)" corner "gm mS" "I mA" "Cin fF" "S21 dB" "power mW" "headroom" \
+        [expr {[dict exists $sizes bias] ? "at the bias law's currents" : "at constant gm"}]]
     dict for {corner budget} [dict get $sizes budgets] {
         lappend out [format "size: %-10s %8.2f %8.2f %8.1f %8.2f %9.1f %8.2f V" $corner [dict get $budget gm_ms] \
             [dict get $budget current_ma] [dict get $budget cin_ff] [dict get $budget gain_db] \
@@ -473,6 +556,14 @@ proc ::ladder::size::main {arguments} {
     set law [::ladder::bias::fit $sizes $given(tables)]
     dict set sizes bias [dict merge $law \
         [dict create rows [::ladder::bias::rows $sizes $given(tables) [dict get $law ptat] [dict get $law scale]]]]
+    dict set sizes budgets [law_budgets $sizes $given(tables)]
+
+    # Size RD for its greatest current at any pairing
+    package require ladder::feed
+    set rd_current [::ladder::feed::rd_current $sizes [dict get $sizes feed name]]
+    set rd [::ladder::feed::rd_size $rd_current [dict get $sizes feed rd_ohm] $::ladder::size::rd_min_width]
+    dict set sizes feed [dict merge [dict get $sizes feed] [dict create rd_w_um [dict get $rd w_um] \
+        rd_l_um [dict get $rd l_um] rd_contacts [dict get $rd contacts] rd_current_ma [expr {$rd_current * 1e3}]]]
     package require ladder::couple
     set coupling [::ladder::couple::choose $sizes $given(tables)]
     dict set sizes coupling [dict create k [dict get $coupling wanted] k_model [dict get $coupling k_model] \

@@ -211,8 +211,6 @@ proc paper_sizes {sizes tables corner stages fingers} {
     dict set sizes lm lm_ph [expr {$lm * 1e12}]
     dict set sizes lm c_mid_ff [expr {$c_mid * 1e15}]
     dict set sizes lm spiral [::ladder::size::spiral_record $lm_spiral]
-    set cells [expr {$stages * [dict get $budget current_ma] * $ratio}]
-    dict set sizes feed pfeed_current_ma [expr {$cells - [dict get $sizes feed rd_current_ma]}]
     return $sizes
 }
 
