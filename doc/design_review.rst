@@ -57,7 +57,7 @@ Findings of the first review
      - high
      - A PMOS current source (PFEED) carries most of the drain current beside RD, RD is at least 10 um wide, and the drain-line supply is 2.0 V.
      - Headroom check at slow_hot, the power bench, S22 and gain ripple with PFEED's capacitance.
-     - The sizing step gives RD 5 mA (0.25 V) and 10 um of width and PFEED the other 12.8 mA, and a test holds RD's width to the current-density limit. Its headroom at slow_hot is 1.47 V. Open, and challenged by case C1 below.
+     - PFEED was dropped after case C1. On the feed bench RD alone leaves 0.74 V on the drain line at slow_hot and a 90 mV VCAS window, and loses 0.96 dB of mid-band S21; RD beside a 16.1 nH choke keeps 1.56 V and loses 0.17 dB, so the sizing takes the choke, with RD 10 um wide for at most 4.92 mA (`make feed` and `make size`, commit 5a92735). Holds on the ideal-line bench; the amplifier is not built yet.
    * - R8
      - At fast_cold the drain line reaches 2.2 V while M1 is off and the cascode gates are still low, so M2 sees about 2.2 V across drain and source on both enable edges.
      - medium
@@ -91,7 +91,7 @@ These cases came from a second reading of the plan, without simulation. None of 
      - high
      - The drain feed must show S22 under -10 dB and the cascode headroom at slow_hot on a bench of the feed and the drain line before the amplifier schematic is drawn. A spiral feed choke from VDL with RD returned through a bypass capacitor is the first alternative to try.
      - A bench of the drain feed with the drain line's reverse termination at slow_hot, then the S22 row.
-     - Holds at tt by the PFEED probe: 4.8 uA per um at 1.0 V of source-gate voltage and 0.6 fF per um of drain, so about 1.5 pF at 12 mA. The feed bench is not built yet.
+     - Holds at tt by the PFEED probe: 4.8 uA per um at 1.0 V of source-gate voltage and 0.6 fF per um of drain, so about 1.5 pF at 12 mA. The feed bench (benches/feed.tcl, study/feed/README.md) then ran RD alone and RD beside chokes of 16.1 nH and 25.9 nH on the ideal-line amplifier with the line spirals' model loss, a real RD, bypass and choke, and the cells at the bias law's currents, at tt, slow_hot and fast_cold. The 16.1 nH choke is chosen: greatest S22 from 1 GHz to 20 GHz -14.52 dB at slow_hot (2 dB in hand wanted, 4.52 dB found), drain line 1.56 V, VCAS window 1.035 V to 1.965 V and 9.67 dB of mid-band S21 there (`make feed`, commit 5a92735). The choke's model has no turn-to-turn capacitance, and mismatch and the crossings were not run; the S22 row stays open until the amplifier is.
    * - C2
      - Every corner moves VDD and VDDL together. With VDD at 1.08 V and VDDL at 2.2 V, the level shifter's hv NMOS has little overdrive against an hv PMOS with 2.2 V of gate drive, so a shifter sized at slow_hot may not flip.
      - high
@@ -125,13 +125,13 @@ These come from the sizing step's budgets, which are worked out from the charact
      - high
      - The bias must not raise the cell current at fast_cold beyond what the power row allows, for example by a bias that follows the resistor less closely at the cold corner, or the stage count and gain margin must change.
      - The sizing report's power at fast_cold, then the power row.
-     - Holds in the sizing budgets (`make size`, commit ec99c18). The sizing step now fits a blend of 88% PTAT and 12% flat current across rppd, which holds tt, slow_hot and fast_cold in their windows (36.0 mW at fast_cold) and 45 of the 81 pairings of temperature, resistor corner, process and supply (`make size`, commit ce8faa9). The bias cell is not built yet.
+     - Holds in the sizing budgets (`make size`, commit ec99c18). The sizing step now fits a blend of PTAT and flat current across rppd and takes the budgets at its currents: after the feed's 0.17 dB entered the gain window, 89% PTAT and 11% flat with 4.354 mA at 27 C, which holds tt, slow_hot and fast_cold (37.4, 35.4 and 37.2 mW, 8.54 dB at slow_hot) and 39 of the 81 pairings of temperature, resistor corner, process and supply (`make size`, commit 5a92735). The feed bench runs the cells at these currents. The bias cell is not built yet.
    * - S2
      - The lines of the sized design resonate near their cutoff of about 32 GHz, and there the positive feedback of the coupled pairs drives K below 1 already at k of 0.013 at tt and 0.010 at fast_cold. Side-by-side spirals reach about 0.045 (two Lm spirals 3 um apart), so coupled pairs drawn as the plan intends would make the amplifier unstable.
      - high
      - The coupled pairs must be spaced or shielded for k under the bound at every corner, or the lines changed so that K has margin near the cutoff (for example a lower cutoff's resonance damped by the terminations or by loss), before the amplifier is drawn. The sizing step takes the bound from the prediction.
      - The prediction's bound at each corner, the trend study, then the stability row on the extracted amplifier.
-     - Holds in the prediction and in ngspice on the ideal-line netlist (`make trends`, commit 2e0ae10, least K 0.027 at k 0.0257). The positive bound at tt is +0.0178 in ngspice. The prediction read +0.0129 until its cell took M1's forward capacitance Cdg in place of Cgd, and now reads +0.0146, with -0.1048 against ngspice's -0.1191 in the negative sense (`tclsh tests/couple.test`, commit 0420e6e). In the negative sense there is no resonance, and the sizing step now takes k of -0.032 (facing spirals unmirrored at 2.1 um by the mutual-inductance model) with least K 1.255 at fast_cold by the prediction, under the fast_cold bound of -0.037 for K 1.2 (`make size` and `make predict`, commit fbf0131). The couplings of each Lm to the line spirals (up to -0.016) are not in the prediction yet. The amplifier is not built yet.
+     - Holds in the prediction and in ngspice on the ideal-line netlist (`make trends`, commit 2e0ae10, least K 0.027 at k 0.0257). The positive bound at tt is +0.0178 in ngspice. The prediction read +0.0129 until its cell took M1's forward capacitance Cdg in place of Cgd, and now reads +0.0146, with -0.1048 against ngspice's -0.1191 in the negative sense (`tclsh tests/couple.test`, commit 0420e6e). In the negative sense there is no resonance, and the sizing step now takes k of -0.032 (facing spirals unmirrored at 2.1 um by the mutual-inductance model) with least K 1.255 at fast_cold by the prediction, under the fast_cold bound of -0.037 for K 1.2 (`make size` and `make predict`, commit fbf0131). With the cells at the bias law's currents the least K is 1.517 at tt, and the tightest bound for K 1.2 is -0.0628 at tt (`make predict`, commit 5a92735). The couplings of each Lm to the line spirals (up to -0.016) are not in the prediction yet. The amplifier is not built yet.
 
 Findings of the review of the changed feed, bias and coupling
 -------------------------------------------------------------
@@ -153,19 +153,19 @@ The first reviews and the sizing step led to a new drain feed, bias law and coup
      - high
      - The reference blends a PTAT share with a flat share. The sizing step finds the window of cell current for every pairing of temperature, resistor corner, process and supply, picks the blend that fits most of them, and lists every pairing that cannot hold both rows with its figures.
      - The sizing step's window report with a test just past each edge, then the corner crossings.
-     - The window report exists, with tests just past the power and gain margins and of the law against a hand calculation (`tclsh tests/bias.test`, commit ce8faa9). The law fits the three specification corners and 45 of 81 pairings. Every pairing at 85 C and 2.2 V misses at any blend, because its window is empty. The corner crossings are not run yet.
+     - The window report exists, with tests just past the power and gain margins and of the law against a hand calculation (`tclsh tests/bias.test`, commit ce8faa9). With the feed's loss counted the law fits the three specification corners and 39 of 81 pairings (`make size`, commit 5a92735): 33 are over the power row and the 9 with wcs rppd at -40 C under the gain margin. Every pairing at 85 C and 2.2 V misses at any blend, because its window is empty. The corner crossings are not run yet.
    * - A2
      - Fed through RD alone, the drain line puts about 18 mA through RD at slow_hot and more at the hot crossing with the low resistor. A 10 um rppd allows 12 mA, and its ends need far more contacts than one row holds. DRC and the voltage check do not look at current.
      - high
      - RD is sized for its greatest current at any pairing, with enough width or legs and contact rows, and the check step holds every rppd and its contacts to their current-density limits at every operating point.
      - Check-step tests just inside and just past 1.2 mA per um and 0.3 mA per contact.
-     - not run yet
+     - With the choke RD carries at most 4.92 mA at any pairing and is 10 um by 1.65 um with 29 contacts in one row at each end, sized by the sizing step with tests of the contact edge (8.7 mA) and of the greatest current by hand; RD alone would need 25.5 um for 18.4 mA. `make check` reads the feed bench's RD records at the three corners, worst 3.557 mA against 8.700 mA (commit 5a92735). The kit's rppd cell draws a contact bar rather than square contacts, so the count is the square contacts one row would hold; the layout is not drawn yet.
    * - A3
      - With RD alone the drain line's DC level moves from under half of VDL at slow_hot to about 0.7 of it at fast_cold, so a VCAS set as a fixed share of VDL either leaves no saturation margin at slow_hot or goes over 1.32 V at fast_cold while M1 is off.
      - high
      - VCAS follows the drain line's DC level and is held at or under 1.32 V until VGB has settled.
      - The feed bench's VCAS window at every corner, and the voltage check on the wake bench's transient maxima.
-     - not run yet
+     - On the feed bench with the 16.1 nH choke the window (both devices 0.1 V into saturation, every voltage within 1.32 V) is 1.135 V to 2.150 V at tt, 1.035 V to 1.965 V at slow_hot and 1.335 V to 2.085 V at fast_cold, so one VCAS from 1.335 V to 1.965 V serves all three, and at fast_cold the lower edge comes from M2's Vds of 1.32 V (`make feed`, commit 5a92735). The wake bench is not built yet.
    * - A4
      - A diode-connected replica sits well above the VDS that M1 sees at slow_hot, so a cell mirrored from it draws about 0.5 mA less than the reference and loses about 0.5 dB against a budget that assumed an exact current.
      - high

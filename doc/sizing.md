@@ -23,7 +23,7 @@ The file holds one key and one value to a line, with comments after `#`. It is r
 
 ## How the amplifier is sized
 
-The gate section may hold at most Cg = 1/(pi Z0 fc) with fc at 1.5 times the target bandwidth, and the tool aims at 97% of that. Cg is M1's input capacitance W (Cgg + Cgd), the spiral's own capacitance and 10 fF of tap wiring. The gm that the cells need comes from the mid-band row at slow_hot, S21 = n gm Z0 / 2, with 0.5 dB of margin and the line loss of n R / (2 Z0) nepers at the inductor model's R (Q = 20 at 20 GHz). A constant-gm bias set by rppd holds gm to the resistor, which reads 11.0% high at wcs and 85 C and 10.6% low at bcs and -40 C (an ngspice operating point of a 2 um by 20 um rppd), so gm at tt is 11.0% above the slow_hot need.
+The gate section may hold at most Cg = 1/(pi Z0 fc) with fc at 1.5 times the target bandwidth, and the tool aims at 97% of that. Cg is M1's input capacitance W (Cgg + Cgd), the spiral's own capacitance and 10 fF of tap wiring. The gm that the cells need comes from the mid-band row at slow_hot, S21 = n gm Z0 / 2, with 0.5 dB of margin, the line loss of n R / (2 Z0) nepers at the inductor model's R (Q = 20 at 20 GHz) and the 0.17 dB that the chosen drain feed loses at slow_hot on the feed bench. M1 is chosen for a constant-gm bias set by rppd, which holds gm to the resistor; rppd reads 11.0% high at wcs and 85 C and 10.6% low at bcs and -40 C (an ngspice operating point of a 2 um by 20 um rppd), so gm at tt is 11.0% above the slow_hot need. The step then fits the bias law (below) and works out the budgets of the three corners at the law's currents.
 
 For each length of the tables, the tool takes the widest M1, in fingers of 5.5 um, whose gate section still fits, because for the same gm a wider device runs at a lower current density and takes less current. It then keeps the length of least current. Each candidate is settled with its own spiral, because the spiral's capacitance and loss follow Lg. Where the least outer width swaps back and forth between two strip widths, each moving Cg to where the other one wins, the wider strip is held and the section settles on it.
 
@@ -35,31 +35,35 @@ Every specification inside the ranges either sizes or stops with the physical li
 | Drain pad | Cg less M2's Cdd, the spiral and the tap wiring, as a square cap_cmim |
 | Spirals | the least outer width of up to three turns (one for Lm) of w from 4 um to 30 um at 2.1 um spacing whose metal Q is at least 21, 5% over the model's refusal |
 | Lm | resonance with the midpoint at fc, the midpoint being M1's Cdd, M2's Cgg less Cgd, 26 fF of lead and via stack and Lm's own capacitance |
-| RD and PFEED | RD carries 0.25 V over 50 ohm and PFEED the rest, RD at least 10 um wide and under 1.2 mA per um |
+| Drain feed | the feed that the feed bench chose, RD of 50 ohm beside a 16.1 nH choke; RD at least 10 um wide and sized for its greatest current at any pairing within 1.2 mA per um and 0.3 mA per contact |
 | Cascode gate | a 30 um cap_cmim and the rppd of 1 um width that keeps RC under 95% of 1.5 ns |
 
 ## Sizing report
 
-The committed specification gives this report (`make size` on commit ec99c18):
+The committed specification gives this report (`make size` on commit 5a92735):
 
 | Part | Size |
 |---|---|
-| M1 and M2 | 99 um (18 fingers) at L 0.13 um, 45.0 uA/um, VGS 0.662 V, 4.45 mA at tt |
-| Gate section | Cg 197.6 fF against a limit of 212.2 fF, Lg 494.0 pH, fc 32.2 GHz |
-| Drain pad | 114.0 fF on each drain tap |
-| Line spiral | w 10 um, s 2.1 um, d 23.42 um, three turns, 92 um across, metal Q 21.0, 18.7 fF |
-| Half-section spiral | w 14 um, s 2.1 um, d 29.04 um, two turns, 89 um across, metal Q 21.5 |
-| Lm | 150.1 pH against 169.9 fF, w 18 um, d 72.91 um, one turn, metal Q 21.9 |
-| RD and PFEED | RD 5.00 mA and 10 um wide, PFEED 12.80 mA |
+| M1 and M2 | 99 um (18 fingers) at L 0.13 um, 46.5 uA/um, VGS 0.666 V, 4.60 mA at tt under constant gm |
+| Gate section | Cg 197.9 fF against a limit of 212.2 fF, Lg 494.9 pH, fc 32.2 GHz |
+| Drain pad | 114.3 fF on each drain tap |
+| Line spiral | w 10 um, s 2.1 um, d 23.48 um, three turns, 92 um across, metal Q 21.0, 18.7 fF |
+| Half-section spiral | w 14 um, s 2.1 um, d 29.11 um, two turns, 89 um across, metal Q 21.5 |
+| Lm | 149.8 pH against 170.2 fF, w 18 um, d 72.81 um, one turn, metal Q 21.9 |
+| Drain feed | RD 50 ohm beside a 16.1 nH choke (w 4 um, d 160 um, seven turns, 241 um across, 12.80 ohm at DC); RD 10 um by 1.65 um with 29 contacts at each end, for at most 4.92 mA |
 | Cascode gate | 1032 ohm and 1.37 pF, 1.42 ns |
 
 | Corner | gm | Cell current | Cin | S21 | Power | Headroom |
 |---|---|---|---|---|---|---|
-| tt | 33.44 mS | 4.45 mA | 168.9 fF | 9.41 dB | 38.2 mW | 1.70 V |
-| slow_hot | 30.13 mS | 4.40 mA | 162.6 fF | 8.50 dB | 34.0 mW | 1.47 V |
-| fast_cold | 37.40 mS | 4.68 mA | 178.4 fF | 10.38 dB | 44.1 mW | 1.93 V |
+| tt | 32.99 mS | 4.35 mA | 168.7 fF | 9.12 dB | 37.4 mW | 1.77 V |
+| slow_hot | 30.85 mS | 4.60 mA | 163.1 fF | 8.54 dB | 35.4 mW | 1.56 V |
+| fast_cold | 33.37 mS | 3.90 mA | 176.8 fF | 9.22 dB | 37.2 mW | 1.99 V |
 
-The budgets are worked out from the tables and are no simulation of the amplifier. The power includes 1.3 mA of bias from the drain-line supply, and the headroom is what the drain-line supply leaves after the header's 50 mV and RD's drop. The report marks every corner that a row does not allow, and the power at fast_cold is one of them (design review S1). Note that the Lm that the tool asks for is within 2% of the one drawn in the gain cell, while M1 is narrower than the drawn 110 um, because the drawn cell leaves no room for the gate spiral's own capacitance.
+The budgets are at the bias law's currents, worked out from the tables, and are no simulation of the amplifier. The S21 takes the line loss and the feed's loss. The power includes 1.3 mA of bias from the drain-line supply, and the headroom is what the drain-line supply leaves after the header's 50 mV and the drop across RD beside the choke's metal. The report marks every corner that a row does not allow, and none is marked. Under constant gm the fast_cold budget would be 4.84 mA and 45.5 mW, over the power row (design review S1). Note that the Lm that the tool asks for is within 2% of the one drawn in the gain cell, while M1 is narrower than the drawn 110 um, because the drawn cell leaves no room for the gate spiral's own capacitance.
+
+## Drain feed
+
+The feed bench (benches/feed.tcl, report in study/feed/README.md) runs the ideal-line amplifier with the line spirals' model loss and a real reverse end at tt, slow_hot and fast_cold, with the cells at the bias law's currents. It tried RD alone and RD beside chokes of 16.1 nH and 25.9 nH. All three keep S22 under -12 dB in the band; RD alone leaves the drain line at 0.74 V at slow_hot and loses 0.96 dB of mid-band S21 against a current-source feed, and the 16.1 nH choke keeps it at 1.56 V and loses 0.17 dB, so the sizing takes the 16.1 nH choke (commit 5a92735, `make feed`). The sizing's feed and loss live in lib/ladder/size.tcl, and the bench stops `make` when it would choose another feed or measures a loss more than 0.05 dB away. The bench also writes the chosen feed's operating points, which `make check` reads.
 
 ## Coupled pairs
 
@@ -75,38 +79,38 @@ After the lines are sized, `make size` picks the sense and size of k for the cou
 
 The planned floorplan has the gate spirals in a lower row and the drain spirals in an upper row, turned by 180 degrees, with a column pitch of the widest spiral plus 128 um for a gain cell, and each cell's Lm midway between the rows. The centre line of every planned spiral is a chain of closed octagons joined by short radial steps, with an underpass and two leads of 20 um. The step computes the mutual inductance of every pair of spirals in this floorplan and reports each |k| above 0.005. The facing half sections are in the prediction. The couplings between each Lm and the line spirals are reported but are not in the prediction, because its chain has no place for a coupling into a cell (a listed miss of the tests).
 
-The committed specification gives this choice (`make size` on commit fbf0131):
+The committed specification gives this choice (`make size` on commit 5a92735, at the bias law's currents):
 
 | Figure | Value |
 |---|---|
 | k of the coupled pairs | -0.0320 by the model, negative sense, facing spirals unmirrored at a gap of 2.1 um |
-| Bound for K 1.2 over the corners | -0.0397 (fast_cold, with the half sections uncoupled) |
+| Bound for K 1.2 over the corners | -0.0657 (with the half sections uncoupled) |
 | k of the facing half sections | -0.0252 |
-| Strays of each Lm to the line spirals | -0.0115 to -0.0162, not in the prediction |
+| Strays of each Lm to the line spirals | -0.0117 to -0.0164, not in the prediction |
 
 | Corner | Least K | At | Mid-band S21 | Bandwidth |
 |---|---|---|---|---|
-| tt | 1.481 | 26.25 GHz | 9.80 dB | 28.50 GHz |
-| slow_hot | 1.751 | 26.50 GHz | 8.86 dB | 29.01 GHz |
-| fast_cold | 1.255 | 25.75 GHz | 10.76 dB | 27.70 GHz |
+| tt | 1.517 | 26.25 GHz | 9.67 dB | 28.53 GHz |
+| slow_hot | 1.675 | 26.50 GHz | 9.10 dB | 28.89 GHz |
+| fast_cold | 1.536 | 26.00 GHz | 9.65 dB | 28.27 GHz |
 
-The positive sense would allow only +0.0106 (mirrored spirals 29.75 um apart), which gives 8.56 dB at slow_hot against 8.86 dB in the negative sense (`::ladder::couple::choose` with the positive sense alone, on the sizes of commit ff73452). Note that the multi-turn line spirals are not drawn yet, so the floorplan and its paths are the plan that the layout must follow.
+Under the constant-gm currents of commit fbf0131 the bound was -0.0397, set by fast_cold, whose least K was 1.255; the bias law's lower current at fast_cold moved it. The positive sense would allow only +0.0106 (mirrored spirals 29.75 um apart), which gave 8.56 dB at slow_hot against 8.86 dB in the negative sense (`::ladder::couple::choose` with the positive sense alone, on the constant-gm sizes of commit ff73452; not run again at the law's currents). Note that the multi-turn line spirals are not drawn yet, so the floorplan and its paths are the plan that the layout must follow.
 
 ## Bias law
 
 A constant-gm bias holds the gain at slow_hot but puts the power at fast_cold over its row (design review S1). The reference therefore blends a share that rises with absolute temperature with a flat share, both across rppd, so the cell current is I = I0 (a T / 300.15 K + 1 - a) / (R / R0), where R / R0 is rppd against its typical value at 27 C. An ngspice operating point of a 2 um by 20 um rppd at each section of the kit's cornerRES.lib gave R / R0 from 0.894 (bcs, -40 C) to 1.110 (wcs, 85 C), and a test repeats it at wcs and 85 C.
 
-For each of the 81 pairings of temperature (-40, 27 and 85 C), resistor corner (bcs, typical, wcs), process (ss, tt, ff) and drain-line supply (1.8, 2.0 and 2.2 V), `make size` finds the window of cell current. The least current meets the mid-band row with 0.5 dB in hand after line loss, with gm from that pairing's table. The greatest meets the power row with 2 mW in hand, with four cells and 1.3 mA of bias from the drain-line supply. The feed through RD alone adds no loss at mid-band, so none is counted. The step then tries shares a from 0 to 1 in steps of 0.01, keeps I0 inside the windows of tt, slow_hot and fast_cold, and takes the a and I0 that fit the most pairings. The report lists every pairing with its window, current, S21 and power, and marks a pairing UNDER or OVER where a margin is not met.
+For each of the 81 pairings of temperature (-40, 27 and 85 C), resistor corner (bcs, typical, wcs), process (ss, tt, ff) and drain-line supply (1.8, 2.0 and 2.2 V), `make size` finds the window of cell current. The least current meets the mid-band row with 0.5 dB in hand after the line's loss and the feed's 0.17 dB, with gm from that pairing's table. The greatest meets the power row with 2 mW in hand, with four cells and 1.3 mA of bias from the drain-line supply. The step then tries shares a from 0 to 1 in steps of 0.01, keeps I0 inside the windows of tt, slow_hot and fast_cold, and takes the a and I0 that fit the most pairings. The report lists every pairing with its window, current, S21 and power, and marks a pairing UNDER or OVER where a margin is not met.
 
-The committed specification gives 88% PTAT and 12% flat with I0 = 4.185 mA, which fits 45 of the 81 pairings (`make size` on commit ce8faa9):
+The committed specification gives 89% PTAT and 11% flat with I0 = 4.354 mA, which fits 39 of the 81 pairings (`make size` on commit 5a92735):
 
 | Corner | Window | Current | S21 | Power |
 |---|---|---|---|---|
-| tt (tt, typical, 27 C, 2.0 V) | 3.755 to 4.425 mA | 4.185 mA | 9.08 dB | 36.08 mW |
-| slow_hot (ss, wcs, 85 C, 1.8 V) | 4.398 to 4.953 mA | 4.411 mA | 8.51 dB | 34.10 mW |
-| fast_cold (ff, bcs, -40 C, 2.2 V) | 3.329 to 3.993 mA | 3.763 mA | 9.19 dB | 35.98 mW |
+| tt (tt, typical, 27 C, 2.0 V) | 3.878 to 4.425 mA | 4.354 mA | 9.12 dB | 37.43 mW |
+| slow_hot (ss, wcs, 85 C, 1.8 V) | 4.561 to 4.953 mA | 4.596 mA | 8.54 dB | 35.43 mW |
+| fast_cold (ff, bcs, -40 C, 2.2 V) | 3.429 to 3.993 mA | 3.904 mA | 9.22 dB | 37.21 mW |
 
-The 36 pairings that miss are the hot or high-supply ones with bcs rppd or at 2.2 V, which are marked OVER (up to 50.2 mW at ss, bcs, 85 C and 2.2 V), and wcs rppd at -40 C, which is marked UNDER (7.99 dB at its lowest). No blend holds both rows there, because the window at 85 C and 2.2 V is empty at every process (4.20 mA to 4.40 mA are needed for the gain and 3.99 mA is allowed by the power). Note that the budgets of the sizing report above still take the constant-gm bias, and the feed bench and bias cell that will carry this law are not built yet.
+The 42 pairings that miss are 33 marked OVER, the hot or high-supply ones at every process (bcs rppd at 27 C from 2.0 V and at 85 C, typical rppd at 27 C and 2.2 V and at 85 C, wcs rppd at 85 C from 2.0 V; up to 52.2 mW at ss, bcs, 85 C and 2.2 V), and the 9 with wcs rppd at -40 C, marked UNDER (8.03 dB at its lowest, against 8.5 dB with the margin). No blend holds both rows there, because at 85 C and 2.2 V the least current for the gain is above the greatest that the power allows at every process. The law's current at the three corners is the current that the budgets above, the prediction and the feed bench take. The bias cell that will carry the law is not built yet.
 
 ## Invariant check
 
@@ -120,9 +124,9 @@ The 36 pairings that miss are the hot or high-supply ones with bcs rppd or at 2.
 | voltages | Vgs, Vgd and Vds of every MOS device within its oxide rating (1.32 V for sg13_lv, 3.63 V for sg13_hv), drain and source junctions within 12 V |
 | currents | the current of every rppd within 1.2 mA per um of width and 0.3 mA per contact of one end (SG13G2 Process Specification, sections 2.8 and 2.15) |
 
-The 12 V is the junction breakdown that the SG13G2 Process Specification gives for the NMOS, PMOS, HV-NMOS and HV-PMOS source and drain junctions (sections 2.1, 2.2, 2.4 and 2.5), as a typical value. A record is a line `mos NAME MODEL vgs=V vgd=V vds=V vdb=V vsb=V`, and a check without any record fails its voltage invariant rather than passing it. A resistor record is a line `res NAME rppd w=UM i=A contacts=N`, with the contacts of one end, and without any resistor record the current invariant prints N/A and judges nothing. No bench writes resistor records yet. Today `make check` reads the gain cell's operating point at tt (benches/gain_cell_op.sp), because the amplifier is not built yet.
+The 12 V is the junction breakdown that the SG13G2 Process Specification gives for the NMOS, PMOS, HV-NMOS and HV-PMOS source and drain junctions (sections 2.1, 2.2, 2.4 and 2.5), as a typical value. A record is a line `mos NAME MODEL vgs=V vgd=V vds=V vdb=V vsb=V`, and a check without any record fails its voltage invariant rather than passing it. A resistor record is a line `res NAME rppd w=UM i=A contacts=N`, with the contacts of one end, and without any resistor record the current invariant prints N/A and judges nothing. Today `make check` reads the gain cell's operating point at tt (benches/gain_cell_op.sp) and the feed bench's records of the chosen feed at tt, slow_hot and fast_cold (every cell's two devices and RD), because the amplifier is not built yet.
 
-On commit ec99c18 every invariant holds: 0.0% off 50 ohm, phases 0.0% apart, fc 1.611 times 20 GHz, and the worst voltage is M2's Vds of 1.273 V.
+On commit 5a92735 (`make check`) every invariant holds: 0.0% off 50 ohm, phases 0.0% apart, fc 1.608 times 20 GHz, the worst voltage is the gain cell bench's M2 Vds of 1.273 V over 26 devices, and the worst rppd current is RD's 3.557 mA against the 8.700 mA that its 29 contacts allow (the feed bench at tt).
 
 ## Planted fault
 
