@@ -10,9 +10,10 @@ package require ladder::check
 namespace eval ::ladder::feed {
     namespace export contacts rd_size cards window measure choose
 
-    # VDL bypass: this many cap_cmim squares of this side in um
+    # VDL bypass: this many cap_cmim squares of this side in um, at least the
+    # 40 pF of the plan
     variable bypass_side 70.0
-    variable bypass_count 3
+    variable bypass_count 6
 
     # Least margin of Vds over Vdsat for both devices of every cell in V
     variable saturation 0.1
