@@ -57,7 +57,7 @@ Findings of the first review
      - high
      - A PMOS current source (PFEED) carries most of the drain current beside RD, RD is at least 10 um wide, and the drain-line supply is 2.0 V.
      - Headroom check at slow_hot, the power bench, S22 and gain ripple with PFEED's capacitance.
-     - PFEED was dropped after case C1. On the feed bench RD alone leaves 0.74 V on the drain line at slow_hot and a 90 mV VCAS window, and loses 0.96 dB of mid-band S21; RD beside a 16.1 nH choke keeps 1.56 V and loses 0.17 dB, so the sizing takes the choke, with RD 10 um wide for at most 4.92 mA (`make feed` and `make size`, commit 5a92735). Holds on the ideal-line bench; the amplifier is not built yet.
+     - PFEED was dropped after case C1. On the feed bench RD alone leaves 0.74 V on the drain line at slow_hot and a 90 mV VCAS window, and loses 0.95 dB of mid-band S21; RD beside a 16.1 nH choke keeps 1.56 V and loses 0.16 dB, so the sizing takes the choke, with RD 10 um wide for at most 4.92 mA (`make size`, commit 5a92735, and `make feed`, commit 48e7ed8). Holds on the ideal-line bench; the amplifier is not built yet.
    * - R8
      - At fast_cold the drain line reaches 2.2 V while M1 is off and the cascode gates are still low, so M2 sees about 2.2 V across drain and source on both enable edges.
      - medium
@@ -91,7 +91,7 @@ These cases came from a second reading of the plan, without simulation. None of 
      - high
      - The drain feed must show S22 under -10 dB and the cascode headroom at slow_hot on a bench of the feed and the drain line before the amplifier schematic is drawn. A spiral feed choke from VDL with RD returned through a bypass capacitor is the first alternative to try.
      - A bench of the drain feed with the drain line's reverse termination at slow_hot, then the S22 row.
-     - Holds at tt by the PFEED probe: 4.8 uA per um at 1.0 V of source-gate voltage and 0.6 fF per um of drain, so about 1.5 pF at 12 mA. The feed bench (benches/feed.tcl, study/feed/README.md) then ran RD alone and RD beside chokes of 16.1 nH and 25.9 nH on the ideal-line amplifier with the line spirals' model loss, a real RD, bypass and choke, and the cells at the bias law's currents, at tt, slow_hot and fast_cold. The 16.1 nH choke is chosen: greatest S22 from 1 GHz to 20 GHz -14.52 dB at slow_hot (2 dB in hand wanted, 4.52 dB found), drain line 1.56 V, VCAS window 1.035 V to 1.965 V and 9.67 dB of mid-band S21 there (`make feed`, commit 5a92735). The choke's model has no turn-to-turn capacitance, and mismatch and the crossings were not run; the S22 row stays open until the amplifier is.
+     - Holds at tt by the PFEED probe: 4.8 uA per um at 1.0 V of source-gate voltage and 0.6 fF per um of drain, so about 1.5 pF at 12 mA. The feed bench (benches/feed.tcl, study/feed/README.md) then ran RD alone and RD beside chokes of 16.1 nH and 25.9 nH on the ideal-line amplifier with the line spirals' model loss, a real RD, bypass and choke, and the cells at the bias law's currents, at tt, slow_hot and fast_cold. The 16.1 nH choke is chosen: greatest S22 from 1 GHz to 20 GHz -14.53 dB at slow_hot (2 dB in hand wanted, 4.53 dB found), drain line 1.56 V, VCAS window 1.035 V to 1.965 V and 9.68 dB of mid-band S21 there (`make feed`, commit 48e7ed8). The choke's model has no turn-to-turn capacitance, and mismatch and the crossings were not run; the S22 row stays open until the amplifier is.
    * - C2
      - Every corner moves VDD and VDDL together. With VDD at 1.08 V and VDDL at 2.2 V, the level shifter's hv NMOS has little overdrive against an hv PMOS with 2.2 V of gate drive, so a shifter sized at slow_hot may not flip.
      - high

@@ -8,11 +8,11 @@ It writes build/predict/CORNER_s21.csv (S21, S11, S22 in dB and K against freque
 
 | Corner | Mid-band S21 | Bandwidth | Least K | Bounds on k for K 1 | Bounds on k for K 1.2 |
 |---|---|---|---|---|---|
-| tt | 9.80 dB | 28.50 GHz | 1.481 | +0.0152 and -0.1059 | +0.0144 and -0.0590 |
-| slow_hot | 8.86 dB | 29.01 GHz | 1.751 | +0.0177 and -0.1435 | +0.0169 and -0.0814 |
-| fast_cold | 10.76 dB | 27.70 GHz | 1.255 | +0.0132 and -0.0669 | +0.0126 and -0.0368 |
+| tt | 9.67 dB | 28.53 GHz | 1.517 | +0.0155 and -0.1118 | +0.0147 and -0.0628 |
+| slow_hot | 9.10 dB | 28.89 GHz | 1.675 | +0.0171 and -0.1336 | +0.0163 and -0.0758 |
+| fast_cold | 9.65 dB | 28.27 GHz | 1.536 | +0.0154 and -0.1152 | +0.0147 and -0.0644 |
 
-These come from `make predict` with the sizes' k of -0.032 and half-section k of -0.025, on commit fbf0131. The prediction sees the lines and cells only, without the coupling capacitors, the bias network, the enable driver or the stray coupling of each Lm to the lines.
+These come from `make predict` with the sizes' k of -0.032 and half-section k of -0.025 and the cells at the bias law's currents (4.35, 4.60 and 3.90 mA), on commit 5a92735. Under the constant-gm currents of commit fbf0131 fast_cold had the least K, 1.255, at 4.69 mA. The prediction sees the lines and cells only, without the coupling capacitors, the bias network, the enable driver or the stray coupling of each Lm to the lines.
 
 ## The cell
 
@@ -36,7 +36,7 @@ Equations (9), (10) and (12) close the chain with the terminations. The tool imp
 
 ## Agreement with ngspice
 
-The trend study (study/trends) runs the same circuit through ngspice's `sp` analysis as an ideal-line netlist with real sg13_lv_nmos cells. Over the product-sized cases at tt the predicted S21 lies within 0.10 dB of ngspice's from 1 GHz to 20 GHz, and within 0.07 dB for the case with Lm and no coupling. A test holds that case to the required 1.5 dB, and a second test holds it to 0.3 dB, so that this figure and the tests cannot drift apart. On the study's paper-like sizing the two lie within 0.26 dB up to a k of -0.32 and 0.74 dB at -0.68. Near the line cutoff the two part. The prediction puts the product's peak under the cutoff higher at small positive k (3.83 dB against 2.55 dB at k 0.0073) and lower far past the bound, and it reads the paper-like band with Lm 4.2 GHz wider than ngspice, with a positive bound at two thirds of ngspice's. These figures come from `make trends` on commit fbf0131 (study/trends/results.md).
+The trend study (study/trends) runs the same circuit through ngspice's `sp` analysis as an ideal-line netlist with real sg13_lv_nmos cells. Over the product-sized cases at tt the predicted S21 lies within 0.09 dB of ngspice's from 1 GHz to 20 GHz, and within 0.06 dB for the case with Lm and no coupling. A test holds that case to the required 1.5 dB, and a second test holds it to 0.3 dB, so that this figure and the tests cannot drift apart. On the study's paper-like sizing the two lie within 0.26 dB up to a k of -0.33 and 0.77 dB at -0.69. Near the line cutoff the two part. The prediction puts the product's peak under the cutoff higher at small positive k (3.78 dB against 2.52 dB at k 0.0075) and lower far past the bound, and it reads the paper-like band with Lm 4.0 GHz wider than ngspice, with a positive bound at 64 percent of ngspice's. These figures come from `make trends` on commit 5a92735 (study/trends/results.md).
 
 ## Run time
 

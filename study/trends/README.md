@@ -14,36 +14,36 @@ The bandwidth is the bench's 3 dB bandwidth below the mid-band S21, which is the
 
 ## Product sizing
 
-The product's cases take the prediction's bound on k in the positive sense (0.0146 at tt). The moderate case takes half of it and the excessive case twice it.
+The product's cases take the prediction's bound on k in the positive sense (0.0149 at tt). The moderate case takes half of it and the excessive case twice it.
 
 | Case | k | Bandwidth, ngspice | Peak, ngspice | Least K, ngspice | Least K, prediction |
 |---|---|---|---|---|---|
-| no_lm | 0 | 27.59 GHz | +0.00 dB | 13.240 | 13.910 |
-| lm | 0 | 31.32 GHz, not flat | +1.70 dB at 23.50 GHz | 4.055 | 3.818 |
-| lm_k | 0.0073 | 31.47 GHz, not flat | +2.55 dB at 29.75 GHz | 4.244 | 3.030 |
-| lm_k_past | 0.0292 | 31.40 GHz, not flat | +27.08 dB at 30.25 GHz | -0.227 | -0.417 |
+| no_lm | 0 | 27.40 GHz | +0.00 dB | 13.509 | 14.237 |
+| lm | 0 | 31.30 GHz, not flat | +1.62 dB at 23.50 GHz | 4.193 | 3.967 |
+| lm_k | 0.0075 | 31.46 GHz, not flat | +2.52 dB at 29.75 GHz | 4.328 | 3.084 |
+| lm_k_past | 0.0298 | 31.39 GHz, not flat | +27.31 dB at 30.25 GHz | -0.241 | -0.430 |
 
-The coupling cannot widen the product's band, because the line cutoff (32.2 GHz) lies just above the 31.3 GHz edge and sets it, so a positive k only raises a peak under the cutoff while the edge stays where it is. Note that the product's band is not flat even without coupling: S21 reads 10.38 dB at 1 GHz, falls to its mid-band value of 9.54 dB near 10 GHz and rises 1.70 dB above it at 23.5 GHz.
+The coupling cannot widen the product's band, because the line cutoff (32.2 GHz) lies just above the 31.3 GHz edge and sets it, so a positive k only raises a peak under the cutoff while the edge stays where it is. Note that the product's band is not flat even without coupling: S21 reads 10.27 dB at 1 GHz, falls to its mid-band value of 9.42 dB near 10 GHz and rises 1.62 dB above it at 23.5 GHz.
 
-ngspice puts the bound on k at +0.0177 and -0.1191, and the prediction at +0.0146 and -0.1048.
+ngspice puts the bound on k at +0.0180 and -0.1238, and the prediction at +0.0149 and -0.1104.
 
 ## Paper-like sizing
 
-Each cell has half the fingers (9 of 5.5 um), and the amplifier has six stages, because halving Cg raises the line cutoff from 32.2 GHz to 56.8 GHz while the bare cells stay near 27 GHz, and the six stages of the paper's Fig. 6 win back part of the gain that the narrower cells lose (6.79 dB mid-band with Lm, against 9.54 dB for the product). The current density, bias and tap wiring are the product's, and the rest follows the sizing's rules: Cg = W (Cgg + Cgd) + the spiral's capacitance + 10 fF of tap wiring settled with its spiral, Lg = Ld = Z0² Cg, a drain pad that makes Cd equal to Cg, and Lm resonating the new midpoint at fc_min (30 GHz). This gives Cg 112.0 fF, Lg 280.1 pH, a pad of 57.0 fF and Lm 239.2 pH.
+Each cell has half the fingers (9 of 5.5 um), and the amplifier has six stages, because halving Cg raises the line cutoff from 32.2 GHz to 56.7 GHz while the bare cells stay near 27 GHz, and the six stages of the paper's Fig. 6 win back part of the gain that the narrower cells lose (6.66 dB mid-band with Lm, against 9.42 dB for the product). The current density, bias and tap wiring are the product's, and the rest follows the sizing's rules: Cg = W (Cgg + Cgd) + the spiral's capacitance + 10 fF of tap wiring settled with its spiral, Lg = Ld = Z0² Cg, a drain pad that makes Cd equal to Cg, and Lm resonating the new midpoint at fc_min (30 GHz). This gives Cg 112.2 fF, Lg 280.5 pH, a pad of 57.1 fF and Lm 238.9 pH.
 
-The cases take fractions of ngspice's bounds on k, which are +0.0622 and -0.338 (the prediction's are +0.0402 and -0.317): 10, 25, 50, 75, 95 and 200 percent in the positive sense and 50, 95 and 200 percent in the negative sense. results.md gives every case.
+The cases take fractions of ngspice's bounds on k, which are +0.0618 and -0.347 (the prediction's are +0.0393 and -0.3267): 10, 25, 50, 75, 95 and 200 percent in the positive sense and 50, 95 and 200 percent in the negative sense. results.md gives every case.
 
 | Trend | ngspice | Holds, ngspice | Prediction | Holds, prediction |
 |---|---|---|---|---|
-| Lm widens the bandwidth | 26.91 GHz to 46.00 GHz | yes | 28.19 GHz to 50.22 GHz | yes |
-| A moderate k widens it further | 46.00 GHz to 49.04 GHz at k 0.0311 | yes | 50.22 GHz to 50.31 GHz at k 0.0062 | only by 0.09 GHz |
-| A k past the bound drives K below 1 | least K -2.717 at k 0.1243 | yes | least K -7.695 at k 0.1243 | yes |
+| Lm widens the bandwidth | 26.67 GHz to 46.26 GHz | yes | 27.90 GHz to 50.28 GHz | yes |
+| A moderate k widens it further | 46.26 GHz to 49.07 GHz at k 0.0309 | yes | 50.28 GHz to 50.35 GHz at k 0.0062 | only by 0.07 GHz |
+| A k past the bound drives K below 1 | least K -2.799 at k 0.1236 | yes | least K -7.917 at k 0.1236 | yes |
 
-A moderate k is one between 0 and the tool's own positive bound. In ngspice the band stays flat up to k 0.0311 (a peak of +0.68 dB at 39.75 GHz) and grows by 3.03 GHz, and at 75 percent of the bound the peak passes 1 dB. The prediction widens the band by 0.09 GHz at most, about a third of a grid step, and its band is not flat at k 0.0155 (a dip of 1.15 dB) and from k 0.0311 on (a peak), so the second trend holds in the prediction only nominally. The prediction reads the band with Lm 4.2 GHz wider than ngspice and puts the positive bound at two thirds of ngspice's. A negative k narrows the band in both tools (to 22.44 GHz at k -0.3211 in ngspice) and raises the mid-band S21 by up to 1.2 dB. The paper's k of 0.2 lies past the positive bound in both sizings.
+A moderate k is one between 0 and the tool's own positive bound. In ngspice the band stays flat up to k 0.0309 (a peak of +0.63 dB at 39.75 GHz) and grows by 2.81 GHz, and at 75 percent of the bound the peak passes 1 dB. The prediction widens the band by 0.07 GHz at most, under a third of the 250 MHz grid step, and its band is not flat at k 0.0154 (a dip of 1.10 dB) and from k 0.0309 on (a peak), so the second trend holds in the prediction only nominally. The prediction reads the band with Lm 4.0 GHz wider than ngspice and puts the positive bound at 64 percent of ngspice's. A negative k narrows the band in both tools (to 22.16 GHz at k -0.3296 in ngspice) and raises the mid-band S21 by up to 1.2 dB. The paper's k of 0.2 lies past the positive bound in both sizings.
 
-With Lm, the paper-like band reaches 81 percent of its line cutoff in ngspice, so the lines again stand close to the edge and the coupling's widening is small next to the paper's. The prediction's least K from 60.25 GHz to 120 GHz stays above its least K on the grid in every paper-like case, so the grid's top at 60 GHz hides no crossing of K = 1 in the prediction. ngspice was not run above 60 GHz.
+With Lm, the paper-like band reaches 82 percent of its line cutoff in ngspice, so the lines again stand close to the edge and the coupling's widening is small next to the paper's. The prediction's least K from 60.25 GHz to 120 GHz stays above its least K on the grid in every paper-like case, so the grid's top at 60 GHz hides no crossing of K = 1 in the prediction. ngspice was not run above 60 GHz.
 
-These figures come from `make trends` at tt on commit fbf0131. Only tt was run.
+These figures come from `make trends` at tt on commit 5a92735. Only tt was run.
 
 ## Step response near the bound
 
