@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 # Spiral of the gain cell's peaking inductor Lm
 LM_ARGS := --name gain_cell_lm --w 18 --s 2.1 --dout 108
 
-.PHONY: all tables size feed check predict trends netlist layout pex bench test signoff clean
+.PHONY: all tables size feed check schematic predict trends netlist layout pex bench test signoff clean
 
 all: tables size feed check predict trends netlist layout pex
 
@@ -39,11 +39,15 @@ feed: build/feed/results.md
 build/feed/results.md: build/size/dist_amp.tcl benches/feed.tcl lib/ladder/*.tcl models/inductor2.spice
 	PDK_ROOT=$(PDK_ROOT) tclsh benches/feed.tcl -sizes build/size/dist_amp.tcl -tables tables -work build/feed -out $@
 
-# Hold the sizes, the gain cell's operating point and the chosen feed's
-# operating points to the invariants
+# Hold the sizes and the gain cell's operating point to the invariants, then
+# run the feed bench and hold the chosen feed's operating points to them
+# The sizes are judged first, because the feed bench cannot choose a feed
+# on sizes that break the line invariants.
 FEED_OPS := $(foreach corner,tt slow_hot fast_cold,build/feed/chosen_$(corner).op)
-check: build/size/dist_amp.tcl build/op/gain_cell_tt.txt build/feed/results.md
-	tclsh bin/friar-ladder check -sizes build/size/dist_amp.tcl -op build/op/gain_cell_tt.txt,$(subst $(space),$(comma),$(FEED_OPS))
+check: build/size/dist_amp.tcl build/op/gain_cell_tt.txt
+	tclsh bin/friar-ladder check -sizes build/size/dist_amp.tcl -op build/op/gain_cell_tt.txt
+	$(MAKE) --no-print-directory build/feed/results.md
+	tclsh bin/friar-ladder check -sizes build/size/dist_amp.tcl -op $(subst $(space),$(comma),$(FEED_OPS))
 
 build/op/gain_cell_tt.txt: benches/gain_cell_op.sp netlist/gain_cell.spice models/inductor2.spice
 	rm -rf build/op/gain_cell_tt
@@ -66,7 +70,11 @@ trends: build/trends/results.md
 build/trends/results.md: build/size/dist_amp.tcl study/trends/run.tcl lib/ladder/*.tcl
 	PDK_ROOT=$(PDK_ROOT) tclsh study/trends/run.tcl -sizes build/size/dist_amp.tcl -tables tables -out $@
 
-netlist: netlist/gain_cell.spice
+netlist: netlist/gain_cell.spice netlist/bias.spice
+
+# Write the bias cell's schematic from the sizes
+xschem/bias.sch: build/size/dist_amp.tcl lib/ladder/biascell.tcl bin/friar-ladder
+	tclsh bin/friar-ladder schematic -cell bias -sizes build/size/dist_amp.tcl -out $@
 
 layout: build/gds/gain_cell.gds
 

@@ -212,7 +212,7 @@ test report-marked-copy {the pattern of report-within finds a corner marked in a
 
 # Command line
 
-foreach step {characterise size check predict} {
+foreach step {characterise size check predict schematic} {
     test help-$step "$step -help prints the usage with the program named once and exits 0" -body {
         set text [exec tclsh [file join $root bin friar-ladder] $step -help]
         list [regexp -all {friar-ladder} $text] [string match "friar-ladder $step ?options?*" $text]

@@ -1,0 +1,292 @@
+# Bias cell: reference, cascode replica mirror and VCAS source
+
+package require cmdline
+package require ladder::size
+
+namespace eval ::ladder::biascell {
+    namespace export design spice schematic main
+
+    # Ports of the cell, in the order of its symbol and subcircuit
+    variable ports {VDD VDL HOLD VGB VCAS VLINE VSS}
+
+    # Core current of the reference at 27 C and typical rppd in A, and the
+    # emitter ratio of the npn13G2 pair
+    variable core_current 100e-6
+    variable emitters 8
+
+    # PMOS fingers of the VDL domain: width and length in um
+    variable p_finger 10.0
+    variable p_length 0.5
+    variable core_fingers 10
+
+    # Fingers of the cascode replica, each as wide as the gain cell's
+    variable replica_fingers 2
+
+    # Share of the hand calculation's mirror ratio that brings the cell's
+    # current onto the sizing's at tt: the DC bench found the cell 9.0% over
+    # with the ratio of the hand calculation (bias_dc at tt, as first drawn)
+    variable mirror_trim 0.917
+
+    # Sinks of the two followers as multiples of the core current
+    variable vgb_sink 5
+    variable vcas_sink 3
+
+    # VCAS divider from VLINE: share, resistance beside the tap in ohm, and
+    # the current of the level-shift diode in A
+    variable divider_share 0.87
+    variable divider_parallel 6400.0
+    variable shift_current 20e-6
+
+    # Boltzmann constant over the electron charge in V/K
+    variable k_over_q 8.617333e-5
+}
+
+# Length in um of an rppd of width um that makes ohms at 27 C and typical sheet
+proc ::ladder::biascell::rppd_length {ohms width} {
+    set length [expr {($ohms * $width - $::ladder::size::rppd_ends) / $::ladder::size::rppd_sheet}]
+    if {$length < 0.5} {
+        error "biascell: an rppd $width um wide cannot make $ohms ohm"
+    }
+    return [expr {round($length * 100) / 100.0}]
+}
+
+# Sizes of the cell from the amplifier's sizes
+# The replica is replica_fingers of the gain cell's fingers, so the cell
+# carries the replica's current times the finger ratio. The reference is
+# the difference of two base-emitter voltages across R1, so its current
+# is VT ln(emitters) / R1 and follows absolute temperature over rppd.
+proc ::ladder::biascell::design {sizes} {
+    variable core_current
+    variable emitters
+    variable p_finger
+    variable core_fingers
+    variable replica_fingers
+    variable divider_share
+    variable divider_parallel
+    variable k_over_q
+    foreach key {m1 bias} {
+        if {![dict exists $sizes $key]} {
+            error "biascell: the sizes hold no $key"
+        }
+    }
+    set m1 [dict get $sizes m1]
+    set fingers [dict get $m1 ng]
+    if {$fingers % $replica_fingers != 0} {
+        error "biascell: $fingers fingers of M1 are no whole multiple of the replica's $replica_fingers"
+    }
+    set ratio [expr {$fingers / $replica_fingers}]
+    set finger [expr {[dict get $m1 w_um] / $fingers}]
+    set cell_current [dict get $sizes bias scale]
+    set reference [expr {$cell_current / $ratio}]
+    set vt [expr {$k_over_q * 300.15}]
+    set r1 [expr {$vt * log($emitters) / $core_current}]
+    variable mirror_trim
+    set mirror [expr {int(round($mirror_trim * $reference / $core_current * $core_fingers))}]
+    set ra [expr {$divider_parallel / $divider_share}]
+    set rb [expr {$divider_parallel / (1 - $divider_share)}]
+    return [dict create ratio $ratio finger_um $finger replica_w_um [expr {$replica_fingers * $finger}] \
+        cell_current_ma [expr {$cell_current * 1e3}] reference_ma [expr {$reference * 1e3}] \
+        core_ua [expr {$core_current * 1e6}] r1_ohm $r1 r1_l_um [rppd_length $r1 2.0] \
+        mirror_fingers $mirror l_um [dict get $m1 l_um] \
+        ra_ohm $ra ra_l_um [rppd_length $ra 1.0] rb_ohm $rb rb_l_um [rppd_length $rb 1.0] \
+        ptat 1.0 law_ptat [dict get $sizes bias ptat]]
+}
+
+# Devices of the cell, each {name symbol pins parameters}, pins as {pin net}
+proc ::ladder::biascell::devices {design} {
+    variable emitters
+    variable p_finger
+    variable p_length
+    variable core_fingers
+    variable replica_fingers
+    variable vgb_sink
+    variable vcas_sink
+    set pmos [list sg13_hv_pmos]
+    set found {}
+    set add {{name symbol pins parameters} {
+        upvar found found
+        lappend found [list $name $symbol $pins $parameters]
+    }}
+    set p {{fingers} {
+        list w [format %gu [expr {$fingers * 10.0}]] l 0.5u ng $fingers
+    }}
+
+    # Reference: a PMOS mirror forces equal currents into Q1 and the eight
+    # emitters of Q2, whose R1 takes the difference of their VBE
+    apply $add P1 sg13_hv_pmos {D c1 G c1 S VDL B VDL} [apply $p $core_fingers]
+    apply $add P2 sg13_hv_pmos {D b G c1 S VDL B VDL} [apply $p $core_fingers]
+    apply $add Q1 npn13G2 {C b B b E VSS S VSS} {Nx 1}
+    for {set index 1} {$index <= $emitters} {incr index} {
+        apply $add Q2_$index npn13G2 {C c1 B b E e2 S VSS} {Nx 1}
+    }
+    apply $add R1 rppd {P e2 M VSS} [list w 2u l [format %gu [dict get $design r1_l_um]] body VSS b 0]
+
+    # Start-up: while the core is off, ns is low, s rises and N5 pulls the
+    # mirror on; a running core sinks s through N4
+    apply $add P6 sg13_hv_pmos {D s G HOLD S VDL B VDL} {w 1u l 1u ng 1}
+    apply $add N4 sg13_hv_nmos {D s G ns S VSS B VSS} {w 4u l 1u ng 1}
+    apply $add N5 sg13_hv_nmos {D c1 G s S VSS B VSS} {w 1u l 2u ng 1}
+
+    # HOLD: an inverter gives holdb, which pulls the mirror off, ties VCAS
+    # to VDD and the VCAS follower's gate to VDL; HOLD pulls the start-up,
+    # the base node and VGB down
+    apply $add P7 sg13_hv_pmos {D holdb G HOLD S VDL B VDL} {w 2u l 0.45u ng 1}
+    apply $add N6 sg13_hv_nmos {D holdb G HOLD S VSS B VSS} {w 1u l 0.45u ng 1}
+    apply $add P8 sg13_hv_pmos {D c1 G holdb S VDL B VDL} {w 2u l 0.45u ng 1}
+    apply $add N7 sg13_hv_nmos {D s G HOLD S VSS B VSS} {w 1u l 0.45u ng 1}
+    apply $add N8 sg13_hv_nmos {D b G HOLD S VSS B VSS} {w 1u l 0.45u ng 1}
+    apply $add N9 sg13_hv_nmos {D VGB G HOLD S VSS B VSS} {w 10u l 0.45u ng 1}
+    apply $add P9 sg13_hv_pmos {D VCAS G holdb S VDD B VDL} {w 10u l 0.45u ng 1}
+
+    # Copy of the core current into the NMOS sinks
+    apply $add P4 sg13_hv_pmos {D ns G c1 S VDL B VDL} [apply $p $core_fingers]
+    apply $add N1 sg13_hv_nmos {D ns G ns S VSS B VSS} {w 4u l 1u ng 1}
+    apply $add N2 sg13_hv_nmos {D VGB G ns S VSS B VSS} [list w [format %gu [expr {4.0 * $vgb_sink}]] l 1u ng $vgb_sink]
+
+    # Replica: the reference into M1 and M2 of the gain cell's fingers,
+    # whose drain sets VGB through the follower N11 from VDD
+    apply $add P3 sg13_hv_pmos {D dr G c1 S VDL B VDL} [apply $p [dict get $design mirror_fingers]]
+    set replica [list w [format %gu [dict get $design replica_w_um]] l [format %gu [dict get $design l_um]] ng $replica_fingers]
+    apply $add MR1 sg13_lv_nmos {D xr G VGB S VSS B VSS} $replica
+    apply $add MR2 sg13_lv_nmos {D dr G VCAS S xr B VSS} $replica
+    apply $add N11 sg13_lv_nmos {D VDD G dr S VGB B VSS} {w 40u l 0.13u ng 8}
+
+    # Two diodes from dr to VGB hold N11's gate within its rating while the
+    # replica is still off after a release
+    apply $add N14 sg13_lv_nmos {D dr G dr S dc B VSS} {w 2u l 0.13u ng 1}
+    apply $add N15 sg13_lv_nmos {D dc G dc S VGB B VSS} {w 2u l 0.13u ng 1}
+
+    # VCAS: a share of VLINE, lowered by the diode P10 and followed by P11,
+    # whose source P5 lifts; each PMOS sits in a well of its own
+    apply $add RA rppd {P VLINE M t} [list w 1u l [format %gu [dict get $design ra_l_um]] body VSS b 0]
+    apply $add RB rppd {P t M VSS} [list w 1u l [format %gu [dict get $design rb_l_um]] body VSS b 0]
+    apply $add P10 sg13_hv_pmos {D gp G gp S t B t} {w 2u l 0.45u ng 1}
+    apply $add N12 sg13_hv_nmos {D gp G ns S VSS B VSS} {w 0.8u l 1u ng 1}
+    apply $add P11 sg13_hv_pmos {D VSS G gp S VCAS B VCAS} [list w 30u l 0.45u ng 3]
+    apply $add P5 sg13_hv_pmos {D VCAS G c1 S VDL B VDL} [apply $p [expr {$core_fingers * $vcas_sink}]]
+    apply $add P12 sg13_hv_pmos {D gp G holdb S VDL B VDL} {w 2u l 0.45u ng 1}
+    return $found
+}
+
+# Pin order of each symbol's subcircuit
+proc ::ladder::biascell::pin_order {symbol} {
+    switch -- $symbol {
+        sg13_hv_pmos - sg13_hv_nmos - sg13_lv_nmos {return {D G S B}}
+        npn13G2 {return {C B E S}}
+        rppd {return {P M}}
+        default {error "biascell: no symbol $symbol"}
+    }
+}
+
+# Subcircuit text of the cell, in the form that xschem writes
+proc ::ladder::biascell::spice {design} {
+    variable ports
+    set lines [list ".subckt bias [join $ports]"]
+    foreach device [devices $design] {
+        lassign $device name symbol pins parameters
+        set nets {}
+        foreach pin [pin_order $symbol] {
+            lappend nets [dict get $pins $pin]
+        }
+        if {$symbol eq "rppd"} {
+            lappend nets [dict get $parameters body]
+            dict unset parameters body
+        }
+        set words {}
+        dict for {key value} $parameters {
+            lappend words $key=$value
+        }
+        lappend lines "X$name [join $nets] $symbol [join $words]"
+    }
+    lappend lines ".ends"
+    return [join $lines "\n"]
+}
+
+# Pin places of each symbol against its origin, as {pin x y}
+proc ::ladder::biascell::pin_places {symbol} {
+    switch -- $symbol {
+        sg13_hv_pmos {return {D 20 30 G -20 0 S 20 -30 B 20 0}}
+        sg13_hv_nmos - sg13_lv_nmos {return {D 20 -30 G -20 0 S 20 30 B 20 0}}
+        npn13G2 {return {C 20 -30 B -20 0 E 20 30 S 20 0}}
+        rppd {return {P 0 -30 M 0 30}}
+        default {error "biascell: no symbol $symbol"}
+    }
+}
+
+# xschem schematic of the cell: every device on a grid, each pin joined to
+# its net by a label, and the ports as iopins
+proc ::ladder::biascell::schematic {design} {
+    variable ports
+    set lines [list "v {xschem version=3.4.5 file_version=1.2}" "G {}" "K {}" "V {}" "S {}" "E {}" \
+        "T {Bias cell, written by friar-ladder schematic from the sizes} -200 -500 0 0 0.4 0.4 {}"]
+    set index 0
+    foreach port $ports {
+        incr index
+        lappend lines [format "C {iopin.sym} -600 %d 0 1 {name=p%d lab=%s}" [expr {-400 + 40 * $index}] $index $port]
+    }
+    set label 0
+    set column 0
+    set row 0
+    foreach device [devices $design] {
+        lassign $device name symbol pins parameters
+        set x [expr {$column * 240}]
+        set y [expr {$row * 200}]
+        set attributes [list "name=$name"]
+        switch -- $symbol {
+            npn13G2 {
+                lappend attributes "model=npn13G2" "spiceprefix=X" "Nx=[dict get $parameters Nx]"
+            }
+            rppd {
+                foreach key {w l} {
+                    lappend attributes [format "%s=%ge-6" $key [string trimright [dict get $parameters $key] u]]
+                }
+                lappend attributes "model=rppd" "body=[dict get $parameters body]" "spiceprefix=X" "b=0" "m=1"
+            }
+            default {
+                foreach key {l w ng} {
+                    lappend attributes "$key=[dict get $parameters $key]"
+                }
+                lappend attributes "m=1" "model=$symbol" "spiceprefix=X"
+            }
+        }
+        lappend lines [format "C {sg13g2_pr/%s.sym} %d %d 0 0 {%s\n}" $symbol $x $y [join $attributes "\n"]]
+        foreach {pin dx dy} [pin_places $symbol] {
+            incr label
+            lappend lines [format "C {lab_pin.sym} %d %d 0 %d {name=l%d lab=%s}" [expr {$x + $dx}] [expr {$y + $dy}] \
+                [expr {$dx > 0 ? 1 : 0}] $label [dict get $pins $pin]]
+        }
+        incr column
+        if {$column == 8} {
+            set column 0
+            incr row
+        }
+    }
+    return [join $lines "\n"]
+}
+
+# Command line of the step
+proc ::ladder::biascell::main {arguments} {
+    set options {
+        {cell.arg "bias" "cell to write"}
+        {sizes.arg "build/size/dist_amp.tcl" "sizes file"}
+        {out.arg "xschem/bias.sch" "schematic"}
+    }
+    array set given [::cmdline::getoptions arguments $options "schematic ?options?"]
+    if {[llength $arguments] > 0} {
+        error "schematic: unknown argument $arguments"
+    }
+    if {$given(cell) ne "bias"} {
+        error "schematic: no cell $given(cell), only bias"
+    }
+    package require ladder::check
+    set design [design [::ladder::check::read_sizes $given(sizes)]]
+    set file [open $given(out) w]
+    puts $file [schematic $design]
+    close $file
+    puts [format "schematic: bias with a replica of 1/%d, %.4f mA of reference for %.4f mA a cell, R1 %.1f ohm, P3 %d fingers" \
+        [dict get $design ratio] [dict get $design reference_ma] [dict get $design cell_current_ma] \
+        [dict get $design r1_ohm] [dict get $design mirror_fingers]]
+    puts "schematic: wrote $given(out)"
+}
+
+package provide ladder::biascell 0.1

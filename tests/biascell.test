@@ -1,0 +1,125 @@
+# Tests of the bias cell's sizes, netlist, schematic and DC bench
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+package require ladder::biascell
+package require ladder::check
+
+set sizes [::ladder::check::read_sizes [file join $root build size dist_amp.tcl]]
+set design [::ladder::biascell::design $sizes]
+
+# Sizes by hand
+
+test design-ratio {the replica of 2 fingers of 18 copies the cell at 1/9 of its current} -body {
+    list [dict get $design ratio] [dict get $design replica_w_um] \
+        [near [dict get $design reference_ma] [expr {[dict get $sizes bias scale] * 1e3 / 9}] 1e-12]
+} -result {9 11.0 ok}
+
+test design-r1-hand {R1 is VT ln 8 over 100 uA at 300.15 K: 25.865 mV x 2.0794 / 100 uA = 537.8 ohm} -body {
+    list [format %.1f [dict get $design r1_ohm]] [dict get $design r1_l_um]
+} -result {537.8 3.87}
+
+test design-mirror {P3 takes the trimmed ratio of the reference to the core current in fingers of P1's} -body {
+    # 0.917 x 0.48375 mA / 100 uA x 10 fingers = 44.4, so 44
+    dict get $design mirror_fingers
+} -result 44
+
+test design-odd-fingers {M1 fingers that are no multiple of the replica's fail} -body {
+    ::ladder::biascell::design [dict set sizes m1 ng 17]
+} -returnCodes error -result {biascell: 17 fingers of M1 are no whole multiple of the replica's 2}
+
+test design-missing {sizes without a bias law fail} -body {
+    ::ladder::biascell::design [dict remove $sizes bias]
+} -returnCodes error -result {biascell: the sizes hold no bias}
+
+test rppd-edge {an rppd of 0.5 um length is made, just under it is refused} -body {
+    # (R W - 70 ohm um) / 260 ohm: 200 ohm at 1 um is 0.5 um, 199.9 ohm is under it
+    list [::ladder::biascell::rppd_length 200.0 1.0] [catch {::ladder::biascell::rppd_length 199.9 1.0} message] $message
+} -result {0.5 1 {biascell: an rppd 1.0 um wide cannot make 199.9 ohm}}
+
+test step-unknown-cell {the schematic step refuses a cell that it cannot write} -body {
+    list [catch {exec tclsh [file join $root bin friar-ladder] schematic -cell nokit -out [file join [temporaryDirectory] nokit.sch]} message] $message
+} -result {1 {schematic: no cell nokit, only bias}}
+
+# The committed netlist is the tool's circuit
+
+# Device lines of a netlist, each reduced to name, nets and model
+proc device_lines {text} {
+    set found {}
+    foreach line [split $text "\n"] {
+        if {[string match X* $line]} {
+            set words [lsearch -all -inline -not -glob $line m=*]
+            lappend found [join $words]
+        }
+    }
+    return [lsort $found]
+}
+
+test netlist-matches-tool {xschem's netlist of the written schematic holds the tool's devices, nets and sizes} -body {
+    set file [open [file join $root netlist bias.spice]]
+    set committed [read $file]
+    close $file
+    set tool [::ladder::biascell::spice $design]
+    # The tool writes rppd sizes in um, xschem in m
+    set tool [regsub -all {(rppd w=[0-9.]+)u l=([0-9.]+)u b=0} $tool {\1e-6 l=\2e-6 b=0}]
+    set a [device_lines $committed]
+    set b [device_lines $tool]
+    list [llength $a] [expr {$a eq $b}]
+} -result {38 1}
+
+test schematic-ports {the schematic has the seven ports and a label on every pin} -body {
+    set text [::ladder::biascell::schematic $design]
+    set pins 0
+    foreach device [::ladder::biascell::devices $design] {
+        incr pins [llength [dict keys [lindex $device 2]]]
+    }
+    list [regexp -all {iopin.sym} $text] [expr {[regexp -all {lab_pin.sym} $text] == $pins}]
+} -result {7 1}
+
+# DC bench at tt, run by ngspice outside signoff
+
+proc bias_dc {} {
+    global root
+    set folder [file join [temporaryDirectory] bias_dc]
+    file delete -force $folder
+    file mkdir $folder
+    set file [open [file join $root benches bias_dc.sp]]
+    set bench [read $file]
+    close $file
+    set file [open [file join $folder deck.sp] w]
+    puts $file [join [list "bias dc at tt" ".lib cornerMOShv.lib mos_tt" ".lib cornerMOSlv.lib mos_tt" \
+        ".lib cornerHBT.lib hbt_typ" ".lib cornerRES.lib res_typ" ".lib cornerCAP.lib cap_typ" \
+        ".include inductor2.spice" ".include bias.spice" ".param vdrain=2.0 vdd=1.2" \
+        [join [lrange [split $bench "\n"] 1 end] "\n"]] "\n"]
+    close $file
+    file copy [file join $root models inductor2.spice] [file join $root netlist bias.spice] $folder
+    file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    set log [exec sh -c "cd '$folder' && PDK=ihp-sg13g2 ngspice -b deck.sp 2>&1"]
+    set figures [dict create]
+    foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $log] {
+        dict set figures $name $value
+    }
+    if {![dict exists $figures icell_ma]} {
+        error "bias_dc gave no figures:\n$log"
+    }
+    return $figures
+}
+set dc [bias_dc]
+
+test dc-dvbe-hand {the difference of the two VBE across R1 within 15% of VT ln 8 = 53.8 mV at 27 C} -body {
+    set hand [expr {8.617333e-5 * 300.15 * log(8) * 1e3}]
+    expr {abs([dict get $dc dvbe_mv] / $hand - 1) < 0.15}
+} -result 1
+
+test dc-cell-current {one gain cell draws the bias law's current within 3% at tt} -body {
+    expr {abs([dict get $dc cell_err_pct]) < 3.0}
+} -result 1
+
+test dc-law-hand {the bench's law at tt is the sizing's current} -body {
+    near [dict get $dc law_ma] [expr {[dict get $sizes bias scale] * 1e3}] 1e-4
+} -result ok
+
+test dc-budget {the cell draws under the 1.3 mA of bias that the power budget takes from the drain-line supply} -body {
+    expr {[dict get $dc idl_ma] < 1.3}
+} -result 1
+
+finish
