@@ -63,7 +63,7 @@ The budgets are at the bias law's currents, worked out from the tables, and are 
 
 ## Drain feed
 
-The feed bench (benches/feed.tcl, report in study/feed/README.md) runs the ideal-line amplifier with the line spirals' model loss and a real reverse end at tt, slow_hot and fast_cold, with the cells at the bias law's currents. It tried RD alone and RD beside chokes of 16.1 nH and 25.9 nH. All three keep S22 under -12 dB in the band; RD alone leaves the drain line at 0.74 V at slow_hot and loses 0.95 dB of mid-band S21 against a current-source feed, and the 16.1 nH choke keeps it at 1.56 V and loses 0.16 dB, so the sizing takes the 16.1 nH choke and a loss of 0.17 dB, measured before the VDL bypass was raised to the plan's 40 pF (`make feed`, commits 5a92735 and 48e7ed8). The sizing's feed and loss live in lib/ladder/size.tcl, and the bench stops `make` when it would choose another feed or measures a loss more than 0.05 dB away. The bench also writes the chosen feed's operating points, which `make check` reads.
+The feed bench (benches/feed.tcl; its report is the study's Feed bench) runs the ideal-line amplifier with the line spirals' model loss and a real reverse end at tt, slow_hot and fast_cold, with the cells at the bias law's currents. It tried RD alone and RD beside chokes of 16.1 nH and 25.9 nH. All three keep S22 under -12 dB in the band; RD alone leaves the drain line at 0.74 V at slow_hot and loses 0.95 dB of mid-band S21 against a current-source feed, and the 16.1 nH choke keeps it at 1.56 V and loses 0.16 dB, so the sizing takes the 16.1 nH choke and a loss of 0.17 dB, measured before the VDL bypass was raised to the plan's 40 pF (`make feed`, commits 5a92735 and 48e7ed8). The sizing's feed and loss live in lib/ladder/size.tcl, and the bench stops `make` when it would choose another feed or measures a loss more than 0.05 dB away. The bench also writes the chosen feed's operating points, which `make check` reads.
 
 ## Coupled pairs
 
