@@ -19,9 +19,9 @@ test design-r1-hand {R1 is VT ln 8 over 100 uA at 300.15 K: 25.865 mV x 2.0794 /
 } -result {537.8 3.87}
 
 test design-mirror {P3 takes the trimmed ratio of the reference to the core current in fingers of P1's} -body {
-    # 0.917 x 0.48375 mA / 100 uA x 10 fingers = 44.4, so 44
+    # 0.93 x 0.48375 mA / 100 uA x 10 fingers = 44.99, so 45
     dict get $design mirror_fingers
-} -result 44
+} -result 45
 
 test design-odd-fingers {M1 fingers that are no multiple of the replica's fail} -body {
     ::ladder::biascell::design [dict set sizes m1 ng 17]

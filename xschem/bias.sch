@@ -14,7 +14,7 @@ C {iopin.sym} -600 -160 0 1 {name=p6 lab=VLINE}
 C {iopin.sym} -600 -120 0 1 {name=p7 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=P1
 l=0.5u
-w=100u
+w=50u
 ng=10
 m=1
 model=sg13_hv_pmos
@@ -26,7 +26,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDL}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDL}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 0 0 0 {name=P2
 l=0.5u
-w=100u
+w=50u
 ng=10
 m=1
 model=sg13_hv_pmos
@@ -153,8 +153,8 @@ C {lab_pin.sym} 1180 200 0 0 {name=l52 lab=ns}
 C {lab_pin.sym} 1220 230 0 1 {name=l53 lab=VSS}
 C {lab_pin.sym} 1220 200 0 1 {name=l54 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 200 0 0 {name=N5
-l=2u
-w=1u
+l=0.45u
+w=4u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -250,7 +250,7 @@ C {lab_pin.sym} 1220 370 0 1 {name=l85 lab=VDD}
 C {lab_pin.sym} 1220 400 0 1 {name=l86 lab=VDL}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1440 400 0 0 {name=P4
 l=0.5u
-w=100u
+w=50u
 ng=10
 m=1
 model=sg13_hv_pmos
@@ -286,8 +286,8 @@ C {lab_pin.sym} 20 630 0 1 {name=l97 lab=VSS}
 C {lab_pin.sym} 20 600 0 1 {name=l98 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 600 0 0 {name=P3
 l=0.5u
-w=440u
-ng=44
+w=225u
+ng=45
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -416,7 +416,7 @@ C {lab_pin.sym} 740 770 0 1 {name=l137 lab=VCAS}
 C {lab_pin.sym} 740 800 0 1 {name=l138 lab=VCAS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 800 0 0 {name=P5
 l=0.5u
-w=300u
+w=150u
 ng=30
 m=1
 model=sg13_hv_pmos

@@ -15,17 +15,18 @@ namespace eval ::ladder::biascell {
     variable emitters 8
 
     # PMOS fingers of the VDL domain: width and length in um
-    variable p_finger 10.0
+    variable p_finger 5.0
     variable p_length 0.5
     variable core_fingers 10
 
     # Fingers of the cascode replica, each as wide as the gain cell's
     variable replica_fingers 2
 
-    # Share of the hand calculation's mirror ratio that brings the cell's
-    # current onto the sizing's at tt: the DC bench found the cell 9.0% over
-    # with the ratio of the hand calculation (bias_dc at tt, as first drawn)
-    variable mirror_trim 0.917
+    # Share of the hand calculation's mirror ratio that centres the cell's
+    # current on the sizing's: with the hand ratio the DC bench found the
+    # cell 9.0% over at tt, and with this share P3 has 45 fingers and the
+    # three corners lie within 1.3% (bias_dc at tt, slow_hot and fast_cold)
+    variable mirror_trim 0.93
 
     # Sinks of the two followers as multiples of the core current
     variable vgb_sink 5
@@ -107,14 +108,14 @@ proc ::ladder::biascell::devices {design} {
         upvar found found
         lappend found [list $name $symbol $pins $parameters]
     }}
-    set p {{fingers} {
-        list w [format %gu [expr {$fingers * 10.0}]] l 0.5u ng $fingers
-    }}
+    set p [list {fingers finger length} {
+        list w [format %gu [expr {$fingers * $finger}]] l [format %gu $length] ng $fingers
+    } ::ladder::biascell]
 
     # Reference: a PMOS mirror forces equal currents into Q1 and the eight
     # emitters of Q2, whose R1 takes the difference of their VBE
-    apply $add P1 sg13_hv_pmos {D c1 G c1 S VDL B VDL} [apply $p $core_fingers]
-    apply $add P2 sg13_hv_pmos {D b G c1 S VDL B VDL} [apply $p $core_fingers]
+    apply $add P1 sg13_hv_pmos {D c1 G c1 S VDL B VDL} [apply $p $core_fingers $p_finger $p_length]
+    apply $add P2 sg13_hv_pmos {D b G c1 S VDL B VDL} [apply $p $core_fingers $p_finger $p_length]
     apply $add Q1 npn13G2 {C b B b E VSS S VSS} {Nx 1}
     for {set index 1} {$index <= $emitters} {incr index} {
         apply $add Q2_$index npn13G2 {C c1 B b E e2 S VSS} {Nx 1}
@@ -125,7 +126,7 @@ proc ::ladder::biascell::devices {design} {
     # mirror on; a running core sinks s through N4
     apply $add P6 sg13_hv_pmos {D s G HOLD S VDL B VDL} {w 1u l 1u ng 1}
     apply $add N4 sg13_hv_nmos {D s G ns S VSS B VSS} {w 4u l 1u ng 1}
-    apply $add N5 sg13_hv_nmos {D c1 G s S VSS B VSS} {w 1u l 2u ng 1}
+    apply $add N5 sg13_hv_nmos {D c1 G s S VSS B VSS} {w 4u l 0.45u ng 1}
 
     # HOLD: an inverter gives holdb, which pulls the mirror off, ties VCAS
     # to VDD and the VCAS follower's gate to VDL; HOLD pulls the start-up,
@@ -139,13 +140,13 @@ proc ::ladder::biascell::devices {design} {
     apply $add P9 sg13_hv_pmos {D VCAS G holdb S VDD B VDL} {w 10u l 0.45u ng 1}
 
     # Copy of the core current into the NMOS sinks
-    apply $add P4 sg13_hv_pmos {D ns G c1 S VDL B VDL} [apply $p $core_fingers]
+    apply $add P4 sg13_hv_pmos {D ns G c1 S VDL B VDL} [apply $p $core_fingers $p_finger $p_length]
     apply $add N1 sg13_hv_nmos {D ns G ns S VSS B VSS} {w 4u l 1u ng 1}
     apply $add N2 sg13_hv_nmos {D VGB G ns S VSS B VSS} [list w [format %gu [expr {4.0 * $vgb_sink}]] l 1u ng $vgb_sink]
 
     # Replica: the reference into M1 and M2 of the gain cell's fingers,
     # whose drain sets VGB through the follower N11 from VDD
-    apply $add P3 sg13_hv_pmos {D dr G c1 S VDL B VDL} [apply $p [dict get $design mirror_fingers]]
+    apply $add P3 sg13_hv_pmos {D dr G c1 S VDL B VDL} [apply $p [dict get $design mirror_fingers] $p_finger $p_length]
     set replica [list w [format %gu [dict get $design replica_w_um]] l [format %gu [dict get $design l_um]] ng $replica_fingers]
     apply $add MR1 sg13_lv_nmos {D xr G VGB S VSS B VSS} $replica
     apply $add MR2 sg13_lv_nmos {D dr G VCAS S xr B VSS} $replica
@@ -163,7 +164,7 @@ proc ::ladder::biascell::devices {design} {
     apply $add P10 sg13_hv_pmos {D gp G gp S t B t} {w 2u l 0.45u ng 1}
     apply $add N12 sg13_hv_nmos {D gp G ns S VSS B VSS} {w 0.8u l 1u ng 1}
     apply $add P11 sg13_hv_pmos {D VSS G gp S VCAS B VCAS} [list w 30u l 0.45u ng 3]
-    apply $add P5 sg13_hv_pmos {D VCAS G c1 S VDL B VDL} [apply $p [expr {$core_fingers * $vcas_sink}]]
+    apply $add P5 sg13_hv_pmos {D VCAS G c1 S VDL B VDL} [apply $p [expr {$core_fingers * $vcas_sink}] $p_finger $p_length]
     apply $add P12 sg13_hv_pmos {D gp G holdb S VDL B VDL} {w 2u l 0.45u ng 1}
     return $found
 }
