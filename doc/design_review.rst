@@ -103,7 +103,7 @@ These cases came from a second reading of the plan, without simulation. None of 
      - high
      - The wake bench is repeated after EN-low times of 5 ns, 50 ns and 1 us, each held to 20 ns, and the start-up circuit must not depend on the drain line rising.
      - The wake bench after each of the three sleep times.
-     - Partly run on the bias cell alone: its release bench holds HOLD high for 1 us, 50 ns and 5 ns with VDL up throughout, and the start-up restarts the reference after each, at tt, slow_hot and fast_cold; but VGB and VCAS take 14 ns to 57 ns into 1%, against the 6 ns of the wake budget (`signoff sim` of bias_release, commit 70ce2e1). The wake bench of the enable driver is not built yet.
+     - Partly run on the bias cell alone: its release bench holds HOLD high for 1 us, 50 ns and 5 ns with VDL up throughout, and the start-up restarts the reference after each, at tt, slow_hot and fast_cold; but VGB and VCAS take 3.7 ns to 18.6 ns into 1%, against the 6 ns of the wake budget (`signoff sim` of bias_release, commit 4981808). The wake bench of the enable driver is not built yet.
 
 Findings of the sizing step
 ---------------------------
@@ -171,4 +171,4 @@ The first reviews and the sizing step led to a new drain feed, bias law and coup
      - high
      - The mirror uses a whole cascode replica with its drain held at the drain line's DC level, and the gain benches run from the real mirror.
      - The bias cell's DC bench against the sized cell current at every corner, then S21 at slow_hot.
-     - The bias cell mirrors through a replica of two of the cell's fingers of M1 and M2 whose M2 takes the cells' VCAS, and its DC bench puts one cell of four on the drain line within -0.35%, -0.49% and -2.14% of the law at tt, slow_hot and fast_cold (`signoff sim` of bias_dc, commit 70ce2e1). The replica's drain sits near 1.2 V to 1.35 V rather than at the drain line's level, and ten mismatch samples at tt spread the cell current from -5.9% to +13.8%. S21 from the real mirror is not run yet.
+     - The bias cell mirrors through a replica of two of the cell's fingers of M1 and M2 whose M2 takes the cells' VCAS, and its DC bench puts one cell of four on the drain line within +1.19%, +0.48% and -0.79% of the law at tt, slow_hot and fast_cold (`signoff sim` of bias_dc, commit 4981808). The replica's drain sits near 1.2 V to 1.35 V rather than at the drain line's level, and ten mismatch samples at tt spread the cell current from -2.6% to +13.5%. S21 from the real mirror is not run yet.

@@ -20,55 +20,66 @@ The schematic places every device on a grid and joins each pin to its net by a l
 
 ## Design
 
-**Reference.** A PMOS mirror (P1, P2, each 10 fingers of 10 um by 0.5 um) forces equal currents into Q1 (one npn13G2, diode-connected) and Q2 (eight npn13G2 in parallel, with R1 in their emitters). R1 then carries the difference of the two base-emitter voltages, VT ln 8, so the core current is VT ln 8 / R1, proportional to absolute temperature and inverse to rppd. The step sizes R1 for 100 uA at 27 C (537.8 ohm, rppd 2 um by 3.87 um). In this arrangement Q1, the device without emitter resistance, is diode-connected, so the loop gain at the operating point is under one and the point is stable; with the pair the other way round the first draft settled either with no current or with Q1 saturated.
+**Reference.** A PMOS mirror (P1, P2, each 10 fingers of 5 um by 0.5 um) forces equal currents into Q1 (one npn13G2, diode-connected) and Q2 (eight npn13G2 in parallel, with R1 in their emitters). R1 then carries the difference of the two base-emitter voltages, VT ln 8, so the core current is VT ln 8 / R1, proportional to absolute temperature and inverse to rppd. The step sizes R1 for 100 uA at 27 C (537.8 ohm, rppd 2 um by 3.87 um). In this arrangement Q1, the device without emitter resistance, is diode-connected, so the loop gain at the operating point is under one and the point is stable; with the pair the other way round the first draft settled either with no current or with Q1 saturated.
 
-**Start-up.** A weak PMOS (P6) lifts node s while the core is off, and N5 then draws current from P1's gate, which turns the mirror on. Once the core runs, N4, a copy of the core current, pulls s low. An earlier draft that sensed the base node held a second stable point with the start-up half on at ss and 85 C; sensing the core current does not. The start-up acts on every fall of HOLD and does not depend on VDL rising.
+**Start-up.** A weak PMOS (P6) lifts node s while the core is off, and N5 (4 um by 0.45 um) then draws current from P1's gate, which turns the mirror on. Once the core runs, N4, a copy of the core current, pulls s low. An earlier draft that sensed the base node held a second stable point with the start-up half on at ss and 85 C; sensing the core current does not. The start-up acts on every fall of HOLD and does not depend on VDL rising.
 
-**Replica mirror.** P3 (44 fingers) copies the core current into a replica of the gain cell's cascode, M1 and M2 with two of the cell's eighteen 5.5 um fingers each and Lm left out, whose M2 takes VCAS. The replica's drain drives the follower N11 (sg13_lv_nmos, 40 um, from VDD), which sets VGB, so the loop holds the replica at the reference current with M1 at the same VDS as in the cells. N2 sinks five times the core current from VGB. Two diode-connected devices from the replica drain to VGB hold N11's gate within its 1.32 V rating while the replica is still off after a release. The replica's drain sits at VGB plus N11's VGS (about 1.2 V to 1.35 V at the three corners in op runs of the cell before the trim below), not at VLINE as the plan asks; the DC bench shows the cell current within 2.2% at the three corners regardless.
+**Replica mirror.** P3 (45 fingers) copies the core current into a replica of the gain cell's cascode, M1 and M2 with two of the cell's eighteen 5.5 um fingers each and Lm left out, whose M2 takes VCAS. The replica's drain drives the follower N11 (sg13_lv_nmos, 40 um, from VDD), which sets VGB, so the loop holds the replica at the reference current with M1 at the same VDS as in the cells. N2 sinks five times the core current from VGB. Two diode-connected devices from the replica drain to VGB hold N11's gate within its 1.32 V rating while the replica is still off after a release. The replica's drain sits at VGB plus N11's VGS (about 1.2 V to 1.35 V at the three corners in op runs of the cell before the trim below), not at VLINE as the plan asks; the DC bench shows the cell current within 2.2% at the three corners regardless.
 
-The ratio of P3 to P1 carries a trim of 0.917 on the hand calculation's ratio. With the hand ratio the DC bench put the cell 9.0% over the sizing's current at tt (a core current about 8% over VT ln 8 / R1, with ΔVBE 58.4 mV against 53.8 mV), and the trim brings tt within 0.4%.
+The ratio of P3 to P1 carries a trim of 0.93 on the hand calculation's ratio. With the hand ratio the DC bench put the cell 9.0% over the sizing's current at tt (a core current about 8% over VT ln 8 / R1, with ΔVBE 58.4 mV against 53.8 mV), and with the trim P3 has 45 fingers and the three corners lie within 1.2%.
 
 **VCAS source.** A divider of rppd (28.0 um and 189.1 um at 1 um width) takes 0.87 of VLINE; a diode-connected sg13_hv_pmos (P10) lowers it by one VSG, and the follower P11 lifts it back, so VCAS is about 0.87 VLINE less 0.13 V. P5 sources three times the core current into VCAS. Each PMOS of this path sits in its own well, tied to its source. This puts VCAS at 1.48 V, 1.44 V and 1.57 V at tt, slow_hot and fast_cold, inside the feed bench's windows (1.135 V to 2.150 V, 1.035 V to 1.965 V and 1.335 V to 2.085 V).
 
 **HOLD.** An inverter gives holdb. While HOLD is high, P8 lifts P1's gate to VDL (the mirror and every copy off), N7 and N8 pull the start-up node and the base node down, N9 pulls VGB to ground, P12 lifts P11's gate to VDL, and P9 ties VCAS to VDD, so VCAS is VDD (at most 1.32 V) while the bias is held.
 
-**The law.** The reference is PTAT alone. The sizing's law is 89% PTAT and 11% flat; a flat share across rppd needs a second branch that adds VBE / R, which is not built. An R2 from the base node to ground was tried and steepened the slope instead (the output rose 1.232 times from 27 C to 85 C with R2 of 100 um by 0.5 um, against 1.200 times with 4000 um by 0.5 um, an R2 that takes almost nothing; op runs of the core alone at tt and typical rppd).
+**The law.** The reference is PTAT alone. The sizing's law is 89% PTAT and 11% flat in temperature, both across rppd. At the three specification corners the PTAT cell lands within 1.2% of the law (below), because their resistor corners move with their temperatures, but at tt and typical rppd across temperature it does not: the DC bench put the cell 3.5% under the law at -40 C and 4.6% over it at 85 C (ngspice on the bench with `.temp` changed, tt, typical rppd, commit 4981808). Two attempts at the flat share were run and not kept:
+
+1. An R2 from the base node to ground steepened the slope instead (the core's output rose 1.232 times from 27 C to 85 C with R2 of 100 um by 0.5 um, against 1.200 times with 4000 um by 0.5 um, an R2 that takes almost nothing; op runs of the core alone at tt and typical rppd).
+2. A branch that holds a third npn13G2's VBE across an R2 of 1 um by 30 um with a follower and adds that current beside the PTAT copy brought tt and typical rppd within 1.2% from -40 C to 85 C after a trim, but spread the specification corners to -6.1% at slow_hot and +8.2% at fast_cold, because VBE / R2 falls by about 2 mV/K where the law's share is flat.
+
+A share flat in temperature needs a bandgap-like sum of the two currents before the mirror; that is the next attempt.
 
 ## Bench results
 
-The benches are in signoff's deck form and are declared in signoff/dist_amp.toml; they have no rows yet, because signoff holds a cell's rows on its layout, which is not drawn. These figures come from `signoff sim signoff/dist_amp.toml BENCH --corner CORNER --schematic` on commit 70ce2e1.
+The benches are in signoff's deck form and are declared in signoff/dist_amp.toml; they have no rows yet, because signoff holds a cell's rows on its layout, which is not drawn. These figures come from `signoff sim signoff/dist_amp.toml BENCH --corner CORNER --schematic` on commit 4981808.
 
 benches/bias_dc.sp feeds four cascodes of the sizing's 99 um on a drain line with RD beside the 16.1 nH choke, and works out the law's current at the corner from the temperature and a probe rppd:
 
 | Corner | Cell current | Law | Error | VGB | VCAS | VLINE | ΔVBE | Bias from VDL | Bias from VDD |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 4.338 mA | 4.354 mA | -0.35% | 0.650 V | 1.481 V | 1.773 V | 58.4 mV | 1.153 mA | 0.513 mA |
-| slow_hot | 4.574 mA | 4.597 mA | -0.49% | 0.695 V | 1.443 V | 1.557 V | 69.7 mV | 1.211 mA | 0.530 mA |
-| fast_cold | 3.820 mA | 3.904 mA | -2.14% | 0.606 V | 1.568 V | 2.003 V | 45.5 mV | 1.031 mA | 0.457 mA |
+| tt | 4.406 mA | 4.354 mA | +1.19% | 0.652 V | 1.478 V | 1.769 V | 58.2 mV | 1.156 mA | 0.510 mA |
+| slow_hot | 4.619 mA | 4.597 mA | +0.48% | 0.696 V | 1.438 V | 1.555 V | 69.5 mV | 1.206 mA | 0.520 mA |
+| fast_cold | 3.873 mA | 3.904 mA | -0.79% | 0.607 V | 1.566 V | 2.000 V | 45.3 mV | 1.032 mA | 0.453 mA |
 
-The headroom of the replica and the cell at slow_hot: P3 0.41 V, replica M1 0.68 V and M2 0.66 V, cell M1 0.69 V and M2 0.87 V of VDS. At fast_cold the replica's M2 has 0.32 V.
+The headroom of the replica and the cell at slow_hot: P3 0.41 V, replica M1 0.67 V and M2 0.67 V, cell M1 0.68 V and M2 0.87 V of VDS. At fast_cold the replica's M2 has 0.32 V.
 
-Ten mismatch samples at tt (`--samples 10`) put the cell error from -5.9% to +13.8% (sigma 5.16%), with ΔVBE from 57.6 mV to 63.5 mV (sigma 1.94 mV). So with mismatch the cell current misses the 3% of issue 13 by far. The spread of ΔVBE points at the single minimum npn13G2 of Q1 and at the PMOS mirror; larger emitters and longer mirror devices are the next attempt.
+Ten mismatch samples at tt (`--samples 10`) put the cell error from -2.6% to +13.5% (sigma 5.18%), with ΔVBE from 57.5 mV to 63.3 mV (sigma 1.94 mV). So with mismatch the cell current misses the 3% of issue 13 by far. By hand, a sigma of 1.94 mV in ΔVBE alone moves the core current by 3.6%, and the replica of two 5.5 um by 0.13 um fingers against the cell's eighteen adds about 2% more; holding every one of ten samples within 3% needs a sigma near 1.5%, so larger emitters for Q1 and Q2 and a larger replica (which costs current from VDL) are the next attempts.
 
 benches/bias_release.sp holds HOLD high for 1 us, 50 ns and 5 ns with VDL up throughout, and times VGB (with its 10 pF cap_cmim) and VCAS (with the four cascode gates, each 1032 ohm and a 30 um cap_cmim) from each fall of HOLD into 1% of their final values:
 
 | Corner | VGB settles | VCAS settles | VCAS while HOLD is high |
 |---|---|---|---|
-| tt | 21.0 ns to 30.1 ns | 25.9 ns to 31.9 ns | 1.20 V |
-| slow_hot | 23.5 ns to 45.4 ns | 25.2 ns to 57.1 ns | 1.08 V |
-| fast_cold | 14.9 ns to 17.7 ns | 14.2 ns to 20.1 ns | 1.32 V |
+| tt | 6.9 ns to 8.5 ns | 4.6 ns to 15.4 ns | 1.20 V |
+| slow_hot | 5.5 ns to 9.8 ns | 11.1 ns to 18.6 ns | 1.08 V |
+| fast_cold | 7.4 ns to 7.9 ns | 3.7 ns to 8.8 ns | 1.32 V |
 
-Each is far over the wake budget's 6 ns. VGB is limited by the follower's 0.5 mA into 10 pF, and VCAS by P5's 0.3 mA of pull-up into the cascode gates. VCAS stays at or under 1.32 V while HOLD is high at every corner, and the start-up restarts the reference after each hold without VDL rising.
+Each row misses the wake budget's 6 ns somewhere. Three sizings were run:
+
+1. N5 of 1 um by 2 um and PMOS fingers of 10 um: the start-up took about 15 ns to pull the mirror's gate, whose PMOS gates come to several pF, and VGB and VCAS settled in 14 ns to 57 ns (commit 70ce2e1).
+2. N5 of 4 um by 0.45 um and fingers of 5 um, the table above.
+3. As 2 with N5 of 8 um and a VGB sink of eight core currents in place of five: 5.5 ns to 19.5 ns, no better, because the stronger start-up overshoots (ngspice on the bench outside signoff, commit 4981808 with those two devices changed).
+
+VCAS stays at or under 1.32 V while HOLD is high at every corner, and the start-up restarts the reference after each hold without VDL rising. VCAS rises from VDD's level after each release, a step that is largest at slow_hot where VDD is 1.08 V, and P5's 0.3 mA is its only pull-up; this is read from the circuit, not isolated by a run.
 
 ## Tests
 
-tests/biascell.test holds the sizes to hand calculations (the 1/9 replica, R1 of 537.8 ohm, P3's 44 fingers, rppd length just at and under its least), refuses sizes without a law or with an odd finger count and an unknown cell, holds the committed netlist's devices, nets and sizes to the tool's own, and runs the DC bench at tt in ngspice: ΔVBE within 15% of VT ln 8, the cell within 3% of the law, and the bias from VDL under the sizing's 1.3 mA.
+tests/biascell.test holds the sizes to hand calculations (the 1/9 replica, R1 of 537.8 ohm, P3's 45 fingers, rppd length just at and under its least), refuses sizes without a law or with an odd finger count and an unknown cell, holds the committed netlist's devices, nets and sizes to the tool's own, and runs the DC bench at tt in ngspice: ΔVBE within 15% of VT ln 8, the cell within 3% of the law, and the bias from VDL under the sizing's 1.3 mA.
 
 ## Not done
 
 - The layout in Magic, with the npn13G2 pair common-centroid and a guard ring, and DRC, LVS and pex in `signoff run`; the rows of the bias cell therefore are not in signoff/dist_amp.toml yet.
 - The flat share of the law; the cell is PTAT alone.
-- Release within 6 ns; the figures above miss it by three to ten times.
+- Release within 6 ns; the figures above miss it by up to three times.
 - The mismatch spread within 3%.
 - The supply crossings (VDD 1.08 V with VDL 2.2 V and the reverse, at ss and ff, -40 C and 85 C).
 - The replica's drain is not held at VLINE.
