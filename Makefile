@@ -76,7 +76,7 @@ netlist: netlist/gain_cell.spice netlist/bias.spice
 xschem/bias.sch: build/size/dist_amp.tcl lib/ladder/biascell.tcl bin/friar-ladder
 	tclsh bin/friar-ladder schematic -cell bias -sizes build/size/dist_amp.tcl -out $@
 
-layout: build/gds/gain_cell.gds
+layout: build/gds/gain_cell.gds build/gds/bias.gds
 
 # Netlist with xschem in batch
 # xschem wants a .xschem folder in HOME and writes the schematic's absolute
@@ -102,7 +102,7 @@ build/gds/gain_cell_magic.gds: magic/gain_cell.tcl build/gds/gain_cell_lm.gds
 build/gds/gain_cell.gds: build/gds/gain_cell_magic.gds magic/finish_gds.py
 	$(PYTHON_EXE) magic/finish_gds.py build/gds/gain_cell_magic.gds $@
 
-pex: build/pex/gain_cell.spice
+pex: build/pex/gain_cell.spice build/pex/bias.spice
 
 # Extract a copy of the layout views, with the spiral put back as a device
 build/pex/gain_cell.spice: magic/extract_gain_cell.tcl build/gds/gain_cell_magic.gds
@@ -110,6 +110,28 @@ build/pex/gain_cell.spice: magic/extract_gain_cell.tcl build/gds/gain_cell_magic
 	mkdir -p build/pex
 	cp build/mag/*.mag build/pex/
 	cd build/pex && magic -dnull -noconsole -rcfile $(MAGICRC) ../../magic/extract_gain_cell.tcl > extract.log 2>&1 \
+	    || { tail -20 extract.log; exit 1; }
+	test -s $@
+
+# Draw the bias cell in its own folder, since each cell's script removes
+# the generated views it finds
+build/gds/bias_magic.gds: magic/bias.tcl netlist/bias.spice
+	mkdir -p build/mag/bias build/gds
+	cd build/mag/bias && PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) ../../../magic/bias.tcl > bias.log 2>&1 \
+	    || { tail -20 bias.log; exit 1; }
+	test -s $@
+
+# The bias cell holds R1, RA and the eight segments of RB
+build/gds/bias.gds: build/gds/bias_magic.gds magic/finish_gds.py
+	$(PYTHON_EXE) magic/finish_gds.py build/gds/bias_magic.gds $@ --rppd 10
+
+# Extract a copy of the bias cell's views
+# The gain cell's extraction empties build/pex first, so it runs before.
+build/pex/bias.spice: magic/extract_bias.tcl build/gds/bias_magic.gds netlist/bias.spice | build/pex/gain_cell.spice
+	rm -rf build/pex/bias
+	mkdir -p build/pex/bias
+	cp build/mag/bias/*.mag build/pex/bias/
+	cd build/pex/bias && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../magic/extract_bias.tcl > extract.log 2>&1 \
 	    || { tail -20 extract.log; exit 1; }
 	test -s $@
 
