@@ -2,7 +2,7 @@
 
 friar-ladder is a sizing tool for distributed amplifiers on IHP SG13G2, together with the amplifier that it sizes. The amplifier is a four-stage cascode distributed amplifier with a peaking inductor in each gain cell, gate–drain transformer coupling on the first three stages, and an enable driver that switches the drain-line supply for duty-cycled operation. The tool is written in Tcl and drives ngspice, xschem, Magic, KLayout and OpenVAF to write every view of the block.
 
-The project is young. Today it holds the tool's characterisation, sizing (with the choice of the coupled pairs, the bias law and the drain feed), invariant check and S21 prediction with the trend study, the drain-feed bench, the inductor model with its mutual-inductance computation, the gain cell (schematic, layout, extraction and a Y-parameter bench), and the bias cell's schematic, netlist and DC and release benches, written by the tool. The bias cell's layout, the other generated schematics, the layout of the whole amplifier, the bias cell, the enable driver and the other views are still to come. The list of what is not built or not met yet is signoff/pending.
+The project is young. Today it holds the tool's characterisation, sizing (with the choice of the coupled pairs, the bias law and the drain feed), invariant check and S21 prediction with the trend study, the drain-feed bench, the inductor model with its mutual-inductance computation, the gain cell (schematic, layout, extraction and a Y-parameter bench), and the bias cell (schematic and netlist written by the tool, layout, extraction, and DC and release benches). The other generated schematics, the layout of the whole amplifier, the bias cell, the enable driver and the other views are still to come. The list of what is not built or not met yet is signoff/pending.
 
 ## Getting started
 

@@ -4,7 +4,7 @@ The bias cell feeds the four gain cells: it sets VGB, the gate line's bias throu
 
     tclsh bin/friar-ladder schematic -cell bias -sizes build/size/dist_amp.tcl -out xschem/bias.sch
 
-The schematic places every device on a grid and joins each pin to its net by a label, so it reads as a netlist rather than as a drawing. CI rebuilds both files and holds them to the committed ones.
+The schematic places every device on a grid and joins each pin to its net by a label, so it reads as a netlist rather than as a drawing. CI rebuilds both files and holds them to the committed ones. `make layout` draws the cell with magic/bias.tcl and `make pex` extracts it with magic/extract_bias.tcl.
 
 ## Ports
 
@@ -39,9 +39,15 @@ The ratio of P3 to P1 carries a trim of 0.93 on the hand calculation's ratio. Wi
 
 A share flat in temperature needs a bandgap-like sum of the two currents before the mirror; that is the next attempt.
 
+## Layout
+
+magic/bias.tcl reads the device sizes from netlist/bias.spice and draws every MOS and rppd with the kit's Magic generators and every npn13G2 with the kit's KLayout PCell (through `klayout -b` on a script it writes in its build folder), because the kit's DRC deck refuses what Magic's npn13G2 generator writes. The devices stand in rows, from the bottom: the npn13G2 array and the rppd resistors, the thin-oxide NMOS, the thick-oxide NMOS, the small PMOS (P10 and P11 each in a well of their own) and the mirror PMOS. A routing channel lies above each row, with a Metal3 track for each net and Metal2 stubs to the devices, and Metal4 trunks at the left edge join the channels and carry the seven port labels. Q1 sits in the centre of a 3 by 3 array with the eight Q2 around it, so the pair is common-centroid. RB is drawn as eight segments in series. A 1 um p+ ring on Metal1 round the cell is VSS. The cell is 134.25 um by 121.89 um (16379 um2).
+
+magic/extract_bias.tcl extracts a copy of the views, merges the MOS fingers into one device with ng, and writes each npn13G2 back with its emitter net, which Magic's extraction leaves unconnected. In `signoff run` on commit 43e9783, DRC passes, LVS matches 38 devices and the 7 ports in their order, and pex finds 475.4 fF and no resistors of wiring. Only the npn common-centroid is matched; the PMOS mirrors stand side by side, and the npn13G2 devices' own p+ rings carry no contacts and reach VSS through the substrate, which DRC and LVS accept.
+
 ## Bench results
 
-The benches are in signoff's deck form and are declared in signoff/dist_amp.toml; they have no rows yet, because signoff holds a cell's rows on its layout, which is not drawn. These figures come from `signoff sim signoff/dist_amp.toml BENCH --corner CORNER --schematic` on commit 4981808.
+The benches are in signoff's deck form and are declared in signoff/dist_amp.toml. The tables below come from `signoff sim signoff/dist_amp.toml BENCH --corner CORNER --schematic` on commit 4981808, on the schematic. On the extraction, `signoff run` on commit 43e9783 holds three rows of the cell, all met: the cell current within 3% of the law (+0.79%, +0.68% and -0.95% at tt, slow_hot and fast_cold), the bias from VDL under 1.3 mA (1.150, 1.202 and 1.026 mA) and VCAS under 1.32 V while HOLD is high (1.20, 1.08 and 1.32 V, the last equal to VDD at fast_cold). signoff notes that both benches reach their operating point only through ngspice's transient fallback. The release times and the mismatch spread are not met and have no rows; their figures stand in the bias cell's row of signoff/pending.
 
 benches/bias_dc.sp feeds four cascodes of the sizing's 99 um on a drain line with RD beside the 16.1 nH choke, and works out the law's current at the corner from the temperature and a probe rppd:
 
@@ -69,7 +75,7 @@ Each row misses the wake budget's 6 ns somewhere. Three sizings were run:
 2. N5 of 4 um by 0.45 um and fingers of 5 um, the table above.
 3. As 2 with N5 of 8 um and a VGB sink of eight core currents in place of five: 5.5 ns to 19.5 ns, no better, because the stronger start-up overshoots (ngspice on the bench outside signoff, commit 4981808 with those two devices changed).
 
-VCAS stays at or under 1.32 V while HOLD is high at every corner, and the start-up restarts the reference after each hold without VDL rising. VCAS rises from VDD's level after each release, a step that is largest at slow_hot where VDD is 1.08 V, and P5's 0.3 mA is its only pull-up; this is read from the circuit, not isolated by a run.
+On the extraction the release takes longer: VGB 7.3 ns to 13.4 ns and VCAS 10.6 ns to 27.0 ns (`signoff run`, commit 43e9783). VCAS stays at or under 1.32 V while HOLD is high at every corner, and the start-up restarts the reference after each hold without VDL rising. VCAS rises from VDD's level after each release, a step that is largest at slow_hot where VDD is 1.08 V, and P5's 0.3 mA is its only pull-up; this is read from the circuit, not isolated by a run.
 
 ## Tests
 
@@ -77,7 +83,8 @@ tests/biascell.test holds the sizes to hand calculations (the 1/9 replica, R1 of
 
 ## Not done
 
-- The layout in Magic, with the npn13G2 pair common-centroid and a guard ring, and DRC, LVS and pex in `signoff run`; the rows of the bias cell therefore are not in signoff/dist_amp.toml yet.
+- Rows for the release times and for the cell current over mismatch samples, which are not met.
+- The DC bench on the extraction runs in `signoff run` at the three corners only, without mismatch.
 - The flat share of the law; the cell is PTAT alone.
 - Release within 6 ns; the figures above miss it by up to three times.
 - The mismatch spread within 3%.
