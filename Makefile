@@ -39,15 +39,22 @@ feed: build/feed/results.md
 build/feed/results.md: build/size/dist_amp.tcl benches/feed.tcl lib/ladder/*.tcl models/inductor2.spice
 	PDK_ROOT=$(PDK_ROOT) tclsh benches/feed.tcl -sizes build/size/dist_amp.tcl -tables tables -work build/feed -out $@
 
-# Hold the sizes and the gain cell's operating point to the invariants, then
+# Hold the sizes, the gain cell's operating point and the greatest voltages
+# of the bias cell's release bench to the invariants, then
 # run the feed bench and hold the chosen feed's operating points to them
 # The sizes are judged first, because the feed bench cannot choose a feed
 # on sizes that break the line invariants.
 FEED_OPS := $(foreach corner,tt slow_hot fast_cold,build/feed/chosen_$(corner).op)
-check: build/size/dist_amp.tcl build/op/gain_cell_tt.txt
-	tclsh bin/friar-ladder check -sizes build/size/dist_amp.tcl -op build/op/gain_cell_tt.txt
+check: build/size/dist_amp.tcl build/op/gain_cell_tt.txt build/op/bias_release_fast_cold.txt
+	tclsh bin/friar-ladder check -sizes build/size/dist_amp.tcl -op build/op/gain_cell_tt.txt,build/op/bias_release_fast_cold.txt
 	$(MAKE) --no-print-directory build/feed/results.md
 	tclsh bin/friar-ladder check -sizes build/size/dist_amp.tcl -op $(subst $(space),$(comma),$(FEED_OPS))
+
+# Greatest voltages of a cascode through the bias cell's holds and releases
+# at fast_cold, where VDL and VDD are highest
+build/op/bias_release_fast_cold.txt: benches/bias_release.sp benches/bias_release_records.tcl netlist/bias.spice models/inductor2.spice
+	mkdir -p build/op
+	PDK_ROOT=$(PDK_ROOT) tclsh benches/bias_release_records.tcl fast_cold $@
 
 build/op/gain_cell_tt.txt: benches/gain_cell_op.sp netlist/gain_cell.spice models/inductor2.spice
 	rm -rf build/op/gain_cell_tt

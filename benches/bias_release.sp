@@ -2,24 +2,42 @@ Bias cell release bench: VGB and VCAS after holds of 1 us, 50 ns and 5 ns
 * VDL is up from the start and stays up, so only the start-up can restart
 * the reference. HOLD is high for 1 us and falls at 1000 ns, rises at
 * 1100 ns and falls at 1150 ns, rises at 1250 ns and falls at 1255 ns. VGB
-* carries its 10 pF bypass (a 80 um cap_cmim) and VCAS the four cascode
-* gates, each 1032 ohm and a 30 um cap_cmim. Each settling time runs from
-* a fall of HOLD to the last time VGB or VCAS leaves 1 % of the value that
-* it holds 95 ns later.
+* carries its 10 pF bypass (a 80 um cap_cmim). Four cascodes of the
+* sizing's 99 um stand on a drain line fed through RD beside the 16.1 nH
+* choke, each cascode gate through 1032 ohm of rppd with a 30 um cap_cmim,
+* and VLINE reads the drain line, so the line rises towards VDL while the
+* cells are held off. Each settling time runs from a fall of HOLD to the
+* last time VGB or VCAS leaves 1 % of the value that it holds 95 ns later.
+* The greatest voltages of cell 1's devices from 900 ns on are printed for
+* the voltage check.
 
-vsup vdl 0 dc {vdrain}
+vsup sup 0 dc {vdrain}
+rhead sup vdl 2.7
 vvdd vdd 0 dc {vdd}
 vhold hold 0 pwl(0 {vdrain} 1000n {vdrain} 1000.2n 0 1100n 0 1100.2n {vdrain} 1150n {vdrain} 1150.2n 0
 + 1250n 0 1250.2n {vdrain} 1255n {vdrain} 1255.2n 0)
-vline line 0 dc {vdrain - 0.22}
 xdut vdd vdl hold vgb vcas line 0 bias
 xcb vgb 0 cap_cmim w=80u l=80u
+
+* Reverse end of the drain line: RD and the choke
+xrd line vdl 0 rppd w=10u l=1.65u
+xch line vdl 0 inductor2 w=4u s=2.1u d=160u nr_r=7
+
+* Four cascodes at the drain line, each cascode gate through its rppd and bypass
+xm2_1 line g1 x1 0 sg13_lv_nmos w=99u l=0.13u ng=18
+xm1_1 x1 vgb 0 0 sg13_lv_nmos w=99u l=0.13u ng=18
 xr1 vcas g1 0 rppd w=1u l=3.7u
 xc1 g1 0 cap_cmim w=30u l=30u
+xm2_2 line g2 x2 0 sg13_lv_nmos w=99u l=0.13u ng=18
+xm1_2 x2 vgb 0 0 sg13_lv_nmos w=99u l=0.13u ng=18
 xr2 vcas g2 0 rppd w=1u l=3.7u
 xc2 g2 0 cap_cmim w=30u l=30u
+xm2_3 line g3 x3 0 sg13_lv_nmos w=99u l=0.13u ng=18
+xm1_3 x3 vgb 0 0 sg13_lv_nmos w=99u l=0.13u ng=18
 xr3 vcas g3 0 rppd w=1u l=3.7u
 xc3 g3 0 cap_cmim w=30u l=30u
+xm2_4 line g4 x4 0 sg13_lv_nmos w=99u l=0.13u ng=18
+xm1_4 x4 vgb 0 0 sg13_lv_nmos w=99u l=0.13u ng=18
 xr4 vcas g4 0 rppd w=1u l=3.7u
 xc4 g4 0 cap_cmim w=30u l=30u
 
@@ -28,7 +46,18 @@ set num_threads=1
 tran 20p 1350n 900n
 meas tran vcas_hold_max_v max v(vcas) from=900n to=1000n
 meas tran vgb_hold_max_v max v(vgb) from=900n to=1000n
-let released = 0
+let m2vds = v(line) - v(x1)
+let m2vgs = v(g1) - v(x1)
+let m2vgd = v(line) - v(g1)
+let m1vds = v(x1)
+meas tran m2_vds_max_v max m2vds from=900n to=1350n
+meas tran m2_vgs_max_v max m2vgs from=900n to=1350n
+meas tran m2_vdg_max_v max m2vgd from=900n to=1350n
+meas tran m1_vds_max_v max m1vds from=900n to=1350n
+meas tran m1_vgs_max_v max v(vgb) from=900n to=1350n
+let m1vdg = v(x1) - v(vgb)
+meas tran m1_vdg_max_v max m1vdg from=900n to=1350n
+meas tran m2_vdb_max_v max v(line) from=900n to=1350n
 foreach edge 1000 1150 1255
   let t0 = $edge * 1e-9
   let t1 = t0 + 95e-9

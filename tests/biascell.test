@@ -40,6 +40,11 @@ test step-unknown-cell {the schematic step refuses a cell that it cannot write} 
     list [catch {exec tclsh [file join $root bin friar-ladder] schematic -cell nokit -out [file join [temporaryDirectory] nokit.sch]} message] $message
 } -result {1 {schematic: no cell nokit, only bias}}
 
+test records-usage {the release records refuse a corner that the benches do not have} -body {
+    list [catch {exec tclsh [file join $root benches bias_release_records.tcl] nokit [file join [temporaryDirectory] nokit.txt]} message options] \
+        [lindex [dict get $options -errorcode] end]
+} -result {1 2}
+
 # The committed netlist is the tool's circuit
 
 # Device lines of a netlist, each reduced to name, nets and model
