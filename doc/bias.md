@@ -61,7 +61,7 @@ The headroom of the replica and the cell at slow_hot: P3 0.41 V, replica M1 0.67
 
 Ten mismatch samples at tt (`--samples 10`) put the cell error from -2.6% to +13.5% (sigma 5.18%), with ΔVBE from 57.5 mV to 63.3 mV (sigma 1.94 mV). So with mismatch the cell current misses the 3% of issue 13 by far. By hand, a sigma of 1.94 mV in ΔVBE alone moves the core current by 3.6%, and the replica of two 5.5 um by 0.13 um fingers against the cell's eighteen adds about 2% more; holding every one of ten samples within 3% needs a sigma near 1.5%, so larger emitters for Q1 and Q2 and a larger replica (which costs current from VDL) are the next attempts.
 
-benches/bias_release.sp holds HOLD high for 1 us, 50 ns and 5 ns with VDL up throughout, and times VGB (with its 10 pF cap_cmim) and VCAS (with the four cascode gates, each 1032 ohm and a 30 um cap_cmim) from each fall of HOLD into 1% of their final values:
+benches/bias_release.sp holds HOLD high for 1 us, 50 ns and 5 ns with VDL up throughout, and times VGB (with its 10 pF cap_cmim) and VCAS from each fall of HOLD into 1% of their final values. Up to commit 5e37140 the bench held VLINE at a fixed level and loaded VCAS with the four cascode gates alone (each 1032 ohm and a 30 um cap_cmim); these are its figures:
 
 | Corner | VGB settles | VCAS settles | VCAS while HOLD is high |
 |---|---|---|---|
@@ -75,7 +75,26 @@ Each row misses the wake budget's 6 ns somewhere. Three sizings were run:
 2. N5 of 4 um by 0.45 um and fingers of 5 um, the table above.
 3. As 2 with N5 of 8 um and a VGB sink of eight core currents in place of five: 5.5 ns to 19.5 ns, no better, because the stronger start-up overshoots (ngspice on the bench outside signoff, commit 4981808 with those two devices changed).
 
-On the extraction the release takes longer: VGB 7.3 ns to 13.4 ns and VCAS 10.6 ns to 27.0 ns (`signoff run`, commit 43e9783). VCAS stays at or under 1.32 V while HOLD is high at every corner, and the start-up restarts the reference after each hold without VDL rising. VCAS rises from VDD's level after each release, a step that is largest at slow_hot where VDD is 1.08 V, and P5's 0.3 mA is its only pull-up; this is read from the circuit, not isolated by a run.
+On the extraction the release takes longer: VGB 7.3 ns to 13.4 ns and VCAS 10.6 ns to 27.0 ns (`signoff run`, commit 43e9783). Since commit d29f35a the bench stands four cascodes of 99 um on the drain line with RD and the choke, and VLINE reads that line, which rises towards VDL while the cells are held off and falls as they wake. On the schematic (ngspice on the bench outside signoff, commit d29f35a) VGB then settles in 7.1 ns to 9.0 ns, 5.5 ns to 10.1 ns and 7.8 ns to 8.4 ns at tt, slow_hot and fast_cold, and VCAS in 7.8 ns to 14.2 ns, 13.7 ns to 17.9 ns and 5.4 ns to 11.3 ns. The bench also prints the greatest voltages of cell 1's devices over the holds and releases, and `make check` runs it at fast_cold with benches/bias_release_records.tcl and holds them to the voltage check: the worst is M1's VDS of 1.313 V while the cell is held off (its drain is M2's source, about VCAS less a threshold, with VCAS at VDD's 1.32 V), against the 1.32 V rating; M2's VDS reaches 1.302 V and its drain 2.27 V as the line rings at a release.
+
+VCAS stays at or under 1.32 V while HOLD is high at every corner, and the start-up restarts the reference after each hold without VDL rising. VCAS rises from VDD's level after each release, a step that is largest at slow_hot where VDD is 1.08 V, and P5's 0.3 mA is its only pull-up; this is read from the circuit, not isolated by a run.
+
+## Supply crossings
+
+The two benches were run outside CI on the schematic at the crossings of issue 13, VDD 1.08 V with VDL 2.2 V and VDD 1.32 V with VDL 1.8 V, at ss and ff and at -40 C and 85 C, with typical rppd and capacitors (ngspice on the decks of commit d29f35a with the kit's sections and `.temp` set by a script; the DC bench's law takes typical rppd at the bench's temperature):
+
+| Process, temperature | VDD, VDL | Cell against the law | Bias from VDL | VCAS | Greatest M2 VDS | VGB settles | VCAS settles |
+|---|---|---|---|---|---|---|---|
+| ss, -40 C | 1.08 V, 2.2 V | -3.05% | 0.914 mA | 1.596 V | 1.603 V | 7.4 ns to 9.5 ns | 9.6 ns to 20.3 ns |
+| ss, -40 C | 1.32 V, 1.8 V | -7.00% | 0.871 mA | 1.368 V | 1.092 V | 7.3 ns to 9.0 ns | 15.8 ns to 17.2 ns |
+| ss, 85 C | 1.08 V, 2.2 V | +4.85% | 1.383 mA | 1.644 V | 1.517 V | 7.0 ns to 9.8 ns | 14.4 ns to 19.5 ns |
+| ss, 85 C | 1.32 V, 1.8 V | +0.05% | 1.313 mA | 1.453 V | 0.970 V | 6.7 ns to 8.7 ns | 13.0 ns to 16.9 ns |
+| ff, -40 C | 1.08 V, 2.2 V | -0.46% | 0.937 mA | 1.571 V | 1.494 V | 7.6 ns to 9.1 ns | 4.2 ns to 18.8 ns |
+| ff, -40 C | 1.32 V, 1.8 V | -3.96% | 0.895 mA | 1.302 V | 1.073 V | 7.9 ns to 8.9 ns | 15.0 ns to 15.4 ns |
+| ff, 85 C | 1.08 V, 2.2 V | +7.90% | 1.412 mA | 1.584 V | 1.429 V | 7.5 ns to 9.2 ns | 10.8 ns to 17.0 ns |
+| ff, 85 C | 1.32 V, 1.8 V | +4.23% | 1.360 mA | 1.368 V | 0.955 V | 5.6 ns to 8.5 ns | 15.0 ns to 16.6 ns |
+
+At the crossings the cell current strays up to 7.9% from the law, because the PTAT reference does not carry the law's flat share and because the replica's drain does not follow VLINE; the bias from VDL passes the 1.3 mA of the budget at 85 C; and with VDD at 1.08 V and VDL at 2.2 V, M2 of a held cell sees up to 1.60 V from drain to source, over its 1.32 V rating, since VCAS is tied to VDD while the line rises to VDL (design review R8). VCAS itself stays at or under VDD while HOLD is high at every crossing.
 
 ## Tests
 
@@ -86,8 +105,8 @@ tests/biascell.test holds the sizes to hand calculations (the 1/9 replica, R1 of
 - Rows for the release times and for the cell current over mismatch samples, which are not met.
 - The DC bench on the extraction runs in `signoff run` at the three corners only, without mismatch.
 - The flat share of the law; the cell is PTAT alone.
-- Release within 6 ns; the figures above miss it by up to three times.
+- Release within 6 ns; the figures above miss it by up to four and a half times (27.0 ns on the extraction).
 - The mismatch spread within 3%.
-- The supply crossings (VDD 1.08 V with VDL 2.2 V and the reverse, at ss and ff, -40 C and 85 C).
+- A hold level for VCAS that keeps M2 within its rating at VDD 1.08 V with VDL 2.2 V; the crossings above show 1.60 V.
 - The replica's drain is not held at VLINE.
 - The bias from VDD (about 0.5 mA, 0.6 mW) is not in the sizing's power budget, which counts 1.3 mA from VDL only.
