@@ -128,9 +128,10 @@ build/gds/bias_magic.gds: magic/bias.tcl netlist/bias.spice
 	    || { tail -20 bias.log; exit 1; }
 	test -s $@
 
-# The bias cell holds R1, RA and the eight segments of RB
+# The bias cell holds R1, RA, the eight segments of RB, the four of RH1 and
+# the six of RH2
 build/gds/bias.gds: build/gds/bias_magic.gds magic/finish_gds.py
-	$(PYTHON_EXE) magic/finish_gds.py build/gds/bias_magic.gds $@ --rppd 10
+	$(PYTHON_EXE) magic/finish_gds.py build/gds/bias_magic.gds $@ --rppd 20
 
 # Extract a copy of the bias cell's views
 # The gain cell's extraction empties build/pex first, so it runs before.

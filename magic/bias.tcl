@@ -260,7 +260,7 @@ proc draw_mos_row {islands left base below above kind} {
 # vertical Metal2 lines in the gap beside the column, one line for each
 # net, which run up into the channel above. The PCell's p+ ring has no
 # contacts and ties the device's substrate to the cell's substrate.
-# Returns the array's right and top edges.
+# Returns the right edge of the array's lines and the array's top edge.
 proc draw_npn_array {left base above} {
     global devices placed_devices kit
     set q2 [lsort -dictionary [lsearch -all -inline [dict keys $devices] Q2_*]]
@@ -367,13 +367,15 @@ layout.write("npn13G2.gds")}
 
     # Run the lines up to the top of the array, where their stubs start
     set top [expr {$base + 3 * ($high_y - $low_y) + 2 * $gap_y}]
+    set right [expr {$left + 3 * $pitch_x - $gap_x}]
     dict for {key slot} $line_nets {
         lassign $key column net
         set line_x [expr {$left + 2 * $half_x + $column * $pitch_x + 0.6 + $slot * 0.9}]
         rect metal2 [expr {$line_x - 0.15}] [expr {[dict get $line_low $key] - 0.15}] [expr {$line_x + 0.15}] $top
         add_pin $above $net $line_x $line_x [expr {$top - 0.2}] below
+        set right [expr {max($right, $line_x + 0.15)}]
     }
-    return [list [expr {$left + 3 * $pitch_x - $gap_x}] $top]
+    return [list $right $top]
 }
 
 # Draw one rppd resistor, or a chain of equal segments in series, at
@@ -475,7 +477,7 @@ proc mos_nets {row side} {
     return $nets
 }
 set bipolar_nets {}
-foreach name [concat Q1 [lsearch -all -inline [dict keys $devices] Q2_*] R1 RA RB] {
+foreach name [concat Q1 [lsearch -all -inline [dict keys $devices] Q2_*] R1 RA RB RH1 RH2] {
     lappend bipolar_nets {*}[lrange [dict get $devices $name nodes] 0 2]
 }
 set channel_nets(1) [lsort -unique [concat $bipolar_nets [mos_nets $lv_row below]]]
@@ -513,14 +515,21 @@ set rows_left [snap [expr {$trunk_left + [llength $trunk_nets] * $trunk_pitch + 
 set ring_top $ring_width
 set vss_straps {}
 
-# Draw the bipolar row: R1, RA, RB and the npn13G2 array
-# The array stands right of the resistors, so that its lines do not meet
-# the pins of the short thin-oxide NMOS row in channel 1.
+# Draw the bipolar row: R1, RA, RB, the npn13G2 array, RH1 and RH2
+# The array stands right of R1, RA and RB, so that its lines do not meet
+# the pins of the short thin-oxide NMOS row in channel 1. RH1 and RH2,
+# the divider from VDL to VSS that gives P9's source h, stand right of the
+# array, 3 um clear of its lines, so that the channel 1 tracks of c1, b and
+# e2, which end at the array, do not run on past them. RH1 is drawn as four
+# segments of 21.35 um and RH2 as six of 20.935 um (125.61 um in all, on the
+# 5 nm grid), so that neither is taller than the array.
 set base [expr {$ring_top + 3.0}]
 set x [draw_rppd R1 $rows_left $base 1 ring 1 $ring_top]
 set x [draw_rppd RA [expr {$x + 3.0}] $base 1 up 1 $ring_top]
 set x [draw_rppd RB [expr {$x + 3.0}] $base 8 none 1 $ring_top]
 lassign [draw_npn_array [expr {$x + 3.0}] $base 1] x array_top
+set x [draw_rppd RH1 [expr {$x + 3.0}] $base 4 none 1 $ring_top]
+set x [draw_rppd RH2 [expr {$x + 3.0}] $base 6 none 1 $ring_top]
 set row_top $array_top
 foreach pin $pins {
     set row_top [expr {max($row_top, [lindex $pin 4] + 0.5)}]

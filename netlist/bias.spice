@@ -22,7 +22,9 @@ XP8 c1 holdb VDL VDL sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 XN7 s HOLD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XN8 b HOLD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XN9 VGB HOLD VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1 m=1
-XP9 VCAS holdb VDD VDL sg13_hv_pmos w=10u l=0.45u ng=1 m=1
+XP9 VCAS holdb h VDL sg13_hv_pmos w=10u l=0.45u ng=1 m=1
+XRH1 VDL h VSS rppd w=1e-6 l=85.4e-6 m=1 b=0
+XRH2 h VSS VSS rppd w=1e-6 l=125.6e-6 m=1 b=0
 XP4 ns c1 VDL VDL sg13_hv_pmos w=50u l=0.5u ng=10 m=1
 XN1 ns ns VSS VSS sg13_hv_nmos w=4u l=1u ng=1 m=1
 XN2 VGB ns VSS VSS sg13_hv_nmos w=20u l=1u ng=5 m=1

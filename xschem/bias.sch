@@ -246,9 +246,31 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1220 430 0 1 {name=l83 lab=VCAS}
 C {lab_pin.sym} 1180 400 0 0 {name=l84 lab=holdb}
-C {lab_pin.sym} 1220 370 0 1 {name=l85 lab=VDD}
+C {lab_pin.sym} 1220 370 0 1 {name=l85 lab=h}
 C {lab_pin.sym} 1220 400 0 1 {name=l86 lab=VDL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 400 0 0 {name=P4
+C {sg13g2_pr/rppd.sym} 1440 400 0 0 {name=RH1
+w=1e-6
+l=85.4e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1440 370 0 0 {name=l87 lab=VDL}
+C {lab_pin.sym} 1440 430 0 0 {name=l88 lab=h}
+C {sg13g2_pr/rppd.sym} 1680 400 0 0 {name=RH2
+w=1e-6
+l=125.6e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1680 370 0 0 {name=l89 lab=h}
+C {lab_pin.sym} 1680 430 0 0 {name=l90 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=P4
 l=0.5u
 w=50u
 ng=10
@@ -256,11 +278,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1460 430 0 1 {name=l87 lab=ns}
-C {lab_pin.sym} 1420 400 0 0 {name=l88 lab=c1}
-C {lab_pin.sym} 1460 370 0 1 {name=l89 lab=VDL}
-C {lab_pin.sym} 1460 400 0 1 {name=l90 lab=VDL}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 400 0 0 {name=N1
+C {lab_pin.sym} 20 630 0 1 {name=l91 lab=ns}
+C {lab_pin.sym} -20 600 0 0 {name=l92 lab=c1}
+C {lab_pin.sym} 20 570 0 1 {name=l93 lab=VDL}
+C {lab_pin.sym} 20 600 0 1 {name=l94 lab=VDL}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 600 0 0 {name=N1
 l=1u
 w=4u
 ng=1
@@ -268,11 +290,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1700 370 0 1 {name=l91 lab=ns}
-C {lab_pin.sym} 1660 400 0 0 {name=l92 lab=ns}
-C {lab_pin.sym} 1700 430 0 1 {name=l93 lab=VSS}
-C {lab_pin.sym} 1700 400 0 1 {name=l94 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=N2
+C {lab_pin.sym} 260 570 0 1 {name=l95 lab=ns}
+C {lab_pin.sym} 220 600 0 0 {name=l96 lab=ns}
+C {lab_pin.sym} 260 630 0 1 {name=l97 lab=VSS}
+C {lab_pin.sym} 260 600 0 1 {name=l98 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 600 0 0 {name=N2
 l=1u
 w=20u
 ng=5
@@ -280,11 +302,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 570 0 1 {name=l95 lab=VGB}
-C {lab_pin.sym} -20 600 0 0 {name=l96 lab=ns}
-C {lab_pin.sym} 20 630 0 1 {name=l97 lab=VSS}
-C {lab_pin.sym} 20 600 0 1 {name=l98 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 240 600 0 0 {name=P3
+C {lab_pin.sym} 500 570 0 1 {name=l99 lab=VGB}
+C {lab_pin.sym} 460 600 0 0 {name=l100 lab=ns}
+C {lab_pin.sym} 500 630 0 1 {name=l101 lab=VSS}
+C {lab_pin.sym} 500 600 0 1 {name=l102 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 600 0 0 {name=P3
 l=0.5u
 w=225u
 ng=45
@@ -292,11 +314,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 260 630 0 1 {name=l99 lab=dr}
-C {lab_pin.sym} 220 600 0 0 {name=l100 lab=c1}
-C {lab_pin.sym} 260 570 0 1 {name=l101 lab=VDL}
-C {lab_pin.sym} 260 600 0 1 {name=l102 lab=VDL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 600 0 0 {name=MR1
+C {lab_pin.sym} 740 630 0 1 {name=l103 lab=dr}
+C {lab_pin.sym} 700 600 0 0 {name=l104 lab=c1}
+C {lab_pin.sym} 740 570 0 1 {name=l105 lab=VDL}
+C {lab_pin.sym} 740 600 0 1 {name=l106 lab=VDL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 600 0 0 {name=MR1
 l=0.13u
 w=11u
 ng=2
@@ -304,11 +326,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 500 570 0 1 {name=l103 lab=xr}
-C {lab_pin.sym} 460 600 0 0 {name=l104 lab=VGB}
-C {lab_pin.sym} 500 630 0 1 {name=l105 lab=VSS}
-C {lab_pin.sym} 500 600 0 1 {name=l106 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 600 0 0 {name=MR2
+C {lab_pin.sym} 980 570 0 1 {name=l107 lab=xr}
+C {lab_pin.sym} 940 600 0 0 {name=l108 lab=VGB}
+C {lab_pin.sym} 980 630 0 1 {name=l109 lab=VSS}
+C {lab_pin.sym} 980 600 0 1 {name=l110 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MR2
 l=0.13u
 w=11u
 ng=2
@@ -316,11 +338,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 740 570 0 1 {name=l107 lab=dr}
-C {lab_pin.sym} 700 600 0 0 {name=l108 lab=VCAS}
-C {lab_pin.sym} 740 630 0 1 {name=l109 lab=xr}
-C {lab_pin.sym} 740 600 0 1 {name=l110 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 600 0 0 {name=N11
+C {lab_pin.sym} 1220 570 0 1 {name=l111 lab=dr}
+C {lab_pin.sym} 1180 600 0 0 {name=l112 lab=VCAS}
+C {lab_pin.sym} 1220 630 0 1 {name=l113 lab=xr}
+C {lab_pin.sym} 1220 600 0 1 {name=l114 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 600 0 0 {name=N11
 l=0.13u
 w=40u
 ng=8
@@ -328,11 +350,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 570 0 1 {name=l111 lab=VDD}
-C {lab_pin.sym} 940 600 0 0 {name=l112 lab=dr}
-C {lab_pin.sym} 980 630 0 1 {name=l113 lab=VGB}
-C {lab_pin.sym} 980 600 0 1 {name=l114 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=N14
+C {lab_pin.sym} 1460 570 0 1 {name=l115 lab=VDD}
+C {lab_pin.sym} 1420 600 0 0 {name=l116 lab=dr}
+C {lab_pin.sym} 1460 630 0 1 {name=l117 lab=VGB}
+C {lab_pin.sym} 1460 600 0 1 {name=l118 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 600 0 0 {name=N14
 l=0.13u
 w=2u
 ng=1
@@ -340,11 +362,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 570 0 1 {name=l115 lab=dr}
-C {lab_pin.sym} 1180 600 0 0 {name=l116 lab=dr}
-C {lab_pin.sym} 1220 630 0 1 {name=l117 lab=dc}
-C {lab_pin.sym} 1220 600 0 1 {name=l118 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 600 0 0 {name=N15
+C {lab_pin.sym} 1700 570 0 1 {name=l119 lab=dr}
+C {lab_pin.sym} 1660 600 0 0 {name=l120 lab=dr}
+C {lab_pin.sym} 1700 630 0 1 {name=l121 lab=dc}
+C {lab_pin.sym} 1700 600 0 1 {name=l122 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=N15
 l=0.13u
 w=2u
 ng=1
@@ -352,11 +374,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1460 570 0 1 {name=l119 lab=dc}
-C {lab_pin.sym} 1420 600 0 0 {name=l120 lab=dc}
-C {lab_pin.sym} 1460 630 0 1 {name=l121 lab=VGB}
-C {lab_pin.sym} 1460 600 0 1 {name=l122 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1680 600 0 0 {name=RA
+C {lab_pin.sym} 20 770 0 1 {name=l123 lab=dc}
+C {lab_pin.sym} -20 800 0 0 {name=l124 lab=dc}
+C {lab_pin.sym} 20 830 0 1 {name=l125 lab=VGB}
+C {lab_pin.sym} 20 800 0 1 {name=l126 lab=VSS}
+C {sg13g2_pr/rppd.sym} 240 800 0 0 {name=RA
 w=1e-6
 l=28.02e-6
 model=rppd
@@ -365,9 +387,9 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1680 570 0 0 {name=l123 lab=VLINE}
-C {lab_pin.sym} 1680 630 0 0 {name=l124 lab=t}
-C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=RB
+C {lab_pin.sym} 240 770 0 0 {name=l127 lab=VLINE}
+C {lab_pin.sym} 240 830 0 0 {name=l128 lab=t}
+C {sg13g2_pr/rppd.sym} 480 800 0 0 {name=RB
 w=1e-6
 l=189.08e-6
 model=rppd
@@ -376,9 +398,9 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 0 770 0 0 {name=l125 lab=t}
-C {lab_pin.sym} 0 830 0 0 {name=l126 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 240 800 0 0 {name=P10
+C {lab_pin.sym} 480 770 0 0 {name=l129 lab=t}
+C {lab_pin.sym} 480 830 0 0 {name=l130 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 800 0 0 {name=P10
 l=0.45u
 w=2u
 ng=1
@@ -386,11 +408,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 260 830 0 1 {name=l127 lab=gp}
-C {lab_pin.sym} 220 800 0 0 {name=l128 lab=gp}
-C {lab_pin.sym} 260 770 0 1 {name=l129 lab=t}
-C {lab_pin.sym} 260 800 0 1 {name=l130 lab=t}
-C {sg13g2_pr/sg13_hv_nmos.sym} 480 800 0 0 {name=N12
+C {lab_pin.sym} 740 830 0 1 {name=l131 lab=gp}
+C {lab_pin.sym} 700 800 0 0 {name=l132 lab=gp}
+C {lab_pin.sym} 740 770 0 1 {name=l133 lab=t}
+C {lab_pin.sym} 740 800 0 1 {name=l134 lab=t}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 800 0 0 {name=N12
 l=1u
 w=0.8u
 ng=1
@@ -398,11 +420,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 500 770 0 1 {name=l131 lab=gp}
-C {lab_pin.sym} 460 800 0 0 {name=l132 lab=ns}
-C {lab_pin.sym} 500 830 0 1 {name=l133 lab=VSS}
-C {lab_pin.sym} 500 800 0 1 {name=l134 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 800 0 0 {name=P11
+C {lab_pin.sym} 980 770 0 1 {name=l135 lab=gp}
+C {lab_pin.sym} 940 800 0 0 {name=l136 lab=ns}
+C {lab_pin.sym} 980 830 0 1 {name=l137 lab=VSS}
+C {lab_pin.sym} 980 800 0 1 {name=l138 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 800 0 0 {name=P11
 l=0.45u
 w=30u
 ng=3
@@ -410,11 +432,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 740 830 0 1 {name=l135 lab=VSS}
-C {lab_pin.sym} 700 800 0 0 {name=l136 lab=gp}
-C {lab_pin.sym} 740 770 0 1 {name=l137 lab=VCAS}
-C {lab_pin.sym} 740 800 0 1 {name=l138 lab=VCAS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 800 0 0 {name=P5
+C {lab_pin.sym} 1220 830 0 1 {name=l139 lab=VSS}
+C {lab_pin.sym} 1180 800 0 0 {name=l140 lab=gp}
+C {lab_pin.sym} 1220 770 0 1 {name=l141 lab=VCAS}
+C {lab_pin.sym} 1220 800 0 1 {name=l142 lab=VCAS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 800 0 0 {name=P5
 l=0.5u
 w=150u
 ng=30
@@ -422,11 +444,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 830 0 1 {name=l139 lab=VCAS}
-C {lab_pin.sym} 940 800 0 0 {name=l140 lab=c1}
-C {lab_pin.sym} 980 770 0 1 {name=l141 lab=VDL}
-C {lab_pin.sym} 980 800 0 1 {name=l142 lab=VDL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 800 0 0 {name=P12
+C {lab_pin.sym} 1460 830 0 1 {name=l143 lab=VCAS}
+C {lab_pin.sym} 1420 800 0 0 {name=l144 lab=c1}
+C {lab_pin.sym} 1460 770 0 1 {name=l145 lab=VDL}
+C {lab_pin.sym} 1460 800 0 1 {name=l146 lab=VDL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 800 0 0 {name=P12
 l=0.45u
 w=2u
 ng=1
@@ -434,7 +456,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 830 0 1 {name=l143 lab=gp}
-C {lab_pin.sym} 1180 800 0 0 {name=l144 lab=holdb}
-C {lab_pin.sym} 1220 770 0 1 {name=l145 lab=VDL}
-C {lab_pin.sym} 1220 800 0 1 {name=l146 lab=VDL}
+C {lab_pin.sym} 1700 830 0 1 {name=l147 lab=gp}
+C {lab_pin.sym} 1660 800 0 0 {name=l148 lab=holdb}
+C {lab_pin.sym} 1700 770 0 1 {name=l149 lab=VDL}
+C {lab_pin.sym} 1700 800 0 1 {name=l150 lab=VDL}

@@ -38,6 +38,12 @@ namespace eval ::ladder::biascell {
     variable divider_parallel 6400.0
     variable shift_current 20e-6
 
+    # Hold level of VCAS: a share of VDL, so that VCAS stays under the
+    # 1.32 V rating while M2 of a held cell keeps its drain-source voltage
+    # within it as the line rises to VDL, and the divider's resistance
+    variable hold_share 0.595
+    variable hold_total 55000.0
+
     # Boltzmann constant over the electron charge in V/K
     variable k_over_q 8.617333e-5
 }
@@ -83,6 +89,8 @@ proc ::ladder::biascell::design {sizes} {
     set r1 [expr {$vt * log($emitters) / $core_current}]
     variable mirror_trim
     set mirror [expr {int(round($mirror_trim * $reference / $core_current * $core_fingers))}]
+    variable hold_share
+    variable hold_total
     set ra [expr {$divider_parallel / $divider_share}]
     set rb [expr {$divider_parallel / (1 - $divider_share)}]
     return [dict create ratio $ratio finger_um $finger replica_w_um [expr {$replica_fingers * $finger}] \
@@ -90,6 +98,8 @@ proc ::ladder::biascell::design {sizes} {
         core_ua [expr {$core_current * 1e6}] r1_ohm $r1 r1_l_um [rppd_length $r1 2.0] \
         mirror_fingers $mirror l_um [dict get $m1 l_um] \
         ra_ohm $ra ra_l_um [rppd_length $ra 1.0] rb_ohm $rb rb_l_um [rppd_length $rb 1.0] \
+        rh1_l_um [rppd_length [expr {$hold_total * (1 - $hold_share)}] 1.0] \
+        rh2_l_um [rppd_length [expr {$hold_total * $hold_share}] 1.0] \
         ptat 1.0 law_ptat [dict get $sizes bias ptat]]
 }
 
@@ -129,15 +139,17 @@ proc ::ladder::biascell::devices {design} {
     apply $add N5 sg13_hv_nmos {D c1 G s S VSS B VSS} {w 4u l 0.45u ng 1}
 
     # HOLD: an inverter gives holdb, which pulls the mirror off, ties VCAS
-    # to VDD and the VCAS follower's gate to VDL; HOLD pulls the start-up,
-    # the base node and VGB down
+    # to h, a share of VDL, and the VCAS follower's gate to VDL; HOLD pulls
+    # the start-up, the base node and VGB down
     apply $add P7 sg13_hv_pmos {D holdb G HOLD S VDL B VDL} {w 2u l 0.45u ng 1}
     apply $add N6 sg13_hv_nmos {D holdb G HOLD S VSS B VSS} {w 1u l 0.45u ng 1}
     apply $add P8 sg13_hv_pmos {D c1 G holdb S VDL B VDL} {w 2u l 0.45u ng 1}
     apply $add N7 sg13_hv_nmos {D s G HOLD S VSS B VSS} {w 1u l 0.45u ng 1}
     apply $add N8 sg13_hv_nmos {D b G HOLD S VSS B VSS} {w 1u l 0.45u ng 1}
     apply $add N9 sg13_hv_nmos {D VGB G HOLD S VSS B VSS} {w 10u l 0.45u ng 1}
-    apply $add P9 sg13_hv_pmos {D VCAS G holdb S VDD B VDL} {w 10u l 0.45u ng 1}
+    apply $add P9 sg13_hv_pmos {D VCAS G holdb S h B VDL} {w 10u l 0.45u ng 1}
+    apply $add RH1 rppd {P VDL M h} [list w 1u l [format %gu [dict get $design rh1_l_um]] body VSS b 0]
+    apply $add RH2 rppd {P h M VSS} [list w 1u l [format %gu [dict get $design rh2_l_um]] body VSS b 0]
 
     # Copy of the core current into the NMOS sinks
     apply $add P4 sg13_hv_pmos {D ns G c1 S VDL B VDL} [apply $p $core_fingers $p_finger $p_length]
