@@ -63,7 +63,7 @@ Findings of the first review
      - medium
      - VCAS stays at or below 1.32 V while M1 is off, and the voltage check also reads the greatest values that the wake bench records over both edges.
      - Wake bench at fast_cold with recorded maxima, a voltage-check test on a transient record.
-     - Partly run with the bias cell's release bench, which stands four cascodes on the drain line with RD and the choke: while HOLD is high VCAS is tied to VDD, and `make check` holds the greatest voltages of a cascode over the holds and releases at fast_cold to the ratings, worst M1's VDS of 1.313 V against 1.32 V (commit d29f35a). At the crossing of VDD 1.08 V with VDL 2.2 V the same bench puts 1.60 V across M2 (ss, -40 C, run outside CI), so the case holds there and the hold level of VCAS must change. The wake bench of the enable driver is not built yet.
+     - Partly run with the bias cell's release bench, which stands four cascodes on the drain line with RD and the choke, and `make check` holds the greatest voltages of a cascode over the holds and releases at fast_cold to the ratings. With VCAS tied to VDD while HOLD is high, the crossing of VDD 1.08 V with VDL 2.2 V put 1.60 V across M2 (ss, -40 C) and fast_cold put VCAS at 1.320001 V (commit 3363208). VCAS now holds at 0.595 of VDL: at fast_cold the worst is M2's VDS of 1.306 V, and at the crossings M2 still sees 1.388 V at ss and -40 C and 1.322 V at ss and 85 C (runs outside CI, netlist of commit d41a1f3), so the case holds there and needs the enable driver's sequencing. The wake bench of the enable driver is not built yet.
    * - R9
      - signoff compares the project's own extraction with the schematic before it simulates it, so a cut drain line may leave the S21 row in error rather than failing.
      - medium

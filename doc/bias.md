@@ -10,7 +10,7 @@ The schematic places every device on a grid and joins each pin to its net by a l
 
 | Port | Function |
 |---|---|
-| VDD | 1.2 V supply; it feeds the VGB follower and holds VCAS while HOLD is high |
+| VDD | 1.2 V supply of the VGB follower |
 | VDL | switched drain-line supply; it feeds the reference, the mirrors and the VCAS source |
 | HOLD | high while the enable driver holds the bias off, in the VDL domain |
 | VGB | gate-line bias through RG, bypassed outside the cell with about 10 pF |
@@ -30,7 +30,7 @@ The ratio of P3 to P1 carries a trim of 0.93 on the hand calculation's ratio. Wi
 
 **VCAS source.** A divider of rppd (28.0 um and 189.1 um at 1 um width) takes 0.87 of VLINE; a diode-connected sg13_hv_pmos (P10) lowers it by one VSG, and the follower P11 lifts it back, so VCAS is about 0.87 VLINE less 0.13 V. P5 sources three times the core current into VCAS. Each PMOS of this path sits in its own well, tied to its source. This puts VCAS at 1.48 V, 1.44 V and 1.57 V at tt, slow_hot and fast_cold, inside the feed bench's windows (1.135 V to 2.150 V, 1.035 V to 1.965 V and 1.335 V to 2.085 V).
 
-**HOLD.** An inverter gives holdb. While HOLD is high, P8 lifts P1's gate to VDL (the mirror and every copy off), N7 and N8 pull the start-up node and the base node down, N9 pulls VGB to ground, P12 lifts P11's gate to VDL, and P9 ties VCAS to VDD, so VCAS is VDD (at most 1.32 V) while the bias is held.
+**HOLD.** An inverter gives holdb. While HOLD is high, P8 lifts P1's gate to VDL (the mirror and every copy off), N7 and N8 pull the start-up node and the base node down, N9 pulls VGB to ground, P12 lifts P11's gate to VDL, and P9 ties VCAS to h, which a divider of rppd (RH1 85.4 um and RH2 125.6 um at 1 um width, 55 kohm) holds at 0.595 of VDL, so VCAS is at most 1.31 V while the bias is held. The hold level is a share of VDL rather than VDD because a held cell's M2 stands between the drain line, which rises to VDL, and its own source, which sits about a threshold under VCAS: tied to VDD, VCAS left 1.60 V across M2 at VDD 1.08 V with VDL 2.2 V and reached 1.320001 V at fast_cold, just over the row (commit 3363208); as 0.595 of VDL it is 1.309 V at 2.2 V and 1.071 V at 1.8 V.
 
 **The law.** The reference is PTAT alone. The sizing's law is 89% PTAT and 11% flat in temperature, both across rppd. At the three specification corners the PTAT cell lands within 1.2% of the law (below), because their resistor corners move with their temperatures, but at tt and typical rppd across temperature it does not: the DC bench put the cell 3.5% under the law at -40 C and 4.6% over it at 85 C (ngspice on the bench with `.temp` changed, tt, typical rppd, commit 4981808). Two attempts at the flat share were run and not kept:
 
@@ -41,13 +41,13 @@ A share flat in temperature needs a bandgap-like sum of the two currents before 
 
 ## Layout
 
-magic/bias.tcl reads the device sizes from netlist/bias.spice and draws every MOS and rppd with the kit's Magic generators and every npn13G2 with the kit's KLayout PCell (through `klayout -b` on a script it writes in its build folder), because the kit's DRC deck refuses what Magic's npn13G2 generator writes. The devices stand in rows, from the bottom: the npn13G2 array and the rppd resistors, the thin-oxide NMOS, the thick-oxide NMOS, the small PMOS (P10 and P11 each in a well of their own) and the mirror PMOS. A routing channel lies above each row, with a Metal3 track for each net and Metal2 stubs to the devices, and Metal4 trunks at the left edge join the channels and carry the seven port labels. Q1 sits in the centre of a 3 by 3 array with the eight Q2 around it, so the pair is common-centroid. RB is drawn as eight segments in series. A 1 um p+ ring on Metal1 round the cell is VSS. The cell is 134.25 um by 121.89 um (16379 um2).
+magic/bias.tcl reads the device sizes from netlist/bias.spice and draws every MOS and rppd with the kit's Magic generators and every npn13G2 with the kit's KLayout PCell (through `klayout -b` on a script it writes in its build folder), because the kit's DRC deck refuses what Magic's npn13G2 generator writes. The devices stand in rows, from the bottom: the npn13G2 array and the rppd resistors, the thin-oxide NMOS, the thick-oxide NMOS, the small PMOS (P10 and P11 each in a well of their own) and the mirror PMOS. A routing channel lies above each row, with a Metal3 track for each net and Metal2 stubs to the devices, and Metal4 trunks at the left edge join the channels and carry the seven port labels. Q1 sits in the centre of a 3 by 3 array with the eight Q2 around it, so the pair is common-centroid. RB, RH1 and RH2 are drawn as eight, four and six segments in series. A 1 um p+ ring on Metal1 round the cell is VSS. The cell is 135.25 um by 123.49 um (16718 um2).
 
-magic/extract_bias.tcl extracts a copy of the views, merges the MOS fingers into one device with ng, and writes each npn13G2 back with its emitter net, which Magic's extraction leaves unconnected. In `signoff run` on commit 43e9783, DRC passes, LVS matches 38 devices and the 7 ports in their order, and pex finds 475.4 fF and no resistors of wiring. Only the npn common-centroid is matched; the PMOS mirrors stand side by side, and the npn13G2 devices' own p+ rings carry no contacts and reach VSS through the substrate, which DRC and LVS accept.
+magic/extract_bias.tcl extracts a copy of the views, merges the MOS fingers into one device with ng, and writes each npn13G2 back with its emitter net, which Magic's extraction leaves unconnected. In `signoff run` on commit d41a1f3, DRC passes, LVS matches 40 devices and the 7 ports in their order, and pex finds 538.4 fF and no resistors of wiring. Only the npn common-centroid is matched; the PMOS mirrors stand side by side, and the npn13G2 devices' own p+ rings carry no contacts and reach VSS through the substrate, which DRC and LVS accept.
 
 ## Bench results
 
-The benches are in signoff's deck form and are declared in signoff/dist_amp.toml. The tables below come from `signoff sim signoff/dist_amp.toml BENCH --corner CORNER --schematic` on commit 4981808, on the schematic. On the extraction, `signoff run` on commit 43e9783 holds three rows of the cell, all met: the cell current within 3% of the law (+0.79%, +0.68% and -0.95% at tt, slow_hot and fast_cold), the bias from VDL under 1.3 mA (1.150, 1.202 and 1.026 mA) and VCAS under 1.32 V while HOLD is high (1.20, 1.08 and 1.32 V, the last equal to VDD at fast_cold). signoff notes that both benches reach their operating point only through ngspice's transient fallback. The release times and the mismatch spread are not met and have no rows; their figures stand in the bias cell's row of signoff/pending.
+The benches are in signoff's deck form and are declared in signoff/dist_amp.toml. The tables below come from `signoff sim signoff/dist_amp.toml BENCH --corner CORNER --schematic` on commit 4981808, on the schematic. On the extraction, `signoff run` on commit d41a1f3 holds three rows of the cell, all met: the cell current within 3% of the law (+0.81%, +0.71% and -0.54% at tt, slow_hot and fast_cold), the bias from VDL under 1.3 mA (1.185, 1.230 and 1.084 mA) and VCAS under 1.32 V while HOLD is high (1.191, 1.072 and 1.310 V). On the extraction the release times are 7.4 ns to 13.9 ns for VGB and 8.0 ns to 26.8 ns for VCAS over the three corners and holds. signoff notes that both benches reach their operating point only through ngspice's transient fallback. The release times and the mismatch spread are not met and have no rows; their figures stand in the bias cell's row of signoff/pending.
 
 benches/bias_dc.sp feeds four cascodes of the sizing's 99 um on a drain line with RD beside the 16.1 nH choke, and works out the law's current at the corner from the temperature and a probe rppd:
 
@@ -75,26 +75,26 @@ Each row misses the wake budget's 6 ns somewhere. Three sizings were run:
 2. N5 of 4 um by 0.45 um and fingers of 5 um, the table above.
 3. As 2 with N5 of 8 um and a VGB sink of eight core currents in place of five: 5.5 ns to 19.5 ns, no better, because the stronger start-up overshoots (ngspice on the bench outside signoff, commit 4981808 with those two devices changed).
 
-On the extraction the release takes longer: VGB 7.3 ns to 13.4 ns and VCAS 10.6 ns to 27.0 ns (`signoff run`, commit 43e9783). Since commit d29f35a the bench stands four cascodes of 99 um on the drain line with RD and the choke, and VLINE reads that line, which rises towards VDL while the cells are held off and falls as they wake. On the schematic (ngspice on the bench outside signoff, commit d29f35a) VGB then settles in 7.1 ns to 9.0 ns, 5.5 ns to 10.1 ns and 7.8 ns to 8.4 ns at tt, slow_hot and fast_cold, and VCAS in 7.8 ns to 14.2 ns, 13.7 ns to 17.9 ns and 5.4 ns to 11.3 ns. The bench also prints the greatest voltages of cell 1's devices over the holds and releases, and `make check` runs it at fast_cold with benches/bias_release_records.tcl and holds them to the voltage check: the worst is M1's VDS of 1.313 V while the cell is held off (its drain is M2's source, about VCAS less a threshold, with VCAS at VDD's 1.32 V), against the 1.32 V rating; M2's VDS reaches 1.302 V and its drain 2.27 V as the line rings at a release.
+On the extraction the release took longer: VGB 7.3 ns to 13.4 ns and VCAS 10.6 ns to 27.0 ns (`signoff run`, commit 43e9783, with the first bench). Since commit d29f35a the bench stands four cascodes of 99 um on the drain line with RD and the choke, and VLINE reads that line, which rises towards VDL while the cells are held off and falls as they wake. With that bench and the hold level of 0.595 VDL, on the schematic (ngspice on the bench outside signoff, on the netlist of commit d41a1f3), VGB settles in 7.0 ns to 9.0 ns, 5.6 ns to 10.2 ns and 7.8 ns to 8.4 ns at tt, slow_hot and fast_cold, and VCAS in 9.3 ns to 15.9 ns, 15.3 ns to 19.6 ns and 4.1 ns to 11.4 ns. The bench also prints the greatest voltages of cell 1's devices over the holds and releases, and `make check` runs it at fast_cold with benches/bias_release_records.tcl and holds them to the voltage check: M1's VDS reaches 1.304 V while the cell is held off (its drain is M2's source, about VCAS less a threshold) and M2's VDS 1.306 V as the line rings to 2.26 V at a release, both under the 1.32 V rating by 14 mV or more.
 
-VCAS stays at or under 1.32 V while HOLD is high at every corner, and the start-up restarts the reference after each hold without VDL rising. VCAS rises from VDD's level after each release, a step that is largest at slow_hot where VDD is 1.08 V, and P5's 0.3 mA is its only pull-up; this is read from the circuit, not isolated by a run.
+VCAS stays at or under 1.32 V while HOLD is high at every corner, and the start-up restarts the reference after each hold without VDL rising. VCAS rises from its hold level after each release, a step that is largest at slow_hot where VDL is 1.8 V, and P5's 0.3 mA is its only pull-up; this is read from the circuit, not isolated by a run.
 
 ## Supply crossings
 
-The two benches were run outside CI on the schematic at the crossings of issue 13, VDD 1.08 V with VDL 2.2 V and VDD 1.32 V with VDL 1.8 V, at ss and ff and at -40 C and 85 C, with typical rppd and capacitors (ngspice on the decks of commit d29f35a with the kit's sections and `.temp` set by a script; the DC bench's law takes typical rppd at the bench's temperature):
+The two benches were run outside CI on the schematic at the crossings of issue 13, VDD 1.08 V with VDL 2.2 V and VDD 1.32 V with VDL 1.8 V, at ss and ff and at -40 C and 85 C, with typical rppd and capacitors (ngspice on the decks of commit d29f35a and the netlist of commit d41a1f3, with the kit's sections and `.temp` set by a script; the DC bench's law takes typical rppd at the bench's temperature):
 
-| Process, temperature | VDD, VDL | Cell against the law | Bias from VDL | VCAS | Greatest M2 VDS | VGB settles | VCAS settles |
-|---|---|---|---|---|---|---|---|
-| ss, -40 C | 1.08 V, 2.2 V | -3.05% | 0.914 mA | 1.596 V | 1.603 V | 7.4 ns to 9.5 ns | 9.6 ns to 20.3 ns |
-| ss, -40 C | 1.32 V, 1.8 V | -7.00% | 0.871 mA | 1.368 V | 1.092 V | 7.3 ns to 9.0 ns | 15.8 ns to 17.2 ns |
-| ss, 85 C | 1.08 V, 2.2 V | +4.85% | 1.383 mA | 1.644 V | 1.517 V | 7.0 ns to 9.8 ns | 14.4 ns to 19.5 ns |
-| ss, 85 C | 1.32 V, 1.8 V | +0.05% | 1.313 mA | 1.453 V | 0.970 V | 6.7 ns to 8.7 ns | 13.0 ns to 16.9 ns |
-| ff, -40 C | 1.08 V, 2.2 V | -0.46% | 0.937 mA | 1.571 V | 1.494 V | 7.6 ns to 9.1 ns | 4.2 ns to 18.8 ns |
-| ff, -40 C | 1.32 V, 1.8 V | -3.96% | 0.895 mA | 1.302 V | 1.073 V | 7.9 ns to 8.9 ns | 15.0 ns to 15.4 ns |
-| ff, 85 C | 1.08 V, 2.2 V | +7.90% | 1.412 mA | 1.584 V | 1.429 V | 7.5 ns to 9.2 ns | 10.8 ns to 17.0 ns |
-| ff, 85 C | 1.32 V, 1.8 V | +4.23% | 1.360 mA | 1.368 V | 0.955 V | 5.6 ns to 8.5 ns | 15.0 ns to 16.6 ns |
+| Process, temperature | VDD, VDL | Cell against the law | Bias from VDL | VCAS | VCAS in hold | Greatest M2 VDS | VGB settles | VCAS settles |
+|---|---|---|---|---|---|---|---|---|
+| ss, -40 C | 1.08 V, 2.2 V | -3.05% | 0.954 mA | 1.596 V | 1.309 V | 1.388 V | 7.3 ns to 8.9 ns | 6.5 ns to 13.4 ns |
+| ss, -40 C | 1.32 V, 1.8 V | -7.00% | 0.904 mA | 1.368 V | 1.071 V | 1.219 V | 7.3 ns to 9.6 ns | 13.2 ns to 17.4 ns |
+| ss, 85 C | 1.08 V, 2.2 V | +4.85% | 1.422 mA | 1.644 V | 1.309 V | 1.322 V | 6.9 ns to 9.0 ns | 10.9 ns to 16.8 ns |
+| ss, 85 C | 1.32 V, 1.8 V | +0.05% | 1.345 mA | 1.453 V | 1.071 V | 1.156 V | 6.7 ns to 9.5 ns | 13.5 ns to 17.5 ns |
+| ff, -40 C | 1.08 V, 2.2 V | -0.46% | 0.977 mA | 1.571 V | 1.309 V | 1.303 V | 7.6 ns to 8.8 ns | 4.3 ns to 13.9 ns |
+| ff, -40 C | 1.32 V, 1.8 V | -3.96% | 0.928 mA | 1.302 V | 1.071 V | 1.130 V | 8.0 ns to 9.3 ns | 4.8 ns to 15.3 ns |
+| ff, 85 C | 1.08 V, 2.2 V | +7.90% | 1.451 mA | 1.584 V | 1.309 V | 1.222 V | 7.5 ns to 8.7 ns | 7.5 ns to 14.1 ns |
+| ff, 85 C | 1.32 V, 1.8 V | +4.22% | 1.392 mA | 1.368 V | 1.071 V | 1.049 V | 5.5 ns to 9.1 ns | 9.4 ns to 17.0 ns |
 
-At the crossings the cell current strays up to 7.9% from the law, because the PTAT reference does not carry the law's flat share and because the replica's drain does not follow VLINE; the bias from VDL passes the 1.3 mA of the budget at 85 C; and with VDD at 1.08 V and VDL at 2.2 V, M2 of a held cell sees up to 1.60 V from drain to source, over its 1.32 V rating, since VCAS is tied to VDD while the line rises to VDL (design review R8). VCAS itself stays at or under VDD while HOLD is high at every crossing.
+At the crossings the cell current strays up to 7.9% from the law, because the PTAT reference does not carry the law's flat share and because the replica's drain does not follow VLINE, and the bias from VDL passes the 1.3 mA of the budget at 85 C. VCAS stays under 1.32 V while HOLD is high at every crossing, but with VDL at 2.2 V and ss transistors M2 of a held cell still sees 1.388 V at -40 C and 1.322 V at 85 C across drain and source, over its 1.32 V rating (design review R8): a VCAS of 1.32 V or less cannot lift a cold ss M2's source far enough while the line is at VDL. With VCAS tied to VDD, as first drawn, the first of these was 1.60 V.
 
 ## Tests
 
@@ -107,6 +107,6 @@ tests/biascell.test holds the sizes to hand calculations (the 1/9 replica, R1 of
 - The flat share of the law; the cell is PTAT alone.
 - Release within 6 ns; the figures above miss it by up to four and a half times (27.0 ns on the extraction).
 - The mismatch spread within 3%.
-- A hold level for VCAS that keeps M2 within its rating at VDD 1.08 V with VDL 2.2 V; the crossings above show 1.60 V.
+- M2 of a held cell within its rating at ss with VDL 2.2 V (1.388 V at -40 C and 1.322 V at 85 C above); the enable driver's sequencing must keep the line from VDL while the cells are off, or the rows must be read against the rating.
 - The replica's drain is not held at VLINE.
-- The bias from VDD (about 0.5 mA, 0.6 mW) is not in the sizing's power budget, which counts 1.3 mA from VDL only.
+- The bias from VDD (about 0.5 mA, 0.6 mW) is not in the sizing's power budget, which counts 1.3 mA from VDL only; the hold divider adds about 40 uA from VDL.
