@@ -165,7 +165,7 @@ The first reviews and the sizing step led to a new drain feed, bias law and coup
      - high
      - VCAS follows the drain line's DC level and is held at or under 1.32 V until VGB has settled.
      - The feed bench's VCAS window at every corner, and the voltage check on the wake bench's transient maxima.
-     - On the feed bench with the 16.1 nH choke the window (both devices 0.1 V into saturation, every voltage within 1.32 V) is 1.135 V to 2.150 V at tt, 1.035 V to 1.965 V at slow_hot and 1.335 V to 2.085 V at fast_cold, so one VCAS from 1.335 V to 1.965 V serves all three, and at fast_cold the lower edge comes from M2's Vds of 1.32 V (`make feed`, commit 5a92735). The wake bench is not built yet.
+     - On the feed bench with the 16.1 nH choke the window (both devices 0.1 V into saturation, every voltage within 1.32 V) is 1.135 V to 2.150 V at tt, 1.035 V to 1.965 V at slow_hot and 1.335 V to 2.085 V at fast_cold, so one VCAS from 1.335 V to 1.965 V serves all three, and at fast_cold the lower edge comes from M2's Vds of 1.32 V (`make feed`, commit 5a92735). The bias cell's VCAS source follows VLINE as 0.87 of it less about 0.13 V, which put VCAS at 1.48 V, 1.44 V and 1.57 V at tt, slow_hot and fast_cold, inside those windows, and holds VCAS at 0.595 of VDL, at most 1.31 V, while HOLD is high (`signoff sim` of bias_dc, commit 4981808, and `signoff run`, commit d41a1f3). The wake bench is not built yet.
    * - A4
      - A diode-connected replica sits well above the VDS that M1 sees at slow_hot, so a cell mirrored from it draws about 0.5 mA less than the reference and loses about 0.5 dB against a budget that assumed an exact current.
      - high
