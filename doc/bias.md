@@ -24,7 +24,7 @@ The schematic places every device on a grid and joins each pin to its net by a l
 
 **Start-up.** A weak PMOS (P6) lifts node s while the core is off, and N5 (4 um by 0.45 um) then draws current from P1's gate, which turns the mirror on. Once the core runs, N4, a copy of the core current, pulls s low. An earlier draft that sensed the base node held a second stable point with the start-up half on at ss and 85 C; sensing the core current does not. The start-up acts on every fall of HOLD and does not depend on VDL rising.
 
-**Replica mirror.** P3 (45 fingers) copies the core current into a replica of the gain cell's cascode, M1 and M2 with two of the cell's eighteen 5.5 um fingers each and Lm left out, whose M2 takes VCAS. The replica's drain drives the follower N11 (sg13_lv_nmos, 40 um, from VDD), which sets VGB, so the loop holds the replica at the reference current with M1 at the same VDS as in the cells. N2 sinks five times the core current from VGB. Two diode-connected devices from the replica drain to VGB hold N11's gate within its 1.32 V rating while the replica is still off after a release. The replica's drain sits at VGB plus N11's VGS (about 1.2 V to 1.35 V at the three corners in op runs of the cell before the trim below), not at VLINE as the plan asks; the DC bench shows the cell current within 1.2% of the law at the three corners regardless, but the drain difference is one cause of the spread at the crossings (below).
+**Replica mirror.** P3 (45 fingers) copies the core current into a replica of the gain cell's cascode, M1 and M2 with two of the cell's eighteen 5.5 um fingers each and Lm left out, whose M2 takes VCAS. The replica's drain drives the follower N11 (sg13_lv_nmos, 40 um, from VDD), which sets VGB, so the loop holds the replica at the reference current with M1 at the same VDS as in the cells. N2 sinks five times the core current from VGB. Two diode-connected devices from the replica drain to VGB hold N11's gate within its 1.32 V rating while the replica is still off after a release. The replica's drain sits at VGB plus N11's VGS (about 1.2 V to 1.35 V at the three corners in op runs of the cell before the trim below), not at VLINE as the plan asks; the DC bench shows the cell current within 1.2% of the law at the three corners regardless. The drain difference alone makes a cell on the line draw 0.87%, 0.38% and 1.26% more at tt, slow_hot and fast_cold than the same cell with its drain at the replica's level (a fifth cascode added to the DC bench for the purpose, ngspice outside signoff on the netlist of commit d41a1f3).
 
 The ratio of P3 to P1 carries a trim of 0.93 on the hand calculation's ratio. With the hand ratio the DC bench put the cell 9.0% over the sizing's current at tt (a core current about 8% over VT ln 8 / R1, with ΔVBE 58.4 mV against 53.8 mV), and with the trim P3 has 45 fingers and the three corners lie within 1.2%.
 
@@ -94,7 +94,7 @@ The two benches were run outside CI on the schematic at the crossings of issue 1
 | ff, 85 C | 1.08 V, 2.2 V | +7.90% | 1.451 mA | 1.584 V | 1.309 V | 1.222 V | 7.5 ns to 8.7 ns | 7.5 ns to 14.1 ns |
 | ff, 85 C | 1.32 V, 1.8 V | +4.22% | 1.392 mA | 1.368 V | 1.071 V | 1.049 V | 5.5 ns to 9.1 ns | 9.4 ns to 17.0 ns |
 
-At the crossings the cell current strays up to 7.9% from the law, because the PTAT reference does not carry the law's flat share and because the replica's drain does not follow VLINE, and the bias from VDL passes the 1.3 mA of the budget at 85 C. VCAS stays under 1.32 V while HOLD is high at every crossing, but with VDL at 2.2 V and ss transistors M2 of a held cell still sees 1.388 V at -40 C and 1.322 V at 85 C across drain and source, over its 1.32 V rating (design review R8): a VCAS of 1.32 V or less cannot lift a cold ss M2's source far enough while the line is at VDL. With VCAS tied to VDD, as first drawn, the first of these was 1.60 V.
+At the crossings the cell current strays up to 7.9% from the law, mostly because the PTAT reference does not carry the law's flat share (-3.5% and +4.6% at tt across temperature alone) and in part because the replica's drain does not follow VLINE (about 1% at the corners), and the bias from VDL passes the 1.3 mA of the budget at 85 C. VCAS stays under 1.32 V while HOLD is high at every crossing, but with VDL at 2.2 V and ss transistors M2 of a held cell still sees 1.388 V at -40 C and 1.322 V at 85 C across drain and source, over its 1.32 V rating (design review R8): a VCAS of 1.32 V or less cannot lift a cold ss M2's source far enough while the line is at VDL. With VCAS tied to VDD, as first drawn, the first of these was 1.60 V.
 
 ## Tests
 
