@@ -37,7 +37,7 @@ The ratio of P3 to P1 carries a trim of 0.93 on the hand calculation's ratio. Wi
 1. An R2 from the base node to ground steepened the slope instead (the core's output rose 1.232 times from 27 C to 85 C with R2 of 100 um by 0.5 um, against 1.200 times with 4000 um by 0.5 um, an R2 that takes almost nothing; op runs of the core alone at tt and typical rppd).
 2. A branch that holds a third npn13G2's VBE across an R2 of 1 um by 30 um with a follower and adds that current beside the PTAT copy brought tt and typical rppd within 1.2% from -40 C to 85 C after a trim, but spread the specification corners to -6.1% at slow_hot and +8.2% at fast_cold, because VBE / R2 falls by about 2 mV/K where the law's share is flat.
 
-A share flat in temperature needs a bandgap-like sum of the two currents before the mirror; that is the next attempt.
+Why the PTAT cell lands near the law at the specification corners became clearer from the mirror itself: with sense sources added in a copy of the netlist (ngspice on the DC bench outside signoff, netlist of commit d41a1f3), P3 carries 4.465, 4.342 and 4.534 times P1's current at tt, slow_hot and fast_cold against the 4.5 of their widths, because P3's VSD (0.70 V, 0.41 V and 0.99 V) differs from P1's (0.86 V, 0.90 V and 0.82 V). That drain-voltage error of the mirror runs the other way from the law's flat share at slow_hot and fast_cold, which is why attempt 2, once it corrected the temperature slope, spread those corners. A share flat in temperature needs a bandgap-like sum of the two currents before the mirror, and the mirror needs P3 at P1's VSD (or a longer channel); those are the next attempts.
 
 ## Layout
 
