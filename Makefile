@@ -52,7 +52,7 @@ check: build/size/dist_amp.tcl build/op/gain_cell_tt.txt build/op/bias_release_f
 
 # Greatest voltages of a cascode through the bias cell's holds and releases
 # at fast_cold, where VDL and VDD are highest
-build/op/bias_release_fast_cold.txt: benches/bias_release.sp benches/bias_release_records.tcl netlist/bias.spice models/inductor2.spice
+build/op/bias_release_fast_cold.txt: benches/bias_release.sp benches/bias_release_records.tcl lib/ladder/biascell.tcl netlist/bias.spice models/inductor2.spice
 	mkdir -p build/op
 	PDK_ROOT=$(PDK_ROOT) tclsh benches/bias_release_records.tcl fast_cold $@
 
@@ -100,7 +100,7 @@ build/gds/gain_cell_lm.gds: magic/inductor2.py Makefile
 	mkdir -p build/gds
 	$(PYTHON_EXE) magic/inductor2.py $(LM_ARGS) --gds $@ --record build/gds/gain_cell_lm.tcl
 
-build/gds/gain_cell_magic.gds: magic/gain_cell.tcl build/gds/gain_cell_lm.gds
+build/gds/gain_cell_magic.gds: magic/gain_cell.tcl magic/common.tcl build/gds/gain_cell_lm.gds
 	mkdir -p build/mag
 	cd build/mag && magic -dnull -noconsole -rcfile $(MAGICRC) ../../magic/gain_cell.tcl > gain_cell.log 2>&1 \
 	    || { tail -20 gain_cell.log; exit 1; }
@@ -112,7 +112,7 @@ build/gds/gain_cell.gds: build/gds/gain_cell_magic.gds magic/finish_gds.py
 pex: build/pex/gain_cell.spice build/pex/bias.spice
 
 # Extract a copy of the layout views, with the spiral put back as a device
-build/pex/gain_cell.spice: magic/extract_gain_cell.tcl build/gds/gain_cell_magic.gds
+build/pex/gain_cell.spice: magic/extract_gain_cell.tcl magic/common.tcl build/gds/gain_cell_magic.gds
 	rm -rf build/pex
 	mkdir -p build/pex
 	cp build/mag/*.mag build/pex/
@@ -122,7 +122,7 @@ build/pex/gain_cell.spice: magic/extract_gain_cell.tcl build/gds/gain_cell_magic
 
 # Draw the bias cell in its own folder, since each cell's script removes
 # the generated views it finds
-build/gds/bias_magic.gds: magic/bias.tcl netlist/bias.spice
+build/gds/bias_magic.gds: magic/bias.tcl magic/common.tcl netlist/bias.spice
 	mkdir -p build/mag/bias build/gds
 	cd build/mag/bias && PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) ../../../magic/bias.tcl > bias.log 2>&1 \
 	    || { tail -20 bias.log; exit 1; }
@@ -135,7 +135,7 @@ build/gds/bias.gds: build/gds/bias_magic.gds magic/finish_gds.py
 
 # Extract a copy of the bias cell's views
 # The gain cell's extraction empties build/pex first, so it runs before.
-build/pex/bias.spice: magic/extract_bias.tcl build/gds/bias_magic.gds netlist/bias.spice | build/pex/gain_cell.spice
+build/pex/bias.spice: magic/extract_bias.tcl magic/common.tcl build/gds/bias_magic.gds netlist/bias.spice | build/pex/gain_cell.spice
 	rm -rf build/pex/bias
 	mkdir -p build/pex/bias
 	cp build/mag/bias/*.mag build/pex/bias/

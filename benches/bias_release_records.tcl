@@ -8,40 +8,18 @@
 # different instants, which only makes it stricter.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require ladder::biascell
 lassign $argv corner out
-set settings {
-    tt        {mos mos_tt res res_typ cap cap_typ temp 27 vdrain 2.0 vdd 1.2}
-    slow_hot  {mos mos_ss res res_wcs cap cap_wcs temp 85 vdrain 1.8 vdd 1.08}
-    fast_cold {mos mos_ff res res_bcs cap cap_bcs temp -40 vdrain 2.2 vdd 1.32}
-}
-if {$out eq "" || ![dict exists $settings $corner]} {
+if {$out eq "" || ![dict exists $::ladder::size::corners $corner]} {
     puts stderr "usage: tclsh benches/bias_release_records.tcl tt|slow_hot|fast_cold OUT"
     exit 2
 }
-dict with settings $corner {}
-
-# Write the deck beside the kit's .spiceinit, the model and the cell
 set folder [file join $root build op bias_release_$corner]
-file delete -force $folder
-file mkdir $folder
-set file [open [file join $root benches bias_release.sp]]
-set bench [split [read $file] "\n"]
-close $file
-set file [open [file join $folder deck.sp] w]
-puts $file [join [list "Bias cell release bench at $corner" ".lib cornerMOShv.lib $mos" ".lib cornerMOSlv.lib $mos" \
-    ".lib cornerHBT.lib hbt_typ" ".lib cornerRES.lib $res" ".lib cornerCAP.lib $cap" \
-    ".include inductor2.spice" ".include bias.spice" ".param vdrain=$vdrain vdd=$vdd" ".temp $temp" \
-    {*}[lrange $bench 1 end]] "\n"]
-close $file
-file copy [file join $root models inductor2.spice] [file join $root netlist bias.spice] $folder
-file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
-if {[catch {exec sh -c "cd '$folder' && PDK=ihp-sg13g2 ngspice -b deck.sp > run.log 2>&1"}]} {
-    puts stderr "bias_release: ngspice failed, see [file join $folder run.log]"
+if {[catch {::ladder::biascell::run_bench $root bias_release.sp $corner $folder} log]} {
+    puts stderr "bias_release: $log"
     exit 1
 }
-set file [open [file join $folder run.log]]
-set log [read $file]
-close $file
 
 # Read each greatest voltage, which must be there and be a number
 set values [dict create]

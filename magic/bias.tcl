@@ -17,6 +17,8 @@ foreach stale [glob -nocomplain bias.mag sg13_*.mag npn13G2* rppd_*.mag] {
     file delete $stale
 }
 drc off
+set who bias
+source [file join [file dirname [info script]] common.tcl]
 puts "bias: building in [pwd]"
 set kit [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2]
 load bias
@@ -537,28 +539,22 @@ foreach pin $pins {
 set rows_right $x
 
 # Draw the MOS rows with a channel below each
-set channel_low(1) [snap [expr {$row_top + 0.5}]]
-set channel_high(1) [snap [expr {$channel_low(1) + [channel_height 1]}]]
-set base [snap [expr {$channel_high(1) + 2.6}]]
-lassign [draw_mos_row $lv_row $rows_left $base 1 2 lv_nmos] row_top x
-set rows_right [expr {max($rows_right, $x)}]
-set channel_low(2) [snap [expr {$row_top + 0.5}]]
-set channel_high(2) [snap [expr {$channel_low(2) + [channel_height 2]}]]
-set base [snap [expr {$channel_high(2) + 3.0}]]
-lassign [draw_mos_row $hv_nmos_row $rows_left $base 2 3 hv_nmos] row_top x
-set rows_right [expr {max($rows_right, $x)}]
-set channel_low(3) [snap [expr {$row_top + 0.5}]]
-set channel_high(3) [snap [expr {$channel_low(3) + [channel_height 3]}]]
-set base [snap [expr {$channel_high(3) + 3.4}]]
-lassign [draw_mos_row $small_pmos_row $rows_left $base 3 4 pmos] row_top x
-set rows_right [expr {max($rows_right, $x)}]
-set channel_low(4) [snap [expr {$row_top + 1.2}]]
-set channel_high(4) [snap [expr {$channel_low(4) + [channel_height 4]}]]
-set base [snap [expr {$channel_high(4) + 3.4}]]
-lassign [draw_mos_row $mirror_row $rows_left $base 4 5 pmos] row_top x
-set rows_right [expr {max($rows_right, $x)}]
-set channel_low(5) [snap [expr {$row_top + 1.2}]]
-set channel_high(5) [snap [expr {$channel_low(5) + [channel_height 5]}]]
+# Each row is given with the gap between it and the channel above it, and
+# each channel with the room between it and the row above it.
+set gap 0.5
+set channel 1
+foreach {row kind room next_gap} [list $lv_row lv_nmos 2.6 0.5 $hv_nmos_row hv_nmos 3.0 0.5 \
+        $small_pmos_row pmos 3.4 1.2 $mirror_row pmos 3.4 1.2] {
+    set channel_low($channel) [snap [expr {$row_top + $gap}]]
+    set channel_high($channel) [snap [expr {$channel_low($channel) + [channel_height $channel]}]]
+    set base [snap [expr {$channel_high($channel) + $room}]]
+    lassign [draw_mos_row $row $rows_left $base $channel [expr {$channel + 1}] $kind] row_top x
+    set rows_right [expr {max($rows_right, $x)}]
+    set gap $next_gap
+    incr channel
+}
+set channel_low($channel) [snap [expr {$row_top + $gap}]]
+set channel_high($channel) [snap [expr {$channel_low($channel) + [channel_height $channel]}]]
 
 # Check that every device of the netlist is drawn
 foreach name [dict keys $devices] {
@@ -730,15 +726,5 @@ dict for {key ends} $track_ends {
 }
 
 # Save the views
-select top cell
-puts "bias: bounding box [box values] um"
-set views {}
-foreach cell [cellname list allcells] {
-    if {$cell ne "(UNNAMED)"} {
-        lappend views $cell
-    }
-}
-writeall force {*}$views
-gds write ../../gds/bias_magic.gds
-puts "bias: wrote ../../gds/bias_magic.gds"
+save_views ../../gds/bias_magic.gds
 quit -noprompt

@@ -3,11 +3,12 @@
 # Magic extracts each npn13G2 with an emitter node of its own that no wire
 # reaches, so each npn13G2 is written back with the emitter net and the
 # name of its device in netlist/bias.spice; the layout names each npn13G2
-# use after its device. The fingers of each MOS are merged as in
-# extract_gain_cell.tcl.
+# use after its device.
 drc off
 units microns
-puts "extract_bias: working in [pwd]"
+set who extract_bias
+source [file join [file dirname [info script]] common.tcl]
+puts "$who: working in [pwd]"
 
 # Read the devices of subcircuit bias from the netlist
 set file [open ../../../netlist/bias.spice]
@@ -20,33 +21,9 @@ foreach line [split $schematic "\n"] {
     }
 }
 
-# Extract with wiring capacitance
+# Extract with wiring capacitance and read the netlist back
 load bias
-select top cell
-extract path .
-extract do capacitance
-extract do coupling
-extract no resistance
-extract all
-ext2spice format ngspice
-ext2spice cthresh 0
-ext2spice subcircuit top on
-ext2spice -o bias_magic.spice
-
-# Read the netlist back
-set file [open bias_magic.spice]
-set lines [split [read $file] "\n"]
-close $file
-
-# Read a SPICE number with its scale letter
-proc spice_number {text} {
-    array set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
-    if {![regexp {^([-+0-9.eE]+)([fpnum]?)$} $text -> value letter] || ![string is double -strict $value]} {
-        puts stderr "extract_bias: cannot read the number $text"
-        exit 1
-    }
-    return [expr {$letter eq "" ? $value : $value * $scale($letter)}]
-}
+set lines [extract_lines bias_magic.spice]
 
 # Write each npn13G2 back with its emitter net
 # Magic names the unreached emitter node after the use, as q2_1/a_..., and
@@ -73,64 +50,11 @@ if {[dict size $npn] > 0} {
 }
 set lines $kept
 
-# Merge the fingers of each transistor into one device with ng
-# Magic writes one device per finger, which the kit's model simulates with
-# more gate capacitance than the same fingers given as one device with ng,
-# as the schematic has them. Magic's diffusion areas are left out, because
-# it puts a node's whole area on one finger, and the model then works them
-# out from ng as in the schematic.
-set groups [dict create]
-set kept {}
-foreach line $lines {
-    if {![regexp {^X\S+ (\S+) (\S+) (\S+) (\S+) (sg13_\w+) (.*)$} $line -> drain gate source body model sizes]} {
-        lappend kept $line
-        continue
-    }
-    foreach name {w l} {
-        if {![regexp "\\m$name=(\\S+)" $sizes -> size($name)]} {
-            puts stderr "extract_bias: no $name in: $line"
-            exit 1
-        }
-    }
-    set width [spice_number $size(w)]
-    set key [list $model $gate $body $size(l) {*}[lsort [list $drain $source]]]
-    if {![dict exists $groups $key]} {
-        dict set groups $key [dict create drain $drain source $source finger $width width 0.0 fingers 0]
-    }
-    if {abs([dict get $groups $key finger] - $width) > 1e-12} {
-        puts stderr "extract_bias: fingers of unequal width on gate $gate"
-        exit 1
-    }
-    dict set groups $key width [expr {[dict get $groups $key width] + $width}]
-    dict set groups $key fingers [expr {[dict get $groups $key fingers] + 1}]
-}
-set lines $kept
-
-# Take the body net as the source where it is one
-set index 0
-set merged {}
-dict for {key group} $groups {
-    lassign $key model gate body length
-    set drain [dict get $group drain]
-    set source [dict get $group source]
-    if {$drain eq $body} {
-        lassign [list $source $drain] drain source
-    }
-    incr index
-    lappend merged [format "XM%d %s %s %s %s %s w=%gu l=%s ng=%d" $index $drain $gate $source $body $model \
-        [expr {[dict get $group width] * 1e6}] $length [dict get $group fingers]]
-}
+# Merge the fingers of each transistor into one device with ng, as for the
+# gain cell
+lassign [merge_fingers $lines] lines merged
 
 # Write the netlist
-set out [open ../bias.spice w]
-puts $out "* bias, extracted by magic/extract_bias.tcl (make pex)"
-foreach line [lrange $lines 1 end] {
-    if {$line eq ".ends"} {
-        puts $out [join $merged "\n"]
-        puts $out [join $bipolars "\n"]
-    }
-    puts $out $line
-}
-close $out
+write_extraction ../bias.spice "* bias, extracted by magic/extract_bias.tcl (make pex)" $lines [concat $merged $bipolars]
 puts "extract_bias: wrote ../bias.spice with [llength $merged] MOS and [llength $bipolars] npn13G2"
 quit -noprompt

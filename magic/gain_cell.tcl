@@ -7,6 +7,8 @@ foreach stale [glob -nocomplain gain_cell.mag gain_cell_lm.mag sg13_lv_nmos_*.ma
     file delete $stale
 }
 drc off
+set who gain_cell
+source [file join [file dirname [info script]] common.tcl]
 puts "gain_cell: building in [pwd]"
 
 # Read the spiral record
@@ -216,15 +218,5 @@ port_label VCAS 3 metal2 $r1_x [expr {$port_y + 0.5}]
 port_label VSS 4 metal1 $m1_x [expr {$ring_bottom + 1.0}]
 
 # Save the views
-select top cell
-puts "gain_cell: bounding box [box values] um"
-set views {}
-foreach cell [cellname list allcells] {
-    if {$cell ne "(UNNAMED)"} {
-        lappend views $cell
-    }
-}
-writeall force {*}$views
-gds write ../gds/gain_cell_magic.gds
-puts "gain_cell: wrote ../gds/gain_cell_magic.gds"
+save_views ../gds/gain_cell_magic.gds
 quit -noprompt

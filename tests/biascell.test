@@ -45,6 +45,10 @@ test records-usage {the release records refuse a corner that the benches do not 
         [lindex [dict get $options -errorcode] end]
 } -result {1 2}
 
+test bench-unknown-corner {a bench run at a corner the limits do not name fails} -body {
+    ::ladder::biascell::run_bench $root bias_dc.sp nokit [file join [temporaryDirectory] nokit]
+} -returnCodes error -result {biascell: no corner nokit, only tt, slow_hot, fast_cold}
+
 # The committed netlist is the tool's circuit
 
 # Device lines of a netlist, each reduced to name, nets and model
@@ -84,21 +88,7 @@ test schematic-ports {the schematic has the seven ports and a label on every pin
 
 proc bias_dc {} {
     global root
-    set folder [file join [temporaryDirectory] bias_dc]
-    file delete -force $folder
-    file mkdir $folder
-    set file [open [file join $root benches bias_dc.sp]]
-    set bench [read $file]
-    close $file
-    set file [open [file join $folder deck.sp] w]
-    puts $file [join [list "bias dc at tt" ".lib cornerMOShv.lib mos_tt" ".lib cornerMOSlv.lib mos_tt" \
-        ".lib cornerHBT.lib hbt_typ" ".lib cornerRES.lib res_typ" ".lib cornerCAP.lib cap_typ" \
-        ".include inductor2.spice" ".include bias.spice" ".param vdrain=2.0 vdd=1.2" \
-        [join [lrange [split $bench "\n"] 1 end] "\n"]] "\n"]
-    close $file
-    file copy [file join $root models inductor2.spice] [file join $root netlist bias.spice] $folder
-    file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
-    set log [exec sh -c "cd '$folder' && PDK=ihp-sg13g2 ngspice -b deck.sp 2>&1"]
+    set log [::ladder::biascell::run_bench $root bias_dc.sp tt [file join [temporaryDirectory] bias_dc]]
     set figures [dict create]
     foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $log] {
         dict set figures $name $value

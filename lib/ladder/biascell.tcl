@@ -46,6 +46,7 @@ namespace eval ::ladder::biascell {
 
     # Boltzmann constant over the electron charge in V/K
     variable k_over_q 8.617333e-5
+
 }
 
 # Length in um of an rppd of width um that makes ohms at 27 C and typical sheet
@@ -300,6 +301,47 @@ proc ::ladder::biascell::main {arguments} {
         [dict get $design ratio] [dict get $design reference_ma] [dict get $design cell_current_ma] \
         [dict get $design r1_ohm] [dict get $design mirror_fingers]]
     puts "schematic: wrote $given(out)"
+}
+
+# Run one of the cell's signoff decks in ngspice at one of the sizing's
+# corners, with its sections, temperature and supplies, in a folder of its
+# own beside the kit's .spiceinit, the inductor model and the cell's
+# netlist, and return ngspice's log
+# signoff puts the models, temperature, parameters and cells in front of a
+# deck; this does the same with the committed netlist of the schematic.
+proc ::ladder::biascell::run_bench {root bench corner folder} {
+    if {![dict exists $::ladder::size::corners $corner]} {
+        error "biascell: no corner $corner, only [join [dict keys $::ladder::size::corners] {, }]"
+    }
+    package require ladder::spec
+    set spec [::ladder::spec::read_spec [file join $root spec dist_amp.spec]]
+    set setting [dict get $::ladder::size::corners $corner]
+    set mos [dict get $setting section]
+    set res res_[dict get $setting rppd]
+    set cap cap_[dict get $setting rppd]
+    set temp [dict get $setting temperature]
+    set vdrain [format %.4g [expr {[dict get $spec vdrain_v] * [dict get $setting supply]}]]
+    set vdd [format %.4g [expr {[dict get $spec vdd_v] * [dict get $setting supply]}]]
+    file delete -force $folder
+    file mkdir $folder
+    set file [open [file join $root benches $bench]]
+    set lines [split [read $file] "\n"]
+    close $file
+    set file [open [file join $folder deck.sp] w]
+    puts $file [join [list "[lindex $lines 0] at $corner" ".lib cornerMOShv.lib $mos" ".lib cornerMOSlv.lib $mos" \
+        ".lib cornerHBT.lib hbt_typ" ".lib cornerRES.lib $res" ".lib cornerCAP.lib $cap" \
+        ".include inductor2.spice" ".include bias.spice" ".param vdrain=$vdrain vdd=$vdd" ".temp $temp" \
+        {*}[lrange $lines 1 end]] "\n"]
+    close $file
+    file copy [file join $root models inductor2.spice] [file join $root netlist bias.spice] $folder
+    file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    if {[catch {exec sh -c "cd '$folder' && PDK=ihp-sg13g2 ngspice -b deck.sp > run.log 2>&1"}]} {
+        error "biascell: ngspice failed on $bench at $corner, see [file join $folder run.log]"
+    }
+    set file [open [file join $folder run.log]]
+    set log [read $file]
+    close $file
+    return $log
 }
 
 package provide ladder::biascell 0.1
