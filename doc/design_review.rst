@@ -171,4 +171,4 @@ The first reviews and the sizing step led to a new drain feed, bias law and coup
      - high
      - The mirror uses a whole cascode replica with its drain held at the drain line's DC level, and the gain benches run from the real mirror.
      - The bias cell's DC bench against the sized cell current at every corner, then S21 at slow_hot.
-     - The bias cell mirrors through a replica of two of the cell's fingers of M1 and M2 whose M2 takes the cells' VCAS, and its DC bench puts one cell of four on the drain line within +1.19%, +0.48% and -0.79% of the law at tt, slow_hot and fast_cold (`signoff sim` of bias_dc, commit 4981808). The replica's drain sits near 1.2 V to 1.35 V rather than at the drain line's level, and ten mismatch samples at tt spread the cell current from -2.6% to +13.5%. S21 from the real mirror is not run yet.
+     - The bias cell mirrors through a replica of two of the cell's fingers of M1 and M2 whose M2 takes the cells' VCAS, and its DC bench puts one cell of four on the drain line within +1.19%, +0.48% and -0.79% of the law at tt, slow_hot and fast_cold (`signoff sim` of bias_dc, commit 4981808). The replica's drain sits near 1.2 V to 1.35 V rather than at the drain line's level, and ten mismatch samples at tt spread the cell current from -3.5% to +14.3% (commit 1ec365e), mostly from the npn13G2 pair. S21 from the real mirror is not run yet.

@@ -59,7 +59,19 @@ benches/bias_dc.sp feeds four cascodes of the sizing's 99 um on a drain line wit
 
 The headroom of the replica and the cell at slow_hot: P3 0.41 V, replica M1 0.67 V and M2 0.67 V, cell M1 0.68 V and M2 0.87 V of VDS. At fast_cold the replica's M2 has 0.32 V.
 
-Ten mismatch samples at tt (`--samples 10`) put the cell error from -2.6% to +13.5% (sigma 5.18%), with ΔVBE from 57.5 mV to 63.3 mV (sigma 1.94 mV). So with mismatch the cell current misses the 3% of issue 13 by far. By hand, a sigma of 1.94 mV in ΔVBE alone moves the core current by 3.6%, and the replica of two 5.5 um by 0.13 um fingers against the cell's eighteen adds about 2% more; holding every one of ten samples within 3% needs a sigma near 1.5%, so larger emitters for Q1 and Q2 and a larger replica (which costs current from VDL) are the next attempts.
+Ten mismatch samples at tt (`signoff sim signoff/dist_amp.toml bias_dc --corner tt --schematic --samples 10` on commit 1ec365e) put the cell error from -3.5% to +14.3% (sigma 6.0%), with ΔVBE from 57.5 mV to 63.3 mV (sigma 1.94 mV); the same command on commit 4981808 gave -2.6% to +13.5% (sigma 5.2%). So with mismatch the cell current misses the 3% of issue 13 by far; holding every one of ten samples within 3% needs a sigma near 1.5%.
+
+Where the spread comes from was found by switching the kit's mismatch off device by device (its `mm_ok=0` instance parameter) in a copy of the netlist of commit 1ec365e, with the same command and seeds:
+
+| Mismatch left on | Cell error over ten samples | Sigma | ΔVBE sigma |
+|---|---|---|---|
+| every device | -3.5% to +14.3% | 6.0% | 1.94 mV |
+| all but the npn13G2 | -1.9% to +8.9% | 2.8% | 0.38 mV |
+| all but the npn13G2 and the replica | -1.0% to +8.3% | 2.9% | 0.38 mV |
+| all but the npn13G2, the replica and P1 to P5 | -0.7% to +4.5% | 1.4% | 0.01 mV |
+| all but the replica and P1 to P5 | -4.2% to +10.4% | 5.1% | 2.9 mV |
+
+The npn13G2 pair is the most of it. The kit's model gives each npn13G2 instance an emitter area spread of 10% sigma whatever its emitter count, so a larger emitter does not help: with every npn13G2 at Nx of 2, 4 and 8 the ΔVBE sigma was 1.78, 1.71 and 1.68 mV and the cell's sigma 5.7%, 5.6% and 5.6% (attempt 1). By the model's law the core's spread is 10% times the square root of 1/n1 + 1/n2, over ln(n2/n1), for n1 and n2 instances: 5.1% for the pair of 1 and 8, and about 1% would take some 26 instances against 208. Longer mirror PMOS did not help either: P1 to P5 at 1 um and at 2 um, with their widths raised to keep each W/L (4 and 16 times the area), left the cell's sigma at 6.4% and 6.6%, and 2.3% and 2.2% with the npn13G2 mismatch off (attempts 2 and 3). The replica, which the earlier estimate put at about 2%, adds little in these runs. A reference whose pair mismatch falls with area (a pair of MOS in weak inversion, or a ΔVBE of several pairs in series) is the next attempt; it changes how the reference tracks process and temperature, so it is a new design of the core, not a resize.
 
 benches/bias_release.sp holds HOLD high for 1 us, 50 ns and 5 ns with VDL up throughout, and times VGB (with its 10 pF cap_cmim) and VCAS from each fall of HOLD into 1% of their final values. Up to commit 5e37140 the bench held VLINE at a fixed level and loaded VCAS with the four cascode gates alone (each 1032 ohm and a 30 um cap_cmim); these are its figures:
 
@@ -106,7 +118,7 @@ tests/biascell.test holds the sizes to hand calculations (the 1/9 replica, R1 of
 - The DC bench on the extraction runs in `signoff run` at the three corners only, without mismatch.
 - The flat share of the law; the cell is PTAT alone.
 - Release within 6 ns; the figures above miss it by up to four and a half times (26.8 ns on the extraction).
-- The mismatch spread within 3%.
+- The mismatch spread within 3%; three attempts recorded above, and a core whose pair mismatch falls with area is the next.
 - M2 of a held cell within its rating at ss with VDL 2.2 V (1.388 V at -40 C and 1.322 V at 85 C above); the enable driver's sequencing must keep the line from VDL while the cells are off.
 - The replica's drain is not held at VLINE.
 - The bias from VDD (about 0.5 mA, 0.6 mW) is not in the sizing's power budget, which counts 1.3 mA from VDL only; the hold divider adds about 40 uA from VDL.
