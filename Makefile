@@ -7,8 +7,12 @@ XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 export PDK := ihp-sg13g2
 
-# Spiral of the gain cell's peaking inductor Lm
-LM_ARGS := --name gain_cell_lm --w 18 --s 2.1 --dout 108
+# Spiral of the gain cell's peaking inductor Lm, read from XLm of the netlist
+# The netlist gives the ring's inner width d and the generator takes the
+# outer width, so dout is d plus two trace widths. LM_ARGS is expanded when
+# the spiral is drawn, after the netlist has been written.
+LM_ARGS = --name gain_cell_lm $(shell awk '$$1 == "XLm" { for (i = 2; i <= NF; i++) if (split($$i, pair, "=") == 2) size[pair[1]] = pair[2] * 1e6; \
+    printf "--w %g --s %g --dout %g", size["w"], size["s"], size["d"] + 2 * size["w"] }' netlist/gain_cell.spice)
 
 .PHONY: all tables size feed check schematic predict trends netlist layout pex bench test signoff clean
 
@@ -52,7 +56,7 @@ check: build/size/dist_amp.tcl build/op/gain_cell_tt.txt build/op/bias_release_f
 
 # Greatest voltages of a cascode through the bias cell's holds and releases
 # at fast_cold, where VDL and VDD are highest
-build/op/bias_release_fast_cold.txt: benches/bias_release.sp benches/bias_release_records.tcl lib/ladder/biascell.tcl netlist/bias.spice models/inductor2.spice
+build/op/bias_release_fast_cold.txt: benches/bias_release.sp benches/bias_release_records.tcl lib/ladder/bench.tcl netlist/bias.spice models/inductor2.spice
 	mkdir -p build/op
 	PDK_ROOT=$(PDK_ROOT) tclsh benches/bias_release_records.tcl fast_cold $@
 
@@ -77,11 +81,25 @@ trends: build/trends/results.md
 build/trends/results.md: build/size/dist_amp.tcl study/trends/run.tcl lib/ladder/*.tcl
 	PDK_ROOT=$(PDK_ROOT) tclsh study/trends/run.tcl -sizes build/size/dist_amp.tcl -tables tables -out $@
 
-netlist: netlist/gain_cell.spice netlist/bias.spice
+BENCHES := sparam power
+netlist: netlist/gain_cell.spice netlist/bias.spice netlist/dist_amp.spice $(foreach bench,$(BENCHES),benches/$(bench).sp)
 
-# Write the bias cell's schematic from the sizes
-xschem/bias.sch: build/size/dist_amp.tcl lib/ladder/biascell.tcl bin/friar-ladder
+# Write each cell's schematic and symbol from the sizes
+SCHEMATIC_TOOL := bin/friar-ladder lib/ladder/schematic.tcl lib/ladder/xschem.tcl
+xschem/bias.sch: build/size/dist_amp.tcl lib/ladder/biascell.tcl $(SCHEMATIC_TOOL)
 	tclsh bin/friar-ladder schematic -cell bias -sizes build/size/dist_amp.tcl -out $@
+
+# The amplifier's step also writes its testbenches and coupling cards
+xschem/dist_amp.sch: build/size/dist_amp.tcl lib/ladder/amp.tcl lib/ladder/testbench.tcl lib/ladder/couple.tcl $(SCHEMATIC_TOOL)
+	tclsh bin/friar-ladder schematic -cell dist_amp -sizes build/size/dist_amp.tcl -out $@
+
+xschem/dist_amp.sym models/dist_amp_k.spice $(foreach bench,$(BENCHES),xschem/tb_$(bench).sch): xschem/dist_amp.sch
+xschem/bias.sym: xschem/bias.sch
+xschem/gain_cell.sym: xschem/gain_cell.sch
+
+# Write the gain cell's schematic from the sizes
+xschem/gain_cell.sch: build/size/dist_amp.tcl lib/ladder/gaincell.tcl $(SCHEMATIC_TOOL)
+	tclsh bin/friar-ladder schematic -cell gain_cell -sizes build/size/dist_amp.tcl -out $@
 
 layout: build/gds/gain_cell.gds build/gds/bias.gds
 
@@ -96,11 +114,20 @@ netlist/%.spice: xschem/%.sch xschem/*.sym
 	{ echo "* $*, netlisted by xschem from xschem/$*.sch (make netlist)"; \
 	  sed 1d build/xschem/out/$*.spice; } > $@
 
-build/gds/gain_cell_lm.gds: magic/inductor2.py Makefile
+# Netlist each testbench with xschem in batch into a signoff deck
+benches/%.sp: xschem/tb_%.sch xschem/*.sym
+	mkdir -p build/xschem/home/.xschem build/xschem/out
+	cd xschem && HOME=$(CURDIR)/build/xschem/home xschem --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory' -n -s -q -x \
+	    -o $(CURDIR)/build/xschem/out -N tb_$*.spice tb_$*.sch
+	{ echo "dist_amp $* bench, netlisted by xschem from xschem/tb_$*.sch (make netlist)"; \
+	  sed 1d build/xschem/out/tb_$*.spice; } > $@
+
+build/gds/gain_cell_lm.gds: magic/inductor2.py netlist/gain_cell.spice Makefile
 	mkdir -p build/gds
 	$(PYTHON_EXE) magic/inductor2.py $(LM_ARGS) --gds $@ --record build/gds/gain_cell_lm.tcl
 
-build/gds/gain_cell_magic.gds: magic/gain_cell.tcl magic/common.tcl build/gds/gain_cell_lm.gds
+build/gds/gain_cell_magic.gds: magic/gain_cell.tcl magic/common.tcl netlist/gain_cell.spice build/gds/gain_cell_lm.gds
 	mkdir -p build/mag
 	cd build/mag && magic -dnull -noconsole -rcfile $(MAGICRC) ../../magic/gain_cell.tcl > gain_cell.log 2>&1 \
 	    || { tail -20 gain_cell.log; exit 1; }

@@ -9,14 +9,14 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
-package require ladder::biascell
+package require ladder::bench
 lassign $argv corner out
 if {$out eq "" || ![dict exists $::ladder::size::corners $corner]} {
     puts stderr "usage: tclsh benches/bias_release_records.tcl tt|slow_hot|fast_cold OUT"
     exit 2
 }
 set folder [file join $root build op bias_release_$corner]
-if {[catch {::ladder::biascell::run_bench $root bias_release.sp $corner $folder} log]} {
+if {[catch {::ladder::bench::run $root bias_release.sp $corner $folder} log]} {
     puts stderr "bias_release: $log"
     exit 1
 }

@@ -1,5 +1,6 @@
 * bias, netlisted by xschem from xschem/bias.sch (make netlist)
 .subckt bias VDD VDL HOLD VGB VCAS VLINE VSS
+
 *.PININFO VDD:B VDL:B HOLD:B VGB:B VCAS:B VLINE:B VSS:B
 XP1 c1 c1 VDL VDL sg13_hv_pmos w=50u l=0.5u ng=10 m=1
 XP2 b c1 VDL VDL sg13_hv_pmos w=50u l=0.5u ng=10 m=1

@@ -2,6 +2,7 @@
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require ladder::biascell
+package require ladder::bench
 package require ladder::check
 
 set sizes [::ladder::check::read_sizes [file join $root build size dist_amp.tcl]]
@@ -38,7 +39,7 @@ test rppd-edge {an rppd of 0.5 um length is made, just under it is refused} -bod
 
 test step-unknown-cell {the schematic step refuses a cell that it cannot write} -body {
     list [catch {exec tclsh [file join $root bin friar-ladder] schematic -cell nokit -out [file join [temporaryDirectory] nokit.sch]} message] $message
-} -result {1 {schematic: no cell nokit, only bias}}
+} -result {1 {schematic: no cell nokit, only bias, gain_cell, dist_amp}}
 
 test records-usage {the release records refuse a corner that the benches do not have} -body {
     list [catch {exec tclsh [file join $root benches bias_release_records.tcl] nokit [file join [temporaryDirectory] nokit.txt]} message options] \
@@ -46,8 +47,8 @@ test records-usage {the release records refuse a corner that the benches do not 
 } -result {1 2}
 
 test bench-unknown-corner {a bench run at a corner the limits do not name fails} -body {
-    ::ladder::biascell::run_bench $root bias_dc.sp nokit [file join [temporaryDirectory] nokit]
-} -returnCodes error -result {biascell: no corner nokit, only tt, slow_hot, fast_cold}
+    ::ladder::bench::run $root bias_dc.sp nokit [file join [temporaryDirectory] nokit]
+} -returnCodes error -result {bench: no corner nokit, only tt, slow_hot, fast_cold}
 
 # The committed netlist is the tool's circuit
 
@@ -88,7 +89,7 @@ test schematic-ports {the schematic has the seven ports and a label on every pin
 
 proc bias_dc {} {
     global root
-    set log [::ladder::biascell::run_bench $root bias_dc.sp tt [file join [temporaryDirectory] bias_dc]]
+    set log [::ladder::bench::run $root bias_dc.sp tt [file join [temporaryDirectory] bias_dc]]
     set figures [dict create]
     foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $log] {
         dict set figures $name $value

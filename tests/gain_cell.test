@@ -27,10 +27,10 @@ test extraction-spiral {the spiral is one inductor2 with the drawn sizes} -body 
     list [expr {[llength $found] / 2}] [string equal [lindex $found 1] $wanted]
 } -result {1 1}
 
-test extraction-fingers {the fingers of M1 and M2 come out as two devices of ng 20} -body {
+test extraction-fingers {the fingers of M1 and M2 come out as two devices of ng 18} -body {
     set found [regexp -all -inline -line {^X\S+ .* sg13_lv_nmos (.*)$} [slurp $extracted]]
     list [expr {[llength $found] / 2}] [lindex $found 1] [lindex $found 3]
-} -result {2 {w=110u l=0.13u ng=20} {w=110u l=0.13u ng=20}}
+} -result {2 {w=99u l=0.13u ng=18} {w=99u l=0.13u ng=18}}
 
 test extraction-wiring {the extraction holds Magic's wiring capacitance} -body {
     set total 0.0

@@ -17,7 +17,18 @@ import inductor2  # noqa: E402
 GENERATOR = ROOT / "magic" / "inductor2.py"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 LVS = KIT / "libs.tech/klayout/tech/lvs/run_lvs.py"
-BUILT = {"w": 18, "s": 2.1, "dout": 108}
+
+
+def built_lm():
+    """Lm's sizes in um as the gain cell's netlist gives them"""
+    text = (ROOT / "netlist" / "gain_cell.spice").read_text()
+    found = re.search(r"^XLm .* w=(\S+) s=(\S+) d=(\S+) nr_r=1$", text, re.M)
+    assert found, "no one-turn XLm line in netlist/gain_cell.spice"
+    w, s, d = (round(float(value) * 1e6, 3) for value in found.groups())
+    return {"w": w, "s": s, "dout": round(d + 2 * w, 3)}
+
+
+BUILT = built_lm()
 
 
 def draw(folder, *extra, **sizes):

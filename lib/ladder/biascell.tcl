@@ -1,10 +1,10 @@
 # Bias cell: reference, cascode replica mirror and VCAS source
 
-package require cmdline
 package require ladder::size
+package require ladder::xschem
 
 namespace eval ::ladder::biascell {
-    namespace export design spice schematic main
+    namespace export design spice schematic views
 
     # Ports of the cell, in the order of its symbol and subcircuit
     variable ports {VDD VDL HOLD VGB VCAS VLINE VSS}
@@ -182,166 +182,28 @@ proc ::ladder::biascell::devices {design} {
     return $found
 }
 
-# Pin order of each symbol's subcircuit
-proc ::ladder::biascell::pin_order {symbol} {
-    switch -- $symbol {
-        sg13_hv_pmos - sg13_hv_nmos - sg13_lv_nmos {return {D G S B}}
-        npn13G2 {return {C B E S}}
-        rppd {return {P M}}
-        default {error "biascell: no symbol $symbol"}
-    }
-}
-
 # Subcircuit text of the cell, in the form that xschem writes
 proc ::ladder::biascell::spice {design} {
     variable ports
-    set lines [list ".subckt bias [join $ports]"]
-    foreach device [devices $design] {
-        lassign $device name symbol pins parameters
-        set nets {}
-        foreach pin [pin_order $symbol] {
-            lappend nets [dict get $pins $pin]
-        }
-        if {$symbol eq "rppd"} {
-            lappend nets [dict get $parameters body]
-            dict unset parameters body
-        }
-        set words {}
-        dict for {key value} $parameters {
-            lappend words $key=$value
-        }
-        lappend lines "X$name [join $nets] $symbol [join $words]"
-    }
-    lappend lines ".ends"
-    return [join $lines "\n"]
-}
-
-# Pin places of each symbol against its origin, as {pin x y}
-proc ::ladder::biascell::pin_places {symbol} {
-    switch -- $symbol {
-        sg13_hv_pmos {return {D 20 30 G -20 0 S 20 -30 B 20 0}}
-        sg13_hv_nmos - sg13_lv_nmos {return {D 20 -30 G -20 0 S 20 30 B 20 0}}
-        npn13G2 {return {C 20 -30 B -20 0 E 20 30 S 20 0}}
-        rppd {return {P 0 -30 M 0 30}}
-        default {error "biascell: no symbol $symbol"}
-    }
+    return [::ladder::xschem::spice bias $ports [devices $design]]
 }
 
 # xschem schematic of the cell: every device on a grid, each pin joined to
 # its net by a label, and the ports as iopins
 proc ::ladder::biascell::schematic {design} {
     variable ports
-    set lines [list "v {xschem version=3.4.5 file_version=1.2}" "G {}" "K {}" "V {}" "S {}" "E {}" \
-        "T {Bias cell, written by friar-ladder schematic from the sizes} -200 -500 0 0 0.4 0.4 {}"]
-    set index 0
-    foreach port $ports {
-        incr index
-        lappend lines [format "C {iopin.sym} -600 %d 0 1 {name=p%d lab=%s}" [expr {-400 + 40 * $index}] $index $port]
-    }
-    set label 0
-    set column 0
-    set row 0
-    foreach device [devices $design] {
-        lassign $device name symbol pins parameters
-        set x [expr {$column * 240}]
-        set y [expr {$row * 200}]
-        set attributes [list "name=$name"]
-        switch -- $symbol {
-            npn13G2 {
-                lappend attributes "model=npn13G2" "spiceprefix=X" "Nx=[dict get $parameters Nx]"
-            }
-            rppd {
-                foreach key {w l} {
-                    lappend attributes [format "%s=%ge-6" $key [string trimright [dict get $parameters $key] u]]
-                }
-                lappend attributes "model=rppd" "body=[dict get $parameters body]" "spiceprefix=X" "b=0" "m=1"
-            }
-            default {
-                foreach key {l w ng} {
-                    lappend attributes "$key=[dict get $parameters $key]"
-                }
-                lappend attributes "m=1" "model=$symbol" "spiceprefix=X"
-            }
-        }
-        lappend lines [format "C {sg13g2_pr/%s.sym} %d %d 0 0 {%s\n}" $symbol $x $y [join $attributes "\n"]]
-        foreach {pin dx dy} [pin_places $symbol] {
-            incr label
-            lappend lines [format "C {lab_pin.sym} %d %d 0 %d {name=l%d lab=%s}" [expr {$x + $dx}] [expr {$y + $dy}] \
-                [expr {$dx > 0 ? 1 : 0}] $label [dict get $pins $pin]]
-        }
-        incr column
-        if {$column == 8} {
-            set column 0
-            incr row
-        }
-    }
-    return [join $lines "\n"]
+    return [::ladder::xschem::schematic "Bias cell, written by friar-ladder schematic from the sizes" $ports [devices $design]]
 }
 
-# Command line of the step
-proc ::ladder::biascell::main {arguments} {
-    set options {
-        {cell.arg "bias" "cell to write"}
-        {sizes.arg "build/size/dist_amp.tcl" "sizes file"}
-        {out.arg "xschem/bias.sch" "schematic"}
-    }
-    array set given [::cmdline::getoptions arguments $options "schematic ?options?"]
-    if {[llength $arguments] > 0} {
-        error "schematic: unknown argument $arguments"
-    }
-    if {$given(cell) ne "bias"} {
-        error "schematic: no cell $given(cell), only bias"
-    }
-    package require ladder::check
-    set design [design [::ladder::check::read_sizes $given(sizes)]]
-    set file [open $given(out) w]
-    puts $file [schematic $design]
-    close $file
-    puts [format "schematic: bias with a replica of 1/%d, %.4f mA of reference for %.4f mA a cell, R1 %.1f ohm, P3 %d fingers" \
+# Views of the cell for the schematic step: its ports, schematic and a line
+# that says what was sized
+proc ::ladder::biascell::views {sizes} {
+    variable ports
+    set design [design $sizes]
+    return [dict create ports $ports schematic [schematic $design] summary [format \
+        "bias with a replica of 1/%d, %.4f mA of reference for %.4f mA a cell, R1 %.1f ohm, P3 %d fingers" \
         [dict get $design ratio] [dict get $design reference_ma] [dict get $design cell_current_ma] \
-        [dict get $design r1_ohm] [dict get $design mirror_fingers]]
-    puts "schematic: wrote $given(out)"
-}
-
-# Run one of the cell's signoff decks in ngspice at one of the sizing's
-# corners, with its sections, temperature and supplies, in a folder of its
-# own beside the kit's .spiceinit, the inductor model and the cell's
-# netlist, and return ngspice's log
-# signoff puts the models, temperature, parameters and cells in front of a
-# deck; this does the same with the committed netlist of the schematic.
-proc ::ladder::biascell::run_bench {root bench corner folder} {
-    if {![dict exists $::ladder::size::corners $corner]} {
-        error "biascell: no corner $corner, only [join [dict keys $::ladder::size::corners] {, }]"
-    }
-    package require ladder::spec
-    set spec [::ladder::spec::read_spec [file join $root spec dist_amp.spec]]
-    set setting [dict get $::ladder::size::corners $corner]
-    set mos [dict get $setting section]
-    set res res_[dict get $setting rppd]
-    set cap cap_[dict get $setting rppd]
-    set temp [dict get $setting temperature]
-    set vdrain [format %.4g [expr {[dict get $spec vdrain_v] * [dict get $setting supply]}]]
-    set vdd [format %.4g [expr {[dict get $spec vdd_v] * [dict get $setting supply]}]]
-    file delete -force $folder
-    file mkdir $folder
-    set file [open [file join $root benches $bench]]
-    set lines [split [read $file] "\n"]
-    close $file
-    set file [open [file join $folder deck.sp] w]
-    puts $file [join [list "[lindex $lines 0] at $corner" ".lib cornerMOShv.lib $mos" ".lib cornerMOSlv.lib $mos" \
-        ".lib cornerHBT.lib hbt_typ" ".lib cornerRES.lib $res" ".lib cornerCAP.lib $cap" \
-        ".include inductor2.spice" ".include bias.spice" ".param vdrain=$vdrain vdd=$vdd" ".temp $temp" \
-        {*}[lrange $lines 1 end]] "\n"]
-    close $file
-    file copy [file join $root models inductor2.spice] [file join $root netlist bias.spice] $folder
-    file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
-    if {[catch {exec sh -c "cd '$folder' && PDK=ihp-sg13g2 ngspice -b deck.sp > run.log 2>&1"}]} {
-        error "biascell: ngspice failed on $bench at $corner, see [file join $folder run.log]"
-    }
-    set file [open [file join $folder run.log]]
-    set log [read $file]
-    close $file
-    return $log
+        [dict get $design r1_ohm] [dict get $design mirror_fingers]]]
 }
 
 package provide ladder::biascell 0.1

@@ -101,19 +101,29 @@ proc ::ladder::inductor::dc_resistance {w s d nr} {
     return [expr {$tm2_sheet * [dict get $shape length] / [dict get $shape w]}]
 }
 
+# Resistance in ohm that the model adds to the metal's at 20 GHz
+proc ::ladder::inductor::added_resistance {w s d nr} {
+    return [expr {max([resistance $w $s $d $nr] - [dc_resistance $w $s $d $nr], 1e-6)}]
+}
+
+# Inductance in H of the model's series inductor, which K cards couple
+proc ::ladder::inductor::series_inductance {w s d nr} {
+    variable pi
+    variable f_q
+    return [expr {[inductance $w $s $d $nr] - [added_resistance $w $s $d $nr] / (2 * $pi * $f_q)}]
+}
+
 # Series impedance {re im} in ohm at frequency f, without the shunt capacitance
 # The metal's DC resistance is in series with L, and Rp in parallel with Lp
 # adds the rest of the stated R at 20 GHz, where their corner lies. L gives
 # back the reactance that the pair adds there, so the inductance is L at
 # 20 GHz and rises towards DC by the added resistance over 2 pi 20 GHz.
 proc ::ladder::inductor::series_impedance {w s d nr f} {
-    variable pi
     variable f_q
     set rdc [dc_resistance $w $s $d $nr]
-    set extra [expr {max([resistance $w $s $d $nr] - $rdc, 1e-6)}]
-    set rp [expr {2 * $extra}]
+    set rp [expr {2 * [added_resistance $w $s $d $nr]}]
     set x [expr {double($f) / $f_q}]
-    set series [expr {[inductance $w $s $d $nr] - $extra / (2 * $pi * $f_q)}]
+    set series [series_inductance $w $s $d $nr]
     set re [expr {$rdc + $rp * $x * $x / (1 + $x * $x)}]
     set im [expr {2 * $pi * $f * $series + $rp * $x / (1 + $x * $x)}]
     return [list $re $im]

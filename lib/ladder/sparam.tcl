@@ -1,5 +1,7 @@
 # S-parameter curves and figures
 
+# Find the ladder packages also when run as signoff's post script
+lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require ladder::matrix
 
 namespace eval ::ladder::sparam {
@@ -404,6 +406,56 @@ proc ::ladder::sparam::write_csv {path curves} {
     puts -nonewline $file $text
     close $file
     return $path
+}
+
+# Join the two sweeps of the bench grid, dropping the low sweep's last
+# point, which the high sweep repeats
+proc ::ladder::sparam::join_sweeps {low high} {
+    set last [lindex [dict get $low freq] end]
+    set first [lindex [dict get $high freq] 0]
+    if {abs($last - $first) > 1e-6 * $first} {
+        error "sparam: the low sweep ends at $last Hz and the high sweep starts at $first Hz"
+    }
+    set curves [dict create]
+    foreach name {freq s11 s21 s12 s22} {
+        dict set curves $name [concat [lrange [dict get $low $name] 0 end-1] [dict get $high $name]]
+    }
+    return $curves
+}
+
+# Value in dB of one curve at a grid point
+proc ::ladder::sparam::db_at {curves name frequency} {
+    check $curves $name
+    set index [band $curves $frequency $frequency ${name}_at]
+    return [db [lindex [dict get $curves $name] [lindex $index 0]]]
+}
+
+# Figures of the amplifier's S-parameter bench from the curves it wrote
+# into folder, as lines of name = number
+proc ::ladder::sparam::post {folder} {
+    set names {s11 s21 s12 s22}
+    set curves [join_sweeps [read_wrdata [file join $folder low.txt] $names] \
+        [read_wrdata [file join $folder high.txt] $names]]
+    set figures [figures $curves]
+    set lines {}
+    foreach name {s21_mid_db bw_3db_ghz s11_max_db s22_max_db k_min gd_ripple_ps} {
+        lappend lines [format "%s = %.6g" $name [dict get $figures $name]]
+    }
+    lappend lines [format "s11_1ghz_db = %.6g" [db_at $curves s11 1e9]]
+    return $lines
+}
+
+# Run as signoff's post script of the S-parameter bench
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {![info exists ::env(SIGNOFF_DIR)]} {
+        puts stderr "sparam: SIGNOFF_DIR is not set"
+        exit 1
+    }
+    if {[catch {::ladder::sparam::post $::env(SIGNOFF_DIR)} lines]} {
+        puts stderr $lines
+        exit 1
+    }
+    puts [join $lines "\n"]
 }
 
 package provide ladder::sparam 0.1

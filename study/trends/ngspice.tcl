@@ -33,16 +33,6 @@ proc ::trends::run_deck {folder} {
     }
 }
 
-# Join the two sweeps, dropping the repeated 1 GHz point
-proc ::trends::join_sweeps {low high} {
-    set curves [dict create]
-    set count [expr {[llength [dict get $low freq]] - 1}]
-    foreach name {freq s11 s21 s12 s22} {
-        dict set curves $name [concat [lrange [dict get $low $name] 0 [expr {$count - 1}]] [dict get $high $name]]
-    }
-    return $curves
-}
-
 # S parameters of the ideal-line amplifier from ngspice on the bench grid
 # The half sections are left uncoupled, as in the study's prediction.
 proc ::trends::sp_curves {sizes tables corner keep_lm k folder} {
@@ -52,7 +42,7 @@ proc ::trends::sp_curves {sizes tables corner keep_lm k folder} {
     run_deck $folder
     set low [::ladder::sparam::read_wrdata [file join $folder low.txt] {s11 s21 s12 s22}]
     set high [::ladder::sparam::read_wrdata [file join $folder high.txt] {s11 s21 s12 s22}]
-    return [join_sweeps $low $high]
+    return [::ladder::sparam::join_sweeps $low $high]
 }
 
 # Test of ngspice that K falls below 1 at k, with Lm

@@ -1,0 +1,60 @@
+# Signoff decks run outside signoff
+
+package require ladder::size
+
+namespace eval ::ladder::bench {
+    namespace export run
+
+    # Cells whose committed netlists every deck is given
+    variable cells {gain_cell bias dist_amp}
+}
+
+# Run one of the signoff decks in ngspice at one of the sizing's corners,
+# with its sections, temperature and supplies, in a folder of its own beside
+# the kit's .spiceinit, the inductor model and the cells' netlists, and
+# return ngspice's log
+# signoff puts the models, temperature, parameters and cells in front of a
+# deck and reads each .include of $ROOT from the project; this does the same
+# with the committed netlists of the schematics.
+proc ::ladder::bench::run {root bench corner folder} {
+    variable cells
+    if {![dict exists $::ladder::size::corners $corner]} {
+        error "bench: no corner $corner, only [join [dict keys $::ladder::size::corners] {, }]"
+    }
+    package require ladder::spec
+    set spec [::ladder::spec::read_spec [file join $root spec dist_amp.spec]]
+    set setting [dict get $::ladder::size::corners $corner]
+    set mos [dict get $setting section]
+    set res res_[dict get $setting rppd]
+    set cap cap_[dict get $setting rppd]
+    set temp [dict get $setting temperature]
+    set vdrain [format %.4g [expr {[dict get $spec vdrain_v] * [dict get $setting supply]}]]
+    set vdd [format %.4g [expr {[dict get $spec vdd_v] * [dict get $setting supply]}]]
+    file delete -force $folder
+    file mkdir $folder
+    set file [open [file join $root benches $bench]]
+    set lines [split [read $file] "\n"]
+    close $file
+    set includes {}
+    foreach cell $cells {
+        lappend includes ".include $cell.spice"
+        file copy [file join $root netlist $cell.spice] $folder
+    }
+    set file [open [file join $folder deck.sp] w]
+    puts $file [join [list "[lindex $lines 0] at $corner" ".lib cornerMOShv.lib $mos" ".lib cornerMOSlv.lib $mos" \
+        ".lib cornerHBT.lib hbt_typ" ".lib cornerRES.lib $res" ".lib cornerCAP.lib $cap" \
+        ".include inductor2.spice" {*}$includes ".param vdrain=$vdrain vdd=$vdd" ".temp $temp" \
+        {*}[string map [list {$ROOT} $root] [lrange $lines 1 end]]] "\n"]
+    close $file
+    file copy [file join $root models inductor2.spice] $folder
+    file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    if {[catch {exec sh -c "cd '$folder' && PDK=ihp-sg13g2 ngspice -b deck.sp > run.log 2>&1"}]} {
+        error "bench: ngspice failed on $bench at $corner, see [file join $folder run.log]"
+    }
+    set file [open [file join $folder run.log]]
+    set log [read $file]
+    close $file
+    return $log
+}
+
+package provide ladder::bench 0.1

@@ -1,0 +1,54 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Amplifier testbench sparam, written by friar-ladder schematic} -200 -500 0 0 0.4 0.4 {}
+C {vsource.sym} 0 0 0 0 {name=VDD
+value="dc \{vdd\}"
+savecurrent=false
+}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} 0 30 0 0 {name=l2 lab=0}
+C {vsource.sym} 240 0 0 0 {name=VDDL
+value="dc \{vdrain\}"
+savecurrent=false
+}
+C {lab_pin.sym} 240 -30 0 0 {name=l3 lab=vddl}
+C {lab_pin.sym} 240 30 0 0 {name=l4 lab=0}
+C {vsource.sym} 480 0 0 0 {name=VEN
+value="dc \{vdd\}"
+savecurrent=false
+}
+C {lab_pin.sym} 480 -30 0 0 {name=l5 lab=en}
+C {lab_pin.sym} 480 30 0 0 {name=l6 lab=0}
+C {vsource.sym} 720 0 0 0 {name=VP1
+value="dc 0 ac 1 portnum 1 z0 50"
+savecurrent=false
+}
+C {lab_pin.sym} 720 -30 0 0 {name=l7 lab=in}
+C {lab_pin.sym} 720 30 0 0 {name=l8 lab=0}
+C {vsource.sym} 960 0 0 0 {name=VP2
+value="dc 0 ac 0 portnum 2 z0 50"
+savecurrent=false
+}
+C {lab_pin.sym} 960 -30 0 0 {name=l9 lab=out}
+C {lab_pin.sym} 960 30 0 0 {name=l10 lab=0}
+C {dist_amp.sym} 1200 0 0 0 {name=xdut}
+C {lab_pin.sym} 1120 0 0 0 {name=l11 lab=in}
+C {lab_pin.sym} 1120 20 0 0 {name=l12 lab=out}
+C {lab_pin.sym} 1120 40 0 0 {name=l13 lab=en}
+C {lab_pin.sym} 1120 60 0 0 {name=l14 lab=vdd}
+C {lab_pin.sym} 1120 80 0 0 {name=l15 lab=vddl}
+C {lab_pin.sym} 1120 100 0 0 {name=l16 lab=0}
+C {code_shown.sym} -600 200 0 0 {name=s1 only_toplevel=false value=".include $ROOT/models/dist_amp_k.spice
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+sp dec 20 10e6 1e9
+wrdata low.txt S_1_1 S_2_1 S_1_2 S_2_2
+sp lin 237 1e9 60e9
+wrdata high.txt S_1_1 S_2_1 S_1_2 S_2_2
+.endc"}
