@@ -27,13 +27,13 @@ Findings of the first review
      - high
      - The ports are AC-coupled on chip with about 10 pF each. The return-loss rows start at 1 GHz, stability is still judged from 10 MHz, and the wake bench starts from settled sleep with its final value from the enabled S21.
      - Wake bench from EN low at every corner, and a bench test that a starved amplifier fails the wake row.
-     - not run yet
+     - The ports are AC-coupled on chip by CIN and COUT of 31.8 pF each (cap_cmim of 145.43 um, 5 ohm at 1 GHz), three times the planned 10 pF, because with the smaller capacitors S11 at 1 GHz reached -10 dB at tt and -8.9 dB at fast_cold (the amplifier notes). The S-parameter bench judges stability from 10 MHz (least K 1.51, 1.67 and 1.59 at tt, slow_hot and fast_cold on the schematic, `signoff run signoff/dist_amp.toml --only spec`, commit 83e52d3). The wake bench is not run, because the enable driver is not built, so the recharge of the larger capacitors at wake is not shown.
    * - R3
      - S11 under -10 dB down to 10 MHz would need the gate-bias source under about 96 ohm, which breaks the power or the wake budget.
      - high
      - Resolved with R2, because the return-loss band starts at 1 GHz, where a 10 pF bypass of VGB is under 20 ohm. The VGB drive is sized for the input coupling capacitor's charge at wake.
      - S11 at 1 GHz at slow_hot, the wake bench.
-     - not run yet
+     - S11 at 1 GHz at slow_hot is -19.23 dB on the schematic, which is also the greatest S11 there, and the s11_max row holds it (`signoff run signoff/dist_amp.toml --only spec`, commit 83e52d3). A 10 pF bypass of VGB did not serve: with RG it resonated near 0.7 GHz and S11 reached -9 dB at 1 GHz at fast_cold, so VGB is bypassed with 31.8 pF like the coupling capacitors. The wake bench is not run.
    * - R4
      - A cascode gate fed through 10 kohm into 1.5 pF settles in 14 to 18 ns, far beyond its share of the wake budget.
      - high

@@ -12,7 +12,7 @@ The tables are written to a staging folder and moved out only when every run has
 
 The committed tables are in tables/, one file per corner and temperature (for example tables/mos_ss_85C.csv). signoff's rebuilt check holds them to the ones that `make` builds, so after a change to the step you copy build/tables/*.csv to tables/ and commit them.
 
-The device is drawn as in the gain cell, 20 fingers of 5.5 um. Each table holds the lengths 0.13, 0.2 and 0.3 um and VDS of 0.3, 0.6, 0.9 and 1.2 V, with VGS swept from 0.2 V to 1.2 V in 25 mV steps. Every figure is per um of width.
+The device is drawn with fingers of 5.5 um as in the gain cell (20 of them in the characterisation deck, where the gain cell now has 18). Each table holds the lengths 0.13, 0.2 and 0.3 um and VDS of 0.3, 0.6, 0.9 and 1.2 V, with VGS swept from 0.2 V to 1.2 V in 25 mV steps. Every figure is per um of width.
 
 | Column | Figure |
 |---|---|

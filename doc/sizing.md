@@ -59,7 +59,7 @@ The committed specification gives this report (`make size` on commit 5a92735):
 | slow_hot | 30.85 mS | 4.60 mA | 163.1 fF | 8.54 dB | 35.4 mW | 1.56 V |
 | fast_cold | 33.37 mS | 3.90 mA | 176.8 fF | 9.22 dB | 37.2 mW | 1.99 V |
 
-The budgets are at the bias law's currents, worked out from the tables, and are no simulation of the amplifier. The S21 takes the line loss and the feed's loss. The power includes 1.3 mA of bias from the drain-line supply, and the headroom is what the drain-line supply leaves after the header's 50 mV and the drop across RD beside the choke's metal. The report marks every corner that a row does not allow, and none is marked. Under constant gm the fast_cold budget would be 4.84 mA and 45.5 mW, over the power row (design review S1). Note that the Lm that the tool asks for is within 2% of the one drawn in the gain cell, while M1 is narrower than the drawn 110 um, because the drawn cell leaves no room for the gate spiral's own capacitance.
+The budgets are at the bias law's currents, worked out from the tables, and are no simulation of the amplifier. The S21 takes the line loss and the feed's loss. The power includes 1.3 mA of bias from the drain-line supply, and the headroom is what the drain-line supply leaves after the header's 50 mV and the drop across RD beside the choke's metal. The report marks every corner that a row does not allow, and none is marked. Under constant gm the fast_cold budget would be 4.84 mA and 45.5 mW, over the power row (design review S1). The gain cell's schematic and layout are written from these sizes (99 um of M1 and M2, Lm of 72.81 um inner width), so every view of the cell follows the sizing.
 
 ## Drain feed
 

@@ -1,0 +1,88 @@
+# Distributed amplifier
+
+The amplifier is four cascode gain cells between a gate line and a drain line, each line built of inductor2 spirals with the cells' capacitance at the taps. The schematic step writes it from the sizes, so the schematic, the netlist, the coupling cards and the testbenches always follow the sizing:
+
+    tclsh bin/friar-ladder schematic -cell dist_amp -sizes build/size/dist_amp.tcl -out xschem/dist_amp.sch
+
+This writes xschem/dist_amp.sch and its symbol, the testbenches xschem/tb_NAME.sch and the coupling cards models/dist_amp_k.spice. `make netlist` netlists the schematic with xschem into netlist/dist_amp.spice and each testbench into the signoff deck benches/NAME.sp. CI rebuilds every one of these files and holds it to the committed one.
+
+The schematic places every device on a grid and joins each pin to its net by a label. The gain cell and the bias cell appear as symbols, and their own schematics are written by the same step (`-cell gain_cell`, `-cell bias`).
+
+## Ports
+
+| Port | Function |
+|---|---|
+| IN | RF input, AC-coupled on chip |
+| OUT | RF output, AC-coupled on chip |
+| EN | enable, in the VDD domain; drives nothing until the enable driver exists |
+| VDD | 1.2 V supply of the bias cell's VGB follower |
+| VDDL | drain-line supply, 2.0 V nominal |
+| VSS | ground |
+
+## Design
+
+**Lines.** The gate line runs from gin through a half section (a spiral of 14 um, two turns), three full sections (10 um, three turns) and a second half section to gout, where RG (rppd, 10 um by 1.65 um, 50 ohm) ends it on VGB. The drain line is built the same way from din to dout. Each drain tap carries a cap_cmim pad of 8.48 um that brings the tap up to the gate tap's capacitance, as the sizing asks.
+
+**Reverse end and feed.** RD (the same rppd as RG) beside the 16.1 nH choke (an inductor2 of 4 um, seven turns, 160 um inner width) ends the drain line on VDDL and carries the cells' current, as the feed bench chose. Until the enable driver exists, VDL is VDDL and the bias cell's HOLD is tied low, so the amplifier is always on.
+
+**Bias.** The bias cell takes VDD, VDDL and the drain line's level at din, and drives VGB and VCAS. VGB reaches the gate line through RG. VCAS goes to the four cells, each of which has its own gate resistor and bypass.
+
+**Coupling capacitors and bypasses.** CIN, COUT and the VGB bypass CGB are each 31.8 pF (cap_cmim of 145.43 um), a reactance of 5 ohm at 1 GHz. VDDL has six 70 um cap_cmim and VDD one. The VGB bypass was first 10 pF, as the plan had it, but the gate line's far end then resonated with it near 0.7 GHz and S11 rose to -9 dB at 1 GHz at fast_cold. These runs were made with ngspice outside signoff on the first written netlist, before commit 83e52d3, with the gain cell of commit 4fb9969 (110 um) and the capacitors changed by hand:
+
+| CIN and COUT | CGB | Greatest S11, tt / slow_hot / fast_cold | Group-delay ripple at tt |
+|---|---|---|---|
+| 16 pF | 10 pF | -10.0 / -11.1 / -8.9 dB | 22.8 ps |
+| 32 pF | 10 pF | -11.3 / -12.5 / -10.2 dB | 15.4 ps |
+| 16 pF | 39 pF | -16.1 / -16.3 / -15.8 dB | 46.9 ps |
+| 32 pF | 32 pF | -16.0 / -16.5 / -16.3 dB | 32.2 ps |
+
+The last row was taken, because S11 is a binding row and the group-delay ripple a stretch row. Note that the larger capacitors triple the charge that the bias cell must move at wake, which the wake bench has yet to show.
+
+**Coupling cards.** The three full-section pairs couple with the sizing's k of -0.032 (facing spirals unmirrored at 2.1 um). Every other pair of spirals on the planned floorplan whose computed k exceeds 0.005 in size gets a card too: the half-section pairs (-0.025) and each Lm with the line spirals beside it (-0.012 to -0.017), 21 cards in all. A card couples the series inductor inside each inductor2, which is smaller than the spiral's inductance, so its k is raised to keep the computed mutual inductance. The cards name the spirals inside the bench's instance xdut (for example l.xdut.xcell3.xlm.l1), so each amplifier bench includes models/dist_amp_k.spice itself rather than through signoff's [spice] list. ngspice stops on a card whose inductor is missing, which would void every bench of the other cells.
+
+Without the cards, the least K at tt rises from 1.51 to 3.02 and S21 moves by up to 0.30 dB from 1 GHz to 20 GHz (tests/amp.test, the bench at tt with an empty card file).
+
+## Testbenches
+
+| Bench | Analysis | Figures |
+|---|---|---|
+| sparam | .sp from 10 MHz to 1 GHz at 20 points a decade, then 250 MHz steps to 60 GHz | s21_mid_db, bw_3db_ghz, s11_max_db, s22_max_db, k_min, gd_ripple_ps, s11_1ghz_db |
+| power | .op | power_mw (V times I of VDD, VDDL and EN), vdd_mw, vddl_mw, vddl_ma, vdd_ma |
+
+The S-parameter figures come from the written curves through the post script `tclsh lib/ladder/sparam.tcl`, which fails on a missing or garbled file. Each bench is declared in signoff/dist_amp.toml and runs at the three corners, with the mismatch samples that the specification asks for.
+
+## Results on the schematic
+
+The figures below come from `signoff run signoff/dist_amp.toml --only spec` on commit 83e52d3. The layout is not drawn, so signoff holds the schematic to each row.
+
+| Figure | Limit | tt | slow_hot | fast_cold |
+|---|---|---|---|---|
+| Mid-band S21 | at least 8 dB | 10.41 dB | 9.72 dB | 9.70 dB |
+| 3-dB bandwidth | at least 20 GHz | 28.6 GHz | 28.4 GHz | 29.0 GHz |
+| Greatest S11, 1 GHz to 20 GHz | at most -10 dB | -18.95 dB | -19.23 dB | -19.22 dB |
+| S11 at 1 GHz | | -19.97 dB | -19.23 dB | -19.22 dB |
+| Greatest S22, 1 GHz to 20 GHz | at most -10 dB | -16.14 dB | -15.08 dB | -16.17 dB |
+| Least Rollett K, 10 MHz to 60 GHz | at least 1 | 1.510 | 1.669 | 1.586 |
+| Group-delay ripple (stretch) | at most 20 ps | 30.4 ps | 37.4 ps | 24.3 ps |
+| Power, without the enable driver | at most 40 mW | 38.50 mW | 36.44 mW | 37.32 mW |
+
+Over ten mismatch samples at tt the least mid-band S21 is 9.51 dB and the greatest 10.95 dB, and the power lies from 32.4 mW to 42.8 mW, three samples over the row. Both spreads come from the bias cell, whose current follows the mismatch of its npn13G2 pair (the bias cell notes, Bench results). The power row stays open on the schematic for that reason, and also because the enable driver is not built.
+
+## Faults
+
+Two faults are planted in a copy of the project by signoff's faults check, and both are caught (`signoff run signoff/dist_amp.toml --only faults`, working tree of commit 83e52d3):
+
+| Fault | What it does | Row that catches it |
+|---|---|---|
+| half_cs_width | halves M1's width in the sizing output, so the gain cell, the bias cell's replica and the amplifier follow | s21_mid, 7.9, 7.4 and 7.5 dB at tt, slow_hot and fast_cold |
+| k_past_bound | couples the three pairs at twice the sizing's bound on k (-0.131) | k_min, 0.91 to 0.98 with the pairs at -0.128 |
+
+The figures in the right-hand column come from ngspice runs outside signoff in a copy of the tree just before commit 83e52d3: the first with the half_cs_width patch applied, the second with the pairs set by hand to four times the computed k (-0.128), close to the patch's -0.131. signoff ran the patches themselves and reported both rows failing.
+
+## Not done
+
+- The enable driver, so EN drives nothing, VDL is VDDL and HOLD is tied low, and the power row has no driver share.
+- The layout of the amplifier, so no row is held on an extraction yet.
+- The wake bench, which must show that the bias settles with the 31.8 pF capacitors.
+- The noise and linearity benches (stretch rows nf_max and iip3) and the disabled current (pd_current), which needs the driver.
+- The choke's stray coupling to the line spirals, which is not in the floorplan.
