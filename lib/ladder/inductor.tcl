@@ -119,6 +119,7 @@ proc ::ladder::inductor::series_inductance {w s d nr} {
 # back the reactance that the pair adds there, so the inductance is L at
 # 20 GHz and rises towards DC by the added resistance over 2 pi 20 GHz.
 proc ::ladder::inductor::series_impedance {w s d nr f} {
+    variable pi
     variable f_q
     set rdc [dc_resistance $w $s $d $nr]
     set rp [expr {2 * [added_resistance $w $s $d $nr]}]
