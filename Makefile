@@ -81,7 +81,7 @@ trends: build/trends/results.md
 build/trends/results.md: build/size/dist_amp.tcl study/trends/run.tcl lib/ladder/*.tcl
 	PDK_ROOT=$(PDK_ROOT) tclsh study/trends/run.tcl -sizes build/size/dist_amp.tcl -tables tables -out $@
 
-BENCHES := sparam power
+BENCHES := sparam power noise linearity
 netlist: netlist/gain_cell.spice netlist/bias.spice netlist/dist_amp.spice $(foreach bench,$(BENCHES),benches/$(bench).sp)
 
 # Write each cell's schematic and symbol from the sizes

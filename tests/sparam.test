@@ -499,7 +499,7 @@ test read-unordered {frequencies that do not rise fail at their line} -body {
 
 test read-one-point {a file of one point fails} -body {
     read_wrdata [garble one_point.txt [lrange [real_lines] 0 1]] {s21}
-} -returnCodes error -match glob -result {*one_point.txt:2: the file holds 1 frequency points and at least 2 are needed}
+} -returnCodes error -match glob -result {*one_point.txt:2: the file has too few rows (1) and at least 2 are needed}
 
 test read-no-header {a file written without wr_vecnames fails} -body {
     read_wrdata [garble no_header.txt [lrange [real_lines] 1 end]] {s21}

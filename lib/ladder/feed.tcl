@@ -2,6 +2,7 @@
 
 package require ladder::netlist
 package require ladder::sparam
+package require ladder::wrdata
 package require ladder::bias
 package require ladder::size
 package require ladder::inductor
@@ -146,7 +147,7 @@ proc ::ladder::feed::read_columns {path} {
             error "feed: $path:$number: [llength $line] values under [llength $names] names"
         }
         foreach name $names value $line {
-            if {![::ladder::sparam::is_number $value]} {
+            if {![::ladder::wrdata::is_number $value]} {
                 error "feed: $path:$number: $value is not a number"
             }
             dict lappend columns $name $value
@@ -257,7 +258,7 @@ proc ::ladder::feed::run_deck {folder text} {
     close $file
     set figures [dict create]
     foreach {- name value} [regexp -all -inline -line {^figure (\S+) (\S+)$} $log] {
-        if {![::ladder::sparam::is_number $value]} {
+        if {![::ladder::wrdata::is_number $value]} {
             error "feed: [file join $folder run.log] gives $name as $value"
         }
         dict set figures $name $value

@@ -3,6 +3,7 @@
 # Find the ladder packages also when run as signoff's post script
 lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require ladder::matrix
+package require ladder::wrdata
 
 namespace eval ::ladder::sparam {
     namespace export read_wrdata db rollett s21_mid bandwidth s11_max s22_max k_min \
@@ -24,14 +25,6 @@ namespace eval ::ladder::sparam {
     variable edge 1e-9
 }
 
-# Test for a finite decimal number
-proc ::ladder::sparam::is_number {word} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $word]} {
-        return 0
-    }
-    expr {abs(double($word)) < Inf}
-}
-
 # Read the curves that ngspice wrote with wrdata after an sp analysis
 #
 # Every testbench must write its curves with these control lines, so the file
@@ -48,35 +41,13 @@ proc ::ladder::sparam::is_number {word} {
 # A name such as s21 is taken as the vector S_2_1, and any other name is
 # looked up as written.
 proc ::ladder::sparam::read_wrdata {path names} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "sparam: $path cannot be read"
-    }
-    set file [open $path]
-    set text [read $file]
-    close $file
-    if {[string trim $text] eq ""} {
-        error "sparam: $path:1: the file is empty"
-    }
-    set lines [split [string trimright $text] "\n"]
-
-    # Check the header
-    set header [regexp -all -inline {\S+} [lindex $lines 0]]
-    set first [lindex $header 0]
-    if {[is_number $first]} {
-        error "sparam: $path:1: there is no header line, so wr_vecnames was not set"
-    }
-    if {[string tolower $first] ne "frequency"} {
-        error "sparam: $path:1: the first column is $first, not frequency"
-    }
+    lassign [::ladder::wrdata::table $path frequency sparam] header rows
 
     # Group the columns of each vector
     set columns [dict create]
     set previous ""
     for {set column 1} {$column < [llength $header]} {incr column} {
         set name [string tolower [lindex $header $column]]
-        if {$name eq "frequency"} {
-            error "sparam: $path:1: frequency is repeated, so wr_singlescale was not set"
-        }
         if {$name eq $previous && [lindex [dict get $columns $name] 1] == 1} {
             dict set columns $name [list [lindex [dict get $columns $name] 0] 2]
         } elseif {[dict exists $columns $name]} {
@@ -105,42 +76,16 @@ proc ::ladder::sparam::read_wrdata {path names} {
         lappend wanted $name $column
     }
 
-    # Read the rows
+    # Gather each vector as {re im}
     set result [dict create freq {}]
     foreach {name column} $wanted {
         dict set result $name {}
     }
-    set count [llength $header]
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] == 0} {
-            error "sparam: $path:$number: a blank line lies inside the data"
-        }
-        if {[llength $words] != $count} {
-            error "sparam: $path:$number: the row has [llength $words] columns and the header has $count"
-        }
-        foreach word $words name $header {
-            if {![is_number $word]} {
-                error "sparam: $path:$number: $word in the column $name is not a number"
-            }
-        }
-        set frequency [expr {double([lindex $words 0])}]
-        if {[llength [dict get $result freq]] > 0 && $frequency <= [lindex [dict get $result freq] end]} {
-            error "sparam: $path:$number: the frequency $frequency does not rise above [lindex [dict get $result freq] end]"
-        }
-        dict lappend result freq $frequency
+    foreach row $rows {
+        dict lappend result freq [lindex $row 0]
         foreach {name column} $wanted {
-            dict lappend result $name [list [expr {double([lindex $words $column])}] \
-                [expr {double([lindex $words [expr {$column + 1}]])}]]
+            dict lappend result $name [lrange $row $column [expr {$column + 1}]]
         }
-    }
-
-    # Ask for two points at least
-    set points [llength [dict get $result freq]]
-    if {$points < 2} {
-        error "sparam: $path:$number: the file holds $points frequency points and at least 2 are needed"
     }
     return $result
 }
@@ -181,7 +126,7 @@ proc ::ladder::sparam::check {curves names} {
     }
     set previous ""
     foreach frequency $frequencies {
-        if {![is_number $frequency]} {
+        if {![::ladder::wrdata::is_number $frequency]} {
             error "sparam: the frequency $frequency is not a number"
         }
         if {$previous ne "" && $frequency <= $previous} {
@@ -199,7 +144,7 @@ proc ::ladder::sparam::check {curves names} {
             error "sparam: $name holds [llength $values] points and freq holds $points"
         }
         foreach value $values {
-            if {[llength $value] != 2 || ![is_number [lindex $value 0]] || ![is_number [lindex $value 1]]} {
+            if {[llength $value] != 2 || ![::ladder::wrdata::is_number [lindex $value 0]] || ![::ladder::wrdata::is_number [lindex $value 1]]} {
                 error "sparam: $name holds $value, which is not a complex {re im}"
             }
         }
@@ -447,15 +392,7 @@ proc ::ladder::sparam::post {folder} {
 
 # Run as signoff's post script of the S-parameter bench
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {![info exists ::env(SIGNOFF_DIR)]} {
-        puts stderr "sparam: SIGNOFF_DIR is not set"
-        exit 1
-    }
-    if {[catch {::ladder::sparam::post $::env(SIGNOFF_DIR)} lines]} {
-        puts stderr $lines
-        exit 1
-    }
-    puts [join $lines "\n"]
+    ::ladder::wrdata::post_script sparam ::ladder::sparam::post
 }
 
 package provide ladder::sparam 0.1

@@ -1,13 +1,15 @@
 # Testbenches of the amplifier
 
 package require ladder::xschem
+package require ladder::noise
+package require ladder::twotone
 
 namespace eval ::ladder::testbench {
     namespace export devices code views
 
     # Benches that the tool writes, each a deck benches/NAME.sp netlisted by
     # xschem from xschem/tb_NAME.sch
-    variable benches {sparam power}
+    variable benches {sparam power noise linearity}
 
     # Port impedance in ohm
     variable z0 50
@@ -45,6 +47,15 @@ proc ::ladder::testbench::devices {bench} {
         power {
             lappend found [list VIN vsource {p in m 0} {value "dc 0"}] [list VOUT vsource {p out m 0} {value "dc 0"}]
         }
+        noise {
+            lappend found [list VIN vsource {p src m 0} {value "dc 0 ac 1"}]
+        }
+        linearity {
+            set amplitude [format %.6g [::ladder::twotone::source_amplitude]]
+            lassign $::ladder::twotone::tones low high
+            lappend found [list VTONE1 vsource {p tone m 0} [list value "dc 0 sin(0 $amplitude $low)"]] \
+                [list VTONE2 vsource {p src m tone} [list value "dc 0 sin(0 $amplitude $high)"]]
+        }
         default {
             error "testbench: no bench $bench, only [join $::ladder::testbench::benches {, }]"
         }
@@ -53,12 +64,31 @@ proc ::ladder::testbench::devices {bench} {
     return $found
 }
 
+# Bench resistors as netlist lines, source RS from src to in and load RL on out
+# The writer has no resistor symbol, so the two resistors go into the code
+# block. RL is noiseless in the noise bench, because the noise figure counts
+# the source and the amplifier only and a noisy load would give a plain wire
+# 3 dB.
+proc ::ladder::testbench::resistors {bench} {
+    variable z0
+    switch -- $bench {
+        noise {
+            return [list "RS src in $z0" "RL out 0 $z0 noisy=0"]
+        }
+        linearity {
+            return [list [format "RS src in %g" $::ladder::twotone::source_ohm] \
+                [format "RL out 0 %g" $::ladder::twotone::load_ohm]]
+        }
+    }
+    return {}
+}
+
 # Netlist text of one bench: the coupling cards and the control script
 # The K cards of the amplifier's spirals address xdut, so they are read by
 # each bench of the amplifier and not by every simulation.
 proc ::ladder::testbench::code {bench} {
     variable sweeps
-    set lines [list {.include $ROOT/models/dist_amp_k.spice} ".control" "set num_threads=1"]
+    set lines [list {.include $ROOT/models/dist_amp_k.spice} {*}[resistors $bench] ".control" "set num_threads=1"]
     switch -- $bench {
         sparam {
             lappend lines "set wr_singlescale" "set wr_vecnames"
@@ -81,6 +111,35 @@ proc ::ladder::testbench::code {bench} {
                 {echo vddl_mw = $&p_vddl} \
                 {echo vddl_ma = $&i_vddl} \
                 {echo vdd_ma = $&i_vdd}
+        }
+        noise {
+            lassign $::ladder::noise::band low high
+
+            # Write the density with the source's temperature and resistance
+            # The post script takes them from RS, so the noise figure holds
+            # at every corner's temperature.
+            lappend lines "noise v(out) vin lin $::ladder::noise::points $low $high" \
+                "setplot noise1" \
+                "let source_kelvin = 0 * inoise_spectrum + @rs\[temp\] + 273.15" \
+                "let source_ohm = 0 * inoise_spectrum + @rs\[resistance\]" \
+                "set wr_singlescale" "set wr_vecnames" \
+                "wrdata $::ladder::noise::file inoise_spectrum source_kelvin source_ohm"
+        }
+        linearity {
+            set step $::ladder::twotone::step
+            set stop [format %g [expr {$::ladder::twotone::settle + $::ladder::twotone::window}]]
+
+            # Tighten the tolerances and step, and put the samples on the step's grid
+            # The products lie near 70 dB under the tones, and the default
+            # tolerances or a 1 ps step move them by 0.1 dB to 0.2 dB. The
+            # run's points sit a fixed fraction of a step off the grid, so
+            # linearize acts on them as one filter that lowers every line
+            # alike by about a thousandth of a dB.
+            lappend lines "option reltol=1e-5 vntol=1e-9 abstol=1e-15" \
+                "tran $step $stop 0 $step" \
+                "linearize v(src) v(out)" \
+                "set wr_singlescale" "set wr_vecnames" \
+                "wrdata $::ladder::twotone::file v(src) v(out)"
         }
         default {
             error "testbench: no bench $bench, only [join $::ladder::testbench::benches {, }]"
