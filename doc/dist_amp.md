@@ -48,12 +48,14 @@ Without the cards, the least K at tt rises from 1.51 to 3.02 and S21 moves by up
 |---|---|---|
 | sparam | .sp from 10 MHz to 1 GHz at 20 points a decade, then 250 MHz steps to 60 GHz | s21_mid_db, bw_3db_ghz, s11_max_db, s22_max_db, k_min, gd_ripple_ps, s11_1ghz_db |
 | power | .op | power_mw (V times I of VDD, VDDL and EN), vdd_mw, vddl_mw, vddl_ma, vdd_ma |
+| noise | .noise from 1 GHz to 20 GHz, 50 ohm source and noiseless 50 ohm load | nf_max_db, referred to a source at 290 K |
+| linearity | .tran with two tones of -25 dBm at 9.9 GHz and 10.1 GHz, a 0.5 ps step, 10 ns to settle and a 10 ns window | iip3_dbm, from the worse of the two third-order products |
 
-The S-parameter figures come from the written curves through the post script `tclsh lib/ladder/sparam.tcl`, which fails on a missing or garbled file. Each bench is declared in signoff/dist_amp.toml and runs at the three corners, with the mismatch samples that the specification asks for.
+The figures of the sparam, noise and linearity benches come from the curves they write, through the post scripts `tclsh lib/ladder/sparam.tcl`, `lib/ladder/noise.tcl` and `lib/ladder/twotone.tcl`, each of which fails on a missing or garbled file. The two source and load resistors of the noise and linearity benches are netlist lines in the testbench's code block, because the schematic writer has no resistor symbol. The linearity bench takes about 40 s a corner. Each bench is declared in signoff/dist_amp.toml and runs at the three corners, with the mismatch samples that the specification asks for.
 
 ## Results on the schematic
 
-The figures below come from `signoff run signoff/dist_amp.toml --only spec` on commit 83e52d3. The layout is not drawn, so signoff holds the schematic to each row.
+The figures below come from `signoff run signoff/dist_amp.toml --only spec` on commit 83e52d3, and those of the noise and linearity benches from the same command on commit 9dc2a6f, which left the other figures unchanged. The layout is not drawn, so signoff holds the schematic to each row.
 
 | Figure | Limit | tt | slow_hot | fast_cold |
 |---|---|---|---|---|
@@ -65,6 +67,8 @@ The figures below come from `signoff run signoff/dist_amp.toml --only spec` on c
 | Least Rollett K, 10 MHz to 60 GHz | at least 1 | 1.510 | 1.669 | 1.586 |
 | Group-delay ripple (stretch) | at most 20 ps | 30.4 ps | 37.4 ps | 24.3 ps |
 | Power, without the enable driver | at most 40 mW | 38.50 mW | 36.44 mW | 37.32 mW |
+| Greatest noise figure, 1 GHz to 20 GHz (stretch) | at most 6 dB | 4.59 dB | 4.81 dB | 4.23 dB |
+| IIP3 (stretch) | at least 0 dBm | 8.72 dBm | 9.16 dBm | 6.06 dBm |
 
 Over ten mismatch samples at tt the least mid-band S21 is 9.51 dB and the greatest 10.95 dB, and the power lies from 32.4 mW to 42.8 mW, three samples over the row. Both spreads come from the bias cell, whose current follows the mismatch of its npn13G2 pair (the bias cell notes, Bench results). The power row stays open on the schematic for that reason, and also because the enable driver is not built.
 
@@ -84,5 +88,6 @@ The figures in the right-hand column come from ngspice runs outside signoff in a
 - The enable driver, so EN drives nothing, VDL is VDDL and HOLD is tied low, and the power row has no driver share.
 - The layout of the amplifier, so no row is held on an extraction yet.
 - The wake bench, which must show that the bias settles with the 31.8 pF capacitors.
-- The noise and linearity benches (stretch rows nf_max and iip3) and the disabled current (pd_current), which needs the driver.
+- The disabled current (the stretch row pd_current), which needs the driver.
+- The group-delay ripple (a stretch row) is 24 ps to 37 ps against 20 ps. In the capacitor runs above it moved from 15 ps to 47 ps with the VGB bypass alone, so the bypass's resonance with the gate line's end sets much of it; where in the band the ripple peaks was not looked at.
 - The choke's stray coupling to the line spirals, which is not in the floorplan.
