@@ -457,7 +457,7 @@ proc ::ladder::predict::write_svg {path sources title {names {s21_db s11_db s22_
                 error "predict: the $label column $name holds [llength $values] points and freq_hz holds $count"
             }
             foreach value $values {
-                if {![::ladder::sparam::is_number $value]} {
+                if {![::ladder::wrdata::is_number $value]} {
                     error "predict: the $label column $name holds $value, which is not a number"
                 }
             }
