@@ -68,12 +68,15 @@ build/op/gain_cell_tt.txt: benches/gain_cell_op.sp netlist/gain_cell.spice model
 	cd build/op/gain_cell_tt && PDK=ihp-sg13g2 ngspice -b gain_cell_op.sp > run.log 2>&1
 	grep '^mos ' build/op/gain_cell_tt/run.log > $@
 
-# Predict S21, S11, S22 and K at each corner
+# Predict S21, S11, S22 and K at each corner, and plot S21 and K beside
+# those of the S-parameter bench, which runs on the committed netlists
 CORNERS := tt slow_hot fast_cold
 predict: $(foreach corner,$(CORNERS),build/predict/$(corner)_s21.csv)
 
-build/predict/%_s21.csv: build/size/dist_amp.tcl lib/ladder/*.tcl
-	tclsh bin/friar-ladder predict -sizes build/size/dist_amp.tcl -tables tables -corner $* -out build/predict
+build/predict/%_s21.csv: build/size/dist_amp.tcl lib/ladder/*.tcl benches/sparam.sp models/inductor2.spice models/dist_amp_k.spice \
+        netlist/dist_amp.spice netlist/gain_cell.spice netlist/bias.spice
+	PDK_ROOT=$(PDK_ROOT) tclsh bin/friar-ladder predict -sizes build/size/dist_amp.tcl -tables tables -corner $* \
+	    -out build/predict -bench build/predict/ngspice_$*
 
 # Run the trend study on the ideal-line netlist
 trends: build/trends/results.md

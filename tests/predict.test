@@ -358,4 +358,293 @@ test plot-no-s12 {curves without S12 cannot give K and fail} -body {
     ::ladder::predict::plot_columns [dict remove [small_curves] s12]
 } -returnCodes error -result {sparam: the curves have no s12}
 
+# The amplifier as netlisted
+
+test cell-h-folds {the cell without Lm, its gate grounded and Lm put back, is cell_y} -body {
+    set sizes [::ladder::check::read_sizes $sizes_path]
+    set cell [::ladder::predict::cell_values $sizes $tables tt]
+    dict set cell r_gate 1e-12
+    dict set cell c_gate 1e-9
+    set found {}
+    foreach frequency {1e9 30e9} {
+        set omega [expr {2 * $pi * $frequency}]
+        set zm [list [dict get $cell rm] [expr {$omega * [dict get $cell lm]}]]
+        lassign [::ladder::predict::cell_h $omega $cell] h0 h1 h2
+
+        # Im = (H20 VG + H21 VD) / (Zm - H22), so Y = H + H(:,2) H(2,:) / (Zm - H22)
+        set denominator [sub $zm [lindex $h2 2]]
+        set folded {}
+        foreach row [list $h0 $h1] {
+            lappend folded [lmap j {0 1} {add [lindex $row $j] [div [mul [lindex $row 2] [lindex $h2 $j]] $denominator]}]
+        }
+        set y [::ladder::predict::cell_y $omega $cell]
+        lappend found [expr {[difference $folded $y] < 1e-6 * [abs [lindex $y 1 0]]}]
+    }
+    set found
+} -result {1 1}
+
+# Full nodal solve of the amplifier's values at one frequency, {S11 S21}
+# Every node and every spiral's current is an unknown, the cells are stamped
+# node by node, and the ports are Norton sources behind their capacitors.
+# Lm's own capacitance is already in the cell's c_x and c_y.
+proc nodal {values frequency} {
+    set omega [expr {2 * acos(-1.0) * $frequency}]
+    dict with values {}
+    set nodes {}
+    for {set index 0} {$index <= $stages + 1} {incr index} {
+        lappend nodes g$index d$index
+    }
+    for {set index 1} {$index <= $stages} {incr index} {
+        lappend nodes x$index y$index z$index
+    }
+    set branches {}
+    for {set index 0} {$index <= $stages} {incr index} {
+        lassign [lindex $sections $index] gate drain
+        lappend branches [list $gate g$index g[expr {$index + 1}] [dict get $spirals $gate]] \
+            [list $drain d$index d[expr {$index + 1}] [dict get $spirals $drain]]
+    }
+    for {set index 1} {$index <= $stages} {incr index} {
+        lappend branches [list lm$index y$index x$index [dict get $spirals lm]]
+    }
+    set size [expr {[llength $nodes] + [llength $branches]}]
+    set a [lrepeat $size [lrepeat $size {0.0 0.0}]]
+    set b [lrepeat $size {0.0 0.0}]
+    set at {{name} {upvar nodes nodes; lsearch -exact $nodes $name}}
+    set stamp {{row column value} {
+        upvar a a
+        lset a $row $column [::ladder::matrix::add [lindex $a $row $column] $value]
+    }}
+    set between {{first second value} {
+        upvar a a stamp stamp
+        apply $stamp $first $first $value
+        if {$second ne ""} {
+            apply $stamp $second $second $value
+            apply $stamp $first $second [::ladder::matrix::scale $value -1]
+            apply $stamp $second $first [::ladder::matrix::scale $value -1]
+        }
+    }}
+    set jw {{omega value} {list 0.0 [expr {$omega * $value}]}}
+
+    # Spirals: their capacitance, their branch rows and the couplings
+    set offset [llength $nodes]
+    set row $offset
+    foreach branch $branches {
+        lassign $branch name from to parts
+        if {![string match lm* $name]} {
+            foreach node [list $from $to] {
+                apply $between [apply $at $node] "" [apply $jw $omega [expr {[dict get $parts c] / 2}]]
+            }
+        }
+        apply $stamp [apply $at $from] $row {1.0 0.0}
+        apply $stamp [apply $at $to] $row {-1.0 0.0}
+        apply $stamp $row [apply $at $from] {1.0 0.0}
+        apply $stamp $row [apply $at $to] {-1.0 0.0}
+        apply $stamp $row $row [::ladder::matrix::scale [::ladder::predict::spiral_impedance $parts $frequency] -1]
+        incr row
+    }
+    set names [lmap branch $branches {lindex $branch 0}]
+    foreach mutual $mutuals {
+        lassign $mutual first second henries
+        set one [expr {$offset + [lsearch -exact $names $first]}]
+        set two [expr {$offset + [lsearch -exact $names $second]}]
+        apply $stamp $one $two [list 0.0 [expr {-$omega * $henries}]]
+        apply $stamp $two $one [list 0.0 [expr {-$omega * $henries}]]
+    }
+
+    # Pads, ends and ports
+    set inverse {{z} {::ladder::matrix::div {1.0 0.0} $z}}
+    for {set index 1} {$index <= $stages} {incr index} {
+        apply $between [apply $at d$index] "" [apply $inverse [::ladder::predict::mim_impedance $omega $pad]]
+    }
+    set din [apply $at d0]
+    apply $between $din "" [list [expr {1.0 / $rd}] 0.0]
+    apply $between $din "" [apply $inverse [::ladder::predict::spiral_impedance [dict get $spirals lch] $frequency]]
+    apply $between $din "" [apply $jw $omega [expr {[dict get $spirals lch c] / 2}]]
+    apply $between [apply $at g[expr {$stages + 1}]] "" \
+        [apply $inverse [::ladder::matrix::add [list $rg 0.0] [::ladder::predict::mim_impedance $omega $cgb]]]
+    set zin [::ladder::matrix::add [list $z0 0.0] [::ladder::predict::mim_impedance $omega $cin]]
+    set zout [::ladder::matrix::add [list $z0 0.0] [::ladder::predict::mim_impedance $omega $cout]]
+    apply $between [apply $at g0] "" [apply $inverse $zin]
+    lset b [apply $at g0] [apply $inverse $zin]
+    apply $between [apply $at d[expr {$stages + 1}]] "" [apply $inverse $zout]
+
+    # Cells, stamped node by node
+    dict with cell {}
+    set cgs2 [expr {$cgg2 - $cgd2}]
+    for {set index 1} {$index <= $stages} {incr index} {
+        lassign [lmap name [list g$index d$index x$index y$index z$index] {apply $at $name}] g d x y z
+        apply $between $g "" [apply $jw $omega [expr {$cgg1 - $cgd1}]]
+        apply $between $g $x [apply $jw $omega $cgd1]
+        apply $stamp $x $g [list $gm1 [expr {-$omega * ($cdg1 - $cgd1)}]]
+        apply $between $x "" [list $gds1 [expr {$omega * ($cdd1 - $cgd1 + $c_x)}]]
+        apply $between $y "" [apply $jw $omega $c_y]
+        apply $between $y $z [apply $jw $omega $cgs2]
+        apply $between $d $z [apply $jw $omega $cgd2]
+        apply $between $d "" [apply $jw $omega [expr {$cdd2 - $cgd2}]]
+        apply $between $d $y [list $gds2 0.0]
+        foreach node [list $d $y] sign {1 -1} {
+            apply $stamp $node $z [list [expr {$sign * $gm2}] 0.0]
+            apply $stamp $node $y [list [expr {-$sign * $gm2}] 0.0]
+        }
+        apply $between $z "" [apply $inverse [::ladder::predict::mim_impedance $omega $c_gate]]
+        apply $between $z "" [list [expr {1.0 / $r_gate}] 0.0]
+    }
+
+    set v [::ladder::matrix::solve $a $b]
+    set out [lindex $v [apply $at d[expr {$stages + 1}]]]
+    set s21 [::ladder::matrix::scale [::ladder::matrix::div [::ladder::matrix::mul $out [list $z0 0.0]] $zout] 2]
+    set current [::ladder::matrix::div [::ladder::matrix::sub {1.0 0.0} [lindex $v [apply $at g0]]] $zin]
+    set s11 [::ladder::matrix::sub [::ladder::matrix::scale [::ladder::matrix::sub {1.0 0.0} \
+        [::ladder::matrix::scale $current $z0]] 2] {1.0 0.0}]
+    return [list $s11 $s21]
+}
+
+# Largest difference of the chain's S11 and S21 from the nodal solve's, against |S21|
+proc nodal_gap {values frequencies} {
+    set curves [::ladder::predict::amplifier_sweep $values $frequencies]
+    set worst 0.0
+    foreach frequency $frequencies s11 [dict get $curves s11] s21 [dict get $curves s21] {
+        lassign [nodal $values $frequency] n11 n21
+        set worst [expr {max($worst, [abs [sub $s11 $n11]] / [abs $n21], [abs [sub $s21 $n21]] / [abs $n21])}]
+    }
+    return $worst
+}
+
+test amplifier-nodal {the chain with every coupling card gives the S11 and S21 of a full nodal solve} -body {
+    set values [::ladder::predict::amplifier_values [::ladder::check::read_sizes $sizes_path] $tables tt]
+    puts "predict.test: solving the amplifier node by node"
+    expr {[nodal_gap $values {1e8 7e9 23e9 41e9}] < 1e-9}
+} -output * -match glob -result 1
+
+test amplifier-nodal-planted {couplings across sections and between two Lm, which need unknowns of their own, match the nodal solve} -body {
+    set values [::ladder::predict::amplifier_values [::ladder::check::read_sizes $sizes_path] $tables fast_cold]
+    dict lappend values mutuals {lg1 ld2 2e-11} {lgh1 lg3 -3e-11} {lm1 lm2 1.5e-11} {ldh2 ld1 1e-11}
+    set layout [::ladder::predict::layout $values]
+    list [lsort [dict keys [dict remove [dict get $layout unknowns] lm1 lm2 lm3 lm4]]] \
+        [expr {[nodal_gap $values {3e9 29e9}] < 1e-9}]
+} -result {{ld1 lg1 lgh1} 1}
+
+test amplifier-unknown-spiral {a coupling card that names no spiral of the chain fails} -body {
+    set values [::ladder::predict::amplifier_values [::ladder::check::read_sizes $sizes_path] $tables tt]
+    dict lappend values mutuals {lg1 lch 1e-11}
+    ::ladder::predict::amplifier_sweep $values {1e9}
+} -returnCodes error -result {predict: the coupling of lg1 and lch names lch, which the chain does not hold}
+
+# Instances of a SPICE file whose model is given, as {name {parameter value ...}}
+proc instances {path model} {
+    set found {}
+    foreach line [split [slurp $path] "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lsearch -exact $words $model] < 0} {
+            continue
+        }
+        set parameters {}
+        foreach word $words {
+            if {[regexp {^([a-z_]+)=(\S+)$} $word -> key value]} {
+                lappend parameters $key $value
+            }
+        }
+        lappend found [string tolower [string range [lindex $words 0] 1 end]] $parameters
+    }
+    return $found
+}
+
+test amplifier-reads-netlist {the prediction takes the spirals, capacitors, resistors and K cards of the netlist} -body {
+    set values [::ladder::predict::amplifier_values [::ladder::check::read_sizes $sizes_path] $tables tt]
+    set spirals [dict merge [instances [file join $root netlist dist_amp.spice] inductor2] \
+        [instances [file join $root netlist gain_cell.spice] inductor2]]
+    set bad {}
+
+    # Every spiral of the netlist, by its own capacitance and series inductance
+    dict for {name parameters} $spirals {
+        set geometry [lmap key {w s d} {expr {[dict get $parameters $key] * 1e6}}]
+        lappend geometry [dict get $parameters nr_r]
+        set ours [dict get $values spirals $name]
+        if {[near [dict get $ours c] [::ladder::inductor::capacitance {*}$geometry] 1e-9] ne "ok" || \
+                [near [dict get $ours ls] [::ladder::inductor::series_inductance {*}$geometry] 1e-9] ne "ok"} {
+            lappend bad $name
+        }
+        dict set inductance $name [::ladder::inductor::series_inductance {*}$geometry]
+    }
+
+    # Every K card, as a mutual inductance of the models' series inductors
+    set cards 0
+    foreach line [split [slurp [file join $root models dist_amp_k.spice]] "\n"] {
+        if {![regexp {^k\S+ l\.xdut\.(\S+)\.l1 l\.xdut\.(\S+)\.l1 (\S+)$} $line -> first second k]} {
+            continue
+        }
+        incr cards
+        set pair [lmap name [list $first $second] {string range [regsub {^xcell([0-9]+)\.xlm$} $name {xlm\1}] 1 end}]
+        set henries [expr {$k * sqrt([dict get $inductance [regsub {^lm[0-9]+$} [lindex $pair 0] lm]] \
+            * [dict get $inductance [regsub {^lm[0-9]+$} [lindex $pair 1] lm]])}]
+        set match [lsearch -inline -index 0 [lsearch -all -inline -index 1 [dict get $values mutuals] [lindex $pair 1]] [lindex $pair 0]]
+        if {$match eq "" || [near [lindex $match 2] $henries 1e-4] ne "ok"} {
+            lappend bad $pair
+        }
+    }
+
+    # The port and bypass capacitors and the two rppd at tt
+    set caps [instances [file join $root netlist dist_amp.spice] cap_cmim]
+    foreach name {cin cout cgb cp1} key {cin cout cgb pad} {
+        set w [expr {[dict get $caps $name w] * 1e6}]
+        set l [expr {[dict get $caps $name l] * 1e6}]
+        if {[near [dict get $values $key] [expr {1.5e-15 * $w * $l + 40e-18 * 2 * ($w + $l)}] 1e-9] ne "ok"} {
+            lappend bad $name
+        }
+    }
+    set resistors [instances [file join $root netlist dist_amp.spice] rppd]
+    foreach name {rd rg} {
+        set w [expr {[dict get $resistors $name w] * 1e6}]
+        set l [expr {[dict get $resistors $name l] * 1e6}]
+        if {[near [dict get $values $name] [expr {(260.0 * $l + 70.0) / $w}] 1e-9] ne "ok"} {
+            lappend bad $name
+        }
+    }
+    list [dict size $spirals] $cards [llength [dict get $values mutuals]] $bad
+} -result {12 21 21 {}}
+
+# Comparison with ngspice
+
+# Curves of S21 alone at a few frequencies, each value given in dB
+proc s21_curves {frequencies decibels} {
+    dict create freq $frequencies s21 [lmap value $decibels {list [expr {10 ** ($value / 20.0)}] 0.0}]
+}
+
+set band_grid {0.5e9 1e9 5e9 12e9 20e9 25e9}
+foreach {case predicted wanted where} {
+    first-greater   {12.5 13.0 10.0 10.0 12.0 30.0} 3.0 1
+    last-greater    {12.5 12.0 10.0 10.0 13.0 30.0} 3.0 20
+    negative-first  {2.0 7.5 10.0 10.0 12.0 -5.0} -2.5 1
+    negative-last   {2.0 12.0 10.0 10.0 7.5 -5.0} -2.5 20
+} {
+    test compare-$case "the worst S21 difference is picked with its sign and place ($case)" -body {
+        set simulated [s21_curves $band_grid {0.0 10.0 10.0 10.0 10.0 0.0}]
+        set comparison [::ladder::predict::compare [s21_curves $band_grid $predicted] $simulated]
+        list [format %.6f [dict get $comparison worst_db]] [expr {[dict get $comparison freq_hz] / 1e9}] \
+            [dict get $comparison points]
+    } -result [list [format %.6f $wanted] [expr {double($where)}] 4]
+}
+
+test compare-empty-band {curves with no point from 1 GHz to 20 GHz cannot be compared} -body {
+    set curves [s21_curves {0.1e9 0.5e9 25e9} {10.0 10.0 10.0}]
+    ::ladder::predict::compare $curves $curves
+} -returnCodes error -result {sparam: no grid point lies from 1 GHz to 20 GHz, so the S21 comparison cannot be found}
+
+test compare-garbled {a value that is not a number cannot be compared} -body {
+    set curves [s21_curves $band_grid {10.0 10.0 10.0 10.0 10.0 10.0}]
+    set garbled $curves
+    dict set garbled s21 [lreplace [dict get $curves s21] 2 2 {nan 0.0}]
+    ::ladder::predict::compare $curves $garbled
+} -returnCodes error -result {predict: the simulated curves cannot be compared, sparam: s21 holds nan 0.0, which is not a complex {re im}}
+
+test compare-grids {curves on different grids cannot be compared} -body {
+    set simulated [s21_curves $band_grid {10.0 10.0 10.0 10.0 10.0 10.0}]
+    ::ladder::predict::compare [s21_curves {0.5e9 1e9 5e9 12.25e9 20e9 25e9} {10.0 10.0 10.0 10.0 10.0 10.0}] $simulated
+} -returnCodes error -result {predict: the predicted curves have 12.25e9 Hz where the simulated have 12e9 Hz}
+
+test compare-no-s21 {curves without S21 cannot be compared} -body {
+    set simulated [s21_curves $band_grid {10.0 10.0 10.0 10.0 10.0 10.0}]
+    ::ladder::predict::compare [dict remove $simulated s21] $simulated
+} -returnCodes error -result {predict: the predicted curves cannot be compared, sparam: the curves have no s21}
+
 finish

@@ -5,12 +5,27 @@ package require ladder::matrix
 package require ladder::tables
 package require ladder::check
 package require ladder::sparam
+package require ladder::wrdata
+package require ladder::inductor
 package require ladder::characterise
 
 namespace eval ::ladder::predict {
-    namespace export cell_y chain network sweep grid bound main
+    namespace export cell_y chain network sweep grid bound main amplifier_values amplifier_sweep compare
     namespace import ::ladder::matrix::*
 
+    # Root of the project, which holds the benches and the netlists
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+
+    # cap_cmim as the kit's cmim_core models it: F per um2 at each corner,
+    # F per um of edge, the series resistance in ohm and the temperature
+    # coefficients about 27 C
+    variable mim_area {typ 1.5e-15 bcs 1.35e-15 wcs 1.65e-15}
+    variable mim_edge 40e-18
+    variable mim_resistance 0.055
+    variable mim_tc {3.6e-6 2e-9}
+
+    # Band of the S21 comparison with ngspice in Hz
+    variable compare_band {1e9 20e9}
 }
 
 # Complex helpers on {re im}
@@ -386,6 +401,541 @@ proc ::ladder::predict::bound {line cell frequencies {sense 1} {limit 1.0} {step
     return [search_bound [list ::ladder::predict::falls_below $line $cell $frequencies $limit] $sense $steps]
 }
 
+# The amplifier as netlisted
+
+# Size in um of a device parameter as the schematic writes it, such as 145.43u
+proc ::ladder::predict::micro {value} {
+    if {![regexp {^(.*)u$} $value -> number] || ![::ladder::wrdata::is_number $number]} {
+        error "predict: the device parameter $value is not a size in um"
+    }
+    return [expr {double($number)}]
+}
+
+# Capacitance in F of a cap_cmim at a corner, as the kit's cmim_core gives it
+proc ::ladder::predict::mim {parameters setting} {
+    variable mim_area
+    variable mim_edge
+    variable mim_tc
+    set w [micro [dict get $parameters w]]
+    set l [micro [dict get $parameters l]]
+    set rise [expr {[dict get $setting temperature] - 27.0}]
+    lassign $mim_tc tc1 tc2
+    set plate [expr {[dict get $mim_area [dict get $setting rppd]] * $w * $l + $mim_edge * 2 * ($w + $l)}]
+    return [expr {$plate * (1 + $tc1 * $rise + $tc2 * $rise * $rise)}]
+}
+
+# Resistance in ohm of an rppd at a corner, by the sizing's sheet, ends and spread
+proc ::ladder::predict::rppd {parameters setting} {
+    set w [micro [dict get $parameters w]]
+    set l [micro [dict get $parameters l]]
+    return [expr {($::ladder::size::rppd_sheet * $l + $::ladder::size::rppd_ends) / $w \
+        * [::ladder::size::resistor $setting]}]
+}
+
+# Sizes of an inductor2 spiral in um, its series inductance and its capacitance
+proc ::ladder::predict::spiral_parts {parameters} {
+    set geometry [lmap name {w s d} {micro [dict get $parameters $name]}]
+    lappend geometry [dict get $parameters nr_r]
+    return [dict create geometry $geometry ls [::ladder::inductor::series_inductance {*}$geometry] \
+        c [::ladder::inductor::capacitance {*}$geometry]]
+}
+
+# Series impedance {re im} of a spiral at a frequency, by the model's Tcl twin
+proc ::ladder::predict::spiral_impedance {parts frequency} {
+    return [::ladder::inductor::series_impedance {*}[dict get $parts geometry] $frequency]
+}
+
+# Mutual inductances of the coupling cards, each {first second henries}
+# A card couples the models' series inductors, so its k is taken back to a
+# mutual inductance with their values. k, where given, replaces the sizes'
+# coupling of the pairs as the schematic step would write it.
+proc ::ladder::predict::mutuals {sizes spirals {k ""}} {
+    package require ladder::amp
+    package require ladder::couple
+    if {$k ne ""} {
+        dict set sizes coupling k_model $k
+    }
+    set found {}
+    foreach card [::ladder::amp::couplings $sizes] {
+        lassign $card first second factor
+        foreach name [list $first $second] {
+            if {![dict exists $spirals [regsub {^lm[0-9]+$} $name lm]]} {
+                error "predict: the coupling card names $name, which is not a spiral of the amplifier"
+            }
+        }
+        set one [dict get $spirals [regsub {^lm[0-9]+$} $first lm] ls]
+        set two [dict get $spirals [regsub {^lm[0-9]+$} $second lm] ls]
+        lappend found [list $first $second [expr {$factor * sqrt($one * $two)}]]
+    }
+    return $found
+}
+
+# Values of the amplifier at one corner, read from the devices that the schematic writes
+# The cells take the tables at the bias law's current as in cell_values, but
+# carry only what the gain cell's netlist holds: Lm's own capacitance at its
+# ends and the cascode gate's R1 and C1. k, where given, replaces the pairs'.
+proc ::ladder::predict::amplifier_values {sizes folder corner {k ""}} {
+    package require ladder::amp
+    package require ladder::gaincell
+    set cell [cell_values $sizes $folder $corner]
+    if {![dict exists $::ladder::size::corners $corner]} {
+        error "predict: no corner $corner in the sizing's corners"
+    }
+    set setting [dict get $::ladder::size::corners $corner]
+    set stages [dict get $sizes spec stages]
+
+    # Index the devices of the amplifier and of its gain cell
+    set devices [dict create]
+    foreach device [concat [::ladder::amp::devices $sizes] [::ladder::gaincell::devices $sizes]] {
+        lassign $device name symbol pins parameters
+        dict set devices $name [dict create symbol $symbol parameters $parameters]
+    }
+    set parameters {{name symbol} {
+        upvar devices devices
+        if {![dict exists $devices $name]} {
+            error "predict: the amplifier has no device $name"
+        }
+        if {[dict get $devices $name symbol] ne $symbol} {
+            error "predict: $name is a [dict get $devices $name symbol], not a $symbol"
+        }
+        dict get $devices $name parameters
+    }}
+
+    # Take every spiral of the lines, the choke and Lm
+    set spirals [dict create]
+    set sections {}
+    set names [list LGH1 LDH1]
+    for {set index 1} {$index < $stages} {incr index} {
+        lappend names LG$index LD$index
+    }
+    lappend names LGH2 LDH2
+    foreach {gate drain} $names {
+        foreach name [list $gate $drain] {
+            dict set spirals [string tolower $name] [spiral_parts [apply $parameters $name inductor2]]
+        }
+        lappend sections [list [string tolower $gate] [string tolower $drain]]
+    }
+    dict set spirals lch [spiral_parts [apply $parameters LCH inductor2]]
+    dict set spirals lm [spiral_parts [apply $parameters Lm inductor2]]
+
+    # Keep only the netlist's capacitance at M1's drain and M2's source
+    set half_lm [expr {[dict get $spirals lm c] / 2}]
+    dict set cell c_x $half_lm
+    dict set cell c_y $half_lm
+    dict set cell r_gate [rppd [apply $parameters R1 rppd] $setting]
+    dict set cell c_gate [mim [apply $parameters C1 cap_cmim] $setting]
+
+    # Take the pads, which must all be alike, the feeds and the bypass
+    set pad [mim [apply $parameters CP1 cap_cmim] $setting]
+    for {set index 2} {$index <= $stages} {incr index} {
+        if {[mim [apply $parameters CP$index cap_cmim] $setting] != $pad} {
+            error "predict: the pads CP1 and CP$index differ"
+        }
+    }
+    return [dict create stages $stages z0 [dict get $sizes spec z0_ohm] corner $corner \
+        spirals $spirals sections $sections cell $cell pad $pad \
+        cin [mim [apply $parameters CIN cap_cmim] $setting] cout [mim [apply $parameters COUT cap_cmim] $setting] \
+        cgb [mim [apply $parameters CGB cap_cmim] $setting] \
+        rg [rppd [apply $parameters RG rppd] $setting] rd [rppd [apply $parameters RD rppd] $setting] \
+        mutuals [mutuals $sizes $spirals $k]]
+}
+
+# Impedance {re im} of a cap_cmim, with the kit's series resistance
+proc ::ladder::predict::mim_impedance {omega farads} {
+    variable mim_resistance
+    list $mim_resistance [expr {-1.0 / ($omega * $farads)}]
+}
+
+# Cell matrix H of the gain cell with Lm taken out, {IG ID U} = H {VG VD Im}
+# The nodes are G, D, M1's drain x (Lm's LB), M2's source y (Lm's LA) and
+# M2's gate z behind C1 and R1 to the cascode bias, taken as AC ground. Im
+# flows through Lm from y to x, and U is the voltage across Lm from LA to LB.
+# With z grounded and Lm put back, H folds to cell_y.
+proc ::ladder::predict::cell_h {omega cell} {
+    dict with cell {}
+    set y [lrepeat 5 [lrepeat 5 {0.0 0.0}]]
+    set stamp {{row column value} {
+        upvar 1 y y
+        lset y $row $column [::ladder::matrix::add [lindex $y $row $column] $value]
+    }}
+    set cgs2 [expr {$cgg2 - $cgd2}]
+
+    # M1 between G and x, with its forward capacitance Cdg as in cell_y
+    apply $stamp 0 0 [jw $omega $cgg1]
+    apply $stamp 0 2 [jw $omega [expr {-$cgd1}]]
+    apply $stamp 2 0 [list $gm1 [expr {-$omega * $cdg1}]]
+    apply $stamp 2 2 [list $gds1 [expr {$omega * ($cdd1 + $c_x)}]]
+
+    # M2 from y to D, its gate z
+    apply $stamp 1 1 [list $gds2 [expr {$omega * $cdd2}]]
+    apply $stamp 1 3 [list [expr {-$gm2 - $gds2}] 0.0]
+    apply $stamp 1 4 [list $gm2 [expr {-$omega * $cgd2}]]
+    apply $stamp 3 3 [list [expr {$gm2 + $gds2}] [expr {$omega * ($cgs2 + $c_y)}]]
+    apply $stamp 3 1 [list [expr {-$gds2}] 0.0]
+    apply $stamp 3 4 [list [expr {-$gm2}] [expr {-$omega * $cgs2}]]
+    apply $stamp 4 4 [jw $omega [expr {$cgs2 + $cgd2}]]
+    apply $stamp 4 3 [jw $omega [expr {-$cgs2}]]
+    apply $stamp 4 1 [jw $omega [expr {-$cgd2}]]
+
+    # Cascode gate to ground through C1, and through R1 to the bias
+    apply $stamp 4 4 [div {1.0 0.0} [mim_impedance $omega $c_gate]]
+    apply $stamp 4 4 [list [expr {1.0 / $r_gate}] 0.0]
+
+    # Solve the inner nodes for each of VG, VD and Im
+    set inner {}
+    foreach row {2 3 4} {
+        lappend inner [lmap column {2 3 4} {lindex $y $row $column}]
+    }
+    set inverse [inverse $inner]
+    set drives [list [lmap row {2 3 4} {scale [lindex $y $row 0] -1}] \
+        [lmap row {2 3 4} {scale [lindex $y $row 1] -1}] {{1.0 0.0} {-1.0 0.0} {0.0 0.0}}]
+    set columns {}
+    foreach drive $drives port {0 1 ""} {
+        set v [lmap row $inverse {
+            set sum {0.0 0.0}
+            foreach entry $row value $drive {
+                set sum [add $sum [mul $entry $value]]
+            }
+            set sum
+        }]
+        set column {}
+        foreach terminal {0 1} {
+            set current {0.0 0.0}
+            if {$port ne ""} {
+                set current [lindex $y $terminal $port]
+            }
+            foreach node {2 3 4} value $v {
+                set current [add $current [mul [lindex $y $terminal $node] $value]]
+            }
+            lappend column $current
+        }
+        lappend column [sub [lindex $v 1] [lindex $v 0]]
+        lappend columns $column
+    }
+    return [lmap i {0 1 2} {lmap column $columns {lindex $column $i}}]
+}
+
+# Values of the amplifier at each frequency that do not depend on the coupling
+# Each node's shunt holds the spirals' own capacitance at their ends. The
+# drain line's reverse end holds RD beside the choke, whose far end lies on
+# VDDL at AC ground, and the gate line's end RG in series with CGB.
+proc ::ladder::predict::stations {values frequencies} {
+    dict with values {}
+    set found {}
+    foreach frequency $frequencies {
+        set omega [expr {2 * acos(-1.0) * $frequency}]
+        set impedances [dict create]
+        set shapes [dict create]
+        dict for {name parts} $spirals {
+            set geometry [dict get $parts geometry]
+            if {![dict exists $shapes $geometry]} {
+                dict set shapes $geometry [spiral_impedance $parts $frequency]
+            }
+            dict set impedances $name [dict get $shapes $geometry]
+        }
+
+        # Sum the spiral capacitance at each node
+        set gate [lrepeat [expr {$stages + 2}] 0.0]
+        set drain [lrepeat [expr {$stages + 2}] 0.0]
+        for {set index 0} {$index <= $stages} {incr index} {
+            foreach line {gate drain} name [lindex $sections $index] {
+                set half [expr {[dict get $spirals $name c] / 2}]
+                foreach node [list $index [expr {$index + 1}]] {
+                    lset $line $node [expr {[lindex [set $line] $node] + $half}]
+                }
+            }
+        }
+
+        # Add the pads, the reverse end and the gate line's end
+        set shunts {}
+        for {set node 0} {$node <= $stages + 1} {incr node} {
+            set yg [jw $omega [lindex $gate $node]]
+            set yd [jw $omega [lindex $drain $node]]
+            if {$node >= 1 && $node <= $stages} {
+                set yd [add $yd [div {1.0 0.0} [mim_impedance $omega $pad]]]
+            }
+            if {$node == 0} {
+                set yd [add $yd [list [expr {1.0 / $rd}] 0.0]]
+                set yd [add $yd [div {1.0 0.0} [dict get $impedances lch]]]
+                set yd [add $yd [jw $omega [expr {[dict get $spirals lch c] / 2}]]]
+            }
+            if {$node == $stages + 1} {
+                set yg [add $yg [div {1.0 0.0} [add [list $rg 0.0] [mim_impedance $omega $cgb]]]]
+            }
+            lappend shunts [list $yg $yd]
+        }
+        lappend found [dict create frequency $frequency omega $omega impedances $impedances shunts $shunts \
+            h [cell_h $omega $cell] cin [mim_impedance $omega $cin] cout [mim_impedance $omega $cout]]
+    }
+    return $found
+}
+
+# Unknowns and couplings of the chain
+# The chain's unknowns are the state {VD ID VG IG} at the right end, the
+# current of each Lm, and the current of any line spiral that a spiral to its
+# right couples to, because the chain reaches it only later. Each of the
+# latter two gets a condition of its own.
+proc ::ladder::predict::layout {values} {
+    dict with values {}
+    set places [dict create]
+    for {set index 0} {$index <= $stages} {incr index} {
+        foreach name [lindex $sections $index] {
+            dict set places $name $index
+        }
+    }
+    set unknowns [dict create]
+    set count 4
+    for {set index 1} {$index <= $stages} {incr index} {
+        dict set unknowns lm$index $count
+        incr count
+    }
+    set partners [dict create]
+    foreach mutual $mutuals {
+        lassign $mutual first second henries
+        foreach name [list $first $second] {
+            if {![dict exists $places $name] && ![dict exists $unknowns $name]} {
+                error "predict: the coupling of $first and $second names $name, which the chain does not hold"
+            }
+        }
+        if {$first eq $second} {
+            error "predict: $first is coupled to itself"
+        }
+        dict lappend partners $first $second $henries
+        dict lappend partners $second $first $henries
+        if {[dict exists $places $first] && [dict exists $places $second]} {
+            set left [expr {[dict get $places $first] < [dict get $places $second] ? $first : $second}]
+            if {[dict get $places $first] != [dict get $places $second] && ![dict exists $unknowns $left]} {
+                dict set unknowns $left $count
+                incr count
+            }
+        }
+    }
+    return [dict create count $count unknowns $unknowns partners $partners]
+}
+
+# Vector of the chain's unknowns, a flat list of re im pairs, with one entry set
+proc ::ladder::predict::unit {count index {value {1.0 0.0}}} {
+    set vector [lrepeat [expr {2 * $count}] 0.0]
+    lset vector [expr {2 * $index}] [lindex $value 0]
+    lset vector [expr {2 * $index + 1}] [lindex $value 1]
+    return $vector
+}
+
+# y + a x for vectors of unknowns and a complex a
+proc ::ladder::predict::axpy {a x y} {
+    lassign $a ar ai
+    set out {}
+    foreach {xr xi} $x {yr yi} $y {
+        lappend out [expr {$yr + $ar * $xr - $ai * $xi}] [expr {$yi + $ar * $xi + $ai * $xr}]
+    }
+    return $out
+}
+
+# Add a complex value to one entry of a vector
+proc ::ladder::predict::bump {vector index value} {
+    set re [expr {2 * $index}]
+    set im [expr {$re + 1}]
+    lset vector $re [expr {[lindex $vector $re] + [lindex $value 0]}]
+    lset vector $im [expr {[lindex $vector $im] + [lindex $value 1]}]
+    return $vector
+}
+
+# Dot product of a vector with the solved unknowns
+proc ::ladder::predict::dot {vector solution} {
+    set re 0.0
+    set im 0.0
+    foreach {vr vi} $vector {xr xi} $solution {
+        set re [expr {$re + $vr * $xr - $vi * $xi}]
+        set im [expr {$im + $vr * $xi + $vi * $xr}]
+    }
+    list $re $im
+}
+
+
+# S parameters {S11 S12 S21 S22} of the amplifier at one station
+# The chain runs from the right end to the left, node, section, node, and
+# each element adds to the state's vectors of unknowns. The currents of the
+# line spirals are kept as the chain meets them, so that the couplings to Lm
+# can be closed once the whole chain is known.
+proc ::ladder::predict::amplifier_point {values layout station} {
+    set stages [dict get $values stages]
+    set sections [dict get $values sections]
+    set z0 [dict get $values z0]
+    set count [dict get $layout count]
+    set unknowns [dict get $layout unknowns]
+    set partners [dict get $layout partners]
+    set omega [dict get $station omega]
+    set impedances [dict get $station impedances]
+    set shunts [dict get $station shunts]
+    lassign [dict get $station h] h0 h1 h2
+    set zero [lrepeat [expr {2 * $count}] 0.0]
+
+    set vd [unit $count 0]
+    set id [unit $count 1]
+    set vg [unit $count 2]
+    set ig [unit $count 3]
+    set drops [dict create]
+    set rows {}
+
+    # Take each unknown current as a vector of its own until the chain meets it
+    set currents [dict create]
+    dict for {name index} $unknowns {
+        dict set currents $name [unit $count $index]
+    }
+
+    for {set node [expr {$stages + 1}]} {$node >= 0} {incr node -1} {
+
+        # Take the node's shunts and its cell
+        lassign [lindex $shunts $node] yg yd
+        set id [axpy $yd $vd $id]
+        set ig [axpy $yg $vg $ig]
+        if {$node >= 1 && $node <= $stages} {
+            set lm [dict get $unknowns lm$node]
+            set ig [bump [axpy [lindex $h0 0] $vg [axpy [lindex $h0 1] $vd $ig]] $lm [lindex $h0 2]]
+            set id [bump [axpy [lindex $h1 0] $vg [axpy [lindex $h1 1] $vd $id]] $lm [lindex $h1 2]]
+            dict set drops $node [bump [axpy [lindex $h2 0] $vg [axpy [lindex $h2 1] $vd $zero]] $lm [lindex $h2 2]]
+        }
+        if {$node == 0} {
+            break
+        }
+
+        # Take the section on the node's left
+        lassign [lindex $sections $node-1] gate drain
+        foreach name [list $gate $drain] current [list $ig $id] {
+            if {[dict exists $unknowns $name]} {
+                lappend rows [bump $current [dict get $unknowns $name] {-1.0 0.0}]
+            }
+            dict set currents $name $current
+        }
+        foreach name [list $gate $drain] line {vg vd} {
+            set drop [axpy [dict get $impedances $name] [dict get $currents $name] $zero]
+            if {[dict exists $partners $name]} {
+                foreach {partner henries} [dict get $partners $name] {
+                    set drop [axpy [list 0.0 [expr {$omega * $henries}]] [dict get $currents $partner] $drop]
+                }
+            }
+            set $line [axpy {1.0 0.0} $drop [set $line]]
+        }
+    }
+
+    # Close each Lm: the voltage across it is its own drop and the induced ones
+    for {set index 1} {$index <= $stages} {incr index} {
+        set name lm$index
+        set row [bump [dict get $drops $index] [dict get $unknowns $name] [scale [dict get $impedances lm] -1]]
+        if {[dict exists $partners $name]} {
+            foreach {partner henries} [dict get $partners $name] {
+                set row [axpy [list 0.0 [expr {-$omega * $henries}]] [dict get $currents $partner] $row]
+            }
+        }
+        lappend rows $row
+    }
+
+    # Close the ends: the gate line's end and the reverse end are in the
+    # shunts, and each port lies behind its coupling capacitor
+    set zin [add [dict get $station cin] [list $z0 0.0]]
+    set zout [add [dict get $station cout] [list $z0 0.0]]
+    lappend rows [unit $count 3] $id [axpy $zin $ig $vg] [bump [unit $count 0] 1 [scale $zout -1]]
+    set sides {}
+    foreach drive {{1.0 0.0} {0.0 0.0}} other {{0.0 0.0} {1.0 0.0}} {
+        set side [lrepeat [expr {[llength $rows] - 2}] {0.0 0.0}]
+        lappend side $drive $other
+        lappend sides $side
+    }
+    if {[llength $rows] != $count} {
+        error "predict: the chain has $count unknowns and [llength $rows] conditions"
+    }
+    lassign [::ladder::matrix::solve_rows $rows $sides] first second
+
+    # Read the port waves, with 1 V behind Z0 at the port driven
+    set out [scale [dot [unit $count 1] $first] $z0]
+    set in [sub {1.0 0.0} [scale [dot $ig $first] $z0]]
+    set s21 [scale $out 2]
+    set s11 [sub [scale $in 2] {1.0 0.0}]
+    set out [add {1.0 0.0} [scale [dot [unit $count 1] $second] $z0]]
+    set in [scale [dot $ig $second] [expr {-$z0}]]
+    set s12 [scale $in 2]
+    set s22 [sub [scale $out 2] {1.0 0.0}]
+    return [list $s11 $s12 $s21 $s22]
+}
+
+# S parameters of the amplifier over its stations
+proc ::ladder::predict::amplifier_curves {values stations} {
+    set layout [layout $values]
+    set curves [dict create freq {} s11 {} s12 {} s21 {} s22 {}]
+    foreach station $stations {
+        dict lappend curves freq [dict get $station frequency]
+        foreach name {s11 s12 s21 s22} value [amplifier_point $values $layout $station] {
+            dict lappend curves $name $value
+        }
+    }
+    return $curves
+}
+
+# S parameters of the amplifier over a list of frequencies
+proc ::ladder::predict::amplifier_sweep {values frequencies} {
+    return [amplifier_curves $values [stations $values $frequencies]]
+}
+
+
+# Least K of the amplifier at a coupling k of the pairs, and the frequency where it falls
+proc ::ladder::predict::amplifier_k_least {sizes values stations k} {
+    dict set values mutuals [mutuals $sizes [dict get $values spirals] $k]
+    return [::ladder::sparam::k_min_at [amplifier_curves $values $stations]]
+}
+
+# Test of the amplifier's prediction that K falls below a limit at k
+proc ::ladder::predict::amplifier_falls {sizes values stations limit k} {
+    expr {[lindex [amplifier_k_least $sizes $values $stations $k] 0] < $limit}
+}
+
+# Bound on the pairs' k in one sense for the amplifier, as bound gives it for the ideal lines
+proc ::ladder::predict::amplifier_bound {sizes values stations {sense 1} {limit 1.0} {steps 40}} {
+    return [search_bound [list ::ladder::predict::amplifier_falls $sizes $values $stations $limit] $sense $steps]
+}
+
+# S parameters of the netlisted amplifier from ngspice's S-parameter bench at a corner
+# The bench reads the committed netlists, so they must come from the same sizes.
+proc ::ladder::predict::bench_curves {corner folder} {
+    variable root
+    package require ladder::bench
+    ::ladder::bench::run $root sparam.sp $corner $folder
+    set names {s11 s21 s12 s22}
+    return [::ladder::sparam::join_sweeps [::ladder::sparam::read_wrdata [file join $folder low.txt] $names] \
+        [::ladder::sparam::read_wrdata [file join $folder high.txt] $names]]
+}
+
+# Worst difference in dB of predicted from simulated S21 over the comparison band
+# Both must hold the same grid. Returns the signed difference of greatest
+# size, the frequency where it falls and the number of points compared.
+proc ::ladder::predict::compare {predicted simulated} {
+    variable compare_band
+    foreach {label curves} [list predicted $predicted simulated $simulated] {
+        if {[catch {::ladder::sparam::check $curves s21} message]} {
+            error "predict: the $label curves cannot be compared, $message"
+        }
+    }
+    set frequencies [dict get $simulated freq]
+    if {[llength [dict get $predicted freq]] != [llength $frequencies]} {
+        error "predict: the predicted curves hold [llength [dict get $predicted freq]] points and the simulated [llength $frequencies]"
+    }
+    foreach mine [dict get $predicted freq] theirs $frequencies {
+        if {abs($mine - $theirs) > 1e-6 * abs($theirs)} {
+            error "predict: the predicted curves have $mine Hz where the simulated have $theirs Hz"
+        }
+    }
+    set indices [::ladder::sparam::band $simulated {*}$compare_band "the S21 comparison"]
+    set worst ""
+    set where ""
+    foreach index $indices {
+        set difference [expr {[::ladder::sparam::db [lindex [dict get $predicted s21] $index]] \
+            - [::ladder::sparam::db [lindex [dict get $simulated s21] $index]]}]
+        if {$worst eq "" || abs($difference) > abs($worst)} {
+            set worst $difference
+            set where [lindex $frequencies $index]
+        }
+    }
+    return [dict create worst_db $worst freq_hz $where points [llength $indices]]
+}
 
 # Curves of a sweep as the CSV's columns, S-parameters in dB and Rollett K
 proc ::ladder::predict::plot_columns {curves} {
@@ -562,6 +1112,7 @@ proc ::ladder::predict::main {arguments} {
         {corner.arg "tt" "corner of the tables"}
         {k.arg "" "coupling factor of every coupled pair, the sizes' own by default"}
         {out.arg "build/predict" "folder for the curve and the plot"}
+        {bench.arg "" "folder for an ngspice run of the S-parameter bench to plot beside the prediction, none by default"}
     }
     array set given [::cmdline::getoptions arguments $options "predict ?options?"]
     if {[llength $arguments] > 0} {
@@ -571,21 +1122,39 @@ proc ::ladder::predict::main {arguments} {
         error "predict: k = $given(k) must be a decimal number between -1 and 1"
     }
     set sizes [::ladder::check::read_sizes $given(sizes)]
-    set cell [cell_values $sizes $given(tables) $given(corner)]
-    set line [line_values $sizes]
-    if {$given(k) ne ""} {
-        dict set line k $given(k)
+    set values [amplifier_values $sizes $given(tables) $given(corner) $given(k)]
+    if {$given(k) eq ""} {
+        set given(k) [dict get $sizes coupling k_model]
     }
-    set given(k) [format %.4g [dict get $line k]]
+    set given(k) [format %.4g $given(k)]
     set frequencies [grid]
+    set stations [stations $values $frequencies]
 
-    set curves [sweep $line $cell $frequencies]
+    set curves [amplifier_curves $values $stations]
     set figures [::ladder::sparam::figures $curves]
     set csv [file join $given(out) $given(corner)_s21.csv]
     set svg [file join $given(out) $given(corner)_s21.svg]
     file mkdir $given(out)
     ::ladder::sparam::write_csv $csv $curves
-    write_svg $svg [list prediction [plot_columns $curves]] "Predicted S-parameters and K of dist_amp, $given(corner), k $given(k)"
+    set written [list $csv $svg]
+
+    # Plot the prediction alone, or S21 and K beside ngspice's
+    if {$given(bench) eq ""} {
+        write_svg $svg [list prediction [plot_columns $curves]] \
+            "Predicted S-parameters and K of dist_amp, $given(corner), k $given(k)"
+    } else {
+        puts "predict: $given(corner), running the S-parameter bench in $given(bench)"
+        set simulated [bench_curves $given(corner) $given(bench)]
+        set comparison [compare $curves $simulated]
+        set simulated_csv [file join $given(out) $given(corner)_ngspice.csv]
+        ::ladder::sparam::write_csv $simulated_csv $simulated
+        lappend written $simulated_csv
+        write_svg $svg [list prediction [plot_columns $curves] ngspice [plot_columns $simulated]] \
+            "Predicted and ngspice S21 and K of dist_amp, $given(corner), k $given(k)" s21_db
+        puts [format "predict: %s, predicted S21 less ngspice's from 1 GHz to 20 GHz: worst %+.2f dB at %.2f GHz over %d points" \
+            $given(corner) [dict get $comparison worst_db] [expr {[dict get $comparison freq_hz] / 1e9}] \
+            [dict get $comparison points]]
+    }
 
     set beyond [expr {[dict get $figures bw_beyond] ? "beyond " : ""}]
     puts [format "predict: %s, k %g: mid-band S21 %.2f dB, bandwidth %s%.2f GHz, S11 %.1f dB, S22 %.1f dB, least K %.3f" \
@@ -596,18 +1165,18 @@ proc ::ladder::predict::main {arguments} {
     foreach limit {1.0 1.2} {
         set found {}
         foreach sense {1 -1} {
-            set edge [bound $line $cell $frequencies $sense $limit]
+            set edge [amplifier_bound $sizes $values $stations $sense $limit]
             if {$edge eq ""} {
                 lappend found [format "none in the %s sense up to 0.99" [expr {$sense > 0 ? "positive" : "negative"}]]
             } else {
-                lassign [k_least $line $cell $frequencies $edge] least frequency
+                lassign [amplifier_k_least $sizes $values $stations $edge] least frequency
                 lappend found [format "%+.4f (least K %.3f at %.2f GHz)" $edge $least [expr {$frequency / 1e9}]]
             }
         }
         puts [format "predict: %s, bound on k for K %g from 10 MHz to 60 GHz: %s and %s" \
             $given(corner) $limit {*}$found]
     }
-    puts "predict: wrote $csv and $svg"
+    puts "predict: wrote [join $written {, }]"
 }
 
 package provide ladder::predict 0.1
