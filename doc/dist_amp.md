@@ -70,6 +70,8 @@ The figures below come from `signoff run signoff/dist_amp.toml --only spec` on c
 | Greatest noise figure, 1 GHz to 20 GHz (stretch) | at most 6 dB | 4.59 dB | 4.81 dB | 4.23 dB |
 | IIP3 (stretch) | at least 0 dBm | 8.72 dBm | 9.16 dBm | 6.06 dBm |
 
+`friar-ladder predict` models the same netlist (the prediction notes), and its S21 lies within 0.17, 0.15 and 0.29 dB of the bench's from 1 GHz to 20 GHz at tt, slow_hot and fast_cold (`make predict`, commit 98c54a5). `make predict` plots the two S21 curves and K together in build/predict/CORNER_s21.svg.
+
 Over ten mismatch samples at tt the least mid-band S21 is 9.51 dB and the greatest 10.95 dB, and the power lies from 32.4 mW to 42.8 mW, three samples over the row. Both spreads come from the bias cell, whose current follows the mismatch of its npn13G2 pair (the bias cell notes, Bench results). The power row stays open on the schematic for that reason, and also because the enable driver is not built.
 
 ## Faults
