@@ -93,4 +93,4 @@ The figures in the right-hand column come from ngspice runs outside signoff in a
 - The disabled current (the stretch row pd_current), which needs the driver.
 - The group-delay ripple (a stretch row) is 24 ps to 37 ps against 20 ps. In the capacitor runs above it moved from 15 ps to 47 ps with the VGB bypass alone, so the bypass's resonance with the gate line's end sets much of it; where in the band the ripple peaks was not looked at.
 - The choke's stray coupling to the line spirals, which is not in the floorplan.
-- A lower cell current. The sizing's budget gives mid-band S21 of 9.12, 8.54 and 9.22 dB at tt, slow_hot and fast_cold (the sizing report), 1.2 dB to 1.5 dB under the schematic's figures above, so the law's current could come down and take the power's mismatch spread under the row. The sizing has not been recalibrated against the bench.
+- A lower cell current. The sizing's budget gives mid-band S21 of 9.12, 8.54 and 9.22 dB at tt, slow_hot and fast_cold (the sizing report), 0.5 dB (fast_cold) to 1.3 dB (tt) under the schematic's figures above, so the law's current could come down and take the power's mismatch spread under the row. The sizing has not been recalibrated against the bench.
