@@ -36,52 +36,8 @@ proc rect {type x1 y1 x2 y2} {
     paint $type
 }
 
-# Stop the build with a message
-proc fail {message} {
-    puts stderr "bias: $message"
-    quit -noprompt
-}
-
-# Read a SPICE number with its scale letter, in um for lengths
-proc spice_um {text} {
-    array set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
-    if {![regexp {^([-+0-9.eE]+)([fpnum]?)$} $text -> value letter] || ![string is double -strict $value]} {
-        fail "cannot read the number $text"
-    }
-    return [expr {($letter eq "" ? $value : $value * $scale($letter)) * 1e6}]
-}
-
 # Read the devices of subcircuit bias from the netlist
-# Each device is a dict of its model, its nodes and its parameters.
-set file [open ../../../netlist/bias.spice]
-set text [read $file]
-close $file
-set devices [dict create]
-set inside 0
-foreach line [split $text "\n"] {
-    if {[regexp {^\.subckt bias } $line]} {
-        set inside 1
-        continue
-    }
-    if {[regexp {^\.ends} $line]} {
-        set inside 0
-    }
-    if {!$inside || ![regexp {^X(\S+)\s+(.*)$} $line -> name rest]} {
-        continue
-    }
-    set nodes {}
-    set params [dict create]
-    foreach word $rest {
-        if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
-            dict set params [string tolower $key] $value
-        } else {
-            lappend nodes $word
-        }
-    }
-    set model [lindex $nodes end]
-    dict set devices $name [dict create model $model nodes [lrange $nodes 0 end-1] params $params]
-}
-puts "bias: [dict size $devices] devices read from netlist/bias.spice"
+set devices [read_devices ../../../netlist/bias.spice bias]
 
 # Layout constants, in um
 set track_width 0.3
@@ -135,7 +91,7 @@ set placed_devices {}
 proc draw_mos {name left base below above} {
     global devices placed_devices
     if {![dict exists $devices $name]} {
-        fail "device $name is not in netlist/bias.spice"
+        stop_run "device $name is not in netlist/bias.spice"
     }
     set device [dict get $devices $name]
     lassign [dict get $device nodes] drain gate source body
@@ -145,7 +101,7 @@ proc draw_mos {name left base below above} {
     set w [expr {[spice_um [dict get $params w]] / $nf}]
     set l [spice_um [dict get $params l]]
     if {[dict exists $params m] && [dict get $params m] != 1} {
-        fail "$name has m = [dict get $params m], which this layout does not draw"
+        stop_run "$name has m = [dict get $params m], which this layout does not draw"
     }
     set pitch [expr {$l + 0.38}]
     set pmos [string match *pmos $model]
@@ -159,7 +115,7 @@ proc draw_mos {name left base below above} {
     # Check the generator's geometry against the one drawn to
     set top [expr {$w / 2.0 - 0.095 + ($pmos ? 0.62 : 0.37)}]
     if {abs([lindex $own 2] - $half) > 0.003 || abs([lindex $own 3] - $top) > 0.003} {
-        fail "$name is drawn as $own, expected a right edge of $half and a top of $top"
+        stop_run "$name is drawn as $own, expected a right edge of $half and a top of $top"
     }
     set dtop [expr {$base + $w}]
 
@@ -216,7 +172,7 @@ proc draw_mos_row {islands left base below above kind} {
             }
         }
         if {[llength $bodies] != 1} {
-            fail "the island $island holds the bodies $bodies"
+            stop_run "the island $island holds the bodies $bodies"
         }
         set island_right [expr {$x - $device_gap}]
 
@@ -267,7 +223,7 @@ proc draw_npn_array {left base above} {
     global devices placed_devices kit
     set q2 [lsort -dictionary [lsearch -all -inline [dict keys $devices] Q2_*]]
     if {[llength $q2] != 8 || ![dict exists $devices Q1]} {
-        fail "the npn13G2 array needs Q1 and eight Q2_n, the netlist has Q1 [dict exists $devices Q1] and [llength $q2] Q2_n"
+        stop_run "the npn13G2 array needs Q1 and eight Q2_n, the netlist has Q1 [dict exists $devices Q1] and [llength $q2] Q2_n"
     }
     set order [linsert $q2 4 Q1]
 
@@ -292,7 +248,7 @@ print("npn13G2 bbox %.3f %.3f %.3f %.3f" % (box.left * 0.001, box.bottom * 0.001
 layout.write("npn13G2.gds")}
     close $script
     if {[catch {exec klayout -b -r npn13G2.py} output]} {
-        fail "KLayout did not write the npn13G2: $output"
+        stop_run "KLayout did not write the npn13G2: $output"
     }
     puts "bias: $output"
     gds readonly true
@@ -305,7 +261,7 @@ layout.write("npn13G2.gds")}
     set high_y 3.78
     if {![regexp {npn13G2 bbox (\S+) (\S+) (\S+) (\S+)} $output -> x1 y1 x2 y2] ||
             abs($x1 + $half_x) > 0.001 || abs($x2 - $half_x) > 0.001 || abs($y1 - $low_y) > 0.001 || abs($y2 - $high_y) > 0.001} {
-        fail "the npn13G2 is not drawn as -$half_x $low_y $half_x $high_y"
+        stop_run "the npn13G2 is not drawn as -$half_x $low_y $half_x $high_y"
     }
     set gap_x 4.0
     set gap_y 1.0
@@ -320,14 +276,14 @@ layout.write("npn13G2.gds")}
         set row [expr {$index / 3}]
         set device [dict get $devices $name]
         if {[dict get $device model] ne "npn13G2"} {
-            fail "$name is a [dict get $device model], not an npn13G2"
+            stop_run "$name is a [dict get $device model], not an npn13G2"
         }
         if {[dict get $device params nx] != 1} {
-            fail "$name has Nx = [dict get $device params nx], which this layout does not draw"
+            stop_run "$name has Nx = [dict get $device params nx], which this layout does not draw"
         }
         lassign [dict get $device nodes] collector basenet emitter substrate
         if {$substrate ne "VSS"} {
-            fail "$name has its substrate on $substrate, not VSS"
+            stop_run "$name has its substrate on $substrate, not VSS"
         }
         set ox [snap [expr {$left + $half_x + $column * $pitch_x}]]
         set oy [snap [expr {$base - $low_y + $row * $pitch_y}]]
@@ -391,21 +347,21 @@ proc draw_rppd {name left base segments lower above ring_top} {
     global devices placed_devices
     set device [dict get $devices $name]
     if {[dict get $device model] ne "rppd"} {
-        fail "$name is a [dict get $device model], not an rppd"
+        stop_run "$name is a [dict get $device model], not an rppd"
     }
     lassign [dict get $device nodes] plus minus substrate
     if {$substrate ne "VSS"} {
-        fail "$name has its body on $substrate, not VSS"
+        stop_run "$name has its body on $substrate, not VSS"
     }
     set params [dict get $device params]
     set w [spice_um [dict get $params w]]
     set l [spice_um [dict get $params l]]
     if {[dict exists $params b] && [dict get $params b] != 0} {
-        fail "$name has b = [dict get $params b], which this layout does not draw"
+        stop_run "$name has b = [dict get $params b], which this layout does not draw"
     }
     set part [snap [expr {$l / $segments}]]
     if {abs($part * $segments - $l) > 0.01 * $l} {
-        fail "$name cannot be drawn as $segments segments of $part um"
+        stop_run "$name cannot be drawn as $segments segments of $part um"
     }
     set pitch [expr {$w + 1.5}]
     set head [expr {$part / 2.0 + 0.24}]
@@ -418,7 +374,7 @@ proc draw_rppd {name left base segments lower above ring_top} {
         }
         set own [generate $use rppd $ox $oy w [format %g $w] l [format %g $part] bar 0 guard 0]
         if {abs([lindex $own 2] - $w / 2.0) > 0.003 || abs([lindex $own 3] - ($part / 2.0 + 0.43)) > 0.003} {
-            fail "$name is drawn as $own, expected a right edge of [expr {$w / 2.0}] and a top of [expr {$part / 2.0 + 0.43}]"
+            stop_run "$name is drawn as $own, expected a right edge of [expr {$w / 2.0}] and a top of [expr {$part / 2.0 + 0.43}]"
         }
 
         # Join this segment's head to the next one's, bottom and top in turn
@@ -443,7 +399,7 @@ proc draw_rppd {name left base segments lower above ring_top} {
         rect metal2 [expr {$first_x - 0.15}] [expr {$ring_top - 0.6}] [expr {$first_x + 0.15}] [expr {$oy - $head}]
         rect via1 [expr {$first_x - 0.1}] [expr {$ring_top - 0.55}] [expr {$first_x + 0.1}] [expr {$ring_top - 0.35}]
     } else {
-        fail "$name: cannot lead its lower head out"
+        stop_run "$name: cannot lead its lower head out"
     }
     lappend placed_devices $name
     puts "bias: $name rppd w=[format %g $w]u l=[format %g $l]u as $segments x [format %g $part]u at x = [format %.2f $left]"
@@ -510,7 +466,7 @@ foreach net [lsort [array names count]] {
 }
 foreach port $ports {
     if {$port ni $trunk_nets} {
-        fail "port $port is on no channel"
+        stop_run "port $port is on no channel"
     }
 }
 set rows_left [snap [expr {$trunk_left + [llength $trunk_nets] * $trunk_pitch + 2.0}]]
@@ -559,7 +515,7 @@ set channel_high($channel) [snap [expr {$channel_low($channel) + [channel_height
 # Check that every device of the netlist is drawn
 foreach name [dict keys $devices] {
     if {$name ni $placed_devices} {
-        fail "device $name of the netlist has no place in the layout"
+        stop_run "device $name of the netlist has no place in the layout"
     }
 }
 
@@ -585,7 +541,7 @@ foreach channel {1 2 3 4 5} {
     foreach pin $order {
         lassign $pin - net x1 x2 y side
         if {![dict exists $track_y "$channel $net"]} {
-            fail "net $net has a pin in channel $channel but no track there"
+            stop_run "net $net has a pin in channel $channel but no track there"
         }
         set middle [snap [expr {($x1 + $x2) / 2.0}]]
         set chosen ""
@@ -611,7 +567,7 @@ foreach channel {1 2 3 4 5} {
             }
         }
         if {$chosen eq ""} {
-            fail "no free x for the $net stub between $x1 and $x2 in channel $channel (stubs at $used)"
+            stop_run "no free x for the $net stub between $x1 and $x2 in channel $channel (stubs at $used)"
         }
         lappend used $chosen
         set ty [dict get $track_y "$channel $net"]

@@ -52,6 +52,47 @@ proc spice_number {text} {
     return [expr {$letter eq "" ? $value : $value * $scale($letter)}]
 }
 
+# Read a SPICE length in um
+proc spice_um {text} {
+    return [expr {[spice_number $text] * 1e6}]
+}
+
+# Read the devices of one subcircuit of a netlist
+# Each device is a dict of its model, its nodes and its parameters as
+# written, with the parameter names in lower case.
+proc read_devices {path cell} {
+    global who
+    set file [open $path]
+    set text [read $file]
+    close $file
+    set devices [dict create]
+    set inside 0
+    foreach line [split $text "\n"] {
+        if {[regexp "^\\.subckt $cell " $line]} {
+            set inside 1
+            continue
+        }
+        if {[regexp {^\.ends} $line]} {
+            set inside 0
+        }
+        if {!$inside || ![regexp {^X(\S+)\s+(.*)$} $line -> name rest]} {
+            continue
+        }
+        set nodes {}
+        set params [dict create]
+        foreach word $rest {
+            if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
+                dict set params [string tolower $key] $value
+            } else {
+                lappend nodes $word
+            }
+        }
+        dict set devices $name [dict create model [lindex $nodes end] nodes [lrange $nodes 0 end-1] params $params]
+    }
+    puts "$who: [dict size $devices] devices read from $path"
+    return $devices
+}
+
 # Merge the fingers of each transistor into one device with ng
 # Magic writes one device per finger, which the kit's model simulates with
 # about 30% more gate capacitance than the same fingers given as one device

@@ -12,36 +12,8 @@ source [file join [file dirname [info script]] common.tcl]
 puts "gain_cell: building in [pwd]"
 
 # Read the devices of subcircuit gain_cell from the netlist
-# Each device is a dict of its model, its nodes and its parameters in SI units.
 set netlist ../../netlist/gain_cell.spice
-set file [open $netlist]
-set text [read $file]
-close $file
-set devices [dict create]
-set inside 0
-foreach line [split $text "\n"] {
-    if {[regexp {^\.subckt gain_cell } $line]} {
-        set inside 1
-        continue
-    }
-    if {[regexp {^\.ends} $line]} {
-        set inside 0
-    }
-    if {!$inside || ![regexp {^X(\S+)\s+(.*)$} $line -> name rest]} {
-        continue
-    }
-    set nodes {}
-    set params [dict create]
-    foreach word $rest {
-        if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
-            dict set params [string tolower $key] [spice_number $value]
-        } else {
-            lappend nodes $word
-        }
-    }
-    dict set devices $name [dict create model [lindex $nodes end] nodes [lrange $nodes 0 end-1] params $params]
-}
-puts "gain_cell: [dict size $devices] devices read from netlist/gain_cell.spice"
+set devices [read_devices $netlist gain_cell]
 
 # Check each device's model and nets against the wiring drawn below
 foreach {name model nodes} {
@@ -69,7 +41,7 @@ if {[dict size $devices] != 5} {
 # Read one size of a device in um, rounded to the 5 nm grid
 proc size_um {name key} {
     global devices
-    return [expr {round([dict get $devices $name params $key] * 1e6 / 0.005) * 0.005}]
+    return [expr {round([spice_um [dict get $devices $name params $key]] / 0.005) * 0.005}]
 }
 
 # Read the spiral record
