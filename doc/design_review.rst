@@ -27,7 +27,7 @@ Findings of the first review
      - high
      - The ports are AC-coupled on chip with about 10 pF each. The return-loss rows start at 1 GHz, stability is still judged from 10 MHz, and the wake bench starts from settled sleep with its final value from the enabled S21.
      - Wake bench from EN low at every corner, and a bench test that a starved amplifier fails the wake row.
-     - The ports are AC-coupled on chip by CIN and COUT of 31.8 pF each (cap_cmim of 145.43 um, 5 ohm at 1 GHz), three times the planned 10 pF, because with the smaller capacitors S11 at 1 GHz reached -10 dB at tt and -8.9 dB at fast_cold (the amplifier notes). The S-parameter bench judges stability from 10 MHz (least K 1.51, 1.67 and 1.59 at tt, slow_hot and fast_cold on the schematic, `signoff run signoff/dist_amp.toml --only spec`, commit 83e52d3). The wake bench is not run, because the enable driver is not built, so the recharge of the larger capacitors at wake is not shown.
+     - The ports are AC-coupled on chip by CIN and COUT of 31.8 pF each (cap_cmim of 145.62 um, 5 ohm at 1 GHz), three times the planned 10 pF, because with the smaller capacitors S11 at 1 GHz reached -10 dB at tt and -8.9 dB at fast_cold (the amplifier notes). The S-parameter bench judges stability from 10 MHz (least K 1.51, 1.67 and 1.59 at tt, slow_hot and fast_cold on the schematic, `signoff run signoff/dist_amp.toml --only spec`, commit 83e52d3). The wake bench is not run, because the enable driver is not built, so the recharge of the larger capacitors at wake is not shown.
    * - R3
      - S11 under -10 dB down to 10 MHz would need the gate-bias source under about 96 ohm, which breaks the power or the wake budget.
      - high
@@ -39,7 +39,7 @@ Findings of the first review
      - high
      - Each cell's gate resistor and bypass are held under 1.5 ns on their own, and the VCAS source is sized for their sum.
      - Wake bench at slow_hot, a sizing test of the time constant of each cell.
-     - Drawn in gain_cell as 1 kohm (rppd, w 1 um, l 3.6 um) and 1.37 pF (cap_cmim, 30 um by 30 um), 1.4 ns by hand. The sizing step sets 1032 ohm and 1.37 pF (1.42 ns) and a test holds it under 1.5 ns. The wake bench is not run yet.
+     - Drawn in gain_cell as 1 kohm (rppd, w 1 um, l 3.6 um) and 1.37 pF (cap_cmim, 30 um by 30 um), 1.4 ns by hand. The sizing step sets 1032 ohm and 1.35 pF (1.40 ns, with the kit's 40 aF per um of edge) and a test holds it under 1.5 ns. The wake bench is not run yet.
    * - R5
      - Kit spirals side by side reach a coupling of only about 0.06, and a floorplan with the lines on opposite edges reaches nothing, so a coupling fault planted in the sizes is either refused or clamped to a stable value.
      - high

@@ -23,10 +23,10 @@ proc device {name} {
 
 # Sizes by hand
 
-test coupling-side {CIN of 31.83 pF, 5 ohm at 1 GHz: 1.5 fF/um2 s2 + 0.76 fF/um s gives s = 145.42 um, rounded up to 145.43} -body {
+test coupling-side {CIN of 31.83 pF, 5 ohm at 1 GHz: 1.5 fF/um2 s2 + 0.16 fF/um s gives s = 145.62 um} -body {
     set parameters [lindex [device CIN] 3]
     list [dict get $parameters w] [dict get $parameters l] [lindex [device COUT] 3] [lindex [device CGB] 3]
-} -result {145.43u 145.43u {w 145.43u l 145.43u} {w 145.43u l 145.43u}}
+} -result {145.62u 145.62u {w 145.62u l 145.62u} {w 145.62u l 145.62u}}
 
 test line-spirals {the full sections take the line spiral and the ends the half spiral} -body {
     list [lindex [device LG2] 3] [lindex [device LDH1] 3] [lindex [device LCH] 3]
@@ -57,9 +57,13 @@ test pair-mutual {each pair's card keeps the computed mutual inductance on the m
 } -result {lg1 ld1 ok}
 
 test card-names {the cards address the spirals of xdut and the Lm inside each cell} -body {
-    list [::ladder::amp::inductor_name lg2] [::ladder::amp::inductor_name lm3] \
-        [catch {::ladder::amp::inductor_name lq1} message] $message
-} -result {l.xdut.xlg2.l1 l.xdut.xcell3.xlm.l1 1 {amp: no spiral lq1 in the floorplan}}
+    list [::ladder::amp::inductor_name lg2] [::ladder::amp::inductor_name lm3]
+} -result {l.xdut.xlg2.l1 l.xdut.xcell3.xlm.l1}
+
+test card-unplaced {a stray between spirals that the floorplan does not hold is refused} -body {
+    set changed $sizes
+    ::ladder::amp::couplings [dict set changed coupling strays {{lq1 lg1 -0.01}}]
+} -returnCodes error -result {amp: no spiral lq1 in the floorplan}
 
 test strays-above-limit {every stray card is above the stray limit and the three pairs come first} -body {
     set cards [::ladder::amp::couplings $sizes]

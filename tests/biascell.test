@@ -34,8 +34,8 @@ test design-missing {sizes without a bias law fail} -body {
 
 test rppd-edge {an rppd of 0.5 um length is made, just under it is refused} -body {
     # (R W - 70 ohm um) / 260 ohm: 200 ohm at 1 um is 0.5 um, 199.9 ohm is under it
-    list [::ladder::biascell::rppd_length 200.0 1.0] [catch {::ladder::biascell::rppd_length 199.9 1.0} message] $message
-} -result {0.5 1 {biascell: an rppd 1.0 um wide cannot make 199.9 ohm}}
+    list [::ladder::size::rppd_length 200.0 1.0] [catch {::ladder::size::rppd_length 199.9 1.0} message] $message
+} -result {0.5 1 {size: an rppd 1.0 um wide cannot make 199.9 ohm}}
 
 test step-unknown-cell {the schematic step refuses a cell that it cannot write} -body {
     list [catch {exec tclsh [file join $root bin friar-ladder] schematic -cell nokit -out [file join [temporaryDirectory] nokit.sch]} message] $message

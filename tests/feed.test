@@ -47,7 +47,7 @@ test rd-size-both-limits {every size carries its current by width and by contact
 
 test rd-size-refused {a negative current and a resistance too small for the width fail} -body {
     list [catch {::ladder::feed::rd_size -1e-3 50} one] $one [catch {::ladder::feed::rd_size 1e-3 5 10.0} two] $two
-} -result {1 {feed: an rppd of 50 ohm carrying -1e-3 A cannot be sized} 1 {feed: an rppd 10.0 um wide cannot make 5 ohm}}
+} -result {1 {feed: an rppd of 50 ohm carrying -1e-3 A cannot be sized} 1 {size: an rppd 10.0 um wide cannot make 5 ohm}}
 
 # Share of the DC current and its greatest
 

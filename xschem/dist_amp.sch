@@ -13,8 +13,8 @@ C {iopin.sym} -600 -200 0 1 {name=p5 lab=VDDL}
 C {iopin.sym} -600 -160 0 1 {name=p6 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CIN
 model=cap_cmim
-w=145.43e-6
-l=145.43e-6
+w=145.62e-6
+l=145.62e-6
 m=1
 spiceprefix=X
 }
@@ -22,8 +22,8 @@ C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=IN}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=gin}
 C {sg13g2_pr/cap_cmim.sym} 240 0 0 0 {name=COUT
 model=cap_cmim
-w=145.43e-6
-l=145.43e-6
+w=145.62e-6
+l=145.62e-6
 m=1
 spiceprefix=X
 }
@@ -168,8 +168,8 @@ C {lab_pin.sym} 1600 240 0 0 {name=l44 lab=vcas}
 C {lab_pin.sym} 1600 260 0 0 {name=l45 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CP1
 model=cap_cmim
-w=8.48e-6
-l=8.48e-6
+w=8.68e-6
+l=8.68e-6
 m=1
 spiceprefix=X
 }
@@ -182,8 +182,8 @@ C {lab_pin.sym} 160 440 0 0 {name=l50 lab=vcas}
 C {lab_pin.sym} 160 460 0 0 {name=l51 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 480 400 0 0 {name=CP2
 model=cap_cmim
-w=8.48e-6
-l=8.48e-6
+w=8.68e-6
+l=8.68e-6
 m=1
 spiceprefix=X
 }
@@ -196,8 +196,8 @@ C {lab_pin.sym} 640 440 0 0 {name=l56 lab=vcas}
 C {lab_pin.sym} 640 460 0 0 {name=l57 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 960 400 0 0 {name=CP3
 model=cap_cmim
-w=8.48e-6
-l=8.48e-6
+w=8.68e-6
+l=8.68e-6
 m=1
 spiceprefix=X
 }
@@ -210,8 +210,8 @@ C {lab_pin.sym} 1120 440 0 0 {name=l62 lab=vcas}
 C {lab_pin.sym} 1120 460 0 0 {name=l63 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1440 400 0 0 {name=CP4
 model=cap_cmim
-w=8.48e-6
-l=8.48e-6
+w=8.68e-6
+l=8.68e-6
 m=1
 spiceprefix=X
 }
@@ -227,8 +227,8 @@ C {lab_pin.sym} 1600 500 0 0 {name=l71 lab=din}
 C {lab_pin.sym} 1600 520 0 0 {name=l72 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CGB
 model=cap_cmim
-w=145.43e-6
-l=145.43e-6
+w=145.62e-6
+l=145.62e-6
 m=1
 spiceprefix=X
 }

@@ -44,7 +44,7 @@ proc ::ladder::bench::run {root bench corner folder} {
     puts $file [join [list "[lindex $lines 0] at $corner" ".lib cornerMOShv.lib $mos" ".lib cornerMOSlv.lib $mos" \
         ".lib cornerHBT.lib hbt_typ" ".lib cornerRES.lib $res" ".lib cornerCAP.lib $cap" \
         ".include inductor2.spice" {*}$includes ".param vdrain=$vdrain vdd=$vdd" ".temp $temp" \
-        {*}[string map [list {$ROOT} $root] [lrange $lines 1 end]]] "\n"]
+        {*}[lmap line [lrange $lines 1 end] {string map [list {$ROOT} $root] $line}]] "\n"]
     close $file
     file copy [file join $root models inductor2.spice] $folder
     file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder

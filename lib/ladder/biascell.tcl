@@ -49,14 +49,6 @@ namespace eval ::ladder::biascell {
 
 }
 
-# Length in um of an rppd of width um that makes ohms at 27 C and typical sheet
-proc ::ladder::biascell::rppd_length {ohms width} {
-    set length [expr {($ohms * $width - $::ladder::size::rppd_ends) / $::ladder::size::rppd_sheet}]
-    if {$length < 0.5} {
-        error "biascell: an rppd $width um wide cannot make $ohms ohm"
-    }
-    return [expr {round($length * 100) / 100.0}]
-}
 
 # Sizes of the cell from the amplifier's sizes
 # The replica is replica_fingers of the gain cell's fingers, so the cell
@@ -96,11 +88,11 @@ proc ::ladder::biascell::design {sizes} {
     set rb [expr {$divider_parallel / (1 - $divider_share)}]
     return [dict create ratio $ratio finger_um $finger replica_w_um [expr {$replica_fingers * $finger}] \
         cell_current_ma [expr {$cell_current * 1e3}] reference_ma [expr {$reference * 1e3}] \
-        core_ua [expr {$core_current * 1e6}] r1_ohm $r1 r1_l_um [rppd_length $r1 2.0] \
+        core_ua [expr {$core_current * 1e6}] r1_ohm $r1 r1_l_um [::ladder::size::rppd_length $r1 2.0] \
         mirror_fingers $mirror l_um [dict get $m1 l_um] \
-        ra_ohm $ra ra_l_um [rppd_length $ra 1.0] rb_ohm $rb rb_l_um [rppd_length $rb 1.0] \
-        rh1_l_um [rppd_length [expr {$hold_total * (1 - $hold_share)}] 1.0] \
-        rh2_l_um [rppd_length [expr {$hold_total * $hold_share}] 1.0] \
+        ra_ohm $ra ra_l_um [::ladder::size::rppd_length $ra 1.0] rb_ohm $rb rb_l_um [::ladder::size::rppd_length $rb 1.0] \
+        rh1_l_um [::ladder::size::rppd_length [expr {$hold_total * (1 - $hold_share)}] 1.0] \
+        rh2_l_um [::ladder::size::rppd_length [expr {$hold_total * $hold_share}] 1.0] \
         ptat 1.0 law_ptat [dict get $sizes bias ptat]]
 }
 

@@ -70,10 +70,7 @@ proc ::ladder::feed::rd_size {current ohms {least_width 10.0}} {
         set pitch [expr {$contact_size + $contact_space}]
         set width [expr {ceil((2 * $contact_inside + $contact_size + ($needed - 1) * $pitch) * 10 - 1e-9) / 10.0}]
     }
-    set length [expr {round(($ohms * $width - $::ladder::size::rppd_ends) / $::ladder::size::rppd_sheet * 100) / 100.0}]
-    if {$length <= 0} {
-        error "feed: an rppd $width um wide cannot make $ohms ohm"
-    }
+    set length [::ladder::size::rppd_length $ohms $width]
     return [dict create w_um $width l_um $length contacts [contacts $width]]
 }
 

@@ -16,14 +16,6 @@ namespace eval ::ladder::predict {
     # Root of the project, which holds the benches and the netlists
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
-    # cap_cmim as the kit's cmim_core models it: F per um2 at each corner,
-    # F per um of edge, the series resistance in ohm and the temperature
-    # coefficients about 27 C
-    variable mim_area {typ 1.5e-15 bcs 1.35e-15 wcs 1.65e-15}
-    variable mim_edge 40e-18
-    variable mim_resistance 0.055
-    variable mim_tc {3.6e-6 2e-9}
-
     # Band of the S21 comparison with ngspice in Hz
     variable compare_band {1e9 20e9}
 }
@@ -403,7 +395,7 @@ proc ::ladder::predict::bound {line cell frequencies {sense 1} {limit 1.0} {step
 
 # The amplifier as netlisted
 
-# Size in um of a device parameter as the schematic writes it, such as 145.43u
+# Size in um of a device parameter as the schematic writes it, such as 145.62u
 proc ::ladder::predict::micro {value} {
     if {![regexp {^(.*)u$} $value -> number] || ![::ladder::wrdata::is_number $number]} {
         error "predict: the device parameter $value is not a size in um"
@@ -411,25 +403,14 @@ proc ::ladder::predict::micro {value} {
     return [expr {double($number)}]
 }
 
-# Capacitance in F of a cap_cmim at a corner, as the kit's cmim_core gives it
+# Capacitance in F of a cap_cmim at a corner
 proc ::ladder::predict::mim {parameters setting} {
-    variable mim_area
-    variable mim_edge
-    variable mim_tc
-    set w [micro [dict get $parameters w]]
-    set l [micro [dict get $parameters l]]
-    set rise [expr {[dict get $setting temperature] - 27.0}]
-    lassign $mim_tc tc1 tc2
-    set plate [expr {[dict get $mim_area [dict get $setting rppd]] * $w * $l + $mim_edge * 2 * ($w + $l)}]
-    return [expr {$plate * (1 + $tc1 * $rise + $tc2 * $rise * $rise)}]
+    return [::ladder::size::mim_capacitance [micro [dict get $parameters w]] [micro [dict get $parameters l]] $setting]
 }
 
-# Resistance in ohm of an rppd at a corner, by the sizing's sheet, ends and spread
+# Resistance in ohm of an rppd at a corner
 proc ::ladder::predict::rppd {parameters setting} {
-    set w [micro [dict get $parameters w]]
-    set l [micro [dict get $parameters l]]
-    return [expr {($::ladder::size::rppd_sheet * $l + $::ladder::size::rppd_ends) / $w \
-        * [::ladder::size::resistor $setting]}]
+    return [::ladder::size::rppd_ohms [micro [dict get $parameters w]] [micro [dict get $parameters l]] $setting]
 }
 
 # Sizes of an inductor2 spiral in um, its series inductance and its capacitance
@@ -542,8 +523,7 @@ proc ::ladder::predict::amplifier_values {sizes folder corner {k ""}} {
 
 # Impedance {re im} of a cap_cmim, with the kit's series resistance
 proc ::ladder::predict::mim_impedance {omega farads} {
-    variable mim_resistance
-    list $mim_resistance [expr {-1.0 / ($omega * $farads)}]
+    list $::ladder::size::mim_resistance [expr {-1.0 / ($omega * $farads)}]
 }
 
 # Cell matrix H of the gain cell with Lm taken out, {IG ID U} = H {VG VD Im}

@@ -66,14 +66,69 @@ namespace eval ::ladder::size {
     # Drop across RD in the ideal-line study, whose feed is a current source
     variable rd_drop 0.25
 
-    # Cascode gate: time constant limit, bypass and rppd of 260 ohm per
-    # square and 70 ohm um at the ends
+    # Cascode gate: time constant limit and bypass side in um
     variable cascode_tau 1.5e-9
     variable bypass_side 30.0
+
+    # cap_cmim as the kit's cmim_core models it: F per um2 at each corner, F
+    # per um of edge, the series resistance in ohm and the temperature
+    # coefficients about 27 C
     variable mim_area 1.5e-15
-    variable mim_edge 0.19e-15
+    variable mim_spread {typ 1.0 bcs 0.9 wcs 1.1}
+    variable mim_edge 40e-18
+    variable mim_resistance 0.055
+    variable mim_tc {3.6e-6 2e-9}
+
+    # rppd of 260 ohm per square and 70 ohm um at the ends, and its least length in um
     variable rppd_sheet 260.0
     variable rppd_ends 70.0
+    variable rppd_least 0.5
+}
+
+# Capacitance in F of a w by l um cap_cmim, typical at 27 C unless a corner is given
+proc ::ladder::size::mim_capacitance {w l {setting {}}} {
+    variable mim_area
+    variable mim_spread
+    variable mim_edge
+    variable mim_tc
+    set plate [expr {$mim_area * $w * $l + $mim_edge * 2 * ($w + $l)}]
+    if {$setting eq ""} {
+        return $plate
+    }
+    set rise [expr {[dict get $setting temperature] - 27.0}]
+    lassign $mim_tc tc1 tc2
+    return [expr {$plate * [dict get $mim_spread [dict get $setting rppd]] * (1 + $tc1 * $rise + $tc2 * $rise * $rise)}]
+}
+
+# Side in um of a square cap_cmim of C farads at typical, rounded up to 10 nm
+proc ::ladder::size::mim_side {farads} {
+    variable mim_area
+    variable mim_edge
+    set side [expr {(-4 * $mim_edge + sqrt(16 * $mim_edge * $mim_edge + 4 * $mim_area * $farads)) / (2 * $mim_area)}]
+    return [expr {ceil($side * 100) / 100.0}]
+}
+
+# Resistance in ohm of a w by l um rppd, typical at 27 C unless a corner is given
+proc ::ladder::size::rppd_ohms {w l {setting {}}} {
+    variable rppd_sheet
+    variable rppd_ends
+    set ohms [expr {($rppd_sheet * $l + $rppd_ends) / $w}]
+    if {$setting eq ""} {
+        return $ohms
+    }
+    return [expr {$ohms * [resistor $setting]}]
+}
+
+# Length in um, to 10 nm, of an rppd of width um that makes ohms at typical and 27 C
+proc ::ladder::size::rppd_length {ohms width} {
+    variable rppd_sheet
+    variable rppd_ends
+    variable rppd_least
+    set length [expr {($ohms * $width - $rppd_ends) / $rppd_sheet}]
+    if {!($length >= $rppd_least)} {
+        error "size: an rppd $width um wide cannot make $ohms ohm"
+    }
+    return [expr {round($length * 100) / 100.0}]
 }
 
 # rppd of a corner against its typical value at 27 C
@@ -302,8 +357,7 @@ proc ::ladder::size::size {spec folder {lengths {}}} {
         error [format "size: the drain tap holds %.0f fF, more than the gate tap's %.0f fF" \
             [expr {($cd_cell + [dict get $spiral c] + $tap_wiring) * 1e15}] [expr {$cg * 1e15}]]
     }
-    set pad_side [expr {(-4 * $mim_edge + sqrt(16 * $mim_edge * $mim_edge + 4 * $mim_area * $pad)) / (2 * $mim_area)}]
-    set pad_side [expr {ceil($pad_side * 100) / 100.0}]
+    set pad_side [mim_side $pad]
     set cd [expr {$cg}]
     set ld $lg
 
@@ -322,7 +376,7 @@ proc ::ladder::size::size {spec folder {lengths {}}} {
     set feed [feed_record $z0]
 
     # Set the cascode gate's resistor under its time constant
-    set bypass [expr {$mim_area * $bypass_side * $bypass_side + $mim_edge * 4 * $bypass_side}]
+    set bypass [mim_capacitance $bypass_side $bypass_side]
     set resistor_limit [expr {0.95 * $cascode_tau / $bypass}]
     set resistor_length [expr {floor(($resistor_limit - $rppd_ends) / $rppd_sheet * 10) / 10.0}]
     set resistor [expr {$rppd_sheet * $resistor_length + $rppd_ends}]

@@ -21,13 +21,13 @@ The schematic places every device on a grid and joins each pin to its net by a l
 
 ## Design
 
-**Lines.** The gate line runs from gin through a half section (a spiral of 14 um, two turns), three full sections (10 um, three turns) and a second half section to gout, where RG (rppd, 10 um by 1.65 um, 50 ohm) ends it on VGB. The drain line is built the same way from din to dout. Each drain tap carries a cap_cmim pad of 8.48 um that brings the tap up to the gate tap's capacitance, as the sizing asks.
+**Lines.** The gate line runs from gin through a half section (a spiral of 14 um, two turns), three full sections (10 um, three turns) and a second half section to gout, where RG (rppd, 10 um by 1.65 um, 50 ohm) ends it on VGB. The drain line is built the same way from din to dout. Each drain tap carries a cap_cmim pad of 8.68 um that brings the tap up to the gate tap's capacitance, as the sizing asks.
 
 **Reverse end and feed.** RD (the same rppd as RG) beside the 16.1 nH choke (an inductor2 of 4 um, seven turns, 160 um inner width) ends the drain line on VDDL and carries the cells' current, as the feed bench chose. Until the enable driver exists, VDL is VDDL and the bias cell's HOLD is tied low, so the amplifier is always on.
 
 **Bias.** The bias cell takes VDD, VDDL and the drain line's level at din, and drives VGB and VCAS. VGB reaches the gate line through RG. VCAS goes to the four cells, each of which has its own gate resistor and bypass.
 
-**Coupling capacitors and bypasses.** CIN, COUT and the VGB bypass CGB are each 31.8 pF (cap_cmim of 145.43 um), a reactance of 5 ohm at 1 GHz. VDDL has six 70 um cap_cmim and VDD one. The VGB bypass was first 10 pF, as the plan had it, but the gate line's far end then resonated with it near 0.7 GHz and S11 rose to -9 dB at 1 GHz at fast_cold. These runs were made with ngspice outside signoff on the first written netlist, before commit 83e52d3, with the gain cell of commit 4fb9969 (110 um) and the capacitors changed by hand:
+**Coupling capacitors and bypasses.** CIN, COUT and the VGB bypass CGB are each 31.8 pF (cap_cmim of 145.62 um), a reactance of 5 ohm at 1 GHz. VDDL has six 70 um cap_cmim and VDD one. The VGB bypass was first 10 pF, as the plan had it, but the gate line's far end then resonated with it near 0.7 GHz and S11 rose to -9 dB at 1 GHz at fast_cold. These runs were made with ngspice outside signoff on the first written netlist, before commit 83e52d3, with the gain cell of commit 4fb9969 (110 um) and the capacitors changed by hand:
 
 | CIN and COUT | CGB | Greatest S11, tt / slow_hot / fast_cold | Group-delay ripple at tt |
 |---|---|---|---|

@@ -19,7 +19,7 @@ Every view of the cell is written from the sizing (build/size/dist_amp.tcl, writ
 | M2 | sg13_lv_nmos, W 99 um (18 fingers of 5.5 um), L 0.13 um | As wide as M1, so that M2's source presents about 1/gm to Lm and its drain capacitance stays near M1's. |
 | Lm | inductor2, one turn, w 18 um, s 2.1 um, d 72.81 um, nr_r 1 | 149.8 pH against 170.2 fF at the midpoint, which resonate at 30 GHz. The octagon is 108.81 um across on TopMetal2 and reaches a metal Q of 21.9. |
 | R1 | rppd, w 1 um, l 3.7 um, no bends | 1032 ohm from the kit's expression (260 ohm per square and 70 ohm um at the ends). |
-| C1 | cap_cmim, 30 um by 30 um | 1.37 pF (1.5 fF per um2 and 0.19 fF per um of edge), the largest single MIM that the generator draws. With R1 the time constant is 1.42 ns, under the 1.5 ns that each cell's cascode gate may take at wake. |
+| C1 | cap_cmim, 30 um by 30 um | 1.35 pF (1.5 fF per um2 and 40 aF per um of edge, as the kit's model has them), the largest single MIM that the generator draws. With R1 the time constant is 1.40 ns, under the 1.5 ns that each cell's cascode gate may take at wake. |
 
 Note that d is the inner width of the ring, because that is what the kit's LVS deck measures on the drawn spiral (its outer width less two trace widths). The schematic carries the values that the deck reads, and a test draws the spiral, runs the deck on it and compares the two.
 

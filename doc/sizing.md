@@ -51,7 +51,7 @@ The committed specification gives this report (`make size` on commit 5a92735):
 | Half-section spiral | w 14 um, s 2.1 um, d 29.11 um, two turns, 89 um across, metal Q 21.5 |
 | Lm | 149.8 pH against 170.2 fF, w 18 um, d 72.81 um, one turn, metal Q 21.9 |
 | Drain feed | RD 50 ohm beside a 16.1 nH choke (w 4 um, d 160 um, seven turns, 241 um across, 12.80 ohm at DC); RD 10 um by 1.65 um with 29 contacts at each end, for at most 4.92 mA |
-| Cascode gate | 1032 ohm and 1.37 pF, 1.42 ns |
+| Cascode gate | 1032 ohm and 1.35 pF, 1.40 ns |
 
 | Corner | gm | Cell current | Cin | S21 | Power | Headroom |
 |---|---|---|---|---|---|---|
