@@ -21,19 +21,19 @@ Findings of the first review
      - high
      - The inductor model states Q = 20 at 20 GHz and refuses a spiral whose metal alone falls short. The gain budget counts line loss and the reference resistor's spread, and the cell current (about 4 mA) is set from the mid-band row at slow_hot.
      - Inductor model test of R and Q against a hand calculation, the sizing step's gain check at slow_hot, the S-parameter bench at slow_hot.
-     - The model's R and metal Q match the hand calculation, a spiral at a metal Q of 19.97 is refused and one at 20.01 accepted, in the Tcl model and in ngspice (`make test`, commit 04e234c). The first Lm was refused and was widened to 18 um. The sizing step sizes gm for the mid-band row at slow_hot after the line loss at Q = 20 and the reference resistor's 11.0% spread, and its tests hold the gain and power at tt to a hand calculation from the same table values and the slow_hot gain to 8.5 dB (8 dB and the 0.5 dB margin). On the amplifier's schematic, with the spirals by the inductor2 model, the S-parameter bench gives 9.72 dB at slow_hot and 9.51 dB at least over ten mismatch samples at tt (`signoff run signoff/dist_amp.toml --only spec`, commit 83e52d3). The extracted amplifier is not built.
+     - The model's R and metal Q match the hand calculation, a spiral at a metal Q of 19.97 is refused and one at 20.01 accepted, in the Tcl model and in ngspice (`make test`, commit 04e234c). The first Lm was refused and was widened to 18 um. The sizing step sizes gm for the mid-band row at slow_hot after the line loss at Q = 20 and the reference resistor's 11.0% spread, and its tests hold the gain and power at tt to a hand calculation from the same table values and the slow_hot gain to 8.5 dB (8 dB and the 0.5 dB margin). On the amplifier's schematic, with the spirals by the inductor2 model, the S-parameter bench gives 9.65 dB at slow_hot and 9.47 dB at least over ten mismatch samples at tt (`signoff run signoff/dist_amp.toml --only spec`, commit c619267). The extracted amplifier is not built.
    * - R2
      - With DC-coupled ports, the external DC blocks discharge in sleep and take 0.3 to 1.4 us to recharge at wake, and an ideal block never settles.
      - high
      - The ports are AC-coupled on chip with about 10 pF each. The return-loss rows start at 1 GHz, stability is still judged from 10 MHz, and the wake bench starts from settled sleep with its final value from the enabled S21.
      - Wake bench from EN low at every corner, and a bench test that a starved amplifier fails the wake row.
-     - The ports are AC-coupled on chip by CIN and COUT of 31.8 pF each (cap_cmim of 145.62 um, 5 ohm at 1 GHz), three times the planned 10 pF, because with the smaller capacitors S11 at 1 GHz reached -10 dB at tt and -8.9 dB at fast_cold (the amplifier notes). The S-parameter bench judges stability from 10 MHz (least K 1.51, 1.67 and 1.59 at tt, slow_hot and fast_cold on the schematic, `signoff run signoff/dist_amp.toml --only spec`, commit 83e52d3). The wake bench is not run, because the enable driver is not built, so the recharge of the larger capacitors at wake is not shown.
+     - The ports are AC-coupled on chip by CIN and COUT of 31.8 pF each (cap_cmim of 145.62 um, 5 ohm at 1 GHz), three times the planned 10 pF, because with the smaller capacitors S11 at 1 GHz reached -10 dB at tt and -8.9 dB at fast_cold (the amplifier notes). The S-parameter bench judges stability from 10 MHz (least K 1.51, 1.68 and 1.58 at tt, slow_hot and fast_cold on the schematic, `signoff run signoff/dist_amp.toml --only spec`, commit c619267). The wake bench is not run, because the enable driver is not built, so the recharge of the larger capacitors at wake is not shown.
    * - R3
      - S11 under -10 dB down to 10 MHz would need the gate-bias source under about 96 ohm, which breaks the power or the wake budget.
      - high
      - Resolved with R2, because the return-loss band starts at 1 GHz, where a 10 pF bypass of VGB is under 20 ohm. The VGB drive is sized for the input coupling capacitor's charge at wake.
      - S11 at 1 GHz at slow_hot, the wake bench.
-     - S11 at 1 GHz at slow_hot is -19.23 dB on the schematic, which is also the greatest S11 there, and the s11_max row holds it (`signoff run signoff/dist_amp.toml --only spec`, commit 83e52d3). A 10 pF bypass of VGB did not serve: with RG it resonated near 0.7 GHz and S11 reached -9 dB at 1 GHz at fast_cold, so VGB is bypassed with 31.8 pF like the coupling capacitors. The wake bench is not run.
+     - S11 at 1 GHz at slow_hot is -19.25 dB on the schematic, which is also the greatest S11 there, and the s11_max row holds it (`signoff run signoff/dist_amp.toml --only spec`, commit c619267). A 10 pF bypass of VGB did not serve: with RG it resonated near 0.7 GHz and S11 reached -9 dB at 1 GHz at fast_cold, so VGB is bypassed with 31.8 pF like the coupling capacitors. The wake bench is not run.
    * - R4
      - A cascode gate fed through 10 kohm into 1.5 pF settles in 14 to 18 ns, far beyond its share of the wake budget.
      - high
@@ -57,7 +57,7 @@ Findings of the first review
      - high
      - A PMOS current source (PFEED) carries most of the drain current beside RD, RD is at least 10 um wide, and the drain-line supply is 2.0 V.
      - Headroom check at slow_hot, the power bench, S22 and gain ripple with PFEED's capacitance.
-     - PFEED was dropped after case C1. On the feed bench RD alone leaves 0.74 V on the drain line at slow_hot and a 90 mV VCAS window, and loses 0.95 dB of mid-band S21; RD beside a 16.1 nH choke keeps 1.56 V and loses 0.16 dB, so the sizing takes the choke, with RD 10 um wide for at most 4.92 mA (`make size`, commit 5a92735, and `make feed`, commit 48e7ed8). Holds on the ideal-line bench, and on the amplifier's schematic S22 is at most -16.14, -15.08 and -16.17 dB at tt, slow_hot and fast_cold (`signoff run signoff/dist_amp.toml --only spec`, commit 83e52d3), still with a choke model that has no turn-to-turn capacitance.
+     - PFEED was dropped after case C1. On the feed bench RD alone leaves 0.74 V on the drain line at slow_hot and a 90 mV VCAS window, and loses 0.95 dB of mid-band S21; RD beside a 16.1 nH choke keeps 1.56 V and loses 0.16 dB, so the sizing takes the choke, with RD 10 um wide for at most 4.92 mA (`make size`, commit 5a92735, and `make feed`, commit 48e7ed8). Holds on the ideal-line bench, and on the amplifier's schematic S22 is at most -16.30, -14.55 and -16.31 dB at tt, slow_hot and fast_cold (`signoff run signoff/dist_amp.toml --only spec`, commit c619267), still with a choke model that has no turn-to-turn capacitance.
    * - R8
      - At fast_cold the drain line reaches 2.2 V while M1 is off and the cascode gates are still low, so M2 sees about 2.2 V across drain and source on both enable edges.
      - medium
@@ -125,13 +125,13 @@ These come from the sizing step's budgets, which are worked out from the charact
      - high
      - The bias must not raise the cell current at fast_cold beyond what the power row allows, for example by a bias that follows the resistor less closely at the cold corner, or the stage count and gain margin must change.
      - The sizing report's power at fast_cold, then the power row.
-     - Holds in the sizing budgets (`make size`, commit ec99c18). The sizing step now fits a blend of PTAT and flat current across rppd and takes the budgets at its currents: after the feed's 0.17 dB entered the gain window, 89% PTAT and 11% flat with 4.354 mA at 27 C, which holds tt, slow_hot and fast_cold (37.4, 35.4 and 37.2 mW, 8.54 dB at slow_hot) and 39 of the 81 pairings of temperature, resistor corner, process and supply (`make size`, commit 5a92735). The feed bench runs the cells at these currents. With the bias cell setting the cells, the amplifier's schematic draws 38.5, 36.4 and 37.3 mW at tt, slow_hot and fast_cold without the enable driver, but 32.4 mW to 42.8 mW over ten mismatch samples at tt, three of them over 40 mW, because the bias cell's current follows its npn13G2 pair's mismatch (`signoff run signoff/dist_amp.toml --only spec`, commit 83e52d3).
+     - Holds in the sizing budgets (`make size`, commit ec99c18). The sizing step now fits a blend of PTAT and flat current across rppd and takes the budgets at its currents: after the feed's 0.17 dB entered the gain window, 89% PTAT and 11% flat with 4.354 mA at 27 C, which holds tt, slow_hot and fast_cold (37.4, 35.4 and 37.2 mW, 8.54 dB at slow_hot) and 39 of the 81 pairings of temperature, resistor corner, process and supply (`make size`, commit 5a92735). The feed bench runs the cells at these currents. With the bias cell setting the cells, the amplifier's schematic draws 38.5, 36.4 and 37.3 mW at tt, slow_hot and fast_cold without the enable driver, but 32.4 mW to 42.8 mW over ten mismatch samples at tt, three of them over 40 mW, because the bias cell's current follows its npn13G2 pair's mismatch (`signoff run signoff/dist_amp.toml --only spec`, commit c619267).
    * - S2
      - The lines of the sized design resonate near their cutoff of about 32 GHz, and there the positive feedback of the coupled pairs drives K below 1 already at k of 0.013 at tt and 0.010 at fast_cold. Side-by-side spirals reach about 0.045 (two Lm spirals 3 um apart), so coupled pairs drawn as the plan intends would make the amplifier unstable.
      - high
      - The coupled pairs must be spaced or shielded for k under the bound at every corner, or the lines changed so that K has margin near the cutoff (for example a lower cutoff's resonance damped by the terminations or by loss), before the amplifier is drawn. The sizing step takes the bound from the prediction.
      - The prediction's bound at each corner, the trend study, then the stability row on the extracted amplifier.
-     - Holds in the prediction and in ngspice on the ideal-line netlist (`make trends`, commit 2e0ae10, least K 0.027 at k 0.0257). The positive bound at tt is +0.0178 in ngspice. The prediction read +0.0129 until its cell took M1's forward capacitance Cdg in place of Cgd, and now reads +0.0146, with -0.1048 against ngspice's -0.1191 in the negative sense (`tclsh tests/couple.test`, commit 0420e6e). In the negative sense there is no resonance, and the sizing step now takes k of -0.032 (facing spirals unmirrored at 2.1 um by the mutual-inductance model) with least K 1.255 at fast_cold by the prediction, under the fast_cold bound of -0.037 for K 1.2 (`make size` and `make predict`, commit fbf0131). With the cells at the bias law's currents the least K is 1.517 at tt, and the tightest bound for K 1.2 is -0.0628 at tt (`make predict`, commit 5a92735). On the amplifier's schematic, with every coupling card of the planned floorplan (the three pairs, the half-section pairs and each Lm to the line spirals beside it), the least K is 1.51, 1.67 and 1.59 at tt, slow_hot and fast_cold (`signoff run signoff/dist_amp.toml --only spec`, commit 83e52d3), and 1.48, 1.65 and 1.56 by the prediction, which now holds every card (`make predict`, commit 98c54a5). The sizing's choice of k still judges the pairs on the ideal-line chain without the Lm strays (a listed test miss). The extracted amplifier is not built.
+     - Holds in the prediction and in ngspice on the ideal-line netlist (`make trends`, commit 2e0ae10, least K 0.027 at k 0.0257). The positive bound at tt is +0.0178 in ngspice. The prediction read +0.0129 until its cell took M1's forward capacitance Cdg in place of Cgd, and now reads +0.0146, with -0.1048 against ngspice's -0.1191 in the negative sense (`tclsh tests/couple.test`, commit 0420e6e). In the negative sense there is no resonance, and the sizing step now takes k of -0.032 (facing spirals unmirrored at 2.1 um by the mutual-inductance model) with least K 1.255 at fast_cold by the prediction, under the fast_cold bound of -0.037 for K 1.2 (`make size` and `make predict`, commit fbf0131). With the cells at the bias law's currents the least K is 1.517 at tt, and the tightest bound for K 1.2 is -0.0628 at tt (`make predict`, commit 5a92735). On the amplifier's schematic, with every coupling card of the planned floorplan (the three pairs, the half-section pairs and each Lm to the line spirals beside it), the least K is 1.51, 1.68 and 1.58 at tt, slow_hot and fast_cold (`signoff run signoff/dist_amp.toml --only spec`, commit c619267), and 1.47, 1.66 and 1.54 by the prediction, which now holds every card (`make predict`, commit c619267). The sizing's choice of k still judges the pairs on the ideal-line chain without the Lm strays (a listed test miss). The extracted amplifier is not built.
 
 Findings of the review of the changed feed, bias and coupling
 -------------------------------------------------------------
@@ -171,4 +171,4 @@ The first reviews and the sizing step led to a new drain feed, bias law and coup
      - high
      - The mirror uses a whole cascode replica with its drain held at the drain line's DC level, and the gain benches run from the real mirror.
      - The bias cell's DC bench against the sized cell current at every corner, then S21 at slow_hot.
-     - The bias cell mirrors through a replica of two of the cell's fingers of M1 and M2 whose M2 takes the cells' VCAS, and its DC bench puts one cell of four on the drain line within +1.19%, +0.48% and -0.79% of the law at tt, slow_hot and fast_cold (`signoff sim` of bias_dc, commit 4981808). The replica's drain sits near 1.2 V to 1.35 V rather than at the drain line's level, and ten mismatch samples at tt spread the cell current from -3.5% to +14.3% (commit 1ec365e), mostly from the npn13G2 pair. In the amplifier the bias cell sets every cell, and S21 on the schematic is 10.41, 9.72 and 9.70 dB at tt, slow_hot and fast_cold, from 9.51 dB to 10.95 dB over ten mismatch samples at tt (`signoff run signoff/dist_amp.toml --only spec`, commit 83e52d3).
+     - The bias cell mirrors through a replica of two of the cell's fingers of M1 and M2 whose M2 takes the cells' VCAS, and its DC bench puts one cell of four on the drain line within +1.19%, +0.48% and -0.79% of the law at tt, slow_hot and fast_cold (`signoff sim` of bias_dc, commit 4981808). The replica's drain sits near 1.2 V to 1.35 V rather than at the drain line's level, and ten mismatch samples at tt spread the cell current from -3.5% to +14.3% (commit 1ec365e), mostly from the npn13G2 pair. In the amplifier the bias cell sets every cell, and S21 on the schematic is 10.41, 9.65 and 9.71 dB at tt, slow_hot and fast_cold, from 9.47 dB to 10.95 dB over ten mismatch samples at tt (`signoff run signoff/dist_amp.toml --only spec`, commit c619267).

@@ -36,11 +36,11 @@ The schematic places every device on a grid and joins each pin to its net by a l
 | 16 pF | 39 pF | -16.1 / -16.3 / -15.8 dB | 46.9 ps |
 | 32 pF | 32 pF | -16.0 / -16.5 / -16.3 dB | 32.2 ps |
 
-The last row was taken, because S11 is a binding row and the group-delay ripple a stretch row. Note that the larger capacitors triple the charge that the bias cell must move at wake, which the wake bench has yet to show.
+The last row was taken, because S11 is a binding row and the group-delay ripple a stretch row. The sizes were later rounded with the kit's edge capacitance of 40 aF per um, which moved the capacitors to 145.62 um. Note that the larger capacitors triple the charge that the bias cell must move at wake, which the wake bench has yet to show.
 
 **Coupling cards.** The three full-section pairs couple with the sizing's k of -0.032 (facing spirals unmirrored at 2.1 um). Every other pair of spirals on the planned floorplan whose computed k exceeds 0.005 in size gets a card too: the half-section pairs (-0.025) and each Lm with the line spirals beside it (-0.012 to -0.017), 21 cards in all. A card couples the series inductor inside each inductor2, which is smaller than the spiral's inductance, so its k is raised to keep the computed mutual inductance. The cards name the spirals inside the bench's instance xdut (for example l.xdut.xcell3.xlm.l1), so each amplifier bench includes models/dist_amp_k.spice itself rather than through signoff's [spice] list. ngspice stops on a card whose inductor is missing, which would void every bench of the other cells.
 
-Without the cards, the least K at tt rises from 1.51 to 3.02 and S21 moves by up to 0.30 dB from 1 GHz to 20 GHz (tests/amp.test, the bench at tt with an empty card file).
+Without the cards, the least K at tt rises from 1.51 to 3.03 and S21 moves by up to 0.30 dB from 1 GHz to 20 GHz (tests/amp.test, the bench at tt with an empty card file).
 
 ## Testbenches
 
@@ -55,28 +55,28 @@ The figures of the sparam, noise and linearity benches come from the curves they
 
 ## Results on the schematic
 
-The figures below come from `signoff run signoff/dist_amp.toml --only spec` on commit 83e52d3, and those of the noise and linearity benches from the same command on commit 9dc2a6f, which left the other figures unchanged. The layout is not drawn, so signoff holds the schematic to each row.
+The figures below come from `signoff run signoff/dist_amp.toml --only spec` on commit c619267. The layout is not drawn, so signoff holds the schematic to each row.
 
 | Figure | Limit | tt | slow_hot | fast_cold |
 |---|---|---|---|---|
-| Mid-band S21 | at least 8 dB | 10.41 dB | 9.72 dB | 9.70 dB |
-| 3-dB bandwidth | at least 20 GHz | 28.6 GHz | 28.4 GHz | 29.0 GHz |
-| Greatest S11, 1 GHz to 20 GHz | at most -10 dB | -18.95 dB | -19.23 dB | -19.22 dB |
-| S11 at 1 GHz | | -19.97 dB | -19.23 dB | -19.22 dB |
-| Greatest S22, 1 GHz to 20 GHz | at most -10 dB | -16.14 dB | -15.08 dB | -16.17 dB |
-| Least Rollett K, 10 MHz to 60 GHz | at least 1 | 1.510 | 1.669 | 1.586 |
-| Group-delay ripple (stretch) | at most 20 ps | 30.4 ps | 37.4 ps | 24.3 ps |
+| Mid-band S21 | at least 8 dB | 10.41 dB | 9.65 dB | 9.71 dB |
+| 3-dB bandwidth | at least 20 GHz | 28.4 GHz | 28.2 GHz | 28.9 GHz |
+| Greatest S11, 1 GHz to 20 GHz | at most -10 dB | -19.12 dB | -19.25 dB | -19.25 dB |
+| S11 at 1 GHz | | -19.99 dB | -19.25 dB | -19.25 dB |
+| Greatest S22, 1 GHz to 20 GHz | at most -10 dB | -16.30 dB | -14.55 dB | -16.31 dB |
+| Least Rollett K, 10 MHz to 60 GHz | at least 1 | 1.506 | 1.681 | 1.579 |
+| Group-delay ripple (stretch) | at most 20 ps | 30.7 ps | 37.9 ps | 24.5 ps |
 | Power, without the enable driver | at most 40 mW | 38.50 mW | 36.44 mW | 37.32 mW |
 | Greatest noise figure, 1 GHz to 20 GHz (stretch) | at most 6 dB | 4.59 dB | 4.81 dB | 4.23 dB |
-| IIP3 (stretch) | at least 0 dBm | 8.72 dBm | 9.16 dBm | 6.06 dBm |
+| IIP3 (stretch) | at least 0 dBm | 8.70 dBm | 9.17 dBm | 6.06 dBm |
 
-`friar-ladder predict` models the same netlist (the prediction notes), and its S21 lies within 0.17, 0.15 and 0.29 dB of the bench's from 1 GHz to 20 GHz at tt, slow_hot and fast_cold (`make predict`, commit 98c54a5). `make predict` plots the two S21 curves and K together in build/predict/CORNER_s21.svg.
+`friar-ladder predict` models the same netlist (the prediction notes), and its S21 lies within 0.17, 0.15 and 0.29 dB of the bench's from 1 GHz to 20 GHz at tt, slow_hot and fast_cold (`make predict`, commit c619267). `make predict` plots the two S21 curves and K together in build/predict/CORNER_s21.svg.
 
-Over ten mismatch samples at tt the least mid-band S21 is 9.51 dB and the greatest 10.95 dB, and the power lies from 32.4 mW to 42.8 mW, three samples over the row. Both spreads come from the bias cell, whose current follows the mismatch of its npn13G2 pair (the bias cell notes, Bench results). The power row stays open on the schematic for that reason, and also because the enable driver is not built.
+Over ten mismatch samples at tt the least mid-band S21 is 9.47 dB and the greatest 10.95 dB, and the power lies from 32.4 mW to 42.8 mW, three samples over the row. Both spreads come from the bias cell, whose current follows the mismatch of its npn13G2 pair (the bias cell notes, Bench results). The power row stays open on the schematic for that reason, and also because the enable driver is not built.
 
 ## Faults
 
-Two faults are planted in a copy of the project by signoff's faults check, and both are caught (`signoff run signoff/dist_amp.toml --only faults`, working tree of commit 83e52d3):
+Two faults are planted in a copy of the project by signoff's faults check, and both are caught (`signoff run signoff/dist_amp.toml` in a clean clone of commit c619267, and before it with `--only faults` on the working tree of commit 83e52d3):
 
 | Fault | What it does | Row that catches it |
 |---|---|---|

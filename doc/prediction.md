@@ -26,11 +26,11 @@ Note that the bench reads the committed netlists, so they must be written from t
 
 | Corner | Mid-band S21 | Bandwidth | Least K | Bounds on k for K 1 | Bounds on k for K 1.2 |
 |---|---|---|---|---|---|
-| tt | 10.24 dB | 28.75 GHz | 1.479 | +0.0251 and -0.0976 | +0.0240 and -0.0575 |
-| slow_hot | 9.58 dB | 28.78 GHz | 1.646 | +0.0257 and -0.1119 | +0.0244 and -0.0670 |
-| fast_cold | 9.42 dB | 28.88 GHz | 1.560 | +0.0305 and -0.1067 | +0.0293 and -0.0618 |
+| tt | 10.24 dB | 28.58 GHz | 1.470 | +0.0248 and -0.0958 | +0.0236 and -0.0575 |
+| slow_hot | 9.50 dB | 28.51 GHz | 1.663 | +0.0262 and -0.1115 | +0.0250 and -0.0674 |
+| fast_cold | 9.42 dB | 28.79 GHz | 1.540 | +0.0293 and -0.1061 | +0.0281 and -0.0613 |
 
-These come from the command above at each corner, with the sizes' k of -0.032 and the cells at the bias law's currents (4.35, 4.60 and 3.90 mA), on commit 98c54a5. The sizing step found its bound for K 1.2 (-0.0657) with the ideal-line chain, and the sizes' k still lies inside the amplifier's bounds at every corner.
+These come from the command above at each corner, with the sizes' k of -0.032 and the cells at the bias law's currents (4.35, 4.60 and 3.90 mA), on commit c619267. The sizing step found its bound for K 1.2 (-0.0657) with the ideal-line chain, and the sizes' k still lies inside the amplifier's bounds at every corner.
 
 ## What the prediction holds
 
@@ -91,7 +91,7 @@ Predicted S21 must lie within 1.5 dB of ngspice's on the netlist from 1 GHz to 2
 | slow_hot | -0.15 dB at 9.00 GHz | -0.98 dB at 2.00 GHz |
 | fast_cold | -0.29 dB at 1.00 GHz | -1.10 dB at 9.25 GHz |
 
-The amplifier chain's figures are the worst differences that the predict command above printed at each corner, on commit 98c54a5. The ideal-line figures come from `::ladder::predict::sweep` on the bench curves of the same runs. The agreement suite runs the bench at tt through `::ladder::bench::run`, holds the difference to 1.5 dB, and checks that ngspice's curve shifted by 2 dB either way fails:
+The amplifier chain's figures are the worst differences that the predict command above printed at each corner, on commit c619267 (the same as on commit 98c54a5, before the sizing took the kit's MIM edge capacitance). The ideal-line figures come from `::ladder::predict::sweep` on the bench curves of the runs of commit 98c54a5 and were not run again. The agreement suite runs the bench at tt through `::ladder::bench::run`, holds the difference to 1.5 dB, and checks that ngspice's curve shifted by 2 dB either way fails:
 
     bash tests/run tests/agreement.test
 
