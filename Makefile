@@ -1,187 +1,286 @@
 # friar-ladder
 
+# Kit and tools, passed to every rule that runs one
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
 KIT := $(PDK_ROOT)/ihp-sg13g2
 PYTHON_EXE ?= python3
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
-export PDK := ihp-sg13g2
+
+# Specification, committed tables and build folder
+# Another specification is sized with its views under BUILD/views, so that
+# only the committed specification writes the committed schematics,
+# netlists, testbenches and coupling cards.
+SPEC ?= spec/dist_amp.spec
+TABLES ?= tables
+BUILD ?= build
+ifeq ($(SPEC),spec/dist_amp.spec)
+VIEWS ?= .
+else
+VIEWS ?= $(BUILD)/views
+endif
+SIZES := $(BUILD)/size/dist_amp.tcl
+VIEWS_ROOT := $(abspath $(VIEWS))
+
+# Remove the target of a rule that fails, so that the next run makes it again
+.DELETE_ON_ERROR:
+
+# Print the lines of a failed tool's log that say why
+# $(1) names the tool and $(2) its log.
+define failed
+{ echo "$(1) failed, from $(2):"; \
+  grep -i -m 12 -E 'error|fatal|cannot|no such|not found|abort' $(2) || tail -n 20 $(2); exit 1; }
+endef
 
 # Spiral of the gain cell's peaking inductor Lm, read from XLm of the netlist
 # The netlist gives the ring's inner width d and the generator takes the
 # outer width, so dout is d plus two trace widths. LM_ARGS is expanded when
 # the spiral is drawn, after the netlist has been written.
 LM_ARGS = --name gain_cell_lm $(shell awk '$$1 == "XLm" { for (i = 2; i <= NF; i++) if (split($$i, pair, "=") == 2) size[pair[1]] = pair[2] * 1e6; \
-    printf "--w %g --s %g --dout %g", size["w"], size["s"], size["d"] + 2 * size["w"] }' netlist/gain_cell.spice)
+    printf "--w %g --s %g --dout %g", size["w"], size["s"], size["d"] + 2 * size["w"] }' $(VIEWS)/netlist/gain_cell.spice)
 
-.PHONY: all tables size feed check schematic predict trends netlist layout pex bench test signoff clean
+.PHONY: all tables size feed check schematic predict trends netlist layout pex bench test signoff clean help
 
-all: tables size feed check predict trends netlist layout pex
+# Mark the start of the top-level run, for the summary of what it built
+ifeq ($(MAKELEVEL),0)
+STARTED := $(shell mkdir -p $(BUILD) && touch $(BUILD)/.started && echo $(BUILD)/.started)
+endif
 
-comma := ,
-empty :=
-space := $(empty) $(empty)
+CORNERS := tt slow_hot fast_cold
+BENCHES := sparam power noise linearity
+CELLS := gain_cell bias dist_amp
+OUTPUTS := $(BUILD)/tables/.done $(SIZES) $(BUILD)/feed/results.md \
+    $(foreach corner,$(CORNERS),$(BUILD)/predict/$(corner)_s21.csv) $(BUILD)/trends/results.md \
+    $(foreach cell,$(CELLS),$(VIEWS)/netlist/$(cell).spice) $(foreach bench,$(BENCHES),$(VIEWS)/benches/$(bench).sp) \
+    $(BUILD)/gds/gain_cell.gds $(BUILD)/gds/bias.gds $(BUILD)/pex/gain_cell.spice $(BUILD)/pex/bias.spice
+
+all: tables $(SIZES) feed check predict trends netlist layout pex
+	@built=""; kept=""; \
+	for output in $(OUTPUTS); do \
+	    if [ $$output -nt $(STARTED) ]; then built="$$built $${output#./}"; else kept="$$kept $$output"; fi; \
+	done; \
+	echo "make: every view of $(SPEC) is built, with the invariants held;" \
+	    "$$(echo $$built | wc -w) outputs made in this run, $$(echo $$kept | wc -w) up to date"; \
+	[ -z "$$built" ] || echo "make: made$$built"
+
+help:
+	@echo "make            every view from $(SPEC): tables, sizes, feed bench, invariants, prediction,"
+	@echo "                trend study, schematics and netlists, layouts and extractions"
+	@echo "make tables     characterise sg13_lv_nmos at every corner into $(BUILD)/tables (JOBS runs at a time)"
+	@echo "make size       size the amplifier from $(SPEC) and $(TABLES)/, and print the sizing report"
+	@echo "make feed       run the drain-feed bench and hold the sizing's feed to it"
+	@echo "make check      hold the sizes and the operating points to the invariants"
+	@echo "make predict    predicted S-parameters and K of each corner, beside the S-parameter bench"
+	@echo "make trends     trend study on the ideal-line netlist"
+	@echo "make netlist    write the schematics, testbenches and coupling cards and netlist them with xschem"
+	@echo "make layout     draw the gain cell and the bias cell in Magic"
+	@echo "make pex        extract both layouts"
+	@echo "make bench      the gain cell's Y-parameters on the schematic and the extraction"
+	@echo "make test       every test, after make"
+	@echo "make signoff    signoff run signoff/dist_amp.toml on what make built"
+	@echo "make clean      remove $(BUILD)"
+	@echo "Variables: SPEC (spec/dist_amp.spec), BUILD (build), TABLES (tables), VIEWS (the project for the"
+	@echo "committed specification, BUILD/views for another), PDK_ROOT (/opt/pdk), PYTHON_EXE, JOBS (2)."
+	@echo "With the committed specification, make, make netlist, make check, make predict and make layout"
+	@echo "rewrite xschem/, netlist/, benches/*.sp and models/dist_amp_k.spice from the sizes."
 
 # Characterise sg13_lv_nmos at every corner, JOBS runs at a time
 JOBS ?= 2
-tables: build/tables/.done
+tables: $(BUILD)/tables/.done
 
-build/tables/.done: bin/friar-ladder lib/ladder/characterise.tcl
-	PDK_ROOT=$(PDK_ROOT) tclsh bin/friar-ladder characterise -out build/tables -work build/characterise -jobs $(JOBS)
+$(BUILD)/tables/.done: bin/friar-ladder lib/ladder/characterise.tcl
+	tclsh bin/friar-ladder characterise -out $(BUILD)/tables -work $(BUILD)/characterise -jobs $(JOBS)
 	touch $@
 
 # Size the amplifier from the specification and the committed tables
-size: build/size/dist_amp.tcl
-	@cat build/size/dist_amp.report
+size: $(SIZES)
+	@cat $(BUILD)/size/dist_amp.report
 
-build/size/dist_amp.tcl: spec/dist_amp.spec tables/*.csv bin/friar-ladder lib/ladder/*.tcl
-	tclsh bin/friar-ladder size -spec spec/dist_amp.spec -tables tables -out $@
+$(SIZES): $(SPEC) $(TABLES)/*.csv bin/friar-ladder lib/ladder/*.tcl
+	tclsh bin/friar-ladder size -spec $(SPEC) -tables $(TABLES) -out $@
 
 # Run the feed bench, which also holds the sizing's feed and loss to its own
-feed: build/feed/results.md
+feed: $(BUILD)/feed/results.md
 
-build/feed/results.md: build/size/dist_amp.tcl benches/feed.tcl lib/ladder/*.tcl models/inductor2.spice
-	PDK_ROOT=$(PDK_ROOT) tclsh benches/feed.tcl -sizes build/size/dist_amp.tcl -tables tables -work build/feed -out $@
+$(BUILD)/feed/results.md: $(SIZES) benches/feed.tcl lib/ladder/*.tcl models/inductor2.spice
+	tclsh benches/feed.tcl -sizes $(SIZES) -tables $(TABLES) -work $(BUILD)/feed -out $@
 
-# Hold the sizes, the gain cell's operating point and the greatest voltages
-# of the bias cell's release bench to the invariants, then
-# run the feed bench and hold the chosen feed's operating points to them
+# Hold the sizes to the line invariants, then run the feed bench and hold
+# the operating points of the gain cell, of a cascode through the bias
+# cell's holds and releases and of the chosen feed to the voltage and
+# current invariants
 # The sizes are judged first, because the feed bench cannot choose a feed
 # on sizes that break the line invariants.
-FEED_OPS := $(foreach corner,tt slow_hot fast_cold,build/feed/chosen_$(corner).op)
-check: build/size/dist_amp.tcl build/op/gain_cell_tt.txt build/op/bias_release_fast_cold.txt
-	tclsh bin/friar-ladder check -sizes build/size/dist_amp.tcl -op build/op/gain_cell_tt.txt,build/op/bias_release_fast_cold.txt
-	$(MAKE) --no-print-directory build/feed/results.md
-	tclsh bin/friar-ladder check -sizes build/size/dist_amp.tcl -op $(subst $(space),$(comma),$(FEED_OPS))
+OP_RECORDS := $(BUILD)/op/gain_cell_tt.txt $(BUILD)/op/bias_release_fast_cold.txt \
+    $(foreach corner,$(CORNERS),$(BUILD)/feed/chosen_$(corner).op)
+comma := ,
+empty :=
+space := $(empty) $(empty)
+check: $(SIZES) $(BUILD)/op/gain_cell_tt.txt $(BUILD)/op/bias_release_fast_cold.txt
+	tclsh bin/friar-ladder check -sizes $(SIZES) -invariants z0,phase,fc
+	$(MAKE) --no-print-directory $(BUILD)/feed/results.md
+	tclsh bin/friar-ladder check -sizes $(SIZES) -invariants voltages,currents -op $(subst $(space),$(comma),$(OP_RECORDS))
 
 # Greatest voltages of a cascode through the bias cell's holds and releases
 # at fast_cold, where VDL and VDD are highest
-build/op/bias_release_fast_cold.txt: benches/bias_release.sp benches/bias_release_records.tcl lib/ladder/bench.tcl netlist/bias.spice models/inductor2.spice
-	mkdir -p build/op
-	PDK_ROOT=$(PDK_ROOT) tclsh benches/bias_release_records.tcl fast_cold $@
+$(BUILD)/op/bias_release_fast_cold.txt: benches/bias_release.sp benches/bias_release_records.tcl lib/ladder/bench.tcl \
+        $(foreach cell,$(CELLS),$(VIEWS)/netlist/$(cell).spice) models/inductor2.spice
+	tclsh benches/bias_release_records.tcl fast_cold $@ -views $(VIEWS) -spec $(SPEC)
 
-build/op/gain_cell_tt.txt: benches/gain_cell_op.sp netlist/gain_cell.spice models/inductor2.spice
-	rm -rf build/op/gain_cell_tt
-	mkdir -p build/op/gain_cell_tt
-	cp benches/gain_cell_op.sp models/inductor2.spice $(KIT)/libs.tech/ngspice/.spiceinit build/op/gain_cell_tt/
-	cp netlist/gain_cell.spice build/op/gain_cell_tt/cell.spice
-	cd build/op/gain_cell_tt && PDK=ihp-sg13g2 ngspice -b gain_cell_op.sp > run.log 2>&1
-	grep '^mos ' build/op/gain_cell_tt/run.log > $@
+$(BUILD)/op/gain_cell_tt.txt: benches/gain_cell_op.sp $(VIEWS)/netlist/gain_cell.spice models/inductor2.spice
+	rm -rf $(BUILD)/op/gain_cell_tt
+	mkdir -p $(BUILD)/op/gain_cell_tt
+	cp benches/gain_cell_op.sp models/inductor2.spice $(KIT)/libs.tech/ngspice/.spiceinit $(BUILD)/op/gain_cell_tt/
+	cp $(VIEWS)/netlist/gain_cell.spice $(BUILD)/op/gain_cell_tt/cell.spice
+	@echo "ngspice: gain cell operating point at tt in $(BUILD)/op/gain_cell_tt"
+	@cd $(BUILD)/op/gain_cell_tt && ngspice -b gain_cell_op.sp > run.log 2>&1 \
+	    || $(call failed,ngspice,$(BUILD)/op/gain_cell_tt/run.log)
+	grep '^mos ' $(BUILD)/op/gain_cell_tt/run.log > $@
 
 # Predict S21, S11, S22 and K at each corner, and plot S21 and K beside
-# those of the S-parameter bench, which runs on the committed netlists
-CORNERS := tt slow_hot fast_cold
-predict: $(foreach corner,$(CORNERS),build/predict/$(corner)_s21.csv)
+# those of the S-parameter bench, which runs on the netlists of the views
+predict: $(foreach corner,$(CORNERS),$(BUILD)/predict/$(corner)_s21.csv)
 
-build/predict/%_s21.csv: build/size/dist_amp.tcl lib/ladder/*.tcl benches/sparam.sp models/inductor2.spice models/dist_amp_k.spice \
-        netlist/dist_amp.spice netlist/gain_cell.spice netlist/bias.spice
-	PDK_ROOT=$(PDK_ROOT) tclsh bin/friar-ladder predict -sizes build/size/dist_amp.tcl -tables tables -corner $* \
-	    -out build/predict -bench build/predict/ngspice_$*
+$(BUILD)/predict/%_s21.csv: $(SIZES) lib/ladder/*.tcl $(VIEWS)/benches/sparam.sp models/inductor2.spice \
+        $(VIEWS)/models/dist_amp_k.spice $(foreach cell,$(CELLS),$(VIEWS)/netlist/$(cell).spice)
+	tclsh bin/friar-ladder predict -sizes $(SIZES) -tables $(TABLES) -corner $* \
+	    -out $(BUILD)/predict -bench $(BUILD)/predict/ngspice_$* -views $(VIEWS) -spec $(SPEC)
 
 # Run the trend study on the ideal-line netlist
-trends: build/trends/results.md
+trends: $(BUILD)/trends/results.md
 
-build/trends/results.md: build/size/dist_amp.tcl study/trends/run.tcl lib/ladder/*.tcl
-	PDK_ROOT=$(PDK_ROOT) tclsh study/trends/run.tcl -sizes build/size/dist_amp.tcl -tables tables -out $@
+$(BUILD)/trends/results.md: $(SIZES) study/trends/run.tcl lib/ladder/*.tcl
+	tclsh study/trends/run.tcl -sizes $(SIZES) -tables $(TABLES) -out $@
 
-BENCHES := sparam power noise linearity
-netlist: netlist/gain_cell.spice netlist/bias.spice netlist/dist_amp.spice $(foreach bench,$(BENCHES),benches/$(bench).sp)
+netlist: $(foreach cell,$(CELLS),$(VIEWS)/netlist/$(cell).spice) $(foreach bench,$(BENCHES),$(VIEWS)/benches/$(bench).sp)
 
 # Write each cell's schematic and symbol from the sizes
-SCHEMATIC_TOOL := bin/friar-ladder lib/ladder/schematic.tcl lib/ladder/xschem.tcl
-xschem/bias.sch: build/size/dist_amp.tcl lib/ladder/biascell.tcl $(SCHEMATIC_TOOL)
-	tclsh bin/friar-ladder schematic -cell bias -sizes build/size/dist_amp.tcl -out $@
+SCHEMATIC_TOOL := bin/friar-ladder lib/ladder/schematic.tcl lib/ladder/xschem.tcl lib/ladder/files.tcl
+$(VIEWS)/xschem/bias.sch: $(SIZES) lib/ladder/biascell.tcl $(SCHEMATIC_TOOL)
+	tclsh bin/friar-ladder schematic -cell bias -sizes $(SIZES) -out $(VIEWS)
 
 # The amplifier's step also writes its testbenches and coupling cards
-xschem/dist_amp.sch: build/size/dist_amp.tcl lib/ladder/amp.tcl lib/ladder/testbench.tcl lib/ladder/couple.tcl $(SCHEMATIC_TOOL)
-	tclsh bin/friar-ladder schematic -cell dist_amp -sizes build/size/dist_amp.tcl -out $@
-
-xschem/dist_amp.sym models/dist_amp_k.spice $(foreach bench,$(BENCHES),xschem/tb_$(bench).sch): xschem/dist_amp.sch
-xschem/bias.sym: xschem/bias.sch
-xschem/gain_cell.sym: xschem/gain_cell.sch
+$(VIEWS)/xschem/dist_amp.sch: $(SIZES) lib/ladder/amp.tcl lib/ladder/testbench.tcl lib/ladder/couple.tcl $(SCHEMATIC_TOOL)
+	tclsh bin/friar-ladder schematic -cell dist_amp -sizes $(SIZES) -out $(VIEWS)
 
 # Write the gain cell's schematic from the sizes
-xschem/gain_cell.sch: build/size/dist_amp.tcl lib/ladder/gaincell.tcl $(SCHEMATIC_TOOL)
-	tclsh bin/friar-ladder schematic -cell gain_cell -sizes build/size/dist_amp.tcl -out $@
+$(VIEWS)/xschem/gain_cell.sch: $(SIZES) lib/ladder/gaincell.tcl $(SCHEMATIC_TOOL)
+	tclsh bin/friar-ladder schematic -cell gain_cell -sizes $(SIZES) -out $(VIEWS)
 
-layout: build/gds/gain_cell.gds build/gds/bias.gds
+$(VIEWS)/xschem/dist_amp.sym $(VIEWS)/models/dist_amp_k.spice $(foreach bench,$(BENCHES),$(VIEWS)/xschem/tb_$(bench).sch): \
+    $(VIEWS)/xschem/dist_amp.sch
+$(VIEWS)/xschem/bias.sym: $(VIEWS)/xschem/bias.sch
+$(VIEWS)/xschem/gain_cell.sym: $(VIEWS)/xschem/gain_cell.sch
+
+# The kit's inductor2 symbol is committed, so another folder of views takes a copy
+ifneq ($(VIEWS_ROOT),$(CURDIR))
+$(VIEWS)/xschem/inductor2.sym: xschem/inductor2.sym
+	mkdir -p $(dir $@)
+	cp $< $@
+endif
+SYMBOLS := $(foreach cell,$(CELLS) inductor2,$(VIEWS)/xschem/$(cell).sym)
 
 # Netlist with xschem in batch
 # xschem wants a .xschem folder in HOME and writes the schematic's absolute
 # path on its first line, which is replaced by a plain title.
-netlist/%.spice: xschem/%.sch xschem/*.sym
-	mkdir -p build/xschem/home/.xschem build/xschem/out
-	cd xschem && HOME=$(CURDIR)/build/xschem/home xschem --rcfile $(XSCHEMRC) \
+XSCHEM_OUT := $(abspath $(BUILD))/xschem/out
+$(VIEWS)/netlist/%.spice: $(VIEWS)/xschem/%.sch $(SYMBOLS)
+	mkdir -p $(BUILD)/xschem/home/.xschem $(XSCHEM_OUT) $(dir $@)
+	@echo "xschem: netlisting $(VIEWS)/xschem/$*.sch"
+	@cd $(VIEWS)/xschem && HOME=$(abspath $(BUILD))/xschem/home xschem --rcfile $(XSCHEMRC) \
 	    --tcl 'set undo_type memory; set top_is_subckt 1' -n -s -q -x \
-	    -o $(CURDIR)/build/xschem/out -N $*.spice $*.sch
+	    -o $(XSCHEM_OUT) -N $*.spice $*.sch > $(XSCHEM_OUT)/$*.log 2>&1 \
+	    || $(call failed,xschem,$(XSCHEM_OUT)/$*.log)
 	{ echo "* $*, netlisted by xschem from xschem/$*.sch (make netlist)"; \
-	  sed 1d build/xschem/out/$*.spice; } > $@
+	  sed 1d $(XSCHEM_OUT)/$*.spice; } > $@
 
 # Netlist each testbench with xschem in batch into a signoff deck
-benches/%.sp: xschem/tb_%.sch xschem/*.sym
-	mkdir -p build/xschem/home/.xschem build/xschem/out
-	cd xschem && HOME=$(CURDIR)/build/xschem/home xschem --rcfile $(XSCHEMRC) \
+$(VIEWS)/benches/%.sp: $(VIEWS)/xschem/tb_%.sch $(SYMBOLS)
+	mkdir -p $(BUILD)/xschem/home/.xschem $(XSCHEM_OUT) $(dir $@)
+	@echo "xschem: netlisting $(VIEWS)/xschem/tb_$*.sch"
+	@cd $(VIEWS)/xschem && HOME=$(abspath $(BUILD))/xschem/home xschem --rcfile $(XSCHEMRC) \
 	    --tcl 'set undo_type memory' -n -s -q -x \
-	    -o $(CURDIR)/build/xschem/out -N tb_$*.spice tb_$*.sch
+	    -o $(XSCHEM_OUT) -N tb_$*.spice tb_$*.sch > $(XSCHEM_OUT)/tb_$*.log 2>&1 \
+	    || $(call failed,xschem,$(XSCHEM_OUT)/tb_$*.log)
 	{ echo "dist_amp $* bench, netlisted by xschem from xschem/tb_$*.sch (make netlist)"; \
-	  sed 1d build/xschem/out/tb_$*.spice; } > $@
+	  sed 1d $(XSCHEM_OUT)/tb_$*.spice; } > $@
 
-build/gds/gain_cell_lm.gds: magic/inductor2.py netlist/gain_cell.spice Makefile
-	mkdir -p build/gds
-	$(PYTHON_EXE) magic/inductor2.py $(LM_ARGS) --gds $@ --record build/gds/gain_cell_lm.tcl
+layout: $(BUILD)/gds/gain_cell.gds $(BUILD)/gds/bias.gds
 
-build/gds/gain_cell_magic.gds: magic/gain_cell.tcl magic/common.tcl netlist/gain_cell.spice build/gds/gain_cell_lm.gds
-	mkdir -p build/mag
-	cd build/mag && magic -dnull -noconsole -rcfile $(MAGICRC) ../../magic/gain_cell.tcl > gain_cell.log 2>&1 \
-	    || { tail -20 gain_cell.log; exit 1; }
+$(BUILD)/gds/gain_cell_lm.gds: magic/inductor2.py $(VIEWS)/netlist/gain_cell.spice Makefile
+	mkdir -p $(BUILD)/gds
+	$(PYTHON_EXE) magic/inductor2.py $(LM_ARGS) --gds $@ --record $(BUILD)/gds/gain_cell_lm.tcl
+
+# Draw and extract each cell in its own folder, since each cell's script
+# removes the generated views it finds
+# The scripts read the cell's netlist from NETLIST and write beside their
+# folder, in BUILD/gds and BUILD/pex.
+$(BUILD)/gds/gain_cell_magic.gds: magic/gain_cell.tcl magic/common.tcl $(VIEWS)/netlist/gain_cell.spice $(BUILD)/gds/gain_cell_lm.gds
+	mkdir -p $(BUILD)/mag
+	@echo "magic: drawing the gain cell in $(BUILD)/mag"
+	@cd $(BUILD)/mag && NETLIST=$(VIEWS_ROOT)/netlist/gain_cell.spice \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/magic/gain_cell.tcl > gain_cell.log 2>&1 \
+	    || $(call failed,magic,$(BUILD)/mag/gain_cell.log)
 	test -s $@
 
-build/gds/gain_cell.gds: build/gds/gain_cell_magic.gds magic/finish_gds.py
-	$(PYTHON_EXE) magic/finish_gds.py build/gds/gain_cell_magic.gds $@
+$(BUILD)/gds/gain_cell.gds: $(BUILD)/gds/gain_cell_magic.gds magic/finish_gds.py
+	$(PYTHON_EXE) magic/finish_gds.py $(BUILD)/gds/gain_cell_magic.gds $@
 
-pex: build/pex/gain_cell.spice build/pex/bias.spice
-
-# Extract a copy of the layout views, with the spiral put back as a device
-build/pex/gain_cell.spice: magic/extract_gain_cell.tcl magic/common.tcl build/gds/gain_cell_magic.gds
-	rm -rf build/pex
-	mkdir -p build/pex
-	cp build/mag/*.mag build/pex/
-	cd build/pex && magic -dnull -noconsole -rcfile $(MAGICRC) ../../magic/extract_gain_cell.tcl > extract.log 2>&1 \
-	    || { tail -20 extract.log; exit 1; }
-	test -s $@
-
-# Draw the bias cell in its own folder, since each cell's script removes
-# the generated views it finds
-build/gds/bias_magic.gds: magic/bias.tcl magic/common.tcl netlist/bias.spice
-	mkdir -p build/mag/bias build/gds
-	cd build/mag/bias && PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) ../../../magic/bias.tcl > bias.log 2>&1 \
-	    || { tail -20 bias.log; exit 1; }
+$(BUILD)/gds/bias_magic.gds: magic/bias.tcl magic/common.tcl $(VIEWS)/netlist/bias.spice
+	mkdir -p $(BUILD)/mag/bias $(BUILD)/gds
+	@echo "magic: drawing the bias cell in $(BUILD)/mag/bias"
+	@cd $(BUILD)/mag/bias && NETLIST=$(VIEWS_ROOT)/netlist/bias.spice \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/magic/bias.tcl > bias.log 2>&1 \
+	    || $(call failed,magic,$(BUILD)/mag/bias/bias.log)
 	test -s $@
 
 # The bias cell holds R1, RA, the eight segments of RB, the four of RH1 and
 # the six of RH2
-build/gds/bias.gds: build/gds/bias_magic.gds magic/finish_gds.py
-	$(PYTHON_EXE) magic/finish_gds.py build/gds/bias_magic.gds $@ --rppd 20
+$(BUILD)/gds/bias.gds: $(BUILD)/gds/bias_magic.gds magic/finish_gds.py
+	$(PYTHON_EXE) magic/finish_gds.py $(BUILD)/gds/bias_magic.gds $@ --rppd 20
+
+pex: $(BUILD)/pex/gain_cell.spice $(BUILD)/pex/bias.spice
+
+# Extract a copy of the layout views, with the spiral put back as a device
+$(BUILD)/pex/gain_cell.spice: magic/extract_gain_cell.tcl magic/common.tcl $(BUILD)/gds/gain_cell_magic.gds
+	rm -rf $(BUILD)/pex
+	mkdir -p $(BUILD)/pex
+	cp $(BUILD)/mag/*.mag $(BUILD)/pex/
+	@echo "magic: extracting the gain cell in $(BUILD)/pex"
+	@cd $(BUILD)/pex && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/magic/extract_gain_cell.tcl > extract.log 2>&1 \
+	    || $(call failed,magic,$(BUILD)/pex/extract.log)
+	test -s $@
 
 # Extract a copy of the bias cell's views
-# The gain cell's extraction empties build/pex first, so it runs before.
-build/pex/bias.spice: magic/extract_bias.tcl magic/common.tcl build/gds/bias_magic.gds netlist/bias.spice | build/pex/gain_cell.spice
-	rm -rf build/pex/bias
-	mkdir -p build/pex/bias
-	cp build/mag/bias/*.mag build/pex/bias/
-	cd build/pex/bias && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../magic/extract_bias.tcl > extract.log 2>&1 \
-	    || { tail -20 extract.log; exit 1; }
+# The gain cell's extraction empties BUILD/pex first, so it runs before.
+$(BUILD)/pex/bias.spice: magic/extract_bias.tcl magic/common.tcl $(BUILD)/gds/bias_magic.gds $(VIEWS)/netlist/bias.spice \
+        | $(BUILD)/pex/gain_cell.spice
+	rm -rf $(BUILD)/pex/bias
+	mkdir -p $(BUILD)/pex/bias
+	cp $(BUILD)/mag/bias/*.mag $(BUILD)/pex/bias/
+	@echo "magic: extracting the bias cell in $(BUILD)/pex/bias"
+	@cd $(BUILD)/pex/bias && NETLIST=$(VIEWS_ROOT)/netlist/bias.spice \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/magic/extract_bias.tcl > extract.log 2>&1 \
+	    || $(call failed,magic,$(BUILD)/pex/bias/extract.log)
 	test -s $@
 
 # Print the gain cell's Y-parameters on the schematic and the extraction
 bench: netlist pex
-	tclsh benches/gain_cell_y.tcl
+	tclsh benches/gain_cell_y.tcl schematic=$(VIEWS)/netlist/gain_cell.spice extracted=$(BUILD)/pex/gain_cell.spice
 
 test: all
 	bash tests/run
 
+# Sign off what make built from the committed specification
+ifeq ($(SPEC) $(BUILD) $(VIEWS_ROOT),spec/dist_amp.spec build $(CURDIR))
 signoff: all
 	signoff run signoff/dist_amp.toml
+else
+signoff:
+	@echo "signoff: signoff/dist_amp.toml reads the project's views and build/, not those of $(SPEC) in $(BUILD)"; exit 2
+endif
 
 clean:
-	rm -rf build
+	rm -rf $(BUILD)

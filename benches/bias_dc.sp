@@ -44,7 +44,7 @@ op
 let icell = i(vcell) * 1e3
 * Law: 4.354 mA (0.89 T / 300.15 K + 0.11) / (R / R at typical and 27 C)
 let ratio = (1 / (-i(vprobe))) / 2619.5
-let law = 4.35376 * (0.89 * (v(tk) + 273.15) / 300.15 + 0.11) / ratio
+let law = 4.34504 * (0.89 * (v(tk) + 273.15) / 300.15 + 0.11) / ratio
 let err = 100 * (icell / law - 1)
 let idl = i(vbias) * 1e3
 let idd = i(vbvdd) * 1e3

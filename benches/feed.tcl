@@ -12,6 +12,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require cmdline
 package require ladder::feed
+package require ladder::files
 
 set options {
     {sizes.arg "build/size/dist_amp.tcl" "sizes file"}
@@ -76,13 +77,8 @@ foreach result $results {
 }
 lappend lines "" [format "Chosen: %s, with %.2f dB of mid-band S21 at slow_hot, %.2f dB less than the current-source feed." \
     $chosen [expr {[dict get $reference slow_hot] - [dict get $lost_at $chosen slow_hot]}] [dict get $lost_at $chosen slow_hot]]
-file mkdir [file dirname $given(out)]
-set file [open $given(out) w]
-puts $file [join $lines "\n"]
-close $file
 puts "feed_chosen = $chosen"
 puts [format "feed_lost_slow_hot_db = %.4f" [dict get $lost_at $chosen slow_hot]]
-puts "feed: wrote $given(out)"
 
 # Give the check step the chosen feed's operating points
 foreach corner $corners {
@@ -90,6 +86,8 @@ foreach corner $corners {
 }
 
 # Stop when the sizing took another feed or another loss
+# The table is written only once the feed agrees, so that make never takes
+# a run that disagreed as built.
 set found [::ladder::feed::disagreements $chosen [dict get $lost_at $chosen slow_hot] \
     $::ladder::size::feed_name $::ladder::size::feed_loss_db]
 if {[llength $found]} {
@@ -98,4 +96,6 @@ if {[llength $found]} {
     }
     exit 1
 }
+::ladder::files::write_text $given(out) "[join $lines "\n"]\n"
+puts "feed: wrote $given(out)"
 puts "feed: the sizing's feed and loss agree with the bench"

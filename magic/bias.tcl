@@ -37,7 +37,7 @@ proc rect {type x1 y1 x2 y2} {
 }
 
 # Read the devices of subcircuit bias from the netlist
-set devices [read_devices ../../../netlist/bias.spice bias]
+set devices [read_devices [netlist_path] bias]
 
 # Layout constants, in um
 set track_width 0.3
@@ -91,7 +91,7 @@ set placed_devices {}
 proc draw_mos {name left base below above} {
     global devices placed_devices
     if {![dict exists $devices $name]} {
-        stop_run "device $name is not in netlist/bias.spice"
+        stop_run "device $name is not in [netlist_path]"
     }
     set device [dict get $devices $name]
     lassign [dict get $device nodes] drain gate source body

@@ -9,6 +9,14 @@ proc stop_run {message} {
     exit 1
 }
 
+# Netlist of the cell, which make names in NETLIST
+proc netlist_path {} {
+    if {![info exists ::env(NETLIST)] || ![file readable $::env(NETLIST)]} {
+        stop_run "NETLIST must name the cell's netlist, as make sets it"
+    }
+    return $::env(NETLIST)
+}
+
 # Save every view of the loaded cell and write its GDS
 proc save_views {gds} {
     global who

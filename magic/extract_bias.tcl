@@ -11,7 +11,7 @@ source [file join [file dirname [info script]] common.tcl]
 puts "$who: working in [pwd]"
 
 # Read the devices of subcircuit bias from the netlist
-set file [open ../../../netlist/bias.spice]
+set file [open [netlist_path]]
 set schematic [read $file]
 close $file
 set npn [dict create]

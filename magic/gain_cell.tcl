@@ -12,7 +12,7 @@ source [file join [file dirname [info script]] common.tcl]
 puts "gain_cell: building in [pwd]"
 
 # Read the devices of subcircuit gain_cell from the netlist
-set netlist ../../netlist/gain_cell.spice
+set netlist [netlist_path]
 set devices [read_devices $netlist gain_cell]
 
 # Check each device's model and nets against the wiring drawn below

@@ -38,7 +38,7 @@ test rppd-edge {an rppd of 0.5 um length is made, just under it is refused} -bod
 } -result {0.5 1 {size: an rppd 1.0 um wide cannot make 199.9 ohm}}
 
 test step-unknown-cell {the schematic step refuses a cell that it cannot write} -body {
-    list [catch {exec tclsh [file join $root bin friar-ladder] schematic -cell nokit -out [file join [temporaryDirectory] nokit.sch]} message] $message
+    list [catch {exec tclsh [file join $root bin friar-ladder] schematic -cell nokit -out [temporaryDirectory]} message] $message
 } -result {1 {schematic: no cell nokit, only bias, gain_cell, dist_amp}}
 
 test records-usage {the release records refuse a corner that the benches do not have} -body {
@@ -49,6 +49,63 @@ test records-usage {the release records refuse a corner that the benches do not 
 test bench-unknown-corner {a bench run at a corner the limits do not name fails} -body {
     ::ladder::bench::run $root bias_dc.sp nokit [file join [temporaryDirectory] nokit]
 } -returnCodes error -result {bench: no corner nokit, only tt, slow_hot, fast_cold}
+
+# Corners of the locked limits, each {process res cap hbt} by name
+proc locked_corners {path} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    set found [dict create]
+    foreach block [lrange [regexp -all -inline -indices {\[\[corner\]\]} $text] 0 end] {
+        set start [lindex $block 1]
+        set rest [string range $text $start end]
+        set end [string first "\n\[" $rest 1]
+        if {$end >= 0} {
+            set rest [string range $rest 0 $end]
+        }
+        if {![regexp -line {^name = "(\w+)"} $rest -> name] || ![regexp -line {^process = "(\w+)"} $rest -> process]} {
+            error "$path: a corner without a name or a process"
+        }
+        set sections [list $process]
+        foreach key {res cap hbt} {
+            lappend sections [expr {[regexp -line "^$key = \"(\\w+)\"" $rest -> value] ? $value : "typ"}]
+        }
+        dict set found $name $sections
+    }
+    if {[dict size $found] == 0} {
+        error "$path: no corner"
+    }
+    return $found
+}
+
+test bench-corners-locked {the benches run outside signoff take the sections of the locked corners} -body {
+    set found {}
+    dict for {name sections} [locked_corners [file join $root signoff dist_amp.limits.toml]] {
+        set setting [dict get $::ladder::size::corners $name]
+        lappend found $name [expr {[list mos_[lindex $sections 0] {*}[lrange $sections 1 end]] \
+            eq [list [dict get $setting section] [dict get $setting rppd] [dict get $setting rppd] [dict get $setting hbt]]}]
+    }
+    set found
+} -result {tt 1 slow_hot 1 fast_cold 1}
+
+test bench-corners-garbled {a limits file without a corner is refused} -setup {
+    set path [makeFile "kind = \"analog\"\n" no_corner.toml]
+} -body {
+    locked_corners $path
+} -cleanup {
+    removeFile no_corner.toml
+} -returnCodes error -match glob -result {*no_corner.toml: no corner}
+
+test bench-deck-sections {a bench at fast_cold names the ff, bcs and hbt_bcs sections in its deck} -body {
+    set folder [file join [temporaryDirectory] power_fast_cold]
+    ::ladder::bench::run $root power.sp fast_cold $folder
+    set file [open [file join $folder deck.sp]]
+    set deck [read $file]
+    close $file
+    lmap pattern {{cornerMOSlv.lib mos_ff} {cornerHBT.lib hbt_bcs} {cornerRES.lib res_bcs} {cornerCAP.lib cap_bcs} {.temp -40}} {
+        expr {[string first $pattern $deck] >= 0}
+    }
+} -output * -match glob -result {1 1 1 1 1}
 
 # The committed netlist is the tool's circuit
 
@@ -114,8 +171,13 @@ test dc-law-hand {the bench's law at tt is the sizing's current} -body {
     near [dict get $dc law_ma] [expr {[dict get $sizes bias scale] * 1e3}] 1e-4
 } -result ok
 
-test dc-budget {the cell draws under the 1.3 mA of bias that the power budget takes from the drain-line supply} -body {
+test dc-budget {the cell draws under the 1.3 mA of the bias_vdl_current row from the drain-line supply} -body {
     expr {[dict get $dc idl_ma] < 1.3}
 } -result 1
+
+test dc-budget-draws {the power budget's 27 C draws from VDL and VDD lie within 2% of the bench at tt} -body {
+    list [near [expr {$::ladder::size::bias_vdl_current * 1e3}] [dict get $dc idl_ma] 0.02] \
+        [near [expr {$::ladder::size::bias_vdd_current * 1e3}] [dict get $dc idd_ma] 0.02]
+} -result {ok ok}
 
 finish

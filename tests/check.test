@@ -362,10 +362,10 @@ test main-fails {the step exits with an error when an invariant fails} -setup {
 set friar [file join $root bin friar-ladder]
 
 # Run friar-ladder check and give its exit code and output
-proc run_check {sizes op} {
+proc run_check {sizes op args} {
     global friar
-    puts "running friar-ladder check -sizes [file tail $sizes] -op [file tail $op]"
-    set status [catch {exec [info nameofexecutable] $friar check -sizes $sizes -op $op 2>@1} output options]
+    puts "running friar-ladder check -sizes [file tail $sizes] -op [file tail $op] $args"
+    set status [catch {exec [info nameofexecutable] $friar check -sizes $sizes -op $op {*}$args 2>@1} output options]
     set code 0
     if {$status} {
         set code [lindex [dict get $options -errorcode] 2]
@@ -382,7 +382,7 @@ test command-pass {the command exits 0 when every invariant holds} -setup {
 } -cleanup {
     removeFile good_sizes.tcl
     removeFile hv_op.txt
-} -result {0 {check: every invariant holds}}
+} -result {0 {check: every chosen invariant holds (z0, phase, fc, voltages, currents)}}
 
 test command-vgd {the command exits 1 on a Vgd just past the lv limit} -setup {
     set path [makeFile "# sizes\n[list spec {z0_ohm 50 bandwidth_ghz 20}]\n[list sections [list [section s1 50 32]]]" vgd_sizes.tcl]
@@ -413,6 +413,38 @@ test command-no-sizes {the command exits 1 when the sizes file is missing} -setu
 } -cleanup {
     removeFile lone_op.txt
 } -match glob -result {1 {check: *none.tcl cannot be read}}
+
+test command-sizes-only {the line invariants alone are judged without any record} -setup {
+    set path [makeFile "# sizes\n[list spec {z0_ohm 50 bandwidth_ghz 20}]\n[list sections [list [section s1 50 32]]]" line_sizes.tcl]
+} -body {
+    lassign [run_check $path "" -invariants z0,phase,fc] code output
+    list $code [llength [regexp -all -inline -line {^PASS .*$} $output]] [regexp {voltages} $output] \
+        [lindex [split $output "\n"] end]
+} -cleanup {
+    removeFile line_sizes.tcl
+} -result {0 3 0 {check: every chosen invariant holds (z0, phase, fc)}}
+
+test command-voltages-without-records {the voltage invariant alone fails without any record} -setup {
+    set path [makeFile "# sizes\n[list spec {z0_ohm 50 bandwidth_ghz 20}]\n[list sections [list [section s1 50 32]]]" bare_sizes.tcl]
+} -body {
+    lassign [run_check $path "" -invariants voltages] code output
+    list $code [lindex [split $output "\n"] end]
+} -cleanup {
+    removeFile bare_sizes.tcl
+} -result {1 {check: 1 of 1 invariants failed}}
+
+foreach {name chosen message} {
+    unknown  z0,gain  {check: no invariant gain, only z0, phase, fc, voltages, currents}
+    empty    {}       {check: no invariant chosen, expected some of z0, phase, fc, voltages, currents}
+} {
+    test command-invariants-$name "an $name choice of invariants fails" -setup {
+        set path [makeFile "# sizes\n[list spec {z0_ohm 50 bandwidth_ghz 20}]\n[list sections [list [section s1 50 32]]]" $name.tcl]
+    } -body {
+        run_check $path "" -invariants $chosen
+    } -cleanup {
+        removeFile $name.tcl
+    } -result [list 1 $message]
+}
 
 # Resistor currents
 

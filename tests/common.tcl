@@ -4,6 +4,9 @@ package require tcltest
 namespace import ::tcltest::*
 configure -verbose {pass error} {*}$argv
 
+# Print each result as it comes, also into a pipe
+fconfigure stdout -buffering line
+
 if {![info exists ::env(PYTHON_EXE)]} {
     set ::env(PYTHON_EXE) python3
 }

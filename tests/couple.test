@@ -57,9 +57,39 @@ test spacing-unreachable {a floorplan where no spacing reaches the chosen k fail
     ::ladder::couple::spacing_for $sizes -0.05
 } -returnCodes error -match glob -result {size: no spacing reaches k -0.0500, the facing spirals give -0.03* at the least gap of 2.1 um}
 
-test spacing-zero {a coupling of 0 has no spacing} -body {
+test spacing-garbled {a coupling that is not a number fails} -body {
+    ::ladder::couple::spacing_for $sizes half
+} -returnCodes error -result {size: the coupling half is not a number}
+
+# Placing the pairs apart
+
+set limit $::ladder::couple::stray_limit
+foreach {sense mirror} {-1 0 1 1} {
+    test spacing-zero-$sense "a coupling of 0 in sense $sense places the pairs apart at the least gap where |k| is down to the stray limit" -body {
+        set spacing [::ladder::couple::spacing_for $sizes 0.0 $sense]
+        set gap [dict get $spacing gap_um]
+        set closer [::ladder::couple::pair_k $sizes [expr {$gap - 0.05}] $mirror]
+        puts [format "couple.test: apart at %g um with k %+.5f, %+.5f at 0.05 um less" $gap [dict get $spacing k_model] $closer]
+        list [dict get $spacing mirror] [expr {abs([dict get $spacing k_model]) <= $limit}] [expr {abs($closer) > $limit}] \
+            [expr {$sense * [dict get $spacing k_model] > 0}]
+    } -result [list $mirror 1 1 1]
+}
+
+test spacing-zero-close {a stray limit above the least gap's |k| keeps the least gap} -setup {
+    set ::ladder::couple::stray_limit 0.05
+} -body {
+    dict get [::ladder::couple::spacing_for $sizes 0.0] gap_um
+} -cleanup {
+    set ::ladder::couple::stray_limit $limit
+} -result 2.1
+
+test spacing-zero-unreachable {pairs that still couple above the stray limit at the widest gap fail and say why} -setup {
+    set ::ladder::couple::stray_limit 1e-9
+} -body {
     ::ladder::couple::spacing_for $sizes 0.0
-} -returnCodes error -match glob -result {*must be placed apart}
+} -cleanup {
+    set ::ladder::couple::stray_limit $limit
+} -returnCodes error -result {size: the pairs still couple by more than 0.0000 at a gap of 200 um, so they cannot be placed apart}
 
 # Stability margin
 

@@ -98,13 +98,13 @@ test schematic-labels {every pin of the schematic has a label} -body {
 } -result 1
 
 test step-writes {the schematic step writes the gain cell's schematic from the sizes} -body {
-    set path [file join [temporaryDirectory] gain_cell.sch]
+    set path [file join [temporaryDirectory] xschem gain_cell.sch]
     set output [exec tclsh [file join $root bin friar-ladder] schematic -cell gain_cell \
-        -sizes [file join $root build size dist_amp.tcl] -out $path]
+        -sizes [file join $root build size dist_amp.tcl] -out [temporaryDirectory]]
     list [string equal [string trimright [slurp $path]] [::ladder::gaincell::schematic $sizes]] \
         [regexp -line {^schematic: wrote .*gain_cell.sch$} $output]
 } -cleanup {
-    file delete [file join [temporaryDirectory] gain_cell.sch] [file join [temporaryDirectory] gain_cell.sym]
+    file delete -force [file join [temporaryDirectory] xschem]
 } -result {1 1}
 
 test schematic-committed {the committed schematic is the tool's} -body {

@@ -10,6 +10,28 @@ set pi [expr {acos(-1.0)}]
 set sizes_path [file join $root build size dist_amp.tcl]
 set tables [file join $root tables]
 
+# Size eight stages at 10 GHz while the other cases run, because it takes about a minute
+set far_path [file join [temporaryDirectory] stages8_10ghz.tcl]
+puts "predict.test: sizing eight stages at 10 GHz into $far_path"
+set far_pipe [open |[list [info nameofexecutable] [file join $root bin friar-ladder] size \
+    -spec [file join $root tests cases sweep stages8_10ghz.spec] -tables $tables -out $far_path 2>@1] r]
+
+# Wait for that sizing and give its sizes file
+proc far_sizes {} {
+    global far_pipe far_path
+    if {$far_pipe ne ""} {
+        puts "predict.test: waiting for the sizing of eight stages at 10 GHz"
+        set log [read $far_pipe]
+        set pipe $far_pipe
+        set far_pipe ""
+        if {[catch {close $pipe}]} {
+            error "predict.test: the sizing of eight stages at 10 GHz stopped: [lindex [split [string trim $log] "\n"] end]"
+        }
+        puts "predict.test: sized eight stages at 10 GHz"
+    }
+    return $far_path
+}
+
 # Matrix of real entries
 proc real {rows} {
     lmap row $rows {lmap value $row {list [expr {double($value)}] 0.0}}
@@ -73,7 +95,8 @@ test lossless {ideal cells on lossless lines give n gm Z0 / 2 at low frequency} 
         lg_half [expr {1250 * $cg}] ld_half [expr {1250 * $cg}] r_half 0.0 tap_gate $cg tap_drain $cg k 0.0 k_half 0.0]
     set y [list {{0.0 0.0} {0.0 0.0}} [list [list $gm 0.0] {0.0 0.0}]]
     set omega [expr {2 * $pi * 1e7}]
-    lassign [::ladder::predict::network [::ladder::predict::chain $omega $line $y] 50.0] s11 s12 s21 s22
+    set back [::ladder::predict::chain $omega $line $y 1 [::ladder::predict::ends 50.0]]
+    lassign [::ladder::predict::network [::ladder::predict::chain $omega $line $y] $back 50.0] s11 s12 s21 s22
     near [abs $s21] [expr {4 * $gm * 50 / 2}] 0.01
 } -result ok
 
@@ -95,7 +118,9 @@ test network-solve {the reduced network solve against a full 4x4 solve} -body {
     set cell [::ladder::predict::cell_values $sizes $tables tt]
     set line [::ladder::predict::line_values $sizes]
     set omega [expr {2 * $pi * 15e9}]
-    set transfer [::ladder::predict::chain $omega $line [::ladder::predict::cell_y $omega $cell]]
+    set y [::ladder::predict::cell_y $omega $cell]
+    set transfer [::ladder::predict::chain $omega $line $y]
+    set back [::ladder::predict::chain $omega $line $y 1 [::ladder::predict::ends 50.0]]
 
     # Right end VD - 50 ID = 0 and VG - 50 IG = 0, left end RD and a 1 V source behind 50 ohm
     set zero {0.0 0.0}
@@ -106,9 +131,183 @@ test network-solve {the reduced network solve against a full 4x4 solve} -body {
     set x [solve [list [list $one $minus $zero $zero] [list $zero $zero $one $minus] $left_drain $left_gate] \
         [list $zero $zero $zero $one]]
     set s21 [scale [lindex $x 0] 2]
-    lassign [::ladder::predict::network $transfer 50.0] s11 s12 fast s22
+    lassign [::ladder::predict::network $transfer $back 50.0] s11 s12 fast s22
     expr {[abs [sub $s21 $fast]] < 1e-9 * [abs $s21]}
 } -result 1
+
+# S12 from the inverse chain
+
+# S12 of a full 4x4 solve of the output's drive, the left end's VG taken as T row 3 times the right-end state
+proc product_s12 {transfer z0} {
+    set zero {0.0 0.0}
+    set one {1.0 0.0}
+    set minus [list [expr {-$z0}] 0.0]
+    set left_drain [lmap first [lindex $transfer 0] second [lindex $transfer 1] {add $first [scale $second $z0]}]
+    set left_gate [lmap first [lindex $transfer 2] second [lindex $transfer 3] {add $first [scale $second $z0]}]
+    set x [solve [list [list $one $minus $zero $zero] [list $zero $zero $one $minus] $left_drain $left_gate] \
+        [list $one $zero $zero $zero]]
+    set vg $zero
+    foreach element [lindex $transfer 2] value $x {
+        set vg [add $vg [mul $element $value]]
+    }
+    return [scale $vg 2]
+}
+
+# S parameters of the ideal-line chain's circuit by a nodal solve, {S11 S12 S21 S22}
+# The unknowns are the voltages of the gate nodes g0 to gN+1 and the drain
+# nodes d0 to dN+1, then the gate and drain currents of every section.
+proc ideal_nodal {line y omega} {
+    dict with line {}
+    set nodes [expr {2 * ($stages + 2)}]
+    set size [expr {$nodes + 2 * ($stages + 1)}]
+    set a [lrepeat $size [lrepeat $size {0.0 0.0}]]
+    set stamp {{row column value} {
+        upvar 1 a a
+        lset a $row $column [add [lindex $a $row $column] $value]
+    }}
+    set drain [expr {$stages + 2}]
+
+    # Cells with their taps
+    lassign [lindex $y 0] y11 y12
+    lassign [lindex $y 1] y21 y22
+    set y11 [add $y11 [list 0.0 [expr {$omega * $tap_gate}]]]
+    set y22 [add $y22 [list 0.0 [expr {$omega * $tap_drain}]]]
+    for {set index 1} {$index <= $stages} {incr index} {
+        set d [expr {$drain + $index}]
+        apply $stamp $index $index $y11
+        apply $stamp $index $d $y12
+        apply $stamp $d $index $y21
+        apply $stamp $d $d $y22
+    }
+
+    # RD, RG and the ports, each Z0 to ground
+    set conductance [list [expr {1.0 / $z0}] 0.0]
+    set output [expr {$drain + $stages + 1}]
+    foreach node [list 0 $drain [expr {$stages + 1}] $output] {
+        apply $stamp $node $node $conductance
+    }
+
+    # Sections from node s to s + 1, the half sections at both ends
+    for {set section 0} {$section <= $stages} {incr section} {
+        if {$section == 0 || $section == $stages} {
+            set parts [list $r_half $lg_half $ld_half $k_half]
+        } else {
+            set parts [list $r $lg $ld $k]
+        }
+        lassign $parts resistance gate_l drain_l coupling
+        set zm [list 0.0 [expr {$omega * $coupling * sqrt($gate_l * $drain_l)}]]
+        set gate [expr {$nodes + 2 * $section}]
+        foreach branch [list $gate [expr {$gate + 1}]] other [list [expr {$gate + 1}] $gate] \
+                from [list $section [expr {$drain + $section}]] inductance [list $gate_l $drain_l] {
+            apply $stamp $from $branch {1.0 0.0}
+            apply $stamp [expr {$from + 1}] $branch {-1.0 0.0}
+            apply $stamp $branch $from {1.0 0.0}
+            apply $stamp $branch [expr {$from + 1}] {-1.0 0.0}
+            apply $stamp $branch $branch [list [expr {-$resistance}] [expr {-$omega * $inductance}]]
+            apply $stamp $branch $other [scale $zm -1]
+        }
+    }
+
+    # Drive each port with 1 V behind Z0
+    set found {}
+    foreach port [list 0 $output] {
+        set b [lrepeat $size {0.0 0.0}]
+        lset b $port $conductance
+        set v [solve $a $b]
+        lappend found [lindex $v 0] [lindex $v $output]
+    }
+    lassign $found in_gate in_drain out_gate out_drain
+    list [sub [scale $in_gate 2] {1.0 0.0}] [scale $out_gate 2] [scale $in_drain 2] [sub [scale $out_drain 2] {1.0 0.0}]
+}
+
+# S parameters of the ideal-line chain at one frequency
+proc chain_point {line cell frequency} {
+    set omega [expr {2 * acos(-1.0) * $frequency}]
+    set y [::ladder::predict::cell_y $omega $cell]
+    set transfer [::ladder::predict::chain $omega $line $y]
+    set back [::ladder::predict::chain $omega $line $y 1 [::ladder::predict::ends [dict get $line z0]]]
+    list $transfer [::ladder::predict::network $transfer $back [dict get $line z0]] [ideal_nodal $line $y $omega]
+}
+
+test inverse-chain {T times the inverse chain is the identity, with both couplings} -body {
+    set sizes [::ladder::check::read_sizes $sizes_path]
+    set cell [::ladder::predict::cell_values $sizes $tables tt]
+    set line [::ladder::predict::line_values $sizes]
+    dict set line k 0.03
+    dict set line k_half -0.02
+    set omega [expr {2 * $pi * 23e9}]
+    set y [::ladder::predict::cell_y $omega $cell]
+    set transfer [::ladder::predict::chain $omega $line $y]
+    set inverse [::ladder::predict::chain $omega $line $y 1]
+    list [expr {[difference [product $transfer $inverse] [identity 4]] < 1e-12}] \
+        [expr {[difference [product $inverse $transfer] [identity 4]] < 1e-12}]
+} -result {1 1}
+
+test inverse-states {the inverse chain of the left-end states is the inverse times those states} -body {
+    set sizes [::ladder::check::read_sizes $sizes_path]
+    set cell [::ladder::predict::cell_values $sizes $tables fast_cold]
+    set line [::ladder::predict::line_values $sizes]
+    set omega [expr {2 * $pi * 41e9}]
+    set y [::ladder::predict::cell_y $omega $cell]
+    set inverse [::ladder::predict::chain $omega $line $y 1]
+    set back [::ladder::predict::chain $omega $line $y 1 [::ladder::predict::ends 50.0]]
+    set worst 0.0
+    foreach state [::ladder::predict::ends 50.0] column {0 1} {
+        for {set i 0} {$i < 4} {incr i} {
+            set sum {0.0 0.0}
+            foreach element [lindex $inverse $i] value $state {
+                set sum [add $sum [mul $element $value]]
+            }
+            set worst [expr {max($worst, [abs [sub $sum [lindex $back $i $column]]] / [abs $sum])}]
+        }
+    }
+    expr {$worst < 1e-12}
+} -result 1
+
+# The two forms part only where T grows, so in band they must agree to rounding
+test s12-in-band {S12 from the inverse chain equals the 4x4 solve's from 1 GHz to 25 GHz at every corner} -body {
+    set sizes [::ladder::check::read_sizes $sizes_path]
+    set line [::ladder::predict::line_values $sizes]
+    set worst 0.0
+    foreach corner {tt slow_hot fast_cold} {
+        set cell [::ladder::predict::cell_values $sizes $tables $corner]
+        foreach frequency {1e9 5e9 10e9 15e9 20e9 25e9} {
+            lassign [chain_point $line $cell $frequency] transfer found
+            set product [product_s12 $transfer 50.0]
+            set worst [expr {max($worst, [abs [sub [lindex $found 1] $product]] / [abs $product])}]
+        }
+    }
+    puts [format "predict.test: S12 of the two forms at most %.1e apart in band" $worst]
+    expr {$worst < 1e-12}
+} -result 1
+
+test nodal-in-band {the ideal-line chain gives the S parameters of a nodal solve of its circuit at 5 GHz} -body {
+    set sizes [::ladder::check::read_sizes $sizes_path]
+    set line [::ladder::predict::line_values $sizes]
+    set cell [::ladder::predict::cell_values $sizes $tables tt]
+    lassign [chain_point $line $cell 5e9] transfer found nodal
+    lmap a $found b $nodal {expr {[abs [sub $a $b]] < 1e-12 * [abs $b]}}
+} -result {1 1 1 1}
+
+# Stretch the committed lines to eight stages, where T grows past 1e8 at 60 GHz
+test s12-far {eight stages at 60 GHz give the nodal solve's S12, which the 4x4 solve misses by far} -body {
+    set sizes [::ladder::check::read_sizes $sizes_path]
+    dict set sizes spec stages 8
+    set line [::ladder::predict::line_values $sizes]
+    set cell [::ladder::predict::cell_values $sizes $tables fast_cold]
+    lassign [chain_point $line $cell 60e9] transfer found nodal
+    set product [product_s12 $transfer 50.0]
+    set gap [expr {[abs [sub [lindex $found 1] [lindex $nodal 1]]] / [abs [lindex $nodal 1]]}]
+    set miss [expr {[abs [sub $product [lindex $nodal 1]]] / [abs [lindex $nodal 1]]}]
+    puts [format "predict.test: |T| %.1e, S12 %.3e by the nodal solve, %.1e apart from the chain's and %.1e from the 4x4 solve's" \
+        [abs [lindex $transfer 0 0]] [abs [lindex $nodal 1]] $gap $miss]
+    list [expr {$gap < 1e-3}] [expr {$miss > 1}]
+} -result {1 1}
+
+test network-singular {an inverse chain that leaves the output's drive singular fails} -body {
+    set zero [lrepeat 4 [lrepeat 2 {0.0 0.0}]]
+    ::ladder::predict::network [identity 4] $zero 50.0
+} -returnCodes error -result {matrix: division by zero}
 
 test gm-equation {the cell's Y21 against Gm of the paper's equation (11) at 1 GHz} -body {
     # The paper's Gm carries the opposite sign and leaves out gds
@@ -337,7 +536,7 @@ test plot-missing-k {a plot without a K column fails and writes nothing} -setup 
 } -body {
     set columns [dict remove [::ladder::predict::plot_columns [small_curves]] k]
     list [catch {::ladder::predict::write_svg $path [list prediction $columns] "no K"} message] $message [file exists $path]
-} -match glob -result {1 {predict: the prediction curves have no k column, so *missing.svg cannot be drawn} 0}
+} -match glob -result {1 {predict: the prediction curves have no k column, so the plot 'no K' cannot be drawn} 0}
 
 test plot-garbled-k {a plot whose K column is not numbers fails and writes nothing} -setup {
     set path [file join [temporaryDirectory] garbled.svg]
@@ -383,9 +582,9 @@ test cell-h-folds {the cell without Lm, its gate grounded and Lm put back, is ce
     set found
 } -result {1 1}
 
-# Full nodal solve of the amplifier's values at one frequency, {S11 S21}
+# Full nodal solve of the amplifier's values at one frequency, {S11 S12 S21 S22}
 # Every node and every spiral's current is an unknown, the cells are stamped
-# node by node, and the ports are Norton sources behind their capacitors.
+# node by node, and each port in turn is a Norton source behind its capacitor.
 # Lm's own capacitance is already in the cell's c_x and c_y.
 proc nodal {values frequency} {
     set omega [expr {2 * acos(-1.0) * $frequency}]
@@ -408,7 +607,6 @@ proc nodal {values frequency} {
     }
     set size [expr {[llength $nodes] + [llength $branches]}]
     set a [lrepeat $size [lrepeat $size {0.0 0.0}]]
-    set b [lrepeat $size {0.0 0.0}]
     set at {{name} {upvar nodes nodes; lsearch -exact $nodes $name}}
     set stamp {{row column value} {
         upvar a a
@@ -464,9 +662,10 @@ proc nodal {values frequency} {
         [apply $inverse [::ladder::matrix::add [list $rg 0.0] [::ladder::predict::mim_impedance $omega $cgb]]]
     set zin [::ladder::matrix::add [list $z0 0.0] [::ladder::predict::mim_impedance $omega $cin]]
     set zout [::ladder::matrix::add [list $z0 0.0] [::ladder::predict::mim_impedance $omega $cout]]
-    apply $between [apply $at g0] "" [apply $inverse $zin]
-    lset b [apply $at g0] [apply $inverse $zin]
-    apply $between [apply $at d[expr {$stages + 1}]] "" [apply $inverse $zout]
+    set input [apply $at g0]
+    set output [apply $at d[expr {$stages + 1}]]
+    apply $between $input "" [apply $inverse $zin]
+    apply $between $output "" [apply $inverse $zout]
 
     # Cells, stamped node by node
     dict with cell {}
@@ -490,39 +689,118 @@ proc nodal {values frequency} {
         apply $between $z "" [list [expr {1.0 / $r_gate}] 0.0]
     }
 
-    set v [::ladder::matrix::solve $a $b]
-    set out [lindex $v [apply $at d[expr {$stages + 1}]]]
-    set s21 [::ladder::matrix::scale [::ladder::matrix::div [::ladder::matrix::mul $out [list $z0 0.0]] $zout] 2]
-    set current [::ladder::matrix::div [::ladder::matrix::sub {1.0 0.0} [lindex $v [apply $at g0]]] $zin]
-    set s11 [::ladder::matrix::sub [::ladder::matrix::scale [::ladder::matrix::sub {1.0 0.0} \
-        [::ladder::matrix::scale $current $z0]] 2] {1.0 0.0}]
-    return [list $s11 $s21]
-}
-
-# Largest difference of the chain's S11 and S21 from the nodal solve's, against |S21|
-proc nodal_gap {values frequencies} {
-    set curves [::ladder::predict::amplifier_sweep $values $frequencies]
-    set worst 0.0
-    foreach frequency $frequencies s11 [dict get $curves s11] s21 [dict get $curves s21] {
-        lassign [nodal $values $frequency] n11 n21
-        set worst [expr {max($worst, [abs [sub $s11 $n11]] / [abs $n21], [abs [sub $s21 $n21]] / [abs $n21])}]
+    # Drive the input, then the output, with 1 V behind Z0 and the capacitor
+    set sides {}
+    foreach node [list $input $output] z [list $zin $zout] {
+        set side [lrepeat $size {0.0 0.0}]
+        lset side $node [apply $inverse $z]
+        lappend sides $side
     }
-    return $worst
+    set solutions [::ladder::matrix::solve_rows [lmap row $a {concat {*}$row}] $sides]
+
+    # Read the wave at each port from its node voltage
+    set found {}
+    foreach solution $solutions driven [list $input $output] {
+        foreach node [list $input $output] z [list $zin $zout] {
+            set v [lrange $solution [expr {2 * $node}] [expr {2 * $node + 1}]]
+            if {$node == $driven} {
+                set current [::ladder::matrix::div [::ladder::matrix::sub {1.0 0.0} $v] $z]
+                dict set found $driven,$node [::ladder::matrix::sub [::ladder::matrix::scale \
+                    [::ladder::matrix::sub {1.0 0.0} [::ladder::matrix::scale $current $z0]] 2] {1.0 0.0}]
+            } else {
+                dict set found $driven,$node [::ladder::matrix::scale \
+                    [::ladder::matrix::div [::ladder::matrix::scale $v $z0] $z] 2]
+            }
+        }
+    }
+    return [list [dict get $found $input,$input] [dict get $found $output,$input] \
+        [dict get $found $input,$output] [dict get $found $output,$output]]
 }
 
-test amplifier-nodal {the chain with every coupling card gives the S11 and S21 of a full nodal solve} -body {
+# Largest difference of each of the chain's S parameters from the nodal solve's
+# S11, S21 and S22 are taken against |S21|, and S12 against its own size,
+# because it lies 26 dB to 70 dB below S21 at the frequencies held.
+proc nodal_gaps {values frequencies} {
+    set curves [::ladder::predict::amplifier_sweep $values $frequencies]
+    set gaps [dict create s11 0.0 s12 0.0 s21 0.0 s22 0.0]
+    set index 0
+    foreach frequency $frequencies {
+        lassign [nodal $values $frequency] n11 n12 n21 n22
+        foreach name {s11 s12 s21 s22} wanted [list $n11 $n12 $n21 $n22] scale [list $n21 $n12 $n21 $n21] {
+            set found [lindex [dict get $curves $name] $index]
+            dict set gaps $name [expr {max([dict get $gaps $name], [abs [sub $found $wanted]] / [abs $scale])}]
+        }
+        incr index
+    }
+    return $gaps
+}
+
+# Gaps as the suite prints them
+proc gap_text {gaps} {
+    join [lmap {name gap} $gaps {format "%s %.1e" [string toupper $name] $gap}] ", "
+}
+
+test amplifier-nodal {the chain with every coupling card gives the four S parameters of a full nodal solve} -body {
     set values [::ladder::predict::amplifier_values [::ladder::check::read_sizes $sizes_path] $tables tt]
     puts "predict.test: solving the amplifier node by node"
-    expr {[nodal_gap $values {1e8 7e9 23e9 41e9}] < 1e-9}
-} -output * -match glob -result 1
+    set gaps [nodal_gaps $values {1e8 7e9 23e9 41e9}]
+    puts "predict.test: the chain's gaps from the nodal solve are [gap_text $gaps]"
+    lmap {name gap} $gaps {expr {$gap < 1e-9}}
+} -result {1 1 1 1}
 
 test amplifier-nodal-planted {couplings across sections and between two Lm, which need unknowns of their own, match the nodal solve} -body {
     set values [::ladder::predict::amplifier_values [::ladder::check::read_sizes $sizes_path] $tables fast_cold]
     dict lappend values mutuals {lg1 ld2 2e-11} {lgh1 lg3 -3e-11} {lm1 lm2 1.5e-11} {ldh2 ld1 1e-11}
     set layout [::ladder::predict::layout $values]
-    list [lsort [dict keys [dict remove [dict get $layout unknowns] lm1 lm2 lm3 lm4]]] \
-        [expr {[nodal_gap $values {3e9 29e9}] < 1e-9}]
-} -result {{ld1 lg1 lgh1} 1}
+    set lm {lm1 lm2 lm3 lm4}
+    list [lsort [dict keys [dict remove [dict get $layout unknowns] {*}$lm]]] \
+        [lsort [dict keys [dict remove [dict get $layout rightward unknowns] {*}$lm]]] \
+        [lmap {name gap} [nodal_gaps $values {3e9 29e9}] {expr {$gap < 1e-9}}]
+} -result {{ld1 lg1 lgh1} {ld2 ldh2 lg3} {1 1 1 1}}
+
+# Far above the band the leftward walk's vectors grow by orders of magnitude,
+# so a left-end IG read as their product with the solution is rounding noise,
+# 2e4 times the nodal solve's S12 at 45 GHz
+test amplifier-far {eight stages at 10 GHz give the nodal solve's four S parameters at 45 GHz and 60 GHz and fast_cold} -body {
+    set values [::ladder::predict::amplifier_values [::ladder::check::read_sizes [far_sizes]] $tables fast_cold]
+    set frequencies {45e9 45.001e9 60e9}
+    set curves [::ladder::predict::amplifier_sweep $values $frequencies]
+    set gaps {}
+    set index 0
+    foreach frequency $frequencies {
+        set line [format "predict.test: %g GHz, chain against nodal solve," [expr {$frequency / 1e9}]]
+        foreach name {s11 s12 s21 s22} wanted [nodal $values $frequency] {
+            set found [lindex [dict get $curves $name] $index]
+            set gap [expr {[abs [sub $found $wanted]] / [abs $wanted]}]
+            append line [format " %s %.4e %.4e (%.1e)" [string toupper $name] [abs $found] [abs $wanted] $gap]
+            lappend gaps [expr {$gap < 1e-3}]
+        }
+        puts $line
+        incr index
+    }
+    set gaps
+} -result [lrepeat 12 1]
+
+test amplifier-walk-direction {a walk that runs neither leftward nor rightward fails} -body {
+    set values [::ladder::predict::amplifier_values [::ladder::check::read_sizes $sizes_path] $tables tt]
+    set layout [::ladder::predict::layout $values]
+    set station [lindex [::ladder::predict::stations $values {1e9}] 0]
+    set count [dict get $layout count]
+    ::ladder::predict::walk $values [dict get $layout unknowns] $count [dict get $layout partners] $station upward \
+        [lmap index {0 1 2 3} {::ladder::predict::unit $count $index}]
+} -returnCodes error -result {predict: the walk runs upward, expected leftward or rightward}
+
+foreach {case key wanted} {
+    leftward    count               {predict: the chain has 9 unknowns and 8 conditions}
+    rightward   {rightward count}   {predict: the chain from the left end has 7 unknowns and 6 conditions}
+} {
+    test amplifier-count-$case "a $case walk with one unknown too many fails" -body {
+        set values [::ladder::predict::amplifier_values [::ladder::check::read_sizes $sizes_path] $tables tt]
+        set layout [::ladder::predict::layout $values]
+        dict set layout {*}$key [expr {[dict get $layout {*}$key] + 1}]
+        ::ladder::predict::amplifier_point $values $layout [lindex [::ladder::predict::stations $values {1e9}] 0]
+    } -returnCodes error -result $wanted
+}
 
 test amplifier-unknown-spiral {a coupling card that names no spiral of the chain fails} -body {
     set values [::ladder::predict::amplifier_values [::ladder::check::read_sizes $sizes_path] $tables tt]
@@ -646,5 +924,9 @@ test compare-no-s21 {curves without S21 cannot be compared} -body {
     set simulated [s21_curves $band_grid {10.0 10.0 10.0 10.0 10.0 10.0}]
     ::ladder::predict::compare [dict remove $simulated s21] $simulated
 } -returnCodes error -result {predict: the predicted curves cannot be compared, sparam: the curves have no s21}
+
+# Wait for the sizing where no case took it, so that it does not outlive the suite
+catch far_sizes
+file delete $far_path [file rootname $far_path].report
 
 finish

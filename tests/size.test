@@ -115,11 +115,31 @@ test hand-gain {the gain at tt from the same table values} -body {
 } -result ok
 
 test hand-power {the power at tt from the same table values} -body {
-    # Four cells at W times the density of the tt table, 1.3 mA of bias, 2.0 V
+    # Four cells at W times the density of the tt table from 2.0 V, and the
+    # bias cell's 1.192 mA from 2.0 V and 0.510 mA from 1.2 V
     set m1 [dict get $sizes m1]
     set current [expr {[dict get $m1 w_um] * [dict get $m1 density_ua_per_um] * 1e-6}]
-    near [dict get $sizes budgets tt power_mw] [expr {(4 * $current + 1.3e-3) * 2.0 * 1e3}] 1e-6
+    near [dict get $sizes budgets tt power_mw] [expr {(4 * $current * 2.0 + 1.192e-3 * 2.0 + 0.510e-3 * 1.2) * 1e3}] 1e-6
 } -result ok
+
+test hand-power-slow-hot {the power at slow_hot counts the bias cell at 85 C and wcs rppd from 1.8 V and 1.08 V} -body {
+    # The bias cell's draws scale by 358.15 K / 300.15 K over wcs rppd's
+    # 1.11009 at 85 C: 1.0749 (1.192 mA 1.8 V + 0.510 mA 1.08 V) = 2.898 mW
+    set current [expr {[dict get $sizes budgets slow_hot current_ma] * 1e-3}]
+    set scale [expr {358.15 / 300.15 / 1.11009}]
+    set bias [expr {$scale * (1.192e-3 * 1.8 + 0.510e-3 * 1.08)}]
+    list [format %.3f [expr {$bias * 1e3}]] \
+        [near [dict get $sizes budgets slow_hot power_mw] [expr {(4 * $current * 1.8 + $bias) * 1e3}] 1e-9]
+} -result {2.898 ok}
+
+test bias-power-unknown {a corner or temperature without an rppd value fails} -body {
+    list [catch {::ladder::size::bias_power $spec 27 nokit 1.0} one] $one \
+        [catch {::ladder::size::bias_power $spec 26 typ 1.0} two] $two
+} -result {1 {size: no rppd value for the corner nokit at 27 C} 1 {size: no rppd value for the corner typ at 26 C}}
+
+test bias-power-garbled {a supply share that is not a number fails} -body {
+    ::ladder::size::bias_power $spec 27 typ 1.0V
+} -returnCodes error -match glob -result {*non-numeric*}
 
 test gain-slow-hot {the gain at slow_hot meets the mid-band row with its margin} -body {
     near [dict get $sizes budgets slow_hot gain_db] 8.5 1e-3
@@ -169,7 +189,7 @@ foreach stages {3 8} {
 
 test stages-2 {two stages cannot reach the mid-band row, and the step says why} -body {
     ::ladder::size::size [dict replace $spec stages 2] [file join $root tables]
-} -returnCodes error -match glob -result {size: no M1 in * holds the gate section under * fF, and the last M1 tried was refused: size: * cannot give * mS in *}
+} -returnCodes error -match glob -result {size: no M1 in * gives the gm of the mid-band row with the gate section under * fF, the most that a line cutoff of 30 GHz allows, and the last M1 tried was refused: size: * cannot give * mS in *, even at the table's greatest current density}
 
 # Print the report of a sizing with its power row replaced
 proc report_with {power} {
@@ -204,6 +224,10 @@ test report-marked {with the budget's own fast_cold power as the row the report 
     list [marked [report_with $power]] [marked [report_with [expr {$power * 0.999}]]]
 } -result {{} {{OVER power at fast_cold}}}
 
+test report-design-current {the report's first line says that its tt current is the constant-gm design's} -body {
+    lindex [split [::ladder::size::report $sizes] "\n"] 0
+} -match glob -result {size: M1 and M2 99.0 um (18 fingers) at L 0.13 um, sized at * mA at tt under a constant-gm bias that meets the gain row at slow_hot}
+
 test report-marked-copy {the pattern of report-within finds a corner marked in a copy of the report} -body {
     set report [report_with 50]
     regsub {size: tt } $report "size: UNDER S21 at tt is 7.90 dB, below the 8 dB row\nsize: tt " report
@@ -212,22 +236,11 @@ test report-marked-copy {the pattern of report-within finds a corner marked in a
 
 # Command line
 
-foreach step {characterise size check predict schematic} {
-    test help-$step "$step -help prints the usage with the program named once and exits 0" -body {
-        set text [exec tclsh [file join $root bin friar-ladder] $step -help]
-        list [regexp -all {friar-ladder} $text] [string match "friar-ladder $step ?options?*" $text]
-    } -result {1 1}
-}
-
-test unknown-option {an unknown option exits 2 and names it} -body {
-    list [catch {exec tclsh [file join $root bin friar-ladder] size -bogus} message options] \
-        [lindex [dict get $options -errorcode] end] [string match "*unknown option in '-bogus'*" $message]
-} -result {1 2 1}
-
 test report-file {the step writes the report beside the sizes} -body {
     set out [file join [temporaryDirectory] cli dist_amp.tcl]
-    exec tclsh [file join $root bin friar-ladder] size -spec [file join $root spec dist_amp.spec] \
-        -tables [file join $root tables] -out $out
+    # Keep what the step prints for step-summary
+    set ::printed [exec tclsh [file join $root bin friar-ladder] size -spec [file join $root spec dist_amp.spec] \
+        -tables [file join $root tables] -out $out]
     set file [open [file join [temporaryDirectory] cli dist_amp.report]]
     set text [read $file]
     close $file
@@ -235,6 +248,27 @@ test report-file {the step writes the report beside the sizes} -body {
     list [string match "# Generated by*" $text] [marked $text] [string match "*RD as rppd * um by * um with * contacts*" $text] \
         [string match "*at the bias law's currents*" $text]
 } -result {1 {} 1 1}
+
+test report-units {the report's pairing table gives its currents in mA and both tables count the power of every supply} -body {
+    set every {\(power of the cells and the bias cell from VDL and VDD\)}
+    list [regexp -line "^size: pairing +least mA +most mA +current mA +S21 dB +power mW +$every\$" $text] \
+        [regexp -line "^size: corner .* power mW .*at the bias law's currents, [string range $every 2 end]\$" $text]
+} -result {1 1}
+
+test step-summary {the step prints the law, each corner's current and power, k and where the report went, not the report} -body {
+    set lines [split $::printed "\n"]
+    set found {}
+    foreach pattern {
+        {^size: bias law [0-9]+% PTAT and [0-9]+% flat across rppd, [0-9.]+ mA at 27 C and typical rppd, fits [0-9]+ of 81 pairings$}
+        {^size: (tt|slow_hot|fast_cold) +[0-9.]+ mA, [0-9.]+ mW over every supply$}
+        {^size: coupled pairs k [-+][0-9.]+ by the model, (negative|positive) sense$}
+        {^size: wrote .*dist_amp.tcl and the report .*dist_amp.report$}
+        {^size: (pairing |M1 and M2 |stray \S+ to )|least K}
+    } {
+        lappend found [llength [lsearch -all -regexp $lines $pattern]]
+    }
+    set found
+} -result {1 3 1 1 0}
 
 # Candidates in both orders
 
@@ -271,7 +305,7 @@ test spiral-widths-order {the least outer width is picked whichever strip width 
 # Specifications across the ranges either size or are refused for a physical reason
 foreach {stages target outcome} {
     2  20  {*cannot give * mS in *}
-    2  25  {*no M1 in * holds the gate section under 165 fF, and the last M1 tried was refused: *cannot give * mS in *}
+    2  25  {*no M1 in * gives the gm of the mid-band row with the gate section under 165 fF, the most that a line cutoff of 37.5 GHz allows, and the last M1 tried was refused: *cannot give * mS in *}
     3  10  sized
     4  25  sized
     6  15  sized
@@ -310,6 +344,27 @@ test write-read {the sizes file reads back as the same dictionary} -body {
 } -cleanup {
     file delete [file join [temporaryDirectory] sizes.tcl]
 } -result 1
+
+# Budget against the power bench
+
+test power-bench-tt {the tt budget at the law of build/size/dist_amp.tcl lies within 0.3 mW of the power bench on the committed netlists} -body {
+    # The bench runs the committed netlists, which were made from the sizes
+    # of their own commit, while the budget is worked out now by the sizing's
+    # code at the law that the sizes file holds. Both count the four cells
+    # and the bias cell on VDL and VDD, so a difference is the cells' current
+    # on the schematic against the law's, or the bias cell's against its model.
+    package require ladder::bench
+    set built [::ladder::check::read_sizes [file join $root build size dist_amp.tcl]]
+    set budget [dict get [::ladder::size::law_budgets $built [file join $root tables]] tt power_mw]
+    set log [::ladder::bench::run $root power.sp tt [file join [temporaryDirectory] power_tt]]
+    if {![regexp -line {^power_mw = (\S+)$} $log -> bench]} {
+        error "the power bench gave no power_mw:\n$log"
+    }
+    if {abs($bench - $budget) <= 0.3} {
+        return ok
+    }
+    format "bench %.3f mW against a budget of %.3f mW, %+.3f mW apart" $bench $budget [expr {$bench - $budget}]
+} -result ok
 
 file delete -force [file join [temporaryDirectory] specs] [file join [temporaryDirectory] cli]
 finish

@@ -15,41 +15,62 @@ namespace eval ::ladder::bench {
 # return ngspice's log
 # signoff puts the models, temperature, parameters and cells in front of a
 # deck and reads each .include of $ROOT from the project; this does the same
-# with the committed netlists of the schematics.
-proc ::ladder::bench::run {root bench corner folder} {
+# with the netlists of the schematics. -views names the folder that holds
+# the netlists, the written testbenches and the coupling cards (the project
+# by default), and -spec the specification whose supplies the deck takes.
+# A deck that the tool does not write is taken from the project's benches/.
+proc ::ladder::bench::run {root bench corner folder args} {
     variable cells
+    array set given [list -views $root -spec [file join $root spec dist_amp.spec]]
+    foreach {option value} $args {
+        if {![info exists given($option)]} {
+            error "bench: unknown option $option, expected -views or -spec"
+        }
+        set given($option) $value
+    }
     if {![dict exists $::ladder::size::corners $corner]} {
         error "bench: no corner $corner, only [join [dict keys $::ladder::size::corners] {, }]"
     }
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "bench: PDK_ROOT is not set"
+    }
     package require ladder::spec
-    set spec [::ladder::spec::read_spec [file join $root spec dist_amp.spec]]
+    set spec [::ladder::spec::read_spec $given(-spec)]
     set setting [dict get $::ladder::size::corners $corner]
     set mos [dict get $setting section]
     set res res_[dict get $setting rppd]
     set cap cap_[dict get $setting rppd]
+    set hbt hbt_[dict get $setting hbt]
     set temp [dict get $setting temperature]
     set vdrain [format %.4g [expr {[dict get $spec vdrain_v] * [dict get $setting supply]}]]
     set vdd [format %.4g [expr {[dict get $spec vdd_v] * [dict get $setting supply]}]]
+    set deck [file join $given(-views) benches $bench]
+    if {![file exists $deck]} {
+        set deck [file join $root benches $bench]
+    }
+    puts "bench: $bench at $corner in $folder"
     file delete -force $folder
     file mkdir $folder
-    set file [open [file join $root benches $bench]]
+    set file [open $deck]
     set lines [split [read $file] "\n"]
     close $file
     set includes {}
     foreach cell $cells {
         lappend includes ".include $cell.spice"
-        file copy [file join $root netlist $cell.spice] $folder
+        file copy [file join $given(-views) netlist $cell.spice] $folder
     }
+    set views [file normalize $given(-views)]
     set file [open [file join $folder deck.sp] w]
     puts $file [join [list "[lindex $lines 0] at $corner" ".lib cornerMOShv.lib $mos" ".lib cornerMOSlv.lib $mos" \
-        ".lib cornerHBT.lib hbt_typ" ".lib cornerRES.lib $res" ".lib cornerCAP.lib $cap" \
+        ".lib cornerHBT.lib $hbt" ".lib cornerRES.lib $res" ".lib cornerCAP.lib $cap" \
         ".include inductor2.spice" {*}$includes ".param vdrain=$vdrain vdd=$vdd" ".temp $temp" \
-        {*}[lmap line [lrange $lines 1 end] {string map [list {$ROOT} $root] $line}]] "\n"]
+        {*}[lmap line [lrange $lines 1 end] {string map [list {$ROOT} $views] $line}]] "\n"]
     close $file
     file copy [file join $root models inductor2.spice] $folder
     file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
     if {[catch {exec sh -c "cd '$folder' && PDK=ihp-sg13g2 ngspice -b deck.sp > run.log 2>&1"}]} {
-        error "bench: ngspice failed on $bench at $corner, see [file join $folder run.log]"
+        package require ladder::files
+        error "bench: ngspice failed on $bench at $corner, from [file join $folder run.log]:\n[::ladder::files::reason [file join $folder run.log]]"
     }
     set file [open [file join $folder run.log]]
     set log [read $file]

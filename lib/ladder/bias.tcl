@@ -5,7 +5,7 @@ package require ladder::size
 package require ladder::characterise
 
 namespace eval ::ladder::bias {
-    namespace export pairings window law fit report_lines
+    namespace export pairings window law fit law_line report_lines
 
     # Pairings of temperature, resistor corner, process and drain-line supply
     variable temperatures {-40 27 85}
@@ -82,7 +82,6 @@ proc ::ladder::bias::table {folder pairing} {
 
 # Gain in dB and power in mW of a pairing at a cell current in A
 proc ::ladder::bias::figures {sizes folder pairing current} {
-    set bias_current $::ladder::size::bias_current
     set m1 [dict get $sizes m1]
     set width [dict get $m1 w_um]
     set stages [dict get $sizes spec stages]
@@ -92,15 +91,21 @@ proc ::ladder::bias::figures {sizes folder pairing current} {
     set gm [expr {$width * [::ladder::size::gm_effective $point]}]
     set gain [expr {20 * log10($stages * $gm * $z0 / 2) - [dict get $sizes targets line_loss_db] \
         - $::ladder::size::feed_loss_db}]
-    set power [expr {($stages * $current + $bias_current) * [dict get $pairing supply] * 1e3}]
+    set power [expr {($stages * $current * [dict get $pairing supply] + [bias_power $sizes $pairing]) * 1e3}]
     return [list $gain $power]
+}
+
+# Power in W of the bias cell at a pairing, VDD at VDL's share of its nominal
+proc ::ladder::bias::bias_power {sizes pairing} {
+    set spec [dict get $sizes spec]
+    return [::ladder::size::bias_power $spec [dict get $pairing temperature] [dict get $pairing corner] \
+        [expr {[dict get $pairing supply] / [dict get $spec vdrain_v]}]]
 }
 
 # Window of cell current in A, the least for the gain and the greatest for the power
 proc ::ladder::bias::window {sizes folder pairing} {
     variable power_margin
     set gain_margin $::ladder::size::gain_margin
-    set bias_current $::ladder::size::bias_current
     set m1 [dict get $sizes m1]
     set stages [dict get $sizes spec stages]
     set z0 [dict get $sizes spec z0_ohm]
@@ -109,8 +114,8 @@ proc ::ladder::bias::window {sizes folder pairing} {
     set gm [expr {2.0 / ($stages * $z0) * pow(10, $gain / 20)}]
     set density [::ladder::size::density_for [table $folder $pairing] [dict get $m1 l_um] [dict get $m1 w_um] $gm]
     set least [expr {[dict get $m1 w_um] * $density * 1e-6}]
-    set greatest [expr {(([dict get $sizes spec power_mw] - $power_margin) * 1e-3 / [dict get $pairing supply] \
-        - $bias_current) / $stages}]
+    set greatest [expr {(([dict get $sizes spec power_mw] - $power_margin) * 1e-3 - [bias_power $sizes $pairing]) \
+        / ([dict get $pairing supply] * $stages)}]
     return [list $least $greatest]
 }
 
@@ -232,14 +237,20 @@ proc ::ladder::bias::worst {rows key} {
     return $worst
 }
 
+# Report line of the law
+proc ::ladder::bias::law_line {law} {
+    return [format "size: bias law %.0f%% PTAT and %.0f%% flat across rppd, %.3f mA at 27 C and typical rppd, fits %d of %d pairings" \
+        [expr {[dict get $law ptat] * 100}] [expr {(1 - [dict get $law ptat]) * 100}] [expr {[dict get $law scale] * 1e3}] \
+        [dict get $law count] [dict get $law pairings]]
+}
+
 # Report lines of the law and every pairing
 proc ::ladder::bias::report_lines {law rows} {
-    set out [list [format "size: bias law %.0f%% PTAT and %.0f%% flat across rppd, %.3f mA at 27 C and typical rppd, fits %d of %d pairings" \
-        [expr {[dict get $law ptat] * 100}] [expr {(1 - [dict get $law ptat]) * 100}] [expr {[dict get $law scale] * 1e3}] \
-        [dict get $law count] [dict get $law pairings]]]
-    lappend out [format "size: %-22s %7s %7s %7s %8s %9s" pairing "least" "most" "current" "S21 dB" "power mW"]
+    set out [list [law_line $law]]
+    lappend out [format "size: %-22s %8s %8s %10s %8s %9s  (power of the cells and the bias cell from VDL and VDD)" \
+        pairing "least mA" "most mA" "current mA" "S21 dB" "power mW"]
     foreach row $rows {
-        lappend out [string trimright [format "size: %-22s %7.3f %7.3f %7.3f %8.2f %9.2f %s" [label [dict get $row pairing]] \
+        lappend out [string trimright [format "size: %-22s %8.3f %8.3f %10.3f %8.2f %9.2f %s" [label [dict get $row pairing]] \
             [expr {[dict get $row least] * 1e3}] [expr {[dict get $row greatest] * 1e3}] \
             [expr {[dict get $row current] * 1e3}] [dict get $row gain_db] [dict get $row power_mw] \
             [join [dict get $row marks] " "]]]

@@ -276,24 +276,45 @@ proc ::ladder::check::judge {sizes records} {
 
 # Command line of the step
 proc ::ladder::check::main {arguments} {
-    set options {
-        {sizes.arg "build/size/dist_amp.tcl" "sizes file"}
-        {op.arg "" "operating-point records, separated by commas"}
-    }
+    set every {z0 phase fc voltages currents}
+    set options [list \
+        {sizes.arg "build/size/dist_amp.tcl" "sizes file"} \
+        {op.arg "" "operating-point records, separated by commas"} \
+        [list invariants.arg [join $every ,] "invariants to judge, separated by commas"]]
     array set given [::cmdline::getoptions arguments $options "check ?options?"]
     if {[llength $arguments] > 0} {
         error "check: unknown argument $arguments"
     }
+    set chosen [split $given(invariants) ,]
+    if {$chosen eq ""} {
+        error "check: no invariant chosen, expected some of [join $every {, }]"
+    }
+    foreach name $chosen {
+        if {$name ni $every} {
+            error "check: no invariant $name, only [join $every {, }]"
+        }
+    }
     set sizes [read_sizes $given(sizes)]
+    check_sizes $sizes
     set records {}
     foreach path [split $given(op) ,] {
         if {$path ne ""} {
             lappend records {*}[read_records $path]
         }
     }
+
+    # Judge the chosen invariants in their fixed order
     set failed 0
     set judged 0
-    foreach result [concat [judge $sizes $records] [list [judge_currents $records]]] {
+    foreach name $every {
+        if {$name ni $chosen} {
+            continue
+        }
+        switch -- $name {
+            voltages {set result [judge_voltages $records]}
+            currents {set result [judge_currents $records]}
+            default {set result [judge_$name $sizes]}
+        }
         lassign $result verdict text
         puts "$verdict $text"
         if {$verdict eq "N/A"} {
@@ -307,7 +328,7 @@ proc ::ladder::check::main {arguments} {
     if {$failed} {
         error "check: $failed of $judged invariants failed"
     }
-    puts "check: every invariant holds"
+    puts "check: every chosen invariant holds ([join $chosen {, }])"
 }
 
 package provide ladder::check 0.1

@@ -3,6 +3,7 @@
 package require ladder::inductor
 package require ladder::predict
 package require ladder::sparam
+package require ladder::wrdata
 
 namespace eval ::ladder::couple {
     namespace export floorplan pair_k spacing_for strays judge pick choose
@@ -81,13 +82,17 @@ proc ::ladder::couple::pair_k {sizes gap mirror} {
 }
 
 # Gap and mirroring that give a pair the coupling k
-# |k| falls as the gap widens, so the gap is found by halving.
-proc ::ladder::couple::spacing_for {sizes k} {
+# |k| falls as the gap widens, so the gap is found by halving. A k of 0
+# places the pairs apart in the mirroring of sense.
+proc ::ladder::couple::spacing_for {sizes k {sense -1}} {
     variable least_gap
     variable most_gap
     variable fit
+    if {![::ladder::wrdata::is_number $k]} {
+        error "size: the coupling $k is not a number"
+    }
     if {$k == 0} {
-        error "size: a coupling of 0 has no spacing, the pairs must be placed apart"
+        return [apart $sizes [expr {$sense > 0}]]
     }
     set mirror [expr {$k > 0}]
     set closest [pair_k $sizes $least_gap $mirror]
@@ -116,6 +121,37 @@ proc ::ladder::couple::spacing_for {sizes k} {
         }
     }
     set gap [expr {floor($low * 20) / 20.0}]
+    return [dict create gap_um $gap mirror $mirror k_model [pair_k $sizes $gap $mirror]]
+}
+
+# Least gap on a 0.05 um grid at which the facing pair's |k| is down to the stray limit
+# The pair then keeps the small k that the model gives there, because no
+# gap of the floorplan takes it to exactly 0.
+proc ::ladder::couple::apart {sizes mirror} {
+    variable least_gap
+    variable most_gap
+    variable stray_limit
+    set closest [pair_k $sizes $least_gap $mirror]
+    if {abs($closest) <= $stray_limit} {
+        return [dict create gap_um $least_gap mirror $mirror k_model $closest]
+    }
+    if {abs([pair_k $sizes $most_gap $mirror]) > $stray_limit} {
+        error [format "size: the pairs still couple by more than %.4f at a gap of %g um, so they cannot be placed apart" \
+            $stray_limit $most_gap]
+    }
+
+    # Halve in steps of 0.05 um between a gap above the limit and one at it or below
+    set low [expr {round($least_gap * 20)}]
+    set high [expr {round($most_gap * 20)}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {abs([pair_k $sizes [expr {$middle / 20.0}] $mirror]) > $stray_limit} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set gap [expr {$high / 20.0}]
     return [dict create gap_um $gap mirror $mirror k_model [pair_k $sizes $gap $mirror]]
 }
 
@@ -237,7 +273,7 @@ proc ::ladder::couple::choose {sizes folder {senses {-1 1}}} {
         if {abs($reach) < abs($wanted)} {
             set wanted $reach
         }
-        set spacing [spacing_for $sizes $wanted]
+        set spacing [spacing_for $sizes $wanted $sense]
         set half [placed_half $sizes [dict get $spacing gap_um] [dict get $spacing mirror]]
         set candidate [judge $sizes $folder [dict get $spacing k_model] $half]
         lappend candidates [dict merge $candidate $spacing [dict create sense $sense bound $edge wanted $wanted]]

@@ -22,3 +22,4 @@ package ifneeded ladder::testbench 0.1 [list source [file join $dir testbench.tc
 package ifneeded ladder::wrdata 0.1 [list source [file join $dir wrdata.tcl]]
 package ifneeded ladder::noise 0.1 [list source [file join $dir noise.tcl]]
 package ifneeded ladder::twotone 0.1 [list source [file join $dir twotone.tcl]]
+package ifneeded ladder::files 0.1 [list source [file join $dir files.tcl]]

@@ -161,9 +161,13 @@ proc ::ladder::predict::line_values {sizes} {
 # Transmission matrix of the whole amplifier, state {VD ID VG IG} left of right
 # T is H A B A ... B A H, so each column of T is a unit vector taken through
 # the element matrices from the right. Every element touches only two rows,
-# which keeps this far cheaper than full 4x4 products.
-proc ::ladder::predict::chain {omega line y} {
+# which keeps this far cheaper than full 4x4 products. With inverse 1 it is
+# T's inverse, whose elements are the same with R, L, M and Y negated, taken
+# through from the left. Given states, each a {VD ID VG IG}, the columns are
+# those states taken through in place of the unit vectors.
+proc ::ladder::predict::chain {omega line y {inverse 0} {states {}}} {
     dict with line {}
+    set sign [expr {$inverse ? -1.0 : 1.0}]
     lassign [lindex $y 0] y11 y12
     lassign [lindex $y 1] y21 y22
     lassign $y11 y11r y11i
@@ -172,24 +176,33 @@ proc ::ladder::predict::chain {omega line y} {
     lassign $y22 y22r y22i
     set y11i [expr {$y11i + $omega * $tap_gate}]
     set y22i [expr {$y22i + $omega * $tap_drain}]
+    foreach name {y11r y11i y12r y12i y21r y21i y22r y22i} {
+        set $name [expr {$sign * [set $name]}]
+    }
 
-    # Elements from the right: half section, then cell and full section pairs
+    # Elements from the left: half section, then cell and full section pairs
     # Each section is {R, drain reactance, gate reactance, mutual reactance}.
-    set half [list $r_half [expr {$omega * $ld_half}] [expr {$omega * $lg_half}] \
-        [expr {$omega * $k_half * sqrt($lg_half * $ld_half)}]]
-    set full [list $r [expr {$omega * $ld}] [expr {$omega * $lg}] [expr {$omega * $k * sqrt($lg * $ld)}]]
+    set half [list [expr {$sign * $r_half}] [expr {$sign * $omega * $ld_half}] [expr {$sign * $omega * $lg_half}] \
+        [expr {$sign * $omega * $k_half * sqrt($lg_half * $ld_half)}]]
+    set full [list [expr {$sign * $r}] [expr {$sign * $omega * $ld}] [expr {$sign * $omega * $lg}] \
+        [expr {$sign * $omega * $k * sqrt($lg * $ld)}]]
     set elements [list $half cell]
     for {set stage 1} {$stage < $stages} {incr stage} {
         lappend elements $full cell
     }
     lappend elements $half
+    if {!$inverse} {
+        set elements [lreverse $elements]
+    }
 
+    if {$states eq ""} {
+        set states {{{1.0 0.0} {0.0 0.0} {0.0 0.0} {0.0 0.0}} {{0.0 0.0} {1.0 0.0} {0.0 0.0} {0.0 0.0}}
+            {{0.0 0.0} {0.0 0.0} {1.0 0.0} {0.0 0.0}} {{0.0 0.0} {0.0 0.0} {0.0 0.0} {1.0 0.0}}}
+    }
     set columns {}
-    foreach unit {0 1 2 3} {
-        set v [lrepeat 8 0.0]
-        lset v [expr {2 * $unit}] 1.0
-        lassign $v vdr vdi idr idi vgr vgi igr igi
-        foreach element [lreverse $elements] {
+    foreach state $states {
+        lassign [concat {*}$state] vdr vdi idr idi vgr vgi igr igi
+        foreach element $elements {
             switch -- $element {
                 cell {
                     set idr [expr {$idr + $y22r * $vdr - $y22i * $vdi + $y21r * $vgr - $y21i * $vgi}]
@@ -255,12 +268,24 @@ proc ::ladder::predict::chain_products {omega line y} {
     return [product $total $half]
 }
 
+# Left-end states of the output's drive, RD on the drain line and the
+# unpowered source on the gate line, for a unit ID and a unit IG
+proc ::ladder::predict::ends {z0} {
+    set minus [list [expr {-double($z0)}] 0.0]
+    list [list $minus {1.0 0.0} {0.0 0.0} {0.0 0.0}] [list {0.0 0.0} {0.0 0.0} $minus {1.0 0.0}]
+}
+
 # S parameters of the amplifier between 50-ohm ports, the lines ended in Z0
 # The input drives the gate line's left end, the output is the drain line's
 # right end, RD ends the drain line on the left and RG the gate line on the
-# right. The right-end conditions VD = Z0 ID + b1 and VG = Z0 IG leave two
-# unknowns, ID and IG at the right end, which the left-end conditions fix.
-proc ::ladder::predict::network {transfer z0} {
+# right. For the input's drive the right-end conditions VD = Z0 ID + b1 and
+# VG = Z0 IG leave two unknowns, ID and IG at the right end, which the
+# left-end conditions fix through T.
+# S12 is taken from back, the inverse chain of the two left-end states
+# that ends gives, with the left end's ID and IG as the unknowns, because far
+# above the line cutoff T grows by orders of magnitude and its rows times the
+# right-end state cancel to rounding noise or exactly zero.
+proc ::ladder::predict::network {transfer back z0} {
     set zz [list $z0 0.0]
 
     # Left-end rows, T row 1 + Z0 T row 2 for RD and T row 3 + Z0 T row 4 for the source
@@ -281,35 +306,41 @@ proc ::ladder::predict::network {transfer z0} {
     }
     set determinant [sub [mul $coefficient(drain,id) $coefficient(gate,ig)] [mul $coefficient(drain,ig) $coefficient(gate,id)]]
 
-    # Drive the input with 1 V behind Z0, then the output
-    set results {}
-    foreach {b1 source} {0.0 1.0 1.0 0.0} {
-        set right_drain [scale $coefficient(drain,b1) [expr {-$b1}]]
-        set right_gate [sub [list $source 0.0] [scale $coefficient(gate,b1) $b1]]
-        set id [div [sub [mul $right_drain $coefficient(gate,ig)] [mul $coefficient(drain,ig) $right_gate]] $determinant]
-        set ig [div [sub [mul $coefficient(drain,id) $right_gate] [mul $right_drain $coefficient(gate,id)]] $determinant]
-        set vd [add [list $b1 0.0] [mul $zz $id]]
-        set vg [mul $zz $ig]
-        set x [list $vd $id $vg $ig]
-        set left {}
-        foreach i {2 3} {
-            set sum {0.0 0.0}
-            for {set j 0} {$j < 4} {incr j} {
-                set sum [add $sum [mul [lindex $transfer $i $j] [lindex $x $j]]]
-            }
-            lappend left $sum
+    # Drive the input with 1 V behind Z0, which gives S21 and S11
+    set id [div [scale $coefficient(drain,ig) -1] $determinant]
+    set ig [div $coefficient(drain,id) $determinant]
+    set x [list [mul $zz $id] $id [mul $zz $ig] $ig]
+    set left {}
+    foreach i {2 3} {
+        set sum {0.0 0.0}
+        for {set j 0} {$j < 4} {incr j} {
+            set sum [add $sum [mul [lindex $transfer $i $j] [lindex $x $j]]]
         }
-        lappend results [list $vd $id $left]
+        lappend left $sum
     }
-
-    lassign [lindex $results 0] vd id left
-    set s21 [scale $vd 2]
+    set s21 [scale [lindex $x 0] 2]
     set zin [div [lindex $left 0] [lindex $left 1]]
     set s11 [div [sub $zin $zz] [add $zin $zz]]
-    lassign [lindex $results 1] vd id left
-    set s12 [scale [lindex $left 0] 2]
+
+    # Drive the output with 1 V behind Z0, which gives S22
+    set right_drain [scale $coefficient(drain,b1) -1]
+    set right_gate [scale $coefficient(gate,b1) -1]
+    set id [div [sub [mul $right_drain $coefficient(gate,ig)] [mul $coefficient(drain,ig) $right_gate]] $determinant]
+    set vd [add {1.0 0.0} [mul $zz $id]]
     set zout [div $vd [scale $id -1]]
     set s22 [div [sub $zout $zz] [add $zout $zz]]
+
+    # Right-end conditions VD - Z0 ID and VG - Z0 IG of each left-end state
+    foreach name {drain gate} first {0 2} {
+        foreach unknown {id ig} j {0 1} {
+            set end($name,$unknown) [sub [lindex $back $first $j] [scale [lindex $back [expr {$first + 1}] $j] $z0]]
+        }
+    }
+
+    # Drive the output again, VD - Z0 ID = 1 and VG - Z0 IG = 0 at the right end, which gives S12
+    set determinant [sub [mul $end(drain,id) $end(gate,ig)] [mul $end(drain,ig) $end(gate,id)]]
+    set ig [div [scale $end(gate,id) -1] $determinant]
+    set s12 [scale [mul $zz $ig] -2]
     return [list $s11 $s12 $s21 $s22]
 }
 
@@ -331,7 +362,9 @@ proc ::ladder::predict::sweep {line cell frequencies} {
     foreach frequency $frequencies {
         set omega [expr {2 * acos(-1.0) * $frequency}]
         set y [cell_y $omega $cell]
-        lassign [network [chain $omega $line $y] [dict get $line z0]] s11 s12 s21 s22
+        set transfer [chain $omega $line $y]
+        set back [chain $omega $line $y 1 [ends [dict get $line z0]]]
+        lassign [network $transfer $back [dict get $line z0]] s11 s12 s21 s22
         foreach name {s11 s12 s21 s22} {
             dict lappend curves $name [set $name]
         }
@@ -654,7 +687,9 @@ proc ::ladder::predict::stations {values frequencies} {
 # The chain's unknowns are the state {VD ID VG IG} at the right end, the
 # current of each Lm, and the current of any line spiral that a spiral to its
 # right couples to, because the chain reaches it only later. Each of the
-# latter two gets a condition of its own.
+# latter two gets a condition of its own. Under rightward are the unknowns
+# of the walk from the left end, which starts from the left end's VD and IG
+# and takes the right spiral of such a pair in place of the left.
 proc ::ladder::predict::layout {values} {
     dict with values {}
     set places [dict create]
@@ -668,6 +703,12 @@ proc ::ladder::predict::layout {values} {
     for {set index 1} {$index <= $stages} {incr index} {
         dict set unknowns lm$index $count
         incr count
+    }
+    set rightward [dict create]
+    set further 2
+    for {set index 1} {$index <= $stages} {incr index} {
+        dict set rightward lm$index $further
+        incr further
     }
     set partners [dict create]
     foreach mutual $mutuals {
@@ -684,13 +725,19 @@ proc ::ladder::predict::layout {values} {
         dict lappend partners $second $first $henries
         if {[dict exists $places $first] && [dict exists $places $second]} {
             set left [expr {[dict get $places $first] < [dict get $places $second] ? $first : $second}]
+            set right [expr {$left eq $first ? $second : $first}]
             if {[dict get $places $first] != [dict get $places $second] && ![dict exists $unknowns $left]} {
                 dict set unknowns $left $count
                 incr count
             }
+            if {[dict get $places $first] != [dict get $places $second] && ![dict exists $rightward $right]} {
+                dict set rightward $right $further
+                incr further
+            }
         }
     }
-    return [dict create count $count unknowns $unknowns partners $partners]
+    return [dict create count $count unknowns $unknowns partners $partners \
+        rightward [dict create count $further unknowns $rightward]]
 }
 
 # Vector of the chain's unknowns, a flat list of re im pairs, with one entry set
@@ -732,55 +779,75 @@ proc ::ladder::predict::dot {vector solution} {
 }
 
 
-# S parameters {S11 S12 S21 S22} of the amplifier at one station
-# The chain runs from the right end to the left, node, section, node, and
-# each element adds to the state's vectors of unknowns. The currents of the
-# line spirals are kept as the chain meets them, so that the couplings to Lm
-# can be closed once the whole chain is known.
-proc ::ladder::predict::amplifier_point {values layout station} {
+# Conditions and end state of a walk along the chain at one station
+# Leftward the walk runs from the right end to the left, node, section, node,
+# and each element adds to the state's vectors of unknowns. Rightward it runs
+# from the left end with the shunts, the cells' currents and the sections'
+# drops taken off. The currents of the line spirals are kept as the walk
+# meets them, so that the couplings to Lm can be closed once the whole chain
+# is known. Start is the state {VD ID VG IG} where the walk begins, each a
+# vector of unknowns. Returns the conditions and the state at the other end.
+proc ::ladder::predict::walk {values unknowns count partners station direction start} {
     set stages [dict get $values stages]
     set sections [dict get $values sections]
-    set z0 [dict get $values z0]
-    set count [dict get $layout count]
-    set unknowns [dict get $layout unknowns]
-    set partners [dict get $layout partners]
     set omega [dict get $station omega]
     set impedances [dict get $station impedances]
     set shunts [dict get $station shunts]
     lassign [dict get $station h] h0 h1 h2
     set zero [lrepeat [expr {2 * $count}] 0.0]
 
-    set vd [unit $count 0]
-    set id [unit $count 1]
-    set vg [unit $count 2]
-    set ig [unit $count 3]
+    # Take the order of the nodes and the sign of each step
+    switch -- $direction {
+        leftward {
+            set sign 1.0
+            set nodes {}
+            for {set node [expr {$stages + 1}]} {$node >= 0} {incr node -1} {
+                lappend nodes $node
+            }
+        }
+        rightward {
+            set sign -1.0
+            set nodes {}
+            for {set node 0} {$node <= $stages + 1} {incr node} {
+                lappend nodes $node
+            }
+        }
+        default {
+            error "predict: the walk runs $direction, expected leftward or rightward"
+        }
+    }
+    set last [lindex $nodes end]
+    set h0 [lmap value $h0 {scale $value $sign}]
+    set h1 [lmap value $h1 {scale $value $sign}]
+
+    lassign $start vd id vg ig
     set drops [dict create]
     set rows {}
 
-    # Take each unknown current as a vector of its own until the chain meets it
+    # Take each unknown current as a vector of its own until the walk meets it
     set currents [dict create]
     dict for {name index} $unknowns {
         dict set currents $name [unit $count $index]
     }
 
-    for {set node [expr {$stages + 1}]} {$node >= 0} {incr node -1} {
+    foreach node $nodes {
 
         # Take the node's shunts and its cell
         lassign [lindex $shunts $node] yg yd
-        set id [axpy $yd $vd $id]
-        set ig [axpy $yg $vg $ig]
+        set id [axpy [scale $yd $sign] $vd $id]
+        set ig [axpy [scale $yg $sign] $vg $ig]
         if {$node >= 1 && $node <= $stages} {
             set lm [dict get $unknowns lm$node]
             set ig [bump [axpy [lindex $h0 0] $vg [axpy [lindex $h0 1] $vd $ig]] $lm [lindex $h0 2]]
             set id [bump [axpy [lindex $h1 0] $vg [axpy [lindex $h1 1] $vd $id]] $lm [lindex $h1 2]]
             dict set drops $node [bump [axpy [lindex $h2 0] $vg [axpy [lindex $h2 1] $vd $zero]] $lm [lindex $h2 2]]
         }
-        if {$node == 0} {
+        if {$node == $last} {
             break
         }
 
-        # Take the section on the node's left
-        lassign [lindex $sections $node-1] gate drain
+        # Take the section on the far side of the node
+        lassign [lindex $sections [expr {$sign > 0 ? $node - 1 : $node}]] gate drain
         foreach name [list $gate $drain] current [list $ig $id] {
             if {[dict exists $unknowns $name]} {
                 lappend rows [bump $current [dict get $unknowns $name] {-1.0 0.0}]
@@ -794,7 +861,7 @@ proc ::ladder::predict::amplifier_point {values layout station} {
                     set drop [axpy [list 0.0 [expr {$omega * $henries}]] [dict get $currents $partner] $drop]
                 }
             }
-            set $line [axpy {1.0 0.0} $drop [set $line]]
+            set $line [axpy [list $sign 0.0] $drop [set $line]]
         }
     }
 
@@ -809,12 +876,33 @@ proc ::ladder::predict::amplifier_point {values layout station} {
         }
         lappend rows $row
     }
+    return [dict create rows $rows vd $vd id $id vg $vg ig $ig]
+}
+
+# S parameters {S11 S12 S21 S22} of the amplifier at one station
+# A walk from the right end, whose state is then among the unknowns, gives
+# S11, S21 and S22 for a drive at each port. S12 is taken from a second walk
+# from the left end, because far above the line cutoff the first walk's
+# vectors grow by orders of magnitude and the left end's IG, their product
+# with the solution, cancels to rounding noise. The second walk starts from
+# that IG as an unknown, so the solve returns it directly.
+proc ::ladder::predict::amplifier_point {values layout station} {
+    set z0 [dict get $values z0]
+    set partners [dict get $layout partners]
+    set zin [add [dict get $station cin] [list $z0 0.0]]
+    set zout [add [dict get $station cout] [list $z0 0.0]]
+
+    # Walk from the right end's state
+    set count [dict get $layout count]
+    set start [lmap index {0 1 2 3} {unit $count $index}]
+    set leftward [walk $values [dict get $layout unknowns] $count $partners $station leftward $start]
+    set ig [dict get $leftward ig]
 
     # Close the ends: the gate line's end and the reverse end are in the
     # shunts, and each port lies behind its coupling capacitor
-    set zin [add [dict get $station cin] [list $z0 0.0]]
-    set zout [add [dict get $station cout] [list $z0 0.0]]
-    lappend rows [unit $count 3] $id [axpy $zin $ig $vg] [bump [unit $count 0] 1 [scale $zout -1]]
+    set rows [dict get $leftward rows]
+    lappend rows [unit $count 3] [dict get $leftward id] [axpy $zin $ig [dict get $leftward vg]] \
+        [bump [unit $count 0] 1 [scale $zout -1]]
     set sides {}
     foreach drive {{1.0 0.0} {0.0 0.0}} other {{0.0 0.0} {1.0 0.0}} {
         set side [lrepeat [expr {[llength $rows] - 2}] {0.0 0.0}]
@@ -832,9 +920,25 @@ proc ::ladder::predict::amplifier_point {values layout station} {
     set s21 [scale $out 2]
     set s11 [sub [scale $in 2] {1.0 0.0}]
     set out [add {1.0 0.0} [scale [dot [unit $count 1] $second] $z0]]
-    set in [scale [dot $ig $second] [expr {-$z0}]]
-    set s12 [scale $in 2]
     set s22 [sub [scale $out 2] {1.0 0.0}]
+
+    # Walk from the left end's VD and IG, with no current into the drain
+    # line and the input's source at 0 V
+    set count [dict get $layout rightward count]
+    set zero [lrepeat [expr {2 * $count}] 0.0]
+    set start [list [unit $count 0] $zero [unit $count 1 [scale $zin -1]] [unit $count 1]]
+    set rightward [walk $values [dict get $layout rightward unknowns] $count $partners $station rightward $start]
+
+    # Drive the output, no current leaving the gate line's right end
+    set rows [dict get $rightward rows]
+    lappend rows [dict get $rightward ig] [axpy [scale $zout -1] [dict get $rightward id] [dict get $rightward vd]]
+    if {[llength $rows] != $count} {
+        error "predict: the chain from the left end has $count unknowns and [llength $rows] conditions"
+    }
+    set side [lrepeat [expr {$count - 1}] {0.0 0.0}]
+    lappend side {1.0 0.0}
+    lassign [::ladder::matrix::solve_rows $rows [list $side]] third
+    set s12 [scale [lrange $third 2 3] [expr {-2.0 * $z0}]]
     return [list $s11 $s12 $s21 $s22]
 }
 
@@ -875,10 +979,17 @@ proc ::ladder::predict::amplifier_bound {sizes values stations {sense 1} {limit 
 
 # S parameters of the netlisted amplifier from ngspice's S-parameter bench at a corner
 # The bench reads the committed netlists, so they must come from the same sizes.
-proc ::ladder::predict::bench_curves {corner folder} {
+proc ::ladder::predict::bench_curves {corner folder {views ""} {spec ""}} {
     variable root
     package require ladder::bench
-    ::ladder::bench::run $root sparam.sp $corner $folder
+    set options {}
+    if {$views ne ""} {
+        lappend options -views $views
+    }
+    if {$spec ne ""} {
+        lappend options -spec $spec
+    }
+    ::ladder::bench::run $root sparam.sp $corner $folder {*}$options
     set names {s11 s21 s12 s22}
     return [::ladder::sparam::join_sweeps [::ladder::sparam::read_wrdata [file join $folder low.txt] $names] \
         [::ladder::sparam::read_wrdata [file join $folder high.txt] $names]]
@@ -943,7 +1054,7 @@ proc ::ladder::predict::escape {text} {
 # Sources is a list of a label and the columns of plot_columns for each source,
 # and names picks the dB columns. Each quantity keeps its colour, and the
 # sources are told apart by their dash.
-proc ::ladder::predict::write_svg {path sources title {names {s21_db s11_db s22_db}}} {
+proc ::ladder::predict::svg_text {sources title {names {s21_db s11_db s22_db}}} {
     set width 720
     set height 580
     set left 70
@@ -972,13 +1083,13 @@ proc ::ladder::predict::write_svg {path sources title {names {s21_db s11_db s22_
 
     # Check every source before anything is written
     if {[llength $sources] == 0 || [llength $sources] % 2 != 0} {
-        error "predict: the plot $path needs a label and columns for each source"
+        error "predict: the plot '$title' needs a label and columns for each source"
     }
     foreach {label columns} $sources {
         set count ""
         foreach name [list freq_hz {*}$names k] {
             if {[catch {dict exists $columns $name} found] || !$found} {
-                error "predict: the $label curves have no $name column, so $path cannot be drawn"
+                error "predict: the $label curves have no $name column, so the plot '$title' cannot be drawn"
             }
             set values [dict get $columns $name]
             if {$count eq ""} {
@@ -1076,11 +1187,13 @@ proc ::ladder::predict::write_svg {path sources title {names {s21_db s11_db s22_
         incr index
     }
     lappend parts "</svg>"
+    return "[join $parts "\n"]\n"
+}
 
-    file mkdir [file dirname $path]
-    set file [open $path w]
-    puts $file [join $parts "\n"]
-    close $file
+# Write the plot to a file
+proc ::ladder::predict::write_svg {path sources title {names {s21_db s11_db s22_db}}} {
+    package require ladder::files
+    ::ladder::files::write_text $path [svg_text $sources $title $names]
     return $path
 }
 
@@ -1093,6 +1206,8 @@ proc ::ladder::predict::main {arguments} {
         {k.arg "" "coupling factor of every coupled pair, the sizes' own by default"}
         {out.arg "build/predict" "folder for the curve and the plot"}
         {bench.arg "" "folder for an ngspice run of the S-parameter bench to plot beside the prediction, none by default"}
+        {views.arg "" "folder of the netlists and testbenches that the bench runs on, the project by default"}
+        {spec.arg "" "specification whose supplies the bench takes, spec/dist_amp.spec by default"}
     }
     array set given [::cmdline::getoptions arguments $options "predict ?options?"]
     if {[llength $arguments] > 0} {
@@ -1101,6 +1216,7 @@ proc ::ladder::predict::main {arguments} {
     if {$given(k) ne "" && (![regexp {^-?(0|[1-9][0-9]*)(\.[0-9]+)?$} $given(k)] || $given(k) <= -1 || $given(k) >= 1)} {
         error "predict: k = $given(k) must be a decimal number between -1 and 1"
     }
+    package require ladder::files
     set sizes [::ladder::check::read_sizes $given(sizes)]
     set values [amplifier_values $sizes $given(tables) $given(corner) $given(k)]
     if {$given(k) eq ""} {
@@ -1114,23 +1230,21 @@ proc ::ladder::predict::main {arguments} {
     set figures [::ladder::sparam::figures $curves]
     set csv [file join $given(out) $given(corner)_s21.csv]
     set svg [file join $given(out) $given(corner)_s21.svg]
-    file mkdir $given(out)
-    ::ladder::sparam::write_csv $csv $curves
-    set written [list $csv $svg]
 
     # Plot the prediction alone, or S21 and K beside ngspice's
+    # The files are written once everything has run, so that a failed bench
+    # leaves no curve behind for make to take as built.
+    set written [list $csv [::ladder::sparam::csv_text $curves]]
     if {$given(bench) eq ""} {
-        write_svg $svg [list prediction [plot_columns $curves]] \
-            "Predicted S-parameters and K of dist_amp, $given(corner), k $given(k)"
+        lappend written $svg [svg_text [list prediction [plot_columns $curves]] \
+            "Predicted S-parameters and K of dist_amp, $given(corner), k $given(k)"]
     } else {
         puts "predict: $given(corner), running the S-parameter bench in $given(bench)"
-        set simulated [bench_curves $given(corner) $given(bench)]
+        set simulated [bench_curves $given(corner) $given(bench) $given(views) $given(spec)]
         set comparison [compare $curves $simulated]
-        set simulated_csv [file join $given(out) $given(corner)_ngspice.csv]
-        ::ladder::sparam::write_csv $simulated_csv $simulated
-        lappend written $simulated_csv
-        write_svg $svg [list prediction [plot_columns $curves] ngspice [plot_columns $simulated]] \
-            "Predicted and ngspice S21 and K of dist_amp, $given(corner), k $given(k)" s21_db
+        lappend written [file join $given(out) $given(corner)_ngspice.csv] [::ladder::sparam::csv_text $simulated]
+        lappend written $svg [svg_text [list prediction [plot_columns $curves] ngspice [plot_columns $simulated]] \
+            "Predicted and ngspice S21 and K of dist_amp, $given(corner), k $given(k)" s21_db]
         puts [format "predict: %s, predicted S21 less ngspice's from 1 GHz to 20 GHz: worst %+.2f dB at %.2f GHz over %d points" \
             $given(corner) [dict get $comparison worst_db] [expr {[dict get $comparison freq_hz] / 1e9}] \
             [dict get $comparison points]]
@@ -1156,7 +1270,8 @@ proc ::ladder::predict::main {arguments} {
         puts [format "predict: %s, bound on k for K %g from 10 MHz to 60 GHz: %s and %s" \
             $given(corner) $limit {*}$found]
     }
-    puts "predict: wrote [join $written {, }]"
+    ::ladder::files::write_all $written
+    puts "predict: wrote [join [dict keys $written] {, }]"
 }
 
 package provide ladder::predict 0.1

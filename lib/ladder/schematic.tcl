@@ -3,14 +3,22 @@
 package require cmdline
 
 namespace eval ::ladder::schematic {
-    namespace export main
+    namespace export main paths
 
     # Cells that the step writes, each with the package that sizes and draws it
     variable cells {bias ladder::biascell gain_cell ladder::gaincell dist_amp ladder::amp}
+
+    # Find the project root from this file, never from the current folder
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+}
+
+# Refuse a command line that the step cannot run
+proc ::ladder::schematic::refuse {message} {
+    return -code error -errorcode {LADDER USAGE} "schematic: $message"
 }
 
 # Views of one cell from the sizes: a dict of ports, schematic, summary and
-# files, the last a dict of further paths (under the project's root) to text
+# files, the last a dict of further paths (under the folder of views) to text
 proc ::ladder::schematic::views {cell sizes} {
     variable cells
     if {![dict exists $cells $cell]} {
@@ -21,37 +29,74 @@ proc ::ladder::schematic::views {cell sizes} {
     return [::${package}::views $sizes]
 }
 
+# Paths that one cell writes, relative to the folder of views
+proc ::ladder::schematic::paths {cell} {
+    set paths [list xschem/$cell.sch xschem/$cell.sym]
+    if {$cell eq "dist_amp"} {
+        package require ladder::amp
+        package require ladder::testbench
+        lappend paths $::ladder::amp::coupling_file
+        foreach bench $::ladder::testbench::benches {
+            lappend paths xschem/tb_$bench.sch
+        }
+    }
+    return $paths
+}
+
+# Usage of the step, with the files of each cell
+proc ::ladder::schematic::usage {} {
+    variable cells
+    set lines [list "schematic -cell CELL ?options?" "" \
+        "Each cell's files are written under the -out folder (the project root" \
+        "by default), and only once every view is made:"]
+    foreach cell [dict keys $cells] {
+        lappend lines [format "  %-10s %s" $cell [join [paths $cell] {, }]]
+    }
+    lappend lines ""
+    return [join $lines "\n"]
+}
+
 # Command line of the step
 proc ::ladder::schematic::main {arguments} {
-    set options {
-        {cell.arg "bias" "cell to write"}
-        {sizes.arg "build/size/dist_amp.tcl" "sizes file"}
-        {out.arg "" "schematic, by default xschem/CELL.sch"}
-        {root.arg "." "project root for the cell's further files"}
-    }
-    array set given [::cmdline::getoptions arguments $options "schematic ?options?"]
+    variable cells
+    variable root
+    set options [list \
+        [list cell.arg "" "cell to write, one of [join [dict keys $cells] {, }]"] \
+        [list sizes.arg [file join $root build size dist_amp.tcl] "sizes file"] \
+        [list out.arg $root "folder of views"]]
+    array set given [::cmdline::getoptions arguments $options [usage]]
     if {[llength $arguments] > 0} {
-        error "schematic: unknown argument $arguments"
+        refuse "unknown argument $arguments"
     }
-    if {$given(out) eq ""} {
-        set given(out) [file join xschem $given(cell).sch]
+    if {$given(cell) eq ""} {
+        refuse "-cell is required, one of [join [dict keys $cells] {, }]"
     }
+    if {![dict exists $cells $given(cell)]} {
+        refuse "no cell $given(cell), only [join [dict keys $cells] {, }]"
+    }
+
+    # Make every view before writing any file
     package require ladder::check
     package require ladder::xschem
-    set views [views $given(cell) [::ladder::check::read_sizes $given(sizes)]]
-    set written [list $given(out) [dict get $views schematic] \
-        [file rootname $given(out)].sym [::ladder::xschem::symbol $given(cell) [dict get $views ports]]]
+    package require ladder::files
+    set cell $given(cell)
+    set views [views $cell [::ladder::check::read_sizes $given(sizes)]]
+    set folder $given(out)
+
+    # End every file with a newline, as the committed views do
+    set written [list \
+        [file join $folder xschem $cell.sch] [dict get $views schematic]\n \
+        [file join $folder xschem $cell.sym] [::ladder::xschem::symbol $cell [dict get $views ports]]\n]
     if {[dict exists $views files]} {
         dict for {path text} [dict get $views files] {
-            lappend written [file join $given(root) $path] $text
+            lappend written [file join $folder $path] $text\n
         }
     }
     puts "schematic: [dict get $views summary]"
+
+    # Write them all at once
+    ::ladder::files::write_all $written
     foreach {path text} $written {
-        file mkdir [file dirname $path]
-        set file [open $path w]
-        puts $file $text
-        close $file
         puts "schematic: wrote $path"
     }
 }

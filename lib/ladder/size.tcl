@@ -22,11 +22,11 @@ namespace eval ::ladder::size {
         wcs {-40 1.08911 27 1.09867 85 1.11009}
     }
 
-    # Corners of the sizing, with their tables, rppd corner and supply
+    # Corners of the sizing, with their tables, rppd and npn13G2 corners and supply
     variable corners {
-        tt        {section mos_tt temperature 27  rppd typ supply 1.0}
-        slow_hot  {section mos_ss temperature 85  rppd wcs supply 0.9}
-        fast_cold {section mos_ff temperature -40 rppd bcs supply 1.1}
+        tt        {section mos_tt temperature 27  rppd typ hbt typ supply 1.0}
+        slow_hot  {section mos_ss temperature 85  rppd wcs hbt wcs supply 0.9}
+        fast_cold {section mos_ff temperature -40 rppd bcs hbt bcs supply 1.1}
     }
 
     # Bias of the cascode in the tables
@@ -57,11 +57,15 @@ namespace eval ::ladder::size {
     variable feed_name choke16
     variable feed_loss_db 0.17
 
-    # Header drop at tt's current, bias current from the drain-line supply,
-    # and RD's least width in um
+    # Header drop at tt's current and RD's least width in um
     variable header_drop 0.05
-    variable bias_current 1.3e-3
     variable rd_min_width 10.0
+
+    # Bias cell's draws in A from VDL and from VDD at 27 C and typical rppd
+    # The DC bench at tt gave these (benches/bias_dc.sp, idl_ma and idd_ma);
+    # tests/biascell.test holds both to the bench
+    variable bias_vdl_current 1.192e-3
+    variable bias_vdd_current 0.510e-3
 
     # Drop across RD in the ideal-line study, whose feed is a current source
     variable rd_drop 0.25
@@ -137,6 +141,22 @@ proc ::ladder::size::resistor {setting} {
     return [dict get $rppd_ratio [dict get $setting rppd] [dict get $setting temperature]]
 }
 
+# Power in W that the bias cell draws from VDL and VDD at a temperature, rppd corner and supply share
+# The reference is PTAT across rppd, so each draw is taken as its 27 C figure
+# times T / 300.15 K over rppd's ratio. Both supplies take the same share of
+# their nominal values.
+proc ::ladder::size::bias_power {spec temperature corner share} {
+    variable rppd_ratio
+    variable bias_vdl_current
+    variable bias_vdd_current
+    if {![dict exists $rppd_ratio $corner $temperature]} {
+        error "size: no rppd value for the corner $corner at $temperature C"
+    }
+    set scale [expr {($temperature + 273.15) / 300.15 / [dict get $rppd_ratio $corner $temperature]}]
+    return [expr {$scale * $share * ($bias_vdl_current * [dict get $spec vdrain_v] \
+        + $bias_vdd_current * [dict get $spec vdd_v])}]
+}
+
 # Effective transconductance of the cascode per um, M1's gm less what gds takes
 proc ::ladder::size::gm_effective {point} {
     set gm [dict get $point gm_us_per_um]
@@ -151,7 +171,7 @@ proc ::ladder::size::density_for {table length width gm} {
     set low [dict get [lindex $rows 0] id_ua_per_um]
     set high [dict get [lindex $rows end] id_ua_per_um]
     if {$width * [gm_effective [::ladder::tables::lookup $table $length $m1_vds $high]] < $gm} {
-        error "size: $width um at L $length um cannot give [format %.1f [expr {$gm * 1e3}]] mS in [dict get $table path]"
+        error "size: $width um at L $length um cannot give [format %.1f [expr {$gm * 1e3}]] mS in [dict get $table path], even at the table's greatest current density"
     }
     for {set step 0} {$step < 60} {incr step} {
         set middle [expr {sqrt($low * $high)}]
@@ -338,7 +358,8 @@ proc ::ladder::size::size {spec folder {lengths {}}} {
         }
     }
     if {$choice eq ""} {
-        set text [format "size: no M1 in %s holds the gate section under %.0f fF" [dict get $tt path] [expr {$cg_target * 1e15}]]
+        set text [format "size: no M1 in %s gives the gm of the mid-band row with the gate section under %.0f fF, the most that a line cutoff of %g GHz allows" \
+            [dict get $tt path] [expr {$cg_target * 1e15}] [expr {$fc_min / 1e9}]]
         if {$reason ne ""} {
             append text ", and the last M1 tried was refused: $reason"
         }
@@ -413,11 +434,11 @@ proc ::ladder::size::size {spec folder {lengths {}}} {
 }
 
 # Current, gain, power and headroom of one corner at a cell current in A
-# The gain takes the line's loss and the feed's, and the headroom is what
-# the drain line keeps of the supply after the header and the feed's DC path.
+# The gain takes the line's loss and the feed's, the power counts the cells
+# and the bias cell on both supplies, and the headroom is what the drain line
+# keeps of the supply after the header and the feed's DC path.
 proc ::ladder::size::corner_budget {spec table setting length width current loss_db feed} {
     variable m1_vds
-    variable bias_current
     variable header_drop
     variable feed_loss_db
     set stages [dict get $spec stages]
@@ -430,7 +451,8 @@ proc ::ladder::size::corner_budget {spec table setting length width current loss
         gm_ms [expr {$gm * 1e3}] current_ma [expr {$current * 1e3}] vgs_v [dict get $point vgs_v] \
         cin_ff [expr {$width * ([dict get $point cgg_ff_per_um] + [dict get $point cgd_ff_per_um])}] \
         gain_db [expr {20 * log10($stages * $gm * $z0 / 2) - $loss_db - $feed_loss_db}] \
-        power_mw [expr {($stages * $current + $bias_current) * $supply * 1e3}] \
+        power_mw [expr {($stages * $current * $supply + [bias_power $spec [dict get $setting temperature] \
+            [dict get $setting rppd] [dict get $setting supply]]) * 1e3}] \
         headroom_v [expr {$supply - $header_drop - $stages * $current * $path}]]
 }
 
@@ -500,13 +522,17 @@ proc ::ladder::size::sections {stages lg cg ld cd} {
 
 # Write the sizes as a dictionary, one key to a line at the top level
 proc ::ladder::size::write_sizes {path sizes spec_path} {
-    file mkdir [file dirname $path]
-    set file [open $path w]
-    puts $file "# Generated by bin/friar-ladder size from $spec_path (make size)"
+    package require ladder::files
+    ::ladder::files::write_text $path [sizes_text $sizes $spec_path]
+}
+
+# Text of the sizes file
+proc ::ladder::size::sizes_text {sizes spec_path} {
+    set text "# Generated by bin/friar-ladder size from $spec_path (make size)\n"
     dict for {key value} $sizes {
-        puts $file [list $key $value]
+        append text [list $key $value] \n
     }
-    close $file
+    return $text
 }
 
 # Sizing report as text
@@ -515,7 +541,7 @@ proc ::ladder::size::report {sizes} {
     set m1 [dict get $sizes m1]
     set lines [dict get $sizes lines]
     set targets [dict get $sizes targets]
-    lappend out [format "size: M1 and M2 %s um (%d fingers) at L %s um, %.1f uA/um, VGS %.3f V, %.2f mA at tt" \
+    lappend out [format "size: M1 and M2 %s um (%d fingers) at L %s um, sized at %.1f uA/um, VGS %.3f V and %.2f mA at tt under a constant-gm bias that meets the gain row at slow_hot" \
         [dict get $m1 w_um] [dict get $m1 ng] [dict get $m1 l_um] [dict get $m1 density_ua_per_um] \
         [dict get $m1 vgs_v] [dict get $m1 current_ma]]
     lappend out [format "size: Cg %.1f fF (limit %.1f fF for fc %.0f GHz), Lg %.1f pH, pad %.1f fF on each drain tap" \
@@ -547,7 +573,8 @@ proc ::ladder::size::report {sizes} {
     }
     lappend out [format "size: cascode gate %.0f ohm and %.2f pF, %.2f ns" \
         [dict get $cascode r_ohm] [dict get $cascode bypass_pf] [dict get $cascode tau_ns]]
-    lappend out [format "size: %-10s %8s %8s %8s %8s %9s %9s  (%s)" corner "gm mS" "I mA" "Cin fF" "S21 dB" "power mW" "headroom" \
+    lappend out [format "size: %-10s %8s %8s %8s %8s %9s %9s  (%s, power of the cells and the bias cell from VDL and VDD)" \
+        corner "gm mS" "I mA" "Cin fF" "S21 dB" "power mW" "headroom" \
         [expr {[dict exists $sizes bias] ? "at the bias law's currents" : "at constant gm"}]]
     dict for {corner budget} [dict get $sizes budgets] {
         lappend out [format "size: %-10s %8.2f %8.2f %8.1f %8.2f %9.1f %8.2f V" $corner [dict get $budget gm_ms] \
@@ -578,7 +605,13 @@ proc ::ladder::size::report {sizes} {
         }
     }
 
-    # Name every budget that the specification's rows do not allow
+    lappend out {*}[marked_lines $sizes]
+    return [join $out "\n"]
+}
+
+# Lines that name every budget that the specification's rows do not allow
+proc ::ladder::size::marked_lines {sizes} {
+    set out {}
     set spec [dict get $sizes spec]
     dict for {corner budget} [dict get $sizes budgets] {
         if {[dict get $budget power_mw] > [dict get $spec power_mw]} {
@@ -590,6 +623,26 @@ proc ::ladder::size::report {sizes} {
                 [dict get $budget gain_db] [dict get $spec s21_mid_db]]
         }
     }
+    return $out
+}
+
+# Short summary of the step: the law, each corner's current and power, k and the marked corners
+proc ::ladder::size::summary {sizes} {
+    set out {}
+    if {[dict exists $sizes bias]} {
+        package require ladder::bias
+        lappend out [::ladder::bias::law_line [dict get $sizes bias]]
+    }
+    dict for {corner budget} [dict get $sizes budgets] {
+        lappend out [format "size: %-10s %.3f mA, %.2f mW over every supply" $corner \
+            [dict get $budget current_ma] [dict get $budget power_mw]]
+    }
+    if {[dict exists $sizes coupling]} {
+        set coupling [dict get $sizes coupling]
+        lappend out [format "size: coupled pairs k %+.4f by the model, %s sense" [dict get $coupling k_model] \
+            [expr {[dict get $coupling sense] > 0 ? "positive" : "negative"}]]
+    }
+    lappend out {*}[marked_lines $sizes]
     return [join $out "\n"]
 }
 
@@ -624,15 +677,14 @@ proc ::ladder::size::main {arguments} {
         k_half [dict get $coupling k_half] sense [dict get $coupling sense] bound [dict get $coupling bound] \
         gap_um [dict get $coupling gap_um] mirror [dict get $coupling mirror] corners [dict get $coupling corners] \
         strays [dict get $coupling strays] strays_left_out [dict get $coupling strays_left_out]]
-    set text [report $sizes]
-    puts $text
-    write_sizes $given(out) $sizes $given(spec)
+    # Write the report first and the sizes, the make target, last
+    package require ladder::files
     set path [file rootname $given(out)].report
-    set file [open $path w]
-    puts $file "# Generated by bin/friar-ladder size from $given(spec) (make size)"
-    puts $file $text
-    close $file
-    puts "size: wrote $given(out) and $path"
+    ::ladder::files::write_all [list \
+        $path "# Generated by bin/friar-ladder size from $given(spec) (make size)\n[report $sizes]\n" \
+        $given(out) [sizes_text $sizes $given(spec)]]
+    puts [summary $sizes]
+    puts "size: wrote $given(out) and the report $path"
 }
 
 package provide ladder::size 0.1

@@ -7,7 +7,7 @@ package require ladder::wrdata
 
 namespace eval ::ladder::sparam {
     namespace export read_wrdata db rollett s21_mid bandwidth s11_max s22_max k_min \
-        group_delay gd_ripple figures write_csv
+        group_delay gd_ripple figures csv_text write_csv
 
     variable version 0.1
 
@@ -329,22 +329,27 @@ proc ::ladder::sparam::figures {curves} {
         gd_ripple_ps [gd_ripple $curves]
 }
 
-# Write the curves as CSV, a row to a grid point
-proc ::ladder::sparam::write_csv {path curves} {
+# CSV text of the curves, a row to a grid point
+proc ::ladder::sparam::csv_text {curves} {
     variable version
     check $curves {s11 s12 s21 s22}
-
-    # Build every row before the file is opened
     set text "# S-parameter curves written by ladder::sparam $version\n"
     append text "freq_hz,s21_db,s11_db,s22_db,k\n"
     foreach frequency [dict get $curves freq] s11 [dict get $curves s11] s12 [dict get $curves s12] \
             s21 [dict get $curves s21] s22 [dict get $curves s22] {
         if {[catch {list [db $s21] [db $s11] [db $s22] [rollett $s11 $s12 $s21 $s22]} values]} {
-            error [format "%s at %g GHz, and nothing was written to %s" $values [expr {$frequency / 1e9}] $path]
+            error [format "%s at %g GHz" $values [expr {$frequency / 1e9}]]
         }
         append text [format "%.6g,%.6g,%.6g,%.6g,%.6g\n" $frequency {*}$values]
     }
+    return $text
+}
 
+# Write the curves as CSV, building every row before the file is opened
+proc ::ladder::sparam::write_csv {path curves} {
+    if {[catch {csv_text $curves} text]} {
+        error "$text, and nothing was written to $path"
+    }
     if {[catch {open $path w} file]} {
         error "sparam: $path cannot be written"
     }

@@ -448,8 +448,7 @@ foreach verdict_ngspice [judge $paper_rows ngspice [dict get $paper_bounds ngspi
 set text [join $text "\n"]
 puts $text
 if {$given(out) ne ""} {
-    set file [open $given(out) w]
-    puts $file $text
-    close $file
+    package require ladder::files
+    ::ladder::files::write_text $given(out) "$text\n"
     puts "trends: wrote $given(out)"
 }

@@ -6,14 +6,56 @@ The project is young. Today it holds the tool's characterisation, sizing (with t
 
 ## Getting started
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, ngspice, xschem, Magic, KLayout with its Python module (`$PYTHON_EXE`), Tcl 8.6 with tcllib, and the sign-off command `signoff`. Two commands do the rest:
+You need the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2` (the Makefile takes /opt/pdk unless you set PDK_ROOT), ngspice, xschem, Magic, KLayout with its Python module (in `$PYTHON_EXE`, python3 by default), Tcl 8.6 with tcllib, and the sign-off command `signoff`. Two commands do the rest:
 
-    make        # the main job: tables, netlists, layouts and extractions from source
+    make        # the main job: every view of spec/dist_amp.spec, from the tables to the extractions
     make test   # the tests, ending in a line 'N passed, N failed, N listed misses'
 
-`make size` sizes the amplifier from spec/dist_amp.spec and the tables, picks the coupled pairs and the bias law, and prints the sizing report, which is kept in build/size/dist_amp.report. It takes about a minute, most of it in the mutual inductances of the planned floorplan. `make feed` runs the drain-feed bench of study/feed/ at tt, slow_hot and fast_cold and stops when the sizing took another feed than the bench chooses. `make check` holds the sizes, the gain cell's operating point and the chosen feed's operating points to the invariants. `make predict` writes the predicted S-parameters and K of each corner to build/predict/ as CSV and SVG, and `make trends` runs the trend study of study/trends/. `tclsh bin/friar-ladder schematic -cell CELL` writes the schematic and symbol of the gain cell, the bias cell or the amplifier (dist_amp, which also writes its testbenches and coupling cards) from the sizes, and `make netlist` does it before netlisting every schematic and testbench. `signoff sim signoff/dist_amp.toml BENCH --schematic` runs one bench, for example bias_dc, bias_release, sparam or power. `make bench` prints the gain cell's Y-parameters on the schematic and on the extraction. `make signoff` runs `signoff run signoff/dist_amp.toml` on what `make` built. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is not a sign-off.
+Neither needs PDK_ROOT or PDK in your environment, because the Makefile passes PDK_ROOT and PDK=ihp-sg13g2 to every tool it runs. `make` ends with a line that counts the outputs it made and those that were up to date. A tool that fails prints the lines of its log that say why, and the target of a failed rule is removed, so the next `make` runs it again. `make help` lists every target and variable, and `tclsh bin/friar-ladder -help` lists the steps of the tool (each step takes -help too).
 
-A test case that fails today and is kept stands in tests/misses with its reason. The run counts it as a listed miss and prints the list, and a listed case that passes fails the run until its line is removed.
+## Targets
+
+| Target | What it does | Where it writes |
+|---|---|---|
+| `make tables` | characterises sg13_lv_nmos at every corner in ngspice | build/tables/ |
+| `make size` | sizes the amplifier from the specification and the committed tables, picks the coupled pairs and the bias law, and prints the sizing report | build/size/dist_amp.tcl and dist_amp.report |
+| `make feed` | runs the drain-feed bench of study/feed/ at tt, slow_hot and fast_cold, and stops when the sizing took another feed than the bench chooses | build/feed/ |
+| `make check` | holds the sizes to the line invariants, then the operating points of the gain cell, of a cascode through the bias cell's releases and of the chosen feed to the voltage and current invariants | build/op/ |
+| `make predict` | predicts the S-parameters and K of each corner and plots S21 and K beside the S-parameter bench's | build/predict/ (CSV and SVG) |
+| `make trends` | runs the trend study of study/trends/ | build/trends/results.md |
+| `make netlist` | writes every schematic, testbench and coupling card from the sizes and netlists them with xschem | xschem/, netlist/, benches/*.sp, models/dist_amp_k.spice |
+| `make layout`, `make pex` | draws the gain cell and the bias cell in Magic and extracts them | build/gds/, build/mag/, build/pex/ |
+| `make bench` | prints the gain cell's Y-parameters on the schematic and on the extraction | build/bench/ |
+| `make signoff` | runs `signoff run signoff/dist_amp.toml` on what `make` built | build/signoff/ |
+
+`make size` takes about a minute, most of it in the mutual inductances of the planned floorplan, and `make` about two and a half minutes on 8 cores. With the committed specification, every target that needs a netlist (`make`, `make netlist`, `make check`, `make predict`, `make layout`, `make pex` and `make bench`) writes xschem/, netlist/, benches/*.sp and models/dist_amp_k.spice again from the sizes. These files are committed, so `git diff` shows whether a change to the tool moved them, and CI fails when they differ from the rebuilt ones.
+
+The sizing reads the committed tables in tables/, while `make tables` characterises again into build/tables/, and signoff's rebuilt check holds the two equal. After a change to the characterisation, refresh the committed tables with `make tables && cp build/tables/*.csv tables/`, then run `make` so that everything is sized again from them.
+
+To size and check another specification without touching the committed one, give the Makefile its file and a build folder of its own:
+
+    make SPEC=my.spec BUILD=build/my check
+
+The views of another specification are written under BUILD/views rather than into the project, and `make signoff` refuses such a build, because signoff/dist_amp.toml reads the project's own views. Note that the bias cell's benches (benches/bias_dc.sp and bias_release.sp) are written by hand for the committed sizes, so the release records that `make check` takes for another specification still use four cascodes of 99 um.
+
+## Benches
+
+`signoff sim signoff/dist_amp.toml BENCH --schematic` runs one bench on the committed netlists and prints every figure of every run, then the verdict of each row that reads it. benches/README.md lists the benches and their figures. Today the examples give:
+
+| Command | What it prints | Exit |
+|---|---|---|
+| `signoff sim signoff/dist_amp.toml bias_dc --schematic` | the cell current against the law and the bias from VDL, both rows met | 0 |
+| `signoff sim signoff/dist_amp.toml bias_release --schematic` | VCAS while HOLD is high, met (about a minute) | 0 |
+| `signoff sim signoff/dist_amp.toml sparam --schematic` | S21, bandwidth, S11, S22 and K met, and the group-delay ripple (a stretch row) missed | 0 |
+| `signoff sim signoff/dist_amp.toml power --schematic` | power over ten mismatch samples at tt missed (three samples over 40 mW), and pd_current not measured, since the power bench prints no disabled current until the enable driver exists | 1 |
+
+A missed binding row makes `signoff sim` exit 1, as in the last example. `--corner tt` runs a single corner, and `--samples 0` leaves out the mismatch samples.
+
+## Sign-off and tests
+
+Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is not a sign-off.
+
+A test case that fails today and is kept stands in tests/misses with its reason. The run counts it as a listed miss and prints the list, and a listed case that passes fails the run until its line is removed. tests/run prints every case as it ends and the time each suite took.
 
 ## Where things are
 
@@ -35,6 +77,10 @@ A test case that fails today and is kept stands in tests/misses with its reason.
 
 Generated files (GDS, Magic views, logs) go to build/ and are never committed.
 
-## Sign-off
+## Locked specification
 
 The specification is locked. signoff/dist_amp.limits.toml is a copy of the locked file and is never edited here, and `signoff lock` compares the two. A row of signoff/pending is removed as soon as nothing fails under it.
+
+## Licence
+
+friar-ladder is licensed under the Apache License, Version 2.0, the licence of the IHP SG13G2 PDK itself. The text is in LICENSE.

@@ -2,17 +2,17 @@
 
 | Feed | Corner | RD | Drain line | VCAS window | VCAS | Least Vds - Vdsat | RD current | Mid-band S21 | Lost S21 | Greatest S22 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ideal | tt | ideal 50 ohm | 2.000 V | 1.355 to 2.145 V | 1.750 V | 0.743 V | none | 10.43 dB | 0.00 dB | -16.42 dB |
-| ideal | slow_hot | ideal 50 ohm | 1.800 V | 1.220 to 2.060 V | 1.640 V | 0.637 V | none | 9.84 dB | 0.00 dB | -16.33 dB |
-| ideal | fast_cold | ideal 50 ohm | 2.200 V | 1.505 to 2.080 V | 1.793 V | 0.886 V | none | 10.48 dB | 0.00 dB | -16.89 dB |
-| rd | tt | 25.5 by 4.63 um, 49.9 ohm | 1.083 V | 1.000 to 1.425 V | 1.213 V | 0.266 V | 17.41 mA | 10.08 dB | 0.35 dB | -15.82 dB |
-| rd | slow_hot | 25.5 by 4.63 um, 55.1 ohm | 0.737 V | 1.080 to 1.170 V | 1.125 V | 0.097 V | 18.39 mA | 8.90 dB | 0.95 dB | -14.31 dB |
-| rd | fast_cold | 25.5 by 4.63 um, 45.0 ohm | 1.455 V | 0.925 to 1.745 V | 1.335 V | 0.446 V | 15.62 mA | 10.10 dB | 0.38 dB | -17.98 dB |
-| choke16 | tt | 10 by 1.65 um, 49.8 ohm | 1.775 V | 1.135 to 2.150 V | 1.643 V | 0.621 V | 3.56 mA | 10.37 dB | 0.06 dB | -15.05 dB |
-| choke16 | slow_hot | 10 by 1.65 um, 54.3 ohm | 1.560 V | 1.035 to 1.965 V | 1.500 V | 0.499 V | 3.51 mA | 9.68 dB | 0.16 dB | -14.53 dB |
-| choke16 | fast_cold | 10 by 1.65 um, 45.6 ohm | 2.002 V | 1.335 to 2.085 V | 1.710 V | 0.766 V | 3.42 mA | 10.25 dB | 0.23 dB | -15.21 dB |
-| choke26 | tt | 10 by 1.65 um, 49.8 ohm | 1.728 V | 1.090 to 2.100 V | 1.595 V | 0.617 V | 4.52 mA | 10.31 dB | 0.12 dB | -15.03 dB |
-| choke26 | slow_hot | 10 by 1.65 um, 54.3 ohm | 1.507 V | 1.040 to 1.905 V | 1.473 V | 0.472 V | 4.47 mA | 9.61 dB | 0.24 dB | -14.13 dB |
-| choke26 | fast_cold | 10 by 1.65 um, 45.6 ohm | 1.960 V | 1.295 to 2.090 V | 1.693 V | 0.741 V | 4.32 mA | 10.33 dB | 0.16 dB | -16.23 dB |
+| ideal | tt | ideal 50 ohm | 2.000 V | 1.355 to 2.145 V | 1.750 V | 0.743 V | none | 10.42 dB | 0.00 dB | -16.42 dB |
+| ideal | slow_hot | ideal 50 ohm | 1.800 V | 1.220 to 2.060 V | 1.640 V | 0.637 V | none | 9.83 dB | 0.00 dB | -16.33 dB |
+| ideal | fast_cold | ideal 50 ohm | 2.200 V | 1.505 to 2.080 V | 1.793 V | 0.886 V | none | 10.47 dB | 0.00 dB | -16.90 dB |
+| rd | tt | 25.5 by 4.63 um, 49.9 ohm | 1.085 V | 1.000 to 1.430 V | 1.215 V | 0.268 V | 17.38 mA | 10.07 dB | 0.35 dB | -15.82 dB |
+| rd | slow_hot | 25.5 by 4.63 um, 55.1 ohm | 0.739 V | 1.080 to 1.170 V | 1.125 V | 0.099 V | 18.35 mA | 8.89 dB | 0.94 dB | -14.31 dB |
+| rd | fast_cold | 25.5 by 4.63 um, 45.0 ohm | 1.457 V | 0.925 to 1.745 V | 1.335 V | 0.447 V | 15.58 mA | 10.09 dB | 0.38 dB | -17.99 dB |
+| choke16 | tt | 10 by 1.65 um, 49.8 ohm | 1.776 V | 1.135 to 2.150 V | 1.643 V | 0.621 V | 3.55 mA | 10.36 dB | 0.06 dB | -15.05 dB |
+| choke16 | slow_hot | 10 by 1.65 um, 54.3 ohm | 1.560 V | 1.035 to 1.965 V | 1.500 V | 0.499 V | 3.50 mA | 9.67 dB | 0.16 dB | -14.53 dB |
+| choke16 | fast_cold | 10 by 1.65 um, 45.6 ohm | 2.002 V | 1.335 to 2.085 V | 1.710 V | 0.767 V | 3.41 mA | 10.24 dB | 0.23 dB | -15.21 dB |
+| choke26 | tt | 10 by 1.65 um, 49.8 ohm | 1.728 V | 1.090 to 2.100 V | 1.595 V | 0.618 V | 4.51 mA | 10.30 dB | 0.12 dB | -15.03 dB |
+| choke26 | slow_hot | 10 by 1.65 um, 54.3 ohm | 1.508 V | 1.040 to 1.905 V | 1.473 V | 0.472 V | 4.46 mA | 9.60 dB | 0.24 dB | -14.13 dB |
+| choke26 | fast_cold | 10 by 1.65 um, 45.6 ohm | 1.961 V | 1.295 to 2.090 V | 1.693 V | 0.742 V | 4.31 mA | 10.32 dB | 0.15 dB | -16.23 dB |
 
-Chosen: choke16, with 9.68 dB of mid-band S21 at slow_hot, 0.16 dB less than the current-source feed.
+Chosen: choke16, with 9.67 dB of mid-band S21 at slow_hot, 0.16 dB less than the current-source feed.

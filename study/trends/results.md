@@ -5,17 +5,17 @@ Corner tt, predicted stability bound on k 0.0149.
 
 | Case | Lm | k | Bandwidth, ngspice | Peak, ngspice | Bandwidth, prediction | Peak, prediction | Least K, ngspice | Least K, prediction | Mid-band S21, ngspice | S21 difference 1 to 20 GHz |
 |---|---|---|---|---|---|---|---|---|---|---|
-| no_lm | shorted | 0.0 | 27.40 GHz | +0.00 dB at 10.00 GHz | 29.46 GHz | +0.00 dB at 10.00 GHz | 13.509 | 14.237 | 8.79 dB | 0.09 dB |
-| lm | kept | 0.0 | 31.30 GHz, not flat (peak) | +1.62 dB at 23.50 GHz | 31.54 GHz, not flat (peak) | +1.83 dB at 23.50 GHz | 4.193 | 3.967 | 9.42 dB | 0.06 dB |
-| lm_k | kept | 0.0075 | 31.46 GHz, not flat (peak) | +2.52 dB at 29.75 GHz | 31.64 GHz, not flat (peak) | +3.78 dB at 30.00 GHz | 4.328 | 3.084 | 9.37 dB | 0.05 dB |
-| lm_k_past | kept | 0.0298 | 31.39 GHz, not flat (peak) | +27.31 dB at 30.25 GHz | 31.49 GHz, not flat (peak) | +14.09 dB at 30.25 GHz | -0.241 | -0.430 | 9.22 dB | 0.04 dB |
+| no_lm | shorted | 0.0 | 27.39 GHz | +0.00 dB at 10.00 GHz | 29.46 GHz | +0.00 dB at 10.00 GHz | 13.541 | 14.267 | 8.77 dB | 0.09 dB |
+| lm | kept | 0.0 | 31.30 GHz, not flat (peak) | +1.62 dB at 23.50 GHz | 31.54 GHz, not flat (peak) | +1.83 dB at 23.50 GHz | 4.208 | 3.981 | 9.41 dB | 0.07 dB |
+| lm_k | kept | 0.0075 | 31.46 GHz, not flat (peak) | +2.51 dB at 29.75 GHz | 31.64 GHz, not flat (peak) | +3.77 dB at 30.00 GHz | 4.343 | 3.094 | 9.36 dB | 0.06 dB |
+| lm_k_past | kept | 0.0299 | 31.39 GHz, not flat (peak) | +27.07 dB at 30.25 GHz | 31.49 GHz, not flat (peak) | +13.99 dB at 30.25 GHz | -0.244 | -0.434 | 9.21 dB | 0.05 dB |
 
 ## Bounds on k
 
 | Sizing | Line cutoff | Positive, ngspice | Positive, prediction | Negative, ngspice | Negative, prediction |
 |---|---|---|---|---|---|
-| product | 32.2 GHz | 0.018 | 0.0149 | -0.1238 | -0.1104 |
-| paper | 56.7 GHz | 0.0618 | 0.0393 | -0.347 | -0.3267 |
+| product | 32.2 GHz | 0.0181 | 0.0149 | -0.1244 | -0.111 |
+| paper | 56.7 GHz | 0.0618 | 0.0393 | -0.3482 | -0.3277 |
 
 ## Paper-like sizing
 
@@ -23,22 +23,22 @@ Corner tt, predicted stability bound on k 0.0149.
 
 | Case | Lm | k | Bandwidth, ngspice | Peak, ngspice | Bandwidth, prediction | Peak, prediction | Least K, ngspice | Least K, prediction | Least K 60 to 120 GHz, prediction | Mid-band S21, ngspice | S21 difference 1 to 20 GHz |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| paper_no_lm | shorted | 0.0 | 26.67 GHz | +0.00 dB at 10.00 GHz | 27.90 GHz | +0.00 dB at 10.00 GHz | 33.176 | 36.019 | 282.906 | 6.09 dB | 0.13 dB |
-| paper_lm | kept | 0.0 | 46.26 GHz | +0.00 dB at 10.00 GHz | 50.28 GHz | +0.18 dB at 40.25 GHz | 12.002 | 10.624 | 8065.352 | 6.66 dB | 0.09 dB |
-| paper_pos_10 | kept | 0.0062 | 47.84 GHz | +0.00 dB at 10.00 GHz | 50.35 GHz | +0.43 dB at 40.25 GHz | 10.188 | 7.387 | 3906.917 | 6.63 dB | 0.09 dB |
-| paper_pos_25 | kept | 0.0154 | 48.80 GHz | +0.05 dB at 39.50 GHz | 50.37 GHz, not flat (dip -1.10 dB) | +0.80 dB at 40.50 GHz | 5.375 | 3.845 | 2692.004 | 6.58 dB | 0.09 dB |
-| paper_pos_50 | kept | 0.0309 | 49.07 GHz | +0.63 dB at 39.75 GHz | 50.27 GHz, not flat (peak) | +1.44 dB at 40.50 GHz | 2.535 | 1.721 | 2228.307 | 6.50 dB | 0.09 dB |
-| paper_pos_75 | kept | 0.0463 | 49.05 GHz, not flat (peak) | +1.23 dB at 39.75 GHz | 50.08 GHz, not flat (peak) | +4.56 dB at 53.25 GHz | 1.581 | -0.140 | 2107.037 | 6.41 dB | 0.08 dB |
-| paper_pos_95 | kept | 0.0587 | 48.96 GHz, not flat (peak) | +1.73 dB at 39.75 GHz | 49.87 GHz, not flat (peak) | +17.51 dB at 53.00 GHz | 1.099 | -1.978 | 2011.389 | 6.34 dB | 0.08 dB |
-| paper_pos_200 | kept | 0.1236 | 48.06 GHz, not flat (peak) | +17.43 dB at 46.50 GHz | 48.62 GHz, not flat (peak) | +10.68 dB at 47.25 GHz | -2.799 | -7.917 | 1007.365 | 5.98 dB | 0.07 dB |
-| paper_neg_50 | kept | -0.1735 | 28.66 GHz | +0.00 dB at 10.00 GHz | 30.01 GHz | +0.00 dB at 10.00 GHz | 1.183 | 1.152 | 4.163 | 7.55 dB | 0.16 dB |
-| paper_neg_95 | kept | -0.3296 | 22.16 GHz | +0.44 dB at 10.00 GHz | 23.31 GHz | +0.54 dB at 10.00 GHz | 1.005 | 0.999 | 2.063 | 7.84 dB | 0.26 dB |
-| paper_neg_200 | kept | -0.6940 | 15.97 GHz, not flat (peak) | +1.98 dB at 10.00 GHz | 16.42 GHz, not flat (peak) | +2.16 dB at 10.00 GHz | 0.976 | 0.953 | 2.043 | 7.88 dB | 0.77 dB |
+| paper_no_lm | shorted | 0.0 | 26.64 GHz | +0.00 dB at 10.00 GHz | 27.88 GHz | +0.00 dB at 10.00 GHz | 33.249 | 36.105 | 282.938 | 6.08 dB | 0.14 dB |
+| paper_lm | kept | 0.0 | 46.29 GHz | +0.00 dB at 10.00 GHz | 50.29 GHz | +0.18 dB at 40.25 GHz | 12.029 | 10.644 | 8045.337 | 6.65 dB | 0.10 dB |
+| paper_pos_10 | kept | 0.0062 | 47.88 GHz | +0.00 dB at 10.00 GHz | 50.36 GHz | +0.42 dB at 40.25 GHz | 10.204 | 7.390 | 3896.530 | 6.62 dB | 0.09 dB |
+| paper_pos_25 | kept | 0.0155 | 48.82 GHz | +0.05 dB at 39.50 GHz | 50.37 GHz, not flat (dip -1.09 dB) | +0.80 dB at 40.50 GHz | 5.349 | 3.822 | 2677.675 | 6.57 dB | 0.09 dB |
+| paper_pos_50 | kept | 0.0309 | 49.08 GHz | +0.63 dB at 39.75 GHz | 50.27 GHz, not flat (peak) | +1.44 dB at 40.50 GHz | 2.539 | 1.721 | 2220.261 | 6.48 dB | 0.09 dB |
+| paper_pos_75 | kept | 0.0464 | 49.06 GHz, not flat (peak) | +1.23 dB at 39.75 GHz | 50.08 GHz, not flat (peak) | +4.65 dB at 53.25 GHz | 1.580 | -0.158 | 2097.467 | 6.40 dB | 0.09 dB |
+| paper_pos_95 | kept | 0.0587 | 48.97 GHz, not flat (peak) | +1.72 dB at 39.75 GHz | 49.88 GHz, not flat (peak) | +17.20 dB at 53.00 GHz | 1.100 | -1.980 | 2002.073 | 6.33 dB | 0.08 dB |
+| paper_pos_200 | kept | 0.1236 | 48.06 GHz, not flat (peak) | +17.25 dB at 46.50 GHz | 48.62 GHz, not flat (peak) | +10.76 dB at 47.25 GHz | -2.798 | -7.922 | 1003.181 | 5.96 dB | 0.07 dB |
+| paper_neg_50 | kept | -0.1741 | 28.63 GHz | +0.00 dB at 10.00 GHz | 29.98 GHz | +0.00 dB at 10.00 GHz | 1.182 | 1.152 | 4.132 | 7.54 dB | 0.16 dB |
+| paper_neg_95 | kept | -0.3308 | 22.13 GHz | +0.44 dB at 10.00 GHz | 23.27 GHz | +0.54 dB at 10.00 GHz | 1.005 | 0.999 | 2.071 | 7.83 dB | 0.26 dB |
+| paper_neg_200 | kept | -0.6965 | 15.95 GHz, not flat (peak) | +1.98 dB at 10.00 GHz | 16.39 GHz, not flat (peak) | +2.16 dB at 10.00 GHz | 0.976 | 0.953 | 2.030 | 7.87 dB | 0.77 dB |
 
 ## Trends on the paper-like sizing
 
 | Trend | ngspice | Holds, ngspice | Prediction | Holds, prediction |
 |---|---|---|---|---|
-| Lm widens the bandwidth | 26.67 GHz to 46.26 GHz | yes | 27.90 GHz to 50.28 GHz | yes |
-| A moderate k widens it further | 46.26 GHz to 49.07 GHz at k 0.0309 (+2.81 GHz) | yes | 50.28 GHz to 50.35 GHz at k 0.0062 (+0.07 GHz) | yes |
-| A k past the bound drives K below 1 | least K -2.799 at k 0.1236 | yes | least K -7.917 at k 0.1236 | yes |
+| Lm widens the bandwidth | 26.64 GHz to 46.29 GHz | yes | 27.88 GHz to 50.29 GHz | yes |
+| A moderate k widens it further | 46.29 GHz to 49.08 GHz at k 0.0309 (+2.78 GHz) | yes | 50.29 GHz to 50.36 GHz at k 0.0062 (+0.07 GHz) | yes |
+| A k past the bound drives K below 1 | least K -2.798 at k 0.1236 | yes | least K -7.922 at k 0.1236 | yes |
