@@ -2,7 +2,7 @@
 
 The bias cell feeds the four gain cells: it sets VGB, the gate line's bias through RG, so that each cell draws the bias law's current, and VCAS, the cascode bias, from the drain line's DC level. It is drawn from kit devices only (npn13G2, sg13_hv_pmos, sg13_hv_nmos, sg13_lv_nmos and rppd). `friar-ladder schematic -cell bias` writes it from the sizes as xschem/bias.sch, and `make netlist` netlists that with xschem into netlist/bias.spice:
 
-    tclsh bin/friar-ladder schematic -cell bias -sizes build/size/dist_amp.tcl -out xschem/bias.sch
+    tclsh bin/friar-ladder schematic -cell bias -sizes build/size/dist_amp.tcl
 
 The schematic places every device on a grid and joins each pin to its net by a label, so it reads as a netlist rather than as a drawing. CI rebuilds both files and holds them to the committed ones. `make layout` draws the cell with magic/bias.tcl and `make pex` extracts it with magic/extract_bias.tcl.
 
@@ -110,7 +110,7 @@ At the crossings the cell current strays up to 7.9% from the law, mostly because
 
 ## Tests
 
-tests/biascell.test holds the sizes to hand calculations (the 1/9 replica, R1 of 537.8 ohm, P3's 45 fingers, rppd length just at and under its least), refuses sizes without a law or with an odd finger count and an unknown cell, holds the committed netlist's devices, nets and sizes to the tool's own, and runs the DC bench at tt in ngspice: ΔVBE within 15% of VT ln 8, the cell within 3% of the law, and the bias from VDL under the sizing's 1.3 mA. It also holds that the release bench's record writer refuses an unknown corner. The records themselves are judged by `make check`, whose voltage invariant has its own tests.
+tests/biascell.test holds the sizes to hand calculations (the 1/9 replica, R1 of 537.8 ohm, P3's 45 fingers, rppd length just at and under its least), refuses sizes without a law or with an odd finger count and an unknown cell, holds the committed netlist's devices, nets and sizes to the tool's own, and runs the DC bench at tt in ngspice: ΔVBE within 15% of VT ln 8, the cell within 3% of the law, the bias from VDL under 1.3 mA, and the draws from VDL and VDD within 2% of the figures that the sizing's power budget takes at 27 C. It also holds that the release bench's record writer refuses an unknown corner, and that a bench run outside signoff takes the MOS, resistor, capacitor and npn13G2 sections of the locked corners. The records themselves are judged by `make check`, whose voltage invariant has its own tests.
 
 ## Not done
 
@@ -121,4 +121,3 @@ tests/biascell.test holds the sizes to hand calculations (the 1/9 replica, R1 of
 - The mismatch spread within 3%; three attempts recorded above, and a core whose pair mismatch falls with area is the next.
 - M2 of a held cell within its rating at ss with VDL 2.2 V (1.388 V at -40 C and 1.322 V at 85 C above); the enable driver's sequencing must keep the line from VDL while the cells are off.
 - The replica's drain is not held at VLINE.
-- The bias from VDD (about 0.5 mA, 0.6 mW) is not in the sizing's power budget, which counts 1.3 mA from VDL only; the hold divider adds about 40 uA from VDL.

@@ -2,7 +2,7 @@
 
 The amplifier is four cascode gain cells between a gate line and a drain line, each line built of inductor2 spirals with the cells' capacitance at the taps. The schematic step writes it from the sizes, so the schematic, the netlist, the coupling cards and the testbenches always follow the sizing:
 
-    tclsh bin/friar-ladder schematic -cell dist_amp -sizes build/size/dist_amp.tcl -out xschem/dist_amp.sch
+    tclsh bin/friar-ladder schematic -cell dist_amp -sizes build/size/dist_amp.tcl
 
 This writes xschem/dist_amp.sch and its symbol, the testbenches xschem/tb_NAME.sch and the coupling cards models/dist_amp_k.spice. `make netlist` netlists the schematic with xschem into netlist/dist_amp.spice and each testbench into the signoff deck benches/NAME.sp. CI rebuilds every one of these files and holds it to the committed one.
 
@@ -23,7 +23,17 @@ The schematic places every device on a grid and joins each pin to its net by a l
 
 **Lines.** The gate line runs from gin through a half section (a spiral of 14 um, two turns), three full sections (10 um, three turns) and a second half section to gout, where RG (rppd, 10 um by 1.65 um, 50 ohm) ends it on VGB. The drain line is built the same way from din to dout. Each drain tap carries a cap_cmim pad of 8.68 um that brings the tap up to the gate tap's capacitance, as the sizing asks.
 
-**Reverse end and feed.** RD (the same rppd as RG) beside the 16.1 nH choke (an inductor2 of 4 um, seven turns, 160 um inner width) ends the drain line on VDDL and carries the cells' current, as the feed bench chose. Until the enable driver exists, VDL is VDDL and the bias cell's HOLD is tied low, so the amplifier is always on.
+**Reverse end and feed.** RD (the same rppd as RG) beside the 16.1 nH choke (an inductor2 of 4 um, seven turns, 160 um inner width) ends the drain line on VDDL, as the feed bench chose. The choke's metal has 12.8 ohm at DC (the sizing report) against RD's 50 ohm, and the two share the cells' current in about that ratio. The choke carries about 80 % of it and RD the rest:
+
+| Corner | RD | Choke | Choke's share | Four cells |
+|---|---|---|---|---|
+| tt | 3.62 mA | 14.12 mA | 79.6 % | 17.69 mA |
+| slow_hot | 3.59 mA | 15.24 mA | 80.9 % | 18.79 mA |
+| fast_cold | 3.37 mA | 12.00 mA | 78.1 % | 15.31 mA |
+
+These currents were read at .op from a copy of the power bench's runs that `signoff sim signoff/dist_amp.toml power --schematic` leaves in build/signoff/dist_amp.sim.power/spec/power/CORNER/ (commit 14d073b). In the copy's cells.spice a zero-volt source was placed in series with XRD, with XLCH and with each cell's drain inside the dist_amp subcircuit, and the deck was run in ngspice beside the kit's .spiceinit, where it gave the bench's own power_mw. The bias cell's VLINE input takes the remaining 38 uA to 62 uA of the feed's current.
+
+Until the enable driver exists, VDL is VDDL and the bias cell's HOLD is tied low, so the amplifier is always on.
 
 **Bias.** The bias cell takes VDD, VDDL and the drain line's level at din, and drives VGB and VCAS. VGB reaches the gate line through RG. VCAS goes to the four cells, each of which has its own gate resistor and bypass.
 
@@ -55,22 +65,22 @@ The figures of the sparam, noise and linearity benches come from the curves they
 
 ## Results on the schematic
 
-The figures below come from `signoff run signoff/dist_amp.toml --only spec` on commit c619267. The layout is not drawn, so signoff holds the schematic to each row.
+The figures below come from `signoff sim signoff/dist_amp.toml BENCH --schematic` of the sparam, power, noise and linearity benches (commit 14d073b), which prints the figures of each corner on a line of its own, and `--corner C` runs one corner alone. Note that `signoff run signoff/dist_amp.toml --only spec` prints only the worst value and the range of each row. The spec/values.csv that either command leaves holds each corner's value of the rows without mismatch samples, but mid-band S21 and power only at the samples at tt and S11 at 1 GHz not at all. The layout is not drawn, so signoff holds the schematic to each row.
 
 | Figure | Limit | tt | slow_hot | fast_cold |
 |---|---|---|---|---|
-| Mid-band S21 | at least 8 dB | 10.41 dB | 9.65 dB | 9.71 dB |
+| Mid-band S21 | at least 8 dB | 10.41 dB | 9.69 dB | 9.62 dB |
 | 3-dB bandwidth | at least 20 GHz | 28.4 GHz | 28.2 GHz | 28.9 GHz |
-| Greatest S11, 1 GHz to 20 GHz | at most -10 dB | -19.12 dB | -19.25 dB | -19.25 dB |
-| S11 at 1 GHz | | -19.99 dB | -19.25 dB | -19.25 dB |
-| Greatest S22, 1 GHz to 20 GHz | at most -10 dB | -16.30 dB | -14.55 dB | -16.31 dB |
-| Least Rollett K, 10 MHz to 60 GHz | at least 1 | 1.506 | 1.681 | 1.579 |
+| Greatest S11, 1 GHz to 20 GHz | at most -10 dB | -19.12 dB | -19.24 dB | -19.27 dB |
+| S11 at 1 GHz | | -19.99 dB | -19.24 dB | -19.27 dB |
+| Greatest S22, 1 GHz to 20 GHz | at most -10 dB | -16.30 dB | -14.54 dB | -16.31 dB |
+| Least Rollett K, 10 MHz to 60 GHz | at least 1 | 1.506 | 1.668 | 1.608 |
 | Group-delay ripple (stretch) | at most 20 ps | 30.7 ps | 37.9 ps | 24.5 ps |
-| Power, without the enable driver | at most 40 mW | 38.50 mW | 36.44 mW | 37.32 mW |
+| Power, without the enable driver | at most 40 mW | 38.50 mW | 36.73 mW | 36.75 mW |
 | Greatest noise figure, 1 GHz to 20 GHz (stretch) | at most 6 dB | 4.59 dB | 4.81 dB | 4.23 dB |
-| IIP3 (stretch) | at least 0 dBm | 8.70 dBm | 9.17 dBm | 6.06 dBm |
+| IIP3 (stretch) | at least 0 dBm | 8.70 dBm | 9.14 dBm | 6.02 dBm |
 
-`friar-ladder predict` models the same netlist (the prediction notes), and its S21 lies within 0.17, 0.15 and 0.29 dB of the bench's from 1 GHz to 20 GHz at tt, slow_hot and fast_cold (`make predict`, commit c619267). `make predict` plots the two S21 curves and K together in build/predict/CORNER_s21.svg.
+`friar-ladder predict` models the same netlist (the prediction notes), and its S21 lies within 0.19, 0.20 and 0.21 dB of the bench's from 1 GHz to 20 GHz at tt, slow_hot and fast_cold (`make predict`, commit 14d073b). `make predict` plots the two S21 curves and K together in build/predict/CORNER_s21.svg.
 
 Over ten mismatch samples at tt the least mid-band S21 is 9.47 dB and the greatest 10.95 dB, and the power lies from 32.4 mW to 42.8 mW, three samples over the row. Both spreads come from the bias cell, whose current follows the mismatch of its npn13G2 pair (the bias cell notes, Bench results). The power row stays open on the schematic for that reason, and also because the enable driver is not built.
 
@@ -93,4 +103,4 @@ The figures in the right-hand column come from ngspice runs outside signoff in a
 - The disabled current (the stretch row pd_current), which needs the driver.
 - The group-delay ripple (a stretch row) is 24 ps to 37 ps against 20 ps. In the capacitor runs above it moved from 15 ps to 47 ps with the VGB bypass alone, so the bypass's resonance with the gate line's end sets much of it; where in the band the ripple peaks was not looked at.
 - The choke's stray coupling to the line spirals, which is not in the floorplan.
-- A lower cell current. The sizing's budget gives mid-band S21 of 9.12, 8.54 and 9.22 dB at tt, slow_hot and fast_cold (the sizing report), 0.5 dB (fast_cold) to 1.3 dB (tt) under the schematic's figures above, so the law's current could come down and take the power's mismatch spread under the row. The sizing has not been recalibrated against the bench.
+- A lower cell current. The sizing's budget gives mid-band S21 of 9.12, 8.54 and 9.22 dB at tt, slow_hot and fast_cold (the sizing report), 0.4 dB (fast_cold) to 1.3 dB (tt) under the schematic's figures above, so the law's current could come down and take the power's mismatch spread under the row. The sizing has not been recalibrated against the bench.

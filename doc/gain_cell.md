@@ -15,7 +15,7 @@ Every view of the cell is written from the sizing (build/size/dist_amp.tcl, writ
 
 | Device | Size | Sizing |
 |---|---|---|
-| M1 | sg13_lv_nmos, W 99 um (18 fingers of 5.5 um), L 0.13 um | The widest M1 in fingers of 5.5 um whose gate section stays under the cutoff's capacitance (Cg 197.9 fF against 212.2 fF). It draws 4.60 mA at tt at a VGS of 0.666 V. |
+| M1 | sg13_lv_nmos, W 99 um (18 fingers of 5.5 um), L 0.13 um | The widest M1 in fingers of 5.5 um whose gate section stays under the cutoff's capacitance (Cg 197.9 fF against 212.2 fF). It is sized for 4.60 mA at tt at a VGS of 0.666 V, the current of a constant-gm bias that meets the gain row at slow_hot, and the bias law then sets a lower current at tt (the sizing report). |
 | M2 | sg13_lv_nmos, W 99 um (18 fingers of 5.5 um), L 0.13 um | As wide as M1, so that M2's source presents about 1/gm to Lm and its drain capacitance stays near M1's. |
 | Lm | inductor2, one turn, w 18 um, s 2.1 um, d 72.81 um, nr_r 1 | 149.8 pH against 170.2 fF at the midpoint, which resonate at 30 GHz. The octagon is 108.81 um across on TopMetal2 and reaches a metal Q of 21.9. |
 | R1 | rppd, w 1 um, l 3.7 um, no bends | 1032 ohm from the kit's expression (260 ohm per square and 70 ohm um at the ends). |

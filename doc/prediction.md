@@ -66,7 +66,7 @@ The state at any cut through the two lines is {VD, ID, VG, IG}, the two line vol
 | Gain cell | IG and ID grow by the first two rows of H applied to {VG, VD, Im}, and U is kept for the cell's Lm. |
 | Section | VG grows by the gate spiral's impedance times IG and VD by the drain spiral's times ID, and each grows by jwM times the current of every spiral that the spiral is coupled to. This is equation (7) read from the two coupled inductors. |
 
-The chain's unknowns are the state at the output end, the current of each Lm, and the current of any line spiral that a spiral to its right is coupled to, because the chain meets that current only later. The amplifier's cards couple each Lm to the gate and drain spirals on both sides of its cell, so the floorplan of today needs only the Lm currents. Each Lm gives a condition, that U equals Lm's own drop and the voltages that its couplings induce. Each extra spiral current gives the condition that it equals the current the chain found. The ends give four more: no current leaves the gate line's end past its shunt, nor the reverse end, and each port lies behind its coupling capacitor with 1 V behind 50 ohm at the port driven. One elimination gives the unknowns for a drive at the input and for one at the output, and S11, S21, S12 and S22 follow.
+The chain's unknowns are the state at the output end, the current of each Lm, and the current of any line spiral that a spiral to its right is coupled to, because the chain meets that current only later. The amplifier's cards couple each Lm to the gate and drain spirals on both sides of its cell, so the floorplan of today needs only the Lm currents. Each Lm gives a condition, that U equals Lm's own drop and the voltages that its couplings induce. Each extra spiral current gives the condition that it equals the current the chain found. The ends give four more: no current leaves the gate line's end past its shunt, nor the reverse end, and each port lies behind its coupling capacitor with 1 V behind 50 ohm at the port driven. One elimination gives the unknowns for a drive at the input and for one at the output, and S11, S21 and S22 follow. S12 comes from a second walk along the chain from the input end, with the input's gate current among its unknowns, so that the small reverse wave is solved for directly. Taken from the first walk it would be the difference of large numbers far above the line cutoff, where an eight-stage chain at 10 GHz gave rounding noise of 2e-5 at 60 GHz against a true 1.7e-13.
 
 Tests hold the chain to a full nodal solve of the same values, with every card of the amplifier and with planted couplings across sections and between two Lm, and the spiral model to inductor2 run alone in ngspice.
 
@@ -78,7 +78,7 @@ The prediction leaves out these parts of the netlist. Every coupling card is hel
 |---|---|
 | Bias cell at VGB, VCAS and din | CGB (about 32 pF) holds VGB, and C1 holds each cascode gate, above 1 GHz. The cascode bias is taken as AC ground behind each R1, so the cells are not coupled through VCAS. The bias cell's sense path RA and RB loads din with about 56 kohm beside RD's 50 ohm. |
 | M2's bulk | The tables hold source and bulk together, so M2's body effect and source junction are missing, as in the ideal-line chain. |
-| Cell currents | The cells take the bias law's current of each corner, not what the bias cell sets. The power bench's VDDL current, less the bias cell's budget of 1.3 mA, puts the cells within 2% of it. |
+| Cell currents | The cells take the bias law's current of each corner, not what the bias cell sets. At tt the cells on the schematic draw 4.436 mA each, 2.1% over the law's 4.345 mA (the power bench's VDDL current less the bias cell's own 1.198 mA, read with sense sources in a copy of the bench's deck). |
 | rppd's own capacitance and field effect | about 1 fF at each end of RD and RG. The sizing's sheet, ends and spread put RD and RG within 2.3% of ngspice's at bcs and wcs. |
 
 ## Agreement with ngspice
@@ -87,11 +87,11 @@ Predicted S21 must lie within 1.5 dB of ngspice's on the netlist from 1 GHz to 2
 
 | Corner | Amplifier chain | Ideal-line chain |
 |---|---|---|
-| tt | -0.17 dB at 9.50 GHz | -0.92 dB at 9.75 GHz |
-| slow_hot | -0.15 dB at 9.00 GHz | -0.98 dB at 2.00 GHz |
-| fast_cold | -0.29 dB at 1.00 GHz | -1.10 dB at 9.25 GHz |
+| tt | -0.19 dB at 9.50 GHz | -0.92 dB at 9.75 GHz |
+| slow_hot | -0.20 dB at 9.00 GHz | -0.98 dB at 2.00 GHz |
+| fast_cold | -0.21 dB at 1.00 GHz | -1.10 dB at 9.25 GHz |
 
-The amplifier chain's figures are the worst differences that the predict command above printed at each corner, on commit c619267 (the same as on commit 98c54a5, before the sizing took the kit's MIM edge capacitance). The ideal-line figures come from `::ladder::predict::sweep` on the bench curves of the runs of commit 98c54a5 and were not run again. The agreement suite runs the bench at tt through `::ladder::bench::run`, holds the difference to 1.5 dB, and checks that ngspice's curve shifted by 2 dB either way fails:
+The amplifier chain's figures are the worst differences that the predict command above printed at each corner, on commit 14d073b, where the bench runs each corner with its npn13G2 corner (wcs at slow_hot, bcs at fast_cold) and the law counts every supply. On commit c619267, with hbt_typ at every corner and the law of 4.354 mA, they were -0.17, -0.15 and -0.29 dB. The ideal-line figures come from `::ladder::predict::sweep` on the bench curves of the runs of commit 98c54a5 and were not run again. The agreement suite runs the bench at tt through `::ladder::bench::run`, holds the difference to 1.5 dB, and checks that ngspice's curve shifted by 2 dB either way fails:
 
     bash tests/run tests/agreement.test
 

@@ -4,7 +4,7 @@ The sizing tool turns spec/dist_amp.spec and the characterisation tables into ev
 
     bin/friar-ladder size -spec spec/dist_amp.spec -tables tables -out build/size/dist_amp.tcl
 
-and writes the sizing report beside the sizes (build/size/dist_amp.report). `make size` prints the report every time, also when nothing had to be sized again, and `make check` holds the result to the four invariants.
+and writes the sizing report beside the sizes (build/size/dist_amp.report). The step itself prints a short summary: the bias law, each corner's current and power, the coupled pairs' k, any corner that a row does not allow, and where the report was written. `make size` prints the whole report every time, also when nothing had to be sized again, and `make check` holds the result to the five invariants.
 
 ## Specification file
 
@@ -27,7 +27,29 @@ The gate section may hold at most Cg = 1/(pi Z0 fc) with fc at 1.5 times the tar
 
 For each length of the tables, the tool takes the widest M1, in fingers of 5.5 um, whose gate section still fits, because for the same gm a wider device runs at a lower current density and takes less current. It then keeps the length of least current. Each candidate is settled with its own spiral, because the spiral's capacitance and loss follow Lg. Where the least outer width swaps back and forth between two strip widths, each moving Cg to where the other one wins, the wider strip is held and the section settles on it.
 
-Every specification inside the ranges either sizes or stops with the physical limit that it runs into: no M1 of any length that holds the gate section under the cutoff's capacitance (two stages at 25 GHz), no width that gives the gm of the mid-band row after line loss (two stages at 20 GHz), or no spiral with the metal Q that Lm needs at the line cutoff (six stages at 40 GHz, or any design at 1 GHz). The test suite sizes such a sweep of stage counts and targets and holds each outcome to one of the two.
+Every specification inside the ranges either sizes or stops with the limit that it runs into:
+
+| Stop | Limit | Example |
+|---|---|---|
+| gate section | no M1 of any length holds the gate section under the cutoff's capacitance and still gives the gm of the mid-band row after line loss | two stages at 20 GHz, which need 74.0 mS a cell |
+| Lm | no spiral has the metal Q that Lm needs at the line cutoff | six stages at 40 GHz, or any design at 1 GHz |
+| gm at a pairing | M1 cannot give the mid-band row's gm at one of the bias law's pairings | three stages at 25 GHz, 39.0 mS at ss and 85 C |
+| bias window | no blend of PTAT and flat current keeps tt, slow_hot and fast_cold inside their windows of cell current | three stages at 20 GHz |
+| coupling | no coupling holds K of 1.2 and the bandwidth at every corner | two stages at 10 GHz, where S11 rises above 0 dB near 14 GHz with the pairs placed apart, and eight stages at 25 GHz, short of the bandwidth |
+
+At the committed targets four to eight stages size, and two and three stages stop. The table below gives the outcome of copies of the committed specification with only the stage count and the bandwidth changed, each sized with `tclsh bin/friar-ladder size -spec COPY -out OUT` on commit 14d073b. Seven stages were sized at 20 GHz alone.
+
+| Stages | 10 GHz | 15 GHz | 20 GHz | 25 GHz | 30 GHz |
+|---|---|---|---|---|---|
+| 2 | coupling | bias window | gate section | gate section | gate section |
+| 3 | sized | coupling | bias window | gm at a pairing | gate section |
+| 4 | sized | sized | sized | bias window | bias window |
+| 5 | sized | sized | sized | sized | bias window |
+| 6 | sized | sized | sized | sized | bias window |
+| 7 | | | sized | | |
+| 8 | sized | sized | sized | coupling | coupling |
+
+tests/sweep.test sizes every stage count at 20 GHz and holds each to its outcome in the table. It also sizes two and eight stages at 10 GHz, which once stopped on faults of the tool. Eight stages size there, and two stages are a listed miss, because the suite expects them to size and they stop on K. tests/size.test sizes a sweep of the lines and cells alone and holds each outcome to sized or one of the first two stops.
 
 | Part | Rule |
 |---|---|
@@ -40,26 +62,30 @@ Every specification inside the ranges either sizes or stops with the physical li
 
 ## Sizing report
 
-The committed specification gives this report (`make size` on commit 5a92735):
+The committed specification gives this report (`make size` on commit 14d073b):
 
 | Part | Size |
 |---|---|
-| M1 and M2 | 99 um (18 fingers) at L 0.13 um, 46.5 uA/um, VGS 0.666 V, 4.60 mA at tt under constant gm |
+| M1 and M2 | 99 um (18 fingers) at L 0.13 um, sized at 46.5 uA/um, VGS 0.666 V and 4.60 mA at tt under a constant-gm bias that meets the gain row at slow_hot |
 | Gate section | Cg 197.9 fF against a limit of 212.2 fF, Lg 494.9 pH, fc 32.2 GHz |
 | Drain pad | 114.3 fF on each drain tap |
 | Line spiral | w 10 um, s 2.1 um, d 23.48 um, three turns, 92 um across, metal Q 21.0, 18.7 fF |
 | Half-section spiral | w 14 um, s 2.1 um, d 29.11 um, two turns, 89 um across, metal Q 21.5 |
 | Lm | 149.8 pH against 170.2 fF, w 18 um, d 72.81 um, one turn, metal Q 21.9 |
-| Drain feed | RD 50 ohm beside a 16.1 nH choke (w 4 um, d 160 um, seven turns, 241 um across, 12.80 ohm at DC); RD 10 um by 1.65 um with 29 contacts at each end, for at most 4.92 mA |
+| Drain feed | RD 50 ohm beside a 16.1 nH choke (w 4 um, d 160 um, seven turns, 241 um across, 12.80 ohm at DC); RD 10 um by 1.65 um with 29 contacts at each end, for at most 4.91 mA |
 | Cascode gate | 1032 ohm and 1.35 pF, 1.40 ns |
 
 | Corner | gm | Cell current | Cin | S21 | Power | Headroom |
 |---|---|---|---|---|---|---|
-| tt | 32.99 mS | 4.35 mA | 168.7 fF | 9.12 dB | 37.4 mW | 1.77 V |
-| slow_hot | 30.85 mS | 4.60 mA | 163.1 fF | 8.54 dB | 35.4 mW | 1.56 V |
-| fast_cold | 33.37 mS | 3.90 mA | 176.8 fF | 9.22 dB | 37.2 mW | 1.99 V |
+| tt | 32.95 mS | 4.35 mA | 168.7 fF | 9.11 dB | 37.8 mW | 1.77 V |
+| slow_hot | 30.82 mS | 4.59 mA | 163.1 fF | 8.53 dB | 35.9 mW | 1.56 V |
+| fast_cold | 33.33 mS | 3.90 mA | 176.8 fF | 9.21 dB | 37.2 mW | 1.99 V |
 
-The budgets are at the bias law's currents, worked out from the tables, and are no simulation of the amplifier. The S21 takes the line loss and the feed's loss. The power includes 1.3 mA of bias from the drain-line supply, and the headroom is what the drain-line supply leaves after the header's 50 mV and the drop across RD beside the choke's metal. The report marks every corner that a row does not allow, and none is marked. Under constant gm the fast_cold budget would be 4.84 mA and 45.5 mW, over the power row (design review S1). The gain cell's schematic and layout are written from these sizes (99 um of M1 and M2, Lm of 72.81 um inner width), so every view of the cell follows the sizing.
+The budgets are at the bias law's currents, worked out from the tables, and are no simulation of the amplifier. The S21 takes the line loss and the feed's loss. The headroom is what the drain-line supply leaves after the header's 50 mV and the drop across RD beside the choke's metal. The report marks every corner that a row does not allow, and none is marked. Under constant gm (the budgets that `::ladder::size::size` gives before the law is fitted) the fast_cold budget would be 4.84 mA and 45.5 mW, over the power row (design review S1). The gain cell's schematic and layout are written from these sizes (99 um of M1 and M2, Lm of 72.81 um inner width), so every view of the cell follows the sizing.
+
+The power counts every supply: the four cells and the bias cell from the drain-line supply, and the bias cell's VGB follower from VDD. At each corner VDD takes the same share of its nominal value as the drain-line supply. Because the bias cell's reference is PTAT, each of its two draws is taken as its figure at 27 C and typical rppd times T / 300.15 K over the rppd ratio of the corner. The figures are 1.192 mA from the drain-line supply and 0.510 mA from VDD, the DC bench's `idl_ma` and `idd_ma` at tt (`::ladder::bench::run` with benches/bias_dc.sp on the committed netlists), and tests/biascell.test holds both within 2% of the bench. The same formula serves the corner budgets, the pairings' power and the greatest current of each window. At slow_hot and fast_cold the DC bench gives 1.235 mA and 1.077 mA from the drain-line supply and 0.520 mA and 0.453 mA from VDD, so the model is 0.11 mW high at slow_hot and 0.10 mW low at fast_cold. Note that the signoff row on the bias cell's drain-line draw (bias_vdl_current, under 1.3 mA) bounds the cell, while the budget takes the model.
+
+The power bench at tt gives 38.50 mW (`::ladder::bench::run` with benches/power.sp on commit 14d073b), 0.74 mW over the tt budget of 37.76 mW. With sense sources added in a copy of the deck, the bias cell drew 1.198 mA from the drain-line supply and 0.512 mA from VDD, 3.011 mW against the model's 2.996 mW, so the rest is the cells, which draw 4.436 mA each on the schematic, 2.1% over the law's 4.345 mA. A budget at the law's current cannot hold that, so tests/size.test, which holds the two within 0.3 mW, lists the case as a miss.
 
 ## Drain feed
 
@@ -100,21 +126,21 @@ Under the constant-gm currents of commit fbf0131 the bound was -0.0397, set by f
 
 A constant-gm bias holds the gain at slow_hot but puts the power at fast_cold over its row (design review S1). The reference therefore blends a share that rises with absolute temperature with a flat share, both across rppd, so the cell current is I = I0 (a T / 300.15 K + 1 - a) / (R / R0), where R / R0 is rppd against its typical value at 27 C. An ngspice operating point of a 2 um by 20 um rppd at each section of the kit's cornerRES.lib gave R / R0 from 0.894 (bcs, -40 C) to 1.110 (wcs, 85 C), and a test repeats it at wcs and 85 C.
 
-For each of the 81 pairings of temperature (-40, 27 and 85 C), resistor corner (bcs, typical, wcs), process (ss, tt, ff) and drain-line supply (1.8, 2.0 and 2.2 V), `make size` finds the window of cell current. The least current meets the mid-band row with 0.5 dB in hand after the line's loss and the feed's 0.17 dB, with gm from that pairing's table. The greatest meets the power row with 2 mW in hand, with four cells and 1.3 mA of bias from the drain-line supply. The step then tries shares a from 0 to 1 in steps of 0.01, keeps I0 inside the windows of tt, slow_hot and fast_cold, and takes the a and I0 that fit the most pairings. The report lists every pairing with its window, current, S21 and power, and marks a pairing UNDER or OVER where a margin is not met.
+For each of the 81 pairings of temperature (-40, 27 and 85 C), resistor corner (bcs, typical, wcs), process (ss, tt, ff) and drain-line supply (1.8, 2.0 and 2.2 V), `make size` finds the window of cell current. The least current meets the mid-band row with 0.5 dB in hand after the line's loss and the feed's 0.17 dB, with gm from that pairing's table. The greatest meets the power row with 2 mW in hand, with four cells and the bias cell on both supplies as in the budgets above. The step then tries shares a from 0 to 1 in steps of 0.01, keeps I0 inside the windows of tt, slow_hot and fast_cold, and takes the a and I0 that fit the most pairings. The report lists every pairing with its window and current in mA, its S21 and its power over every supply, and marks a pairing UNDER or OVER where a margin is not met.
 
-The committed specification gives 89% PTAT and 11% flat with I0 = 4.354 mA, which fits 39 of the 81 pairings (`make size` on commit 5a92735):
+The committed specification gives 89% PTAT and 11% flat with I0 = 4.345 mA, which fits 39 of the 81 pairings (`make size` on commit 14d073b):
 
 | Corner | Window | Current | S21 | Power |
 |---|---|---|---|---|
-| tt (tt, typical, 27 C, 2.0 V) | 3.878 to 4.425 mA | 4.354 mA | 9.12 dB | 37.43 mW |
-| slow_hot (ss, wcs, 85 C, 1.8 V) | 4.561 to 4.953 mA | 4.596 mA | 8.54 dB | 35.43 mW |
-| fast_cold (ff, bcs, -40 C, 2.2 V) | 3.429 to 3.993 mA | 3.904 mA | 9.22 dB | 37.21 mW |
+| tt (tt, typical, 27 C, 2.0 V) | 3.878 to 4.375 mA | 4.345 mA | 9.11 dB | 37.76 mW |
+| slow_hot (ss, wcs, 85 C, 1.8 V) | 4.561 to 4.875 mA | 4.587 mA | 8.53 dB | 35.93 mW |
+| fast_cold (ff, bcs, -40 C, 2.2 V) | 3.429 to 3.993 mA | 3.896 mA | 9.21 dB | 37.15 mW |
 
-The 42 pairings that miss are 33 marked OVER, the hot or high-supply ones at every process (bcs rppd at 27 C from 2.0 V and at 85 C, typical rppd at 27 C and 2.2 V and at 85 C, wcs rppd at 85 C from 2.0 V; up to 52.2 mW at ss, bcs, 85 C and 2.2 V), and the 9 with wcs rppd at -40 C, marked UNDER (8.03 dB at its lowest, against 8.5 dB with the margin). No blend holds both rows there, because at 85 C and 2.2 V the least current for the gain is above the greatest that the power allows at every process. The law's current at the three corners is the current that the budgets above, the prediction and the feed bench take. The bias cell that will carry the law is not built yet.
+With 1.3 mA from the drain-line supply in place of the bias cell on both supplies, the same command on commit fac2c39 gave the same share and count with I0 = 4.354 mA and the tt window reaching 4.425 mA. The 42 pairings that miss are 33 marked OVER, the hot or high-supply ones at every process (bcs rppd at 27 C from 2.0 V and at 85 C, typical rppd at 27 C and 2.2 V and at 85 C, wcs rppd at 85 C from 2.0 V; up to 53.5 mW at ss, bcs, 85 C and 2.2 V), and the 9 with wcs rppd at -40 C, marked UNDER (8.02 dB at its lowest, against 8.5 dB with the margin). No blend holds both rows there, because at 85 C and 2.2 V the least current for the gain is above the greatest that the power allows at every process. The law's current at the three corners is the current that the budgets above, the prediction and the feed bench take. doc/bias.md gives how close the bias cell comes to it.
 
 ## Invariant check
 
-`friar-ladder check -sizes FILE -op RECORDS` reads only the sizes and operating-point records and judges four invariants, and a fifth on resistor currents where the records hold resistors. Each prints PASS or FAIL with its numbers and its worst section or device, and any FAIL makes the step exit non-zero.
+`friar-ladder check -sizes FILE -op RECORDS` reads only the sizes and operating-point records and judges five invariants, those named by `-invariants` (every one by default). Each prints PASS or FAIL once, with its numbers and its worst section or device, and any FAIL makes the step exit non-zero.
 
 | Invariant | Limit |
 |---|---|
@@ -124,9 +150,11 @@ The 42 pairings that miss are 33 marked OVER, the hot or high-supply ones at eve
 | voltages | Vgs, Vgd and Vds of every MOS device within its oxide rating (1.32 V for sg13_lv, 3.63 V for sg13_hv), drain and source junctions within 12 V |
 | currents | the current of every rppd within 1.2 mA per um of width and 0.3 mA per contact of one end (SG13G2 Process Specification, sections 2.8 and 2.15) |
 
-The 12 V is the junction breakdown that the SG13G2 Process Specification gives for the NMOS, PMOS, HV-NMOS and HV-PMOS source and drain junctions (sections 2.1, 2.2, 2.4 and 2.5), as a typical value. A record is a line `mos NAME MODEL vgs=V vgd=V vds=V vdb=V vsb=V`, and a check without any record fails its voltage invariant rather than passing it. A resistor record is a line `res NAME rppd w=UM i=A contacts=N`, with the contacts of one end, and without any resistor record the current invariant prints N/A and judges nothing. Today `make check` reads the gain cell's operating point at tt (benches/gain_cell_op.sp) and the feed bench's records of the chosen feed at tt, slow_hot and fast_cold (every cell's two devices and RD), because the amplifier is not built yet.
+The 12 V is the junction breakdown that the SG13G2 Process Specification gives for the NMOS, PMOS, HV-NMOS and HV-PMOS source and drain junctions (sections 2.1, 2.2, 2.4 and 2.5), as a typical value. A record is a line `mos NAME MODEL vgs=V vgd=V vds=V vdb=V vsb=V`, and a check of the voltages without any record fails rather than passing. A resistor record is a line `res NAME rppd w=UM i=A contacts=N`, with the contacts of one end, and without any resistor record the current invariant prints N/A and judges nothing.
 
-On commit 5a92735 (`make check`) every invariant holds: 0.0% off 50 ohm, phases 0.0% apart, fc 1.608 times 20 GHz, the worst voltage is the gain cell bench's M2 Vds of 1.273 V over 26 devices, and the worst rppd current is RD's 3.557 mA against the 8.700 mA that its 29 contacts allow (the feed bench at tt).
+`make check` runs the step twice. It first judges z0, phase and fc on the sizes alone, because the feed bench cannot choose a feed on sizes that break them. It then runs the feed bench and judges the voltages and currents over 28 devices and 3 resistors: the gain cell's operating point at tt (benches/gain_cell_op.sp, M1 and M2), the greatest voltages of cell 1's M1 and M2 in the bias cell's release bench at fast_cold (benches/bias_release_records.tcl, taken over the whole run), and the chosen feed's records at tt, slow_hot and fast_cold (every cell's two devices and RD).
+
+On commit 14d073b (`make check`) every invariant holds: the sections are 0.0% off 50 ohm with phases 0.0% apart, fc is 1.608 times 20 GHz, and the worst rppd current is RD's 3.550 mA against the 8.700 mA that its 29 contacts allow (the feed bench at tt). The worst voltage is the Vds of cell 1's M2 in the release bench, 1.306 V, only 14 mV under the 1.32 V rating. It is reached at fast_cold, where VDL is 2.2 V, so a change to the bias cell's hold or release is the most likely to break this invariant. In the same bench M1 reaches 1.304 V of Vds, the gain cell's operating point gives M2 1.273 V, and the chosen feed's 24 devices stay at or under 1.009 V.
 
 ## Planted fault
 
