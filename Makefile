@@ -31,7 +31,7 @@ VIEWS_ROOT := $(abspath $(VIEWS))
 # $(1) names the tool and $(2) its log.
 define failed
 { echo "$(1) failed, from $(2):"; \
-  grep -i -m 12 -E 'error|fatal|cannot|no such|not found|abort' $(2) || tail -n 20 $(2); exit 1; }
+  grep -i -m 12 -E "error|fatal|cannot|can't|no such|not found|abort|failed" $(2) || tail -n 20 $(2); exit 1; }
 endef
 
 # Spiral of the gain cell's peaking inductor Lm, read from XLm of the netlist
@@ -44,8 +44,9 @@ LM_ARGS = --name gain_cell_lm $(shell awk '$$1 == "XLm" { for (i = 2; i <= NF; i
 .PHONY: all tables size feed check schematic predict trends netlist layout pex bench test signoff clean help
 
 # Mark the start of the top-level run, for the summary of what it built
+STARTED := $(BUILD)/.started
 ifeq ($(MAKELEVEL),0)
-STARTED := $(shell mkdir -p $(BUILD) && touch $(BUILD)/.started && echo $(BUILD)/.started)
+$(shell mkdir -p $(BUILD) && touch $(STARTED))
 endif
 
 CORNERS := tt slow_hot fast_cold

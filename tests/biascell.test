@@ -56,7 +56,7 @@ proc locked_corners {path} {
     set text [read $file]
     close $file
     set found [dict create]
-    foreach block [lrange [regexp -all -inline -indices {\[\[corner\]\]} $text] 0 end] {
+    foreach block [regexp -all -inline -indices {\[\[corner\]\]} $text] {
         set start [lindex $block 1]
         set rest [string range $text $start end]
         set end [string first "\n\[" $rest 1]

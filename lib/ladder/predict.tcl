@@ -978,18 +978,13 @@ proc ::ladder::predict::amplifier_bound {sizes values stations {sense 1} {limit 
 }
 
 # S parameters of the netlisted amplifier from ngspice's S-parameter bench at a corner
-# The bench reads the committed netlists, so they must come from the same sizes.
-proc ::ladder::predict::bench_curves {corner folder {views ""} {spec ""}} {
+# The bench reads the netlists of the views, the project's unless -views names
+# another folder, so they must come from the same sizes. Options such as
+# -views and -spec go to the bench runner.
+proc ::ladder::predict::bench_curves {corner folder args} {
     variable root
     package require ladder::bench
-    set options {}
-    if {$views ne ""} {
-        lappend options -views $views
-    }
-    if {$spec ne ""} {
-        lappend options -spec $spec
-    }
-    ::ladder::bench::run $root sparam.sp $corner $folder {*}$options
+    ::ladder::bench::run $root sparam.sp $corner $folder {*}$args
     set names {s11 s21 s12 s22}
     return [::ladder::sparam::join_sweeps [::ladder::sparam::read_wrdata [file join $folder low.txt] $names] \
         [::ladder::sparam::read_wrdata [file join $folder high.txt] $names]]
@@ -1240,7 +1235,13 @@ proc ::ladder::predict::main {arguments} {
             "Predicted S-parameters and K of dist_amp, $given(corner), k $given(k)"]
     } else {
         puts "predict: $given(corner), running the S-parameter bench in $given(bench)"
-        set simulated [bench_curves $given(corner) $given(bench) $given(views) $given(spec)]
+        set options {}
+        foreach name {views spec} {
+            if {$given($name) ne ""} {
+                lappend options -$name $given($name)
+            }
+        }
+        set simulated [bench_curves $given(corner) $given(bench) {*}$options]
         set comparison [compare $curves $simulated]
         lappend written [file join $given(out) $given(corner)_ngspice.csv] [::ladder::sparam::csv_text $simulated]
         lappend written $svg [svg_text [list prediction [plot_columns $curves] ngspice [plot_columns $simulated]] \
