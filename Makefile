@@ -16,12 +16,17 @@ MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 SPEC ?= spec/dist_amp.spec
 TABLES ?= tables
 BUILD ?= build
+# The bias DC records are held to the committed ones only for the committed
+# specification, whose sizes they were made from.
 ifeq ($(SPEC),spec/dist_amp.spec)
 VIEWS ?= .
+AGAINST = -against $(RECORDS)
 else
 VIEWS ?= $(BUILD)/views
+AGAINST =
 endif
 SIZES := $(BUILD)/size/dist_amp.tcl
+RECORDS ?= $(TABLES)/bias/bias_dc.csv
 VIEWS_ROOT := $(abspath $(VIEWS))
 
 # Remove the target of a rule that fails, so that the next run makes it again
@@ -41,7 +46,7 @@ endef
 LM_ARGS = --name gain_cell_lm $(shell awk '$$1 == "XLm" { for (i = 2; i <= NF; i++) if (split($$i, pair, "=") == 2) size[pair[1]] = pair[2] * 1e6; \
     printf "--w %g --s %g --dout %g", size["w"], size["s"], size["d"] + 2 * size["w"] }' $(VIEWS)/netlist/gain_cell.spice)
 
-.PHONY: all tables size feed check schematic predict trends netlist layout pex bench test signoff clean help
+.PHONY: all tables size feed bias-records check schematic predict trends netlist layout pex bench test signoff clean help
 
 # Mark the start of the top-level run, for the summary of what it built
 STARTED := $(BUILD)/.started
@@ -52,12 +57,12 @@ endif
 CORNERS := tt slow_hot fast_cold
 BENCHES := sparam power noise linearity
 CELLS := gain_cell bias dist_amp
-OUTPUTS := $(BUILD)/tables/.done $(SIZES) $(BUILD)/feed/results.md \
+OUTPUTS := $(BUILD)/tables/.done $(SIZES) $(BUILD)/feed/results.md $(BUILD)/bias_dc/records.csv \
     $(foreach corner,$(CORNERS),$(BUILD)/predict/$(corner)_s21.csv) $(BUILD)/trends/results.md \
     $(foreach cell,$(CELLS),$(VIEWS)/netlist/$(cell).spice) $(foreach bench,$(BENCHES),$(VIEWS)/benches/$(bench).sp) \
     $(BUILD)/gds/gain_cell.gds $(BUILD)/gds/bias.gds $(BUILD)/pex/gain_cell.spice $(BUILD)/pex/bias.spice
 
-all: tables $(SIZES) feed check predict trends netlist layout pex
+all: tables $(SIZES) feed bias-records check predict trends netlist layout pex
 	@built=""; kept=""; \
 	for output in $(OUTPUTS); do \
 	    if [ $$output -nt $(STARTED) ]; then built="$$built $${output#./}"; else kept="$$kept $$output"; fi; \
@@ -72,6 +77,7 @@ help:
 	@echo "make tables     characterise sg13_lv_nmos at every corner into $(BUILD)/tables (JOBS runs at a time)"
 	@echo "make size       size the amplifier from $(SPEC) and $(TABLES)/, and print the sizing report"
 	@echo "make feed       run the drain-feed bench and hold the sizing's feed to it"
+	@echo "make bias-records  run the bias DC bench at every pairing and crossing and hold it to $(RECORDS)"
 	@echo "make check      hold the sizes and the operating points to the invariants"
 	@echo "make predict    predicted S-parameters and K of each corner, beside the S-parameter bench"
 	@echo "make trends     trend study on the ideal-line netlist"
@@ -99,8 +105,19 @@ $(BUILD)/tables/.done: bin/friar-ladder lib/ladder/characterise.tcl
 size: $(SIZES)
 	@cat $(BUILD)/size/dist_amp.report
 
-$(SIZES): $(SPEC) $(TABLES)/*.csv bin/friar-ladder lib/ladder/*.tcl
-	tclsh bin/friar-ladder size -spec $(SPEC) -tables $(TABLES) -out $@
+$(SIZES): $(SPEC) $(TABLES)/*.csv $(RECORDS) bin/friar-ladder lib/ladder/*.tcl
+	tclsh bin/friar-ladder size -spec $(SPEC) -tables $(TABLES) -records $(RECORDS) -out $@
+
+# Run the bias DC bench at every pairing and crossing, and hold its records
+# to the committed ones that the sizing read
+# A disagreement stops make and leaves the rebuilt records beside, to be
+# copied over the committed ones before sizing again.
+bias-records: $(BUILD)/bias_dc/records.csv
+
+$(BUILD)/bias_dc/records.csv: $(SIZES) $(RECORDS) $(VIEWS)/netlist/bias.spice $(VIEWS)/benches/bias_dc.sp \
+        benches/bias_dc_records.tcl lib/ladder/*.tcl models/inductor2.spice
+	tclsh benches/bias_dc_records.tcl -sizes $(SIZES) -views $(VIEWS) -spec $(SPEC) -work $(BUILD)/bias_dc \
+	    -out $@ $(AGAINST)
 
 # Run the feed bench, which also holds the sizing's feed and loss to its own
 feed: $(BUILD)/feed/results.md
@@ -115,18 +132,18 @@ $(BUILD)/feed/results.md: $(SIZES) benches/feed.tcl lib/ladder/*.tcl models/indu
 # The sizes are judged first, because the feed bench cannot choose a feed
 # on sizes that break the line invariants.
 OP_RECORDS := $(BUILD)/op/gain_cell_tt.txt $(BUILD)/op/bias_release_fast_cold.txt \
-    $(foreach corner,$(CORNERS),$(BUILD)/feed/chosen_$(corner).op)
+    $(foreach corner,$(CORNERS),$(BUILD)/feed/chosen_$(corner).op) $(BUILD)/bias_dc/records.op
 comma := ,
 empty :=
 space := $(empty) $(empty)
-check: $(SIZES) $(BUILD)/op/gain_cell_tt.txt $(BUILD)/op/bias_release_fast_cold.txt
+check: $(SIZES) $(BUILD)/op/gain_cell_tt.txt $(BUILD)/op/bias_release_fast_cold.txt $(BUILD)/bias_dc/records.csv
 	tclsh bin/friar-ladder check -sizes $(SIZES) -invariants z0,phase,fc
 	$(MAKE) --no-print-directory $(BUILD)/feed/results.md
 	tclsh bin/friar-ladder check -sizes $(SIZES) -invariants voltages,currents -op $(subst $(space),$(comma),$(OP_RECORDS))
 
 # Greatest voltages of a cascode through the bias cell's holds and releases
 # at fast_cold, where VDL and VDD are highest
-$(BUILD)/op/bias_release_fast_cold.txt: benches/bias_release.sp benches/bias_release_records.tcl lib/ladder/bench.tcl \
+$(BUILD)/op/bias_release_fast_cold.txt: $(VIEWS)/benches/bias_release.sp benches/bias_release_records.tcl lib/ladder/bench.tcl \
         $(foreach cell,$(CELLS),$(VIEWS)/netlist/$(cell).spice) models/inductor2.spice
 	tclsh benches/bias_release_records.tcl fast_cold $@ -views $(VIEWS) -spec $(SPEC)
 
@@ -159,7 +176,7 @@ netlist: $(foreach cell,$(CELLS),$(VIEWS)/netlist/$(cell).spice) $(foreach bench
 
 # Write each cell's schematic and symbol from the sizes
 SCHEMATIC_TOOL := bin/friar-ladder lib/ladder/schematic.tcl lib/ladder/xschem.tcl lib/ladder/files.tcl
-$(VIEWS)/xschem/bias.sch: $(SIZES) lib/ladder/biascell.tcl $(SCHEMATIC_TOOL)
+$(VIEWS)/xschem/bias.sch: $(SIZES) lib/ladder/biascell.tcl lib/ladder/biasbench.tcl $(SCHEMATIC_TOOL)
 	tclsh bin/friar-ladder schematic -cell bias -sizes $(SIZES) -out $(VIEWS)
 
 # The amplifier's step also writes its testbenches and coupling cards
@@ -172,7 +189,7 @@ $(VIEWS)/xschem/gain_cell.sch: $(SIZES) lib/ladder/gaincell.tcl $(SCHEMATIC_TOOL
 
 $(VIEWS)/xschem/dist_amp.sym $(VIEWS)/models/dist_amp_k.spice $(foreach bench,$(BENCHES),$(VIEWS)/xschem/tb_$(bench).sch): \
     $(VIEWS)/xschem/dist_amp.sch
-$(VIEWS)/xschem/bias.sym: $(VIEWS)/xschem/bias.sch
+$(VIEWS)/xschem/bias.sym $(VIEWS)/benches/bias_dc.sp $(VIEWS)/benches/bias_release.sp: $(VIEWS)/xschem/bias.sch
 $(VIEWS)/xschem/gain_cell.sym: $(VIEWS)/xschem/gain_cell.sch
 
 # The kit's inductor2 symbol is committed, so another folder of views takes a copy

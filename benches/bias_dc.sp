@@ -1,4 +1,4 @@
-Bias cell DC bench: the mirror's cell current against the bias law
+Bias cell DC bench, written by bin/friar-ladder schematic -cell bias from the sizes (make netlist)
 * The bias cell feeds four cascodes of the sizing's 99 um (18 fingers of
 * 5.5 um, Lm shorted) on a drain line fed through RD beside the 16.1 nH choke,
 * as the feed bench chose, from the drain-line supply behind a 2.7 ohm header.
@@ -14,9 +14,11 @@ vbias vdl vdlb dc 0
 vbvdd vdd vddb dc 0
 xdut vddb vdlb hold vgb vcas line 0 bias
 
-* Reverse end of the drain line: RD and the choke
-xrd line vdl 0 rppd w=10u l=1.65u
-xch line vdl 0 inductor2 w=4u s=2.1u d=160u nr_r=7
+* Reverse end of the drain line: RD and the choke, each read by a 0 V source
+vrd vdl rdv dc 0
+xrd line rdv 0 rppd w=10u l=1.65u
+vch vdl chv dc 0
+xch line chv 0 inductor2 w=4u s=2.1u d=160u nr_r=7
 
 * Four cascodes at the drain line, each cascode gate through its rppd
 vcell line d1 dc 0
@@ -42,12 +44,14 @@ xprobe rp 0 0 rppd w=2u l=20u
 set num_threads=1
 op
 let icell = i(vcell) * 1e3
-* Law: 4.354 mA (0.89 T / 300.15 K + 0.11) / (R / R at typical and 27 C)
+* Law: 4.133 mA (1 T / 300.15 K + 0) / (R / R at typical and 27 C)
 let ratio = (1 / (-i(vprobe))) / 2619.5
-let law = 4.34504 * (0.89 * (v(tk) + 273.15) / 300.15 + 0.11) / ratio
+let law = 4.13319 * (1 * (v(tk) + 273.15) / 300.15 + 0) / ratio
 let err = 100 * (icell / law - 1)
 let idl = i(vbias) * 1e3
 let idd = i(vbvdd) * 1e3
+let ird = i(vrd) * 1e3
+let ichoke = i(vch) * 1e3
 let vr1 = v(xdut.e2) * 1e3
 let vgbv = v(vgb)
 let vcasv = v(vcas)
@@ -63,6 +67,8 @@ echo "law_ma = $&law"
 echo "cell_err_pct = $&err"
 echo "idl_ma = $&idl"
 echo "idd_ma = $&idd"
+echo "ird_ma = $&ird"
+echo "ichoke_ma = $&ichoke"
 echo "dvbe_mv = $&vr1"
 echo "vgb_v = $&vgbv"
 echo "vcas_v = $&vcasv"

@@ -1,4 +1,4 @@
-Bias cell release bench: VGB and VCAS after holds of 1 us, 50 ns and 5 ns
+Bias cell release bench, written by bin/friar-ladder schematic -cell bias from the sizes (make netlist)
 * VDL is up from the start and stays up, so only the start-up can restart
 * the reference. HOLD is high for 1 us and falls at 1000 ns, rises at
 * 1100 ns and falls at 1150 ns, rises at 1250 ns and falls at 1255 ns. VGB

@@ -29,7 +29,7 @@ XRH2 h VSS VSS rppd w=1e-6 l=125.6e-6 m=1 b=0
 XP4 ns c1 VDL VDL sg13_hv_pmos w=50u l=0.5u ng=10 m=1
 XN1 ns ns VSS VSS sg13_hv_nmos w=4u l=1u ng=1 m=1
 XN2 VGB ns VSS VSS sg13_hv_nmos w=20u l=1u ng=5 m=1
-XP3 dr c1 VDL VDL sg13_hv_pmos w=225u l=0.5u ng=45 m=1
+XP3 dr c1 VDL VDL sg13_hv_pmos w=215u l=0.5u ng=43 m=1
 XMR1 xr VGB VSS VSS sg13_lv_nmos w=11u l=0.13u ng=2 m=1
 XMR2 dr VCAS xr VSS sg13_lv_nmos w=11u l=0.13u ng=2 m=1
 XN11 VDD dr VGB VSS sg13_lv_nmos w=40u l=0.13u ng=8 m=1

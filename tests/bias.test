@@ -135,24 +135,33 @@ test worst-order {the least gain and the greatest power are found in either orde
 
 # Fit
 
-test fit-corners {the fitted law holds tt, slow_hot and fast_cold in their windows} -body {
-    set law [dict get $sizes bias]
-    set found {}
-    dict for {name pairing} [::ladder::bias::named $sizes] {
-        lappend found $name [dict get [lindex [::ladder::bias::rows $sizes $tables [dict get $law ptat] [dict get $law scale] \
-            [list $pairing]] 0] marks]
+test fit-held {every required case of the wanted law is unmarked, and so is every corner as built} -body {
+    set marked {}
+    foreach row [dict get $sizes bias rows] {
+        set name [dict get $row name]
+        if {$name in [::ladder::bias::required] && [llength [dict get $row marks]] > 0} {
+            lappend marked $name
+        }
+        if {$name in [dict keys $::ladder::size::corners] && [llength [dict get $row built_marks]] > 0} {
+            lappend marked "$name as built"
+        }
     }
-    set found
-} -result {tt {} slow_hot {} fast_cold {}}
+    set marked
+} -result {}
 
-test fit-count {the sizes report how many of the 81 pairings the law fits} -body {
-    set law [dict get $sizes bias]
+test fit-count {the sizes report how many of the 81 pairings the wanted law fits} -body {
+    set wanted [dict get $sizes bias wanted]
     set unmarked 0
-    foreach row [dict get $law rows] {
+    set pairings 0
+    foreach row [dict get $sizes bias rows] {
+        if {[dict get $row name] in [dict keys $::ladder::size::crossings] && [dict get $row name] ni $::ladder::size::required_crossings} {
+            continue
+        }
+        incr pairings
         incr unmarked [expr {[dict get $row marks] eq ""}]
     }
-    list [dict get $law pairings] [expr {$unmarked == [dict get $law count]}]
-} -result {81 1}
+    list [dict get $wanted pairings] $pairings [expr {$unmarked == [dict get $wanted count]}]
+} -result {81 81 1}
 
 test fit-missing-table {a missing table stops the fit} -body {
     ::ladder::bias::fit $sizes [file join $root tests cases]

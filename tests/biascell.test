@@ -1,7 +1,8 @@
-# Tests of the bias cell's sizes, netlist, schematic and DC bench
+# Tests of the bias cell's sizes, netlist, schematic, benches and DC bench
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require ladder::biascell
+package require ladder::biasbench
 package require ladder::bench
 package require ladder::check
 
@@ -20,12 +21,14 @@ test design-r1-hand {R1 is VT ln 8 over 100 uA at 300.15 K: 25.865 mV x 2.0794 /
 } -result {537.8 3.87}
 
 test design-mirror {P3 takes the trimmed ratio of the reference to the core current in fingers of P1's} -body {
-    # 0.93 x 0.48375 mA / 100 uA x 10 fingers = 44.99, so 45
-    dict get $design mirror_fingers
-} -result 45
+    # 0.93 x (scale / 9) / 100 uA x 10 fingers, rounded to a whole finger
+    set hand [expr {round(0.93 * [dict get $sizes bias scale] / 9 / 100e-6 * 10)}]
+    list [expr {[dict get $design mirror_fingers] == $hand}] [expr {$hand > 30 && $hand < 60}]
+} -result {1 1}
 
 test design-odd-fingers {M1 fingers that are no multiple of the replica's fail} -body {
-    ::ladder::biascell::design [dict set sizes m1 ng 17]
+    set copy $sizes
+    ::ladder::biascell::design [dict set copy m1 ng 17]
 } -returnCodes error -result {biascell: 17 fingers of M1 are no whole multiple of the replica's 2}
 
 test design-missing {sizes without a bias law fail} -body {
@@ -48,7 +51,7 @@ test records-usage {the release records refuse a corner that the benches do not 
 
 test bench-unknown-corner {a bench run at a corner the limits do not name fails} -body {
     ::ladder::bench::run $root bias_dc.sp nokit [file join [temporaryDirectory] nokit]
-} -returnCodes error -result {bench: no corner nokit, only tt, slow_hot, fast_cold}
+} -returnCodes error -result {bench: no corner or crossing nokit, only tt, slow_hot, fast_cold, slow_cold, fast_hot_low, ss_bcs, ff_wcs, slow_cold_high, slow_hot_high}
 
 # Corners of the locked limits, each {process res cap hbt} by name
 proc locked_corners {path} {
@@ -142,6 +145,106 @@ test schematic-ports {the schematic has the seven ports and a label on every pin
     list [regexp -all {iopin.sym} $text] [expr {[regexp -all {lab_pin.sym} $text] == $pins}]
 } -result {7 1}
 
+# Benches written from the sizes
+
+# Read a file whole
+proc slurp {path} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    return $text
+}
+
+# Decks written from a copy of the sizes file with one change
+proc changed_decks {change} {
+    global sizes
+    set copy $sizes
+    foreach {key part value} $change {
+        dict set copy $key $part $value
+    }
+    set path [makeFile "# Sizes with [join $change { }]\n$copy" changed_sizes.tcl]
+    return [::ladder::biasbench::decks [::ladder::check::read_sizes $path]]
+}
+
+test decks-committed {the schematic step writes both decks as they are committed} -body {
+    set folder [file join [temporaryDirectory] views]
+    exec tclsh [file join $root bin friar-ladder] schematic -cell bias \
+        -sizes [file join $root build size dist_amp.tcl] -out $folder
+    lmap bench {bias_dc bias_release} {
+        string equal [slurp [file join $folder benches $bench.sp]] [slurp [file join $root benches $bench.sp]]
+    }
+} -cleanup {
+    file delete -force $folder
+} -result {1 1}
+
+test decks-title {each deck's first line says that the tool wrote it} -body {
+    lmap text [dict values [::ladder::biasbench::decks $sizes]] {
+        string match "Bias cell * bench, written by bin/friar-ladder schematic -cell bias from the sizes (make netlist)" \
+            [lindex [split $text "\n"] 0]
+    }
+} -result {1 1}
+
+test decks-fingers {22 fingers of M1 show in both decks' M1 lines and in the DC bench's comment} -body {
+    set decks [changed_decks {m1 ng 22}]
+    set dc [dict get $decks benches/bias_dc.sp]
+    list [regexp -all -line {^xm1_\d x\d vgb 0 0 sg13_lv_nmos w=99u l=0.13u ng=22$} $dc] \
+        [regexp -all -line {^xm1_\d x\d vgb 0 0 sg13_lv_nmos w=99u l=0.13u ng=22$} [dict get $decks benches/bias_release.sp]] \
+        [regexp -line {^\* The .* 99 um \(22 fingers of$} $dc] [regexp -line {^\* 4.5 um, Lm shorted} $dc]
+} -cleanup {
+    removeFile changed_sizes.tcl
+} -result {4 4 1 1}
+
+test decks-scale {a law of 5 mA shows in the law line and its comment} -body {
+    set dc [dict get [changed_decks {bias scale 0.005 bias ptat 0.89}] benches/bias_dc.sp]
+    list [regexp -line -inline {^let law = .*$} $dc] [regexp -line -inline {^\* Law: .*$} $dc]
+} -cleanup {
+    removeFile changed_sizes.tcl
+} -result {{{let law = 5 * (0.89 * (v(tk) + 273.15) / 300.15 + 0.11) / ratio}} {{* Law: 5.000 mA (0.89 T / 300.15 K + 0.11) / (R / R at typical and 27 C)}}}
+
+test decks-ptat {a ptat share of 0.75 leaves 0.25 to the constant part of the law} -body {
+    set dc [dict get [changed_decks {bias ptat 0.75 bias scale 0.00434504}] benches/bias_dc.sp]
+    regexp -line -inline {^let law = .*$} $dc
+} -cleanup {
+    removeFile changed_sizes.tcl
+} -result {{let law = 4.34504 * (0.75 * (v(tk) + 273.15) / 300.15 + 0.25) / ratio}}
+
+test decks-stages {five stages give five cascodes in each deck, one stage gives one} -body {
+    set found {}
+    foreach stages {5 1} {
+        dict for {path text} [changed_decks [list spec stages $stages]] {
+            lappend found [regexp -all -line {^xm2_\d} $text] [regexp -all -line {^xm1_\d} $text]
+        }
+        removeFile changed_sizes.tcl
+    }
+    lappend found [regexp -line {^\* Five cascodes at the drain line} [dict get [changed_decks {spec stages 5}] benches/bias_dc.sp]]
+} -cleanup {
+    removeFile changed_sizes.tcl
+} -result {5 5 5 5 1 1 1 1 1}
+
+test decks-no-choke {a feed of RD alone has no choke, and its choke current is printed as 0} -body {
+    set copy $sizes
+    dict set copy feed [dict remove [dict get $sizes feed] choke]
+    set dc [dict get [::ladder::biasbench::decks $copy] benches/bias_dc.sp]
+    list [regexp -all -line {^vch|^xch|i\(vch\)} $dc] [regexp -all -line {^let ichoke = 0$} $dc] \
+        [regexp -line {^echo "ichoke_ma = \$&ichoke"$} $dc] [regexp -line {^xrd line rdv 0 rppd w=10u l=1.65u$} $dc] \
+        [regexp {fed through RD alone,} $dc]
+} -result {0 1 1 1 1}
+
+test decks-no-bias {sizes without the bias law fail} -body {
+    ::ladder::biasbench::decks [dict remove $sizes bias]
+} -returnCodes error -result {biasbench: the sizes hold no bias}
+
+test decks-no-scale {a bias law without its scale fails} -body {
+    set copy $sizes
+    ::ladder::biasbench::decks [dict set copy bias [dict remove [dict get $sizes bias] scale]]
+} -returnCodes error -result {biasbench: the sizes hold no bias scale}
+
+test decks-no-stages {no stage, or a count that is no number, fails} -body {
+    set copy $sizes
+    list [catch {::ladder::biasbench::decks [dict set copy spec stages 0]} message] $message \
+        [catch {::ladder::biasbench::decks [dict set copy spec stages four]} message] $message
+} -result {1 {biasbench: 0 stages is no count of cells} 1 {biasbench: four stages is no count of cells}}
+
 # DC bench at tt, run by ngspice outside signoff
 
 proc bias_dc {} {
@@ -179,5 +282,12 @@ test dc-budget-draws {the power budget's 27 C draws from VDL and VDD lie within 
     list [near [expr {$::ladder::size::bias_vdl_current * 1e3}] [dict get $dc idl_ma] 0.02] \
         [near [expr {$::ladder::size::bias_vdd_current * 1e3}] [dict get $dc idd_ma] 0.02]
 } -result {ok ok}
+
+test dc-feed-currents {RD and the choke carry the cells' current from VDL into the line, the choke the most} -body {
+    set stages [dict get $sizes spec stages]
+    set line [expr {[dict get $dc ird_ma] + [dict get $dc ichoke_ma]}]
+    list [expr {[dict get $dc ird_ma] > 0}] [expr {[dict get $dc ichoke_ma] > [dict get $dc ird_ma]}] \
+        [near $line [expr {$stages * [dict get $dc icell_ma]}] 0.01]
+} -result {1 1 ok}
 
 finish

@@ -233,7 +233,7 @@ test out-reported {the step names every file it wrote} -body {
             lappend named $path
         }
     }
-    list $code [string equal $named [list [file join $views xschem bias.sch] [file join $views xschem bias.sym]]] [files_under $caller]
+    list $code [string equal $named [lmap path [::ladder::schematic::paths bias] {file join $views $path}]] [files_under $caller]
 } -result {0 1 {}}
 
 finish

@@ -66,9 +66,12 @@ test rd-current-hand {RD's greatest current is at 85 C with bcs rppd, where the 
     near [::ladder::feed::rd_current $sizes choke16] $hand 1e-9
 } -result ok
 
-test rd-sized-for-greatest {the sizes' RD carries the greatest current of any pairing} -body {
+test rd-sized-for-greatest {the sizes' RD carries the greatest current that the bias DC records give at any case} -body {
     set feed [dict get $sizes feed]
-    set greatest [::ladder::feed::rd_current $sizes [dict get $feed name]]
+    set greatest 0.0
+    foreach row [dict get $sizes bias rows] {
+        set greatest [expr {max($greatest, [dict get $row rd_ma] * 1e-3)}]
+    }
     list [near [dict get $feed rd_current_ma] [expr {$greatest * 1e3}] 1e-9] \
         [expr {[dict get $feed rd_contacts] * 0.3e-3 >= $greatest && [dict get $feed rd_w_um] * 1.2e-3 >= $greatest}]
 } -result {ok 1}

@@ -36,7 +36,7 @@ set before [committed_views]
 test size-case {make sizes a case of its own into BUILD and prints the report once} -body {
     lassign [run_make size] code output
     set sizes [::ladder::check::read_sizes [file join $build size dist_amp.tcl]]
-    list $code [dict get $sizes spec s21_mid_db] [regexp -all -line {^size: ss bcs -40 C 1.8 V } $output] \
+    list $code [dict get $sizes spec s21_mid_db] [regexp -all -line {^size: \S+ +ss bcs -40 C 1\.8 V } $output] \
         [file exists [file join $build size dist_amp.report]]
 } -setup {
     package require ladder::check

@@ -308,8 +308,8 @@ C {lab_pin.sym} 500 630 0 1 {name=l101 lab=VSS}
 C {lab_pin.sym} 500 600 0 1 {name=l102 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 600 0 0 {name=P3
 l=0.5u
-w=225u
-ng=45
+w=215u
+ng=43
 m=1
 model=sg13_hv_pmos
 spiceprefix=X

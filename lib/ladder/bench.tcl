@@ -9,7 +9,8 @@ namespace eval ::ladder::bench {
     variable cells {gain_cell bias dist_amp}
 }
 
-# Run one of the signoff decks in ngspice at one of the sizing's corners,
+# Run one of the signoff decks in ngspice at one of the sizing's corners or
+# crossings, or at the setting that -setting gives under the name corner,
 # with its sections, temperature and supplies, in a folder of its own beside
 # the kit's .spiceinit, the inductor model and the cells' netlists, and
 # return ngspice's log
@@ -21,29 +22,37 @@ namespace eval ::ladder::bench {
 # A deck that the tool does not write is taken from the project's benches/.
 proc ::ladder::bench::run {root bench corner folder args} {
     variable cells
-    array set given [list -views $root -spec [file join $root spec dist_amp.spec]]
+    array set given [list -views $root -spec [file join $root spec dist_amp.spec] -setting {}]
     foreach {option value} $args {
         if {![info exists given($option)]} {
-            error "bench: unknown option $option, expected -views or -spec"
+            error "bench: unknown option $option, expected -views, -spec or -setting"
         }
         set given($option) $value
     }
-    if {![dict exists $::ladder::size::corners $corner]} {
-        error "bench: no corner $corner, only [join [dict keys $::ladder::size::corners] {, }]"
+    if {$given(-setting) ne ""} {
+        set setting $given(-setting)
+        foreach key {section temperature rppd hbt supply} {
+            if {![dict exists $setting $key]} {
+                error "bench: the setting of $corner gives no $key"
+            }
+        }
+    } elseif {[catch {::ladder::size::case $corner} setting]} {
+        error "bench: no corner or crossing $corner, only [join [concat [dict keys $::ladder::size::corners] \
+            [dict keys $::ladder::size::crossings]] {, }]"
     }
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         error "bench: PDK_ROOT is not set"
     }
     package require ladder::spec
     set spec [::ladder::spec::read_spec $given(-spec)]
-    set setting [dict get $::ladder::size::corners $corner]
     set mos [dict get $setting section]
     set res res_[dict get $setting rppd]
     set cap cap_[dict get $setting rppd]
     set hbt hbt_[dict get $setting hbt]
     set temp [dict get $setting temperature]
-    set vdrain [format %.4g [expr {[dict get $spec vdrain_v] * [dict get $setting supply]}]]
-    set vdd [format %.4g [expr {[dict get $spec vdd_v] * [dict get $setting supply]}]]
+    lassign [::ladder::size::supplies $spec $setting] vdrain vdd
+    set vdrain [format %.4g $vdrain]
+    set vdd [format %.4g $vdd]
     set deck [file join $given(-views) benches $bench]
     if {![file exists $deck]} {
         set deck [file join $root benches $bench]

@@ -14,6 +14,9 @@ namespace eval ::ladder::biascell {
     variable core_current 100e-6
     variable emitters 8
 
+    # PTAT share of the reference that the cell builds
+    variable ptat 1.0
+
     # PMOS fingers of the VDL domain: width and length in um
     variable p_finger 5.0
     variable p_length 0.5
@@ -93,7 +96,7 @@ proc ::ladder::biascell::design {sizes} {
         ra_ohm $ra ra_l_um [::ladder::size::rppd_length $ra 1.0] rb_ohm $rb rb_l_um [::ladder::size::rppd_length $rb 1.0] \
         rh1_l_um [::ladder::size::rppd_length [expr {$hold_total * (1 - $hold_share)}] 1.0] \
         rh2_l_um [::ladder::size::rppd_length [expr {$hold_total * $hold_share}] 1.0] \
-        ptat 1.0 law_ptat [dict get $sizes bias ptat]]
+        ptat $::ladder::biascell::ptat law_ptat [dict get $sizes bias ptat]]
 }
 
 # Devices of the cell, each {name symbol pins parameters}, pins as {pin net}

@@ -8,6 +8,7 @@ package require ladder::sparam
 package require ladder::wrdata
 package require ladder::inductor
 package require ladder::characterise
+package require ladder::size
 
 namespace eval ::ladder::predict {
     namespace export cell_y chain network sweep grid bound main amplifier_values amplifier_sweep compare
@@ -113,10 +114,15 @@ proc ::ladder::predict::cell_values {sizes folder corner} {
     set budget [dict get $sizes budgets $corner]
     set name [::ladder::characterise::table_name [dict get $budget section] [dict get $budget temperature]]
     set table [::ladder::tables::read_table [file join $folder $name]]
+    return [cell_values_at $sizes $table [expr {[dict get $budget current_ma] * 1e-3}]]
+}
+
+# Cell values from the sizes and one table at a cell current in A
+proc ::ladder::predict::cell_values_at {sizes table current} {
     set m1 [dict get $sizes m1]
     set width [dict get $m1 w_um]
     set length [dict get $m1 l_um]
-    set density [expr {[dict get $budget current_ma] * 1e3 / $width}]
+    set density [expr {$current * 1e6 / $width}]
     set one [::ladder::tables::lookup $table $length [dict get $m1 vds_v] $density]
     set two [::ladder::tables::lookup $table $length [dict get $sizes m2 vds_v] $density]
     set lm [dict get $sizes lm spiral]
@@ -489,13 +495,17 @@ proc ::ladder::predict::mutuals {sizes spirals {k ""}} {
 # carry only what the gain cell's netlist holds: Lm's own capacitance at its
 # ends and the cascode gate's R1 and C1. k, where given, replaces the pairs'.
 proc ::ladder::predict::amplifier_values {sizes folder corner {k ""}} {
-    package require ladder::amp
-    package require ladder::gaincell
     set cell [cell_values $sizes $folder $corner]
     if {![dict exists $::ladder::size::corners $corner]} {
         error "predict: no corner $corner in the sizing's corners"
     }
-    set setting [dict get $::ladder::size::corners $corner]
+    return [amplifier_values_at $sizes [dict get $::ladder::size::corners $corner] $cell $corner $k]
+}
+
+# Values of the amplifier at a setting of passives and temperature with given cell values
+proc ::ladder::predict::amplifier_values_at {sizes setting cell corner {k ""}} {
+    package require ladder::amp
+    package require ladder::gaincell
     set stages [dict get $sizes spec stages]
 
     # Index the devices of the amplifier and of its gain cell
@@ -552,6 +562,96 @@ proc ::ladder::predict::amplifier_values {sizes folder corner {k ""}} {
         cgb [mim [apply $parameters CGB cap_cmim] $setting] \
         rg [rppd [apply $parameters RG rppd] $setting] rd [rppd [apply $parameters RD rppd] $setting] \
         mutuals [mutuals $sizes $spirals $k]]
+}
+
+# Model of the mid-band S21 at a case, whose cell current can be changed
+# The passives and the lines are worked out once at a reference current,
+# and each current then takes new cell values and their H matrices.
+proc ::ladder::predict::gain_model {sizes folder setting} {
+    variable gain_cache
+    set name [::ladder::characterise::table_name [dict get $setting section] [dict get $setting temperature]]
+    set table [::ladder::tables::read_table [file join $folder $name]]
+    set reference [expr {[dict get $sizes m1 current_ma] * 1e-3}]
+    set values [amplifier_values_at $sizes $setting [cell_values_at $sizes $table $reference] [dict get $setting section]]
+    set frequencies {}
+    lassign $::ladder::sparam::mid_band low high
+    for {set frequency $low} {$frequency <= $high * (1 + 1e-9)} {set frequency [expr {$frequency + 250e6}]} {
+        lappend frequencies $frequency
+    }
+    return [dict create sizes $sizes table $table values $values stations [stations $values $frequencies] \
+        layout [layout $values]]
+}
+
+# Least S21 in dB from 1 GHz to 10 GHz of a gain model at a cell current in A
+proc ::ladder::predict::mid_band_db {model current} {
+    set cell [cell_values_at [dict get $model sizes] [dict get $model table] $current]
+    set values [dict get $model values]
+    foreach key {c_x c_y r_gate c_gate} {
+        dict set cell $key [dict get $values cell $key]
+    }
+    dict set values cell $cell
+    set least Inf
+    foreach station [dict get $model stations] {
+        dict set station h [cell_h [dict get $station omega] $cell]
+        lassign [amplifier_point $values [dict get $model layout] $station] s11 s12 s21 s22
+        set least [expr {min($least, 20 * log10(hypot(double([lindex $s21 0]), [lindex $s21 1])))}]
+    }
+    return $least
+}
+
+# Least cell current in A whose predicted mid-band S21 holds a level in dB
+# S21 in dB is close to straight in the logarithm of the current, so a
+# secant search from the guess converges in a few steps; it is bracketed,
+# and it stops after a fixed count of steps without an answer.
+proc ::ladder::predict::least_current {model level guess {steps 30}} {
+    set low [expr {$guess * 0.7}]
+    set high [expr {$guess * 1.3}]
+    set below [expr {[mid_band_db $model $low] - $level}]
+    set above [expr {[mid_band_db $model $high] - $level}]
+    for {set widen 0} {$below > 0 && $widen < 8} {incr widen} {
+        set high $low
+        set above $below
+        set low [expr {$low * 0.7}]
+        set below [expr {[mid_band_db $model $low] - $level}]
+    }
+    for {set widen 0} {$above < 0 && $widen < 8} {incr widen} {
+        set low $high
+        set below $above
+        set high [expr {$high * 1.3}]
+        set above [expr {[mid_band_db $model $high] - $level}]
+    }
+    if {$below > 0 || $above < 0} {
+        error [format "predict: no cell current from %.2f mA to %.2f mA gives a mid-band S21 of %.2f dB" \
+            [expr {$low * 1e3}] [expr {$high * 1e3}] $level]
+    }
+
+    # Take the secant in log current, keeping the bracket (Illinois rule)
+    set side 0
+    for {set step 0} {$step < $steps} {incr step} {
+        set a [expr {log($low)}]
+        set b [expr {log($high)}]
+        set middle [expr {exp($b - $above * ($b - $a) / ($above - $below))}]
+        set value [expr {[mid_band_db $model $middle] - $level}]
+        if {abs($value) < 1e-4 || ($high - $low) < 1e-6 * $high} {
+            return $middle
+        }
+        if {$value < 0} {
+            set low $middle
+            set below $value
+            if {$side < 0} {
+                set above [expr {$above / 2}]
+            }
+            set side -1
+        } else {
+            set high $middle
+            set above $value
+            if {$side > 0} {
+                set below [expr {$below / 2}]
+            }
+            set side 1
+        }
+    }
+    error [format "predict: the least current for a mid-band S21 of %.2f dB did not settle in %d steps" $level $steps]
 }
 
 # Impedance {re im} of a cap_cmim, with the kit's series resistance

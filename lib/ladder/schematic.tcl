@@ -26,12 +26,25 @@ proc ::ladder::schematic::views {cell sizes} {
     }
     set package [dict get $cells $cell]
     package require $package
-    return [::${package}::views $sizes]
+    set views [::${package}::views $sizes]
+
+    # Add the bias cell's benches, which stand beside the amplifier's testbenches
+    if {$cell eq "bias"} {
+        package require ladder::biasbench
+        dict set views files [::ladder::biasbench::decks $sizes]
+    }
+    return $views
 }
 
 # Paths that one cell writes, relative to the folder of views
 proc ::ladder::schematic::paths {cell} {
     set paths [list xschem/$cell.sch xschem/$cell.sym]
+    if {$cell eq "bias"} {
+        package require ladder::biasbench
+        foreach bench $::ladder::biasbench::benches {
+            lappend paths benches/$bench.sp
+        }
+    }
     if {$cell eq "dist_amp"} {
         package require ladder::amp
         package require ladder::testbench

@@ -29,6 +29,21 @@ namespace eval ::ladder::size {
         fast_cold {section mos_ff temperature -40 rppd bcs hbt bcs supply 1.1}
     }
 
+    # Crossings of the plan's Corners table, the HBT corner taken with the
+    # passives; supply is the share of both supplies' nominal values, or of
+    # VDDL's alone where vdd_supply gives VDD's. The windows of the bias law
+    # must hold the corners and the crossings that are required; the two
+    # high ones are run for the bias cell and reported.
+    variable crossings {
+        slow_cold      {section mos_ss temperature -40 rppd wcs hbt wcs supply 0.9}
+        fast_hot_low   {section mos_ff temperature 85  rppd bcs hbt bcs supply 0.9}
+        ss_bcs         {section mos_ss temperature 85  rppd bcs hbt bcs supply 0.9}
+        ff_wcs         {section mos_ff temperature -40 rppd wcs hbt wcs supply 1.1}
+        slow_cold_high {section mos_ss temperature -40 rppd wcs hbt wcs supply 1.1 vdd_supply 0.9}
+        slow_hot_high  {section mos_ss temperature 85  rppd wcs hbt wcs supply 1.1 vdd_supply 0.9}
+    }
+    variable required_crossings {slow_cold fast_hot_low ss_bcs ff_wcs}
+
     # Bias of the cascode in the tables
     variable m1_vds 0.6
     variable m2_vds 1.2
@@ -87,6 +102,26 @@ namespace eval ::ladder::size {
     variable rppd_sheet 260.0
     variable rppd_ends 70.0
     variable rppd_least 0.5
+}
+
+# Setting of a corner or a crossing by its name
+proc ::ladder::size::case {name} {
+    variable corners
+    variable crossings
+    if {[dict exists $corners $name]} {
+        return [dict get $corners $name]
+    }
+    if {[dict exists $crossings $name]} {
+        return [dict get $crossings $name]
+    }
+    error "size: no corner or crossing $name, only [join [concat [dict keys $corners] [dict keys $crossings]] {, }]"
+}
+
+# Supplies in V of a setting: VDDL and VDD
+proc ::ladder::size::supplies {spec setting} {
+    set vdrain [expr {[dict get $spec vdrain_v] * [dict get $setting supply]}]
+    set share [expr {[dict exists $setting vdd_supply] ? [dict get $setting vdd_supply] : [dict get $setting supply]}]
+    return [list $vdrain [expr {[dict get $spec vdd_v] * $share}]]
 }
 
 # Capacitance in F of a w by l um cap_cmim, typical at 27 C unless a corner is given
@@ -503,6 +538,54 @@ proc ::ladder::size::law_budgets {sizes folder} {
     return $budgets
 }
 
+# Sizes with RD drawn for a greatest current in A
+proc ::ladder::size::with_rd {sizes current} {
+    package require ladder::feed
+    set rd [::ladder::feed::rd_size $current [dict get $sizes feed rd_ohm] $::ladder::size::rd_min_width]
+    dict set sizes feed [dict merge [dict get $sizes feed] [dict create rd_w_um [dict get $rd w_um] \
+        rd_l_um [dict get $rd l_um] rd_contacts [dict get $rd contacts] rd_current_ma [expr {$current * 1e3}]]]
+    return $sizes
+}
+
+# Sizes with the coupled pairs chosen at the budgets' currents
+proc ::ladder::size::with_coupling {sizes folder} {
+    package require ladder::couple
+    set coupling [::ladder::couple::choose $sizes $folder]
+    dict set sizes coupling [dict create k [dict get $coupling wanted] k_model [dict get $coupling k_model] \
+        k_half [dict get $coupling k_half] sense [dict get $coupling sense] bound [dict get $coupling bound] \
+        gap_um [dict get $coupling gap_um] mirror [dict get $coupling mirror] corners [dict get $coupling corners] \
+        strays [dict get $coupling strays] strays_left_out [dict get $coupling strays_left_out]]
+    return $sizes
+}
+
+# Budgets of the sizing's corners at the cells' currents of the bias cell as built
+# The power is the one counted over every supply from the bias DC records,
+# and the prediction's S21 stands beside the formula's.
+proc ::ladder::size::case_budgets {sizes folder rows} {
+    variable corners
+    package require ladder::bias
+    set budgets [dict create]
+    dict for {corner setting} $corners {
+        set found ""
+        foreach row $rows {
+            if {[dict get $row name] eq $corner} {
+                set found $row
+            }
+        }
+        if {$found eq ""} {
+            error "size: the law's rows hold no corner $corner"
+        }
+        set pairing [dict get $found pairing]
+        set budget [corner_budget [dict get $sizes spec] [::ladder::bias::table $folder $pairing] $setting \
+            [dict get $sizes m1 l_um] [dict get $sizes m1 w_um] [dict get $found built] \
+            [dict get $sizes targets line_loss_db] [dict get $sizes feed]]
+        dict set budget power_mw [dict get $found built_mw]
+        dict set budget predicted_db [dict get $found built_db]
+        dict set budgets $corner $budget
+    }
+    return $budgets
+}
+
 # Spiral in the units of the sizes file
 proc ::ladder::size::spiral_record {spiral} {
     return [dict create w_um [dict get $spiral w] s_um [dict get $spiral s] d_um [dict get $spiral d] \
@@ -568,24 +651,29 @@ proc ::ladder::size::report {sizes} {
             [dict get $feed name] [dict get $feed rd_ohm] $::ladder::size::feed_loss_db]
     }
     if {[dict exists $feed rd_w_um]} {
-        lappend out [format "size: RD as rppd %g um by %g um with %d contacts at each end, for at most %.2f mA at any pairing" \
+        lappend out [format "size: RD as rppd %g um by %g um with %d contacts at each end, for at most %.2f mA at any case" \
             [dict get $feed rd_w_um] [dict get $feed rd_l_um] [dict get $feed rd_contacts] [dict get $feed rd_current_ma]]
     }
     lappend out [format "size: cascode gate %.0f ohm and %.2f pF, %.2f ns" \
         [dict get $cascode r_ohm] [dict get $cascode bypass_pf] [dict get $cascode tau_ns]]
-    lappend out [format "size: %-10s %8s %8s %8s %8s %9s %9s  (%s, power of the cells and the bias cell from VDL and VDD)" \
-        corner "gm mS" "I mA" "Cin fF" "S21 dB" "power mW" "headroom" \
-        [expr {[dict exists $sizes bias] ? "at the bias law's currents" : "at constant gm"}]]
+    lappend out [format "size: %-10s %8s %8s %8s %8s %8s %9s %9s  (%s)" \
+        corner "gm mS" "I mA" "Cin fF" "S21 frm" "S21 pre" "power mW" "headroom" \
+        [expr {[dict exists $sizes bias] ? "at the cells' currents of the bias cell as built" : "at constant gm"}]]
     dict for {corner budget} [dict get $sizes budgets] {
-        lappend out [format "size: %-10s %8.2f %8.2f %8.1f %8.2f %9.1f %8.2f V" $corner [dict get $budget gm_ms] \
+        lappend out [format "size: %-10s %8.2f %8.2f %8.1f %8.2f %8s %9.2f %8.2f V" $corner [dict get $budget gm_ms] \
             [dict get $budget current_ma] [dict get $budget cin_ff] [dict get $budget gain_db] \
+            [expr {[dict exists $budget predicted_db] ? [format %.2f [dict get $budget predicted_db]] : "-"}] \
             [dict get $budget power_mw] [dict get $budget headroom_v]]
     }
 
     # Give the bias law and every pairing
     if {[dict exists $sizes bias]} {
         package require ladder::bias
-        lappend out {*}[::ladder::bias::report_lines [dict get $sizes bias] [dict get $sizes bias rows]]
+        if {[dict exists [lindex [dict get $sizes bias rows] 0] formula_db]} {
+            lappend out {*}[::ladder::bias::case_lines [dict get $sizes bias] [dict get $sizes bias rows]]
+        } else {
+            lappend out {*}[::ladder::bias::report_lines [dict get $sizes bias] [dict get $sizes bias rows]]
+        }
     }
 
     # Give the coupled pairs and the strays
@@ -613,14 +701,32 @@ proc ::ladder::size::report {sizes} {
 proc ::ladder::size::marked_lines {sizes} {
     set out {}
     set spec [dict get $sizes spec]
+
+    # Name the required crossings out of their windows
+    if {[dict exists $sizes bias rows] && [dict exists [lindex [dict get $sizes bias rows] 0] formula_db]} {
+        variable required_crossings
+        foreach row [dict get $sizes bias rows] {
+            if {[dict get $row name] ni $required_crossings} {
+                continue
+            }
+            foreach {key gain power how} {marks gain_db power_mw "at the law's current" \
+                    built_marks built_db built_mw "as the bias cell is built"} {
+                if {[llength [dict get $row $key]] > 0} {
+                    lappend out [format "size: %s at the crossing %s %s, predicted S21 %.2f dB and %.2f mW counted" \
+                        [join [dict get $row $key] " and "] [dict get $row name] $how [dict get $row $gain] [dict get $row $power]]
+                }
+            }
+        }
+    }
     dict for {corner budget} [dict get $sizes budgets] {
         if {[dict get $budget power_mw] > [dict get $spec power_mw]} {
             lappend out [format "size: OVER power at %s is %.1f mW, above the %g mW row" $corner \
                 [dict get $budget power_mw] [dict get $spec power_mw]]
         }
-        if {[dict get $budget gain_db] < [dict get $spec s21_mid_db]} {
+        set gain [dict get $budget [expr {[dict exists $budget predicted_db] ? "predicted_db" : "gain_db"}]]
+        if {$gain < [dict get $spec s21_mid_db]} {
             lappend out [format "size: UNDER S21 at %s is %.2f dB, below the %g dB row" $corner \
-                [dict get $budget gain_db] [dict get $spec s21_mid_db]]
+                $gain [dict get $spec s21_mid_db]]
         }
     }
     return $out
@@ -631,7 +737,11 @@ proc ::ladder::size::summary {sizes} {
     set out {}
     if {[dict exists $sizes bias]} {
         package require ladder::bias
-        lappend out [::ladder::bias::law_line [dict get $sizes bias]]
+        if {[dict exists $sizes bias wanted]} {
+            lappend out [::ladder::bias::law_line [dict get $sizes bias wanted]] [::ladder::bias::built_line [dict get $sizes bias]]
+        } else {
+            lappend out [::ladder::bias::law_line [dict get $sizes bias]]
+        }
     }
     dict for {corner budget} [dict get $sizes budgets] {
         lappend out [format "size: %-10s %.3f mA, %.2f mW over every supply" $corner \
@@ -651,6 +761,7 @@ proc ::ladder::size::main {arguments} {
     set options {
         {spec.arg "spec/dist_amp.spec" "specification file"}
         {tables.arg "tables" "folder of the characterisation tables"}
+        {records.arg "tables/bias/bias_dc.csv" "records of the bias DC bench at every case"}
         {out.arg "build/size/dist_amp.tcl" "sizes file"}
     }
     array set given [::cmdline::getoptions arguments $options "size ?options?"]
@@ -658,25 +769,38 @@ proc ::ladder::size::main {arguments} {
         error "size: unknown argument $arguments"
     }
     set spec [::ladder::spec::read_spec $given(spec)]
-    set sizes [size $spec $given(tables)]
     package require ladder::bias
+    set records [::ladder::bias::read_records $given(records)]
+    set sizes [size $spec $given(tables)]
+
+    # Start from the formula's law, which the first amplifier is written from
     set law [::ladder::bias::fit $sizes $given(tables)]
     dict set sizes bias [dict merge $law \
         [dict create rows [::ladder::bias::rows $sizes $given(tables) [dict get $law ptat] [dict get $law scale]]]]
     dict set sizes budgets [law_budgets $sizes $given(tables)]
-
-    # Size RD for its greatest current at any pairing
     package require ladder::feed
     set rd_current [::ladder::feed::rd_current $sizes [dict get $sizes feed name]]
-    set rd [::ladder::feed::rd_size $rd_current [dict get $sizes feed rd_ohm] $::ladder::size::rd_min_width]
-    dict set sizes feed [dict merge [dict get $sizes feed] [dict create rd_w_um [dict get $rd w_um] \
-        rd_l_um [dict get $rd l_um] rd_contacts [dict get $rd contacts] rd_current_ma [expr {$rd_current * 1e3}]]]
-    package require ladder::couple
-    set coupling [::ladder::couple::choose $sizes $given(tables)]
-    dict set sizes coupling [dict create k [dict get $coupling wanted] k_model [dict get $coupling k_model] \
-        k_half [dict get $coupling k_half] sense [dict get $coupling sense] bound [dict get $coupling bound] \
-        gap_um [dict get $coupling gap_um] mirror [dict get $coupling mirror] corners [dict get $coupling corners] \
-        strays [dict get $coupling strays] strays_left_out [dict get $coupling strays_left_out]]
+    set sizes [with_rd $sizes $rd_current]
+    set sizes [with_coupling $sizes $given(tables)]
+
+    # Fit the law again to the windows of that amplifier's prediction
+    # The windows take the coupling chosen at the formula's currents, and
+    # the coupling is then chosen again at the new currents.
+    puts "size: windows of the bias law from the amplifier's prediction"
+    set gains [::ladder::bias::gains $sizes $given(tables)]
+    # The law wanted takes any share, and the bias cell as built takes its own
+    set wanted [::ladder::bias::case_fit $sizes $gains $records]
+    set law [::ladder::bias::case_fit $sizes $gains $records 100 [::ladder::bias::built_ptat $sizes]]
+    set rows [::ladder::bias::case_rows $sizes $given(tables) $gains $records [dict get $wanted ptat] \
+        [dict get $wanted scale] [dict get $law scale]]
+    dict set sizes bias [dict merge $law [dict create wanted $wanted rows $rows]]
+    dict set sizes budgets [case_budgets $sizes $given(tables) $rows]
+    set rd_current 0.0
+    foreach row $rows {
+        set rd_current [expr {max($rd_current, [dict get $row rd_ma] * 1e-3)}]
+    }
+    set sizes [with_rd $sizes $rd_current]
+    set sizes [with_coupling $sizes $given(tables)]
     # Write the report first and the sizes, the make target, last
     package require ladder::files
     set path [file rootname $given(out)].report

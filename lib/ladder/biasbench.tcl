@@ -1,0 +1,307 @@
+# Bias cell benches from the sizes
+
+namespace eval ::ladder::biasbench {
+    namespace export decks
+
+    # Decks that the tool writes, each benches/NAME.sp
+    variable benches {bias_dc bias_release}
+
+    # Keys of the sizes that the decks are written from
+    variable needed {spec m1 m2 feed cascode bias}
+
+    # Header from the drain-line supply to VDL in ohm
+    # The sizes hold no header, so the decks keep the 2.7 ohm that they were
+    # run with, near the 2.717 ohm that the feed bench's 50 mV header drop
+    # gives at four cells' design current.
+    variable header_ohm 2.7
+
+    # Bypass of VGB in the release bench: a cap_cmim of this side in um, and
+    # its capacitance in pF as the deck's comment gives it
+    # The sizes hold no bypass for VGB, so the release bench keeps the one
+    # that it was written with by hand.
+    variable vgb_bypass_um 80
+    variable vgb_bypass_pf 10
+
+    # Probe rppd that gives the law its rppd ratio: width and length in um,
+    # and its resistance at typical and 27 C in ohm
+    variable probe_w_um 2
+    variable probe_l_um 20
+    variable probe_ohm 2619.5
+}
+
+# Check that the sizes hold every key the decks need
+proc ::ladder::biasbench::check_sizes {sizes} {
+    variable needed
+    foreach key $needed {
+        if {![dict exists $sizes $key]} {
+            error "biasbench: the sizes hold no $key"
+        }
+    }
+    foreach path {{spec stages} {m1 w_um} {m1 l_um} {m1 ng} {m2 w_um} {m2 l_um} {m2 ng} {feed rd_w_um} {feed rd_l_um}
+            {cascode r_ohm} {cascode r_w_um} {cascode r_l_um} {cascode bypass_side_um} {bias ptat} {bias scale}} {
+        if {![dict exists $sizes {*}$path]} {
+            error "biasbench: the sizes hold no [join $path { }]"
+        }
+    }
+    if {[dict exists $sizes feed choke]} {
+        foreach key {w_um s_um d_um nr_r l_nh} {
+            if {![dict exists $sizes feed choke $key]} {
+                error "biasbench: the sizes hold no feed choke $key"
+            }
+        }
+    }
+    set stages [dict get $sizes spec stages]
+    if {![string is integer -strict $stages] || $stages < 1} {
+        error "biasbench: $stages stages is no count of cells"
+    }
+}
+
+# Count of cascodes in words, for the decks' comments
+proc ::ladder::biasbench::cascodes {count} {
+    set words {zero one two three four five six seven eight nine ten eleven twelve}
+    set number [expr {$count < [llength $words] ? [lindex $words $count] : $count}]
+    return [expr {$count == 1 ? "$number cascode" : "$number cascodes"}]
+}
+
+# Size parameters of a transistor
+proc ::ladder::biasbench::mos {size} {
+    return [format "w=%gu l=%gu ng=%d" [dict get $size w_um] [dict get $size l_um] [dict get $size ng]]
+}
+
+# Lines of the law from the sizes: its comment and the let that sets it
+proc ::ladder::biasbench::law_lines {sizes} {
+    variable probe_ohm
+    set ptat [dict get $sizes bias ptat]
+    set scale_ma [expr {[dict get $sizes bias scale] * 1e3}]
+    set rest [format %g [expr {1 - $ptat}]]
+    return [list \
+        [format "* Law: %.3f mA (%g T / 300.15 K + %s) / (R / R at typical and 27 C)" $scale_ma $ptat $rest] \
+        "let ratio = (1 / (-i(vprobe))) / [format %g $probe_ohm]" \
+        [format "let law = %.6g * (%g * (v(tk) + 273.15) / 300.15 + %s) / ratio" $scale_ma $ptat $rest]]
+}
+
+# Cards of the reverse end: RD and the choke, if the feed has one
+# The DC bench reads each one's current through a source of 0 V from VDL,
+# and prints a choke current of 0 for a feed of RD alone so that its
+# figures stay the same.
+proc ::ladder::biasbench::reverse_end {sizes read} {
+    set feed [dict get $sizes feed]
+    set rd [format "rppd w=%gu l=%gu" [dict get $feed rd_w_um] [dict get $feed rd_l_um]]
+    if {$read} {
+        set lines [list "vrd vdl rdv dc 0" "xrd line rdv 0 $rd"]
+    } else {
+        set lines [list "xrd line vdl 0 $rd"]
+    }
+    if {[dict exists $feed choke]} {
+        set choke [dict get $feed choke]
+        set spiral [format "inductor2 w=%gu s=%gu d=%gu nr_r=%d" [dict get $choke w_um] [dict get $choke s_um] \
+            [dict get $choke d_um] [dict get $choke nr_r]]
+        if {$read} {
+            lappend lines "vch vdl chv dc 0" "xch line chv 0 $spiral"
+        } else {
+            lappend lines "xch line vdl 0 $spiral"
+        }
+    }
+    return $lines
+}
+
+# Text of the DC bench
+proc ::ladder::biasbench::dc_deck {sizes} {
+    variable header_ohm
+    variable probe_w_um
+    variable probe_l_um
+    variable probe_ohm
+    set stages [dict get $sizes spec stages]
+    set m1 [dict get $sizes m1]
+    set choke [dict exists $sizes feed choke]
+    if {$choke} {
+        set feed [format "RD beside the %.1f nH choke" [dict get $sizes feed choke l_nh]]
+        set reverse "RD and the choke, each read by a 0 V source"
+    } else {
+        set feed "RD alone"
+        set reverse "RD, read by a 0 V source"
+    }
+    set lines [list \
+        "Bias cell DC bench, written by bin/friar-ladder schematic -cell bias from the sizes (make netlist)" \
+        [format "* The bias cell feeds %s of the sizing's %g um (%d fingers of" \
+            [cascodes $stages] [dict get $m1 w_um] [dict get $m1 ng]] \
+        [format "* %g um, Lm shorted) on a drain line fed through %s," \
+            [expr {[dict get $m1 w_um] / [dict get $m1 ng]}] $feed] \
+        [format "* as the feed bench chose, from the drain-line supply behind a %g ohm header." $header_ohm] \
+        "* Cell 1's drain current is read; the law's current at this corner is worked" \
+        [format "* out from the temperature and from a %g um by %g um rppd, which reads" $probe_w_um $probe_l_um] \
+        [format "* %g ohm at typical and 27 C." $probe_ohm] \
+        "" \
+        "vsup sup 0 dc {vdrain}" \
+        [format "rhead sup vdl %g" $header_ohm] \
+        "vvdd vdd 0 dc {vdd}" \
+        "vhold hold 0 dc 0" \
+        "vbias vdl vdlb dc 0" \
+        "vbvdd vdd vddb dc 0" \
+        "xdut vddb vdlb hold vgb vcas line 0 bias" \
+        "" \
+        "* Reverse end of the drain line: $reverse" \
+        {*}[reverse_end $sizes 1] \
+        "" \
+        [format "* %s at the drain line, each cascode gate through its rppd" [string totitle [cascodes $stages]]]]
+
+    # Add one cascode a stage, cell 1 through the source that reads it
+    set resistor [format "rppd w=%gu l=%gu" [dict get $sizes cascode r_w_um] [dict get $sizes cascode r_l_um]]
+    for {set index 1} {$index <= $stages} {incr index} {
+        if {$index == 1} {
+            lappend lines "vcell line d1 dc 0" "xm2_1 d1 cg1 x1 0 sg13_lv_nmos [mos [dict get $sizes m2]]"
+        } else {
+            lappend lines "xm2_$index line cg$index x$index 0 sg13_lv_nmos [mos [dict get $sizes m2]]"
+        }
+        lappend lines "xm1_$index x$index vgb 0 0 sg13_lv_nmos [mos $m1]" "xrc$index vcas cg$index 0 $resistor"
+    }
+
+    lassign [law_lines $sizes] law_comment ratio law
+    lappend lines "" \
+        "* Temperature and rppd of this corner for the law" \
+        "btemp tk 0 v=temper" \
+        "vprobe rp 0 dc 1" \
+        [format "xprobe rp 0 0 rppd w=%gu l=%gu" $probe_w_um $probe_l_um] \
+        "" \
+        ".control" \
+        "set num_threads=1" \
+        "op" \
+        "let icell = i(vcell) * 1e3" \
+        $law_comment $ratio $law \
+        "let err = 100 * (icell / law - 1)" \
+        "let idl = i(vbias) * 1e3" \
+        "let idd = i(vbvdd) * 1e3" \
+        "let ird = i(vrd) * 1e3" \
+        [expr {$choke ? "let ichoke = i(vch) * 1e3" : "let ichoke = 0"}] \
+        "let vr1 = v(xdut.e2) * 1e3" \
+        "let vgbv = v(vgb)" \
+        "let vcasv = v(vcas)" \
+        "let vlinev = v(line)" \
+        "let p3 = v(vdl) - v(xdut.dr)" \
+        "let mr1 = v(xdut.xr)" \
+        "let mr2 = v(xdut.dr) - v(xdut.xr)" \
+        "let m1 = v(x1)" \
+        "let m2 = v(line) - v(x1)" \
+        "let m2gd = v(vcas) - v(line)" \
+        {echo "icell_ma = $&icell"} \
+        {echo "law_ma = $&law"} \
+        {echo "cell_err_pct = $&err"} \
+        {echo "idl_ma = $&idl"} \
+        {echo "idd_ma = $&idd"} \
+        {echo "ird_ma = $&ird"} \
+        {echo "ichoke_ma = $&ichoke"} \
+        {echo "dvbe_mv = $&vr1"} \
+        {echo "vgb_v = $&vgbv"} \
+        {echo "vcas_v = $&vcasv"} \
+        {echo "vline_v = $&vlinev"} \
+        {echo "p3_vsd_v = $&p3"} \
+        {echo "replica_m1_vds_v = $&mr1"} \
+        {echo "replica_m2_vds_v = $&mr2"} \
+        {echo "cell_m1_vds_v = $&m1"} \
+        {echo "cell_m2_vds_v = $&m2"} \
+        {echo "cell_m2_vgd_v = $&m2gd"} \
+        ".endc" \
+        ".end"
+    return [join $lines "\n"]
+}
+
+# Text of the release bench
+proc ::ladder::biasbench::release_deck {sizes} {
+    variable header_ohm
+    variable vgb_bypass_um
+    variable vgb_bypass_pf
+    set stages [dict get $sizes spec stages]
+    set m1 [dict get $sizes m1]
+    set cascode [dict get $sizes cascode]
+    set side [format %g [dict get $cascode bypass_side_um]]
+    set gate [format "gate through %g ohm of rppd with a %s um cap_cmim," [dict get $cascode r_ohm] $side]
+    if {[dict exists $sizes feed choke]} {
+        set feed [list [format "RD beside the %.1f nH" [dict get $sizes feed choke l_nh]] "choke, each cascode $gate"]
+        set reverse "RD and the choke"
+    } else {
+        set feed [list "RD alone, each cascode" $gate]
+        set reverse "RD"
+    }
+    set lines [list \
+        "Bias cell release bench, written by bin/friar-ladder schematic -cell bias from the sizes (make netlist)" \
+        "* VDL is up from the start and stays up, so only the start-up can restart" \
+        "* the reference. HOLD is high for 1 us and falls at 1000 ns, rises at" \
+        "* 1100 ns and falls at 1150 ns, rises at 1250 ns and falls at 1255 ns. VGB" \
+        [format "* carries its %g pF bypass (a %g um cap_cmim). %s of the" \
+            $vgb_bypass_pf $vgb_bypass_um [string totitle [cascodes $stages]]] \
+        [format "* sizing's %g um stand on a drain line fed through %s" [dict get $m1 w_um] [lindex $feed 0]] \
+        "* [lindex $feed 1]" \
+        "* and VLINE reads the drain line, so the line rises towards VDL while the" \
+        "* cells are held off. Each settling time runs from a fall of HOLD to the" \
+        "* last time VGB or VCAS leaves 1 % of the value that it holds 95 ns later." \
+        "* The greatest voltages of cell 1's devices from 900 ns on are printed for" \
+        "* the voltage check." \
+        "" \
+        "vsup sup 0 dc {vdrain}" \
+        [format "rhead sup vdl %g" $header_ohm] \
+        "vvdd vdd 0 dc {vdd}" \
+        "vhold hold 0 pwl(0 {vdrain} 1000n {vdrain} 1000.2n 0 1100n 0 1100.2n {vdrain} 1150n {vdrain} 1150.2n 0" \
+        "+ 1250n 0 1250.2n {vdrain} 1255n {vdrain} 1255.2n 0)" \
+        "xdut vdd vdl hold vgb vcas line 0 bias" \
+        [format "xcb vgb 0 cap_cmim w=%gu l=%gu" $vgb_bypass_um $vgb_bypass_um] \
+        "" \
+        "* Reverse end of the drain line: $reverse" \
+        {*}[reverse_end $sizes 0] \
+        "" \
+        [format "* %s at the drain line, each cascode gate through its rppd and bypass" \
+            [string totitle [cascodes $stages]]]]
+
+    # Add one cascode a stage, each gate with its resistor and bypass
+    set resistor [format "rppd w=%gu l=%gu" [dict get $cascode r_w_um] [dict get $cascode r_l_um]]
+    for {set index 1} {$index <= $stages} {incr index} {
+        lappend lines "xm2_$index line g$index x$index 0 sg13_lv_nmos [mos [dict get $sizes m2]]" \
+            "xm1_$index x$index vgb 0 0 sg13_lv_nmos [mos $m1]" \
+            "xr$index vcas g$index 0 $resistor" \
+            "xc$index g$index 0 cap_cmim w=${side}u l=${side}u"
+    }
+
+    lappend lines "" \
+        ".control" \
+        "set num_threads=1" \
+        "tran 20p 1350n 900n" \
+        "meas tran vcas_hold_max_v max v(vcas) from=900n to=1000n" \
+        "meas tran vgb_hold_max_v max v(vgb) from=900n to=1000n" \
+        "let m2vds = v(line) - v(x1)" \
+        "let m2vgs = v(g1) - v(x1)" \
+        "let m2vgd = v(line) - v(g1)" \
+        "let m1vds = v(x1)" \
+        "meas tran m2_vds_max_v max m2vds from=900n to=1350n" \
+        "meas tran m2_vgs_max_v max m2vgs from=900n to=1350n" \
+        "meas tran m2_vdg_max_v max m2vgd from=900n to=1350n" \
+        "meas tran m1_vds_max_v max m1vds from=900n to=1350n" \
+        "meas tran m1_vgs_max_v max v(vgb) from=900n to=1350n" \
+        "let m1vdg = v(x1) - v(vgb)" \
+        "meas tran m1_vdg_max_v max m1vdg from=900n to=1350n" \
+        "meas tran m2_vdb_max_v max v(line) from=900n to=1350n" \
+        "foreach edge 1000 1150 1255" \
+        "  let t0 = \$edge * 1e-9" \
+        "  let t1 = t0 + 95e-9" \
+        "  meas tran vgb_end find v(vgb) at=\$&t1" \
+        "  meas tran vcas_end find v(vcas) at=\$&t1" \
+        "  let gband = abs(v(vgb) - vgb_end) - 0.01 * abs(vgb_end)" \
+        "  let cband = abs(v(vcas) - vcas_end) - 0.01 * abs(vcas_end)" \
+        "  meas tran gout when gband=0 fall=last from=\$&t0 to=\$&t1" \
+        "  meas tran cout when cband=0 fall=last from=\$&t0 to=\$&t1" \
+        "  let gns = (gout - t0) * 1e9" \
+        "  let cns = (cout - t0) * 1e9" \
+        {  echo "vgb_settle_ns = $&gns"} \
+        {  echo "vcas_settle_ns = $&cns"} \
+        "end" \
+        ".endc" \
+        ".end"
+    return [join $lines "\n"]
+}
+
+# Texts of both decks from the sizes, each under its path below the folder
+# of views and without the closing newline
+proc ::ladder::biasbench::decks {sizes} {
+    check_sizes $sizes
+    return [dict create benches/bias_dc.sp [dc_deck $sizes] benches/bias_release.sp [release_deck $sizes]]
+}
+
+package provide ladder::biasbench 0.1

@@ -20,6 +20,7 @@ Neither needs PDK_ROOT or PDK in your environment, because the Makefile passes P
 | `make tables` | characterises sg13_lv_nmos at every corner in ngspice | build/tables/ |
 | `make size` | sizes the amplifier from the specification and the committed tables, picks the coupled pairs and the bias law, and prints the sizing report | build/size/dist_amp.tcl and dist_amp.report |
 | `make feed` | runs the drain-feed bench of study/feed/ at tt, slow_hot and fast_cold, and stops when the sizing took another feed than the bench chooses | build/feed/ |
+| `make bias-records` | runs the bias DC bench at every pairing and crossing, and stops when the records no longer match the committed ones in tables/bias/ that the sizing read | build/bias_dc/ |
 | `make check` | holds the sizes to the line invariants, then the operating points of the gain cell, of a cascode through the bias cell's releases and of the chosen feed to the voltage and current invariants | build/op/ |
 | `make predict` | predicts the S-parameters and K of each corner and plots S21 and K beside the S-parameter bench's | build/predict/ (CSV and SVG) |
 | `make trends` | runs the trend study of study/trends/ | build/trends/results.md |
@@ -36,7 +37,9 @@ To size and check another specification without touching the committed one, give
 
     make SPEC=my.spec BUILD=build/my check
 
-The views of another specification are written under BUILD/views rather than into the project, and `make signoff` refuses such a build, because signoff/dist_amp.toml reads the project's own views. Note that the bias cell's benches (benches/bias_dc.sp and bias_release.sp) are written by hand for the committed sizes, so the release records that `make check` takes for another specification still use four cascodes of 99 um.
+The views of another specification are written under BUILD/views rather than into the project, and `make signoff` refuses such a build, because signoff/dist_amp.toml reads the project's own views. Note that the sizing of another specification still reads the bias DC records of the committed design (the bias cell's draws and the cells' current against the reference at each case), and its own records are written to BUILD/bias_dc/ without being held to them.
+
+The sizing reads the bias cell's currents at every case from tables/bias/bias_dc.csv, which `make bias-records` writes again from the bias cell that the sizes give. When a change of the sizes moves them, make stops, names each case that moved and leaves the new records in build/bias_dc/records.rebuilt.csv. Copy them over tables/bias/bias_dc.csv and run `make` again, which sizes from them. The records settle in one or two such rounds, because they depend on the sizes only through the mirror's whole fingers and RD's drawn size, and signoff's rebuilt check holds the committed file equal to the rebuilt one.
 
 ## Benches
 

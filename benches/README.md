@@ -1,6 +1,6 @@
 # Benches
 
-benches/ holds the decks that measure the gain cell, the bias cell and the amplifier, and the Tcl scripts that run some of them outside signoff. The four decks of the amplifier (sparam.sp, power.sp, noise.sp and linearity.sp) are netlisted by xschem from the testbenches xschem/tb_NAME.sch, which `tclsh bin/friar-ladder schematic -cell dist_amp` writes from the sizes, and their first line says so. `make netlist` rewrites them and CI holds them to the committed ones, so you change one of them in lib/ladder/testbench.tcl and never by hand. Every other file here is written by hand.
+benches/ holds the decks that measure the gain cell, the bias cell and the amplifier, and the Tcl scripts that run some of them outside signoff. The four decks of the amplifier (sparam.sp, power.sp, noise.sp and linearity.sp) are netlisted by xschem from the testbenches xschem/tb_NAME.sch, which `tclsh bin/friar-ladder schematic -cell dist_amp` writes from the sizes. The two decks of the bias cell (bias_dc.sp and bias_release.sp) are written as text by `tclsh bin/friar-ladder schematic -cell bias`, also from the sizes, which give them the cascodes' sizes and count, RD, the choke, the cascode gates' resistors and bypasses, and the bias law. The sizes hold no header and no bypass for VGB, so the tool keeps the 2.7 ohm header and the 80 um cap_cmim on VGB that the decks were written with. The first line of each of these six decks says how it was written. `make netlist` rewrites them and CI holds them to the committed ones, so you change them in lib/ladder/testbench.tcl and lib/ladder/biasbench.tcl and never by hand. Every other file here is written by hand.
 
 ## Running a bench
 
@@ -18,8 +18,8 @@ Each figure is printed as `name = number` unless the table says otherwise.
 
 | File | Written | Measures | Figures | Read by |
 |---|---|---|---|---|
-| bias_dc.sp | by hand | the bias cell at .op, feeding four cascodes of 99 um on a drain line with RD beside the 16.1 nH choke, and cell 1's current against the bias law's current at the corner | icell_ma, law_ma, idl_ma and idd_ma (mA), cell_err_pct (%), dvbe_mv (mV), vgb_v, vcas_v, vline_v, p3_vsd_v, replica_m1_vds_v, replica_m2_vds_v, cell_m1_vds_v, cell_m2_vds_v and cell_m2_vgd_v (V) | rows bias_cell_current (cell_err_pct) and bias_vdl_current (idl_ma), tests/biascell.test |
-| bias_release.sp | by hand | the bias cell and four such cascodes, each with its gate bypass, in .tran through holds of 1 us, 50 ns and 5 ns, with the greatest VCAS and VGB while HOLD is high, their settling into 1 % after each release, and the greatest voltages of cell 1's devices from 900 ns on | vcas_hold_max_v, vgb_hold_max_v, m1_vgs_max_v, m1_vds_max_v, m1_vdg_max_v, m2_vgs_max_v, m2_vds_max_v, m2_vdg_max_v and m2_vdb_max_v (V), vgb_settle_ns and vcas_settle_ns once for each release (ns), and the measures that the settling is worked out from, vgb_end and vcas_end (V), gout and cout (s) | row bias_vcas_hold (vcas_hold_max_v), `make check` through bias_release_records.tcl |
+| bias_dc.sp | by the tool, from the sizes | the bias cell at .op, feeding one cascode a stage (four of 99 um) on a drain line with RD beside the 16.1 nH choke, cell 1's current against the bias law's current at the corner, and the currents of RD and the choke from VDL into the line | icell_ma, law_ma, idl_ma, idd_ma, ird_ma and ichoke_ma (mA), cell_err_pct (%), dvbe_mv (mV), vgb_v, vcas_v, vline_v, p3_vsd_v, replica_m1_vds_v, replica_m2_vds_v, cell_m1_vds_v, cell_m2_vds_v and cell_m2_vgd_v (V) | rows bias_cell_current (cell_err_pct) and bias_vdl_current (idl_ma), tests/biascell.test |
+| bias_release.sp | by the tool, from the sizes | the bias cell and the same cascodes, each with its gate bypass, in .tran through holds of 1 us, 50 ns and 5 ns, with the greatest VCAS and VGB while HOLD is high, their settling into 1 % after each release, and the greatest voltages of cell 1's devices from 900 ns on | vcas_hold_max_v, vgb_hold_max_v, m1_vgs_max_v, m1_vds_max_v, m1_vdg_max_v, m2_vgs_max_v, m2_vds_max_v, m2_vdg_max_v and m2_vdb_max_v (V), vgb_settle_ns and vcas_settle_ns once for each release (ns), and the measures that the settling is worked out from, vgb_end and vcas_end (V), gout and cout (s) | row bias_vcas_hold (vcas_hold_max_v), `make check` through bias_release_records.tcl |
 | bias_release_records.tcl | by hand | runs bias_release.sp at one corner outside signoff (`tclsh benches/bias_release_records.tcl fast_cold OUT`) and writes the greatest voltages of cell 1's M1 and M2 to OUT as `mos` records for the voltage check | the records, and `bias_release: wrote OUT` | `make check`, at fast_cold |
 | feed.tcl | by hand | the ideal-line amplifier with each feed of the sizing (RD alone or RD beside a choke) and with a current-source feed (ideal) at tt, slow_hot and fast_cold, and the feed with the greatest mid-band S21 at slow_hot whose S22 keeps its margin under the row | feed_FEED_CORNER_KEY for the keys vcas, vcas_low, vcas_high, line_v and least_v (V), rd_ma (mA), rd_ohm (ohm), s21_mid_db, s22_max_db and s22_250mhz_db (dB), then feed_chosen (a feed's name) and feed_lost_slow_hot_db (dB), and it writes build/feed/results.md and the operating-point records build/feed/FEED_CORNER.op and chosen_CORNER.op | `make feed`, `make check`, and signoff's rebuilt check, which holds study/feed/results.md to build/feed/results.md |
 | gain_cell_op.sp | by hand | the gain cell at .op at tt and 27 C, with G at 0.64 V, D at 1.9 V and VCAS at 1.3 V | no figures, but one line `mos NAME sg13_lv_nmos vgs=V vgd=V vds=V vdb=V vsb=V` for each of x1.xm1 and x1.xm2 | `make check`, which keeps those lines as build/op/gain_cell_tt.txt |

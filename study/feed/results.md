@@ -2,17 +2,17 @@
 
 | Feed | Corner | RD | Drain line | VCAS window | VCAS | Least Vds - Vdsat | RD current | Mid-band S21 | Lost S21 | Greatest S22 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ideal | tt | ideal 50 ohm | 2.000 V | 1.355 to 2.145 V | 1.750 V | 0.743 V | none | 10.42 dB | 0.00 dB | -16.42 dB |
-| ideal | slow_hot | ideal 50 ohm | 1.800 V | 1.220 to 2.060 V | 1.640 V | 0.637 V | none | 9.83 dB | 0.00 dB | -16.33 dB |
-| ideal | fast_cold | ideal 50 ohm | 2.200 V | 1.505 to 2.080 V | 1.793 V | 0.886 V | none | 10.47 dB | 0.00 dB | -16.90 dB |
-| rd | tt | 25.5 by 4.63 um, 49.9 ohm | 1.085 V | 1.000 to 1.430 V | 1.215 V | 0.268 V | 17.38 mA | 10.07 dB | 0.35 dB | -15.82 dB |
-| rd | slow_hot | 25.5 by 4.63 um, 55.1 ohm | 0.739 V | 1.080 to 1.170 V | 1.125 V | 0.099 V | 18.35 mA | 8.89 dB | 0.94 dB | -14.31 dB |
-| rd | fast_cold | 25.5 by 4.63 um, 45.0 ohm | 1.457 V | 0.925 to 1.745 V | 1.335 V | 0.447 V | 15.58 mA | 10.09 dB | 0.38 dB | -17.99 dB |
-| choke16 | tt | 10 by 1.65 um, 49.8 ohm | 1.776 V | 1.135 to 2.150 V | 1.643 V | 0.621 V | 3.55 mA | 10.36 dB | 0.06 dB | -15.05 dB |
-| choke16 | slow_hot | 10 by 1.65 um, 54.3 ohm | 1.560 V | 1.035 to 1.965 V | 1.500 V | 0.499 V | 3.50 mA | 9.67 dB | 0.16 dB | -14.53 dB |
-| choke16 | fast_cold | 10 by 1.65 um, 45.6 ohm | 2.002 V | 1.335 to 2.085 V | 1.710 V | 0.767 V | 3.41 mA | 10.24 dB | 0.23 dB | -15.21 dB |
-| choke26 | tt | 10 by 1.65 um, 49.8 ohm | 1.728 V | 1.090 to 2.100 V | 1.595 V | 0.618 V | 4.51 mA | 10.30 dB | 0.12 dB | -15.03 dB |
-| choke26 | slow_hot | 10 by 1.65 um, 54.3 ohm | 1.508 V | 1.040 to 1.905 V | 1.473 V | 0.472 V | 4.46 mA | 9.60 dB | 0.24 dB | -14.13 dB |
-| choke26 | fast_cold | 10 by 1.65 um, 45.6 ohm | 1.961 V | 1.295 to 2.090 V | 1.693 V | 0.742 V | 4.31 mA | 10.32 dB | 0.15 dB | -16.23 dB |
+| ideal | tt | ideal 50 ohm | 2.000 V | 1.350 to 2.135 V | 1.743 V | 0.749 V | none | 10.10 dB | 0.00 dB | -16.49 dB |
+| ideal | slow_hot | ideal 50 ohm | 1.800 V | 1.215 to 2.065 V | 1.640 V | 0.644 V | none | 9.65 dB | 0.00 dB | -16.35 dB |
+| ideal | fast_cold | ideal 50 ohm | 2.200 V | 1.500 to 2.070 V | 1.785 V | 0.891 V | none | 9.93 dB | 0.00 dB | -16.97 dB |
+| rd | tt | 24.8 by 4.5 um, 50.0 ohm | 1.129 V | 0.985 to 1.465 V | 1.225 V | 0.289 V | 16.53 mA | 9.81 dB | 0.29 dB | -15.94 dB |
+| rd | slow_hot | 24.8 by 4.5 um, 55.1 ohm | 0.772 V | 1.070 to 1.195 V | 1.133 V | 0.123 V | 17.77 mA | 8.83 dB | 0.82 dB | -14.39 dB |
+| rd | fast_cold | 24.8 by 4.5 um, 45.0 ohm | 1.514 V | 0.905 to 1.800 V | 1.353 V | 0.479 V | 14.37 mA | 9.65 dB | 0.28 dB | -18.21 dB |
+| choke16 | tt | 10 by 1.65 um, 49.8 ohm | 1.787 V | 1.140 to 2.140 V | 1.640 V | 0.633 V | 3.38 mA | 10.05 dB | 0.05 dB | -15.03 dB |
+| choke16 | slow_hot | 10 by 1.65 um, 54.3 ohm | 1.568 V | 1.030 to 1.975 V | 1.503 V | 0.509 V | 3.39 mA | 9.50 dB | 0.15 dB | -14.53 dB |
+| choke16 | fast_cold | 10 by 1.65 um, 45.6 ohm | 2.017 V | 1.345 to 2.075 V | 1.710 V | 0.780 V | 3.15 mA | 9.78 dB | 0.15 dB | -15.20 dB |
+| choke26 | tt | 10 by 1.65 um, 49.9 ohm | 1.741 V | 1.095 to 2.115 V | 1.605 V | 0.621 V | 4.29 mA | 10.00 dB | 0.10 dB | -15.11 dB |
+| choke26 | slow_hot | 10 by 1.65 um, 54.3 ohm | 1.517 V | 1.030 to 1.915 V | 1.473 V | 0.479 V | 4.32 mA | 9.43 dB | 0.22 dB | -14.17 dB |
+| choke26 | fast_cold | 10 by 1.65 um, 45.6 ohm | 1.980 V | 1.305 to 2.075 V | 1.690 V | 0.762 V | 3.98 mA | 9.85 dB | 0.07 dB | -16.40 dB |
 
-Chosen: choke16, with 9.67 dB of mid-band S21 at slow_hot, 0.16 dB less than the current-source feed.
+Chosen: choke16, with 9.50 dB of mid-band S21 at slow_hot, 0.15 dB less than the current-source feed.
