@@ -172,3 +172,31 @@ The first reviews and the sizing step led to a new drain feed, bias law and coup
      - The mirror uses a whole cascode replica with its drain held at the drain line's DC level, and the gain benches run from the real mirror.
      - The bias cell's DC bench against the sized cell current at every corner, then S21 at slow_hot.
      - The bias cell mirrors through a replica of two of the cell's fingers of M1 and M2 whose M2 takes the cells' VCAS, and its DC bench puts one cell of four on the drain line within +1.19%, +0.48% and -0.79% of the law at tt, slow_hot and fast_cold (`signoff sim` of bias_dc, commit 4981808). The replica's drain sits near 1.2 V to 1.35 V rather than at the drain line's level, and ten mismatch samples at tt spread the cell current from -3.5% to +14.3% (commit 1ec365e), mostly from the npn13G2 pair. In the amplifier the bias cell sets every cell, and S21 on the schematic is 10.41, 9.65 and 9.71 dB at tt, slow_hot and fast_cold, from 9.47 dB to 10.95 dB over ten mismatch samples at tt (`signoff run signoff/dist_amp.toml --only spec`, commit c619267).
+
+Findings of the review of the bias and power budgets
+----------------------------------------------------
+
+A review of the bias reference and of the sizing's power window against the schematic found the cases below. Both concern parts that are built, so each row gives what its test has shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 17 10
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - B1
+     - The locked corners set no HBT corner, so every run took the typical npn13G2 while the bias reference is built on it. Following the MOS corner moves the bias cell's current by +0.8% at slow_hot and -1.5% at fast_cold.
+     - medium
+     - The locked corners set hbt wcs at slow_hot and bcs at fast_cold, and every bench that the sizing reads (the feed bench and the bias DC bench) and every crossing takes the HBT corner with the passives.
+     - Every signoff run, the bias rows at the three corners, and the bias DC records at every case.
+     - The sizing's bench runner writes the HBT section of each case, and tests/biascell.test holds it to the locked corners. The bias rows hold at the three corners with their HBT corners: the cell current within +0.16% to +2.04% of the law, at most 1.219 mA from VDL (slow_hot) and VCAS in hold at most 1.310 V (fast_cold) (`signoff run signoff/dist_amp.toml`, commit e62d8c8).
+   * - B4
+     - The power window counted four cells and 1.3 mA from VDL and nothing from VDD. The schematic read 38.50 mW at tt against the sizing's 37.43 mW, so the 2 mW in hand was about 0.9 mW at the window's top.
+     - high
+     - The window takes the bias cell's measured currents from both supplies and the cells' current against the reference at each case, from records that the bias DC bench writes, plus 0.1 mW for the enable driver and its keepers, and the least current comes from the amplifier's prediction. The mismatch sigma target is about 1.8%, so that three sigma fit inside the 2 mW.
+     - The sizing test of the budget against the power bench at tt within 0.3 mW, the prediction against the S-parameter bench at slow_hot within 0.3 dB, and the power over ten samples.
+     - The tt budget is 36.86 mW against 36.91 mW on the power bench, and the predicted S21 at slow_hot is 9.36 dB against 9.47 dB on the S-parameter bench (tests/size.test and tests/windows.test, commit e62d8c8). Over ten mismatch samples at tt the amplifier draws 31.0 mW to 41.1 mW, two samples over 40 mW, so the power row over the samples stays open until the bias reference is rebuilt for mismatch.

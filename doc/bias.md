@@ -32,7 +32,7 @@ The ratio of P3 to P1 carries a trim of 0.93 on the hand calculation's ratio. Wi
 
 **HOLD.** An inverter gives holdb. While HOLD is high, P8 lifts P1's gate to VDL (the mirror and every copy off), N7 and N8 pull the start-up node and the base node down, N9 pulls VGB to ground, P12 lifts P11's gate to VDL, and P9 ties VCAS to h, which a divider of rppd (RH1 85.4 um and RH2 125.6 um at 1 um width, 55 kohm) holds at 0.595 of VDL, so VCAS is at most 1.31 V while the bias is held. The hold level is a share of VDL rather than VDD because a held cell's M2 stands between the drain line, which rises to VDL, and its own source, which sits about a threshold under VCAS: tied to VDD, VCAS left 1.60 V across M2 at VDD 1.08 V with VDL 2.2 V and reached 1.320001 V at fast_cold, just over the row (commit 3363208); as 0.595 of VDL it is 1.309 V at 2.2 V and 1.071 V at 1.8 V.
 
-**The law.** The reference is PTAT alone. The sizing's law is 89% PTAT and 11% flat in temperature, both across rppd. At the three specification corners the PTAT cell lands within 1.2% of the law (below), because their resistor corners move with their temperatures, but at tt and typical rppd across temperature it does not: the DC bench put the cell 3.5% under the law at -40 C and 4.6% over it at 85 C (ngspice on the bench with `.temp` changed, tt, typical rppd, commit 4981808). Two attempts at the flat share were run and not kept:
+**The law.** The reference is PTAT alone, and the sizing now writes the cell from a law of PTAT alone fitted to the windows of the amplifier's prediction (the sizing notes, Bias law), so the DC bench holds the cell to a PTAT law. The law that those windows want is 57% PTAT and 43% flat, because PTAT alone cannot hold slow_cold's gain and ss_bcs's and fast_hot_low's power together. With the earlier law of 89% PTAT the DC bench put the PTAT cell 3.5% under the law at -40 C and 4.6% over it at 85 C at tt and typical rppd (ngspice on the bench with `.temp` changed, commit 4981808). Two attempts at the flat share were run and not kept:
 
 1. An R2 from the base node to ground steepened the slope instead (the core's output rose 1.232 times from 27 C to 85 C with R2 of 100 um by 0.5 um, against 1.200 times with 4000 um by 0.5 um, an R2 that takes almost nothing; op runs of the core alone at tt and typical rppd).
 2. A branch that holds a third npn13G2's VBE across an R2 of 1 um by 30 um with a follower and adds that current beside the PTAT copy brought tt and typical rppd within 1.2% from -40 C to 85 C after a trim, but spread the specification corners to -6.1% at slow_hot and +8.2% at fast_cold, because VBE / R2 falls by about 2 mV/K where the law's share is flat.

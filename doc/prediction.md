@@ -78,7 +78,7 @@ The prediction leaves out these parts of the netlist. Every coupling card is hel
 |---|---|
 | Bias cell at VGB, VCAS and din | CGB (about 32 pF) holds VGB, and C1 holds each cascode gate, above 1 GHz. The cascode bias is taken as AC ground behind each R1, so the cells are not coupled through VCAS. The bias cell's sense path RA and RB loads din with about 56 kohm beside RD's 50 ohm. |
 | M2's bulk | The tables hold source and bulk together, so M2's body effect and source junction are missing, as in the ideal-line chain. |
-| Cell currents | The cells take the bias law's current of each corner, not what the bias cell sets. At tt the cells on the schematic draw 4.436 mA each, 2.1% over the law's 4.345 mA (the power bench's VDDL current less the bias cell's own 1.198 mA, read with sense sources in a copy of the bench's deck). |
+| Cell currents | The cells take the current that the bias DC records give for the bias cell as built at each corner, so the cells' rise with VDDL and the mirror's error are in it. Before the records, the cells took the law's current, and at tt the schematic's cells drew 2.1% more than that (commit 14d073b). |
 | rppd's own capacitance and field effect | about 1 fF at each end of RD and RG. The sizing's sheet, ends and spread put RD and RG within 2.3% of ngspice's at bcs and wcs. |
 
 ## Agreement with ngspice

@@ -34,7 +34,7 @@ Every specification inside the ranges either sizes or stops with the limit that 
 | gate section | no M1 of any length holds the gate section under the cutoff's capacitance and still gives the gm of the mid-band row after line loss | two stages at 20 GHz, which need 74.0 mS a cell |
 | Lm | no spiral has the metal Q that Lm needs at the line cutoff | six stages at 40 GHz, or any design at 1 GHz |
 | gm at a pairing | M1 cannot give the mid-band row's gm at one of the bias law's pairings | three stages at 25 GHz, 39.0 mS at ss and 85 C |
-| bias window | no blend of PTAT and flat current keeps tt, slow_hot and fast_cold inside their windows of cell current | three stages at 20 GHz |
+| bias window | no blend of PTAT and flat current keeps tt, slow_hot and fast_cold inside their windows of cell current, first by the formula and then by the prediction | three stages at 20 GHz |
 | coupling | no coupling holds K of 1.2 and the bandwidth at every corner | two stages at 10 GHz, where S11 rises above 0 dB near 14 GHz with the pairs placed apart, and eight stages at 25 GHz, short of the bandwidth |
 
 At the committed targets four to eight stages size, and two and three stages stop. The table below gives the outcome of copies of the committed specification with only the stage count and the bandwidth changed, each sized with `tclsh bin/friar-ladder size -spec COPY -out OUT` on commit 14d073b. Seven stages were sized at 20 GHz alone.
@@ -49,7 +49,7 @@ At the committed targets four to eight stages size, and two and three stages sto
 | 7 | | | sized | | |
 | 8 | sized | sized | sized | coupling | coupling |
 
-tests/sweep.test sizes every stage count at 20 GHz and holds each to its outcome in the table. It also sizes two and eight stages at 10 GHz, which once stopped on faults of the tool. Eight stages size there, and two stages are a listed miss, because the suite expects them to size and they stop on K. tests/size.test sizes a sweep of the lines and cells alone and holds each outcome to sized or one of the first two stops.
+With the windows from the prediction (commit e62d8c8), eight stages at 10 GHz stop on the bias window, because the prediction asks for more cell current than the formula (2.10 mA against 1.62 mA at tt) while M1 is still chosen for the formula's gm, which leaves fast_cold a window of 1.982 mA to 1.990 mA. tests/sweep.test lists that case as a miss. tests/sweep.test sizes every stage count at 20 GHz and holds each to its outcome in the table. It also sizes two and eight stages at 10 GHz, which once stopped on faults of the tool. Eight stages size there, and two stages are a listed miss, because the suite expects them to size and they stop on K. tests/size.test sizes a sweep of the lines and cells alone and holds each outcome to sized or one of the first two stops.
 
 | Part | Rule |
 |---|---|
@@ -57,12 +57,12 @@ tests/sweep.test sizes every stage count at 20 GHz and holds each to its outcome
 | Drain pad | Cg less M2's Cdd, the spiral and the tap wiring, as a square cap_cmim |
 | Spirals | the least outer width of up to three turns (one for Lm) of w from 4 um to 30 um at 2.1 um spacing whose metal Q is at least 21, 5% over the model's refusal |
 | Lm | resonance with the midpoint at fc, the midpoint being M1's Cdd, M2's Cgg less Cgd, 26 fF of lead and via stack and Lm's own capacitance |
-| Drain feed | the feed that the feed bench chose, RD of 50 ohm beside a 16.1 nH choke; RD at least 10 um wide and sized for its greatest current at any pairing within 1.2 mA per um and 0.3 mA per contact |
+| Drain feed | the feed that the feed bench chose, RD of 50 ohm beside a 16.1 nH choke; RD at least 10 um wide and sized for its greatest current at any case of the bias DC records within 1.2 mA per um and 0.3 mA per contact |
 | Cascode gate | a 30 um cap_cmim and the rppd of 1 um width that keeps RC under 95% of 1.5 ns |
 
 ## Sizing report
 
-The committed specification gives this report (`make size` on commit 14d073b):
+The committed specification gives this report (`make size` on commit e62d8c8):
 
 | Part | Size |
 |---|---|
@@ -72,20 +72,18 @@ The committed specification gives this report (`make size` on commit 14d073b):
 | Line spiral | w 10 um, s 2.1 um, d 23.48 um, three turns, 92 um across, metal Q 21.0, 18.7 fF |
 | Half-section spiral | w 14 um, s 2.1 um, d 29.11 um, two turns, 89 um across, metal Q 21.5 |
 | Lm | 149.8 pH against 170.2 fF, w 18 um, d 72.81 um, one turn, metal Q 21.9 |
-| Drain feed | RD 50 ohm beside a 16.1 nH choke (w 4 um, d 160 um, seven turns, 241 um across, 12.80 ohm at DC); RD 10 um by 1.65 um with 29 contacts at each end, for at most 4.91 mA |
+| Drain feed | RD 50 ohm beside a 16.1 nH choke (w 4 um, d 160 um, seven turns, 241 um across, 12.80 ohm at DC); RD 10 um by 1.65 um with 29 contacts at each end, for at most 5.01 mA |
 | Cascode gate | 1032 ohm and 1.35 pF, 1.40 ns |
 
-| Corner | gm | Cell current | Cin | S21 | Power | Headroom |
-|---|---|---|---|---|---|---|
-| tt | 32.95 mS | 4.35 mA | 168.7 fF | 9.11 dB | 37.8 mW | 1.77 V |
-| slow_hot | 30.82 mS | 4.59 mA | 163.1 fF | 8.53 dB | 35.9 mW | 1.56 V |
-| fast_cold | 33.33 mS | 3.90 mA | 176.8 fF | 9.21 dB | 37.2 mW | 1.99 V |
+| Corner | gm | Cells' current | Cin | S21, formula | S21, prediction | Power | Headroom |
+|---|---|---|---|---|---|---|---|
+| tt | 32.39 mS | 4.23 mA | 168.4 fF | 8.96 dB | 10.08 dB | 36.86 mW | 1.78 V |
+| slow_hot | 30.38 mS | 4.47 mA | 162.8 fF | 8.40 dB | 9.36 dB | 35.02 mW | 1.56 V |
+| fast_cold | 32.07 mS | 3.66 mA | 176.3 fF | 8.87 dB | 9.08 dB | 35.21 mW | 2.00 V |
 
-The budgets are at the bias law's currents, worked out from the tables, and are no simulation of the amplifier. The S21 takes the line loss and the feed's loss. The headroom is what the drain-line supply leaves after the header's 50 mV and the drop across RD beside the choke's metal. The report marks every corner that a row does not allow, and none is marked. Under constant gm (the budgets that `::ladder::size::size` gives before the law is fitted) the fast_cold budget would be 4.84 mA and 45.5 mW, over the power row (design review S1). The gain cell's schematic and layout are written from these sizes (99 um of M1 and M2, Lm of 72.81 um inner width), so every view of the cell follows the sizing.
+The budgets are at the cells' currents of the bias cell as built, from the bias law below and the bias DC records, and are no simulation of the amplifier apart from the prediction's S21. The formula's S21 takes the line loss and the feed's loss. The headroom is what the drain-line supply leaves after the header's 50 mV and the drop across RD beside the choke's metal. The report marks every corner that a row does not allow, and none is marked. Under constant gm (the budgets that `::ladder::size::size` gives before the law is fitted) the fast_cold budget would be 4.84 mA and 45.5 mW, over the power row (design review S1). The gain cell's schematic and layout are written from these sizes (99 um of M1 and M2, Lm of 72.81 um inner width), so every view of the cell follows the sizing. RD is sized for the greatest current that the bias DC records give at any case, 5.01 mA at ff, bcs, 85 C and 2.2 V, and `make check` holds RD's current at every case to the rppd limits.
 
-The power counts every supply: the four cells and the bias cell from the drain-line supply, and the bias cell's VGB follower from VDD. At each corner VDD takes the same share of its nominal value as the drain-line supply. Because the bias cell's reference is PTAT, each of its two draws is taken as its figure at 27 C and typical rppd times T / 300.15 K over the rppd ratio of the corner. The figures are 1.192 mA from the drain-line supply and 0.510 mA from VDD, the DC bench's `idl_ma` and `idd_ma` at tt (`::ladder::bench::run` with benches/bias_dc.sp on the committed netlists), and tests/biascell.test holds both within 2% of the bench. The same formula serves the corner budgets, the pairings' power and the greatest current of each window. At slow_hot and fast_cold the DC bench gives 1.235 mA and 1.077 mA from the drain-line supply and 0.520 mA and 0.453 mA from VDD, so the model is 0.11 mW high at slow_hot and 0.10 mW low at fast_cold. Note that the signoff row on the bias cell's drain-line draw (bias_vdl_current, under 1.3 mA) bounds the cell, while the budget takes the model.
-
-The power bench at tt gives 38.50 mW (`::ladder::bench::run` with benches/power.sp on commit 14d073b), 0.74 mW over the tt budget of 37.76 mW. With sense sources added in a copy of the deck, the bias cell drew 1.198 mA from the drain-line supply and 0.512 mA from VDD, 3.011 mW against the model's 2.996 mW, so the rest is the cells, which draw 4.436 mA each on the schematic, 2.1% over the law's 4.345 mA. A budget at the law's current cannot hold that, so tests/size.test, which holds the two within 0.3 mW, lists the case as a miss.
+The power counts every supply: the four cells at the drain-line supply, the bias cell's draws from the drain-line supply and from VDD, and 0.1 mW for the enable driver and its keepers. The bias cell's draws and the cells' current come from the bias DC bench at each case (make bias-records), which feeds four cascodes of the sizing's width on the chosen drain feed behind a 2.7 ohm header. At tt it gives 16.90 mA for the four cells, 1.17 mA from the drain-line supply and 0.51 mA from VDD. The power bench on the schematic at tt gives a figure within 0.3 mW of the budget, which tests/size.test holds.
 
 ## Drain feed
 
@@ -124,19 +122,31 @@ Under the constant-gm currents of commit fbf0131 the bound was -0.0397, set by f
 
 ## Bias law
 
-A constant-gm bias holds the gain at slow_hot but puts the power at fast_cold over its row (design review S1). The reference therefore blends a share that rises with absolute temperature with a flat share, both across rppd, so the cell current is I = I0 (a T / 300.15 K + 1 - a) / (R / R0), where R / R0 is rppd against its typical value at 27 C. An ngspice operating point of a 2 um by 20 um rppd at each section of the kit's cornerRES.lib gave R / R0 from 0.894 (bcs, -40 C) to 1.110 (wcs, 85 C), and a test repeats it at wcs and 85 C.
+A constant-gm bias holds the gain at slow_hot but puts the power at fast_cold over its row (design review S1). The law of the cell current therefore blends a share that rises with absolute temperature with a flat share, both across rppd, so the current is I = I0 (a T / 300.15 K + 1 - a) / (R / R0), where R / R0 is rppd against its typical value at 27 C. An ngspice operating point of a 2 um by 20 um rppd at each section of the kit's cornerRES.lib gave R / R0 from 0.894 (bcs, -40 C) to 1.110 (wcs, 85 C), and a test repeats it at wcs and 85 C.
 
-For each of the 81 pairings of temperature (-40, 27 and 85 C), resistor corner (bcs, typical, wcs), process (ss, tt, ff) and drain-line supply (1.8, 2.0 and 2.2 V), `make size` finds the window of cell current. The least current meets the mid-band row with 0.5 dB in hand after the line's loss and the feed's 0.17 dB, with gm from that pairing's table. The greatest meets the power row with 2 mW in hand, with four cells and the bias cell on both supplies as in the budgets above. The step then tries shares a from 0 to 1 in steps of 0.01, keeps I0 inside the windows of tt, slow_hot and fast_cold, and takes the a and I0 that fit the most pairings. The report lists every pairing with its window and current in mA, its S21 and its power over every supply, and marks a pairing UNDER or OVER where a margin is not met.
+The law is fitted in two steps. The first takes each pairing's window from the gain formula and the power model of the budgets above, as the sizing always did, because the amplifier must be written once before it can be predicted. The second takes the windows from the amplifier itself:
 
-The committed specification gives 89% PTAT and 11% flat with I0 = 4.345 mA, which fits 39 of the 81 pairings (`make size` on commit 14d073b):
+- The least cell current is the one whose predicted mid-band S21 (the least S21 from 1 GHz to 10 GHz at 250 MHz steps, by the transmission-matrix prediction of the amplifier as the schematic step writes it, coupling cards included) holds 8 dB with 0.5 dB in hand. It depends on the process, the passives and the temperature, so the 27 such triples are searched once each.
+- The greatest cell current is the one whose power holds 40 mW with 2 mW in hand. The power counts the cells at the supply, the bias cell's draws from VDL and VDD as the bias DC bench records them at that case, and 0.1 mW kept for the enable driver and its keepers.
+- The records give each case's cells' current against the PTAT reference that the bias cell aims for, so the rise of the cell current with VDDL, the replica's and mirror's errors and the HBT corner are all in the figure. They are read from tables/bias/bias_dc.csv, one line for each of the 81 pairings and for slow_cold_high and slow_hot_high, whose supplies split. The HBT corner is taken with the passives.
 
-| Corner | Window | Current | S21 | Power |
-|---|---|---|---|---|
-| tt (tt, typical, 27 C, 2.0 V) | 3.878 to 4.375 mA | 4.345 mA | 9.11 dB | 37.76 mW |
-| slow_hot (ss, wcs, 85 C, 1.8 V) | 4.561 to 4.875 mA | 4.587 mA | 8.53 dB | 35.93 mW |
-| fast_cold (ff, bcs, -40 C, 2.2 V) | 3.429 to 3.993 mA | 3.896 mA | 9.21 dB | 37.15 mW |
+For each share a from 0 to 1 in steps of 0.01 the step keeps I0 inside the windows of tt, slow_hot and fast_cold and, where it can, inside those of the required crossings slow_cold, fast_hot_low, ss_bcs and ff_wcs. A share that holds every required crossing is taken first, and of those PTAT alone, then the share and I0 that fit the most pairings. This is the law that the windows want. The bias cell is built PTAT alone, so the step then fits I0 once more with the share held at the built one, and the bias cell's schematic and benches are written from that.
 
-With 1.3 mA from the drain-line supply in place of the bias cell on both supplies, the same command on commit fac2c39 gave the same share and count with I0 = 4.354 mA and the tt window reaching 4.425 mA. The 42 pairings that miss are 33 marked OVER, the hot or high-supply ones at every process (bcs rppd at 27 C from 2.0 V and at 85 C, typical rppd at 27 C and 2.2 V and at 85 C, wcs rppd at 85 C from 2.0 V; up to 53.5 mW at ss, bcs, 85 C and 2.2 V), and the 9 with wcs rppd at -40 C, marked UNDER (8.02 dB at its lowest, against 8.5 dB with the margin). No blend holds both rows there, because at 85 C and 2.2 V the least current for the gain is above the greatest that the power allows at every process. The law's current at the three corners is the current that the budgets above, the prediction and the feed bench take. doc/bias.md gives how close the bias cell comes to it.
+The report prints, for every corner and crossing and then for every other pairing, the window, the law's current and the cells' current at it, S21 by the formula and by the prediction, the power by the formula and counted over every supply, and the same current, S21 and power for the bias cell as built. A case is marked UNDER or OVER where a margin is not met. The committed specification gives (`make size` on commit e62d8c8):
+
+| Case | Window | Law, cells | Predicted S21 | Counted power | As built, cells | S21 | Power |
+|---|---|---|---|---|---|---|---|
+| tt | 3.215 to 4.369 mA | 3.890 mA | 9.64 dB | 34.17 mW | 4.226 mA | 10.08 dB | 36.86 mW |
+| slow_hot | 3.798 to 4.880 mA | 3.824 mA | 8.54 dB | 30.40 mW | 4.466 mA | 9.36 dB | 35.02 mW |
+| fast_cold | 3.309 to 3.979 mA | 3.788 mA | 9.26 dB | 36.31 mW | 3.662 mA | 9.08 dB | 35.21 mW |
+| slow_cold | 2.943 to 5.004 mA | 3.001 mA | 8.61 dB | 23.58 mW | 2.902 mA | 8.42 dB (UNDER) | 22.87 mW |
+| fast_hot_low | 4.068 to 4.799 mA | 4.709 mA | 9.27 dB | 37.35 mW | 5.499 mA | 10.06 dB | 43.04 mW (OVER) |
+| ss_bcs | 4.228 to 4.818 mA | 4.492 mA | 8.79 dB | 35.65 mW | 5.246 mA | 9.50 dB | 41.08 mW (OVER) |
+| ff_wcs | 3.008 to 4.027 mA | 3.223 mA | 8.91 dB | 30.92 mW | 3.117 mA | 8.71 dB | 29.99 mW |
+
+The law that the windows want is 57% PTAT and 43% flat with I0 = 3.830 mA, which holds the corners and all four required crossings and fits 62 of the 81 pairings. PTAT alone cannot hold them, because its current at ss, bcs and 85 C is about 1.84 times that at ss, wcs and -40 C, while the windows allow about 4.818 / 2.943 = 1.64. The bias cell as built is PTAT alone at I0 = 4.133 mA, which holds the three corners and fits 44 of the 81 pairings, but leaves slow_cold 0.08 dB short of the gain margin (still over the 8 dB row) and fast_hot_low and ss_bcs over the power row. The flat share of the law is what the bias reference must add to hold the crossings.
+
+The formula lies 0.2 dB to 1.2 dB under the prediction at these cases, so windows taken from it ask for more current than the gain row needs. The prediction agrees with the S-parameter bench within 0.3 dB at slow_hot (tests/windows.test), and the counted power with the power bench within 0.3 mW at tt (tests/size.test).
 
 ## Invariant check
 

@@ -1,0 +1,55 @@
+# Crossings study
+
+The amplifier is signed off at three corners: tt, slow_hot (ss, VDD 1.08 V, VDDL 1.8 V, 85 C, wcs passives and HBT) and fast_cold (ff, VDD 1.32 V, VDDL 2.2 V, -40 C, bcs passives and HBT). This study runs the S-parameter and power benches on the schematic at the crossings of the corners table that those three corners do not cover, and at three further cases that an audit ran. It is run once, outside CI. In every case the HBT corner (npn13G2, used by the bias cell) is taken with the passives, which means the res and cap sections.
+
+| Case | Set | Process | VDD | VDDL | Temperature | Passives and HBT | Runner |
+|---|---|---|---|---|---|---|---|
+| slow_cold | required | ss | 1.08 V | 1.8 V | -40 C | wcs | signoff sim at slow_hot |
+| fast_hot_low | required | ff | 1.08 V | 1.8 V | 85 C | bcs | signoff sim at fast_cold |
+| ss_bcs | required | ss | 1.08 V | 1.8 V | 85 C | bcs | the sizing's bench runner |
+| ff_wcs | required | ff | 1.32 V | 2.2 V | -40 C | wcs | the sizing's bench runner |
+| slow_cold_high | reported | ss | 1.08 V | 2.2 V | -40 C | wcs | signoff sim at slow_hot |
+| slow_hot_high | reported | ss | 1.08 V | 2.2 V | 85 C | wcs | signoff sim at slow_hot |
+| slow_hot_vdd_high | audit | ss | 1.32 V | 2.2 V | 85 C | wcs | signoff sim at slow_hot |
+| ss_bcs_high | audit | ss | 1.32 V | 2.2 V | 85 C | bcs | the sizing's bench runner |
+| fast_hot_high | audit | ff | 1.32 V | 2.2 V | 85 C | bcs | signoff sim at fast_cold |
+
+## Running the study
+
+Run it from the project's root with PDK_ROOT set:
+
+    bash study/crossings/run.sh [OUT]
+
+The runs land in build/crossings unless you give OUT. Two cases run at a time, each on one core, and the script prints a line as each bench starts and ends. Each bench of a case has a folder OUT/CASE/BENCH that holds the exact command (command), everything it printed (output), its wall time in seconds (seconds) and the figures it printed (figures). At the end the script prints one line for each case with S21, bandwidth, S11, S22, K and the power from all supplies and from VDD and VDDL alone, and it writes the same lines to OUT/results.txt.
+
+The script exits non-zero with a message when a bench fails or when any of these figures is missing or is not a number (s21_mid_db, bw_3db_ghz, s11_max_db, s22_max_db, k_min, power_mw, vdd_mw and vddl_mw). It skips no case. The misses column names the specification's binding rows (s21_mid, bw_3db, s11_max, s22_max, k_min and power) that a case does not meet, with the limits read from signoff/dist_amp.limits.toml.
+
+## The two runners
+
+A case that shares its process and its passives with slow_hot or fast_cold runs through `signoff sim` at that corner, with the supplies and the temperature set by `--at`, for example:
+
+    signoff sim signoff/dist_amp.toml sparam --schematic --corner slow_hot --samples 0 -j 1 --out OUT/slow_cold/sparam/signoff --at temp=-40
+
+signoff writes its deck and log to OUT/CASE/BENCH/signoff/spec/BENCH/CORNER_SETTINGS (run.sp and run.log, and post.log for the S-parameter figures). `--samples 0` leaves out the mismatch samples of the s21_mid and power rows, so the figures are those of the nominal run.
+
+`--at` sets vdd, temp and the deck's own parameters such as vdrain, but never the .lib sections, which come only from a corner of the limits file. signoff refuses `--at process=ff` and `--at res=bcs` (and cap, hbt) because the deck never uses them, and a deck that did use {res} would only get a `.param res=bcs` while the res_wcs section stayed. ss with bcs passives and ff with wcs passives therefore run through the sizing's own bench runner (`::ladder::bench::run` of lib/ladder/bench.tcl), which writes the kit's sections, the temperature and both supplies in front of the same bench decks, and lib/ladder/sparam.tcl turns that run's low.txt and high.txt into the S-parameter figures. ss_bcs and ff_wcs are the sizing's own crossings of those names, and ss_bcs_high gives its setting to the runner's -setting option. The runner's deck and log are OUT/CASE/BENCH/ladder/deck.sp and run.log.
+
+## Results
+
+| Case | S21 (dB) | Bandwidth (GHz) | S11 (dB) | S22 (dB) | K | Power (mW) | Misses |
+|---|---|---|---|---|---|---|---|
+| slow_cold | 8.43 | 28.23 | -19.29 | -15.10 | 2.202 | 22.87 | none |
+| fast_hot_low | 10.26 | 28.42 | -18.95 | -16.66 | 1.316 | 43.22 | power |
+| ss_bcs | 9.72 | 29.09 | -19.65 | -16.58 | 1.469 | 41.57 | power |
+| ff_wcs | 8.82 | 28.20 | -19.10 | -15.21 | 2.035 | 29.98 | none |
+| slow_cold_high | 8.78 | 28.45 | -19.38 | -15.18 | 2.101 | 29.06 | none |
+| slow_hot_high | 9.81 | 28.39 | -19.33 | -14.70 | 1.673 | 44.77 | power |
+| slow_hot_vdd_high | 9.81 | 28.39 | -19.33 | -14.70 | 1.671 | 44.96 | power |
+| ss_bcs_high | 10.02 | 29.30 | -19.60 | -16.44 | 1.383 | 53.35 | power |
+| fast_hot_high | 10.55 | 28.68 | -19.23 | -16.51 | 1.241 | 54.88 | power |
+
+These figures come from `bash study/crossings/run.sh` on the tree of commit e62d8c8, before it was committed, with the schematic's netlists of that commit.
+
+Two required crossings miss the power row, fast_hot_low and ss_bcs, and every case at 85 C and 2.2 V misses it by more. The bias cell is PTAT alone, so its current at 85 C with bcs passives is about 1.3 times that at 27 C, while the gain row at slow_cold, 2.9 mA a cell, stops a lower scale. The sizing's windows from the prediction hold every corner and required crossing with a law of 57% PTAT and 43% flat (the sizing notes, Bias law), so the bias reference must add the flat share to mend them, and until then the two crossings are listed under unbuilt:study:crossings with these figures. The sizing's own figures agree with the study where they overlap: it predicts 8.42 dB at slow_cold and counts 43.04 mW at fast_hot_low and 41.08 mW at ss_bcs, where the power bench has no 2.7 ohm header and so draws a little more.
+
+The three audit cases (ss or ff at 85 C and 2.2 V) are reported pairings outside the required set. An audit of the netlist of an earlier law gave 46.3, 56.1 and 57.9 mW at them, and this design draws 44.96, 53.35 and 54.88 mW.
