@@ -234,9 +234,11 @@ $(BUILD)/gds/gain_cell_lm.gds: magic/inductor2.py $(VIEWS)/netlist/gain_cell.spi
 # Draw and extract each cell in its own folder, since each cell's script
 # removes the generated views it finds
 # The scripts read the cell's netlist from NETLIST and write beside their
-# folder, in BUILD/gds and BUILD/pex.
+# folder, in BUILD/gds and BUILD/pex. Magic exits 0 after a Tcl error in a
+# script, so each rule removes the old GDS first and then asks for a new one.
 $(BUILD)/gds/gain_cell_magic.gds: magic/gain_cell.tcl magic/common.tcl $(VIEWS)/netlist/gain_cell.spice $(BUILD)/gds/gain_cell_lm.gds
 	mkdir -p $(BUILD)/mag
+	rm -f $@
 	@echo "magic: drawing the gain cell in $(BUILD)/mag"
 	@cd $(BUILD)/mag && NETLIST=$(VIEWS_ROOT)/netlist/gain_cell.spice \
 	    magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/magic/gain_cell.tcl > gain_cell.log 2>&1 \
@@ -248,6 +250,7 @@ $(BUILD)/gds/gain_cell.gds: $(BUILD)/gds/gain_cell_magic.gds magic/finish_gds.py
 
 $(BUILD)/gds/bias_magic.gds: magic/bias.tcl magic/common.tcl $(VIEWS)/netlist/bias.spice
 	mkdir -p $(BUILD)/mag/bias $(BUILD)/gds
+	rm -f $@
 	@echo "magic: drawing the bias cell in $(BUILD)/mag/bias"
 	@cd $(BUILD)/mag/bias && NETLIST=$(VIEWS_ROOT)/netlist/bias.spice \
 	    magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/magic/bias.tcl > bias.log 2>&1 \

@@ -35,23 +35,25 @@ xm2_4 line cg4 x4 0 sg13_lv_nmos w=99u l=0.13u ng=18
 xm1_4 x4 vgb 0 0 sg13_lv_nmos w=99u l=0.13u ng=18
 xrc4 vcas cg4 0 rppd w=1u l=3.7u
 
-* Temperature and rppd of this corner for the law
+* Temperature and rppd of this corner for the law; the probe takes no
+* mismatch, since it measures the law and is no part of the design
 btemp tk 0 v=temper
 vprobe rp 0 dc 1
-xprobe rp 0 0 rppd w=2u l=20u
+xprobe rp 0 0 rppd w=2u l=20u mm_ok=0
 
 .control
 set num_threads=1
 op
 let icell = i(vcell) * 1e3
-* Law: 4.133 mA (1 T / 300.15 K + 0) / (R / R at typical and 27 C)
+* Law: 4.037 mA (1 T / 300.15 K + 0) / (R / R at typical and 27 C)
 let ratio = (1 / (-i(vprobe))) / 2619.5
-let law = 4.13319 * (1 * (v(tk) + 273.15) / 300.15 + 0) / ratio
+let law = 4.03666 * (1 * (v(tk) + 273.15) / 300.15 + 0) / ratio
 let err = 100 * (icell / law - 1)
 let idl = i(vbias) * 1e3
 let idd = i(vbvdd) * 1e3
 let ird = i(vrd) * 1e3
 let ichoke = i(vch) * 1e3
+let cells_err = 100 * ((ird + ichoke) / (4 * law) - 1)
 let vr1 = v(xdut.e2) * 1e3
 let vgbv = v(vgb)
 let vcasv = v(vcas)
@@ -69,6 +71,7 @@ echo "idl_ma = $&idl"
 echo "idd_ma = $&idd"
 echo "ird_ma = $&ird"
 echo "ichoke_ma = $&ichoke"
+echo "cells_err_pct = $&cells_err"
 echo "dvbe_mv = $&vr1"
 echo "vgb_v = $&vgbv"
 echo "vcas_v = $&vcasv"

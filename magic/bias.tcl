@@ -2,13 +2,15 @@
 #
 # The devices are drawn by the kit's generators with the sizes read from
 # netlist/bias.spice: the MOS and rppd by its Magic generators, the
-# npn13G2 by its KLayout PCell. They stand in rows, from the bottom: the npn13G2
-# array and the rppd resistors, the thin-oxide NMOS, the thick-oxide NMOS,
-# the small PMOS and the mirror PMOS. A routing channel lies above each
-# row. In a channel each net has one Metal3 track, each device terminal
-# reaches its track by a vertical Metal2 stub and via2, and nets that are
-# in more than one channel, and the ports, run on vertical Metal4 trunks
-# at the left edge. A p+ tap ring on Metal1 around the cell is VSS.
+# npn13G2 units by its KLayout PCell. On the left they stand in rows, from
+# the bottom: the rppd resistors, the thin-oxide NMOS, the thick-oxide
+# NMOS and the small PMOS. The common-centroid array of the npn13G2 units
+# stands right of these rows, and the mirror PMOS run along the top above
+# both. A routing channel lies above each row and above the array. In a
+# channel each net has one Metal3 track, each device terminal reaches its
+# track by a vertical Metal2 stub and via2, and nets that are in more than
+# one channel, and the ports, run on vertical Metal4 trunks at the left
+# edge. A p+ tap ring on Metal1 around the cell is VSS.
 
 # Remove the views of an earlier run
 # Generated cells carry a random suffix, and a stale bias.mag would be
@@ -154,8 +156,9 @@ proc draw_mos {name left base below above} {
 
 # Draw one row of MOS islands
 # Each island is a list of devices that share one tap strip and, for PMOS,
-# one n-well; the NMOS tap strips are recorded in vss_straps and later
-# joined to the cell's ring. Returns the row's top and right edges.
+# one n-well; the NMOS tap strips are recorded in vss_straps with their
+# right ends and later joined to the cell's ring. Returns the row's top and
+# right edges.
 proc draw_mos_row {islands left base below above kind} {
     global device_gap
     set x $left
@@ -202,30 +205,110 @@ proc draw_mos_row {islands left base below above kind} {
                 [expr {($tap_bottom + $tap_top) / 2.0}] above_via1
         } else {
             global vss_straps
-            lappend vss_straps [list $tap_bottom $tap_top]
+            lappend vss_straps [list $tap_bottom $tap_top $island_right]
         }
         set x [expr {$x + 2.0}]
     }
     return [list $row_top [expr {$x - 2.0 - $device_gap}]]
 }
 
-# Draw the npn13G2 array, Q1 in the centre of three by three with the
-# eight Q2_n around it, at lower left (left, base)
+# Spread the Q1 units over the array in a common centroid
+# Of n Q1 units, unit k of the first half goes to row (k + 0.5) * rows / n
+# - 0.5 and to the column at the fraction (k + 0.5) * step / n of the
+# width, modulo 1. The second half mirrors the first through the array's
+# centre, so the Q1 and Q2 centroids both lie there. The step is the one
+# that puts Q1 units in the most rows and columns, and of those the one
+# that keeps them farthest apart. Returns the places as {row column} lists
+# and the step.
+proc spread_units {count rows columns pitch_x pitch_y} {
+    set best ""
+    set best_covered -1
+    set best_distance -1.0
+    for {set step 1} {$step <= max(1, $count - 1)} {incr step} {
+        set places {}
+        for {set k 0} {$k < $count / 2} {incr k} {
+            set row [expr {round(($k + 0.5) * $rows / double($count) - 0.5)}]
+            set fraction [expr {fmod(($k + 0.5) * $step / double($count), 1.0)}]
+            set column [expr {min($columns - 1, max(0, round($fraction * $columns - 0.5)))}]
+            lappend places [list $row $column] [list [expr {$rows - 1 - $row}] [expr {$columns - 1 - $column}]]
+        }
+
+        # Put an odd unit at the centre
+        if {$count % 2 == 1} {
+            if {$rows % 2 == 0 || $columns % 2 == 0} {
+                return {}
+            }
+            lappend places [list [expr {($rows - 1) / 2}] [expr {($columns - 1) / 2}]]
+        }
+        if {[llength [lsort -unique $places]] != $count} {
+            continue
+        }
+
+        # Score the step by the rows and columns it reaches and by the
+        # closest pair of Q1 units
+        set covered [expr {[llength [lsort -unique [lmap place $places {lindex $place 0}]]] +
+            [llength [lsort -unique [lmap place $places {lindex $place 1}]]]}]
+        set distance 1e9
+        foreach a $places {
+            foreach b $places {
+                if {$a ne $b} {
+                    set dx [expr {([lindex $a 1] - [lindex $b 1]) * $pitch_x}]
+                    set dy [expr {([lindex $a 0] - [lindex $b 0]) * $pitch_y}]
+                    set distance [expr {min($distance, hypot($dx, $dy))}]
+                }
+            }
+        }
+        if {$covered > $best_covered || ($covered == $best_covered && $distance > $best_distance + 1e-9)} {
+            set best_covered $covered
+            set best_distance $distance
+            set best [list $places $step]
+        }
+    }
+    return $best
+}
+
+# Draw the npn13G2 array of Q1_n and Q2_n units at lower left (left, base)
 # Magic's own npn13g2 generator writes layers that the kit's DRC deck
 # refuses, so the npn13G2 comes from the kit's KLayout PCell and is read
-# into Magic read-only, which keeps its layers. In each npn13G2 the
-# collector and base pads and the emitter are led right on Metal3 to
-# vertical Metal2 lines in the gap beside the column, one line for each
-# net, which run up into the channel above. The PCell's p+ ring has no
-# contacts and ties the device's substrate to the cell's substrate.
+# into Magic read-only, which keeps its layers. The array has the shape
+# nearest to a square, and the Q1 units are spread over it by
+# spread_units. In each npn13G2 the collector and base pads and the
+# emitter are led right on Metal3 to vertical Metal2 lines in the gap
+# beside the column, one line for each net of the array at the same place
+# in every gap, which run up into the channel above. The PCell's p+ ring
+# has no contacts and ties the device's substrate to the cell's substrate.
 # Returns the right edge of the array's lines and the array's top edge.
 proc draw_npn_array {left base above} {
     global devices placed_devices kit
-    set q2 [lsort -dictionary [lsearch -all -inline [dict keys $devices] Q2_*]]
-    if {[llength $q2] != 8 || ![dict exists $devices Q1]} {
-        stop_run "the npn13G2 array needs Q1 and eight Q2_n, the netlist has Q1 [dict exists $devices Q1] and [llength $q2] Q2_n"
+
+    # Check each unit and the 1 to 8 ratio
+    set q1 [lsort -dictionary [lsearch -all -inline -regexp [dict keys $devices] {^Q1_[0-9]+$}]]
+    set q2 [lsort -dictionary [lsearch -all -inline -regexp [dict keys $devices] {^Q2_[0-9]+$}]]
+    dict for {name device} $devices {
+        set is_unit [expr {$name in $q1 || $name in $q2}]
+        set bipolar [expr {[dict get $device model] eq "npn13G2"}]
+        if {$bipolar && !$is_unit} {
+            stop_run "the npn13G2 $name is no unit Q1_n or Q2_n of the array"
+        }
+        if {$is_unit && !$bipolar} {
+            stop_run "$name is a [dict get $device model], not an npn13G2"
+        }
+        if {!$is_unit} {
+            continue
+        }
+        if {![dict exists $device params nx] || [dict get $device params nx] != 1} {
+            stop_run "$name is not an npn13G2 with Nx = 1, which each unit of the array must be"
+        }
+        if {[llength [dict get $device nodes]] != 4} {
+            stop_run "$name has [llength [dict get $device nodes]] nodes, not collector, base, emitter and substrate"
+        }
+        if {[lindex [dict get $device nodes] 3] ne "VSS"} {
+            stop_run "$name has its substrate on [lindex [dict get $device nodes] 3], not VSS"
+        }
     }
-    set order [linsert $q2 4 Q1]
+    if {[llength $q1] == 0 || [llength $q2] != 8 * [llength $q1]} {
+        stop_run "the npn13G2 array needs Q1_n and Q2_n units in the ratio 1 to 8, the netlist has [llength $q1] Q1_n and [llength $q2] Q2_n"
+    }
 
     # Write the npn13G2 with Nx = 1 from the kit's PCell library
     set script [open npn13G2.py w]
@@ -263,28 +346,102 @@ layout.write("npn13G2.gds")}
             abs($x1 + $half_x) > 0.001 || abs($x2 - $half_x) > 0.001 || abs($y1 - $low_y) > 0.001 || abs($y2 - $high_y) > 0.001} {
         stop_run "the npn13G2 is not drawn as -$half_x $low_y $half_x $high_y"
     }
-    set gap_x 4.0
+
+    # Give each net of the array its place in every gap
+    # The lines start 0.6 um right of a column at a pitch of 0.9 um, and
+    # 1.45 um are kept clear of the next column.
+    set line_nets {}
+    foreach name [concat $q2 $q1] {
+        lassign [dict get $devices $name nodes] collector basenet emitter
+        foreach net [list $basenet $collector $emitter] {
+            if {$net ni $line_nets} {
+                lappend line_nets $net
+            }
+        }
+    }
+    set gap_x [expr {0.6 + ([llength $line_nets] - 1) * 0.9 + 0.15 + 1.45}]
     set gap_y 1.0
     set pitch_x [expr {2 * $half_x + $gap_x}]
     set pitch_y [expr {$high_y - $low_y + $gap_y}]
-    set line_nets [dict create]
-    set line_low [dict create]
 
-    for {set index 0} {$index < 9} {incr index} {
-        set name [lindex $order $index]
-        set column [expr {$index % 3}]
-        set row [expr {$index / 3}]
-        set device [dict get $devices $name]
-        if {[dict get $device model] ne "npn13G2"} {
-            stop_run "$name is a [dict get $device model], not an npn13G2"
+    # Take the shape nearest to a square
+    set count [expr {[llength $q1] + [llength $q2]}]
+    set best_ratio ""
+    for {set columns 1} {$columns <= $count} {incr columns} {
+        if {$count % $columns != 0} {
+            continue
         }
-        if {[dict get $device params nx] != 1} {
-            stop_run "$name has Nx = [dict get $device params nx], which this layout does not draw"
+        set rows [expr {$count / $columns}]
+        set ratio [expr {abs(log(($columns * $pitch_x - $gap_x) / ($rows * $pitch_y - $gap_y)))}]
+        if {$best_ratio eq "" || $ratio < $best_ratio - 1e-9} {
+            set best_ratio $ratio
+            set shape [list $rows $columns]
         }
-        lassign [dict get $device nodes] collector basenet emitter substrate
-        if {$substrate ne "VSS"} {
-            stop_run "$name has its substrate on $substrate, not VSS"
+    }
+    lassign $shape rows columns
+
+    # Spread the Q1 units and fill the other places with the Q2 units
+    set spread [spread_units [llength $q1] $rows $columns $pitch_x $pitch_y]
+    if {$spread eq ""} {
+        stop_run "no common-centroid place of [llength $q1] Q1_n units in $rows rows by $columns columns"
+    }
+    lassign $spread places step
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            set unit($row,$column) 2
         }
+    }
+    foreach place $places {
+        set unit([lindex $place 0],[lindex $place 1]) 1
+    }
+    set order {}
+    set next1 0
+    set next2 0
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            if {$unit($row,$column) == 1} {
+                lappend order [list [lindex $q1 $next1] $row $column]
+                incr next1
+            } else {
+                lappend order [list [lindex $q2 $next2] $row $column]
+                incr next2
+            }
+        }
+    }
+
+    # Check that both centroids lie at the array's centre
+    foreach kind {1 2} {
+        set sum_x 0.0
+        set sum_y 0.0
+        set members 0
+        foreach place $order {
+            lassign $place name row column
+            if {$unit($row,$column) == $kind} {
+                set sum_x [expr {$sum_x + $column}]
+                set sum_y [expr {$sum_y + $row}]
+                incr members
+            }
+        }
+        if {abs($sum_x / $members - ($columns - 1) / 2.0) > 1e-9 || abs($sum_y / $members - ($rows - 1) / 2.0) > 1e-9} {
+            stop_run "the Q$kind centroid is not at the array's centre"
+        }
+    }
+
+    # Print the pattern, top row first
+    puts "bias: npn13G2 array of $rows rows by $columns columns, [llength $q1] Q1 and [llength $q2] Q2 units, lattice step $step, top row first"
+    for {set row [expr {$rows - 1}]} {$row >= 0} {incr row -1} {
+        set line {}
+        for {set column 0} {$column < $columns} {incr column} {
+            lappend line $unit($row,$column)
+        }
+        puts "bias:     [join $line { }]"
+    }
+
+    # Place each unit and lead its terminals to the lines right of its column
+    set line_low [dict create]
+    foreach place $order {
+        lassign $place name row column
+        lassign [dict get $devices $name nodes] collector basenet emitter substrate
         set ox [snap [expr {$left + $half_x + $column * $pitch_x}]]
         set oy [snap [expr {$base - $low_y + $row * $pitch_y}]]
         box [format %.3f $ox] [format %.3f $oy] [format %.3f $ox] [format %.3f $oy]
@@ -292,17 +449,8 @@ layout.write("npn13G2.gds")}
         identify [string tolower $name]
         select clear
 
-        # Lines in the gap right of this column: base, collector, emitter, then
-        # any other net
         foreach {terminal net y} [list C $collector 1.13 B $basenet -1.14 E $emitter 0.0] {
-            set key "$column $net"
-            if {![dict exists $line_nets $key]} {
-                set slot [llength [lsearch -all -index 0 [dict keys $line_nets] $column]]
-                dict set line_nets $key $slot
-            }
-        }
-        foreach {terminal net y} [list C $collector 1.13 B $basenet -1.14 E $emitter 0.0] {
-            set slot [dict get $line_nets "$column $net"]
+            set slot [lsearch -exact $line_nets $net]
             set line_x [expr {$ox + $half_x + 0.6 + $slot * 0.9}]
             set cy [expr {$oy + $y}]
             set vx [expr {$ox + 0.5}]
@@ -324,12 +472,12 @@ layout.write("npn13G2.gds")}
     }
 
     # Run the lines up to the top of the array, where their stubs start
-    set top [expr {$base + 3 * ($high_y - $low_y) + 2 * $gap_y}]
-    set right [expr {$left + 3 * $pitch_x - $gap_x}]
-    dict for {key slot} $line_nets {
+    set top [expr {$base + $rows * ($high_y - $low_y) + ($rows - 1) * $gap_y}]
+    set right [expr {$left + $columns * $pitch_x - $gap_x}]
+    dict for {key low} $line_low {
         lassign $key column net
-        set line_x [expr {$left + 2 * $half_x + $column * $pitch_x + 0.6 + $slot * 0.9}]
-        rect metal2 [expr {$line_x - 0.15}] [expr {[dict get $line_low $key] - 0.15}] [expr {$line_x + 0.15}] $top
+        set line_x [expr {$left + 2 * $half_x + $column * $pitch_x + 0.6 + [lsearch -exact $line_nets $net] * 0.9}]
+        rect metal2 [expr {$line_x - 0.15}] [expr {$low - 0.15}] [expr {$line_x + 0.15}] $top
         add_pin $above $net $line_x $line_x [expr {$top - 0.2}] below
         set right [expr {max($right, $line_x + 0.15)}]
     }
@@ -408,19 +556,23 @@ proc draw_rppd {name left base segments lower above ring_top} {
 
 # Rows of MOS devices, bottom to top; each row is a list of islands
 # The top strips of a device are its drain and the bottom ones its source.
-set lv_row {{MR1 MR2 N11 N14 N15}}
+set lv_row {{MR1_1 MR1_2 MR2_1 MR2_2 N11 N14 N15}}
 set hv_nmos_row {{N1 N2 N4 N5 N6 N7 N8 N9 N12}}
 set small_pmos_row {{P6 P7 P8 P12 P9} {P10} {P11}}
 set mirror_row {{P1 P2 P4 P3 P5}}
 
 # Count the nets of each channel before drawing, which sets its height
-# Channel 1 lies above the bipolar row, channel 2 above the thin-oxide
-# NMOS and so on; channel 5 is above the mirror PMOS.
+# Channel 1 lies above the resistor row, channel 2 above the thin-oxide
+# NMOS and so on; channel 4 is above the small PMOS and the npn13G2 array,
+# and channel 5 above the mirror PMOS.
 proc mos_nets {row side} {
     global devices
     set nets {}
     foreach island $row {
         foreach name $island {
+            if {![dict exists $devices $name]} {
+                stop_run "device $name is not in [netlist_path]"
+            }
             lassign [dict get $devices $name nodes] drain gate source body
             if {$side eq "above"} {
                 lappend nets $drain $gate
@@ -434,14 +586,18 @@ proc mos_nets {row side} {
     }
     return $nets
 }
-set bipolar_nets {}
-foreach name [concat Q1 [lsearch -all -inline [dict keys $devices] Q2_*] R1 RA RB RH1 RH2] {
-    lappend bipolar_nets {*}[lrange [dict get $devices $name nodes] 0 2]
+set resistor_nets {}
+foreach name {R1 RA RB RH1 RH2} {
+    lappend resistor_nets {*}[lrange [dict get $devices $name nodes] 0 1]
 }
-set channel_nets(1) [lsort -unique [concat $bipolar_nets [mos_nets $lv_row below]]]
+set array_nets {}
+foreach name [lsearch -all -inline -regexp [dict keys $devices] {^Q[12]_[0-9]+$}] {
+    lappend array_nets {*}[lrange [dict get $devices $name nodes] 0 2]
+}
+set channel_nets(1) [lsort -unique [concat $resistor_nets [mos_nets $lv_row below]]]
 set channel_nets(2) [lsort -unique [concat [mos_nets $lv_row above] [mos_nets $hv_nmos_row below]]]
 set channel_nets(3) [lsort -unique [concat [mos_nets $hv_nmos_row above] [mos_nets $small_pmos_row below]]]
-set channel_nets(4) [lsort -unique [concat [mos_nets $small_pmos_row above] [mos_nets $mirror_row below]]]
+set channel_nets(4) [lsort -unique [concat [mos_nets $small_pmos_row above] $array_nets [mos_nets $mirror_row below]]]
 set channel_nets(5) [lsort -unique [mos_nets $mirror_row above]]
 proc channel_height {channel} {
     global channel_nets track_pitch track_width channel_margin
@@ -473,34 +629,37 @@ set rows_left [snap [expr {$trunk_left + [llength $trunk_nets] * $trunk_pitch + 
 set ring_top $ring_width
 set vss_straps {}
 
-# Draw the bipolar row: R1, RA, RB, the npn13G2 array, RH1 and RH2
-# The array stands right of R1, RA and RB, so that its lines do not meet
-# the pins of the short thin-oxide NMOS row in channel 1. RH1 and RH2,
-# the divider from VDL to VSS that gives P9's source h, stand right of the
-# array, 3 um clear of its lines, so that the channel 1 tracks of c1, b and
-# e2, which end at the array, do not run on past them. RH1 is drawn as four
-# segments of 21.35 um and RH2 as six of 20.935 um (125.61 um in all, on the
-# 5 nm grid), so that neither is taller than the array.
+# Draw the resistor row: R1, RA, RB, RH1 and RH2
+# RH1 and RH2 are the divider from VDL to VSS that gives P9's source h. RH1
+# is drawn as four segments of 21.35 um and RH2 as six of 20.935 um (125.61
+# um in all, on the 5 nm grid), so that neither is taller than RB.
 set base [expr {$ring_top + 3.0}]
 set x [draw_rppd R1 $rows_left $base 1 ring 1 $ring_top]
 set x [draw_rppd RA [expr {$x + 3.0}] $base 1 up 1 $ring_top]
 set x [draw_rppd RB [expr {$x + 3.0}] $base 8 none 1 $ring_top]
-lassign [draw_npn_array [expr {$x + 3.0}] $base 1] x array_top
 set x [draw_rppd RH1 [expr {$x + 3.0}] $base 4 none 1 $ring_top]
 set x [draw_rppd RH2 [expr {$x + 3.0}] $base 6 none 1 $ring_top]
-set row_top $array_top
+set row_top $base
 foreach pin $pins {
     set row_top [expr {max($row_top, [lindex $pin 4] + 0.5)}]
 }
 set rows_right $x
 
-# Draw the MOS rows with a channel below each
+# Draw the MOS rows with a channel below each, and the npn13G2 array
 # Each row is given with the gap between it and the channel above it, and
-# each channel with the room between it and the row above it.
+# each channel with the room between it and the row above it. The array
+# stands on the resistor row's base right of the three short rows and
+# their channels, and its lines run up into channel 4, which lies above
+# both the array and the small PMOS.
 set gap 0.5
 set channel 1
 foreach {row kind room next_gap} [list $lv_row lv_nmos 2.6 0.5 $hv_nmos_row hv_nmos 3.0 0.5 \
         $small_pmos_row pmos 3.4 1.2 $mirror_row pmos 3.4 1.2] {
+    if {$channel == 4} {
+        lassign [draw_npn_array [snap [expr {$rows_right + 3.0}]] [expr {$ring_top + 3.0}] 4] x array_top
+        set rows_right [expr {max($rows_right, $x)}]
+        set row_top [expr {max($row_top, $array_top)}]
+    }
     set channel_low($channel) [snap [expr {$row_top + $gap}]]
     set channel_high($channel) [snap [expr {$channel_low($channel) + [channel_height $channel]}]]
     set base [snap [expr {$channel_high($channel) + $room}]]
@@ -634,10 +793,10 @@ foreach {x1 y1 x2 y2} [list \
     rect psubdiffcont [expr {$x1 + $cont_inset}] [expr {$y1 + $cont_inset}] [expr {$x2 - $cont_inset}] [expr {$y2 - $cont_inset}]
 }
 
-# Tie the NMOS tap strips to the ring on Metal1
+# Tie the NMOS tap strips to the left side of the ring on Metal1
 foreach strap $vss_straps {
-    lassign $strap y1 y2
-    rect metal1 [expr {$ring_width - 0.1}] $y1 [expr {$ring_right - $ring_width + 0.1}] $y2
+    lassign $strap y1 y2 x2
+    rect metal1 [expr {$ring_width - 0.1}] $y1 $x2 $y2
 }
 
 # Tie the VSS trunk to the ring through a via stack

@@ -21,10 +21,23 @@ test design-r1-hand {R1 is VT ln 8 over 100 uA at 300.15 K: 25.865 mV x 2.0794 /
 } -result {537.8 3.87}
 
 test design-mirror {P3 takes the trimmed ratio of the reference to the core current in fingers of P1's} -body {
-    # 0.93 x (scale / 9) / 100 uA x 10 fingers, rounded to a whole finger
-    set hand [expr {round(0.93 * [dict get $sizes bias scale] / 9 / 100e-6 * 10)}]
+    # 0.958 x (scale / 9) / 100 uA x 10 fingers, rounded to a whole finger
+    set hand [expr {round(0.958 * [dict get $sizes bias scale] / 9 / 100e-6 * 10)}]
     list [expr {[dict get $design mirror_fingers] == $hand}] [expr {$hand > 30 && $hand < 60}]
 } -result {1 1}
+
+test design-units {the pair is 12 npn13G2 units against 96, each Nx = 1, and the replica four one-finger devices} -body {
+    set found [dict create]
+    foreach device [::ladder::biascell::devices $design] {
+        lassign $device name symbol pins parameters
+        if {[regexp {^(Q1|Q2)_\d+$} $name -> group]} {
+            dict incr found [list $group [dict get $pins C] [dict get $pins E] Nx [dict get $parameters Nx]]
+        } elseif {[regexp {^(MR1|MR2)_\d+$} $name -> group]} {
+            dict incr found [list $group [dict get $pins D] ng [dict get $parameters ng] w [dict get $parameters w]]
+        }
+    }
+    set found
+} -result {{Q1 b VSS Nx 1} 12 {Q2 c1 e2 Nx 1} 96 {MR1 xr ng 1 w 5.5u} 2 {MR2 dr ng 1 w 5.5u} 2}
 
 test design-odd-fingers {M1 fingers that are no multiple of the replica's fail} -body {
     set copy $sizes
@@ -134,7 +147,7 @@ test netlist-matches-tool {xschem's netlist of the written schematic holds the t
     set a [device_lines $committed]
     set b [device_lines $tool]
     list [llength $a] [expr {$a eq $b}]
-} -result {40 1}
+} -result {141 1}
 
 test schematic-ports {the schematic has the seven ports and a label on every pin} -body {
     set text [::ladder::biascell::schematic $design]

@@ -91,17 +91,35 @@ test compare-case-lost {a committed case that is not rebuilt, and the reverse, d
 
 # Windows
 
-test window-power-edge {the power window's top is the current whose counted power is the row less 2 mW, by hand} -body {
+test window-power-edge {the power window's top at fast_cold leaves three spreads of the cells' power under the row, by hand} -body {
     set pairing [::ladder::bias::case_pairing $sizes fast_cold]
     set row [::ladder::bias::record $records $sizes $pairing]
     set gains [dict create [list ff bcs -40] [dict create least 3e-3]]
     lassign [::ladder::bias::case_window $sizes $gains $row $pairing] least greatest
 
-    # 38 mW less the reserve and the bias cell, over four cells at VDDL
-    set hand [expr {(38.0 - 0.1 - [dict get $row idl_ma] * 2.2 - [dict get $row idd_ma] * 1.32) / (4 * 2.2) * 1e-3}]
-    list [near $greatest $hand 1e-9] [expr {[::ladder::bias::counted_power $sizes $row [expr {$greatest * 0.999}]] < 38.0}] \
-        [expr {[::ladder::bias::counted_power $sizes $row [expr {$greatest * 1.001}]] > 38.0}] $least
-} -result {ok 1 1 3e-3}
+    # 40 mW less the reserve and the bias cell, over four cells at VDDL
+    # with 3 x 3.50% of their own power in hand
+    set hand [expr {(40.0 - 0.1 - [dict get $row idl_ma] * 2.2 - [dict get $row idd_ma] * 1.32) / (4 * 2.2 * 1.105) * 1e-3}]
+    list [near $greatest $hand 1e-9] [::ladder::bias::over $sizes $row [expr {$greatest * 0.999}]] \
+        [::ladder::bias::over $sizes $row [expr {$greatest * 1.001}]] $least
+} -result {ok 0 1 3e-3}
+
+test window-margin-greater {the margin is 2 mW under about 19 mW of cells' power and three spreads above it} -body {
+    set row [dict create vdrain_v 2.0]
+    # 2 mW over 3 x 3.50% is 19.05 mW of cells, 2.381 mA a cell at 2 V
+    list [::ladder::bias::margin_mw $sizes $row 2.0e-3] [format %.4f [::ladder::bias::margin_mw $sizes $row 4.0e-3]] \
+        [format %.4f [::ladder::bias::margin_mw $sizes $row 2.39e-3]] [::ladder::bias::margin_mw $sizes $row 2.37e-3]
+} -result {2.0 3.3600 2.0076 2.0}
+
+test window-power-fixed {where the cells draw little, the fixed 2 mW sets the window's top, by hand} -body {
+    set row [dict create vdrain_v 2.0 vdd_v 1.2 idl_ma 0.0 idd_ma 0.0]
+    set copy $sizes
+    dict set copy spec power_mw 20.0
+    set gains [dict create [list tt typ 27] [dict create least 1e-3]]
+    lassign [::ladder::bias::case_window $copy $gains $row [dict create process tt corner typ temperature 27]] least greatest
+    # (20 - 0.1 - 2) mW over four cells at 2 V is 2.2375 mA, whose cells draw 17.9 mW
+    near $greatest 2.2375e-3 1e-9
+} -result ok
 
 test window-gain-edge {the gain window's bottom gives 8.5 dB of predicted S21 at slow_hot, and just under it less} -body {
     set model [::ladder::predict::gain_model $sizes $tables [dict get $::ladder::size::corners slow_hot]]

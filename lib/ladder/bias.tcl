@@ -16,6 +16,15 @@ namespace eval ::ladder::bias {
     # Power in hand under its row in mW
     variable power_margin 2.0
 
+    # Spread of the four cells' current over mismatch samples at tt, as a
+    # share, and the count of spreads that the power row keeps in hand
+    # The bias DC bench's cells_err_pct over 300 samples gave 3.50% (signoff
+    # sim signoff/dist_amp.toml bias_dc --corner tt --schematic --samples 300).
+    # Three spreads of the cells' power pass the 2 mW above, so they set the
+    # margin wherever the cells draw more than about 19 mW.
+    variable mismatch_spread 0.0350
+    variable mismatch_count 3
+
     # Power kept for the enable driver and its keepers in mW
     # They draw leakage and keepers of a few uA when settled.
     variable driver_reserve 0.1
@@ -509,14 +518,34 @@ proc ::ladder::bias::gains {sizes folder} {
     return $found
 }
 
+# Power in mW kept in hand under the row at a cell current in A: the fixed
+# margin or the cells' spread over mismatch, whichever is greater
+proc ::ladder::bias::margin_mw {sizes row current} {
+    variable power_margin
+    variable mismatch_spread
+    variable mismatch_count
+    set cells [expr {[dict get $sizes spec stages] * $current * 1e3 * [dict get $row vdrain_v]}]
+    return [expr {max($power_margin, $mismatch_count * $mismatch_spread * $cells)}]
+}
+
+# Whether the counted power at a cell current in A leaves less than its margin under the row
+proc ::ladder::bias::over {sizes row current} {
+    expr {[counted_power $sizes $row $current] + [margin_mw $sizes $row $current] > [dict get $sizes spec power_mw]}
+}
+
 # Window of cell current in A at a pairing: the prediction's least for the gain, the counted power's greatest
+# The greatest is the lower of the currents that leave the fixed margin
+# and the cells' spread over mismatch under the row.
 proc ::ladder::bias::case_window {sizes gains row pairing} {
     variable power_margin
-    variable driver_reserve
+    variable mismatch_spread
+    variable mismatch_count
     set least [dict get $gains [list [dict get $pairing process] [dict get $pairing corner] [dict get $pairing temperature]] least]
-    set spare [expr {[dict get $sizes spec power_mw] - $power_margin - [counted_power $sizes $row 0.0]}]
-    set greatest [expr {$spare * 1e-3 / ([dict get $sizes spec stages] * [dict get $row vdrain_v])}]
-    return [list $least $greatest]
+    set spare [expr {[dict get $sizes spec power_mw] - [counted_power $sizes $row 0.0]}]
+    set cell [expr {1e-3 / ([dict get $sizes spec stages] * [dict get $row vdrain_v])}]
+    set fixed [expr {($spare - $power_margin) * $cell}]
+    set spread [expr {$spare * $cell / (1 + $mismatch_count * $mismatch_spread)}]
+    return [list $least [expr {min($fixed, $spread)}]]
 }
 
 # Law fitted to the prediction's windows over every pairing, holding the corners and the required crossings
@@ -557,7 +586,6 @@ proc ::ladder::bias::case_fit {sizes gains records {steps 100} {fixed ""}} {
 # current as the first sizing does; the predicted S21 and the counted power
 # at the cell current.
 proc ::ladder::bias::case_rows {sizes folder gains records ptat scale built_scale {chosen {}}} {
-    variable power_margin
     set level [expr {[dict get $sizes spec s21_mid_db] + $::ladder::size::gain_margin}]
     set share [mirror_share $sizes $built_scale]
     set built_ptat [built_ptat $sizes]
@@ -580,12 +608,11 @@ proc ::ladder::bias::case_rows {sizes folder gains records ptat scale built_scal
         }
         set marks {}
         set built_marks {}
-        foreach {list gain power} [list marks [dict get $figures gain_db] [counted_power $sizes $row $current] \
-                built_marks [dict get $figures built_db] [counted_power $sizes $row $built]] {
+        foreach {list gain cells} [list marks [dict get $figures gain_db] $current built_marks [dict get $figures built_db] $built] {
             if {$gain < $level} {
                 lappend $list UNDER
             }
-            if {$power > [dict get $sizes spec power_mw] - $power_margin} {
+            if {[over $sizes $row $cells]} {
                 lappend $list OVER
             }
         }
@@ -634,7 +661,8 @@ proc ::ladder::bias::case_lines {law rows} {
             lappend other $line
         }
     }
-    lappend out "size: windows of cell current in mA (least for S21 by the prediction, most for the counted power), the law's current"
+    lappend out [format "size: windows of cell current in mA (least for S21 by the prediction, most for the counted power with %.0f mW or %d spreads of %.2f%% in hand), the law's current" \
+        $::ladder::bias::power_margin $::ladder::bias::mismatch_count [expr {$::ladder::bias::mismatch_spread * 100}]]
     lappend out "size: and the cells' current at it, S21 in dB by the formula (frm) and the prediction (pre), power in mW by the formula"
     lappend out "size: (frm) and counted over every supply (cnt), the law's misses, then the cells' current, S21 and power of the"
     lappend out "size: bias cell as built ([expr {round([dict get $law ptat] * 100)}]% PTAT) and its misses"

@@ -158,10 +158,11 @@ proc ::ladder::biasbench::dc_deck {sizes} {
 
     lassign [law_lines $sizes] law_comment ratio law
     lappend lines "" \
-        "* Temperature and rppd of this corner for the law" \
+        "* Temperature and rppd of this corner for the law; the probe takes no" \
+        "* mismatch, since it measures the law and is no part of the design" \
         "btemp tk 0 v=temper" \
         "vprobe rp 0 dc 1" \
-        [format "xprobe rp 0 0 rppd w=%gu l=%gu" $probe_w_um $probe_l_um] \
+        [format "xprobe rp 0 0 rppd w=%gu l=%gu mm_ok=0" $probe_w_um $probe_l_um] \
         "" \
         ".control" \
         "set num_threads=1" \
@@ -173,6 +174,7 @@ proc ::ladder::biasbench::dc_deck {sizes} {
         "let idd = i(vbvdd) * 1e3" \
         "let ird = i(vrd) * 1e3" \
         [expr {$choke ? "let ichoke = i(vch) * 1e3" : "let ichoke = 0"}] \
+        "let cells_err = 100 * ((ird + ichoke) / ($stages * law) - 1)" \
         "let vr1 = v(xdut.e2) * 1e3" \
         "let vgbv = v(vgb)" \
         "let vcasv = v(vcas)" \
@@ -190,6 +192,7 @@ proc ::ladder::biasbench::dc_deck {sizes} {
         {echo "idd_ma = $&idd"} \
         {echo "ird_ma = $&ird"} \
         {echo "ichoke_ma = $&ichoke"} \
+        {echo "cells_err_pct = $&cells_err"} \
         {echo "dvbe_mv = $&vr1"} \
         {echo "vgb_v = $&vgbv"} \
         {echo "vcas_v = $&vcasv"} \

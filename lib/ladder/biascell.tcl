@@ -9,27 +9,37 @@ namespace eval ::ladder::biascell {
     # Ports of the cell, in the order of its symbol and subcircuit
     variable ports {VDD VDL HOLD VGB VCAS VLINE VSS}
 
-    # Core current of the reference at 27 C and typical rppd in A, and the
-    # emitter ratio of the npn13G2 pair
+    # Core current of the reference at 27 C and typical rppd in A, the
+    # emitter ratio of the npn13G2 pair, and the npn13G2 units on Q1's side
+    # The kit draws an independent emitter-area spread for every npn13G2
+    # instance whatever its Nx, so the pair is built of unit instances, whose
+    # ΔVBE spread falls with the square root of their count.
     variable core_current 100e-6
     variable emitters 8
+    variable reference_units 12
 
     # PTAT share of the reference that the cell builds
     variable ptat 1.0
 
     # PMOS fingers of the VDL domain: width and length in um
-    variable p_finger 5.0
-    variable p_length 0.5
+    # The mirror's share of the cell's spread over mismatch samples fell
+    # from 1.8% to 0.8% when the length went from 0.5 um to 1 um at the
+    # same W/L (bias_dc at tt, 300 samples, the mirrors' mismatch alone).
+    variable p_finger 10.0
+    variable p_length 1.0
     variable core_fingers 10
 
-    # Fingers of the cascode replica, each as wide as the gain cell's
+    # Fingers of the cascode replica, each as wide as the gain cell's and
+    # each a device of its own
+    # The kit draws the length spread once for each instance, so one-finger
+    # instances spread less in sum than one device of the same fingers.
     variable replica_fingers 2
 
     # Share of the hand calculation's mirror ratio that centres the cell's
-    # current on the sizing's: with the hand ratio the DC bench found the
-    # cell 9.0% over at tt, and with this share P3 has 45 fingers and the
-    # three corners lie within 1.3% (bias_dc at tt, slow_hot and fast_cold)
-    variable mirror_trim 0.93
+    # current on the sizing's: the DC bench finds the core about 3% over
+    # VT ln 8 / R1 (ΔVBE 55.3 mV against 53.8 mV), and with this share P3
+    # has 44 fingers and the three corners lie within 2.3%
+    variable mirror_trim 0.958
 
     # Sinks of the two followers as multiples of the core current
     variable vgb_sink 5
@@ -118,12 +128,16 @@ proc ::ladder::biascell::devices {design} {
         list w [format %gu [expr {$fingers * $finger}]] l [format %gu $length] ng $fingers
     } ::ladder::biascell]
 
-    # Reference: a PMOS mirror forces equal currents into Q1 and the eight
-    # emitters of Q2, whose R1 takes the difference of their VBE
+    # Reference: a PMOS mirror forces equal currents into the units of Q1
+    # and the eight times as many units of Q2, whose R1 takes the difference
+    # of their VBE
+    variable reference_units
     apply $add P1 sg13_hv_pmos {D c1 G c1 S VDL B VDL} [apply $p $core_fingers $p_finger $p_length]
     apply $add P2 sg13_hv_pmos {D b G c1 S VDL B VDL} [apply $p $core_fingers $p_finger $p_length]
-    apply $add Q1 npn13G2 {C b B b E VSS S VSS} {Nx 1}
-    for {set index 1} {$index <= $emitters} {incr index} {
+    for {set index 1} {$index <= $reference_units} {incr index} {
+        apply $add Q1_$index npn13G2 {C b B b E VSS S VSS} {Nx 1}
+    }
+    for {set index 1} {$index <= $emitters * $reference_units} {incr index} {
         apply $add Q2_$index npn13G2 {C c1 B b E e2 S VSS} {Nx 1}
     }
     apply $add R1 rppd {P e2 M VSS} [list w 2u l [format %gu [dict get $design r1_l_um]] body VSS b 0]
@@ -155,9 +169,13 @@ proc ::ladder::biascell::devices {design} {
     # Replica: the reference into M1 and M2 of the gain cell's fingers,
     # whose drain sets VGB through the follower N11 from VDD
     apply $add P3 sg13_hv_pmos {D dr G c1 S VDL B VDL} [apply $p [dict get $design mirror_fingers] $p_finger $p_length]
-    set replica [list w [format %gu [dict get $design replica_w_um]] l [format %gu [dict get $design l_um]] ng $replica_fingers]
-    apply $add MR1 sg13_lv_nmos {D xr G VGB S VSS B VSS} $replica
-    apply $add MR2 sg13_lv_nmos {D dr G VCAS S xr B VSS} $replica
+    set replica [list w [format %gu [dict get $design finger_um]] l [format %gu [dict get $design l_um]] ng 1]
+    for {set index 1} {$index <= $replica_fingers} {incr index} {
+        apply $add MR1_$index sg13_lv_nmos {D xr G VGB S VSS B VSS} $replica
+    }
+    for {set index 1} {$index <= $replica_fingers} {incr index} {
+        apply $add MR2_$index sg13_lv_nmos {D dr G VCAS S xr B VSS} $replica
+    }
     apply $add N11 sg13_lv_nmos {D VDD G dr S VGB B VSS} {w 40u l 0.13u ng 8}
 
     # Two diodes from dr to VGB hold N11's gate within its rating while the

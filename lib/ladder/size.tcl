@@ -79,8 +79,8 @@ namespace eval ::ladder::size {
     # Bias cell's draws in A from VDL and from VDD at 27 C and typical rppd
     # The DC bench at tt gave these (benches/bias_dc.sp, idl_ma and idd_ma);
     # tests/biascell.test holds both to the bench
-    variable bias_vdl_current 1.192e-3
-    variable bias_vdd_current 0.510e-3
+    variable bias_vdl_current 1.122e-3
+    variable bias_vdd_current 0.488e-3
 
     # Drop across RD in the ideal-line study, whose feed is a current source
     variable rd_drop 0.25

@@ -2,17 +2,17 @@
 
 | Feed | Corner | RD | Drain line | VCAS window | VCAS | Least Vds - Vdsat | RD current | Mid-band S21 | Lost S21 | Greatest S22 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ideal | tt | ideal 50 ohm | 2.000 V | 1.350 to 2.135 V | 1.743 V | 0.749 V | none | 10.10 dB | 0.00 dB | -16.49 dB |
-| ideal | slow_hot | ideal 50 ohm | 1.800 V | 1.215 to 2.065 V | 1.640 V | 0.644 V | none | 9.65 dB | 0.00 dB | -16.35 dB |
-| ideal | fast_cold | ideal 50 ohm | 2.200 V | 1.500 to 2.070 V | 1.785 V | 0.891 V | none | 9.93 dB | 0.00 dB | -16.97 dB |
-| rd | tt | 24.8 by 4.5 um, 50.0 ohm | 1.129 V | 0.985 to 1.465 V | 1.225 V | 0.289 V | 16.53 mA | 9.81 dB | 0.29 dB | -15.94 dB |
-| rd | slow_hot | 24.8 by 4.5 um, 55.1 ohm | 0.772 V | 1.070 to 1.195 V | 1.133 V | 0.123 V | 17.77 mA | 8.83 dB | 0.82 dB | -14.39 dB |
-| rd | fast_cold | 24.8 by 4.5 um, 45.0 ohm | 1.514 V | 0.905 to 1.800 V | 1.353 V | 0.479 V | 14.37 mA | 9.65 dB | 0.28 dB | -18.21 dB |
-| choke16 | tt | 10 by 1.65 um, 49.8 ohm | 1.787 V | 1.140 to 2.140 V | 1.640 V | 0.633 V | 3.38 mA | 10.05 dB | 0.05 dB | -15.03 dB |
-| choke16 | slow_hot | 10 by 1.65 um, 54.3 ohm | 1.568 V | 1.030 to 1.975 V | 1.503 V | 0.509 V | 3.39 mA | 9.50 dB | 0.15 dB | -14.53 dB |
-| choke16 | fast_cold | 10 by 1.65 um, 45.6 ohm | 2.017 V | 1.345 to 2.075 V | 1.710 V | 0.780 V | 3.15 mA | 9.78 dB | 0.15 dB | -15.20 dB |
-| choke26 | tt | 10 by 1.65 um, 49.9 ohm | 1.741 V | 1.095 to 2.115 V | 1.605 V | 0.621 V | 4.29 mA | 10.00 dB | 0.10 dB | -15.11 dB |
-| choke26 | slow_hot | 10 by 1.65 um, 54.3 ohm | 1.517 V | 1.030 to 1.915 V | 1.473 V | 0.479 V | 4.32 mA | 9.43 dB | 0.22 dB | -14.17 dB |
-| choke26 | fast_cold | 10 by 1.65 um, 45.6 ohm | 1.980 V | 1.305 to 2.075 V | 1.690 V | 0.762 V | 3.98 mA | 9.85 dB | 0.07 dB | -16.40 dB |
+| ideal | tt | ideal 50 ohm | 2.000 V | 1.350 to 2.130 V | 1.740 V | 0.751 V | none | 9.95 dB | 0.00 dB | -16.51 dB |
+| ideal | slow_hot | ideal 50 ohm | 1.800 V | 1.210 to 2.065 V | 1.638 V | 0.647 V | none | 9.52 dB | 0.00 dB | -16.36 dB |
+| ideal | fast_cold | ideal 50 ohm | 2.200 V | 1.500 to 2.070 V | 1.785 V | 0.891 V | none | 9.77 dB | 0.00 dB | -16.98 dB |
+| rd | tt | 24.1 by 4.37 um, 50.0 ohm | 1.148 V | 0.980 to 1.480 V | 1.230 V | 0.299 V | 16.15 mA | 9.69 dB | 0.26 dB | -15.99 dB |
+| rd | slow_hot | 24.1 by 4.37 um, 55.2 ohm | 0.795 V | 1.065 to 1.215 V | 1.140 V | 0.138 V | 17.36 mA | 8.77 dB | 0.74 dB | -14.43 dB |
+| rd | fast_cold | 24.1 by 4.37 um, 45.1 ohm | 1.529 V | 0.910 to 1.815 V | 1.363 V | 0.493 V | 14.03 mA | 9.53 dB | 0.24 dB | -18.25 dB |
+| choke16 | tt | 10 by 1.65 um, 49.8 ohm | 1.792 V | 1.140 to 2.135 V | 1.637 V | 0.640 V | 3.30 mA | 9.90 dB | 0.05 dB | -15.03 dB |
+| choke16 | slow_hot | 10 by 1.65 um, 54.3 ohm | 1.573 V | 1.025 to 1.980 V | 1.503 V | 0.514 V | 3.31 mA | 9.37 dB | 0.15 dB | -14.52 dB |
+| choke16 | fast_cold | 10 by 1.65 um, 45.6 ohm | 2.022 V | 1.345 to 2.070 V | 1.708 V | 0.786 V | 3.07 mA | 9.64 dB | 0.13 dB | -15.19 dB |
+| choke26 | tt | 10 by 1.65 um, 49.9 ohm | 1.747 V | 1.100 to 2.120 V | 1.610 V | 0.622 V | 4.19 mA | 9.86 dB | 0.09 dB | -15.14 dB |
+| choke26 | slow_hot | 10 by 1.65 um, 54.3 ohm | 1.524 V | 1.025 to 1.920 V | 1.473 V | 0.485 V | 4.22 mA | 9.30 dB | 0.21 dB | -14.20 dB |
+| choke26 | fast_cold | 10 by 1.65 um, 45.6 ohm | 1.985 V | 1.310 to 2.075 V | 1.693 V | 0.764 V | 3.88 mA | 9.72 dB | 0.05 dB | -16.44 dB |
 
-Chosen: choke16, with 9.50 dB of mid-band S21 at slow_hot, 0.15 dB less than the current-source feed.
+Chosen: choke16, with 9.37 dB of mid-band S21 at slow_hot, 0.15 dB less than the current-source feed.
