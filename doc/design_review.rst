@@ -200,3 +200,9 @@ A review of the bias reference and of the sizing's power window against the sche
      - The window takes the bias cell's measured currents from both supplies and the cells' current against the reference at each case, from records that the bias DC bench writes, plus 0.1 mW for the enable driver and its keepers, and the least current comes from the amplifier's prediction. The mismatch sigma target is about 1.8%, so that three sigma fit inside the 2 mW.
      - The sizing test of the budget against the power bench at tt within 0.3 mW, the prediction against the S-parameter bench at slow_hot within 0.3 dB, and the power over ten samples.
      - The tt budget is 36.86 mW against 36.91 mW on the power bench, and the predicted S21 at slow_hot is 9.36 dB against 9.47 dB on the S-parameter bench (tests/size.test and tests/windows.test, commit e62d8c8). Over ten mismatch samples at tt the amplifier draws 31.0 mW to 41.1 mW, two samples over 40 mW, so the power row over the samples stays open until the bias reference is rebuilt for mismatch.
+   * - B5
+     - The 2 % mismatch budget does not close: with the npn13G2 pair, the replica and the PMOS mirrors free of mismatch the cell still spreads 1.4 %, and the pair alone leaves about 1.4 % for the rest.
+     - high
+     - The 1.4 % floor is traced with the switch-off runs, the pair is built of unit instances in a common-centroid array, the replica of one-finger devices and the mirror at 1 um, and where the spread still passes the budget the sizing's power window keeps three spreads in hand and lowers the nominal current.
+     - The bias DC bench over 10 and 300 samples at tt with each group's share recorded, and the power and S-parameter rows over ten samples.
+     - The floor is the M1 of the cell that the bench reads, the gain cell's own device, against the replica (1.43 % falls to 0.31 % with those four cascodes free of mismatch). With 12 npn13G2 units against 96, one-finger replica devices and a 1 um mirror the cell spreads 3.85 % over 300 samples, of which the replica takes 2.57 %, the cell's own M1 1.73 %, the pair 1.47 %, the mirror 0.82 % and R1 0.61 %, so 1.8 % is out of reach (the bias cell notes, Mismatch). The sizing keeps three spreads of the four cells' power (3.50 %) in hand, the built law falls from 4.133 mA to 4.037 mA, and over ten samples at tt the power is 33.9 mW to 37.5 mW and the mid-band S21 9.69 dB to 10.30 dB (`signoff run signoff/dist_amp.toml`, commit 6b6441c). The release got slower, 10.3 ns to 63.9 ns for VGB on the extraction.

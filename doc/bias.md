@@ -20,58 +20,63 @@ The schematic places every device on a grid and joins each pin to its net by a l
 
 ## Design
 
-**Reference.** A PMOS mirror (P1, P2, each 10 fingers of 5 um by 0.5 um) forces equal currents into Q1 (one npn13G2, diode-connected) and Q2 (eight npn13G2 in parallel, with R1 in their emitters). R1 then carries the difference of the two base-emitter voltages, VT ln 8, so the core current is VT ln 8 / R1, proportional to absolute temperature and inverse to rppd. The step sizes R1 for 100 uA at 27 C (537.8 ohm, rppd 2 um by 3.87 um). In this arrangement Q1, the device without emitter resistance, is diode-connected, so the loop gain at the operating point is under one and the point is stable; with the pair the other way round the first draft settled either with no current or with Q1 saturated.
+**Reference.** A PMOS mirror (P1, P2, each 10 fingers of 10 um by 1 um) forces equal currents into Q1 (12 npn13G2 units in parallel, diode-connected) and Q2 (96 npn13G2 units in parallel, with R1 in their common emitter). R1 then carries the difference of the two base-emitter voltages, VT ln 8, so the core current is VT ln 8 / R1, proportional to absolute temperature and inverse to rppd. The step sizes R1 for 100 uA at 27 C (537.8 ohm, rppd 2 um by 3.87 um). In this arrangement Q1, the side without emitter resistance, is diode-connected, so the loop gain at the operating point is under one and the point is stable; with the pair the other way round the first draft settled either with no current or with Q1 saturated.
+
+The pair is built of unit instances (each Nx = 1) because the kit's npn13G2 model draws an independent 10% emitter-area spread for each instance whatever its Nx, so only the count of instances lowers the spread of ΔVBE (see Mismatch below). At 8.3 uA a unit on Q1's side, ΔVBE is 55.3 mV at tt, nearer VT ln 8 = 53.8 mV than the 58.2 mV of the single Q1 at 100 uA that the cell had before.
 
 **Start-up.** A weak PMOS (P6) lifts node s while the core is off, and N5 (4 um by 0.45 um) then draws current from P1's gate, which turns the mirror on. Once the core runs, N4, a copy of the core current, pulls s low. An earlier draft that sensed the base node held a second stable point with the start-up half on at ss and 85 C; sensing the core current does not. The start-up acts on every fall of HOLD and does not depend on VDL rising.
 
-**Replica mirror.** P3 (45 fingers) copies the core current into a replica of the gain cell's cascode, M1 and M2 with two of the cell's eighteen 5.5 um fingers each and Lm left out, whose M2 takes VCAS. The replica's drain drives the follower N11 (sg13_lv_nmos, 40 um, from VDD), which sets VGB, so the loop holds the replica at the reference current with M1 at the same VDS as in the cells. N2 sinks five times the core current from VGB. Two diode-connected devices from the replica drain to VGB hold N11's gate within its 1.32 V rating while the replica is still off after a release. The replica's drain sits at VGB plus N11's VGS (about 1.2 V to 1.35 V at the three corners in op runs of the cell before the trim below), not at VLINE as the plan asks; the DC bench shows the cell current within 1.2% of the law at the three corners regardless. The drain difference alone makes a cell on the line draw 0.87%, 0.38% and 1.26% more at tt, slow_hot and fast_cold than the same cell with its drain at the replica's level (a fifth cascode added to the DC bench for the purpose, ngspice outside signoff on the netlist of commit d41a1f3).
+**Replica mirror.** P3 (43 fingers) copies the core current into a replica of the gain cell's cascode, M1 and M2 with two of the cell's eighteen 5.5 um fingers each and Lm left out, whose M2 takes VCAS. Each replica finger is a device of its own (MR1_1, MR1_2, MR2_1, MR2_2), because the kit draws the length spread once for each instance, so two one-finger devices spread less in sum than one of two fingers. The replica's drain drives the follower N11 (sg13_lv_nmos, 40 um, from VDD), which sets VGB, so the loop holds the replica at the reference current with M1 at the same VDS as in the cells. N2 sinks five times the core current from VGB. Two diode-connected devices from the replica drain to VGB hold N11's gate within its 1.32 V rating while the replica is still off after a release. The replica's drain sits at VGB plus N11's VGS (about 1.2 V to 1.35 V at the three corners), not at VLINE as the plan asks; the DC bench shows the cell current within 1.4% of the law at the three corners regardless. The drain difference alone made a cell on the line draw 0.87%, 0.38% and 1.26% more at tt, slow_hot and fast_cold than the same cell with its drain at the replica's level (a fifth cascode added to the DC bench for the purpose, ngspice outside signoff on the netlist of commit d41a1f3, before the reference was rebuilt).
 
-The ratio of P3 to P1 carries a trim of 0.93 on the hand calculation's ratio. With the hand ratio the DC bench put the cell 9.0% over the sizing's current at tt (a core current about 8% over VT ln 8 / R1, with ΔVBE 58.4 mV against 53.8 mV), and with the trim P3 has 45 fingers and the three corners lie within 1.2%.
+The ratio of P3 to P1 carries a trim of 0.958 on the hand calculation's ratio. With the unit pair the core runs about 3% over VT ln 8 / R1, and with the trim P3 has 43 fingers and the three corners lie within 1.4% of the law.
 
 **VCAS source.** A divider of rppd (28.0 um and 189.1 um at 1 um width) takes 0.87 of VLINE; a diode-connected sg13_hv_pmos (P10) lowers it by one VSG, and the follower P11 lifts it back, so VCAS is about 0.87 VLINE less 0.13 V. P5 sources three times the core current into VCAS. Each PMOS of this path sits in its own well, tied to its source. This puts VCAS at 1.48 V, 1.44 V and 1.57 V at tt, slow_hot and fast_cold, inside the feed bench's windows (1.135 V to 2.150 V, 1.035 V to 1.965 V and 1.335 V to 2.085 V).
 
 **HOLD.** An inverter gives holdb. While HOLD is high, P8 lifts P1's gate to VDL (the mirror and every copy off), N7 and N8 pull the start-up node and the base node down, N9 pulls VGB to ground, P12 lifts P11's gate to VDL, and P9 ties VCAS to h, which a divider of rppd (RH1 85.4 um and RH2 125.6 um at 1 um width, 55 kohm) holds at 0.595 of VDL, so VCAS is at most 1.31 V while the bias is held. The hold level is a share of VDL rather than VDD because a held cell's M2 stands between the drain line, which rises to VDL, and its own source, which sits about a threshold under VCAS: tied to VDD, VCAS left 1.60 V across M2 at VDD 1.08 V with VDL 2.2 V and reached 1.320001 V at fast_cold, just over the row (commit 3363208); as 0.595 of VDL it is 1.309 V at 2.2 V and 1.071 V at 1.8 V.
 
-**The law.** The reference is PTAT alone, and the sizing now writes the cell from a law of PTAT alone fitted to the windows of the amplifier's prediction (the sizing notes, Bias law), so the DC bench holds the cell to a PTAT law. The law that those windows want is 57% PTAT and 43% flat, because PTAT alone cannot hold slow_cold's gain and ss_bcs's and fast_hot_low's power together. With the earlier law of 89% PTAT the DC bench put the PTAT cell 3.5% under the law at -40 C and 4.6% over it at 85 C at tt and typical rppd (ngspice on the bench with `.temp` changed, commit 4981808). Two attempts at the flat share were run and not kept:
+**The law.** The reference is PTAT alone, and the sizing writes the cell from a law of PTAT alone fitted to the windows of the amplifier's prediction (the sizing notes, Bias law), so the DC bench holds the cell to a PTAT law. The law that those windows want is 53% PTAT and 47% flat, because PTAT alone cannot hold the cold crossings' gain and the hot crossings' power together. The flat share was not taken up again with the new reference. With the earlier law of 89% PTAT the DC bench put the PTAT cell 3.5% under the law at -40 C and 4.6% over it at 85 C at tt and typical rppd (ngspice on the bench with `.temp` changed, commit 4981808). Two attempts at the flat share were run and not kept:
 
 1. An R2 from the base node to ground steepened the slope instead (the core's output rose 1.232 times from 27 C to 85 C with R2 of 100 um by 0.5 um, against 1.200 times with 4000 um by 0.5 um, an R2 that takes almost nothing; op runs of the core alone at tt and typical rppd).
 2. A branch that holds a third npn13G2's VBE across an R2 of 1 um by 30 um with a follower and adds that current beside the PTAT copy brought tt and typical rppd within 1.2% from -40 C to 85 C after a trim, but spread the specification corners to -6.1% at slow_hot and +8.2% at fast_cold, because VBE / R2 falls by about 2 mV/K where the law's share is flat.
 
-Why the PTAT cell lands near the law at the specification corners became clearer from the mirror itself: with sense sources added in a copy of the netlist (ngspice on the DC bench outside signoff, netlist of commit d41a1f3), P3 carries 4.465, 4.342 and 4.534 times P1's current at tt, slow_hot and fast_cold against the 4.5 of their widths, because P3's VSD (0.70 V, 0.41 V and 0.99 V) differs from P1's (0.86 V, 0.90 V and 0.82 V). That drain-voltage error of the mirror runs the other way from the law's flat share at slow_hot and fast_cold, which is why attempt 2, once it corrected the temperature slope, spread those corners. A share flat in temperature needs a bandgap-like sum of the two currents before the mirror, and the mirror needs P3 at P1's VSD (or a longer channel); those are the next attempts.
+Why the PTAT cell lands near the law at the specification corners became clearer from the mirror itself: with sense sources added in a copy of the netlist (ngspice on the DC bench outside signoff, netlist of commit d41a1f3), P3 carries 4.465, 4.342 and 4.534 times P1's current at tt, slow_hot and fast_cold against the 4.5 of their widths, because P3's VSD (0.70 V, 0.41 V and 0.99 V) differs from P1's (0.86 V, 0.90 V and 0.82 V). That drain-voltage error of the mirror runs the other way from the law's flat share at slow_hot and fast_cold, which is why attempt 2, once it corrected the temperature slope, spread those corners. A share flat in temperature needs a bandgap-like sum of the two currents before the mirror, and the mirror needs P3 at P1's VSD; those are the next attempts. The mirror's channel is now 1 um long, which the earlier runs did not have.
 
 ## Layout
 
-magic/bias.tcl reads the device sizes from netlist/bias.spice and draws every MOS and rppd with the kit's Magic generators and every npn13G2 with the kit's KLayout PCell (through `klayout -b` on a script it writes in its build folder), because the kit's DRC deck refuses what Magic's npn13G2 generator writes. The devices stand in rows, from the bottom: the npn13G2 array and the rppd resistors, the thin-oxide NMOS, the thick-oxide NMOS, the small PMOS (P10 and P11 each in a well of their own) and the mirror PMOS. A routing channel lies above each row, with a Metal3 track for each net and Metal2 stubs to the devices, and Metal4 trunks at the left edge join the channels and carry the seven port labels. Q1 sits in the centre of a 3 by 3 array with the eight Q2 around it, so the pair is common-centroid. RB, RH1 and RH2 are drawn as eight, four and six segments in series. A 1 um p+ ring on Metal1 round the cell is VSS. The cell is 135.25 um by 123.49 um (16718 um2).
+magic/bias.tcl reads the device sizes from netlist/bias.spice and draws every MOS and rppd with the kit's Magic generators and every npn13G2 with the kit's KLayout PCell (through `klayout -b` on a script it writes in its build folder), because the kit's DRC deck refuses what Magic's npn13G2 generator writes. On the left the devices stand in rows, from the bottom: the rppd resistors, the thin-oxide NMOS (with the four replica devices side by side, each its own gate), the thick-oxide NMOS and the small PMOS (P10 and P11 each in a well of their own). The npn13G2 array stands right of these rows, and the mirror PMOS run along the top above both. A routing channel lies above each row and above the array, with a Metal3 track for each net and Metal2 stubs to the devices, and Metal4 trunks at the left edge join the channels and carry the seven port labels. RB, RH1 and RH2 are drawn as eight, four and six segments in series. A 1 um p+ ring on Metal1 round the cell is VSS. The cell is 189.7 um by 132.42 um (25120 um2).
 
-magic/extract_bias.tcl extracts a copy of the views, merges the MOS fingers into one device with ng, and writes each npn13G2 back with its emitter net, which Magic's extraction leaves unconnected. In `signoff run` on commit d41a1f3, DRC passes, LVS matches 40 devices and the 7 ports in their order, and pex finds 538.4 fF and no resistors of wiring. Only the npn common-centroid is matched; the PMOS mirrors stand side by side, and the npn13G2 devices' own p+ rings carry no contacts and reach VSS through the substrate, which DRC and LVS accept.
+The array is 12 rows by 9 columns, the shape nearest to a square. Every row and every column holds one Q1 unit, the Q1 units stand in pairs mirrored through the array's centre, and the script stops unless the Q1 and Q2 centroids both lie at that centre. The build log prints the pattern, top row first:
+
+    2 2 2 2 2 2 2 1 2
+    2 2 2 1 2 2 2 2 2
+    2 2 2 2 2 2 2 2 1
+    2 2 2 2 1 2 2 2 2
+    2 1 2 2 2 2 2 2 2
+    2 2 2 2 2 2 1 2 2
+    2 2 1 2 2 2 2 2 2
+    2 2 2 2 2 2 2 1 2
+    2 2 2 2 1 2 2 2 2
+    1 2 2 2 2 2 2 2 2
+    2 2 2 2 2 1 2 2 2
+    2 1 2 2 2 2 2 2 2
+
+Each column's collector, base and emitter lines run on Metal2 in the 4.9 um gap beside it. No dummy npn13G2 is drawn, because the kit's DRC deck has no dummy rule for it. The script stops if the unit counts are not in the ratio 1 to 8 or a unit is not an Nx = 1 npn13G2 on VSS.
+
+magic/extract_bias.tcl extracts a copy of the views, merges the MOS fingers of each device into one device with ng and keeps parallel devices such as MR1_1 and MR1_2 apart by reading each finger's use from a second, hierarchical netlist of the same views, and writes each npn13G2 back with its emitter net, which Magic's extraction leaves unconnected. DRC, LVS and pex figures are in the sign-off section below. Only the npn array is common-centroid; the PMOS mirrors stand side by side, and the npn13G2 devices' own p+ rings carry no contacts and reach VSS through the substrate, which DRC and LVS accept.
 
 ## Bench results
 
-The benches are in signoff's deck form and are declared in signoff/dist_amp.toml. The tables below come from `signoff sim signoff/dist_amp.toml BENCH --corner CORNER --schematic` on commit 4981808, on the schematic. On the extraction, `signoff run` on commit d41a1f3 holds three rows of the cell, all met: the cell current within 3% of the law (+0.81%, +0.71% and -0.54% at tt, slow_hot and fast_cold), the bias from VDL under 1.3 mA (1.185, 1.230 and 1.084 mA) and VCAS under 1.32 V while HOLD is high (1.191, 1.072 and 1.310 V). On the extraction the release times are 7.4 ns to 13.9 ns for VGB and 8.0 ns to 26.8 ns for VCAS over the three corners and holds. signoff notes that both benches reach their operating point only through ngspice's transient fallback. The release times and the mismatch spread are not met and have no rows; their figures stand in the bias cell's row of signoff/pending.
+The benches are in signoff's deck form and are declared in signoff/dist_amp.toml. In `signoff run signoff/dist_amp.toml` on commit 6b6441c, DRC passes, LVS matches 141 devices and the 7 ports in their order, and pex finds 1149 fF and no resistors of wiring. On that extraction the three rows of the cell are met: the cell current within 3% of the law (+0.32%, -0.53% and -1.07% at tt, slow_hot and fast_cold), the bias from VDL under 1.3 mA (1.147, 1.206 and 1.025 mA) and VCAS under 1.32 V while HOLD is high (1.191, 1.072 and 1.310 V). On the extraction the release times are 10.3 ns to 63.9 ns for VGB and 8.1 ns to 42.6 ns for VCAS over the three corners and holds, against 7.4 ns to 26.8 ns and 8.0 ns to 26.8 ns for the single pair and the shorter mirror of commit d41a1f3: the 108 npn13G2 units load the base and collector nodes and the 1 um mirror loads c1, so the start-up takes longer. Two start-ups of 8 um and 16 um in place of N5's 4 um made it no faster at every corner (ngspice on the release bench outside signoff, commit 6b6441c with N5 changed). signoff notes that both benches reach their operating point only through ngspice's transient fallback. The release times and the mismatch spread are not met and have no rows; their figures stand in the bias cell's row of signoff/pending.
 
-benches/bias_dc.sp feeds four cascodes of the sizing's 99 um on a drain line with RD beside the 16.1 nH choke, and works out the law's current at the corner from the temperature and a probe rppd:
+benches/bias_dc.sp feeds four cascodes of the sizing's 99 um on a drain line with RD beside the 16.1 nH choke, and works out the law's current at the corner from the temperature and a probe rppd. It prints cell 1's error against the law (cell_err_pct) and that of the four cells together (cells_err_pct). On the schematic (`signoff sim signoff/dist_amp.toml bias_dc --corner CORNER --schematic` on commit 6b6441c):
 
-| Corner | Cell current | Law | Error | VGB | VCAS | VLINE | ΔVBE | Bias from VDL | Bias from VDD |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 4.406 mA | 4.354 mA | +1.19% | 0.652 V | 1.478 V | 1.769 V | 58.2 mV | 1.156 mA | 0.510 mA |
-| slow_hot | 4.619 mA | 4.597 mA | +0.48% | 0.696 V | 1.438 V | 1.555 V | 69.5 mV | 1.206 mA | 0.520 mA |
-| fast_cold | 3.873 mA | 3.904 mA | -0.79% | 0.607 V | 1.566 V | 2.000 V | 45.3 mV | 1.032 mA | 0.453 mA |
+| Corner | Cell current | Law | Error | Four cells | VGB | VCAS | VLINE | ΔVBE | Bias from VDL | Bias from VDD |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4.025 mA | 4.037 mA | -0.29% | +0.01% | 0.640 V | 1.487 V | 1.789 V | 55.3 mV | 1.122 mA | 0.488 mA |
+| slow_hot | 4.322 mA | 4.339 mA | -0.39% | -0.18% | 0.686 V | 1.442 V | 1.571 V | 66.5 mV | 1.187 mA | 0.516 mA |
+| fast_cold | 3.465 mA | 3.509 mA | -1.26% | -0.83% | 0.594 V | 1.588 V | 2.021 V | 42.6 mV | 0.998 mA | 0.423 mA |
 
-The headroom of the replica and the cell at slow_hot: P3 0.41 V, replica M1 0.67 V and M2 0.67 V, cell M1 0.68 V and M2 0.87 V of VDS. At fast_cold the replica's M2 has 0.32 V.
-
-Ten mismatch samples at tt (`signoff sim signoff/dist_amp.toml bias_dc --corner tt --schematic --samples 10` on commit 1ec365e) put the cell error from -3.5% to +14.3% (sigma 6.0%), with ΔVBE from 57.5 mV to 63.3 mV (sigma 1.94 mV); the same command on commit 4981808 gave -2.6% to +13.5% (sigma 5.2%). So with mismatch the cell current misses the 3% of issue 13 by far; holding every one of ten samples within 3% needs a sigma near 1.5%.
-
-Where the spread comes from was found by switching the kit's mismatch off device by device (its `mm_ok=0` instance parameter) in a copy of the netlist of commit 1ec365e, with the same command and seeds:
-
-| Mismatch left on | Cell error over ten samples | Sigma | ΔVBE sigma |
-|---|---|---|---|
-| every device | -3.5% to +14.3% | 6.0% | 1.94 mV |
-| all but the npn13G2 | -1.9% to +8.9% | 2.8% | 0.38 mV |
-| all but the npn13G2 and the replica | -1.0% to +8.3% | 2.9% | 0.38 mV |
-| all but the npn13G2, the replica and P1 to P5 | -0.7% to +4.5% | 1.4% | 0.01 mV |
-| all but the replica and P1 to P5 | -4.2% to +10.4% | 5.1% | 2.9 mV |
-
-The npn13G2 pair is the most of it. The kit's model gives each npn13G2 instance an emitter area spread of 10% sigma whatever its emitter count, so a larger emitter does not help: with every npn13G2 at Nx of 2, 4 and 8 the ΔVBE sigma was 1.78, 1.71 and 1.68 mV and the cell's sigma 5.7%, 5.6% and 5.6% (attempt 1). By the model's law the core's spread is 10% times the square root of 1/n1 + 1/n2, over ln(n2/n1), for n1 and n2 instances: 5.1% for the pair of 1 and 8, and about 1% would take some 26 instances against 208. Longer mirror PMOS did not help either: P1 to P5 at 1 um and at 2 um, with their widths raised to keep each W/L (4 and 16 times the area), left the cell's sigma at 6.4% and 6.6%, and 2.3% and 2.2% with the npn13G2 mismatch off (attempts 2 and 3). The replica, which the earlier estimate put at about 2%, adds little in these runs. A reference whose pair mismatch falls with area (a pair of MOS in weak inversion, or a ΔVBE of several pairs in series) is the next attempt; it changes how the reference tracks process and temperature, so it is a new design of the core, not a resize.
+The headroom of the replica and the cell at slow_hot: P3 0.42 V, replica M1 0.69 V and M2 0.64 V, cell M1 0.70 V and M2 0.87 V of VDS. At fast_cold the replica's M2 has 0.27 V.
 
 benches/bias_release.sp holds HOLD high for 1 us, 50 ns and 5 ns with VDL up throughout, and times VGB (with its 10 pF cap_cmim) and VCAS from each fall of HOLD into 1% of their final values. Up to commit 5e37140 the bench held VLINE at a fixed level and loaded VCAS with the four cascode gates alone (each 1032 ohm and a 30 um cap_cmim); these are its figures:
 
@@ -89,11 +94,58 @@ Each row misses the wake budget's 6 ns somewhere. Three sizings were run:
 
 On the extraction the release took longer: VGB 7.3 ns to 13.4 ns and VCAS 10.6 ns to 27.0 ns (`signoff run`, commit 43e9783, with the first bench). Since commit d29f35a the bench stands four cascodes of 99 um on the drain line with RD and the choke, and VLINE reads that line, which rises towards VDL while the cells are held off and falls as they wake. With that bench and the hold level of 0.595 VDL, on the schematic (ngspice on the bench outside signoff, on the netlist of commit d41a1f3), VGB settles in 7.0 ns to 9.0 ns, 5.6 ns to 10.2 ns and 7.8 ns to 8.4 ns at tt, slow_hot and fast_cold, and VCAS in 9.3 ns to 15.9 ns, 15.3 ns to 19.6 ns and 4.1 ns to 11.4 ns. The bench also prints the greatest voltages of cell 1's devices over the holds and releases, and `make check` runs it at fast_cold with benches/bias_release_records.tcl and holds them to the voltage check: M1's VDS reaches 1.304 V while the cell is held off (its drain is M2's source, about VCAS less a threshold) and M2's VDS 1.306 V as the line rings to 2.27 V at a release, both under the 1.32 V rating by 14 mV or more.
 
+With the rebuilt reference (`signoff sim signoff/dist_amp.toml bias_release --corner CORNER --schematic` on commit 6b6441c) VGB settles in 23.4 ns to 36.8 ns, 35.6 ns to 47.4 ns and 11.5 ns to 20.7 ns at tt, slow_hot and fast_cold, and VCAS in 13.6 ns to 34.5 ns, 20.9 ns to 41.6 ns and 7.5 ns to 22.4 ns, and `make check` reads M2's VDS at 1.305 V at fast_cold.
+
 VCAS stays at or under 1.32 V while HOLD is high at every corner, and the start-up restarts the reference after each hold without VDL rising. VCAS rises from its hold level after each release, a step that is largest at slow_hot where VDL is 1.8 V, and P5's 0.3 mA is its only pull-up; this is read from the circuit, not isolated by a run.
+
+## Mismatch
+
+The spread of the cell current over the kit's mismatch samples sets how much power the amplifier must keep in hand, so the reference was rebuilt for it. Every figure here is the sigma of the DC bench's cell_err_pct at tt from `signoff sim signoff/dist_amp.toml bias_dc --corner tt --schematic --samples N`, and a group's share is found by switching the kit's mismatch off (its `mm_ok=0` instance parameter) on every other device of copies of netlist/bias.spice and benches/bias_dc.sp.
+
+With the reference of commit 7745105 (one Q1 against eight Q2, P1 to P5 at 0.5 um, the replica as two devices of two fingers), ten samples gave these shares:
+
+| Mismatch on only in | Sigma over ten samples |
+|---|---|
+| every device | 6.15% |
+| the npn13G2 pair | 4.89% |
+| the replica MR1 and MR2 | 3.83% |
+| P1 and P2 | 1.48% |
+| P3 | 0.71% |
+| R1 | 0.33% |
+| N11, and P4 with N1 and N2 | 0.02% or less |
+| the VCAS source and P5 | under 0.01% |
+
+Design review B5 left 1.4% unexplained with the pair, the replica and P1 to P5 free of mismatch. Switching the four cascodes of the bench off as well brought that 1.43% down to 0.31%, and R1 the rest of the way to 0.06%, so the floor is the M1 of the cell that the bench reads against the replica. That M1 is the gain cell's own device, one instance of 18 fingers, whose length spread the kit draws once.
+
+The reference was then rebuilt in three steps on copies of that netlist, each judged by its group's share over 300 samples, because the whole cell's sigma over 300 samples moved by up to 0.4 points between netlists that differ only in their instance count (each draws a different stream):
+
+| Step | Group | Share before | Share after |
+|---|---|---|---|
+| 1. the pair as 12 npn13G2 units against 96 | the npn13G2 pair | 5.1% by the model's law | 1.41% |
+| 2. each replica finger a device of its own | the replica | 3.06% | 2.50% |
+| 3. P1 to P5 at 1 um with 10 um fingers (four times the area) | P1 to P5 | 1.83% | 0.80% |
+
+The pair's spread follows the model's law, 10% times the square root of 1/n1 + 1/n2 over ln 8, which is 5.1% for 1 against 8 and 1.47% for 12 against 96. Two further steps were run and not kept: 24 units against 192 gave 3.38% for the whole cell against 3.79% with 12 against 96, for twice the array's area, and a replica of three one-finger devices (a ratio of 6) gave 3.75% while drawing 1.36 mA from VDL at tt, over the 1.3 mA of the bias_vdl_current row.
+
+On the netlist of commit 6b6441c the shares over 300 samples are:
+
+| Mismatch on only in | Sigma over 300 samples |
+|---|---|
+| every device | 3.85% |
+| the replica | 2.57% |
+| the M1 of the cell read (the bench's own device) | 1.73% |
+| the npn13G2 pair | 1.47% |
+| P1 to P5 | 0.82% |
+| R1 | 0.61% |
+| every other device of the cell and the bench | 0.05% |
+
+Ten samples put the cell from -5.70% to +2.01% of the law (sigma 2.55%), and the four cells together from -3.74% to +3.05% (cells_err_pct, sigma 2.36%); over 300 samples the four cells together spread 3.50%. The cell current is therefore not within 3% over ten samples, so signoff/dist_amp.toml has no mismatch row for it, and the figure stands in the bias cell's row of signoff/pending.
+
+A sigma of 1.8% for the cell current is out of reach with this replica and this gain cell. The cell's own M1 (1.73%) and the replica (2.57%) give 3.1% together with a perfect reference. The replica's share is mostly its threshold spread, which falls only with its area, and at the cell's current density its area sets its current: a share near 0.6% would take about 17 times its area and so about 17 times its 0.45 mA from VDL. The spread that matters for power is that of the four cells together, because each cell's own M1 spreads on its own. The sizing therefore keeps three spreads of the four cells' power (3 times 3.50%) in hand under the power row wherever that is more than its 2 mW, which lowers the built law from 4.133 mA to 4.037 mA at 27 C (the sizing notes, Bias law). With that, ten samples at tt put the amplifier's power from 33.9 mW to 37.5 mW and its mid-band S21 from 9.69 dB to 10.30 dB (`signoff sim signoff/dist_amp.toml power --corner tt --schematic --samples 10` and the same with sparam, commit 6b6441c).
 
 ## Supply crossings
 
-The two benches were run outside CI on the schematic at the crossings of issue 13, VDD 1.08 V with VDL 2.2 V and VDD 1.32 V with VDL 1.8 V, at ss and ff and at -40 C and 85 C, with typical rppd and capacitors (ngspice on the decks of commit d29f35a and the netlist of commit d41a1f3, with the kit's sections and `.temp` set by a script; the DC bench's law takes typical rppd at the bench's temperature):
+The two benches were run outside CI on the schematic at two supply crossings, VDD 1.08 V with VDL 2.2 V and VDD 1.32 V with VDL 1.8 V, at ss and ff and at -40 C and 85 C, with typical rppd and capacitors (ngspice on the decks of commit d29f35a and the netlist of commit d41a1f3, with the kit's sections and `.temp` set by a script; the DC bench's law takes typical rppd at the bench's temperature):
 
 | Process, temperature | VDD, VDL | Cell against the law | Bias from VDL | VCAS | VCAS in hold | Greatest M2 VDS | VGB settles | VCAS settles |
 |---|---|---|---|---|---|---|---|---|
@@ -110,14 +162,14 @@ At the crossings the cell current strays up to 7.9% from the law, mostly because
 
 ## Tests
 
-tests/biascell.test holds the sizes to hand calculations (the 1/9 replica, R1 of 537.8 ohm, P3's 45 fingers, rppd length just at and under its least), refuses sizes without a law or with an odd finger count and an unknown cell, holds the committed netlist's devices, nets and sizes to the tool's own, and runs the DC bench at tt in ngspice: ΔVBE within 15% of VT ln 8, the cell within 3% of the law, the bias from VDL under 1.3 mA, and the draws from VDL and VDD within 2% of the figures that the sizing's power budget takes at 27 C. It also holds that the release bench's record writer refuses an unknown corner, and that a bench run outside signoff takes the MOS, resistor, capacitor and npn13G2 sections of the locked corners. The records themselves are judged by `make check`, whose voltage invariant has its own tests.
+tests/biascell.test holds the sizes to hand calculations (the 1/9 replica, R1 of 537.8 ohm, P3's trimmed fingers, the 12 and 96 npn13G2 units and the four one-finger replica devices, rppd length just at and under its least), refuses sizes without a law or with an odd finger count and an unknown cell, holds the committed netlist's devices, nets and sizes to the tool's own, and runs the DC bench at tt in ngspice: ΔVBE within 15% of VT ln 8, the cell within 3% of the law, the bias from VDL under 1.3 mA, and the draws from VDL and VDD within 2% of the figures that the sizing's power budget takes at 27 C. It also holds that the release bench's record writer refuses an unknown corner, and that a bench run outside signoff takes the MOS, resistor, capacitor and npn13G2 sections of the locked corners. The records themselves are judged by `make check`, whose voltage invariant has its own tests.
 
 ## Not done
 
 - Rows for the release times and for the cell current over mismatch samples, which are not met.
 - The DC bench on the extraction runs in `signoff run` at the three corners only, without mismatch.
-- The flat share of the law; the cell is PTAT alone.
-- Release within 6 ns; the figures above miss it by up to four and a half times (26.8 ns on the extraction).
-- The mismatch spread within 3%; three attempts recorded above, and a core whose pair mismatch falls with area is the next.
-- M2 of a held cell within its rating at ss with VDL 2.2 V (1.388 V at -40 C and 1.322 V at 85 C above); the enable driver's sequencing must keep the line from VDL while the cells are off.
+- The flat share of the law; the cell is PTAT alone, and the windows still want 47% flat.
+- Release within 6 ns; the figures above miss it by up to ten times (63.9 ns on the extraction at slow_hot), and the rebuilt reference made it slower.
+- The cell current within 3% over ten mismatch samples; the analysis under Mismatch shows 1.8% out of reach while the cell's own M1 and the replica spread as they do.
+- M2 of a held cell within its rating at ss with VDL 2.2 V (1.388 V at -40 C and 1.322 V at 85 C in the crossings below, run before the reference was rebuilt); the enable driver's sequencing must keep the line from VDL while the cells are off.
 - The replica's drain is not held at VLINE.

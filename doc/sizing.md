@@ -62,7 +62,7 @@ With the windows from the prediction (commit e62d8c8), eight stages at 10 GHz st
 
 ## Sizing report
 
-The committed specification gives this report (`make size` on commit e62d8c8):
+The committed specification gives this report (`make size` on commit 6b6441c):
 
 | Part | Size |
 |---|---|
@@ -72,18 +72,18 @@ The committed specification gives this report (`make size` on commit e62d8c8):
 | Line spiral | w 10 um, s 2.1 um, d 23.48 um, three turns, 92 um across, metal Q 21.0, 18.7 fF |
 | Half-section spiral | w 14 um, s 2.1 um, d 29.11 um, two turns, 89 um across, metal Q 21.5 |
 | Lm | 149.8 pH against 170.2 fF, w 18 um, d 72.81 um, one turn, metal Q 21.9 |
-| Drain feed | RD 50 ohm beside a 16.1 nH choke (w 4 um, d 160 um, seven turns, 241 um across, 12.80 ohm at DC); RD 10 um by 1.65 um with 29 contacts at each end, for at most 5.01 mA |
+| Drain feed | RD 50 ohm beside a 16.1 nH choke (w 4 um, d 160 um, seven turns, 241 um across, 12.80 ohm at DC); RD 10 um by 1.65 um with 29 contacts at each end, for at most 4.75 mA |
 | Cascode gate | 1032 ohm and 1.35 pF, 1.40 ns |
 
 | Corner | gm | Cells' current | Cin | S21, formula | S21, prediction | Power | Headroom |
 |---|---|---|---|---|---|---|---|
-| tt | 32.39 mS | 4.23 mA | 168.4 fF | 8.96 dB | 10.08 dB | 36.86 mW | 1.78 V |
-| slow_hot | 30.38 mS | 4.47 mA | 162.8 fF | 8.40 dB | 9.36 dB | 35.02 mW | 1.56 V |
-| fast_cold | 32.07 mS | 3.66 mA | 176.3 fF | 8.87 dB | 9.08 dB | 35.21 mW | 2.00 V |
+| tt | 31.47 mS | 4.04 mA | 168.0 fF | 8.71 dB | 9.83 dB | 35.23 mW | 1.79 V |
+| slow_hot | 29.87 mS | 4.33 mA | 162.5 fF | 8.26 dB | 9.20 dB | 33.98 mW | 1.57 V |
+| fast_cold | 31.03 mS | 3.48 mA | 175.8 fF | 8.58 dB | 8.79 dB | 33.48 mW | 2.01 V |
 
-The budgets are at the cells' currents of the bias cell as built, from the bias law below and the bias DC records, and are no simulation of the amplifier apart from the prediction's S21. The formula's S21 takes the line loss and the feed's loss. The headroom is what the drain-line supply leaves after the header's 50 mV and the drop across RD beside the choke's metal. The report marks every corner that a row does not allow, and none is marked. Under constant gm (the budgets that `::ladder::size::size` gives before the law is fitted) the fast_cold budget would be 4.84 mA and 45.5 mW, over the power row (design review S1). The gain cell's schematic and layout are written from these sizes (99 um of M1 and M2, Lm of 72.81 um inner width), so every view of the cell follows the sizing. RD is sized for the greatest current that the bias DC records give at any case, 5.01 mA at ff, bcs, 85 C and 2.2 V, and `make check` holds RD's current at every case to the rppd limits.
+The budgets are at the cells' currents of the bias cell as built, from the bias law below and the bias DC records, and are no simulation of the amplifier apart from the prediction's S21. The formula's S21 takes the line loss and the feed's loss. The headroom is what the drain-line supply leaves after the header's 50 mV and the drop across RD beside the choke's metal. The report marks every corner that a row does not allow, and none is marked. Under constant gm (the budgets that `::ladder::size::size` gives before the law is fitted) the fast_cold budget would be 4.84 mA and 45.3 mW, over the power row (design review S1). The gain cell's schematic and layout are written from these sizes (99 um of M1 and M2, Lm of 72.81 um inner width), so every view of the cell follows the sizing. RD is sized for the greatest current that the bias DC records give at any case, 4.75 mA at ff, bcs, 85 C and 2.2 V, and `make check` holds RD's current at every case to the rppd limits.
 
-The power counts every supply: the four cells at the drain-line supply, the bias cell's draws from the drain-line supply and from VDD, and 0.1 mW for the enable driver and its keepers. The bias cell's draws and the cells' current come from the bias DC bench at each case (make bias-records), which feeds four cascodes of the sizing's width on the chosen drain feed behind a 2.7 ohm header. At tt it gives 16.90 mA for the four cells, 1.17 mA from the drain-line supply and 0.51 mA from VDD. The power bench on the schematic at tt gives a figure within 0.3 mW of the budget, which tests/size.test holds.
+The power counts every supply: the four cells at the drain-line supply, the bias cell's draws from the drain-line supply and from VDD, and 0.1 mW for the enable driver and its keepers. The bias cell's draws and the cells' current come from the bias DC bench at each case (make bias-records), which feeds four cascodes of the sizing's width on the chosen drain feed behind a 2.7 ohm header. At tt it gives 16.15 mA for the four cells, 1.12 mA from the drain-line supply and 0.49 mA from VDD. The power bench on the schematic at tt gives a figure within 0.3 mW of the budget, which tests/size.test holds.
 
 ## Drain feed
 
@@ -127,24 +127,24 @@ A constant-gm bias holds the gain at slow_hot but puts the power at fast_cold ov
 The law is fitted in two steps. The first takes each pairing's window from the gain formula and the power model of the budgets above, as the sizing always did, because the amplifier must be written once before it can be predicted. The second takes the windows from the amplifier itself:
 
 - The least cell current is the one whose predicted mid-band S21 (the least S21 from 1 GHz to 10 GHz at 250 MHz steps, by the transmission-matrix prediction of the amplifier as the schematic step writes it, coupling cards included) holds 8 dB with 0.5 dB in hand. It depends on the process, the passives and the temperature, so the 27 such triples are searched once each.
-- The greatest cell current is the one whose power holds 40 mW with 2 mW in hand. The power counts the cells at the supply, the bias cell's draws from VDL and VDD as the bias DC bench records them at that case, and 0.1 mW kept for the enable driver and its keepers.
+- The greatest cell current is the one whose power holds 40 mW with 2 mW in hand, or with three spreads of the cells' power over mismatch in hand where that is more. The power counts the cells at the supply, the bias cell's draws from VDL and VDD as the bias DC bench records them at that case, and 0.1 mW kept for the enable driver and its keepers. The spread is that of the four cells' current together over 300 mismatch samples at tt, 3.50% (the bias cell notes, Mismatch), so three spreads pass 2 mW wherever the cells draw more than 19 mW, which is every corner and crossing.
 - The records give each case's cells' current against the PTAT reference that the bias cell aims for, so the rise of the cell current with VDDL, the replica's and mirror's errors and the HBT corner are all in the figure. They are read from tables/bias/bias_dc.csv, one line for each of the 81 pairings and for slow_cold_high and slow_hot_high, whose supplies split. The HBT corner is taken with the passives.
 
 For each share a from 0 to 1 in steps of 0.01 the step keeps I0 inside the windows of tt, slow_hot and fast_cold and, where it can, inside those of the required crossings slow_cold, fast_hot_low, ss_bcs and ff_wcs. A share that holds every required crossing is taken first, and of those PTAT alone, then the share and I0 that fit the most pairings. This is the law that the windows want. The bias cell is built PTAT alone, so the step then fits I0 once more with the share held at the built one, and the bias cell's schematic and benches are written from that.
 
-The report prints, for every corner and crossing and then for every other pairing, the window, the law's current and the cells' current at it, S21 by the formula and by the prediction, the power by the formula and counted over every supply, and the same current, S21 and power for the bias cell as built. A case is marked UNDER or OVER where a margin is not met. The committed specification gives (`make size` on commit e62d8c8):
+The report prints, for every corner and crossing and then for every other pairing, the window, the law's current and the cells' current at it, S21 by the formula and by the prediction, the power by the formula and counted over every supply, and the same current, S21 and power for the bias cell as built. A case is marked UNDER or OVER where a margin is not met. The committed specification gives (`make size` on commit 6b6441c):
 
 | Case | Window | Law, cells | Predicted S21 | Counted power | As built, cells | S21 | Power |
 |---|---|---|---|---|---|---|---|
-| tt | 3.215 to 4.369 mA | 3.890 mA | 9.64 dB | 34.17 mW | 4.226 mA | 10.08 dB | 36.86 mW |
-| slow_hot | 3.798 to 4.880 mA | 3.824 mA | 8.54 dB | 30.40 mW | 4.466 mA | 9.36 dB | 35.02 mW |
-| fast_cold | 3.309 to 3.979 mA | 3.788 mA | 9.26 dB | 36.31 mW | 3.662 mA | 9.08 dB | 35.21 mW |
-| slow_cold | 2.943 to 5.004 mA | 3.001 mA | 8.61 dB | 23.58 mW | 2.902 mA | 8.42 dB (UNDER) | 22.87 mW |
-| fast_hot_low | 4.068 to 4.799 mA | 4.709 mA | 9.27 dB | 37.35 mW | 5.499 mA | 10.06 dB | 43.04 mW (OVER) |
-| ss_bcs | 4.228 to 4.818 mA | 4.492 mA | 8.79 dB | 35.65 mW | 5.246 mA | 9.50 dB | 41.08 mW (OVER) |
-| ff_wcs | 3.008 to 4.027 mA | 3.223 mA | 8.91 dB | 30.92 mW | 3.117 mA | 8.71 dB | 29.99 mW |
+| tt | 3.215 to 4.193 mA | 3.853 mA | 9.59 dB | 33.75 mW | 4.037 mA | 9.83 dB | 35.23 mW |
+| slow_hot | 3.798 to 4.677 mA | 3.819 mA | 8.53 dB | 30.29 mW | 4.331 mA | 9.20 dB | 33.98 mW |
+| fast_cold | 3.309 to 3.820 mA | 3.770 mA | 9.23 dB | 36.03 mW | 3.480 mA | 8.79 dB | 33.48 mW |
+| slow_cold | 2.943 to 4.788 mA | 3.045 mA | 8.70 dB | 23.83 mW | 2.810 mA | 8.23 dB (UNDER) | 22.14 mW |
+| fast_hot_low | 4.068 to 4.605 mA | 4.682 mA | 9.24 dB | 37.08 mW (OVER) | 5.310 mA | 9.89 dB | 41.59 mW (OVER) |
+| ss_bcs | 4.228 to 4.613 mA | 4.588 mA | 8.88 dB | 36.33 mW | 5.203 mA | 9.47 dB | 40.76 mW (OVER) |
+| ff_wcs | 3.008 to 3.866 mA | 3.140 mA | 8.76 dB | 30.04 mW | 2.899 mA | 8.27 dB (UNDER) | 27.91 mW |
 
-The law that the windows want is 57% PTAT and 43% flat with I0 = 3.830 mA, which holds the corners and all four required crossings and fits 62 of the 81 pairings. PTAT alone cannot hold them, because its current at ss, bcs and 85 C is about 1.84 times that at ss, wcs and -40 C, while the windows allow about 4.818 / 2.943 = 1.64. The bias cell as built is PTAT alone at I0 = 4.133 mA, which holds the three corners and fits 44 of the 81 pairings, but leaves slow_cold 0.08 dB short of the gain margin (still over the 8 dB row) and fast_hot_low and ss_bcs over the power row. The flat share of the law is what the bias reference must add to hold the crossings.
+The law that the windows want is 53% PTAT and 47% flat with I0 = 3.856 mA, which holds the three corners and fits 55 of the 81 pairings. With three spreads of the cells' power in hand no blend holds every required crossing, so the step holds the corners alone, and the law leaves fast_hot_low 1.7% over its window's top. Before that margin was kept (commit e62d8c8), 57% PTAT and 43% flat held all four required crossings. PTAT alone cannot hold them, because its current at ss, bcs and 85 C is about 1.84 times that at ss, wcs and -40 C, while the windows allow about 4.613 / 2.943 = 1.57. The bias cell as built is PTAT alone at I0 = 4.037 mA, which holds the three corners and fits 39 of the 81 pairings, but leaves slow_cold and ff_wcs short of the gain margin (8.23 dB and 8.27 dB predicted, still over the 8 dB row) and fast_hot_low and ss_bcs over the power row. The flat share of the law is what the bias reference must add to hold the crossings.
 
 The formula lies 0.2 dB to 1.2 dB under the prediction at these cases, so windows taken from it ask for more current than the gain row needs. The prediction agrees with the S-parameter bench within 0.3 dB at slow_hot (tests/windows.test), and the counted power with the power bench within 0.3 mW at tt (tests/size.test).
 

@@ -38,18 +38,18 @@ signoff writes its deck and log to OUT/CASE/BENCH/signoff/spec/BENCH/CORNER_SETT
 
 | Case | S21 (dB) | Bandwidth (GHz) | S11 (dB) | S22 (dB) | K | Power (mW) | Misses |
 |---|---|---|---|---|---|---|---|
-| slow_cold | 8.43 | 28.23 | -19.29 | -15.10 | 2.202 | 22.87 | none |
-| fast_hot_low | 10.26 | 28.42 | -18.95 | -16.66 | 1.316 | 43.22 | power |
-| ss_bcs | 9.72 | 29.09 | -19.65 | -16.58 | 1.469 | 41.57 | power |
-| ff_wcs | 8.82 | 28.20 | -19.10 | -15.21 | 2.035 | 29.98 | none |
-| slow_cold_high | 8.78 | 28.45 | -19.38 | -15.18 | 2.101 | 29.06 | none |
-| slow_hot_high | 9.81 | 28.39 | -19.33 | -14.70 | 1.673 | 44.77 | power |
-| slow_hot_vdd_high | 9.81 | 28.39 | -19.33 | -14.70 | 1.671 | 44.96 | power |
-| ss_bcs_high | 10.02 | 29.30 | -19.60 | -16.44 | 1.383 | 53.35 | power |
-| fast_hot_high | 10.55 | 28.68 | -19.23 | -16.51 | 1.241 | 54.88 | power |
+| slow_cold | 8.22 | 28.22 | -19.40 | -15.13 | 2.292 | 22.07 | none |
+| fast_hot_low | 10.05 | 28.53 | -19.24 | -16.64 | 1.371 | 41.60 | power |
+| ss_bcs | 9.63 | 29.13 | -19.86 | -16.57 | 1.491 | 40.92 | power |
+| ff_wcs | 8.34 | 28.19 | -19.25 | -15.27 | 2.225 | 27.86 | none |
+| slow_cold_high | 8.41 | 28.43 | -19.52 | -15.23 | 2.252 | 27.38 | none |
+| slow_hot_high | 9.49 | 28.41 | -19.50 | -14.77 | 1.780 | 42.19 | power |
+| slow_hot_vdd_high | 9.49 | 28.41 | -19.50 | -14.77 | 1.778 | 42.35 | power |
+| ss_bcs_high | 9.81 | 29.41 | -19.91 | -16.43 | 1.443 | 51.09 | power |
+| fast_hot_high | 10.24 | 28.85 | -19.57 | -16.50 | 1.319 | 51.94 | power |
 
-These figures come from `bash study/crossings/run.sh` on the tree of commit e62d8c8, before it was committed, with the schematic's netlists of that commit.
+These figures come from `bash study/crossings/run.sh` on the tree of commit 6b6441c before it was committed, with the schematic's netlists of that commit.
 
-Two required crossings miss the power row, fast_hot_low and ss_bcs, and every case at 85 C and 2.2 V misses it by more. The bias cell is PTAT alone, so its current at 85 C with bcs passives is about 1.3 times that at 27 C, while the gain row at slow_cold, 2.9 mA a cell, stops a lower scale. The sizing's windows from the prediction hold every corner and required crossing with a law of 57% PTAT and 43% flat (the sizing notes, Bias law), so the bias reference must add the flat share to mend them, and until then the two crossings are listed under unbuilt:study:crossings with these figures. The sizing's own figures agree with the study where they overlap: it predicts 8.42 dB at slow_cold and counts 43.04 mW at fast_hot_low and 41.08 mW at ss_bcs, where the power bench has no 2.7 ohm header and so draws a little more.
+Two required crossings miss the power row, fast_hot_low and ss_bcs, and every case at 85 C and 2.2 V misses it by more. The bias cell is PTAT alone, so its current at 85 C with bcs passives is about 1.3 times that at 27 C, while the gain at slow_cold and ff_wcs stops a lower scale. The sizing's windows from the prediction want a law of 53% PTAT and 47% flat (the sizing notes, Bias law), so the bias reference must add the flat share to mend them, and until then the two crossings are listed under unbuilt:study:crossings with these figures. Since the sizing keeps three spreads of the cells' power over mismatch in hand, the built law is 4.037 mA at 27 C in place of 4.133 mA, which took about 1.6 mW off fast_hot_low (43.22 mW on commit e62d8c8) and 0.6 mW off ss_bcs (41.57 mW), and slow_cold from 8.43 dB to 8.22 dB. The sizing's own figures agree with the study where they overlap: it predicts 8.23 dB at slow_cold and counts 41.59 mW at fast_hot_low and 40.76 mW at ss_bcs, where the power bench has no 2.7 ohm header and so draws a little more.
 
-The three audit cases (ss or ff at 85 C and 2.2 V) are reported pairings outside the required set. An audit of the netlist of an earlier law gave 46.3, 56.1 and 57.9 mW at them, and this design draws 44.96, 53.35 and 54.88 mW.
+The three audit cases (ss or ff at 85 C and 2.2 V) are reported pairings outside the required set. An audit of the netlist of an earlier law gave 46.3, 56.1 and 57.9 mW at them, and this design draws 42.35, 51.09 and 51.94 mW.
