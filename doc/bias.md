@@ -34,12 +34,14 @@ The ratio of P3 to P1 carries a trim of 0.958 on the hand calculation's ratio. W
 
 **HOLD.** An inverter gives holdb. While HOLD is high, P8 lifts P1's gate to VDL (the mirror and every copy off), N7 and N8 pull the start-up node and the base node down, N9 pulls VGB to ground, P12 lifts P11's gate to VDL, and P9 ties VCAS to h, which a divider of rppd (RH1 85.4 um and RH2 125.6 um at 1 um width, 55 kohm) holds at 0.595 of VDL, so VCAS is at most 1.31 V while the bias is held. The hold level is a share of VDL rather than VDD because a held cell's M2 stands between the drain line, which rises to VDL, and its own source, which sits about a threshold under VCAS: tied to VDD, VCAS left 1.60 V across M2 at VDD 1.08 V with VDL 2.2 V and reached 1.320001 V at fast_cold, just over the row (commit 3363208); as 0.595 of VDL it is 1.309 V at 2.2 V and 1.071 V at 1.8 V.
 
-**The law.** The reference is PTAT alone, and the sizing writes the cell from a law of PTAT alone fitted to the windows of the amplifier's prediction (the sizing notes, Bias law), so the DC bench holds the cell to a PTAT law. The law that those windows want is 53% PTAT and 47% flat, because PTAT alone cannot hold the cold crossings' gain and the hot crossings' power together. The flat share was not taken up again with the new reference. With the earlier law of 89% PTAT the DC bench put the PTAT cell 3.5% under the law at -40 C and 4.6% over it at 85 C at tt and typical rppd (ngspice on the bench with `.temp` changed, commit 4981808). Two attempts at the flat share were run and not kept:
+**The law.** The reference is PTAT alone, and the sizing writes the cell from a law of PTAT alone fitted to the windows of the amplifier's prediction (the sizing notes, Bias law), so the DC bench holds the cell to a PTAT law. The law that those windows want is 53% PTAT and 47% flat, because PTAT alone cannot hold the cold crossings' gain and the hot crossings' power together. The flat share is not built. With the earlier law of 89% PTAT the DC bench put the PTAT cell 3.5% under the law at -40 C and 4.6% over it at 85 C at tt and typical rppd (ngspice on the bench with `.temp` changed, commit 4981808). Three attempts at the flat share were run and not kept, the first two before the reference was rebuilt:
 
 1. An R2 from the base node to ground steepened the slope instead (the core's output rose 1.232 times from 27 C to 85 C with R2 of 100 um by 0.5 um, against 1.200 times with 4000 um by 0.5 um, an R2 that takes almost nothing; op runs of the core alone at tt and typical rppd).
 2. A branch that holds a third npn13G2's VBE across an R2 of 1 um by 30 um with a follower and adds that current beside the PTAT copy brought tt and typical rppd within 1.2% from -40 C to 85 C after a trim, but spread the specification corners to -6.1% at slow_hot and +8.2% at fast_cold, because VBE / R2 falls by about 2 mV/K where the law's share is flat.
 
-Why the PTAT cell lands near the law at the specification corners became clearer from the mirror itself: with sense sources added in a copy of the netlist (ngspice on the DC bench outside signoff, netlist of commit d41a1f3), P3 carries 4.465, 4.342 and 4.534 times P1's current at tt, slow_hot and fast_cold against the 4.5 of their widths, because P3's VSD (0.70 V, 0.41 V and 0.99 V) differs from P1's (0.86 V, 0.90 V and 0.82 V). That drain-voltage error of the mirror runs the other way from the law's flat share at slow_hot and fast_cold, which is why attempt 2, once it corrected the temperature slope, spread those corners. A share flat in temperature needs a bandgap-like sum of the two currents before the mirror, and the mirror needs P3 at P1's VSD; those are the next attempts. The mirror's channel is now 1 um long, which the earlier runs did not have.
+Why the PTAT cell lands near the law at the specification corners became clearer from the mirror itself: with sense sources added in a copy of the netlist (ngspice on the DC bench outside signoff, netlist of commit d41a1f3), P3 carries 4.465, 4.342 and 4.534 times P1's current at tt, slow_hot and fast_cold against the 4.5 of their widths, because P3's VSD (0.70 V, 0.41 V and 0.99 V) differs from P1's (0.86 V, 0.90 V and 0.82 V). That drain-voltage error of the mirror runs the other way from the law's flat share at slow_hot and fast_cold, which is why attempt 2, once it corrected the temperature slope, spread those corners. A share flat in temperature needs a sum of a PTAT and a CTAT current whose slopes cancel in the flat part. A third attempt, run on the schematic and not built into the tool, does that beside the rebuilt reference:
+
+3. An amplifier of two sg13_lv_nmos (10 um by 1 um, on a 20 uA tail copied from the core) holds node x at Q1's base voltage, and the sg13_hv_pmos P20 (10 fingers of 10 um by 1 um) that drives x feeds an rppd of 1 um by 71.8 um from x to ground, so it carries VBE / R, about 40 uA at 27 C. P21, on P20's gate, adds 37 fingers of that current into the replica's drain beside P3, which is cut to 27 fingers, and a PMOS on holdb pulls the common gate to VDL while HOLD is high. With the DC bench's law set to the wanted 53% PTAT and I0 = 3.856 mA, the cell lay within -0.19%, -0.56% and -0.22% of the law at tt, slow_hot and fast_cold, within -0.68% and +0.46% at tt at -40 C and 85 C, and within -1.99% to +1.04% at slow_cold, fast_hot_low, ss_bcs, ff_wcs, slow_cold_high and slow_hot_high (`signoff sim` of bias_dc at the corners and with `--at temp`, and the sizing's bench runner at the crossings, on the netlist of commit 47def8c with the branch added). The bias from VDL rose to 1.44 mA at fast_hot_low and 1.41 mA at ss_bcs, and 300 mismatch samples at tt spread the cell 3.65%. The release bench settled VGB in 36.9 ns to 57.3 ns at tt and 35.5 ns to 44.6 ns at fast_cold, and at slow_hot ngspice had not finished the release run after more than ten minutes and was stopped, so the branch needs a compensated amplifier before it can replace the PTAT cell. The step's fingers were found by hand from two sweeps of P3 and P21, and neither the tool, the layout nor the sizing's built law carries it yet.
 
 ## Layout
 
@@ -168,7 +170,7 @@ tests/biascell.test holds the sizes to hand calculations (the 1/9 replica, R1 of
 
 - Rows for the release times and for the cell current over mismatch samples, which are not met.
 - The DC bench on the extraction runs in `signoff run` at the three corners only, without mismatch.
-- The flat share of the law; the cell is PTAT alone, and the windows still want 47% flat.
+- The flat share of the law; the cell is PTAT alone, the windows still want 47% flat, and attempt 3 above holds it on the schematic but is not built.
 - Release within 6 ns; the figures above miss it by up to ten times (63.9 ns on the extraction at slow_hot), and the rebuilt reference made it slower.
 - The cell current within 3% over ten mismatch samples; the analysis under Mismatch shows 1.8% out of reach while the cell's own M1 and the replica spread as they do.
 - M2 of a held cell within its rating at ss with VDL 2.2 V (1.388 V at -40 C and 1.322 V at 85 C in the crossings below, run before the reference was rebuilt); the enable driver's sequencing must keep the line from VDL while the cells are off.
