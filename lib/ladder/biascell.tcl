@@ -38,7 +38,7 @@ namespace eval ::ladder::biascell {
     # Share of the hand calculation's mirror ratio that centres the cell's
     # current on the sizing's: the DC bench finds the core about 3% over
     # VT ln 8 / R1 (ΔVBE 55.3 mV against 53.8 mV), and with this share P3
-    # has 44 fingers and the three corners lie within 2.3%
+    # has 43 fingers at the built law and the three corners lie within 1.3%
     variable mirror_trim 0.958
 
     # Sinks of the two followers as multiples of the core current
