@@ -55,12 +55,13 @@ $(shell mkdir -p $(BUILD) && touch $(STARTED))
 endif
 
 CORNERS := tt slow_hot fast_cold
-BENCHES := sparam power noise linearity
-CELLS := gain_cell bias dist_amp
+BENCHES := sparam power noise linearity wake
+CELLS := gain_cell bias enable_driver dist_amp
 OUTPUTS := $(BUILD)/tables/.done $(SIZES) $(BUILD)/feed/results.md $(BUILD)/bias_dc/records.csv \
     $(foreach corner,$(CORNERS),$(BUILD)/predict/$(corner)_s21.csv) $(BUILD)/trends/results.md \
     $(foreach cell,$(CELLS),$(VIEWS)/netlist/$(cell).spice) $(foreach bench,$(BENCHES),$(VIEWS)/benches/$(bench).sp) \
-    $(BUILD)/gds/gain_cell.gds $(BUILD)/gds/bias.gds $(BUILD)/pex/gain_cell.spice $(BUILD)/pex/bias.spice
+    $(BUILD)/gds/gain_cell.gds $(BUILD)/gds/bias.gds $(BUILD)/gds/enable_driver.gds \
+    $(BUILD)/pex/gain_cell.spice $(BUILD)/pex/bias.spice
 
 all: tables $(SIZES) feed bias-records check predict trends netlist layout pex
 	@built=""; kept=""; \
@@ -78,11 +79,11 @@ help:
 	@echo "make size       size the amplifier from $(SPEC) and $(TABLES)/, and print the sizing report"
 	@echo "make feed       run the drain-feed bench and hold the sizing's feed to it"
 	@echo "make bias-records  run the bias DC bench at every pairing and crossing and hold it to $(RECORDS)"
-	@echo "make check      hold the sizes and the operating points to the invariants"
+	@echo "make check      hold the sizes, the operating points and the wake bench's greatest voltages to the invariants"
 	@echo "make predict    predicted S-parameters and K of each corner, beside the S-parameter bench"
 	@echo "make trends     trend study on the ideal-line netlist"
 	@echo "make netlist    write the schematics, testbenches and coupling cards and netlist them with xschem"
-	@echo "make layout     draw the gain cell and the bias cell in Magic"
+	@echo "make layout     draw the gain cell, the bias cell and the enable driver in Magic"
 	@echo "make pex        extract both layouts"
 	@echo "make bench      the gain cell's Y-parameters on the schematic and the extraction"
 	@echo "make test       every test, after make"
@@ -126,26 +127,26 @@ $(BUILD)/feed/results.md: $(SIZES) benches/feed.tcl lib/ladder/*.tcl models/indu
 	tclsh benches/feed.tcl -sizes $(SIZES) -tables $(TABLES) -work $(BUILD)/feed -out $@
 
 # Hold the sizes to the line invariants, then run the feed bench and hold
-# the operating points of the gain cell, of a cascode through the bias
-# cell's holds and releases and of the chosen feed to the voltage and
-# current invariants
+# the operating points of the gain cell, the greatest voltages over the
+# wake bench's enable edges and the chosen feed to the voltage and current
+# invariants
 # The sizes are judged first, because the feed bench cannot choose a feed
 # on sizes that break the line invariants.
-OP_RECORDS := $(BUILD)/op/gain_cell_tt.txt $(BUILD)/op/bias_release_fast_cold.txt \
+OP_RECORDS := $(BUILD)/op/gain_cell_tt.txt $(BUILD)/op/wake_fast_cold.txt \
     $(foreach corner,$(CORNERS),$(BUILD)/feed/chosen_$(corner).op) $(BUILD)/bias_dc/records.op
 comma := ,
 empty :=
 space := $(empty) $(empty)
-check: $(SIZES) $(BUILD)/op/gain_cell_tt.txt $(BUILD)/op/bias_release_fast_cold.txt $(BUILD)/bias_dc/records.csv
+check: $(SIZES) $(BUILD)/op/gain_cell_tt.txt $(BUILD)/op/wake_fast_cold.txt $(BUILD)/bias_dc/records.csv
 	tclsh bin/friar-ladder check -sizes $(SIZES) -invariants z0,phase,fc
 	$(MAKE) --no-print-directory $(BUILD)/feed/results.md
 	tclsh bin/friar-ladder check -sizes $(SIZES) -invariants voltages,currents -op $(subst $(space),$(comma),$(OP_RECORDS))
 
-# Greatest voltages of a cascode through the bias cell's holds and releases
-# at fast_cold, where VDL and VDD are highest
-$(BUILD)/op/bias_release_fast_cold.txt: $(VIEWS)/benches/bias_release.sp benches/bias_release_records.tcl lib/ladder/bench.tcl \
-        $(foreach cell,$(CELLS),$(VIEWS)/netlist/$(cell).spice) models/inductor2.spice
-	tclsh benches/bias_release_records.tcl fast_cold $@ -views $(VIEWS) -spec $(SPEC)
+# Greatest voltages of a cell and of the VCAS keeper's follower over the
+# wake bench's enable edges at fast_cold, where VDD and VDDL are highest
+$(BUILD)/op/wake_%.txt: $(VIEWS)/benches/wake.sp benches/wake_records.tcl lib/ladder/bench.tcl \
+        $(foreach cell,$(CELLS),$(VIEWS)/netlist/$(cell).spice) models/inductor2.spice $(VIEWS)/models/dist_amp_k.spice
+	tclsh benches/wake_records.tcl $* $@ -views $(VIEWS) -spec $(SPEC)
 
 $(BUILD)/op/gain_cell_tt.txt: benches/gain_cell_op.sp $(VIEWS)/netlist/gain_cell.spice models/inductor2.spice
 	rm -rf $(BUILD)/op/gain_cell_tt
@@ -180,8 +181,12 @@ $(VIEWS)/xschem/bias.sch: $(SIZES) lib/ladder/biascell.tcl lib/ladder/biasbench.
 	tclsh bin/friar-ladder schematic -cell bias -sizes $(SIZES) -out $(VIEWS)
 
 # The amplifier's step also writes its testbenches and coupling cards
-$(VIEWS)/xschem/dist_amp.sch: $(SIZES) lib/ladder/amp.tcl lib/ladder/testbench.tcl lib/ladder/couple.tcl $(SCHEMATIC_TOOL)
+$(VIEWS)/xschem/dist_amp.sch: $(SIZES) lib/ladder/amp.tcl lib/ladder/testbench.tcl lib/ladder/couple.tcl lib/ladder/driver.tcl $(SCHEMATIC_TOOL)
 	tclsh bin/friar-ladder schematic -cell dist_amp -sizes $(SIZES) -out $(VIEWS)
+
+# Write the enable driver's schematic from the sizes
+$(VIEWS)/xschem/enable_driver.sch: $(SIZES) lib/ladder/driver.tcl $(SCHEMATIC_TOOL)
+	tclsh bin/friar-ladder schematic -cell enable_driver -sizes $(SIZES) -out $(VIEWS)
 
 # Write the gain cell's schematic from the sizes
 $(VIEWS)/xschem/gain_cell.sch: $(SIZES) lib/ladder/gaincell.tcl $(SCHEMATIC_TOOL)
@@ -191,6 +196,7 @@ $(VIEWS)/xschem/dist_amp.sym $(VIEWS)/models/dist_amp_k.spice $(foreach bench,$(
     $(VIEWS)/xschem/dist_amp.sch
 $(VIEWS)/xschem/bias.sym $(VIEWS)/benches/bias_dc.sp $(VIEWS)/benches/bias_release.sp: $(VIEWS)/xschem/bias.sch
 $(VIEWS)/xschem/gain_cell.sym: $(VIEWS)/xschem/gain_cell.sch
+$(VIEWS)/xschem/enable_driver.sym: $(VIEWS)/xschem/enable_driver.sch
 
 # The kit's inductor2 symbol is committed, so another folder of views takes a copy
 ifneq ($(VIEWS_ROOT),$(CURDIR))
@@ -225,7 +231,7 @@ $(VIEWS)/benches/%.sp: $(VIEWS)/xschem/tb_%.sch $(SYMBOLS)
 	{ echo "dist_amp $* bench, netlisted by xschem from xschem/tb_$*.sch (make netlist)"; \
 	  sed 1d $(XSCHEM_OUT)/tb_$*.spice; } > $@
 
-layout: $(BUILD)/gds/gain_cell.gds $(BUILD)/gds/bias.gds
+layout: $(BUILD)/gds/gain_cell.gds $(BUILD)/gds/bias.gds $(BUILD)/gds/enable_driver.gds
 
 $(BUILD)/gds/gain_cell_lm.gds: magic/inductor2.py $(VIEWS)/netlist/gain_cell.spice Makefile
 	mkdir -p $(BUILD)/gds
@@ -257,10 +263,23 @@ $(BUILD)/gds/bias_magic.gds: magic/bias.tcl magic/common.tcl $(VIEWS)/netlist/bi
 	    || $(call failed,magic,$(BUILD)/mag/bias/bias.log)
 	test -s $@
 
-# The bias cell holds R1, RA, the eight segments of RB, the four of RH1 and
-# the six of RH2
+# The bias cell holds R1, RA, the eight segments of RB and RI
 $(BUILD)/gds/bias.gds: $(BUILD)/gds/bias_magic.gds magic/finish_gds.py
-	$(PYTHON_EXE) magic/finish_gds.py $(BUILD)/gds/bias_magic.gds $@ --rppd 20
+	$(PYTHON_EXE) magic/finish_gds.py $(BUILD)/gds/bias_magic.gds $@ --rppd 11
+
+$(BUILD)/gds/enable_driver_magic.gds: magic/enable_driver.tcl magic/common.tcl $(VIEWS)/netlist/enable_driver.spice
+	mkdir -p $(BUILD)/mag/enable_driver $(BUILD)/gds
+	rm -f $@
+	@echo "magic: drawing the enable driver in $(BUILD)/mag/enable_driver"
+	@cd $(BUILD)/mag/enable_driver && NETLIST=$(VIEWS_ROOT)/netlist/enable_driver.spice \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/magic/enable_driver.tcl > enable_driver.log 2>&1 \
+	    || $(call failed,magic,$(BUILD)/mag/enable_driver/enable_driver.log)
+	test -s $@
+
+# The enable driver holds the ten segments of RK, the eight of RKA and the
+# ten of RKB
+$(BUILD)/gds/enable_driver.gds: $(BUILD)/gds/enable_driver_magic.gds magic/finish_gds.py
+	$(PYTHON_EXE) magic/finish_gds.py $(BUILD)/gds/enable_driver_magic.gds $@ --rppd 28
 
 pex: $(BUILD)/pex/gain_cell.spice $(BUILD)/pex/bias.spice
 

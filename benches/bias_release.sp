@@ -1,23 +1,28 @@
 Bias cell release bench, written by bin/friar-ladder schematic -cell bias from the sizes (make netlist)
-* VDL is up from the start and stays up, so only the start-up can restart
-* the reference. HOLD is high for 1 us and falls at 1000 ns, rises at
-* 1100 ns and falls at 1150 ns, rises at 1250 ns and falls at 1255 ns. VGB
-* carries its 10 pF bypass (a 80 um cap_cmim). Four cascodes of the
+* The enable driver switches VDL and releases the bias cell. EN is low
+* for 1 us and rises at 1000 ns, falls at 1100 ns and rises at 1150 ns,
+* falls at 1250 ns and rises at 1255 ns. VGB carries its bypass of
+* 31.8 pF (a 145.62 um cap_cmim) and VDL 6 cap_cmim of 70 um. Four cascodes of the
 * sizing's 99 um stand on a drain line fed through RD beside the 16.1 nH
 * choke, each cascode gate through 1032 ohm of rppd with a 30 um cap_cmim,
-* and VLINE reads the drain line, so the line rises towards VDL while the
-* cells are held off. Each settling time runs from a fall of HOLD to the
-* last time VGB or VCAS leaves 1 % of the value that it holds 95 ns later.
-* The greatest voltages of cell 1's devices from 900 ns on are printed for
-* the voltage check.
+* and VLINE reads the drain line. Each settling time runs from a rise of
+* EN to the last time VGB or VCAS lies outside 1 % of the value that it
+* holds 95 ns later, 0 if it never leaves it. The greatest voltages of
+* cell 1's devices from 900 ns on are printed for the voltage check.
 
 vsup sup 0 dc {vdrain}
-rhead sup vdl 2.7
 vvdd vdd 0 dc {vdd}
-vhold hold 0 pwl(0 {vdrain} 1000n {vdrain} 1000.2n 0 1100n 0 1100.2n {vdrain} 1150n {vdrain} 1150.2n 0
-+ 1250n 0 1250.2n {vdrain} 1255n {vdrain} 1255.2n 0)
+ven en 0 pwl(0 0 1000n 0 1000.2n {vdd} 1100n {vdd} 1100.2n 0 1150n 0 1150.2n {vdd}
++ 1250n {vdd} 1250.2n 0 1255n 0 1255.2n {vdd})
+xdrv en vdd sup vdl hold vgb vcas 0 enable_driver
 xdut vdd vdl hold vgb vcas line 0 bias
-xcb vgb 0 cap_cmim w=80u l=80u
+xcb vgb 0 cap_cmim w=145.62u l=145.62u
+xcdl1 vdl 0 cap_cmim w=70u l=70u
+xcdl2 vdl 0 cap_cmim w=70u l=70u
+xcdl3 vdl 0 cap_cmim w=70u l=70u
+xcdl4 vdl 0 cap_cmim w=70u l=70u
+xcdl5 vdl 0 cap_cmim w=70u l=70u
+xcdl6 vdl 0 cap_cmim w=70u l=70u
 
 * Reverse end of the drain line: RD and the choke
 xrd line vdl 0 rppd w=10u l=1.65u
@@ -63,12 +68,11 @@ foreach edge 1000 1150 1255
   let t1 = t0 + 95e-9
   meas tran vgb_end find v(vgb) at=$&t1
   meas tran vcas_end find v(vcas) at=$&t1
-  let gband = abs(v(vgb) - vgb_end) - 0.01 * abs(vgb_end)
-  let cband = abs(v(vcas) - vcas_end) - 0.01 * abs(vcas_end)
-  meas tran gout when gband=0 fall=last from=$&t0 to=$&t1
-  meas tran cout when cband=0 fall=last from=$&t0 to=$&t1
-  let gns = (gout - t0) * 1e9
-  let cns = (cout - t0) * 1e9
+  let window = (time ge t0) * (time le t1)
+  let gout = vecmax(time * window * (abs(v(vgb) - vgb_end) gt 0.01 * abs(vgb_end)))
+  let cout = vecmax(time * window * (abs(v(vcas) - vcas_end) gt 0.01 * abs(vcas_end)))
+  let gns = abs((gout gt t0) * (gout - t0)) * 1e9
+  let cns = abs((cout gt t0) * (cout - t0)) * 1e9
   echo "vgb_settle_ns = $&gns"
   echo "vcas_settle_ns = $&cns"
 end

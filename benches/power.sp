@@ -23,6 +23,14 @@ echo vdd_mw = $&p_vdd
 echo vddl_mw = $&p_vddl
 echo vddl_ma = $&i_vddl
 echo vdd_ma = $&i_vdd
+alter ven dc = 0
+op
+let pd = (-i(vdd) - i(vddl) - i(ven)) * 1e6
+let pd_vddl = -i(vddl) * 1e6
+let pd_vdd = -i(vdd) * 1e6
+echo pd_current_ua = $&pd
+echo pd_vddl_ua = $&pd_vddl
+echo pd_vdd_ua = $&pd_vdd
 .endc
 
 **** end user architecture code

@@ -557,8 +557,8 @@ proc draw_rppd {name left base segments lower above ring_top} {
 # Rows of MOS devices, bottom to top; each row is a list of islands
 # The top strips of a device are its drain and the bottom ones its source.
 set lv_row {{MR1_1 MR1_2 MR2_1 MR2_2 N11 N14 N15}}
-set hv_nmos_row {{N1 N2 N4 N5 N6 N7 N8 N9 N12}}
-set small_pmos_row {{P6 P7 P8 P12 P9} {P10} {P11}}
+set hv_nmos_row {{N1 N2 N4 N5 N6 N7 N8 N16 N13 N12}}
+set small_pmos_row {{P6 P7 P8 P12} {P10} {P11} {P13}}
 set mirror_row {{P1 P2 P4 P3 P5}}
 
 # Count the nets of each channel before drawing, which sets its height
@@ -587,7 +587,7 @@ proc mos_nets {row side} {
     return $nets
 }
 set resistor_nets {}
-foreach name {R1 RA RB RH1 RH2} {
+foreach name {R1 RA RB RI} {
     lappend resistor_nets {*}[lrange [dict get $devices $name nodes] 0 1]
 }
 set array_nets {}
@@ -629,16 +629,12 @@ set rows_left [snap [expr {$trunk_left + [llength $trunk_nets] * $trunk_pitch + 
 set ring_top $ring_width
 set vss_straps {}
 
-# Draw the resistor row: R1, RA, RB, RH1 and RH2
-# RH1 and RH2 are the divider from VDL to VSS that gives P9's source h. RH1
-# is drawn as four segments of 21.35 um and RH2 as six of 20.935 um (125.61
-# um in all, on the 5 nm grid), so that neither is taller than RB.
+# Draw the resistor row: R1, RA, RB and RI
 set base [expr {$ring_top + 3.0}]
 set x [draw_rppd R1 $rows_left $base 1 ring 1 $ring_top]
 set x [draw_rppd RA [expr {$x + 3.0}] $base 1 up 1 $ring_top]
 set x [draw_rppd RB [expr {$x + 3.0}] $base 8 none 1 $ring_top]
-set x [draw_rppd RH1 [expr {$x + 3.0}] $base 4 none 1 $ring_top]
-set x [draw_rppd RH2 [expr {$x + 3.0}] $base 6 none 1 $ring_top]
+set x [draw_rppd RI [expr {$x + 3.0}] $base 1 up 1 $ring_top]
 set row_top $base
 foreach pin $pins {
     set row_top [expr {max($row_top, [lindex $pin 4] + 0.5)}]

@@ -162,3 +162,87 @@ proc write_extraction {path header lines added} {
     }
     close $out
 }
+
+# Round a length in um to the 5 nm grid
+proc snap {x} {
+    return [expr {round($x / 0.005) * 0.005}]
+}
+
+# Paint one rectangle, snapped to the grid
+# A via is painted as a 0.2 um square, in which Magic writes one 0.19 um cut,
+# and a larger via area as an array of cuts.
+proc rect {type x1 y1 x2 y2} {
+    box [format %.3f [snap $x1]] [format %.3f [snap $y1]] [format %.3f [snap $x2]] [format %.3f [snap $y2]]
+    paint $type
+}
+
+# Generate a kit device and move it so that its own origin lies at (ox, oy)
+# in the cell. Returns the bounding box of the generated cell in its own
+# coordinates.
+proc place_generated {cell use generator ox oy args} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$generator $use {*}$args
+    select cell $use
+    set def [instance list celldef]
+    select clear
+    load $def
+    select top cell
+    set own [box values]
+    load $cell
+    select cell $use
+    move to [format %.3f [snap [expr {$ox + [lindex $own 0]}]]] [format %.3f [snap [expr {$oy + [lindex $own 1]}]]]
+    select clear
+    return $own
+}
+
+# Draw a ring of taps, each side a strip of diffusion with contacts and Metal1
+proc draw_tap_ring {diff cont x1 y1 x2 y2 width} {
+    set inset [expr {($width - 0.3) / 2.0}]
+    foreach {left bottom right top} [list \
+            $x1 $y1 $x2 [expr {$y1 + $width}] \
+            $x1 [expr {$y2 - $width}] $x2 $y2 \
+            $x1 $y1 [expr {$x1 + $width}] $y2 \
+            [expr {$x2 - $width}] $y1 $x2 $y2] {
+        rect $diff $left $bottom $right $top
+        rect metal1 $left $bottom $right $top
+        rect $cont [expr {$left + $inset}] [expr {$bottom + $inset}] [expr {$right - $inset}] [expr {$top - $inset}]
+    }
+}
+
+# Read the kit's npn13G2 PCell with Nx = 1 into Magic as cell npn13G2
+# Magic's own npn13g2 generator writes layers that the kit's DRC deck
+# refuses, so KLayout draws the PCell in the working folder and Magic reads
+# it read-only, which keeps its layers. Returns its bounding box in um.
+proc read_kit_npn13G2 {kit cell} {
+    global who
+    set script [open npn13G2.py w]
+    puts $script "# Written by magic/common.tcl: the kit's npn13G2 PCell with Nx = 1, as a plain cell"
+    puts $script "import sys"
+    puts $script "sys.path.insert(0, '$kit/libs.tech/klayout/python')"
+    puts $script "sys.path.insert(0, '$kit/libs.tech/klayout/python/pycell4klayout-api/source/python')"
+    puts $script {import pya
+import sg13g2_pycell_lib
+layout = pya.Layout()
+layout.dbu = 0.001
+variant = layout.create_cell("npn13G2", "SG13_dev", {"Nx": 1})
+if variant is None:
+    sys.exit("npn13G2: the kit's PCell library gave no cell")
+index = layout.convert_cell_to_static(variant.cell_index())
+layout.delete_cell(variant.cell_index())
+layout.rename_cell(index, "npn13G2")
+box = layout.cell(index).bbox()
+print("npn13G2 bbox %.3f %.3f %.3f %.3f" % (box.left * 0.001, box.bottom * 0.001, box.right * 0.001, box.top * 0.001))
+layout.write("npn13G2.gds")}
+    close $script
+    if {[catch {exec klayout -b -r npn13G2.py} output]} {
+        stop_run "KLayout did not write the npn13G2: $output"
+    }
+    if {![regexp {npn13G2 bbox (\S+) (\S+) (\S+) (\S+)} $output -> x1 y1 x2 y2]} {
+        stop_run "KLayout gave no bounding box of the npn13G2: $output"
+    }
+    puts "$who: $output"
+    gds readonly true
+    gds read npn13G2.gds
+    load $cell
+    return [list $x1 $y1 $x2 $y2]
+}

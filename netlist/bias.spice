@@ -121,26 +121,26 @@ XN6 holdb HOLD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XP8 c1 holdb VDL VDL sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 XN7 s HOLD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XN8 b HOLD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-XN9 VGB HOLD VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1 m=1
-XP9 VCAS holdb h VDL sg13_hv_pmos w=10u l=0.45u ng=1 m=1
-XRH1 VDL h VSS rppd w=1e-6 l=85.4e-6 m=1 b=0
-XRH2 h VSS VSS rppd w=1e-6 l=125.6e-6 m=1 b=0
+XN16 ns HOLD VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1
 XP4 ns c1 VDL VDL sg13_hv_pmos w=100u l=1u ng=10 m=1
 XN1 ns ns VSS VSS sg13_hv_nmos w=4u l=1u ng=1 m=1
-XN2 VGB ns VSS VSS sg13_hv_nmos w=20u l=1u ng=5 m=1
-XP3 dr c1 VDL VDL sg13_hv_pmos w=430u l=1u ng=43 m=1
-XMR1_1 xr VGB VSS VSS sg13_lv_nmos w=5.5u l=0.13u ng=1 m=1
-XMR1_2 xr VGB VSS VSS sg13_lv_nmos w=5.5u l=0.13u ng=1 m=1
+XN2 vgi ns VSS VSS sg13_hv_nmos w=20u l=1u ng=5 m=1
+XP3 dr c1 VDL VDL sg13_hv_pmos w=420u l=1u ng=42 m=1
+XMR1_1 xr vgi VSS VSS sg13_lv_nmos w=5.5u l=0.13u ng=1 m=1
+XMR1_2 xr vgi VSS VSS sg13_lv_nmos w=5.5u l=0.13u ng=1 m=1
 XMR2_1 dr VCAS xr VSS sg13_lv_nmos w=5.5u l=0.13u ng=1 m=1
 XMR2_2 dr VCAS xr VSS sg13_lv_nmos w=5.5u l=0.13u ng=1 m=1
-XN11 VDD dr VGB VSS sg13_lv_nmos w=40u l=0.13u ng=8 m=1
+XN11 VDD dr vgi VSS sg13_lv_nmos w=40u l=0.13u ng=8 m=1
+XRI vgi VGB VSS rppd w=1e-6 l=7.42e-6 m=1 b=0
 XN14 dr dr dc VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XN15 dc dc VGB VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XN15 dc dc vgi VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XRA VLINE t VSS rppd w=1e-6 l=28.02e-6 m=1 b=0
 XRB t VSS VSS rppd w=1e-6 l=189.08e-6 m=1 b=0
 XP10 gp gp t t sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 XN12 gp ns VSS VSS sg13_hv_nmos w=0.8u l=1u ng=1 m=1
-XP11 VSS gp VCAS VCAS sg13_hv_pmos w=30u l=0.45u ng=3 m=1
-XP5 VCAS c1 VDL VDL sg13_hv_pmos w=300u l=1u ng=30 m=1
+XP11 n11 gp VCAS VCAS sg13_hv_pmos w=30u l=0.45u ng=3 m=1
+XN13 n11 holdb VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2 m=1
+XP5 np5 c1 VDL VDL sg13_hv_pmos w=300u l=1u ng=30 m=1
+XP13 VCAS HOLD np5 VCAS sg13_hv_pmos w=20u l=0.45u ng=2 m=1
 XP12 gp holdb VDL VDL sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 .ends

@@ -15,8 +15,8 @@ XLD1 d1 d2 VSS inductor2 w=10e-6 s=2.1e-6 d=23.48e-6 nr_r=3
 XLD2 d2 d3 VSS inductor2 w=10e-6 s=2.1e-6 d=23.48e-6 nr_r=3
 XLD3 d3 d4 VSS inductor2 w=10e-6 s=2.1e-6 d=23.48e-6 nr_r=3
 XLDH2 d4 dout VSS inductor2 w=14e-6 s=2.1e-6 d=29.11e-6 nr_r=2
-XRD din VDDL VSS rppd w=10e-6 l=1.65e-6 m=1 b=0
-XLCH din VDDL VSS inductor2 w=4e-6 s=2.1e-6 d=160e-6 nr_r=7
+XRD din vdl VSS rppd w=10e-6 l=1.65e-6 m=1 b=0
+XLCH din vdl VSS inductor2 w=4e-6 s=2.1e-6 d=160e-6 nr_r=7
 xcell1 g1 d1 vcas VSS gain_cell
 XCP1 d1 VSS cap_cmim w=8.68e-6 l=8.68e-6 m=1
 xcell2 g2 d2 vcas VSS gain_cell
@@ -25,13 +25,14 @@ xcell3 g3 d3 vcas VSS gain_cell
 XCP3 d3 VSS cap_cmim w=8.68e-6 l=8.68e-6 m=1
 xcell4 g4 d4 vcas VSS gain_cell
 XCP4 d4 VSS cap_cmim w=8.68e-6 l=8.68e-6 m=1
-xbias VDD VDDL VSS vgb vcas din VSS bias
+xbias VDD vdl hold vgb vcas din VSS bias
+xdrv EN VDD VDDL vdl hold vgb vcas VSS enable_driver
 XCGB vgb VSS cap_cmim w=145.62e-6 l=145.62e-6 m=1
-XCDL1 VDDL VSS cap_cmim w=70e-6 l=70e-6 m=1
-XCDL2 VDDL VSS cap_cmim w=70e-6 l=70e-6 m=1
-XCDL3 VDDL VSS cap_cmim w=70e-6 l=70e-6 m=1
-XCDL4 VDDL VSS cap_cmim w=70e-6 l=70e-6 m=1
-XCDL5 VDDL VSS cap_cmim w=70e-6 l=70e-6 m=1
-XCDL6 VDDL VSS cap_cmim w=70e-6 l=70e-6 m=1
+XCDL1 vdl VSS cap_cmim w=70e-6 l=70e-6 m=1
+XCDL2 vdl VSS cap_cmim w=70e-6 l=70e-6 m=1
+XCDL3 vdl VSS cap_cmim w=70e-6 l=70e-6 m=1
+XCDL4 vdl VSS cap_cmim w=70e-6 l=70e-6 m=1
+XCDL5 vdl VSS cap_cmim w=70e-6 l=70e-6 m=1
+XCDL6 vdl VSS cap_cmim w=70e-6 l=70e-6 m=1
 XCDD VDD VSS cap_cmim w=70e-6 l=70e-6 m=1
 .ends

@@ -32,13 +32,13 @@ test line-spirals {the full sections take the line spiral and the ends the half 
     list [lindex [device LG2] 3] [lindex [device LDH1] 3] [lindex [device LCH] 3]
 } -result {{w 10u s 2.1u d 23.48u nr_r 3} {w 14u s 2.1u d 29.11u nr_r 2} {w 4u s 2.1u d 160u nr_r 7}}
 
-test reverse-end {RD beside the choke ends the drain line on VDDL, and RG the gate line on VGB} -body {
+test reverse-end {RD beside the choke ends the drain line on the switched vdl, and RG the gate line on VGB} -body {
     list [lindex [device RD] 2] [lindex [device LCH] 2] [lindex [device RG] 2]
-} -result {{P din M VDDL} {LA din LB VDDL SUB VSS} {P gout M vgb}}
+} -result {{P din M vdl} {LA din LB vdl SUB VSS} {P gout M vgb}}
 
-test bias-ties {until the enable driver exists, VDL is VDDL and HOLD is low} -body {
-    lindex [device xbias] 2
-} -result {VDD VDD VDL VDDL HOLD VSS VGB vgb VCAS vcas VLINE din VSS VSS}
+test bias-driver {the enable driver switches VDDL onto vdl and releases the bias cell through HOLD} -body {
+    list [lindex [device xbias] 2] [lindex [device xdrv] 2]
+} -result {{VDD VDD VDL vdl HOLD hold VGB vgb VCAS vcas VLINE din VSS VSS} {EN EN VDD VDD VDDL VDDL VDL vdl HOLD hold VGB vgb VCAS vcas VSS VSS}}
 
 test sizes-refused {sizes without a feed are refused} -body {
     ::ladder::amp::devices [dict remove $sizes feed]
@@ -95,7 +95,7 @@ test netlist-matches-tool {xschem's netlist of the written schematic holds the t
     set a [apply $normal $committed]
     set b [apply $normal $tool]
     list [llength $a] [expr {$a eq $b}]
-} -result {32 1}
+} -result {33 1}
 
 test cards-committed {the committed coupling cards are the tool's} -body {
     set file [open [file join $root models dist_amp_k.spice]]

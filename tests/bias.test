@@ -72,26 +72,26 @@ proc marks {current} {
     dict get [lindex [::ladder::bias::rows $sizes $tables 0.0 $current [list $typical]] 0] marks
 }
 
-# The bias cell takes 1.122 mA from 2.0 V and 0.488 mA from 1.2 V, 2.8296 mW
+# The bias cell takes 1.083 mA from 2.0 V and 0.488 mA from 1.2 V, 2.7516 mW
 foreach {name power marked} {power-inside 37.99 {} power-edge 38.01 OVER power-row 40.01 OVER} {
     test mark-$name "a power of $power mW is marked '$marked'" -body {
-        marks [expr {($power - 2.8296) * 1e-3 / (4 * 2.0)}]
+        marks [expr {($power - 2.7516) * 1e-3 / (4 * 2.0)}]
     } -result $marked
 }
 
 # Bias cell in the window and the figures
 
 test window-hot-hand {the greatest current at ss, bcs, 85 C and 2.2 V leaves the bias cell its share} -body {
-    # (38 mW - 358.15 / 300.15 / 0.91055 x 1.1 (1.122 mA 2.0 V + 0.488 mA 1.2 V)) / (4 x 2.2 V)
-    set bias [expr {358.15 / 300.15 / 0.91055 * 1.1 * (1.122e-3 * 2.0 + 0.488e-3 * 1.2)}]
+    # (38 mW - 358.15 / 300.15 / 0.91055 x 1.1 (1.083 mA 2.0 V + 0.488 mA 1.2 V)) / (4 x 2.2 V)
+    set bias [expr {358.15 / 300.15 / 0.91055 * 1.1 * (1.083e-3 * 2.0 + 0.488e-3 * 1.2)}]
     set hand [expr {(38e-3 - $bias) / (4 * 2.2)}]
     list [format %.3f [expr {$bias * 1e3}]] \
         [near [lindex [::ladder::bias::window $sizes $tables [pairing 85 bcs ss 2.2]] 1] $hand 1e-9]
-} -result {4.079 ok}
+} -result {3.966 ok}
 
-test window-vdd-share {VDD takes VDL's share, so at 1.8 V the bias cell draws 0.9 of its 2.8296 mW} -body {
+test window-vdd-share {VDD takes VDL's share, so at 1.8 V the bias cell draws 0.9 of its 2.7516 mW} -body {
     set greatest [lindex [::ladder::bias::window $sizes $tables [pairing 27 typ tt 1.8]] 1]
-    near $greatest [expr {(38e-3 - 0.9 * 2.8296e-3) / (4 * 1.8)}] 1e-9
+    near $greatest [expr {(38e-3 - 0.9 * 2.7516e-3) / (4 * 1.8)}] 1e-9
 } -result ok
 
 test window-figures-agree {the figures' power at the window's greatest current is the row less its margin} -body {

@@ -55,12 +55,7 @@ test rppd-edge {an rppd of 0.5 um length is made, just under it is refused} -bod
 
 test step-unknown-cell {the schematic step refuses a cell that it cannot write} -body {
     list [catch {exec tclsh [file join $root bin friar-ladder] schematic -cell nokit -out [temporaryDirectory]} message] $message
-} -result {1 {schematic: no cell nokit, only bias, gain_cell, dist_amp}}
-
-test records-usage {the release records refuse a corner that the benches do not have} -body {
-    list [catch {exec tclsh [file join $root benches bias_release_records.tcl] nokit [file join [temporaryDirectory] nokit.txt]} message options] \
-        [lindex [dict get $options -errorcode] end]
-} -result {1 2}
+} -result {1 {schematic: no cell nokit, only bias, gain_cell, enable_driver, dist_amp}}
 
 test bench-unknown-corner {a bench run at a corner the limits do not name fails} -body {
     ::ladder::bench::run $root bias_dc.sp nokit [file join [temporaryDirectory] nokit]

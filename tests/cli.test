@@ -147,7 +147,7 @@ test no-cell {schematic without -cell lists the cells, exits 2 and leaves xschem
     lassign [run $root schematic] code output errors
     set after [list [::sha2::sha256 -hex -file $committed] [file mtime $committed] [files_under [file join $root xschem]]]
     list $code $output $errors [string equal $before $after]
-} -result {2 {} {schematic: -cell is required, one of bias, gain_cell, dist_amp
+} -result {2 {} {schematic: -cell is required, one of bias, gain_cell, enable_driver, dist_amp
 } 1}
 
 test no-cell-elsewhere {schematic without -cell from another folder writes nothing there} -body {
@@ -159,7 +159,7 @@ test unknown-cell {an unknown cell lists the cells, exits 2 and writes nothing} 
     set views [file join [temporaryDirectory] unknown]
     lassign [run $caller schematic -cell nokit -out $views] code output errors
     list $code $errors [file exists $views] [files_under $caller]
-} -result {2 {schematic: no cell nokit, only bias, gain_cell, dist_amp
+} -result {2 {schematic: no cell nokit, only bias, gain_cell, enable_driver, dist_amp
 } 0 {}}
 
 test unknown-argument {a stray argument exits 2 and writes nothing} -body {

@@ -1115,53 +1115,19 @@ C {lab_pin.sym} 1460 2770 0 1 {name=l471 lab=b}
 C {lab_pin.sym} 1420 2800 0 0 {name=l472 lab=HOLD}
 C {lab_pin.sym} 1460 2830 0 1 {name=l473 lab=VSS}
 C {lab_pin.sym} 1460 2800 0 1 {name=l474 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 2800 0 0 {name=N9
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 2800 0 0 {name=N16
 l=0.45u
-w=10u
+w=2u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1700 2770 0 1 {name=l475 lab=VGB}
+C {lab_pin.sym} 1700 2770 0 1 {name=l475 lab=ns}
 C {lab_pin.sym} 1660 2800 0 0 {name=l476 lab=HOLD}
 C {lab_pin.sym} 1700 2830 0 1 {name=l477 lab=VSS}
 C {lab_pin.sym} 1700 2800 0 1 {name=l478 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 3000 0 0 {name=P9
-l=0.45u
-w=10u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 3030 0 1 {name=l479 lab=VCAS}
-C {lab_pin.sym} -20 3000 0 0 {name=l480 lab=holdb}
-C {lab_pin.sym} 20 2970 0 1 {name=l481 lab=h}
-C {lab_pin.sym} 20 3000 0 1 {name=l482 lab=VDL}
-C {sg13g2_pr/rppd.sym} 240 3000 0 0 {name=RH1
-w=1e-6
-l=85.4e-6
-model=rppd
-body=VSS
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 240 2970 0 0 {name=l483 lab=VDL}
-C {lab_pin.sym} 240 3030 0 0 {name=l484 lab=h}
-C {sg13g2_pr/rppd.sym} 480 3000 0 0 {name=RH2
-w=1e-6
-l=125.6e-6
-model=rppd
-body=VSS
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 480 2970 0 0 {name=l485 lab=h}
-C {lab_pin.sym} 480 3030 0 0 {name=l486 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 3000 0 0 {name=P4
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3000 0 0 {name=P4
 l=1u
 w=100u
 ng=10
@@ -1169,11 +1135,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 740 3030 0 1 {name=l487 lab=ns}
-C {lab_pin.sym} 700 3000 0 0 {name=l488 lab=c1}
-C {lab_pin.sym} 740 2970 0 1 {name=l489 lab=VDL}
-C {lab_pin.sym} 740 3000 0 1 {name=l490 lab=VDL}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 3000 0 0 {name=N1
+C {lab_pin.sym} 20 3030 0 1 {name=l479 lab=ns}
+C {lab_pin.sym} -20 3000 0 0 {name=l480 lab=c1}
+C {lab_pin.sym} 20 2970 0 1 {name=l481 lab=VDL}
+C {lab_pin.sym} 20 3000 0 1 {name=l482 lab=VDL}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 3000 0 0 {name=N1
 l=1u
 w=4u
 ng=1
@@ -1181,11 +1147,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 2970 0 1 {name=l491 lab=ns}
-C {lab_pin.sym} 940 3000 0 0 {name=l492 lab=ns}
-C {lab_pin.sym} 980 3030 0 1 {name=l493 lab=VSS}
-C {lab_pin.sym} 980 3000 0 1 {name=l494 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3000 0 0 {name=N2
+C {lab_pin.sym} 260 2970 0 1 {name=l483 lab=ns}
+C {lab_pin.sym} 220 3000 0 0 {name=l484 lab=ns}
+C {lab_pin.sym} 260 3030 0 1 {name=l485 lab=VSS}
+C {lab_pin.sym} 260 3000 0 1 {name=l486 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 3000 0 0 {name=N2
 l=1u
 w=20u
 ng=5
@@ -1193,23 +1159,23 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 2970 0 1 {name=l495 lab=VGB}
-C {lab_pin.sym} 1180 3000 0 0 {name=l496 lab=ns}
-C {lab_pin.sym} 1220 3030 0 1 {name=l497 lab=VSS}
-C {lab_pin.sym} 1220 3000 0 1 {name=l498 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 3000 0 0 {name=P3
+C {lab_pin.sym} 500 2970 0 1 {name=l487 lab=vgi}
+C {lab_pin.sym} 460 3000 0 0 {name=l488 lab=ns}
+C {lab_pin.sym} 500 3030 0 1 {name=l489 lab=VSS}
+C {lab_pin.sym} 500 3000 0 1 {name=l490 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 3000 0 0 {name=P3
 l=1u
-w=430u
-ng=43
+w=420u
+ng=42
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1460 3030 0 1 {name=l499 lab=dr}
-C {lab_pin.sym} 1420 3000 0 0 {name=l500 lab=c1}
-C {lab_pin.sym} 1460 2970 0 1 {name=l501 lab=VDL}
-C {lab_pin.sym} 1460 3000 0 1 {name=l502 lab=VDL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 3000 0 0 {name=MR1_1
+C {lab_pin.sym} 740 3030 0 1 {name=l491 lab=dr}
+C {lab_pin.sym} 700 3000 0 0 {name=l492 lab=c1}
+C {lab_pin.sym} 740 2970 0 1 {name=l493 lab=VDL}
+C {lab_pin.sym} 740 3000 0 1 {name=l494 lab=VDL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 3000 0 0 {name=MR1_1
 l=0.13u
 w=5.5u
 ng=1
@@ -1217,11 +1183,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1700 2970 0 1 {name=l503 lab=xr}
-C {lab_pin.sym} 1660 3000 0 0 {name=l504 lab=VGB}
-C {lab_pin.sym} 1700 3030 0 1 {name=l505 lab=VSS}
-C {lab_pin.sym} 1700 3000 0 1 {name=l506 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3200 0 0 {name=MR1_2
+C {lab_pin.sym} 980 2970 0 1 {name=l495 lab=xr}
+C {lab_pin.sym} 940 3000 0 0 {name=l496 lab=vgi}
+C {lab_pin.sym} 980 3030 0 1 {name=l497 lab=VSS}
+C {lab_pin.sym} 980 3000 0 1 {name=l498 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3000 0 0 {name=MR1_2
 l=0.13u
 w=5.5u
 ng=1
@@ -1229,11 +1195,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 3170 0 1 {name=l507 lab=xr}
-C {lab_pin.sym} -20 3200 0 0 {name=l508 lab=VGB}
-C {lab_pin.sym} 20 3230 0 1 {name=l509 lab=VSS}
-C {lab_pin.sym} 20 3200 0 1 {name=l510 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 3200 0 0 {name=MR2_1
+C {lab_pin.sym} 1220 2970 0 1 {name=l499 lab=xr}
+C {lab_pin.sym} 1180 3000 0 0 {name=l500 lab=vgi}
+C {lab_pin.sym} 1220 3030 0 1 {name=l501 lab=VSS}
+C {lab_pin.sym} 1220 3000 0 1 {name=l502 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 3000 0 0 {name=MR2_1
 l=0.13u
 w=5.5u
 ng=1
@@ -1241,11 +1207,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 260 3170 0 1 {name=l511 lab=dr}
-C {lab_pin.sym} 220 3200 0 0 {name=l512 lab=VCAS}
-C {lab_pin.sym} 260 3230 0 1 {name=l513 lab=xr}
-C {lab_pin.sym} 260 3200 0 1 {name=l514 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 3200 0 0 {name=MR2_2
+C {lab_pin.sym} 1460 2970 0 1 {name=l503 lab=dr}
+C {lab_pin.sym} 1420 3000 0 0 {name=l504 lab=VCAS}
+C {lab_pin.sym} 1460 3030 0 1 {name=l505 lab=xr}
+C {lab_pin.sym} 1460 3000 0 1 {name=l506 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 3000 0 0 {name=MR2_2
 l=0.13u
 w=5.5u
 ng=1
@@ -1253,11 +1219,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 500 3170 0 1 {name=l515 lab=dr}
-C {lab_pin.sym} 460 3200 0 0 {name=l516 lab=VCAS}
-C {lab_pin.sym} 500 3230 0 1 {name=l517 lab=xr}
-C {lab_pin.sym} 500 3200 0 1 {name=l518 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 3200 0 0 {name=N11
+C {lab_pin.sym} 1700 2970 0 1 {name=l507 lab=dr}
+C {lab_pin.sym} 1660 3000 0 0 {name=l508 lab=VCAS}
+C {lab_pin.sym} 1700 3030 0 1 {name=l509 lab=xr}
+C {lab_pin.sym} 1700 3000 0 1 {name=l510 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3200 0 0 {name=N11
 l=0.13u
 w=40u
 ng=8
@@ -1265,11 +1231,22 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 740 3170 0 1 {name=l519 lab=VDD}
-C {lab_pin.sym} 700 3200 0 0 {name=l520 lab=dr}
-C {lab_pin.sym} 740 3230 0 1 {name=l521 lab=VGB}
-C {lab_pin.sym} 740 3200 0 1 {name=l522 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 3200 0 0 {name=N14
+C {lab_pin.sym} 20 3170 0 1 {name=l511 lab=VDD}
+C {lab_pin.sym} -20 3200 0 0 {name=l512 lab=dr}
+C {lab_pin.sym} 20 3230 0 1 {name=l513 lab=vgi}
+C {lab_pin.sym} 20 3200 0 1 {name=l514 lab=VSS}
+C {sg13g2_pr/rppd.sym} 240 3200 0 0 {name=RI
+w=1e-6
+l=7.42e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 240 3170 0 0 {name=l515 lab=vgi}
+C {lab_pin.sym} 240 3230 0 0 {name=l516 lab=VGB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 3200 0 0 {name=N14
 l=0.13u
 w=2u
 ng=1
@@ -1277,11 +1254,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 3170 0 1 {name=l523 lab=dr}
-C {lab_pin.sym} 940 3200 0 0 {name=l524 lab=dr}
-C {lab_pin.sym} 980 3230 0 1 {name=l525 lab=dc}
-C {lab_pin.sym} 980 3200 0 1 {name=l526 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3200 0 0 {name=N15
+C {lab_pin.sym} 500 3170 0 1 {name=l517 lab=dr}
+C {lab_pin.sym} 460 3200 0 0 {name=l518 lab=dr}
+C {lab_pin.sym} 500 3230 0 1 {name=l519 lab=dc}
+C {lab_pin.sym} 500 3200 0 1 {name=l520 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 3200 0 0 {name=N15
 l=0.13u
 w=2u
 ng=1
@@ -1289,11 +1266,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 3170 0 1 {name=l527 lab=dc}
-C {lab_pin.sym} 1180 3200 0 0 {name=l528 lab=dc}
-C {lab_pin.sym} 1220 3230 0 1 {name=l529 lab=VGB}
-C {lab_pin.sym} 1220 3200 0 1 {name=l530 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1440 3200 0 0 {name=RA
+C {lab_pin.sym} 740 3170 0 1 {name=l521 lab=dc}
+C {lab_pin.sym} 700 3200 0 0 {name=l522 lab=dc}
+C {lab_pin.sym} 740 3230 0 1 {name=l523 lab=vgi}
+C {lab_pin.sym} 740 3200 0 1 {name=l524 lab=VSS}
+C {sg13g2_pr/rppd.sym} 960 3200 0 0 {name=RA
 w=1e-6
 l=28.02e-6
 model=rppd
@@ -1302,9 +1279,9 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1440 3170 0 0 {name=l531 lab=VLINE}
-C {lab_pin.sym} 1440 3230 0 0 {name=l532 lab=t}
-C {sg13g2_pr/rppd.sym} 1680 3200 0 0 {name=RB
+C {lab_pin.sym} 960 3170 0 0 {name=l525 lab=VLINE}
+C {lab_pin.sym} 960 3230 0 0 {name=l526 lab=t}
+C {sg13g2_pr/rppd.sym} 1200 3200 0 0 {name=RB
 w=1e-6
 l=189.08e-6
 model=rppd
@@ -1313,9 +1290,9 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1680 3170 0 0 {name=l533 lab=t}
-C {lab_pin.sym} 1680 3230 0 0 {name=l534 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 3400 0 0 {name=P10
+C {lab_pin.sym} 1200 3170 0 0 {name=l527 lab=t}
+C {lab_pin.sym} 1200 3230 0 0 {name=l528 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 3200 0 0 {name=P10
 l=0.45u
 w=2u
 ng=1
@@ -1323,11 +1300,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 3430 0 1 {name=l535 lab=gp}
-C {lab_pin.sym} -20 3400 0 0 {name=l536 lab=gp}
-C {lab_pin.sym} 20 3370 0 1 {name=l537 lab=t}
-C {lab_pin.sym} 20 3400 0 1 {name=l538 lab=t}
-C {sg13g2_pr/sg13_hv_nmos.sym} 240 3400 0 0 {name=N12
+C {lab_pin.sym} 1460 3230 0 1 {name=l529 lab=gp}
+C {lab_pin.sym} 1420 3200 0 0 {name=l530 lab=gp}
+C {lab_pin.sym} 1460 3170 0 1 {name=l531 lab=t}
+C {lab_pin.sym} 1460 3200 0 1 {name=l532 lab=t}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 3200 0 0 {name=N12
 l=1u
 w=0.8u
 ng=1
@@ -1335,11 +1312,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 260 3370 0 1 {name=l539 lab=gp}
-C {lab_pin.sym} 220 3400 0 0 {name=l540 lab=ns}
-C {lab_pin.sym} 260 3430 0 1 {name=l541 lab=VSS}
-C {lab_pin.sym} 260 3400 0 1 {name=l542 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 480 3400 0 0 {name=P11
+C {lab_pin.sym} 1700 3170 0 1 {name=l533 lab=gp}
+C {lab_pin.sym} 1660 3200 0 0 {name=l534 lab=ns}
+C {lab_pin.sym} 1700 3230 0 1 {name=l535 lab=VSS}
+C {lab_pin.sym} 1700 3200 0 1 {name=l536 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3400 0 0 {name=P11
 l=0.45u
 w=30u
 ng=3
@@ -1347,11 +1324,23 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 500 3430 0 1 {name=l543 lab=VSS}
-C {lab_pin.sym} 460 3400 0 0 {name=l544 lab=gp}
-C {lab_pin.sym} 500 3370 0 1 {name=l545 lab=VCAS}
-C {lab_pin.sym} 500 3400 0 1 {name=l546 lab=VCAS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 3400 0 0 {name=P5
+C {lab_pin.sym} 20 3430 0 1 {name=l537 lab=n11}
+C {lab_pin.sym} -20 3400 0 0 {name=l538 lab=gp}
+C {lab_pin.sym} 20 3370 0 1 {name=l539 lab=VCAS}
+C {lab_pin.sym} 20 3400 0 1 {name=l540 lab=VCAS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 3400 0 0 {name=N13
+l=0.45u
+w=20u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 260 3370 0 1 {name=l541 lab=n11}
+C {lab_pin.sym} 220 3400 0 0 {name=l542 lab=holdb}
+C {lab_pin.sym} 260 3430 0 1 {name=l543 lab=VSS}
+C {lab_pin.sym} 260 3400 0 1 {name=l544 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 3400 0 0 {name=P5
 l=1u
 w=300u
 ng=30
@@ -1359,10 +1348,22 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 740 3430 0 1 {name=l547 lab=VCAS}
-C {lab_pin.sym} 700 3400 0 0 {name=l548 lab=c1}
-C {lab_pin.sym} 740 3370 0 1 {name=l549 lab=VDL}
-C {lab_pin.sym} 740 3400 0 1 {name=l550 lab=VDL}
+C {lab_pin.sym} 500 3430 0 1 {name=l545 lab=np5}
+C {lab_pin.sym} 460 3400 0 0 {name=l546 lab=c1}
+C {lab_pin.sym} 500 3370 0 1 {name=l547 lab=VDL}
+C {lab_pin.sym} 500 3400 0 1 {name=l548 lab=VDL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 3400 0 0 {name=P13
+l=0.45u
+w=20u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 740 3430 0 1 {name=l549 lab=VCAS}
+C {lab_pin.sym} 700 3400 0 0 {name=l550 lab=HOLD}
+C {lab_pin.sym} 740 3370 0 1 {name=l551 lab=np5}
+C {lab_pin.sym} 740 3400 0 1 {name=l552 lab=VCAS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 3400 0 0 {name=P12
 l=0.45u
 w=2u
@@ -1371,7 +1372,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 3430 0 1 {name=l551 lab=gp}
-C {lab_pin.sym} 940 3400 0 0 {name=l552 lab=holdb}
-C {lab_pin.sym} 980 3370 0 1 {name=l553 lab=VDL}
-C {lab_pin.sym} 980 3400 0 1 {name=l554 lab=VDL}
+C {lab_pin.sym} 980 3430 0 1 {name=l553 lab=gp}
+C {lab_pin.sym} 940 3400 0 0 {name=l554 lab=holdb}
+C {lab_pin.sym} 980 3370 0 1 {name=l555 lab=VDL}
+C {lab_pin.sym} 980 3400 0 1 {name=l556 lab=VDL}

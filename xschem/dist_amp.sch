@@ -150,7 +150,7 @@ b=0
 m=1
 }
 C {lab_pin.sym} 1200 170 0 0 {name=l37 lab=din}
-C {lab_pin.sym} 1200 230 0 0 {name=l38 lab=VDDL}
+C {lab_pin.sym} 1200 230 0 0 {name=l38 lab=vdl}
 C {inductor2.sym} 1440 200 0 0 {name=LCH
 spiceprefix=X
 w=4e-6
@@ -159,7 +159,7 @@ d=160e-6
 nr_r=7
 }
 C {lab_pin.sym} 1440 170 0 0 {name=l39 lab=din}
-C {lab_pin.sym} 1440 230 0 0 {name=l40 lab=VDDL}
+C {lab_pin.sym} 1440 230 0 0 {name=l40 lab=vdl}
 C {lab_pin.sym} 1470 230 0 1 {name=l41 lab=VSS}
 C {gain_cell.sym} 1680 200 0 0 {name=xcell1}
 C {lab_pin.sym} 1600 200 0 0 {name=l42 lab=g1}
@@ -219,81 +219,90 @@ C {lab_pin.sym} 1440 370 0 0 {name=l64 lab=d4}
 C {lab_pin.sym} 1440 430 0 0 {name=l65 lab=VSS}
 C {bias.sym} 1680 400 0 0 {name=xbias}
 C {lab_pin.sym} 1600 400 0 0 {name=l66 lab=VDD}
-C {lab_pin.sym} 1600 420 0 0 {name=l67 lab=VDDL}
-C {lab_pin.sym} 1600 440 0 0 {name=l68 lab=VSS}
+C {lab_pin.sym} 1600 420 0 0 {name=l67 lab=vdl}
+C {lab_pin.sym} 1600 440 0 0 {name=l68 lab=hold}
 C {lab_pin.sym} 1600 460 0 0 {name=l69 lab=vgb}
 C {lab_pin.sym} 1600 480 0 0 {name=l70 lab=vcas}
 C {lab_pin.sym} 1600 500 0 0 {name=l71 lab=din}
 C {lab_pin.sym} 1600 520 0 0 {name=l72 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CGB
+C {enable_driver.sym} 0 600 0 0 {name=xdrv}
+C {lab_pin.sym} -80 600 0 0 {name=l73 lab=EN}
+C {lab_pin.sym} -80 620 0 0 {name=l74 lab=VDD}
+C {lab_pin.sym} -80 640 0 0 {name=l75 lab=VDDL}
+C {lab_pin.sym} -80 660 0 0 {name=l76 lab=vdl}
+C {lab_pin.sym} -80 680 0 0 {name=l77 lab=hold}
+C {lab_pin.sym} -80 700 0 0 {name=l78 lab=vgb}
+C {lab_pin.sym} -80 720 0 0 {name=l79 lab=vcas}
+C {lab_pin.sym} -80 740 0 0 {name=l80 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 240 600 0 0 {name=CGB
 model=cap_cmim
 w=145.62e-6
 l=145.62e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 0 570 0 0 {name=l73 lab=vgb}
-C {lab_pin.sym} 0 630 0 0 {name=l74 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 240 600 0 0 {name=CDL1
+C {lab_pin.sym} 240 570 0 0 {name=l81 lab=vgb}
+C {lab_pin.sym} 240 630 0 0 {name=l82 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 480 600 0 0 {name=CDL1
 model=cap_cmim
 w=70e-6
 l=70e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 240 570 0 0 {name=l75 lab=VDDL}
-C {lab_pin.sym} 240 630 0 0 {name=l76 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 480 600 0 0 {name=CDL2
+C {lab_pin.sym} 480 570 0 0 {name=l83 lab=vdl}
+C {lab_pin.sym} 480 630 0 0 {name=l84 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 720 600 0 0 {name=CDL2
 model=cap_cmim
 w=70e-6
 l=70e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 480 570 0 0 {name=l77 lab=VDDL}
-C {lab_pin.sym} 480 630 0 0 {name=l78 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 720 600 0 0 {name=CDL3
+C {lab_pin.sym} 720 570 0 0 {name=l85 lab=vdl}
+C {lab_pin.sym} 720 630 0 0 {name=l86 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 960 600 0 0 {name=CDL3
 model=cap_cmim
 w=70e-6
 l=70e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 720 570 0 0 {name=l79 lab=VDDL}
-C {lab_pin.sym} 720 630 0 0 {name=l80 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 960 600 0 0 {name=CDL4
+C {lab_pin.sym} 960 570 0 0 {name=l87 lab=vdl}
+C {lab_pin.sym} 960 630 0 0 {name=l88 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=CDL4
 model=cap_cmim
 w=70e-6
 l=70e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 960 570 0 0 {name=l81 lab=VDDL}
-C {lab_pin.sym} 960 630 0 0 {name=l82 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=CDL5
+C {lab_pin.sym} 1200 570 0 0 {name=l89 lab=vdl}
+C {lab_pin.sym} 1200 630 0 0 {name=l90 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1440 600 0 0 {name=CDL5
 model=cap_cmim
 w=70e-6
 l=70e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 1200 570 0 0 {name=l83 lab=VDDL}
-C {lab_pin.sym} 1200 630 0 0 {name=l84 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1440 600 0 0 {name=CDL6
+C {lab_pin.sym} 1440 570 0 0 {name=l91 lab=vdl}
+C {lab_pin.sym} 1440 630 0 0 {name=l92 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1680 600 0 0 {name=CDL6
 model=cap_cmim
 w=70e-6
 l=70e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 1440 570 0 0 {name=l85 lab=VDDL}
-C {lab_pin.sym} 1440 630 0 0 {name=l86 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1680 600 0 0 {name=CDD
+C {lab_pin.sym} 1680 570 0 0 {name=l93 lab=vdl}
+C {lab_pin.sym} 1680 630 0 0 {name=l94 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=CDD
 model=cap_cmim
 w=70e-6
 l=70e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 1680 570 0 0 {name=l87 lab=VDD}
-C {lab_pin.sym} 1680 630 0 0 {name=l88 lab=VSS}
+C {lab_pin.sym} 0 770 0 0 {name=l95 lab=VDD}
+C {lab_pin.sym} 0 830 0 0 {name=l96 lab=VSS}

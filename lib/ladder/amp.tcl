@@ -36,8 +36,8 @@ proc ::ladder::amp::spiral {record} {
 # Devices of the amplifier, each {name symbol pins parameters}
 # The gate line runs from gin through half, full and half sections to gout,
 # where RG ends it on VGB. The drain line runs from din, its reverse end on
-# RD beside the choke, to dout. VDL is VDDL until the enable driver exists,
-# and HOLD is held low.
+# RD beside the choke, to dout. The enable driver's header switches VDDL
+# onto vdl, and its HOLD releases the bias cell.
 proc ::ladder::amp::devices {sizes} {
     variable coupling_share
     variable low_edge
@@ -83,9 +83,9 @@ proc ::ladder::amp::devices {sizes} {
     }
     apply $add LDH2 inductor2 [list LA d$stages LB dout SUB VSS] $half
 
-    # Reverse end: RD beside the choke from VDDL
-    apply $add RD rppd {P din M VDDL} $resistor
-    apply $add LCH inductor2 {LA din LB VDDL SUB VSS} [spiral [dict get $feed choke]]
+    # Reverse end: RD beside the choke from the switched supply
+    apply $add RD rppd {P din M vdl} $resistor
+    apply $add LCH inductor2 {LA din LB vdl SUB VSS} [spiral [dict get $feed choke]]
 
     # Gain cells, each drain tap topped up by its pad
     set pad [dict get $lines pad_side_um]
@@ -94,16 +94,18 @@ proc ::ladder::amp::devices {sizes} {
         apply $add CP$index cap_cmim [list c0 d$index c1 VSS] [apply $mim $pad]
     }
 
-    # Bias cell, reading the drain line's level at its reverse end
-    apply $add xbias bias {VDD VDD VDL VDDL HOLD VSS VGB vgb VCAS vcas VLINE din VSS VSS}
+    # Bias cell, reading the drain line's level at its reverse end, and the
+    # enable driver with its header and keepers
+    apply $add xbias bias {VDD VDD VDL vdl HOLD hold VGB vgb VCAS vcas VLINE din VSS VSS}
+    apply $add xdrv enable_driver {EN EN VDD VDD VDDL VDDL VDL vdl HOLD hold VGB vgb VCAS vcas VSS VSS}
 
-    # Bypasses of VGB, VDDL and VDD
+    # Bypasses of VGB, VDL and VDD
     # VGB's bypass is the far end of RG, so it is sized like the coupling
     # capacitors; at 10 pF the gate line's end resonated near 0.7 GHz and
     # S11 reached -9 dB at 1 GHz.
     apply $add CGB cap_cmim {c0 vgb c1 VSS} [apply $mim $coupling]
     for {set index 1} {$index <= $::ladder::feed::bypass_count} {incr index} {
-        apply $add CDL$index cap_cmim {c0 VDDL c1 VSS} [apply $mim $::ladder::feed::bypass_side]
+        apply $add CDL$index cap_cmim {c0 vdl c1 VSS} [apply $mim $::ladder::feed::bypass_side]
     }
     apply $add CDD cap_cmim {c0 VDD c1 VSS} [apply $mim $vdd_bypass_side]
     return $found
@@ -179,6 +181,8 @@ proc ::ladder::amp::views {sizes} {
     package require ladder::biascell
     ::ladder::xschem::cell gain_cell {G D VCAS VSS}
     ::ladder::xschem::cell bias $::ladder::biascell::ports
+    package require ladder::driver
+    ::ladder::xschem::cell enable_driver $::ladder::driver::ports
     package require ladder::testbench
     set devices [devices $sizes]
     set couplings [couplings $sizes]

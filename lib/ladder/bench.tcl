@@ -6,7 +6,7 @@ namespace eval ::ladder::bench {
     namespace export run
 
     # Cells whose committed netlists every deck is given
-    variable cells {gain_cell bias dist_amp}
+    variable cells {gain_cell bias enable_driver dist_amp}
 }
 
 # Run one of the signoff decks in ngspice at one of the sizing's corners or

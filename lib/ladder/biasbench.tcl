@@ -15,12 +15,6 @@ namespace eval ::ladder::biasbench {
     # gives at four cells' design current.
     variable header_ohm 2.7
 
-    # Bypass of VGB in the release bench: a cap_cmim of this side in um, and
-    # its capacitance in pF as the deck's comment gives it
-    # The sizes hold no bypass for VGB, so the release bench keeps the one
-    # that it was written with by hand.
-    variable vgb_bypass_um 80
-    variable vgb_bypass_pf 10
 
     # Probe rppd that gives the law its rppd ratio: width and length in um,
     # and its resistance at typical and 27 C in ohm
@@ -209,10 +203,11 @@ proc ::ladder::biasbench::dc_deck {sizes} {
 }
 
 # Text of the release bench
+# The enable driver switches VDL and releases the bias, as in the amplifier,
+# with VGB and VDL bypassed as the amplifier bypasses them.
 proc ::ladder::biasbench::release_deck {sizes} {
-    variable header_ohm
-    variable vgb_bypass_um
-    variable vgb_bypass_pf
+    package require ladder::amp
+    package require ladder::feed
     set stages [dict get $sizes spec stages]
     set m1 [dict get $sizes m1]
     set cascode [dict get $sizes cascode]
@@ -225,34 +220,41 @@ proc ::ladder::biasbench::release_deck {sizes} {
         set feed [list "RD alone, each cascode" $gate]
         set reverse "RD"
     }
+    set vgb_side [::ladder::size::mim_side [expr {1 / (2 * acos(-1) * $::ladder::amp::low_edge \
+        * $::ladder::amp::coupling_share * [dict get $sizes spec z0_ohm])}]]
+    set vgb_pf [expr {[::ladder::size::mim_capacitance $vgb_side $vgb_side] * 1e12}]
+    set count $::ladder::feed::bypass_count
+    set vdl_side [format %g $::ladder::feed::bypass_side]
     set lines [list \
         "Bias cell release bench, written by bin/friar-ladder schematic -cell bias from the sizes (make netlist)" \
-        "* VDL is up from the start and stays up, so only the start-up can restart" \
-        "* the reference. HOLD is high for 1 us and falls at 1000 ns, rises at" \
-        "* 1100 ns and falls at 1150 ns, rises at 1250 ns and falls at 1255 ns. VGB" \
-        [format "* carries its %g pF bypass (a %g um cap_cmim). %s of the" \
-            $vgb_bypass_pf $vgb_bypass_um [string totitle [cascodes $stages]]] \
+        "* The enable driver switches VDL and releases the bias cell. EN is low" \
+        "* for 1 us and rises at 1000 ns, falls at 1100 ns and rises at 1150 ns," \
+        "* falls at 1250 ns and rises at 1255 ns. VGB carries its bypass of" \
+        [format "* %.1f pF (a %g um cap_cmim) and VDL %d cap_cmim of %s um. %s of the" \
+            $vgb_pf $vgb_side $count $vdl_side [string totitle [cascodes $stages]]] \
         [format "* sizing's %g um stand on a drain line fed through %s" [dict get $m1 w_um] [lindex $feed 0]] \
         "* [lindex $feed 1]" \
-        "* and VLINE reads the drain line, so the line rises towards VDL while the" \
-        "* cells are held off. Each settling time runs from a fall of HOLD to the" \
-        "* last time VGB or VCAS leaves 1 % of the value that it holds 95 ns later." \
-        "* The greatest voltages of cell 1's devices from 900 ns on are printed for" \
-        "* the voltage check." \
+        "* and VLINE reads the drain line. Each settling time runs from a rise of" \
+        "* EN to the last time VGB or VCAS lies outside 1 % of the value that it" \
+        "* holds 95 ns later, 0 if it never leaves it. The greatest voltages of" \
+        "* cell 1's devices from 900 ns on are printed for the voltage check." \
         "" \
         "vsup sup 0 dc {vdrain}" \
-        [format "rhead sup vdl %g" $header_ohm] \
         "vvdd vdd 0 dc {vdd}" \
-        "vhold hold 0 pwl(0 {vdrain} 1000n {vdrain} 1000.2n 0 1100n 0 1100.2n {vdrain} 1150n {vdrain} 1150.2n 0" \
-        "+ 1250n 0 1250.2n {vdrain} 1255n {vdrain} 1255.2n 0)" \
+        "ven en 0 pwl(0 0 1000n 0 1000.2n {vdd} 1100n {vdd} 1100.2n 0 1150n 0 1150.2n {vdd}" \
+        "+ 1250n {vdd} 1250.2n 0 1255n 0 1255.2n {vdd})" \
+        "xdrv en vdd sup vdl hold vgb vcas 0 enable_driver" \
         "xdut vdd vdl hold vgb vcas line 0 bias" \
-        [format "xcb vgb 0 cap_cmim w=%gu l=%gu" $vgb_bypass_um $vgb_bypass_um] \
-        "" \
+        [format "xcb vgb 0 cap_cmim w=%gu l=%gu" $vgb_side $vgb_side]]
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend lines "xcdl$index vdl 0 cap_cmim w=${vdl_side}u l=${vdl_side}u"
+    }
+    lappend lines "" \
         "* Reverse end of the drain line: $reverse" \
         {*}[reverse_end $sizes 0] \
         "" \
         [format "* %s at the drain line, each cascode gate through its rppd and bypass" \
-            [string totitle [cascodes $stages]]]]
+            [string totitle [cascodes $stages]]]
 
     # Add one cascode a stage, each gate with its resistor and bypass
     set resistor [format "rppd w=%gu l=%gu" [dict get $cascode r_w_um] [dict get $cascode r_l_um]]
@@ -286,12 +288,11 @@ proc ::ladder::biasbench::release_deck {sizes} {
         "  let t1 = t0 + 95e-9" \
         "  meas tran vgb_end find v(vgb) at=\$&t1" \
         "  meas tran vcas_end find v(vcas) at=\$&t1" \
-        "  let gband = abs(v(vgb) - vgb_end) - 0.01 * abs(vgb_end)" \
-        "  let cband = abs(v(vcas) - vcas_end) - 0.01 * abs(vcas_end)" \
-        "  meas tran gout when gband=0 fall=last from=\$&t0 to=\$&t1" \
-        "  meas tran cout when cband=0 fall=last from=\$&t0 to=\$&t1" \
-        "  let gns = (gout - t0) * 1e9" \
-        "  let cns = (cout - t0) * 1e9" \
+        "  let window = (time ge t0) * (time le t1)" \
+        "  let gout = vecmax(time * window * (abs(v(vgb) - vgb_end) gt 0.01 * abs(vgb_end)))" \
+        "  let cout = vecmax(time * window * (abs(v(vcas) - vcas_end) gt 0.01 * abs(vcas_end)))" \
+        "  let gns = abs((gout gt t0) * (gout - t0)) * 1e9" \
+        "  let cns = abs((cout gt t0) * (cout - t0)) * 1e9" \
         {  echo "vgb_settle_ns = $&gns"} \
         {  echo "vcas_settle_ns = $&cns"} \
         "end" \

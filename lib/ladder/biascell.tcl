@@ -51,11 +51,10 @@ namespace eval ::ladder::biascell {
     variable divider_parallel 6400.0
     variable shift_current 20e-6
 
-    # Hold level of VCAS: a share of VDL, so that VCAS stays under the
-    # 1.32 V rating while M2 of a held cell keeps its drain-source voltage
-    # within it as the line rises to VDL, and the divider's resistance
-    variable hold_share 0.595
-    variable hold_total 55000.0
+    # Resistor from the replica loop's node to VGB in ohm
+    # It keeps the loop's start from dragging VGB, which the keeper holds
+    # in sleep, and with VGB's bypass it puts a zero in the loop.
+    variable release_ohm 2000.0
 
     # Boltzmann constant over the electron charge in V/K
     variable k_over_q 8.617333e-5
@@ -95,8 +94,7 @@ proc ::ladder::biascell::design {sizes} {
     set r1 [expr {$vt * log($emitters) / $core_current}]
     variable mirror_trim
     set mirror [expr {int(round($mirror_trim * $reference / $core_current * $core_fingers))}]
-    variable hold_share
-    variable hold_total
+    variable release_ohm
     set ra [expr {$divider_parallel / $divider_share}]
     set rb [expr {$divider_parallel / (1 - $divider_share)}]
     return [dict create ratio $ratio finger_um $finger replica_w_um [expr {$replica_fingers * $finger}] \
@@ -104,8 +102,7 @@ proc ::ladder::biascell::design {sizes} {
         core_ua [expr {$core_current * 1e6}] r1_ohm $r1 r1_l_um [::ladder::size::rppd_length $r1 2.0] \
         mirror_fingers $mirror l_um [dict get $m1 l_um] \
         ra_ohm $ra ra_l_um [::ladder::size::rppd_length $ra 1.0] rb_ohm $rb rb_l_um [::ladder::size::rppd_length $rb 1.0] \
-        rh1_l_um [::ladder::size::rppd_length [expr {$hold_total * (1 - $hold_share)}] 1.0] \
-        rh2_l_um [::ladder::size::rppd_length [expr {$hold_total * $hold_share}] 1.0] \
+        ri_ohm $release_ohm ri_l_um [::ladder::size::rppd_length $release_ohm 1.0] \
         ptat $::ladder::biascell::ptat law_ptat [dict get $sizes bias ptat]]
 }
 
@@ -148,49 +145,54 @@ proc ::ladder::biascell::devices {design} {
     apply $add N4 sg13_hv_nmos {D s G ns S VSS B VSS} {w 4u l 1u ng 1}
     apply $add N5 sg13_hv_nmos {D c1 G s S VSS B VSS} {w 4u l 0.45u ng 1}
 
-    # HOLD: an inverter gives holdb, which pulls the mirror off, ties VCAS
-    # to h, a share of VDL, and the VCAS follower's gate to VDL; HOLD pulls
-    # the start-up, the base node and VGB down
+    # HOLD, high in sleep on VDDL's level while VDL is down: an inverter on
+    # VDL gives holdb, which pulls the mirror and the VCAS follower's gate to
+    # VDL; HOLD pulls the start-up, the base node and the sinks' gate down
     apply $add P7 sg13_hv_pmos {D holdb G HOLD S VDL B VDL} {w 2u l 0.45u ng 1}
     apply $add N6 sg13_hv_nmos {D holdb G HOLD S VSS B VSS} {w 1u l 0.45u ng 1}
     apply $add P8 sg13_hv_pmos {D c1 G holdb S VDL B VDL} {w 2u l 0.45u ng 1}
     apply $add N7 sg13_hv_nmos {D s G HOLD S VSS B VSS} {w 1u l 0.45u ng 1}
     apply $add N8 sg13_hv_nmos {D b G HOLD S VSS B VSS} {w 1u l 0.45u ng 1}
-    apply $add N9 sg13_hv_nmos {D VGB G HOLD S VSS B VSS} {w 10u l 0.45u ng 1}
-    apply $add P9 sg13_hv_pmos {D VCAS G holdb S h B VDL} {w 10u l 0.45u ng 1}
-    apply $add RH1 rppd {P VDL M h} [list w 1u l [format %gu [dict get $design rh1_l_um]] body VSS b 0]
-    apply $add RH2 rppd {P h M VSS} [list w 1u l [format %gu [dict get $design rh2_l_um]] body VSS b 0]
+    apply $add N16 sg13_hv_nmos {D ns G HOLD S VSS B VSS} {w 2u l 0.45u ng 1}
 
     # Copy of the core current into the NMOS sinks
     apply $add P4 sg13_hv_pmos {D ns G c1 S VDL B VDL} [apply $p $core_fingers $p_finger $p_length]
     apply $add N1 sg13_hv_nmos {D ns G ns S VSS B VSS} {w 4u l 1u ng 1}
-    apply $add N2 sg13_hv_nmos {D VGB G ns S VSS B VSS} [list w [format %gu [expr {4.0 * $vgb_sink}]] l 1u ng $vgb_sink]
+    apply $add N2 sg13_hv_nmos {D vgi G ns S VSS B VSS} [list w [format %gu [expr {4.0 * $vgb_sink}]] l 1u ng $vgb_sink]
 
     # Replica: the reference into M1 and M2 of the gain cell's fingers,
-    # whose drain sets VGB through the follower N11 from VDD
+    # whose drain sets vgi through the follower N11 from VDD, and vgi sets
+    # VGB through RI
     apply $add P3 sg13_hv_pmos {D dr G c1 S VDL B VDL} [apply $p [dict get $design mirror_fingers] $p_finger $p_length]
     set replica [list w [format %gu [dict get $design finger_um]] l [format %gu [dict get $design l_um]] ng 1]
     for {set index 1} {$index <= $replica_fingers} {incr index} {
-        apply $add MR1_$index sg13_lv_nmos {D xr G VGB S VSS B VSS} $replica
+        apply $add MR1_$index sg13_lv_nmos {D xr G vgi S VSS B VSS} $replica
     }
     for {set index 1} {$index <= $replica_fingers} {incr index} {
         apply $add MR2_$index sg13_lv_nmos {D dr G VCAS S xr B VSS} $replica
     }
-    apply $add N11 sg13_lv_nmos {D VDD G dr S VGB B VSS} {w 40u l 0.13u ng 8}
+    apply $add N11 sg13_lv_nmos {D VDD G dr S vgi B VSS} {w 40u l 0.13u ng 8}
+    apply $add RI rppd {P vgi M VGB} [list w 1u l [format %gu [dict get $design ri_l_um]] body VSS b 0]
 
-    # Two diodes from dr to VGB hold N11's gate within its rating while the
+    # Two diodes from dr to vgi hold N11's gate within its rating while the
     # replica is still off after a release
     apply $add N14 sg13_lv_nmos {D dr G dr S dc B VSS} {w 2u l 0.13u ng 1}
-    apply $add N15 sg13_lv_nmos {D dc G dc S VGB B VSS} {w 2u l 0.13u ng 1}
+    apply $add N15 sg13_lv_nmos {D dc G dc S vgi B VSS} {w 2u l 0.13u ng 1}
 
     # VCAS: a share of VLINE, lowered by the diode P10 and followed by P11,
     # whose source P5 lifts; each PMOS sits in a well of its own
+    # In sleep the driver's keeper holds VCAS while VDL is down, so P5 feeds
+    # VCAS through P13, whose well is VCAS, and P11 sinks through N13; with
+    # either joined straight to VCAS, a held VCAS would forward-bias P5's
+    # drain into VDL or be pulled to ground.
     apply $add RA rppd {P VLINE M t} [list w 1u l [format %gu [dict get $design ra_l_um]] body VSS b 0]
     apply $add RB rppd {P t M VSS} [list w 1u l [format %gu [dict get $design rb_l_um]] body VSS b 0]
     apply $add P10 sg13_hv_pmos {D gp G gp S t B t} {w 2u l 0.45u ng 1}
     apply $add N12 sg13_hv_nmos {D gp G ns S VSS B VSS} {w 0.8u l 1u ng 1}
-    apply $add P11 sg13_hv_pmos {D VSS G gp S VCAS B VCAS} [list w 30u l 0.45u ng 3]
-    apply $add P5 sg13_hv_pmos {D VCAS G c1 S VDL B VDL} [apply $p [expr {$core_fingers * $vcas_sink}] $p_finger $p_length]
+    apply $add P11 sg13_hv_pmos {D n11 G gp S VCAS B VCAS} [list w 30u l 0.45u ng 3]
+    apply $add N13 sg13_hv_nmos {D n11 G holdb S VSS B VSS} {w 20u l 0.45u ng 2}
+    apply $add P5 sg13_hv_pmos {D np5 G c1 S VDL B VDL} [apply $p [expr {$core_fingers * $vcas_sink}] $p_finger $p_length]
+    apply $add P13 sg13_hv_pmos {D VCAS G HOLD S np5 B VCAS} {w 20u l 0.45u ng 2}
     apply $add P12 sg13_hv_pmos {D gp G holdb S VDL B VDL} {w 2u l 0.45u ng 1}
     return $found
 }

@@ -6,7 +6,7 @@ namespace eval ::ladder::schematic {
     namespace export main paths
 
     # Cells that the step writes, each with the package that sizes and draws it
-    variable cells {bias ladder::biascell gain_cell ladder::gaincell dist_amp ladder::amp}
+    variable cells {bias ladder::biascell gain_cell ladder::gaincell enable_driver ladder::driver dist_amp ladder::amp}
 
     # Find the project root from this file, never from the current folder
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]

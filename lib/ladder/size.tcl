@@ -72,14 +72,15 @@ namespace eval ::ladder::size {
     variable feed_name choke16
     variable feed_loss_db 0.17
 
-    # Header drop at tt's current and RD's least width in um
+    # Header drop in V, which the header holds at slow_hot's current, and
+    # RD's least width in um
     variable header_drop 0.05
     variable rd_min_width 10.0
 
     # Bias cell's draws in A from VDL and from VDD at 27 C and typical rppd
     # The DC bench at tt gave these (benches/bias_dc.sp, idl_ma and idd_ma);
     # tests/biascell.test holds both to the bench
-    variable bias_vdl_current 1.122e-3
+    variable bias_vdl_current 1.083e-3
     variable bias_vdd_current 0.488e-3
 
     # Drop across RD in the ideal-line study, whose feed is a current source
@@ -656,6 +657,10 @@ proc ::ladder::size::report {sizes} {
     }
     lappend out [format "size: cascode gate %.0f ohm and %.2f pF, %.2f ns" \
         [dict get $cascode r_ohm] [dict get $cascode bypass_pf] [dict get $cascode tau_ns]]
+    if {[dict exists $sizes driver]} {
+        package require ladder::driver
+        lappend out {*}[::ladder::driver::report_lines [dict get $sizes driver]]
+    }
     lappend out [format "size: %-10s %8s %8s %8s %8s %8s %9s %9s  (%s)" \
         corner "gm mS" "I mA" "Cin fF" "S21 frm" "S21 pre" "power mW" "headroom" \
         [expr {[dict exists $sizes bias] ? "at the cells' currents of the bias cell as built" : "at constant gm"}]]
@@ -801,6 +806,11 @@ proc ::ladder::size::main {arguments} {
     }
     set sizes [with_rd $sizes $rd_current]
     set sizes [with_coupling $sizes $given(tables)]
+
+    # Size the enable driver from the wake budget and slow_hot's current
+    package require ladder::driver
+    dict set sizes driver [::ladder::driver::size $sizes]
+
     # Write the report first and the sizes, the make target, last
     package require ladder::files
     set path [file rootname $given(out)].report

@@ -5,7 +5,7 @@ namespace eval ::ladder::xschem {
     namespace export schematic symbol spice pin_order
 
     # Symbols of the kit, drawn from its sg13g2_pr library
-    variable kit {sg13_lv_nmos sg13_hv_nmos sg13_hv_pmos npn13G2 rppd cap_cmim}
+    variable kit {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos npn13G2 rppd cap_cmim}
 
     # Symbols of the project and of xschem's own library
     variable own {inductor2}
@@ -17,6 +17,7 @@ namespace eval ::ladder::xschem {
         sg13_hv_pmos {{D 20 30} {G -20 0} {S 20 -30} {B 20 0}}
         sg13_hv_nmos {{D 20 -30} {G -20 0} {S 20 30} {B 20 0}}
         sg13_lv_nmos {{D 20 -30} {G -20 0} {S 20 30} {B 20 0}}
+        sg13_lv_pmos {{D 20 30} {G -20 0} {S 20 -30} {B 20 0}}
         npn13G2 {{C 20 -30} {B -20 0} {E 20 30} {S 20 0}}
         rppd {{P 0 -30} {M 0 30}}
         cap_cmim {{c0 0 -30} {c1 0 30}}
@@ -115,7 +116,7 @@ proc ::ladder::xschem::attributes {name symbol parameters} {
         vsource {
             lappend words "value=\"[escape [dict get $parameters value]]\"" "savecurrent=false"
         }
-        sg13_lv_nmos - sg13_hv_nmos - sg13_hv_pmos {
+        sg13_lv_nmos - sg13_lv_pmos - sg13_hv_nmos - sg13_hv_pmos {
             foreach key {l w ng} {
                 lappend words "$key=[dict get $parameters $key]"
             }
