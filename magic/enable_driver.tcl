@@ -521,7 +521,7 @@ proc draw_cap {name left base above} {
 # source stubs stand above the resistors and clear of the npn13G2 lines.
 set rows {
     {MI2 MK9 MK12 MK13 MK10 MK16 ML1 ML2 MB1N MB2N MB3N MB4N MH1N MH2N MH3N MK5 MK6 MK15 MK7 MI1}
-    {ML3 ML4 MB1P MB2P MB3P MB4P MH1P MH2P MH3P MK14}
+    {ML3 ML4 MB1P MB2P MB3P MB4P MH1P MH2P MH3P MK14 MK17}
     {MK1 MK2 MK4 MK11 MK8 MK3}
 }
 

@@ -53,8 +53,8 @@ XMK7 k1 ks VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 m=1
 XMK8 kg k1 VDDL VDDL sg13_hv_pmos w=24u l=4u ng=12 m=1
 XMK9 kg kg VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMK10 kg HOLD VGB VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-XRKA VDDL vk VSS rppd w=0.5e-6 l=213.19e-6 m=1 b=0
-XRKB vk VSS VSS rppd w=0.5e-6 l=267.04e-6 m=1 b=0
+XRKA VDDL vk VSS rppd w=0.5e-6 l=218e-6 m=1 b=0
+XRKB vk VSS VSS rppd w=0.5e-6 l=262.23e-6 m=1 b=0
 XMK11 gn k1 VDDL VDDL sg13_hv_pmos w=2u l=4u ng=1 m=1
 XMK12 gn gn vk VSS sg13_lv_nmos w=10u l=0.5u ng=2 m=1
 XCK1 gn VSS cap_cmim w=26e-6 l=26e-6 m=1
@@ -62,4 +62,5 @@ XMK13 kf gn VCAS VSS sg13_lv_nmos w=10u l=0.5u ng=2 m=1
 XMK14 kf holdd VDDL VDDL sg13_hv_pmos w=20u l=0.45u ng=2 m=1
 XMK15 ks2 kn VSS VSS sg13_hv_nmos w=1u l=4u ng=1 m=1
 XMK16 VCAS HOLD ks2 VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMK17 kf VSS VDDL VDDL sg13_hv_pmos w=0.3u l=10u ng=1 m=1
 .ends

@@ -75,10 +75,10 @@ test keeper-hand {the VGB keeper's RK is VT ln 8 over 1 uA at 300.15 K, 53785 oh
         [expr {[dict get $keeper copies] == round(0.59 * $density * 0.5)}] [dict get $keeper diode_l_um]
 } -result {53785 1 0.13}
 
-test keeper-vcas-hand {the VCAS keeper's divider of 250 kohm taps 0.556 of VDDL, lifted by 1 uA through 139 kohm in parallel with 111 kohm: 61.7 mV} -body {
+test keeper-vcas-hand {the VCAS keeper's divider of 250 kohm taps 0.546 of VDDL, lifted by 1 uA through 136.5 kohm in parallel with 113.5 kohm: 62.0 mV} -body {
     set vcas [dict get $driver keeper vcas]
     list [format %.0f [dict get $vcas lower_ohm]] [format %.0f [dict get $vcas upper_ohm]] [format %.1f [dict get $vcas lift_mv]]
-} -result {139000 111000 61.7}
+} -result {136500 113500 62.0}
 
 test size-missing {sizes without the budgets or the wake budget fail} -body {
     set copy $sizes
@@ -232,11 +232,11 @@ echo vcas_share = $&share
 .end}
 
 foreach corner {tt slow_hot fast_cold} {
-    test keeper-$corner "at $corner the VGB keeper lies within 20 mV of the running VGB, and the VCAS keeper under 1.31 V at 0.56 to 0.62 of VDDL" -body {
+    test keeper-$corner "at $corner the VGB keeper lies within 20 mV of the running VGB, and the VCAS keeper under 1.30 V at 0.55 to 0.61 of VDDL" -body {
         set found [figures [run_deck keeper_$corner $keeper_deck $corner]]
         list [expr {abs([dict get $found keeper_error_mv]) < 20.0}] \
-            [expr {[dict get $found vcas_share] > 0.56 && [dict get $found vcas_share] < 0.62}] \
-            [expr {[dict get $found vcas_keeper_v] < 1.31}]
+            [expr {[dict get $found vcas_share] > 0.55 && [dict get $found vcas_share] < 0.61}] \
+            [expr {[dict get $found vcas_keeper_v] < 1.30}]
     } -result {1 1 1}
 }
 

@@ -116,21 +116,21 @@ test hand-gain {the gain at tt from the same table values} -body {
 
 test hand-power {the power at tt from the same table values} -body {
     # Four cells at W times the density of the tt table from 2.0 V, and the
-    # bias cell's 1.122 mA from 2.0 V and 0.488 mA from 1.2 V
+    # bias cell's 1.083 mA from 2.0 V and 0.488 mA from 1.2 V
     set m1 [dict get $sizes m1]
     set current [expr {[dict get $m1 w_um] * [dict get $m1 density_ua_per_um] * 1e-6}]
-    near [dict get $sizes budgets tt power_mw] [expr {(4 * $current * 2.0 + 1.122e-3 * 2.0 + 0.488e-3 * 1.2) * 1e3}] 1e-6
+    near [dict get $sizes budgets tt power_mw] [expr {(4 * $current * 2.0 + 1.083e-3 * 2.0 + 0.488e-3 * 1.2) * 1e3}] 1e-6
 } -result ok
 
 test hand-power-slow-hot {the power at slow_hot counts the bias cell at 85 C and wcs rppd from 1.8 V and 1.08 V} -body {
     # The bias cell's draws scale by 358.15 K / 300.15 K over wcs rppd's
-    # 1.11009 at 85 C: 1.0749 (1.122 mA 1.8 V + 0.488 mA 1.08 V) = 2.737 mW
+    # 1.11009 at 85 C: 1.0749 (1.083 mA 1.8 V + 0.488 mA 1.08 V) = 2.662 mW
     set current [expr {[dict get $sizes budgets slow_hot current_ma] * 1e-3}]
     set scale [expr {358.15 / 300.15 / 1.11009}]
-    set bias [expr {$scale * (1.122e-3 * 1.8 + 0.488e-3 * 1.08)}]
+    set bias [expr {$scale * (1.083e-3 * 1.8 + 0.488e-3 * 1.08)}]
     list [format %.3f [expr {$bias * 1e3}]] \
         [near [dict get $sizes budgets slow_hot power_mw] [expr {(4 * $current * 1.8 + $bias) * 1e3}] 1e-9]
-} -result {2.737 ok}
+} -result {2.662 ok}
 
 test bias-power-unknown {a corner or temperature without an rppd value fails} -body {
     list [catch {::ladder::size::bias_power $spec 27 nokit 1.0} one] $one \
@@ -206,7 +206,7 @@ proc marked {report} {
 
 test report-over {the report names the corner over the power row under constant gm} -body {
     ::ladder::size::report $sizes
-} -match glob -result {*OVER power at fast_cold is 45.3 mW, above the 40 mW row*}
+} -match glob -result {*OVER power at fast_cold is 45.2 mW, above the 40 mW row*}
 
 test report-under {a row just above the budget's gain at slow_hot marks that corner alone} -body {
     set copy $sizes

@@ -542,6 +542,6 @@ foreach bench {noise linearity} {
 
 test bench-unknown {an unknown bench fails} -body {
     ::ladder::testbench::devices nokit
-} -returnCodes error -match glob -result {testbench: no bench nokit, only sparam, power, noise, linearity}
+} -returnCodes error -match glob -result {testbench: no bench nokit, only sparam, power, noise, linearity, wake}
 
 finish

@@ -599,7 +599,7 @@ C {lab_pin.sym} 500 1230 0 1 {name=l201 lab=VGB}
 C {lab_pin.sym} 500 1200 0 1 {name=l202 lab=VSS}
 C {sg13g2_pr/rppd.sym} 720 1200 0 0 {name=RKA
 w=0.5e-6
-l=213.19e-6
+l=218e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -610,7 +610,7 @@ C {lab_pin.sym} 720 1170 0 0 {name=l203 lab=VDDL}
 C {lab_pin.sym} 720 1230 0 0 {name=l204 lab=vk}
 C {sg13g2_pr/rppd.sym} 960 1200 0 0 {name=RKB
 w=0.5e-6
-l=267.04e-6
+l=262.23e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -700,3 +700,15 @@ C {lab_pin.sym} 740 1370 0 1 {name=l229 lab=VCAS}
 C {lab_pin.sym} 700 1400 0 0 {name=l230 lab=HOLD}
 C {lab_pin.sym} 740 1430 0 1 {name=l231 lab=ks2}
 C {lab_pin.sym} 740 1400 0 1 {name=l232 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 1400 0 0 {name=MK17
+l=10u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 980 1430 0 1 {name=l233 lab=kf}
+C {lab_pin.sym} 940 1400 0 0 {name=l234 lab=VSS}
+C {lab_pin.sym} 980 1370 0 1 {name=l235 lab=VDDL}
+C {lab_pin.sym} 980 1400 0 1 {name=l236 lab=VDDL}

@@ -51,11 +51,12 @@ namespace eval ::ladder::driver {
     # VCAS keeper: a divider of VDDL of this total resistance in ohm, whose
     # tap sits at this share of VDDL plus the diode's core current through
     # the tap's resistance, and the follower and its diode in um
-    # The share puts the keeper at 1.27 V at fast_cold (VDDL 2.2 V, -40 C),
-    # under the 1.32 V rating, and it follows VDDL so that a cascode at wake
-    # meets the line's step with VCAS as high as the rating allows.
+    # The share puts the keeper at 1.28 V at VDDL 2.2 V and 85 C, where the
+    # lift is greatest, under the 1.32 V rating by the few mV that the edges
+    # couple in, and it follows VDDL so that a cascode at wake meets the
+    # line's step with VCAS as high as the rating allows.
     variable vcas_divider 250e3
-    variable vcas_share 0.556
+    variable vcas_share 0.546
     variable divider_width 0.5
     variable follower {w 10.0 l 0.5}
 
@@ -202,10 +203,10 @@ proc ::ladder::driver::report_lines {driver} {
             [dict get $keeper core_ua] [dict get $keeper rk_ohm] [dict get $keeper rk_l_um] [dict get $keeper copies] \
             [dict get $keeper diode_w_um] [dict get $keeper diode_l_um] \
             [expr {[dict get $keeper diode_ua] / [dict get $keeper diode_w_um]}] [dict get $keeper cell_density_ua_per_um]] \
-        [format "size: VCAS keeper at %.3f of VDDL plus %.0f mV at 27 C (RKA %.0f ohm and RKB %.0f ohm, rppd %g um wide), so %.3f V at VDDL 2.2 V and -40 C under the 1.32 V rating, copied onto VCAS by a %g um by %g um follower" \
+        [format "size: VCAS keeper at %.3f of VDDL plus %.0f mV at 27 C (RKA %.0f ohm and RKB %.0f ohm, rppd %g um wide), so %.3f V at VDDL 2.2 V and 85 C under the 1.32 V rating, copied onto VCAS by a %g um by %g um follower" \
             [dict get $keeper vcas share] [dict get $keeper vcas lift_mv] [dict get $keeper vcas upper_ohm] \
             [dict get $keeper vcas lower_ohm] [dict get $keeper vcas r_w_um] \
-            [expr {[dict get $keeper vcas share] * 2.2 + [dict get $keeper vcas lift_mv] * 1e-3 * 233.15 / 300.15}] \
+            [expr {[dict get $keeper vcas share] * 2.2 + [dict get $keeper vcas lift_mv] * 1e-3 * 358.15 / 300.15}] \
             [dict get $keeper vcas follower_w_um] [dict get $keeper vcas follower_l_um]]]
 }
 
@@ -317,6 +318,11 @@ proc ::ladder::driver::devices {sizes} {
     # settles to the keeper's level from above
     apply $add MK15 sg13_hv_nmos {D ks2 G kn S VSS B VSS} [apply $mos 1 4 1]
     apply $add MK16 sg13_hv_nmos {D VCAS G HOLD S ks2 B VSS} [apply $mos 1 0.45 1]
+
+    # Hold the follower's drain at VDDL while its switch is open
+    # Left floating at work, the node sat where picoamps balance, and
+    # ngspice took ten times as long over every step of the wake bench.
+    apply $add MK17 sg13_hv_pmos {D kf G VSS S VDDL B VDDL} [apply $mos 0.3 10 1]
     return $found
 }
 

@@ -2,7 +2,7 @@
 
 friar-ladder is a sizing tool for distributed amplifiers on IHP SG13G2, together with the amplifier that it sizes. The amplifier is a four-stage cascode distributed amplifier with a peaking inductor in each gain cell, gate–drain transformer coupling on the first three stages, and an enable driver that switches the drain-line supply for duty-cycled operation. The tool is written in Tcl and drives ngspice, xschem, Magic, KLayout and OpenVAF to write every view of the block.
 
-The project is young. Today it holds the tool's characterisation, sizing (with the choice of the coupled pairs, the bias law and the drain feed), invariant check and S21 prediction with the trend study, the drain-feed bench, the inductor model with its mutual-inductance computation, the gain cell and the bias cell (schematics written by the tool from the sizes, layouts, extractions, and their benches), and the whole amplifier at schematic level (schematic, coupling cards and testbenches written by the tool, with S-parameter and power benches in sign-off). The layout of the whole amplifier, the enable driver and the other views are still to come. The list of what is not built or not met yet is signoff/pending.
+The project is young. Today it holds the tool's characterisation, sizing (with the choice of the coupled pairs, the bias law and the drain feed), invariant check and S21 prediction with the trend study, the drain-feed bench, the inductor model with its mutual-inductance computation, the gain cell, the bias cell and the enable driver with its keepers (schematics written by the tool from the sizes, layouts, extractions, and their benches), and the whole amplifier at schematic level (schematic, coupling cards and testbenches written by the tool, with S-parameter, power and wake benches in sign-off). The layout of the whole amplifier and the other views are still to come. The list of what is not built or not met yet is signoff/pending.
 
 ## Getting started
 
@@ -18,14 +18,14 @@ Neither needs PDK_ROOT or PDK in your environment, because the Makefile passes P
 | Target | What it does | Where it writes |
 |---|---|---|
 | `make tables` | characterises sg13_lv_nmos at every corner in ngspice | build/tables/ |
-| `make size` | sizes the amplifier from the specification and the committed tables, picks the coupled pairs and the bias law, and prints the sizing report | build/size/dist_amp.tcl and dist_amp.report |
+| `make size` | sizes the amplifier from the specification and the committed tables, picks the coupled pairs and the bias law, sizes the enable driver from the wake budget, and prints the sizing report | build/size/dist_amp.tcl and dist_amp.report |
 | `make feed` | runs the drain-feed bench of study/feed/ at tt, slow_hot and fast_cold, and stops when the sizing took another feed than the bench chooses | build/feed/ |
 | `make bias-records` | runs the bias DC bench at every pairing and crossing, and stops when the records no longer match the committed ones in tables/bias/ that the sizing read | build/bias_dc/ |
-| `make check` | holds the sizes to the line invariants, then the operating points of the gain cell, of a cascode through the bias cell's releases and of the chosen feed to the voltage and current invariants | build/op/ |
+| `make check` | holds the sizes to the line invariants, then the operating points of the gain cell and of the chosen feed and the greatest voltages over the wake bench's enable edges at fast_cold to the voltage and current invariants | build/op/ |
 | `make predict` | predicts the S-parameters and K of each corner and plots S21 and K beside the S-parameter bench's | build/predict/ (CSV and SVG) |
 | `make trends` | runs the trend study of study/trends/ | build/trends/results.md |
 | `make netlist` | writes every schematic, testbench and coupling card from the sizes and netlists them with xschem | xschem/, netlist/, benches/*.sp, models/dist_amp_k.spice |
-| `make layout`, `make pex` | draws the gain cell and the bias cell in Magic and extracts them | build/gds/, build/mag/, build/pex/ |
+| `make layout`, `make pex` | draws the gain cell, the bias cell and the enable driver in Magic, and extracts the first two (signoff extracts the driver) | build/gds/, build/mag/, build/pex/ |
 | `make bench` | prints the gain cell's Y-parameters on the schematic and on the extraction | build/bench/ |
 | `make signoff` | runs `signoff run signoff/dist_amp.toml` on what `make` built | build/signoff/ |
 
@@ -50,9 +50,10 @@ The sizing reads the bias cell's currents at every case from tables/bias/bias_dc
 | `signoff sim signoff/dist_amp.toml bias_dc --schematic` | the cell current against the law and the bias from VDL, both rows met | 0 |
 | `signoff sim signoff/dist_amp.toml bias_release --schematic` | VCAS while HOLD is high, met (about a minute) | 0 |
 | `signoff sim signoff/dist_amp.toml sparam --schematic` | S21, bandwidth, S11, S22 and K met, and the group-delay ripple (a stretch row) missed | 0 |
-| `signoff sim signoff/dist_amp.toml power --schematic` | power over ten mismatch samples at tt missed (three samples over 40 mW), and pd_current not measured, since the power bench prints no disabled current until the enable driver exists | 1 |
+| `signoff sim signoff/dist_amp.toml power --schematic` | power with the enable driver at the three corners and over ten mismatch samples at tt met, and the power-down current (a stretch row) missed | 0 |
+| `signoff sim signoff/dist_amp.toml wake --schematic` | the wake time from a settled sleep and after sleeps of 5 ns, 50 ns and 1 us, met (about three minutes a corner) | 0 |
 
-A missed binding row makes `signoff sim` exit 1, as in the last example. `--corner tt` runs a single corner, and `--samples 0` leaves out the mismatch samples.
+A missed binding row makes `signoff sim` exit 1. `--corner tt` runs a single corner, and `--samples 0` leaves out the mismatch samples.
 
 ## Sign-off and tests
 

@@ -12,8 +12,8 @@ The schematic places every device on a grid and joins each pin to its net by a l
 |---|---|
 | VDD | 1.2 V supply of the VGB follower |
 | VDL | switched drain-line supply; it feeds the reference, the mirrors and the VCAS source |
-| HOLD | high while the enable driver holds the bias off, in the VDL domain |
-| VGB | gate-line bias through RG, bypassed outside the cell with about 10 pF |
+| HOLD | high while the enable driver holds the bias off, in the VDDL domain, so it stays high while VDL is down |
+| VGB | gate-line bias through RG, bypassed outside the cell with 31.8 pF and held by the enable driver's keeper in sleep |
 | VCAS | cascode bias of every cell |
 | VLINE | the drain line's DC level, read by the VCAS source |
 | VSS | ground |
@@ -26,13 +26,15 @@ The pair is built of unit instances (each Nx = 1) because the kit's npn13G2 mode
 
 **Start-up.** A weak PMOS (P6) lifts node s while the core is off, and N5 (4 um by 0.45 um) then draws current from P1's gate, which turns the mirror on. Once the core runs, N4, a copy of the core current, pulls s low. An earlier draft that sensed the base node held a second stable point with the start-up half on at ss and 85 C; sensing the core current does not. The start-up acts on every fall of HOLD and does not depend on VDL rising.
 
-**Replica mirror.** P3 (43 fingers) copies the core current into a replica of the gain cell's cascode, M1 and M2 with two of the cell's eighteen 5.5 um fingers each and Lm left out, whose M2 takes VCAS. Each replica finger is a device of its own (MR1_1, MR1_2, MR2_1, MR2_2), because the kit draws the length spread once for each instance, so two one-finger devices spread less in sum than one of two fingers. The replica's drain drives the follower N11 (sg13_lv_nmos, 40 um, from VDD), which sets VGB, so the loop holds the replica at the reference current with M1 at the same VDS as in the cells. N2 sinks five times the core current from VGB. Two diode-connected devices from the replica drain to VGB hold N11's gate within its 1.32 V rating while the replica is still off after a release. The replica's drain sits at VGB plus N11's VGS (about 1.2 V to 1.35 V at the three corners), not at VLINE as the plan asks; the DC bench shows the cell current within 1.4% of the law at the three corners regardless. The drain difference alone made a cell on the line draw 0.87%, 0.38% and 1.26% more at tt, slow_hot and fast_cold than the same cell with its drain at the replica's level (a fifth cascode added to the DC bench for the purpose, ngspice outside signoff on the netlist of commit d41a1f3, before the reference was rebuilt).
+**Replica mirror.** P3 (42 fingers) copies the core current into a replica of the gain cell's cascode, M1 and M2 with two of the cell's eighteen 5.5 um fingers each and Lm left out, whose M2 takes VCAS. Each replica finger is a device of its own (MR1_1, MR1_2, MR2_1, MR2_2), because the kit draws the length spread once for each instance, so two one-finger devices spread less in sum than one of two fingers. The replica's drain drives the follower N11 (sg13_lv_nmos, 40 um, from VDD), which sets VGB, so the loop holds the replica at the reference current with M1 at the same VDS as in the cells. N2 sinks five times the core current from VGB. Two diode-connected devices from the replica drain to VGB hold N11's gate within its 1.32 V rating while the replica is still off after a release. The replica's drain sits at VGB plus N11's VGS (about 1.2 V to 1.35 V at the three corners), not at VLINE as the plan asks; the DC bench shows the cell current within 1.4% of the law at the three corners regardless. The drain difference alone made a cell on the line draw 0.87%, 0.38% and 1.26% more at tt, slow_hot and fast_cold than the same cell with its drain at the replica's level (a fifth cascode added to the DC bench for the purpose, ngspice outside signoff on the netlist of commit d41a1f3, before the reference was rebuilt).
 
-The ratio of P3 to P1 carries a trim of 0.958 on the hand calculation's ratio. With the unit pair the core runs about 3% over VT ln 8 / R1, and with the trim P3 has 43 fingers and the three corners lie within 1.4% of the law.
+The ratio of P3 to P1 carries a trim of 0.958 on the hand calculation's ratio. With the unit pair the core runs about 3% over VT ln 8 / R1, and with the trim P3 has 42 fingers and the three corners lie within 1.4% of the law.
 
 **VCAS source.** A divider of rppd (28.0 um and 189.1 um at 1 um width) takes 0.87 of VLINE; a diode-connected sg13_hv_pmos (P10) lowers it by one VSG, and the follower P11 lifts it back, so VCAS is about 0.87 VLINE less 0.13 V. P5 sources three times the core current into VCAS. Each PMOS of this path sits in its own well, tied to its source. This puts VCAS at 1.48 V, 1.44 V and 1.57 V at tt, slow_hot and fast_cold, inside the feed bench's windows (1.135 V to 2.150 V, 1.035 V to 1.965 V and 1.335 V to 2.085 V).
 
-**HOLD.** An inverter gives holdb. While HOLD is high, P8 lifts P1's gate to VDL (the mirror and every copy off), N7 and N8 pull the start-up node and the base node down, N9 pulls VGB to ground, P12 lifts P11's gate to VDL, and P9 ties VCAS to h, which a divider of rppd (RH1 85.4 um and RH2 125.6 um at 1 um width, 55 kohm) holds at 0.595 of VDL, so VCAS is at most 1.31 V while the bias is held. The hold level is a share of VDL rather than VDD because a held cell's M2 stands between the drain line, which rises to VDL, and its own source, which sits about a threshold under VCAS: tied to VDD, VCAS left 1.60 V across M2 at VDD 1.08 V with VDL 2.2 V and reached 1.320001 V at fast_cold, just over the row (commit 3363208); as 0.595 of VDL it is 1.309 V at 2.2 V and 1.071 V at 1.8 V.
+**Release node.** The follower N11, the sink N2, the replica's gates and the clamp diodes meet at vgi, and vgi reaches VGB through RI (2 kohm of rppd). In sleep the enable driver's keeper holds VGB, and vgi sits at the same level because nothing draws current through RI. At a release the reference starts and the loop settles vgi, while VGB, with its 31.8 pF behind RI, moves only slowly, so the start of the reference does not drag the gate line. RI and VGB's bypass also put a zero in the loop.
+
+**HOLD.** HOLD comes from the enable driver on VDDL's level, so it is high through a sleep while VDL is at ground. An inverter on VDL gives holdb, which is high only while VDL is up. While HOLD is high, N7 and N8 pull the start-up node and the base node down and N16 pulls the sinks' gate ns down at once, and P6 is off. P8 ties P1's gate and P12 ties P11's gate to VDL, so whenever VDL is up under a high HOLD the mirror and the VCAS follower are off. No path runs from VGB or VCAS to ground or into the dead VDL: the hold divider and N9 are gone, P5 feeds VCAS through P13, whose well is VCAS and whose gate is HOLD, and P11 sinks through N13, whose gate is holdb. With P5's drain joined to VCAS as before, a held VCAS would forward-bias P5's drain into its well on VDL.
 
 **The law.** The reference is PTAT alone, and the sizing writes the cell from a law of PTAT alone fitted to the windows of the amplifier's prediction (the sizing notes, Bias law), so the DC bench holds the cell to a PTAT law. The law that those windows want is 53% PTAT and 47% flat, because PTAT alone cannot hold the cold crossings' gain and the hot crossings' power together. The flat share is not built. With the earlier law of 89% PTAT the DC bench put the PTAT cell 3.5% under the law at -40 C and 4.6% over it at 85 C at tt and typical rppd (ngspice on the bench with `.temp` changed, commit 4981808). Three attempts at the flat share were run and not kept, the first two before the reference was rebuilt:
 
@@ -45,7 +47,7 @@ Why the PTAT cell lands near the law at the specification corners became clearer
 
 ## Layout
 
-magic/bias.tcl reads the device sizes from netlist/bias.spice and draws every MOS and rppd with the kit's Magic generators and every npn13G2 with the kit's KLayout PCell (through `klayout -b` on a script it writes in its build folder), because the kit's DRC deck refuses what Magic's npn13G2 generator writes. On the left the devices stand in rows, from the bottom: the rppd resistors, the thin-oxide NMOS (with the four replica devices side by side, each its own gate), the thick-oxide NMOS and the small PMOS (P10 and P11 each in a well of their own). The npn13G2 array stands right of these rows, and the mirror PMOS run along the top above both. A routing channel lies above each row and above the array, with a Metal3 track for each net and Metal2 stubs to the devices, and Metal4 trunks at the left edge join the channels and carry the seven port labels. RB, RH1 and RH2 are drawn as eight, four and six segments in series. A 1 um p+ ring on Metal1 round the cell is VSS. The cell is 189.7 um by 132.42 um (25120 um2).
+magic/bias.tcl reads the device sizes from netlist/bias.spice and draws every MOS and rppd with the kit's Magic generators and every npn13G2 with the kit's KLayout PCell (through `klayout -b` on a script it writes in its build folder), because the kit's DRC deck refuses what Magic's npn13G2 generator writes. On the left the devices stand in rows, from the bottom: the rppd resistors, the thin-oxide NMOS (with the four replica devices side by side, each its own gate), the thick-oxide NMOS and the small PMOS (P10, P11 and P13 each in a well of their own). The npn13G2 array stands right of these rows, and the mirror PMOS run along the top above both. A routing channel lies above each row and above the array, with a Metal3 track for each net and Metal2 stubs to the devices, and Metal4 trunks at the left edge join the channels and carry the seven port labels. RB is drawn as eight segments in series, and R1, RA and RI as one each. A 1 um p+ ring on Metal1 round the cell is VSS. The cell is 186.61 um by 133.22 um (24879 um2 by signoff's measure of the GDS), and the mirror row, the widest, sets its width.
 
 The array is 12 rows by 9 columns, the shape nearest to a square. Every row and every column holds one Q1 unit, the Q1 units stand in pairs mirrored through the array's centre, and the script stops unless the Q1 and Q2 centroids both lie at that centre. The build log prints the pattern, top row first:
 
@@ -64,7 +66,7 @@ The array is 12 rows by 9 columns, the shape nearest to a square. Every row and 
 
 Each column's collector, base and emitter lines run on Metal2 in the 4.9 um gap beside it. No dummy npn13G2 is drawn, because the kit's DRC deck has no dummy rule for it. The script stops if the unit counts are not in the ratio 1 to 8 or a unit is not an Nx = 1 npn13G2 on VSS.
 
-magic/extract_bias.tcl extracts a copy of the views, merges the MOS fingers of each device into one device with ng and keeps parallel devices such as MR1_1 and MR1_2 apart by reading each finger's use from a second, hierarchical netlist of the same views, and writes each npn13G2 back with its emitter net, which Magic's extraction leaves unconnected. DRC, LVS and pex figures are in the sign-off section below. Only the npn array is common-centroid; the PMOS mirrors stand side by side, and the npn13G2 devices' own p+ rings carry no contacts and reach VSS through the substrate, which DRC and LVS accept.
+magic/extract_bias.tcl extracts a copy of the views, merges the MOS fingers of each device into one device with ng and keeps parallel devices such as MR1_1 and MR1_2 apart by reading each finger's use from a second, hierarchical netlist of the same views, and writes each npn13G2 back with its emitter net, which Magic's extraction leaves unconnected. P13, whose well is on its drain (VCAS), is written with drain and source exchanged, which LVS accepts because the device is symmetric. Only the npn array is common-centroid. The PMOS mirrors stand side by side, and the npn13G2 devices' own p+ rings carry no contacts and reach VSS through the substrate, which DRC and LVS accept.
 
 ## Bench results
 
