@@ -27,19 +27,19 @@ Findings of the first review
      - high
      - The ports are AC-coupled on chip with about 10 pF each. The return-loss rows start at 1 GHz, stability is still judged from 10 MHz, and the wake bench starts from settled sleep with its final value from the enabled S21.
      - Wake bench from EN low at every corner, and a bench test that a starved amplifier fails the wake row.
-     - The ports are AC-coupled on chip by CIN and COUT of 31.8 pF each (cap_cmim of 145.62 um, 5 ohm at 1 GHz), three times the planned 10 pF, because with the smaller capacitors S11 at 1 GHz reached -10 dB at tt and -8.9 dB at fast_cold (the amplifier notes). The S-parameter bench judges stability from 10 MHz. The wake bench starts from the disabled operating point, with VDL, the drain line and COUT at ground, and takes its final value from the enabled S21 of the same run. It wakes in 3.0 ns, WAKE_SH ns and 1.6 ns at tt, slow_hot and fast_cold on the schematic, the greatest over a settled sleep and sleeps of 5 ns, 50 ns and 1 us (`signoff sim signoff/dist_amp.toml wake --schematic`, commit COMMIT). A header left at one finger a row by the small_header fault starves the amplifier, and the bench then gives 60 ns, the whole window, at tt and slow_hot (the fault's run outside signoff, commit c9ef9c0 with its patch).
+     - The ports are AC-coupled on chip by CIN and COUT of 31.8 pF each (cap_cmim of 145.62 um, 5 ohm at 1 GHz), three times the planned 10 pF, because with the smaller capacitors S11 at 1 GHz reached -10 dB at tt and -8.9 dB at fast_cold (the amplifier notes). The S-parameter bench judges stability from 10 MHz. The wake bench starts from the disabled operating point, with VDL, the drain line and COUT at ground, and takes its final value from the enabled S21 of the same run. It wakes in 3.0 ns, 12.6 ns and 1.6 ns at tt, slow_hot and fast_cold on the schematic, the greatest over a settled sleep and sleeps of 5 ns, 50 ns and 1 us (`signoff sim signoff/dist_amp.toml wake --schematic`, commit 22ef8aa). A header left at one finger a row by the small_header fault starves the amplifier, and the bench then gives 60 ns, the whole window, at tt and slow_hot (the fault's run outside signoff, commit c9ef9c0 with its patch).
    * - R3
      - S11 under -10 dB down to 10 MHz would need the gate-bias source under about 96 ohm, which breaks the power or the wake budget.
      - high
      - Resolved with R2, because the return-loss band starts at 1 GHz, where a 10 pF bypass of VGB is under 20 ohm. The VGB drive is sized for the input coupling capacitor's charge at wake.
      - S11 at 1 GHz at slow_hot, the wake bench.
-     - S11 at 1 GHz at slow_hot is -19.61 dB on the schematic, which is also the greatest S11 there, and the s11_max row holds it (`signoff sim signoff/dist_amp.toml sparam --schematic`, commit COMMIT). A 10 pF bypass of VGB did not serve: with RG it resonated near 0.7 GHz and S11 reached -9 dB at 1 GHz at fast_cold, so VGB is bypassed with 31.8 pF like the coupling capacitors. The gate line is not recharged at wake at all, because the enable driver's keeper holds VGB near its level in sleep (B3), and the wake bench shows the amplifier within 1 dB in 1.4 ns to 3.2 ns from a settled sleep.
+     - S11 at 1 GHz at slow_hot is -19.61 dB on the schematic, which is also the greatest S11 there, and the s11_max row holds it (`signoff sim signoff/dist_amp.toml sparam --schematic`, commit 22ef8aa). A 10 pF bypass of VGB did not serve: with RG it resonated near 0.7 GHz and S11 reached -9 dB at 1 GHz at fast_cold, so VGB is bypassed with 31.8 pF like the coupling capacitors. The gate line is not recharged at wake at all, because the enable driver's keeper holds VGB near its level in sleep (B3), and the wake bench shows the amplifier within 1 dB in 1.4 ns to 3.2 ns from a settled sleep.
    * - R4
      - A cascode gate fed through 10 kohm into 1.5 pF settles in 14 to 18 ns, far beyond its share of the wake budget.
      - high
      - Each cell's gate resistor and bypass are held under 1.5 ns on their own, and the VCAS source is sized for their sum.
      - Wake bench at slow_hot, a sizing test of the time constant of each cell.
-     - Drawn in gain_cell as 1 kohm (rppd, w 1 um, l 3.6 um) and 1.37 pF (cap_cmim, 30 um by 30 um), 1.4 ns by hand. The sizing step sets 1032 ohm and 1.35 pF (1.40 ns, with the kit's 40 aF per um of edge) and a test holds it under 1.5 ns. In sleep the enable driver's keeper holds VCAS, so the cascode gates need no charge from ground at wake, and the wake bench at slow_hot gives 3.2 ns from a settled sleep and WAKE_SH ns at most, after a sleep of 50 ns, when VCAS has followed the falling line down and is not yet back at the keeper's level.
+     - Drawn in gain_cell as 1 kohm (rppd, w 1 um, l 3.6 um) and 1.37 pF (cap_cmim, 30 um by 30 um), 1.4 ns by hand. The sizing step sets 1032 ohm and 1.35 pF (1.40 ns, with the kit's 40 aF per um of edge) and a test holds it under 1.5 ns. In sleep the enable driver's keeper holds VCAS, so the cascode gates need no charge from ground at wake, and the wake bench at slow_hot gives 3.2 ns from a settled sleep and 12.6 ns at most, after a sleep of 50 ns, when VCAS has followed the falling line down and is not yet back at the keeper's level.
    * - R5
      - Kit spirals side by side reach a coupling of only about 0.06, and a floorplan with the lines on opposite edges reaches nothing, so a coupling fault planted in the sizes is either refused or clamped to a stable value.
      - high
@@ -63,7 +63,7 @@ Findings of the first review
      - medium
      - VCAS stays at or below 1.32 V while M1 is off, and the voltage check also reads the greatest values that the wake bench records over both edges.
      - Wake bench at fast_cold with recorded maxima, a voltage-check test on a transient record.
-     - The wake bench records the greatest Vgs, Vgd and Vds of cell 1's M1 and M2 over every enable edge, and `make check` holds them at fast_cold to the ratings: M2 reaches 1.301 V of Vds and 1.266 V of Vgs. At a falling EN the enable driver keeps the bias running until the line has fallen, so VCAS follows the line down, and in sleep the keeper holds VCAS at 0.546 of VDDL plus a small PTAT lift, 1.25 V at fast_cold. At the crossings slow_cold_high and slow_hot_high, with VDD 1.08 V and VDDL 2.2 V, M2 still sees 1.379 V and 1.335 V of Vds for a few ns after EN rises, because the line steps to about 2 V before the bias cell's VCAS source starts (a listed miss of tests/driver.test, and the crossings study). The bias cell's release bench, whose stand-in line has no sections, pads or COUT, puts 1.356 V across M2 at fast_cold, so the check reads the wake bench.
+     - The wake bench records the greatest Vgs, Vgd and Vds of cell 1's M1 and M2 over every enable edge, and `make check` holds them at fast_cold to the ratings: M2 reaches 1.301 V of Vds and 1.266 V of Vgs. At a falling EN the enable driver keeps the bias running until the line has fallen, so VCAS follows the line down, and in sleep the keeper holds VCAS at 0.546 of VDDL plus a small PTAT lift, 1.25 V at fast_cold. At the crossings slow_cold_high and slow_hot_high, with VDD 1.08 V and VDDL 2.2 V, M2 still sees 1.394 V and 1.348 V of Vds for a few ns after EN rises, because the line steps to about 2 V before the bias cell's VCAS source starts (a listed miss of tests/driver.test, and the crossings study). The bias cell's release bench, whose stand-in line has no sections, pads or COUT, puts 1.356 V across M2 at fast_cold, so the check reads the wake bench.
    * - R9
      - signoff compares the project's own extraction with the schematic before it simulates it, so a cut drain line may leave the S21 row in error rather than failing.
      - medium
@@ -97,13 +97,13 @@ These cases came from a second reading of the plan, without simulation. None of 
      - high
      - The enable driver's bench runs VDD at 1.08 V with VDDL at 2.2 V and the reverse, at ss and ff, at -40 C and 85 C, and the shifter is sized at the worst of them.
      - The enable driver's bench at the split supplies.
-     - The enable driver's level shifter is sized so that its NMOS on VDD outdrive its PMOS on VDDL 5.1 times at slow_cold_high (ss, -40 C, VDD 1.08 V against VDDL 2.2 V). Its bench (benches/level_shifter.sp) ramps VDDL with EN low and then toggles EN, and at the three corners, at both ways of split_supplies and at slow_cold_high and slow_hot_high the shifter comes up with the header off and HOLD high (both at VDDL within 0.1%), VDL stays under 6 mV, VDD feeds no current into VDDL's wells, and the header closes within 0.9 ns to 2.0 ns of EN's rise (the crossings study, on the netlist of commit COMMIT).
+     - The enable driver's level shifter is sized so that its NMOS on VDD outdrive its PMOS on VDDL 5.1 times at slow_cold_high (ss, -40 C, VDD 1.08 V against VDDL 2.2 V). Its bench (benches/level_shifter.sp) ramps VDDL with EN low and then toggles EN, and at the three corners, at both ways of split_supplies and at slow_cold_high and slow_hot_high the shifter comes up with the header off and HOLD high (both at VDDL within 0.1%), VDL stays under 6 mV, VDD feeds no current into VDDL's wells, and the header closes within 0.9 ns to 2.0 ns of EN's rise (the crossings study, on the netlist of commit 22ef8aa).
    * - C3
      - The wake bench starts only from settled sleep, where the drain line rises from ground and kicks the reference into life unaided. After a short sleep the drain line is still high, and only the start-up circuit can restart the reference.
      - high
      - The wake bench is repeated after EN-low times of 5 ns, 50 ns and 1 us, each held to 20 ns, and the start-up circuit must not depend on the drain line rising.
      - The wake bench after each of the three sleep times.
-     - The wake bench runs after a settled sleep and after EN-low times of 5 ns, 50 ns and 1 us at every corner, and each is held to 20 ns through the greatest of them, wake_ns: 3.0 ns, WAKE_SH ns and 1.6 ns at tt, slow_hot and fast_cold (`signoff sim signoff/dist_amp.toml wake --schematic`, commit COMMIT). The start-up restarts the reference after each sleep, since it acts on every fall of HOLD. After a sleep of 5 ns the header at slow_hot has hardly opened and the output never leaves the band, and the sleep of 50 ns is the slowest, because VCAS has followed the falling line down and the keeper has not quite restored it.
+     - The wake bench runs after a settled sleep and after EN-low times of 5 ns, 50 ns and 1 us at every corner, and each is held to 20 ns through the greatest of them, wake_ns: 3.0 ns, 12.6 ns and 1.6 ns at tt, slow_hot and fast_cold (`signoff sim signoff/dist_amp.toml wake --schematic`, commit 22ef8aa). The start-up restarts the reference after each sleep, since it acts on every fall of HOLD. After a sleep of 5 ns the header at slow_hot has hardly opened and the output never leaves the band, and the sleep of 50 ns is the slowest, because VCAS has followed the falling line down and the keeper has not quite restored it.
 
 Findings of the sizing step
 ---------------------------
@@ -199,13 +199,13 @@ A review of the bias reference and of the sizing's power window against the sche
      - high
      - In sleep a keeper of a few uA from an unswitched supply holds VCAS at or under 1.32 V, and the wake budget starts VCAS from there.
      - The wake bench from a settled sleep at every corner, and after sleeps of 5 ns, 50 ns and 1 us.
-     - The enable driver's VCAS keeper copies a divider of VDDL (0.546 of it plus a PTAT lift of about 62 mV at 27 C) onto VCAS through a follower while HOLD is high, 1.25 V at fast_cold and at most 1.28 V at VDDL 2.2 V and 85 C by the sizing. It follows VDDL rather than VDD, because VDD may be 1.08 V while VDDL is 2.2 V. The wake bench gives 1.8 ns, 3.2 ns and 1.4 ns from a settled sleep at tt, slow_hot and fast_cold, and at most 3.0 ns, WAKE_SH ns and 1.6 ns over the shorter sleeps (`signoff sim signoff/dist_amp.toml wake --schematic`, commit COMMIT). The keeper's divider and diodes take about 25 uA with EN low, over the 10 uA stretch row.
+     - The enable driver's VCAS keeper copies a divider of VDDL (0.546 of it plus a PTAT lift of about 62 mV at 27 C) onto VCAS through a follower while HOLD is high, 1.25 V at fast_cold and at most 1.28 V at VDDL 2.2 V and 85 C by the sizing. It follows VDDL rather than VDD, because VDD may be 1.08 V while VDDL is 2.2 V. The wake bench gives 1.8 ns, 3.2 ns and 1.4 ns from a settled sleep at tt, slow_hot and fast_cold, and at most 3.0 ns, 12.6 ns and 1.6 ns over the shorter sleeps (`signoff sim signoff/dist_amp.toml wake --schematic`, commit 22ef8aa). The keeper's divider and diodes take about 25 uA with EN low, over the 10 uA stretch row.
    * - B3
      - The gate line follows VGB only through CIN, RG and the source, a time constant of 3.2 ns, so after an ideal step of VGB S21 is within 1 dB only after 8.7 ns.
      - high
      - A keeper from an unswitched supply holds VGB near its level in sleep, so that the gate line stays charged.
      - The wake bench, and the power-down current with the keepers running.
-     - The enable driver's VGB keeper is a PTAT core of one npn13G2 against eight (about 1 uA) from VDDL, whose twelve copies feed a narrow diode of the gain cell's length, joined to VGB while HOLD is high. It tracks the law that the bias cell builds, and it lies within 20 mV of the running VGB at tt, slow_hot and fast_cold (tests/driver.test). The bias cell's replica loop reaches VGB through 2 kohm, so the start of the reference does not drag the gate line. The wake bench shows the amplifier within 1 dB 1.4 ns to 3.2 ns after EN rises from a settled sleep (commit COMMIT). The power-down current is 25.1 uA to 25.4 uA at the three corners, over the 10 uA stretch row.
+     - The enable driver's VGB keeper is a PTAT core of one npn13G2 against eight (about 1 uA) from VDDL, whose twelve copies feed a narrow diode of the gain cell's length, joined to VGB while HOLD is high. It tracks the law that the bias cell builds, and it lies within 20 mV of the running VGB at tt, slow_hot and fast_cold (tests/driver.test). The bias cell's replica loop reaches VGB through 2 kohm, so the start of the reference does not drag the gate line. The wake bench shows the amplifier within 1 dB 1.4 ns to 3.2 ns after EN rises from a settled sleep (commit 22ef8aa). The power-down current is 25.1 uA to 25.4 uA at the three corners, over the 10 uA stretch row.
    * - B4
      - The power window counted four cells and 1.3 mA from VDL and nothing from VDD. The schematic read 38.50 mW at tt against the sizing's 37.43 mW, so the 2 mW in hand was about 0.9 mW at the window's top.
      - high
@@ -223,10 +223,10 @@ A review of the bias reference and of the sizing's power window against the sche
      - high
      - The crossings add slow_cold_high and slow_hot_high for the bias, wake and level-shifter benches, and the voltage check reads the wake bench's greatest voltages there.
      - The crossings study, and the voltage check on the wake bench's maxima.
-     - The level shifter holds at both crossings (the crossings study). The wake bench meets the wake row there (2.2 ns and 3.0 ns at most), but M2 of cell 1 reaches 1.379 V and 1.335 V of Vds for a few ns after EN rises, over the 1.32 V rating, because the drain line steps to about 2 V within 2 ns while the bias cell's VCAS source starts 3 ns to 4 ns later (a listed miss of tests/driver.test on the netlist of commit COMMIT). Coupling VDL onto VCAS through 1 pF brought M2 to 1.25 V, but put 1.35 V to 1.40 V across the replica's M2, whose drain has no supply until the reference runs, so it was not kept.
+     - The level shifter holds at both crossings (the crossings study). The wake bench meets the wake row there (2.2 ns and 3.0 ns at most), but M2 of cell 1 reaches 1.394 V and 1.348 V of Vds for a few ns after EN rises, over the 1.32 V rating, because the drain line steps to about 2 V within 2 ns while the bias cell's VCAS source starts 3 ns to 4 ns later (a listed miss of tests/driver.test on the netlist of commit 22ef8aa). Coupling VDL onto VCAS through 1 pF brought M2 to 1.25 V, but put 1.35 V to 1.40 V across the replica's M2, whose drain has no supply until the reference runs, so it was not kept.
    * - B7
      - The wake is set by how close VGB is kept, and a VCAS keeper at its working level would put 1.46 V to 1.60 V across each M2 in sleep. The first hold logic fought any keeper: N9 pulled VGB down, P9 tied VCAS to the hold divider, and P5 drew 7.2 mA from a held VCAS into the dead VDL.
      - high
      - The VGB keeper tracks VGB within about 50 mV, the VCAS keeper stays at or under 1.32 V, and in sleep no path runs from VGB or VCAS to ground or into VDL.
      - The wake bench at every corner from a settled sleep, the power-down current, and the voltage check on sleep and on the wake maxima.
-     - N9, P9 and the hold divider are gone from the bias cell, P5 feeds VCAS through P13 (its well on VCAS, its gate on HOLD), P11 sinks through N13, and HOLD comes from VDDL's domain, so it stays high while VDL is down. The VGB keeper lies within 20 mV of the running VGB and the VCAS keeper at 1.08 V to 1.27 V over the corners, and the sleep puts 1.266 V at most across M2 at fast_cold. The wake and power-down figures are under B2 and B3.
+     - N9, P9 and the hold divider are gone from the bias cell, P5 feeds VCAS through P13 (its well on VCAS, its gate on HOLD), P11 sinks through N13, and HOLD comes from VDDL's domain, so it stays high while VDL is down. The VGB keeper lies within 20 mV of the running VGB and the VCAS keeper at 1.06 V to 1.25 V over the corners, and the sleep puts 1.266 V at most across M2 at fast_cold. The wake and power-down figures are under B2 and B3.

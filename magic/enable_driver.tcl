@@ -1,163 +1,12 @@
 # Enable driver layout
 
-# Remove the views of an earlier run
-# Generated cells carry a random suffix, and a stale enable_driver.mag would
-# be loaded instead of a fresh cell, so every view this script writes is removed.
-foreach stale [glob -nocomplain enable_driver.mag sg13_*.mag npn13G2* rppd_*.mag cap_cmim_*.mag] {
-    file delete $stale
-}
 drc off
 set who enable_driver
 source [file join [file dirname [info script]] common.tcl]
-puts "enable_driver: building in [pwd]"
-set kit [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2]
-load enable_driver
-units microns
+start_layout enable_driver {enable_driver.mag sg13_*.mag npn13G2* rppd_*.mag cap_cmim_*.mag}
 
 # Read the devices of subcircuit enable_driver from the netlist
 set devices [read_devices [netlist_path] enable_driver]
-
-# Layout constants, in um
-set track_width 0.3
-set track_pitch 0.8
-set stub_pitch 0.7
-set trunk_width 0.4
-set trunk_pitch 1.0
-set device_gap 2.0
-set channel_margin 0.6
-set ring_width 1.0
-
-# Look up one device of the netlist
-proc device {name} {
-    global devices
-    if {![dict exists $devices $name]} {
-        stop_run "device $name is not in [netlist_path]"
-    }
-    return [dict get $devices $name]
-}
-
-# Pins of the channels
-# Each pin is a list: channel, net, lowest x, highest x, y where its stub
-# starts, and side ("below" when the pin lies under the channel).
-set pins {}
-proc add_pin {channel net x1 x2 y side} {
-    global pins
-    lappend pins [list $channel $net [snap $x1] [snap $x2] [snap $y] $side]
-}
-
-# Generate a device in this cell
-proc generate {use generator ox oy args} {
-    return [place_generated enable_driver $use $generator $ox $oy {*}$args]
-}
-
-# Device names of each placed device, to check that all are drawn
-set placed_devices {}
-
-# Read the finger width, length and finger count of a MOS device
-# A finger off the 5 nm grid is snapped to it, which LVS accepts while the
-# whole width stays within 0.2% of the netlist's.
-proc mos_size {name} {
-    set device [device $name]
-    set params [dict get $device params]
-    if {[dict exists $params m] && [dict get $params m] != 1} {
-        stop_run "$name has m = [dict get $params m], which this layout does not draw"
-    }
-    set nf [dict get $params ng]
-    set total [spice_um [dict get $params w]]
-    set w [snap [expr {$total / $nf}]]
-    if {abs($w * $nf - $total) > 0.002 * $total} {
-        stop_run "$name has fingers of $total / $nf um, which the 5 nm grid cannot hold within 0.2%"
-    }
-    return [list $w [spice_um [dict get $params l]] $nf]
-}
-
-# Draw one MOS device with its lowest diffusion edge at y = base
-# Returns the device's left and right edges (gate pad included), the top
-# of its diffusion and its body net.
-# The generator gives fingers of width w / ng at a pitch of l + 0.38 um,
-# diffusion from -w/2 - 0.095 to w/2 - 0.095 about its origin, and the
-# gate contacts 0.14 um to 0.30 um above the diffusion. Its n-well reaches
-# 0.62 um past a thick-oxide PMOS and 0.31 um past a thin-oxide one. The
-# even strips carry via1 and Metal2 and are led up to a Metal2 bus over
-# the gate bar (the drain), the odd strips are led down to a Metal1 bus
-# below the diffusion (the source), and the gate bar is led right to a
-# via1 pad.
-proc draw_mos {name left base below above} {
-    global placed_devices
-    set device [device $name]
-    lassign [dict get $device nodes] drain gate source body
-    set model [dict get $device model]
-    lassign [mos_size $name] w l nf
-    set pitch [expr {$l + 0.38}]
-    switch $model {
-        sg13_hv_pmos {
-            set well 0.62
-            set head 0.62
-        }
-        sg13_lv_pmos {
-            set well 0.31
-            set head 0.37
-        }
-        default {
-            set well 0.0
-            set head 0.37
-        }
-    }
-    set half [expr {$nf * $pitch / 2.0 + 0.15 + $well}]
-    set ox [snap [expr {$left + $half}]]
-    set oy [snap [expr {$base + $w / 2.0 + 0.095}]]
-    set own [generate [string tolower $name] $model $ox $oy w [format %g $w] l [format %g $l] nf $nf \
-        conn_gates 1 viagate 0 botc 0 topc 1 viasrc 0 guard 0]
-
-    # Check the generator's geometry against the one drawn to
-    set top [expr {$w / 2.0 - 0.095 + $head}]
-    if {abs([lindex $own 2] - $half) > 0.003 || abs([lindex $own 3] - $top) > 0.003} {
-        stop_run "$name is drawn as $own, expected a right edge of $half and a top of $top"
-    }
-    set dtop [expr {$base + $w}]
-
-    # Lead the even strips up to the top bus
-    # The generator's Metal1 on a strip of a finger under 1 um is smaller
-    # than M1.d allows, so such strips get a pad reaching below the diffusion.
-    set first [expr {$ox - $nf * $pitch / 2.0}]
-    for {set k 0} {$k <= $nf} {incr k 2} {
-        set x [expr {$first + $k * $pitch}]
-        rect metal2 [expr {$x - 0.1}] [expr {$dtop - 0.1}] [expr {$x + 0.1}] [expr {$dtop + 0.9}]
-        if {$w < 1.0} {
-            rect metal1 [expr {$x - 0.15}] [expr {$base - 0.1}] [expr {$x + 0.15}] [expr {$dtop - 0.07}]
-        }
-    }
-    set last_strip [expr {$first + $nf * $pitch}]
-    set reach [expr {$ox - $half - 0.7}]
-    rect metal2 [expr {$reach - 0.15}] [expr {$dtop + 0.6}] [expr {$last_strip + 0.1}] [expr {$dtop + 0.9}]
-    add_pin $above $drain $reach $last_strip [expr {$dtop + 0.75}] below
-
-    # Lead the odd strips down to the bottom bus
-    for {set k 1} {$k <= $nf} {incr k 2} {
-        set x [expr {$first + $k * $pitch}]
-        rect metal1 [expr {$x - 0.13}] [expr {$base - 0.45}] [expr {$x + 0.13}] [expr {$base + 0.2}]
-    }
-    rect metal1 [expr {$reach - 0.15}] [expr {$base - 0.6}] [expr {$ox + $half + 0.85}] [expr {$base - 0.3}]
-
-    # Bridge a source on the body net to the tap strip, or make it a pin
-    if {$source eq $body} {
-        rect metal1 [expr {$reach - 0.15}] [expr {$base - 1.65}] [expr {$ox + $half + 0.85}] [expr {$base - 0.55}]
-    } else {
-        add_pin $below $source $reach [expr {$ox + $half + 0.7}] [expr {$base - 0.45}] above_via1
-    }
-
-    # Lead the gate bar right to a via1 pad
-    set pad_x [expr {$last_strip + 0.75}]
-    rect metal1 $ox [expr {$dtop + 0.14}] [expr {$pad_x + 0.15}] [expr {$dtop + 0.30}]
-    rect metal1 [expr {$pad_x - 0.15}] [expr {$dtop + 0.07}] [expr {$pad_x + 0.15}] [expr {$dtop + 0.37}]
-    rect via1 [expr {$pad_x - 0.1}] [expr {$dtop + 0.12}] [expr {$pad_x + 0.1}] [expr {$dtop + 0.32}]
-    rect metal2 [expr {$pad_x - 0.15}] [expr {$dtop + 0.07}] [expr {$pad_x + 0.15}] [expr {$dtop + 0.37}]
-    add_pin $above $gate $pad_x $pad_x [expr {$dtop + 0.22}] below
-
-    lappend placed_devices $name
-    puts "enable_driver: $name $model w=[format %g $w]u x $nf l=[format %g $l]u at x = [format %.2f $ox]"
-    return [list [expr {$ox - $half}] [expr {max($ox + $half, $pad_x + 0.15)}] $dtop $body]
-}
 
 # Sort the devices of a row into islands
 # Each island holds the devices of one model on one body net, in the row's
@@ -180,128 +29,13 @@ proc row_islands {row} {
     return $sorted
 }
 
-# Draw one row of MOS islands
-# The NMOS tap strips are recorded in vss_straps and later joined to the
-# ring. Returns the row's top and right edges.
-proc draw_mos_row {row left base below above} {
-    global device_gap vss_straps
-    set x $left
-    set row_top $base
-    foreach island [row_islands $row] {
-        set island_left $x
-        foreach name $island {
-            lassign [draw_mos $name $x $base $below $above] device_left device_right dtop body
-            set x [expr {$device_right + $device_gap}]
-            set row_top [expr {max($row_top, $dtop + 0.9)}]
-        }
-        set island_right [expr {$x - $device_gap}]
-        set model [dict get [device [lindex $island 0]] model]
-
-        # Draw the tap strip below the island, tied to the body net
-        set tap_bottom [expr {$base - 2.0}]
-        set tap_top [expr {$base - 1.6}]
-        switch $model {
-            sg13_hv_pmos {
-                lassign {hvnsubdiff hvnsubdiffcont} diff cont
-            }
-            sg13_lv_pmos {
-                lassign {nsubdiff nsubdiffcont} diff cont
-            }
-            sg13_hv_nmos {
-                lassign {hvpsubdiff hvpsubdiffcont} diff cont
-            }
-            sg13_lv_nmos {
-                lassign {psubdiff psubdiffcont} diff cont
-            }
-            default {
-                stop_run "the island $island is of $model, which this layout does not draw"
-            }
-        }
-        rect $diff $island_left $tap_bottom $island_right $tap_top
-        rect $cont [expr {$island_left + 0.12}] [expr {$tap_bottom + 0.12}] [expr {$island_right - 0.12}] [expr {$tap_top - 0.12}]
-        rect metal1 $island_left $tap_bottom $island_right $tap_top
-        if {[string match *pmos $model]} {
-            rect nwell [expr {$island_left - 0.8}] [expr {$tap_bottom - 0.8}] [expr {$island_right + 0.8}] [expr {$row_top + 0.4}]
-            add_pin $below $body [expr {$island_left + 0.3}] [expr {$island_right - 0.3}] \
-                [expr {($tap_bottom + $tap_top) / 2.0}] above_via1
-        } else {
-            if {$body ne "VSS"} {
-                stop_run "the NMOS island $island has its body on $body, not VSS"
-            }
-            lappend vss_straps [list $tap_bottom $tap_top $island_right]
-        }
-        puts "enable_driver: island $island on $body"
-        set x [expr {$x + 2.0}]
-    }
-    return [list $row_top [expr {$x - 2.0 - $device_gap}]]
-}
-
-# Draw one rppd resistor as a chain of an even number of equal segments in
-# series at lower left (left, base)
-# The generator puts a via1 and a Metal2 pad on each head. The segments'
-# heads are joined bottom and top in turn, so both ends of the chain are
-# top heads, and each is a pin. Returns the right edge.
-proc draw_rppd {name left base segments above} {
-    global placed_devices
-    set device [device $name]
-    if {[dict get $device model] ne "rppd"} {
-        stop_run "$name is a [dict get $device model], not an rppd"
-    }
-    lassign [dict get $device nodes] plus minus substrate
-    if {$substrate ne "VSS"} {
-        stop_run "$name has its body on $substrate, not VSS"
-    }
-    if {$segments % 2 != 0} {
-        stop_run "$name is drawn as $segments segments, and only an even count ends at two top heads"
-    }
-    set params [dict get $device params]
-    set w [spice_um [dict get $params w]]
-    set l [spice_um [dict get $params l]]
-    if {[dict exists $params b] && [dict get $params b] != 0} {
-        stop_run "$name has b = [dict get $params b], which this layout does not draw"
-    }
-    set part [snap [expr {$l / $segments}]]
-    if {abs($part * $segments - $l) > 0.01 * $l} {
-        stop_run "$name cannot be drawn as $segments segments of $part um"
-    }
-    set pitch [expr {$w + 1.5}]
-    set head [expr {$part / 2.0 + 0.24}]
-    set oy [snap [expr {$base + $part / 2.0 + 0.43}]]
-    for {set k 0} {$k < $segments} {incr k} {
-        set ox [snap [expr {$left + $w / 2.0 + $k * $pitch}]]
-        set own [generate [string tolower $name]_$k rppd $ox $oy w [format %g $w] l [format %g $part] bar 0 guard 0]
-        if {abs([lindex $own 2] - $w / 2.0) > 0.003 || abs([lindex $own 3] - ($part / 2.0 + 0.43)) > 0.003} {
-            stop_run "$name is drawn as $own, expected a right edge of [expr {$w / 2.0}] and a top of [expr {$part / 2.0 + 0.43}]"
-        }
-
-        # Join this segment's head to the next one's, bottom and top in turn
-        if {$k < $segments - 1} {
-            set y [expr {$k % 2 == 0 ? $oy - $head : $oy + $head}]
-            rect metal2 $ox [expr {$y - 0.18}] [expr {$ox + $pitch}] [expr {$y + 0.18}]
-        }
-    }
-    set first_x [snap [expr {$left + $w / 2.0}]]
-    set last_x [snap [expr {$left + $w / 2.0 + ($segments - 1) * $pitch}]]
-    add_pin $above $plus $first_x $first_x [expr {$oy + $head}] below
-    add_pin $above $minus $last_x $last_x [expr {$oy + $head}] below
-    lappend placed_devices $name
-    puts "enable_driver: $name rppd w=[format %g $w]u l=[format %g $l]u as $segments x [format %g $part]u at x = [format %.2f $left]"
-    return [expr {$last_x + $w / 2.0}]
-}
-
 # Draw the npn13G2 array of the keeper at lower left (left, base)
-# The units come from the kit's PCell (read_kit_npn13G2). Of the groups of
-# units that share their nets, exactly one holds a single unit, which
-# stands at the centre of an array of odd rows and columns, and every
-# group's centroid must lie there. In each npn13G2 the collector and base
-# pads and the emitter are led right on Metal3 to vertical Metal2 lines in
-# the gap beside the column, one line for each net of the array at the
-# same place in every gap, which run up into the channel above. The
-# PCell's p+ ring has no contacts and ties the device's substrate to the
-# cell's substrate. Returns the right edge of the array's lines and the
-# array's top edge.
+# Of the groups of units that share their nets, exactly one holds a single
+# unit, which stands at the centre of an array of odd rows and columns, and
+# every group's centroid must lie there. Returns the right edge of the
+# array's lines and the array's top edge.
 proc draw_npn_array {left base above} {
-    global devices placed_devices kit
+    global devices
 
     # Check each unit and group the units by their nets
     set groups [dict create]
@@ -309,15 +43,7 @@ proc draw_npn_array {left base above} {
         if {[dict get $device model] ne "npn13G2"} {
             continue
         }
-        if {![dict exists $device params nx] || [dict get $device params nx] != 1} {
-            stop_run "$name is not an npn13G2 with Nx = 1, which each unit of the array must be"
-        }
-        if {[llength [dict get $device nodes]] != 4} {
-            stop_run "$name has [llength [dict get $device nodes]] nodes, not collector, base, emitter and substrate"
-        }
-        if {[lindex [dict get $device nodes] 3] ne "VSS"} {
-            stop_run "$name has its substrate on [lindex [dict get $device nodes] 3], not VSS"
-        }
+        check_npn_unit $name
         dict lappend groups [lrange [dict get $device nodes] 0 2] $name
     }
     set centre {}
@@ -332,51 +58,11 @@ proc draw_npn_array {left base above} {
     if {[llength $centre] != 1} {
         stop_run "the npn13G2 array needs exactly one unit with nets of its own for its centre, the netlist has [llength $centre]"
     }
-    set count [expr {1 + [llength $others]}]
 
-    # Read the npn13G2 and check its geometry about its origin, the emitter's centre
-    set half_x 3.35
-    set low_y -3.33
-    set high_y 3.78
-    lassign [read_kit_npn13G2 $kit enable_driver] x1 y1 x2 y2
-    if {abs($x1 + $half_x) > 0.001 || abs($x2 - $half_x) > 0.001 || abs($y1 - $low_y) > 0.001 || abs($y2 - $high_y) > 0.001} {
-        stop_run "the npn13G2 is not drawn as -$half_x $low_y $half_x $high_y"
-    }
-
-    # Give each net of the array its place in every gap
-    # The lines start 0.6 um right of a column at a pitch of 0.9 um, and
-    # 1.45 um are kept clear of the next column.
-    set line_nets {}
-    foreach name [concat $others $centre] {
-        lassign [dict get $devices $name nodes] collector basenet emitter
-        foreach net [list $basenet $collector $emitter] {
-            if {$net ni $line_nets} {
-                lappend line_nets $net
-            }
-        }
-    }
-    set gap_x [expr {0.6 + ([llength $line_nets] - 1) * 0.9 + 0.15 + 1.45}]
-    set gap_y 1.0
-    set pitch_x [expr {2 * $half_x + $gap_x}]
-    set pitch_y [expr {$high_y - $low_y + $gap_y}]
-
-    # Take the shape of odd rows and columns nearest to a square
-    set best_ratio ""
-    for {set columns 1} {$columns <= $count} {incr columns 2} {
-        if {$count % $columns != 0 || ($count / $columns) % 2 == 0} {
-            continue
-        }
-        set rows [expr {$count / $columns}]
-        set ratio [expr {abs(log(($columns * $pitch_x - $gap_x) / ($rows * $pitch_y - $gap_y)))}]
-        if {$best_ratio eq "" || $ratio < $best_ratio - 1e-9} {
-            set best_ratio $ratio
-            set shape [list $rows $columns]
-        }
-    }
-    if {$best_ratio eq ""} {
-        stop_run "$count npn13G2 units fill no array of odd rows and columns"
-    }
-    lassign $shape rows columns
+    # Read the npn13G2 and take the array's shape
+    read_kit_npn13G2
+    set line_nets [npn_line_nets [concat $others $centre]]
+    lassign [npn_array_shape [expr {1 + [llength $others]}] $line_nets 1] rows columns
 
     # Put the single unit at the centre and the others round it in order
     set order {}
@@ -391,70 +77,10 @@ proc draw_npn_array {left base above} {
             }
         }
     }
-
-    # Check that every group's centroid lies at the array's centre
-    dict for {nets names} $groups {
-        set sum_x 0.0
-        set sum_y 0.0
-        foreach place $order {
-            lassign $place name row column
-            if {$name in $names} {
-                set sum_x [expr {$sum_x + $column}]
-                set sum_y [expr {$sum_y + $row}]
-            }
-        }
-        set members [llength $names]
-        if {abs($sum_x / $members - ($columns - 1) / 2.0) > 1e-9 || abs($sum_y / $members - ($rows - 1) / 2.0) > 1e-9} {
-            stop_run "the centroid of the units on $nets is not at the array's centre"
-        }
-    }
+    check_centroids $order $groups $rows $columns
     puts "enable_driver: npn13G2 array of $rows rows by $columns columns, [lindex $centre 0] at the centre"
 
-    # Place each unit and lead its terminals to the lines right of its column
-    set line_low [dict create]
-    foreach place $order {
-        lassign $place name row column
-        lassign [dict get $devices $name nodes] collector basenet emitter substrate
-        set ox [snap [expr {$left + $half_x + $column * $pitch_x}]]
-        set oy [snap [expr {$base - $low_y + $row * $pitch_y}]]
-        box [format %.3f $ox] [format %.3f $oy] [format %.3f $ox] [format %.3f $oy]
-        getcell npn13G2 child 0 0 parent [format %.3f $ox] [format %.3f $oy]
-        identify [string tolower $name]
-        select clear
-
-        foreach {terminal net y} [list C $collector 1.13 B $basenet -1.14 E $emitter 0.0] {
-            set slot [lsearch -exact $line_nets $net]
-            set line_x [expr {$ox + $half_x + 0.6 + $slot * 0.9}]
-            set cy [expr {$oy + $y}]
-            set vx [expr {$ox + 0.5}]
-            if {$terminal ne "E"} {
-                rect via1 [expr {$vx - 0.1}] [expr {$cy - 0.1}] [expr {$vx + 0.1}] [expr {$cy + 0.1}]
-                rect metal2 [expr {$vx - 0.32}] [expr {$cy - 0.125}] [expr {$vx + 0.32}] [expr {$cy + 0.125}]
-            }
-            rect via2 [expr {$vx - 0.1}] [expr {$cy - 0.1}] [expr {$vx + 0.1}] [expr {$cy + 0.1}]
-            rect metal3 [expr {$vx - 0.15}] [expr {$cy - 0.15}] [expr {$line_x + 0.15}] [expr {$cy + 0.15}]
-            rect via2 [expr {$line_x - 0.1}] [expr {$cy - 0.1}] [expr {$line_x + 0.1}] [expr {$cy + 0.1}]
-            set key "$column $net"
-            if {![dict exists $line_low $key] || [dict get $line_low $key] > $cy} {
-                dict set line_low $key $cy
-            }
-        }
-
-        lappend placed_devices $name
-        puts "enable_driver: $name npn13G2 at ([format %.2f $ox], [format %.2f $oy]), C $collector B $basenet E $emitter"
-    }
-
-    # Run the lines up to the top of the array, where their stubs start
-    set top [expr {$base + $rows * ($high_y - $low_y) + ($rows - 1) * $gap_y}]
-    set right [expr {$left + $columns * $pitch_x - $gap_x}]
-    dict for {key low} $line_low {
-        lassign $key column net
-        set line_x [expr {$left + 2 * $half_x + $column * $pitch_x + 0.6 + [lsearch -exact $line_nets $net] * 0.9}]
-        rect metal2 [expr {$line_x - 0.15}] [expr {$low - 0.15}] [expr {$line_x + 0.15}] $top
-        add_pin $above $net $line_x $line_x [expr {$top - 0.2}] below
-        set right [expr {max($right, $line_x + 0.15)}]
-    }
-    return [list $right $top]
+    return [draw_npn_units $order $rows $columns $line_nets $left $base $above]
 }
 
 # Draw the cap_cmim at lower left (left, base), with its top plate's via
@@ -551,24 +177,8 @@ if {[dict get $header_device model] ne "sg13_hv_pmos" || $well ne $supply} {
 # Count the nets of each channel before drawing, which sets its height
 # Channel 1 lies above the resistors, the npn13G2 array and the capacitor,
 # channel 2 above the first MOS row and so on up to the last channel above
-# the keeper PMOS.
-proc mos_nets {row side} {
-    set nets {}
-    foreach name $row {
-        lassign [dict get [device $name] nodes] drain gate source body
-        if {$side eq "above"} {
-            lappend nets $drain $gate
-        } else {
-            if {$source ne $body} {
-                lappend nets $source
-            }
-            if {[string match *pmos [dict get [device $name] model]]} {
-                lappend nets $body
-            }
-        }
-    }
-    return $nets
-}
+# the keeper PMOS. A source on the body net is bridged to its tap strip and
+# takes no track.
 set bottom_nets {}
 foreach {name segments} $resistors {
     lappend bottom_nets {*}[lrange [dict get [device $name] nodes] 0 1]
@@ -588,42 +198,21 @@ if {![info exists capacitor]} {
     stop_run "the netlist has no cap_cmim"
 }
 set channels [expr {[llength $rows] + 1}]
-set channel_nets(1) [lsort -unique [concat $bottom_nets [mos_nets [lindex $rows 0] below]]]
+set channel_nets(1) [lsort -unique [concat $bottom_nets [mos_nets [lindex $rows 0] below 1]]]
 for {set k 1} {$k < $channels} {incr k} {
-    set channel_nets([expr {$k + 1}]) [lsort -unique [concat [mos_nets [lindex $rows [expr {$k - 1}]] above] \
-        [mos_nets [lindex $rows $k] below]]]
-}
-proc channel_height {channel} {
-    global channel_nets track_pitch track_width channel_margin
-    return [expr {2 * $channel_margin + ([llength $channel_nets($channel)] - 1) * $track_pitch + $track_width}]
+    set channel_nets([expr {$k + 1}]) [lsort -unique [concat [mos_nets [lindex $rows [expr {$k - 1}]] above 1] \
+        [mos_nets [lindex $rows $k] below 1]]]
 }
 
 # Floor plan, in um from the cell's lower left corner
-# The cell's ring is 1 um wide, the trunks stand left of the rows and the
-# header right of them. The header's supply and switched nets are labelled
-# on its bars; every other port is labelled on its trunk.
+# The trunks stand left of the rows and the header right of them. The
+# header's supply and switched nets are labelled on its bars, and every
+# other port on its trunk.
 set ports {EN VDD VDDL VDL HOLD VGB VCAS VSS}
 set bar_ports [list $supply $switched]
-set trunk_left 2.5
-set trunk_nets {}
-for {set channel 1} {$channel <= $channels} {incr channel} {
-    foreach net $channel_nets($channel) {
-        set count($net) [expr {[info exists count($net)] ? $count($net) + 1 : 1}]
-    }
-}
-foreach net [lsort [array names count]] {
-    if {$count($net) > 1 || ($net in $ports && $net ni $bar_ports)} {
-        lappend trunk_nets $net
-    }
-}
-foreach port $ports {
-    if {$port ni $trunk_nets && $port ni $bar_ports} {
-        stop_run "port $port is on no channel"
-    }
-}
+set trunk_nets [find_trunk_nets $channels $ports $bar_ports]
 set rows_left [snap [expr {$trunk_left + [llength $trunk_nets] * $trunk_pitch + 2.0}]]
 set ring_top $ring_width
-set vss_straps {}
 
 # Draw the bottom row: the resistors, the npn13G2 array and the capacitor
 set base [expr {$ring_top + 3.0}]
@@ -631,10 +220,7 @@ set x [expr {$rows_left - 3.0}]
 foreach {name segments} $resistors {
     set x [draw_rppd $name [expr {$x + 3.0}] $base $segments 1]
 }
-set row_top $base
-foreach pin $pins {
-    set row_top [expr {max($row_top, [lindex $pin 4] + 0.5)}]
-}
+set row_top [pins_top $base]
 lassign [draw_npn_array [snap [expr {$x + 3.0}]] $base 1] x array_top
 lassign [draw_cap $capacitor [snap [expr {$x + 2.0}]] $base 1] rows_right cap_top
 set row_top [expr {max($row_top, $array_top, $cap_top)}]
@@ -642,21 +228,18 @@ set row_top [expr {max($row_top, $array_top, $cap_top)}]
 # Draw the MOS rows with a channel below each
 # A row's diffusion stands 3.4 um above its channel, which leaves room for
 # its buses, tap strip and well, and its well ends 0.8 um below the next
-# channel.
+# channel. Each row bridges its sources on the body net to the tap strip
+# and pads the strips of fingers under 1 um.
 set gap 0.5
 set channel 1
 foreach row $rows {
-    set channel_low($channel) [snap [expr {$row_top + $gap}]]
-    set channel_high($channel) [snap [expr {$channel_low($channel) + [channel_height $channel]}]]
-    set base [snap [expr {$channel_high($channel) + 3.4}]]
-    lassign [draw_mos_row $row $rows_left $base $channel [expr {$channel + 1}]] row_top x
+    set base [snap [expr {[place_channel $channel [expr {$row_top + $gap}]] + 3.4}]]
+    lassign [draw_mos_row [row_islands $row] $rows_left $base $channel [expr {$channel + 1}] 1 1] row_top x
     set rows_right [expr {max($rows_right, $x)}]
     set gap 1.2
     incr channel
 }
-set channel_low($channel) [snap [expr {$row_top + $gap}]]
-set channel_high($channel) [snap [expr {$channel_low($channel) + [channel_height $channel]}]]
-set logic_top [expr {$channel_high($channel) + 1.0}]
+set logic_top [expr {[place_channel $channel [expr {$row_top + $gap}]] + 1.0}]
 
 # Header geometry
 # The devices stand in two columns of mirrored rows, each row between two
@@ -709,85 +292,9 @@ foreach {name height} [list bottom $bar_low top [expr {$ring_high - $bar_high}]]
     }
 }
 
-# Check that every device of the netlist but the header is drawn
-foreach name [dict keys $devices] {
-    if {$name ni $placed_devices && $name ni $header} {
-        stop_run "device $name of the netlist has no place in the layout"
-    }
-}
-
-# Route each channel
-# Fixed pins take their x first, then each pin with a range takes the free
-# x nearest its range's middle; a stub keeps stub_pitch from every other
-# stub of the channel.
-set track_y [dict create]
-set track_ends [dict create]
-for {set channel 1} {$channel <= $channels} {incr channel} {
-    set mine [lsearch -all -inline -index 0 $pins $channel]
-    set k 0
-    foreach net $channel_nets($channel) {
-        dict set track_y "$channel $net" [snap [expr {$channel_low($channel) + $channel_margin + $track_width / 2.0 + $k * $track_pitch}]]
-        incr k
-    }
-    set used {}
-    set order [lsort -real -command {apply {{a b} {
-        set wa [expr {[lindex $a 3] - [lindex $a 2]}]
-        set wb [expr {[lindex $b 3] - [lindex $b 2]}]
-        expr {$wa < $wb ? -1 : $wa > $wb ? 1 : 0}
-    }}} $mine]
-    foreach pin $order {
-        lassign $pin - net x1 x2 y side
-        if {![dict exists $track_y "$channel $net"]} {
-            stop_run "net $net has a pin in channel $channel but no track there"
-        }
-        set middle [snap [expr {($x1 + $x2) / 2.0}]]
-        set chosen ""
-        for {set step 0} {$middle - $step * 0.05 >= $x1 - 1e-6 || $middle + $step * 0.05 <= $x2 + 1e-6} {incr step} {
-            foreach x [list [expr {$middle - $step * 0.05}] [expr {$middle + $step * 0.05}]] {
-                if {$x < $x1 - 1e-6 || $x > $x2 + 1e-6} {
-                    continue
-                }
-                set free 1
-                foreach other $used {
-                    if {abs($other - $x) < $stub_pitch - 1e-6} {
-                        set free 0
-                        break
-                    }
-                }
-                if {$free} {
-                    set chosen [snap $x]
-                    break
-                }
-            }
-            if {$chosen ne ""} {
-                break
-            }
-        }
-        if {$chosen eq ""} {
-            stop_run "no free x for the $net stub between $x1 and $x2 in channel $channel (stubs at $used)"
-        }
-        lappend used $chosen
-        set ty [dict get $track_y "$channel $net"]
-        set x $chosen
-        switch $side {
-            below {
-                rect metal2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$ty + 0.15}]
-            }
-            above_via1 {
-                rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-                rect metal2 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-            }
-        }
-        rect via2 [expr {$x - 0.1}] [expr {$ty - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.1}]
-        set key "$channel $net"
-        if {[dict exists $track_ends $key]} {
-            lassign [dict get $track_ends $key] lo hi
-            dict set track_ends $key [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
-        } else {
-            dict set track_ends $key [list $x $x]
-        }
-    }
-}
+# Route the channels
+check_all_placed $header
+route_channels $channels
 
 # Run the header's gate and supply tracks right into the header
 # A gate track ends on the spine through via2 and via1, and a supply track
@@ -826,32 +333,7 @@ foreach net [list $header_gate $supply] {
 }
 
 # Draw the tracks, and the trunks that join a net's tracks
-set k 0
-foreach net $trunk_nets {
-    set trunk_x($net) [snap [expr {$trunk_left + $trunk_width / 2.0 + $k * $trunk_pitch}]]
-    incr k
-}
-dict for {key ends} $track_ends {
-    lassign $key channel net
-    lassign $ends lo hi
-    set ty [dict get $track_y $key]
-    if {[info exists trunk_x($net)]} {
-        set lo [expr {min($lo, $trunk_x($net))}]
-        rect via3 [expr {$trunk_x($net) - 0.1}] [expr {$ty - 0.1}] [expr {$trunk_x($net) + 0.1}] [expr {$ty + 0.1}]
-        lappend trunk_ys($net) $ty
-    }
-    rect metal3 [expr {$lo - 0.2}] [expr {$ty - $track_width / 2.0}] [expr {$hi + 0.15}] [expr {$ty + $track_width / 2.0}]
-}
-foreach net $trunk_nets {
-    set ys [lsort -real $trunk_ys($net)]
-    set low [expr {[lindex $ys 0] - 0.2}]
-    set high [expr {[lindex $ys end] + 0.2}]
-    if {$net eq "VSS"} {
-        set low [expr {$ring_width / 2.0 - 0.2}]
-    }
-    rect metal4 [expr {$trunk_x($net) - $trunk_width / 2.0}] $low [expr {$trunk_x($net) + $trunk_width / 2.0}] $high
-    set trunk_span($net) [list $low $high]
-}
+draw_tracks
 
 # Place the header devices
 set strip_first [expr {-$header_nf * $header_pitch / 2.0}]
@@ -1010,22 +492,11 @@ puts "enable_driver: header of [llength $header] devices, [format %g $header_wid
 # Draw the cell's ring of p+ taps on Metal1
 draw_tap_ring psubdiff psubdiffcont 0 0 $ring_right $ring_high $ring_width
 
-# Tie the NMOS tap strips to the left side of the ring on Metal1
+# Tie the NMOS tap strips and the VSS trunk to the ring
 # Each strap is 1 um wide, reaching below its tap strip, because it carries
 # the buffer's pull-down current of the header gate.
-foreach strap $vss_straps {
-    lassign $strap y1 y2 x2
-    rect metal1 [expr {$ring_width - 0.1}] [expr {$y2 - 1.0}] $x2 $y2
-}
-
-# Tie the VSS trunk to the ring through a via stack
-set x $trunk_x(VSS)
-set y [expr {$ring_width / 2.0}]
-rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+tie_vss_straps 1.0
+tie_vss_trunk
 
 # Label the ports, on their trunks or the header's bars
 set index 0
@@ -1033,40 +504,14 @@ foreach port $ports {
     incr index
     if {$port in $bar_ports} {
         lassign $bar_span($port) low high
-        set x [snap [expr {($bar_left + $bar_right) / 2.0}]]
-        set y [snap [expr {($low + $high) / 2.0}]]
-        set type metal5
+        port_label $port $index metal5 [snap [expr {($bar_left + $bar_right) / 2.0}]] [snap [expr {($low + $high) / 2.0}]]
     } else {
-        lassign $trunk_span($port) low high
-        set x $trunk_x($port)
-        set y [snap [expr {($low + $high) / 2.0}]]
-        set type metal4
+        port_label $port $index metal4 $trunk_x($port) [trunk_middle $port]
     }
-    box [format %.3f $x] [format %.3f $y] [format %.3f $x] [format %.3f $y]
-    label $port c $type
-    select area label
-    port make $index
-    select clear
 }
 
 # Name the other nets as the schematic does, on their trunk or track
-foreach net $trunk_nets {
-    if {$net ni $ports} {
-        lassign $trunk_span($net) low high
-        set y [snap [expr {($low + $high) / 2.0}]]
-        box [format %.3f $trunk_x($net)] [format %.3f $y] [format %.3f $trunk_x($net)] [format %.3f $y]
-        label $net c metal4
-    }
-}
-dict for {key ends} $track_ends {
-    lassign $key channel net
-    if {$net ni $trunk_nets && $net ni $ports} {
-        set x [lindex $ends 0]
-        set y [dict get $track_y $key]
-        box [format %.3f $x] [format %.3f $y] [format %.3f $x] [format %.3f $y]
-        label $net c metal3
-    }
-}
+label_nets $ports
 puts "enable_driver: cell [format %.2f $ring_right] um by [format %.2f $ring_high] um ([format %.0f [expr {$ring_right * $ring_high}]] um2)"
 
 # Save the views

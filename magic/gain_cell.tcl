@@ -1,14 +1,9 @@
 # Gain cell layout
 
-# Remove the views of an earlier run
-# Generated cells carry a random suffix, and a stale gain_cell.mag would be
-# loaded instead of a fresh cell, so every view this script writes is removed.
-foreach stale [glob -nocomplain gain_cell.mag gain_cell_lm.mag sg13_lv_nmos_*.mag rppd_*.mag cap_cmim_*.mag] {
-    file delete $stale
-}
 drc off
 set who gain_cell
 source [file join [file dirname [info script]] common.tcl]
+remove_views {gain_cell.mag gain_cell_lm.mag sg13_lv_nmos_*.mag rppd_*.mag cap_cmim_*.mag}
 puts "gain_cell: building in [pwd]"
 
 # Read the devices of subcircuit gain_cell from the netlist
@@ -67,7 +62,9 @@ gds read ../gds/gain_cell_lm.gds
 load gain_cell
 units microns
 
-# Paint one rectangle
+# Paint one rectangle, off the grid where the coordinates are
+# This replaces the snapped rect of common.tcl, also inside the shared
+# procedures that the gain cell calls, such as draw_tap_ring.
 proc rect {type x1 y1 x2 y2} {
     box [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
     paint $type
@@ -78,15 +75,6 @@ proc stack {types x1 y1 x2 y2} {
     foreach type $types {
         rect $type $x1 $y1 $x2 $y2
     }
-}
-
-# Place a port label
-proc port_label {name index type x y} {
-    box [format %.3f $x] [format %.3f $y] [format %.3f $x] [format %.3f $y]
-    label $name c $type
-    select area label
-    port make $index
-    select clear
 }
 
 # Check the size of a generated cell
@@ -254,16 +242,7 @@ puts [format "gain_cell: C1 %g x %g um placed at (%.3f, %.3f)" [size_um C1 w] [s
     [expr {$c1_left + $c1_width / 2}] [expr {$c1_bottom + $c1_height / 2}]]
 
 # Draw the ptap guard ring around M1, M2 and R1
-set inset [expr {($ring_width - 0.16) / 2}]
-foreach {x1 y1 x2 y2} [list \
-        $ring_left $ring_bottom $ring_right [expr {$ring_bottom + $ring_width}] \
-        $ring_left [expr {$ring_top - $ring_width}] $ring_right $ring_top \
-        $ring_left $ring_bottom [expr {$ring_left + $ring_width}] $ring_top \
-        [expr {$ring_right - $ring_width}] $ring_bottom $ring_right $ring_top] {
-    rect psubdiff $x1 $y1 $x2 $y2
-    rect metal1 $x1 $y1 $x2 $y2
-    rect psubdiffcont [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
-}
+draw_tap_ring psubdiff psubdiffcont $ring_left $ring_bottom $ring_right $ring_top $ring_width 0.16
 
 # Tie the M1 source bus to the ring
 rect metal1 [expr {$m1_x - $m1_half}] [expr {$ring_bottom + 0.2}] [expr {$m1_x + $m1_half}] \

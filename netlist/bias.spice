@@ -142,5 +142,6 @@ XP11 n11 gp VCAS VCAS sg13_hv_pmos w=30u l=0.45u ng=3 m=1
 XN13 n11 holdb VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2 m=1
 XP5 np5 c1 VDL VDL sg13_hv_pmos w=300u l=1u ng=30 m=1
 XP13 VCAS HOLD np5 VCAS sg13_hv_pmos w=20u l=0.45u ng=2 m=1
+XN17 np5 HOLD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XP12 gp holdb VDL VDL sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 .ends

@@ -1364,7 +1364,19 @@ C {lab_pin.sym} 740 3430 0 1 {name=l549 lab=VCAS}
 C {lab_pin.sym} 700 3400 0 0 {name=l550 lab=HOLD}
 C {lab_pin.sym} 740 3370 0 1 {name=l551 lab=np5}
 C {lab_pin.sym} 740 3400 0 1 {name=l552 lab=VCAS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 3400 0 0 {name=P12
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 3400 0 0 {name=N17
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 980 3370 0 1 {name=l553 lab=np5}
+C {lab_pin.sym} 940 3400 0 0 {name=l554 lab=HOLD}
+C {lab_pin.sym} 980 3430 0 1 {name=l555 lab=VSS}
+C {lab_pin.sym} 980 3400 0 1 {name=l556 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 3400 0 0 {name=P12
 l=0.45u
 w=2u
 ng=1
@@ -1372,7 +1384,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 3430 0 1 {name=l553 lab=gp}
-C {lab_pin.sym} 940 3400 0 0 {name=l554 lab=holdb}
-C {lab_pin.sym} 980 3370 0 1 {name=l555 lab=VDL}
-C {lab_pin.sym} 980 3400 0 1 {name=l556 lab=VDL}
+C {lab_pin.sym} 1220 3430 0 1 {name=l557 lab=gp}
+C {lab_pin.sym} 1180 3400 0 0 {name=l558 lab=holdb}
+C {lab_pin.sym} 1220 3370 0 1 {name=l559 lab=VDL}
+C {lab_pin.sym} 1220 3400 0 1 {name=l560 lab=VDL}

@@ -193,6 +193,11 @@ proc ::ladder::biascell::devices {design} {
     apply $add N13 sg13_hv_nmos {D n11 G holdb S VSS B VSS} {w 20u l 0.45u ng 2}
     apply $add P5 sg13_hv_pmos {D np5 G c1 S VDL B VDL} [apply $p [expr {$core_fingers * $vcas_sink}] $p_finger $p_length]
     apply $add P13 sg13_hv_pmos {D VCAS G HOLD S np5 B VCAS} {w 20u l 0.45u ng 2}
+
+    # Ground P5's drain in sleep, when P5 and P13 both leave it floating
+    # Left to leakage, the node slowed every step of ngspice's transients
+    # through a sleep three to four times.
+    apply $add N17 sg13_hv_nmos {D np5 G HOLD S VSS B VSS} {w 1u l 0.45u ng 1}
     apply $add P12 sg13_hv_pmos {D gp G holdb S VDL B VDL} {w 2u l 0.45u ng 1}
     return $found
 }

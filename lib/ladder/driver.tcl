@@ -66,7 +66,7 @@ namespace eval ::ladder::driver {
 
 # Check that the sizes hold what the driver is sized from
 proc ::ladder::driver::check_sizes {sizes} {
-    foreach path {{spec stages} {spec vdrain_v} {spec vdd_v} {spec wake_ns} {m1 w_um} {m1 l_um} {bias scale}
+    foreach path {{spec stages} {spec vdrain_v} {spec wake_ns} {m1 w_um} {m1 l_um} {bias scale}
             {budgets slow_hot current_ma}} {
         if {![dict exists $sizes {*}$path]} {
             error "driver: the sizes hold no [join $path { }]"

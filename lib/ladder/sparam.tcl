@@ -40,8 +40,8 @@ namespace eval ::ladder::sparam {
 # when. Note that ngspice writes no file at all when a vector is missing.
 # A name such as s21 is taken as the vector S_2_1, and any other name is
 # looked up as written.
-proc ::ladder::sparam::read_wrdata {path names} {
-    lassign [::ladder::wrdata::table $path frequency sparam] header rows
+proc ::ladder::sparam::read_wrdata {path names {least 2}} {
+    lassign [::ladder::wrdata::table $path frequency sparam $least] header rows
 
     # Group the columns of each vector
     set columns [dict create]

@@ -4,6 +4,7 @@
 lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require ladder::matrix
 package require ladder::wrdata
+package require ladder::sparam
 
 namespace eval ::ladder::wake {
     namespace export s21_db read_wake windows fit_cycle judge edges cycles post
@@ -36,84 +37,24 @@ namespace eval ::ladder::wake {
     variable wake_file wake.txt
 }
 
-# Enabled S21 at the tone in dB, from the file of the sp analysis
-# The file holds a single frequency, which the wrdata table refuses as too
-# few rows, so its header and rows are checked here in the same way. S_2_1
-# is complex, so its name stands over two neighbouring columns, the real
-# part and then the imaginary part.
+# Enabled S21 at the tone in dB, from the one row that the deck's sp run
+# writes as s21.txt
 proc ::ladder::wake::s21_db {path} {
     variable tone_hz
-    if {![file isfile $path] || ![file readable $path]} {
-        error "wake: $path cannot be read"
-    }
-    set file [open $path]
-    set text [read $file]
-    close $file
-    if {[string trim $text] eq ""} {
-        error "wake: $path:1: the file is empty"
-    }
-    set lines [split [string trimright $text] "\n"]
-
-    # Check the header
-    set header [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {[::ladder::wrdata::is_number [lindex $header 0]]} {
-        error "wake: $path:1: there is no header line, so wr_vecnames was not set"
-    }
-    if {[string tolower [lindex $header 0]] ne "frequency"} {
-        error "wake: $path:1: the first column is [lindex $header 0], not frequency"
-    }
-
-    # Group the columns of each vector
-    set columns [dict create]
-    set previous ""
-    for {set column 1} {$column < [llength $header]} {incr column} {
-        set name [string tolower [lindex $header $column]]
-        if {$name eq "frequency"} {
-            error "wake: $path:1: frequency is repeated, so wr_singlescale was not set"
-        }
-        if {$name eq $previous && [lindex [dict get $columns $name] 1] == 1} {
-            dict set columns $name [list [lindex [dict get $columns $name] 0] 2]
-        } elseif {[dict exists $columns $name]} {
-            error "wake: $path:1: the vector [lindex $header $column] is written twice"
-        } else {
-            dict set columns $name [list $column 1]
-        }
-        set previous $name
-    }
-    if {![dict exists $columns s_2_1]} {
-        error "wake: $path:1: the header has no vector S_2_1"
-    }
-    lassign [dict get $columns s_2_1] column width
-    if {$width != 2} {
-        error "wake: $path:1: the vector S_2_1 is not complex"
-    }
-
-    # Take the row at the tone
+    set curves [::ladder::sparam::read_wrdata $path {s21} 1]
     set found ""
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != [llength $header]} {
-            error "wake: $path:$number: the row has [llength $words] columns and the header has [llength $header]"
-        }
-        foreach word $words name $header {
-            if {![::ladder::wrdata::is_number $word]} {
-                error "wake: $path:$number: $word in the column $name is not a number"
-            }
-        }
-        if {abs([lindex $words 0] - $tone_hz) <= 1e-6 * $tone_hz} {
-            set found $number
-            set size [expr {hypot([lindex $words $column], [lindex $words $column+1])}]
+    foreach frequency [dict get $curves freq] value [dict get $curves s21] {
+        if {abs($frequency - $tone_hz) <= 1e-6 * $tone_hz} {
+            set found [expr {hypot([lindex $value 0], [lindex $value 1])}]
         }
     }
     if {$found eq ""} {
         error [format "wake: %s: no row lies at %g GHz" $path [expr {$tone_hz / 1e9}]]
     }
-    if {!($size > 0)} {
-        error "wake: $path:$found: |S21| is zero, so the enabled gain has no value in dB"
+    if {!($found > 0)} {
+        error "wake: $path:2: |S21| is zero, so the enabled gain has no value in dB"
     }
-    expr {20 * log10($size)}
+    expr {20 * log10($found)}
 }
 
 # Samples of the transient, with the file's path for messages

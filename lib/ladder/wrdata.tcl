@@ -18,9 +18,10 @@ proc ::ladder::wrdata::is_number {word} {
 # The deck must set wr_singlescale and wr_vecnames before wrdata, so that the
 # file holds a header of names and the scale in the first column. Every row
 # is checked to be numbers, as many as the header names, with the scale
-# rising. Errors begin with prefix, so that each reader names itself. The
-# result is {header rows}, each row a list of doubles.
-proc ::ladder::wrdata::table {path scale prefix} {
+# rising, and there must be at least least rows. Errors begin with prefix,
+# so that each reader names itself. The result is {header rows}, each row a
+# list of doubles.
+proc ::ladder::wrdata::table {path scale prefix {least 2}} {
     if {![file isfile $path] || ![file readable $path]} {
         error "$prefix: $path cannot be read"
     }
@@ -74,8 +75,8 @@ proc ::ladder::wrdata::table {path scale prefix} {
         set previous $value
         lappend rows $row
     }
-    if {[llength $rows] < 2} {
-        error "$prefix: $path:$number: the file has too few rows ([llength $rows]) and at least 2 are needed"
+    if {[llength $rows] < $least} {
+        error "$prefix: $path:$number: the file has too few rows ([llength $rows]) and at least $least are needed"
     }
     return [list $header $rows]
 }

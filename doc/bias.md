@@ -100,6 +100,8 @@ On the extraction the release took longer: VGB 7.3 ns to 13.4 ns and VCAS 10.6 n
 
 With the rebuilt reference (`signoff sim signoff/dist_amp.toml bias_release --corner CORNER --schematic` on commit 6b6441c) VGB settles in 23.4 ns to 36.8 ns, 35.6 ns to 47.4 ns and 11.5 ns to 20.7 ns at tt, slow_hot and fast_cold, and VCAS in 13.6 ns to 34.5 ns, 20.9 ns to 41.6 ns and 7.5 ns to 22.4 ns, and `make check` reads M2's VDS at 1.305 V at fast_cold.
 
+Since the enable driver was built, the release bench runs through it: EN drives the driver, whose header switches VDL and whose HOLD releases the cell, and its keepers hold VGB and VCAS while HOLD is high. VGB carries the amplifier's 31.8 pF and VDL its six 70 um cap_cmim. The settling times now run from each rise of EN, and a time of 0 means that the node never left 1% of its final value, because the keeper held it there. On the schematic (`signoff sim signoff/dist_amp.toml bias_release --schematic`, commit 22ef8aa) VGB settles in 0 ns to 1.7 ns, 0 ns to 34.1 ns and 0 ns to 53.0 ns at tt, slow_hot and fast_cold, the slow cases being a slow drift from the keeper's level to the loop's through RI and the bypass, and VCAS in 15.3 ns to 18.7 ns, 12.5 ns to 29.4 ns and 14.0 ns to 31.8 ns from the keeper's level up to its working level. VCAS while HOLD is high is the keeper's, 1.174 V, 1.078 V and 1.266 V. The amplifier's wake does not wait for these settlings, because the keepers hold both biases close enough for the output to lie within 1 dB (the enable driver notes).
+
 VCAS stays at or under 1.32 V while HOLD is high at every corner, and the start-up restarts the reference after each hold without VDL rising. VCAS rises from its hold level after each release, a step that is largest at slow_hot where VDL is 1.8 V, and P5's 0.3 mA is its only pull-up; this is read from the circuit, not isolated by a run.
 
 ## Mismatch
@@ -166,14 +168,14 @@ At the crossings the cell current strays up to 7.9% from the law, mostly because
 
 ## Tests
 
-tests/biascell.test holds the sizes to hand calculations (the 1/9 replica, R1 of 537.8 ohm, P3's trimmed fingers, the 12 and 96 npn13G2 units and the four one-finger replica devices, rppd length just at and under its least), refuses sizes without a law or with an odd finger count and an unknown cell, holds the committed netlist's devices, nets and sizes to the tool's own, and runs the DC bench at tt in ngspice: ΔVBE within 15% of VT ln 8, the cell within 3% of the law, the bias from VDL under 1.3 mA, and the draws from VDL and VDD within 2% of the figures that the sizing's power budget takes at 27 C. It also holds that the release bench's record writer refuses an unknown corner, and that a bench run outside signoff takes the MOS, resistor, capacitor and npn13G2 sections of the locked corners. The records themselves are judged by `make check`, whose voltage invariant has its own tests.
+tests/biascell.test holds the sizes to hand calculations (the 1/9 replica, R1 of 537.8 ohm, P3's trimmed fingers, the 12 and 96 npn13G2 units and the four one-finger replica devices, rppd length just at and under its least), refuses sizes without a law or with an odd finger count and an unknown cell, holds the committed netlist's devices, nets and sizes to the tool's own, and runs the DC bench at tt in ngspice: ΔVBE within 15% of VT ln 8, the cell within 3% of the law, the bias from VDL under 1.3 mA, and the draws from VDL and VDD within 2% of the figures that the sizing's power budget takes at 27 C. It also holds that a bench run outside signoff takes the MOS, resistor, capacitor and npn13G2 sections of the locked corners. The records themselves are judged by `make check`, whose voltage invariant has its own tests.
 
 ## Not done
 
 - Rows for the release times and for the cell current over mismatch samples, which are not met.
 - The DC bench on the extraction runs in `signoff run` at the three corners only, without mismatch.
-- The flat share of the law; the cell is PTAT alone, the windows still want 47% flat, and attempt 3 above holds it on the schematic but is not built.
-- Release within 6 ns; the figures above miss it by up to ten times (63.9 ns on the extraction at slow_hot), and the rebuilt reference made it slower.
+- The flat share of the law; the cell is PTAT alone, the windows still want 49% flat, and attempt 3 above holds it on the schematic but is not built.
+- Release within 6 ns; the figures above miss it by up to ten times (63.9 ns on the extraction at slow_hot, 53.0 ns for VGB on the schematic at fast_cold with the keepers), although the keepers keep the wake within its row.
 - The cell current within 3% over ten mismatch samples; the analysis under Mismatch shows 1.8% out of reach while the cell's own M1 and the replica spread as they do.
-- M2 of a held cell within its rating at ss with VDL 2.2 V (1.388 V at -40 C and 1.322 V at 85 C in the crossings below, run before the reference was rebuilt); the enable driver's sequencing must keep the line from VDL while the cells are off.
+- M2 within its rating at ss with VDDL 2.2 V and VDD 1.08 V over the rising edge of EN (1.394 V at -40 C and 1.348 V at 85 C on the wake bench, the enable driver notes); with the keepers the cells conduct in sleep, so no held M2 sees VDL, but the line steps up before VCAS.
 - The replica's drain is not held at VLINE.

@@ -27,7 +27,7 @@ The enable driver switches the amplifier on and off from a 1.2 V logic input. Wh
 
 **VGB keeper.** A PTAT core of one npn13G2 against eight across RK (about 1 uA) runs from VDDL at all times, with its own start-up. Twelve copies of its current feed a diode-connected sg13_lv_nmos of the gain cell's length and 0.5 um width, whose VGS follows the cells' VGB over process and temperature because the law of the bias cell is the same PTAT law across rppd. An hv NMOS on HOLD joins the diode to VGB in sleep. The diode runs at 0.59 of the cells' current density, because the narrow device needs less density for the same VGS.
 
-**VCAS keeper.** A divider of VDDL (RKA, RKB) taps 0.556 of VDDL, lifted by the diode current through it, which puts the keeper at 1.27 V at fast_cold (VDDL 2.2 V, -40 C), under the 1.32 V rating that each M2 faces in sleep with its drain at ground. The tap feeds a matched diode and follower of sg13_lv_nmos (MK12, MK13), which copy it onto VCAS while an hv PMOS on holdd supplies the follower from VDDL. The follower only sources, so a small core copy sinks from VCAS in sleep, and VCAS settles to the keeper's level from either side. The keeper follows VDDL rather than VDD, because VDD may sit at 1.08 V while VDDL is at 2.2 V, and a cascode at wake must then meet the line's step with VCAS as high as the rating allows.
+**VCAS keeper.** A divider of VDDL (RKA, RKB) taps 0.546 of VDDL, lifted by the diode current through it, which puts the keeper at 1.25 V at fast_cold (VDDL 2.2 V, -40 C) and at 1.28 V at VDDL 2.2 V and 85 C, under the 1.32 V rating that each M2 faces in sleep with its drain at ground. The tap feeds a matched diode and follower of sg13_lv_nmos (MK12, MK13), which copy it onto VCAS while an hv PMOS on holdd supplies the follower from VDDL, and a long PMOS holds the follower's drain at VDDL while that switch is open. The follower only sources, so a small core copy sinks from VCAS in sleep, and VCAS settles to the keeper's level from either side. The keeper follows VDDL rather than VDD, because VDD may sit at 1.08 V while VDDL is at 2.2 V, and a cascode at wake must then meet the line's step with VCAS as high as the rating allows.
 
 ## Changes to the bias cell
 
@@ -49,23 +49,23 @@ lib/ladder/wake.tcl fits the output and the tone with a sine and a quadratic tre
 
 | Corner | wake_ns | Settled sleep | After 5 ns | After 50 ns | After 1 us | S21 at 5 GHz |
 |---|---|---|---|---|---|---|
-| tt | 2.6 | 1.8 | 1.4 | 2.6 | 1.8 | 9.89 dB |
-| slow_hot | 12.4 | 3.2 | 0 | 12.4 | 6.2 | 9.55 dB |
+| tt | 3.0 | 1.8 | 1.4 | 3.0 | 1.8 | 9.89 dB |
+| slow_hot | 12.6 | 3.2 | 0 | 12.6 | 6.6 | 9.55 dB |
 | fast_cold | 1.6 | 1.4 | 1.2 | 1.6 | 1.4 | 9.59 dB |
 
-These figures come from `signoff sim signoff/dist_amp.toml wake --schematic --corner CORNER` on the schematic of the tree that commit 8d1add8 was changed to in this work, before it was committed. After a sleep of 5 ns the header has hardly opened at slow_hot, so the output never leaves the band. At slow_hot the 50 ns sleep is the slowest case, because VCAS followed the falling line down to about 0.9 V and the keeper has not quite restored it when EN rises again.
+These figures come from `signoff sim signoff/dist_amp.toml wake --schematic --corner CORNER` on commit 22ef8aa. After a sleep of 5 ns the header has hardly opened at slow_hot, so the output never leaves the band. At slow_hot the 50 ns sleep is the slowest case, because VCAS followed the falling line down to about 0.87 V and the keeper's follower, which runs at 1 uA, brings it back only slowly.
 
-The figure was read a second way at tt, as a check of the post script: from the output's extrema, each against the mean of its two neighbours so that the wake pulse's drift cancels, the last extremum outside 1 dB lies 2.44 ns, 1.96 ns, 2.65 ns and 2.44 ns after the four edges, against 1.8 ns, 1.4 ns, 2.6 ns and 1.8 ns from the post script, whose figure ends at a whole cycle of 200 ps. A plain reading of the extrema without that correction puts the last swing out of band at 6.9 ns, because the pulse's slope adds to the first swings.
+The figure was read a second way at tt, as a check of the post script. study/wake/hand_reading.tcl takes the output's extrema, each against the mean of its two neighbours so that the wake pulse's drift cancels, and finds the last extremum outside 1 dB 2.45 ns, 1.96 ns, 2.66 ns and 2.45 ns after the four edges (`tclsh study/wake/hand_reading.tcl` on the tt run of commit 22ef8aa), against 1.8 ns, 1.4 ns, 3.0 ns and 1.8 ns from the post script, whose figure ends at a whole cycle of 200 ps. A reading of the extrema without that correction puts the last swing out of band at 6.9 ns, because the pulse's slope adds to the first swings.
 
 ## Power and power-down current
 
-The power bench measures the supply current again with EN low. On the schematic (`signoff sim signoff/dist_amp.toml power --schematic --samples 0`), the amplifier with its driver draws 34.34 mW, 33.04 mW and 32.63 mW at tt, slow_hot and fast_cold, and 25.4 uA, 25.1 uA and 25.3 uA with EN low, nearly all from VDDL. The power-down current misses its stretch limit of 10 uA. The VGB keeper's diode takes 12 uA, the VCAS keeper's divider about 8 uA and the PTAT core with its copies about 4 uA, and a smaller diode would move the VGB keeper further from the cells' VGB.
+The power bench measures the supply current again with EN low. On the schematic (`signoff sim signoff/dist_amp.toml power --schematic`, commit 22ef8aa), the amplifier with its driver draws 34.34 mW, 33.04 mW and 32.63 mW at tt, slow_hot and fast_cold and at most 36.44 mW over ten mismatch samples at tt, and 25.4 uA, 25.1 uA and 25.3 uA with EN low, nearly all from VDDL. The power-down current misses its stretch limit of 10 uA. The VGB keeper's diode takes 12 uA, the VCAS keeper's divider about 8 uA and the PTAT core with its copies about 4 uA, and a smaller diode would move the VGB keeper further from the cells' VGB.
 
 ## Voltages over both edges
 
-`make check` runs the wake bench at fast_cold through benches/wake_records.tcl and holds the greatest Vgs, Vgd and Vds of cell 1's M1 and M2 and of the VCAS keeper's follower over every edge to the voltage invariant. At fast_cold M2 reaches 1.288 V of Vds and 1.287 V of Vgs, and the follower 1.202 V of Vds. At slow_cold_high M2 reaches 1.379 V of Vds for about 4 ns after EN rises, over the 1.32 V rating, because the drain line reaches about 2 V within 2 ns while the bias cell's VCAS source only starts 3 ns to 4 ns later. That case is a listed miss of tests/driver.test. Coupling VDL onto VCAS through 1 pF brought M2 to 1.25 V there, but it put 1.35 V to 1.40 V across the replica's M2 in the bias cell, whose drain has no supply until the reference runs, so it was not kept.
+`make check` runs the wake bench at fast_cold through benches/wake_records.tcl and holds the greatest Vgs, Vgd and Vds of cell 1's M1 and M2 and of the VCAS keeper's follower over every edge to the voltage invariant. At fast_cold M2 reaches 1.301 V of Vds and 1.266 V of Vgs, and the follower 1.197 V of Vds (commit 22ef8aa). At slow_cold_high M2 reaches 1.394 V of Vds for a few ns after EN rises, over the 1.32 V rating, because the drain line reaches about 2 V within 2 ns while the bias cell's VCAS source only starts 3 ns to 4 ns later. That case is a listed miss of tests/driver.test. Coupling VDL onto VCAS through 1 pF brought M2 to 1.25 V there, but it put 1.35 V to 1.40 V across the replica's M2 in the bias cell, whose drain has no supply until the reference runs, so it was not kept.
 
-The bias cell's release bench now runs through the driver as well. Its stand-in for the drain line has no line sections, pads or COUT, so the line steps faster than in the amplifier, and it puts 1.338 V across M2 at fast_cold. The voltage check therefore reads the wake bench, which runs the amplifier as it is built.
+The bias cell's release bench now runs through the driver as well. Its stand-in for the drain line has no line sections, pads or COUT, so the line steps faster than in the amplifier, and it puts 1.356 V across M2 at fast_cold. The voltage check therefore reads the wake bench, which runs the amplifier as it is built.
 
 ## Tests
 
@@ -73,6 +73,6 @@ tests/driver.test holds the sizes to hand calculations (the header's width and d
 
 ## Not done
 
-- M2 within its rating at slow_cold_high over the rising edge (1.379 V).
+- M2 within its rating at slow_cold_high and slow_hot_high over the rising edge (1.394 V at slow_cold_high).
 - The power-down current within 10 uA (25 uA).
 - The wake on the extraction of the whole amplifier, which is not drawn.

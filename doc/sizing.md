@@ -164,7 +164,7 @@ The 12 V is the junction breakdown that the SG13G2 Process Specification gives f
 
 `make check` runs the step twice. It first judges z0, phase and fc on the sizes alone, because the feed bench cannot choose a feed on sizes that break them. It then runs the feed bench and judges the voltages and currents: the gain cell's operating point at tt (benches/gain_cell_op.sp, M1 and M2), the greatest voltages of cell 1's M1 and M2 and of the VCAS keeper's follower over every enable edge of the wake bench at fast_cold (benches/wake_records.tcl, taken over the whole run), the chosen feed's records at tt, slow_hot and fast_cold (every cell's two devices and RD), and the bias DC records. The wake bench runs the whole amplifier with its enable driver, so it replaced the bias cell's release bench there, whose stand-in drain line steps faster than the amplifier's (the enable driver notes).
 
-On the schematic of the enable driver's commit every invariant holds at fast_cold, and the worst voltage is the Vds of cell 1's M2 over the wake bench's edges, 1.288 V, 32 mV under the 1.32 V rating. At the crossing slow_cold_high the same bench puts 1.379 V across it, which a listed miss of tests/driver.test holds.
+On commit 22ef8aa every invariant holds at fast_cold (`make check`), and the worst voltage is the Vds of cell 1's M2 over the wake bench's edges, 1.301 V, 19 mV under the 1.32 V rating. At the crossing slow_cold_high the same bench puts 1.394 V across it, which a listed miss of tests/driver.test holds.
 
 ## Planted fault
 

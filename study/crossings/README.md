@@ -53,3 +53,20 @@ These figures come from `bash study/crossings/run.sh` on the tree of commit 6b64
 Two required crossings miss the power row, fast_hot_low and ss_bcs, and every case at 85 C and 2.2 V misses it by more. The bias cell is PTAT alone, so its current at 85 C with bcs passives is about 1.3 times that at 27 C, while the gain at slow_cold and ff_wcs stops a lower scale. The sizing's windows from the prediction want a law of 53% PTAT and 47% flat (the sizing notes, Bias law), so the bias reference must add the flat share to mend them, and until then the two crossings are listed under unbuilt:study:crossings with these figures. Since the sizing keeps three spreads of the cells' power over mismatch in hand, the built law is 4.037 mA at 27 C in place of 4.133 mA, which took about 1.6 mW off fast_hot_low (43.22 mW on commit e62d8c8) and 0.6 mW off ss_bcs (41.57 mW), and slow_cold from 8.43 dB to 8.22 dB. The sizing's own figures agree with the study where they overlap: it predicts 8.23 dB at slow_cold and counts 41.59 mW at fast_hot_low and 40.76 mW at ss_bcs, where the power bench has no 2.7 ohm header and so draws a little more.
 
 The three audit cases (ss or ff at 85 C and 2.2 V) are reported pairings outside the required set. An audit of the netlist of an earlier law gave 46.3, 56.1 and 57.9 mW at them, and this design draws 42.35, 51.09 and 51.94 mW.
+
+## Enable driver
+
+The enable driver's crossings run through `tclsh study/crossings/driver.tcl [OUT]`, with PDK_ROOT set, two cases at a time on the sizing's bench runner. Each case runs the level-shifter bench (benches/level_shifter.sp, the driver alone with VDDL ramped while EN is low, then EN toggled) and the wake bench of the whole amplifier, and the script writes one line a case to OUT/results.txt (build/crossings_driver by default). split_supplies runs both ways at tt and 27 C, as split_vdd_high (VDD 1.32 V, VDDL 1.8 V) and split_vdd_low (VDD 1.08 V, VDDL 2.2 V). The corners run with them for comparison.
+
+| Case | Gate and HOLD at power-up | VDL at power-up | Enable to HOLD | Enable to header | Enable to VDL at 90% | Wake | After a settled sleep | After 50 ns | M2 Vds | M2 Vgs |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | VDDL | 5.0 mV | 0.29 ns | 1.30 ns | 1.97 ns | 3.0 ns | 1.8 ns | 3.0 ns | 1.231 V | 1.175 V |
+| slow_hot | VDDL | 4.6 mV | 0.48 ns | 1.96 ns | 2.97 ns | 12.6 ns | 3.2 ns | 12.6 ns | 1.242 V | 1.078 V |
+| fast_cold | VDDL | 5.4 mV | 0.19 ns | 0.89 ns | 1.34 ns | 1.6 ns | 1.4 ns | 1.6 ns | 1.301 V | 1.266 V |
+| split_vdd_high | VDDL | 4.7 mV | 0.28 ns | 1.47 ns | 2.26 ns | 5.6 ns | 2.4 ns | 5.6 ns | 1.172 V | 1.063 V |
+| split_vdd_low | VDDL | 5.3 mV | 0.33 ns | 1.24 ns | 1.81 ns | 2.2 ns | 1.8 ns | 2.2 ns | 1.307 V | 1.286 V |
+| slow_cold_high | VDDL | 5.4 mV | 0.38 ns | 1.28 ns | 1.86 ns | 2.2 ns | 1.8 ns | 2.2 ns | 1.394 V | 1.264 V |
+| slow_hot_high | VDDL | 5.3 mV | 0.46 ns | 1.59 ns | 2.32 ns | 3.0 ns | 2.2 ns | 3.0 ns | 1.348 V | 1.302 V |
+
+These figures come from `tclsh study/crossings/driver.tcl` on commit 22ef8aa. In every case the level shifter comes up off as VDDL rises with EN low, with the header's gate and HOLD at VDDL within 0.1%, VDL under 6 mV and no current from VDD into VDDL's wells, and the header closes within 2 ns of EN's rise. The wake row holds at every case. M2's Vds and Vgs are the greatest of cell 1 over every edge of the wake bench. At slow_cold_high and slow_hot_high, with VDD at 1.08 V and VDDL at 2.2 V, M2 sees 1.394 V and 1.348 V of Vds for a few ns after EN rises, over the 1.32 V rating, because the drain line reaches about 2 V within 2 ns while the bias cell's VCAS source starts 3 ns to 4 ns later. These two cases are listed under unbuilt:study:crossings, and slow_cold_high is a listed miss of tests/driver.test.
+
