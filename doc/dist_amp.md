@@ -78,7 +78,7 @@ The figures below come from `signoff sim signoff/dist_amp.toml BENCH --schematic
 | Least Rollett K, 10 MHz to 60 GHz | at least 1 | 1.729 | 1.863 | 1.847 |
 | Group-delay ripple (stretch) | at most 20 ps | 31.3 ps | 36.6 ps | 26.8 ps |
 | Power, with the enable driver | at most 40 mW | 34.34 mW | 33.04 mW | 32.63 mW |
-| Wake | at most 20 ns | 3.0 ns | 12.6 ns | 1.6 ns |
+| Wake (commit 73e5239) | at most 20 ns | 3.0 ns | 13.0 ns | 1.6 ns |
 | Power-down current (stretch) | at most 10 uA | 25.4 uA | 25.1 uA | 25.3 uA |
 | Greatest noise figure, 1 GHz to 20 GHz (stretch), before the driver | at most 6 dB | 4.59 dB | 4.81 dB | 4.23 dB |
 | IIP3 (stretch), before the driver | at least 0 dBm | 8.70 dBm | 9.14 dBm | 6.02 dBm |

@@ -50,10 +50,10 @@ lib/ladder/wake.tcl fits the output and the tone with a sine and a quadratic tre
 | Corner | wake_ns | Settled sleep | After 5 ns | After 50 ns | After 1 us | S21 at 5 GHz |
 |---|---|---|---|---|---|---|
 | tt | 3.0 | 1.8 | 1.4 | 3.0 | 1.8 | 9.89 dB |
-| slow_hot | 12.6 | 3.2 | 0 | 12.6 | 6.6 | 9.55 dB |
+| slow_hot | 13.0 | 3.2 | 0 | 13.0 | 6.6 | 9.55 dB |
 | fast_cold | 1.6 | 1.4 | 1.2 | 1.6 | 1.4 | 9.59 dB |
 
-These figures come from `signoff sim signoff/dist_amp.toml wake --schematic --corner CORNER` on commit 22ef8aa. After a sleep of 5 ns the header has hardly opened at slow_hot, so the output never leaves the band. At slow_hot the 50 ns sleep is the slowest case, because VCAS followed the falling line down to about 0.87 V and the keeper's follower, which runs at 1 uA, brings it back only slowly.
+These figures come from `signoff sim signoff/dist_amp.toml wake --schematic --corner CORNER` on commit 73e5239. After a sleep of 5 ns the header has hardly opened at slow_hot, so the output never leaves the band. At slow_hot the 50 ns sleep is the slowest case, because VCAS followed the falling line down to about 0.87 V and the keeper's follower, which runs at 1 uA, brings it back only slowly.
 
 The figure was read a second way at tt, as a check of the post script. study/wake/hand_reading.tcl takes the output's extrema, each against the mean of its two neighbours so that the wake pulse's drift cancels, and finds the last extremum outside 1 dB 2.45 ns, 1.96 ns, 2.66 ns and 2.45 ns after the four edges (`tclsh study/wake/hand_reading.tcl` on the tt run of commit 22ef8aa), against 1.8 ns, 1.4 ns, 3.0 ns and 1.8 ns from the post script, whose figure ends at a whole cycle of 200 ps. A reading of the extrema without that correction puts the last swing out of band at 6.9 ns, because the pulse's slope adds to the first swings.
 
