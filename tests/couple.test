@@ -44,6 +44,28 @@ test pair-gap {k falls as the gap widens} -body {
     expr {abs([::ladder::couple::pair_k $sizes 5.0 0]) > abs([::ladder::couple::pair_k $sizes 20.0 0])}
 } -result 1
 
+# Kept coupling factors
+
+test kept-same {a kept factor is the one found again with nothing kept} -body {
+    set ::ladder::couple::found_k [dict create]
+    set first [::ladder::couple::pair_k $sizes 7.3 0]
+    set kept [dict size $::ladder::couple::found_k]
+    set again [::ladder::couple::pair_k $sizes 7.3 0]
+    set ::ladder::couple::found_k [dict create]
+    set fresh [::ladder::couple::pair_k $sizes 7.3 0]
+    list $kept [dict size $::ladder::couple::found_k] [expr {$again eq $first}] [expr {$fresh eq $first}]
+} -result {1 1 1 1}
+
+test kept-apart {a pair 0.05 um further apart, mirrored, or of another spiral is not given the kept factor} -body {
+    set ::ladder::couple::found_k [dict create]
+    set first [::ladder::couple::pair_k $sizes 7.3 0]
+    set wider [dict replace $sizes lines [dict replace [dict get $sizes lines] spiral \
+        [dict replace [dict get $sizes lines spiral] w_um 12]]]
+    set others [list [::ladder::couple::pair_k $sizes 7.35 0] [::ladder::couple::pair_k $sizes 7.3 1] \
+        [::ladder::couple::pair_k $wider 7.3 0]]
+    list [dict size $::ladder::couple::found_k] [lmap other $others {expr {$other != $first}}]
+} -result {4 {1 1 1}}
+
 # Spacing
 
 foreach k {-0.02 0.012} {

@@ -22,6 +22,9 @@ namespace eval ::ladder::couple {
 
     # Stray pairs above this |k| go into the prediction
     variable stray_limit 0.005
+
+    # Coupling factors already found, by both spirals' shapes and places
+    variable found_k [dict create]
 }
 
 # Sizes of every kind of spiral, each {w s d nr}
@@ -59,7 +62,21 @@ proc ::ladder::couple::floorplan {sizes gap mirror} {
 }
 
 # Coupling factor of two placed spirals
+# Each factor is kept by the shapes and places of both spirals, because the
+# sizing chooses the coupling at the formula's currents and again at the
+# bias law's over the same gaps and strays, and a factor depends on nothing else.
 proc ::ladder::couple::placed_k {kinds first second} {
+    variable found_k
+    set key {}
+    foreach spiral [list $first $second] {
+        lassign $spiral name kind x y mirror turn
+        lappend key [dict get $kinds $kind] $x $y $mirror $turn
+    }
+    if {[dict exists $found_k $key]} {
+        return [dict get $found_k $key]
+    }
+
+    # Sum the mutual inductance of every pair of segments
     set found {}
     foreach spiral [list $first $second] {
         lassign $spiral name kind x y mirror turn
@@ -68,7 +85,9 @@ proc ::ladder::couple::placed_k {kinds first second} {
             $x $y $mirror $turn] [::ladder::inductor::inductance {*}$geometry]
     }
     lassign $found a la b lb
-    return [expr {[::ladder::inductor::mutual $a $b] / sqrt($la * $lb)}]
+    set k [expr {[::ladder::inductor::mutual $a $b] / sqrt($la * $lb)}]
+    dict set found_k $key $k
+    return $k
 }
 
 # Coupling factor of one coupled pair at a gap, by the mutual-inductance model

@@ -101,7 +101,7 @@ After the lines are sized, `make size` picks the sense and size of k for the cou
 4. The prediction checks K at every corner with the model's k of the pairs and of the facing half sections. A candidate with K under 1.2 at any corner is refused.
 5. Of the candidates that hold K and the bandwidth row at every corner, the greatest mid-band S21 at slow_hot wins, and of equal gains the smaller |k|.
 
-The planned floorplan has the gate spirals in a lower row and the drain spirals in an upper row, turned by 180 degrees, with a column pitch of the widest spiral plus 128 um for a gain cell, and each cell's Lm midway between the rows. The centre line of every planned spiral is a chain of closed octagons joined by short radial steps, with an underpass and two leads of 20 um. The step computes the mutual inductance of every pair of spirals in this floorplan and reports each |k| above 0.005. The facing half sections are in the prediction. The couplings between each Lm and the line spirals are reported but are not in the prediction, because its chain has no place for a coupling into a cell (a listed miss of the tests).
+The planned floorplan has the gate spirals in a lower row and the drain spirals in an upper row, turned by 180 degrees, with a column pitch of the widest spiral plus 128 um for a gain cell, and each cell's Lm midway between the rows. The centre line of every planned spiral is a chain of closed octagons joined by short radial steps, with an underpass and two leads of 20 um. The step computes the mutual inductance of every pair of spirals in this floorplan and reports each |k| above 0.005. The coupling is chosen twice, at the formula's currents for the windows of the bias law and again at the law's own currents, and the spirals' k depend on their shapes and places alone, so each is computed once and kept for the second choice, which runs only the K bounds and checks again. The facing half sections are in the prediction. The couplings between each Lm and the line spirals are reported but are not in the prediction, because its chain has no place for a coupling into a cell (a listed miss of the tests).
 
 The committed specification gives this choice (`make size` on commit 5a92735, at the bias law's currents):
 
