@@ -102,12 +102,19 @@ $(BUILD)/tables/.done: bin/friar-ladder lib/ladder/characterise.tcl
 	tclsh bin/friar-ladder characterise -out $(BUILD)/tables -work $(BUILD)/characterise -jobs $(JOBS)
 	touch $@
 
+# Keep what the size and predict steps print in a log beside their outputs,
+# which the tests read in place of running the same step again
+$(SIZES) $(BUILD)/predict/%_s21.csv: SHELL := /bin/bash
+$(SIZES) $(BUILD)/predict/%_s21.csv: .SHELLFLAGS := -o pipefail -c
+
 # Size the amplifier from the specification and the committed tables
 size: $(SIZES)
 	@cat $(BUILD)/size/dist_amp.report
 
 $(SIZES): $(SPEC) $(TABLES)/*.csv $(RECORDS) bin/friar-ladder lib/ladder/*.tcl
-	tclsh bin/friar-ladder size -spec $(SPEC) -tables $(TABLES) -records $(RECORDS) -out $@
+	mkdir -p $(dir $@)
+	tclsh bin/friar-ladder size -spec $(SPEC) -tables $(TABLES) -records $(RECORDS) -out $@ 2>&1 \
+	    | tee $(BUILD)/size/dist_amp.log
 
 # Run the bias DC bench at every pairing and crossing, and hold its records
 # to the committed ones that the sizing read
@@ -164,8 +171,10 @@ predict: $(foreach corner,$(CORNERS),$(BUILD)/predict/$(corner)_s21.csv)
 
 $(BUILD)/predict/%_s21.csv: $(SIZES) lib/ladder/*.tcl $(VIEWS)/benches/sparam.sp models/inductor2.spice \
         $(VIEWS)/models/dist_amp_k.spice $(foreach cell,$(CELLS),$(VIEWS)/netlist/$(cell).spice)
+	mkdir -p $(BUILD)/predict
 	tclsh bin/friar-ladder predict -sizes $(SIZES) -tables $(TABLES) -corner $* \
-	    -out $(BUILD)/predict -bench $(BUILD)/predict/ngspice_$* -views $(VIEWS) -spec $(SPEC)
+	    -out $(BUILD)/predict -bench $(BUILD)/predict/ngspice_$* -views $(VIEWS) -spec $(SPEC) 2>&1 \
+	    | tee $(BUILD)/predict/$*.log
 
 # Run the trend study on the ideal-line netlist
 trends: $(BUILD)/trends/results.md

@@ -174,14 +174,27 @@ test agreement-short-band {ngspice's curves cut off below 1 GHz cannot be compar
 
 # The predict step with the bench
 
-test predict-bench {predict -bench plots the predicted and ngspice S21 and K together and prints the worst difference} -body {
+# Folder and printed output of predict -bench at tt on the committed sizes
+# make runs the same step on the same sizes and views before make test, so
+# its run is read where make holds it up to date, and the step is run here
+# only where it does not.
+proc bench_run {} {
+    global root sizes_path tables
+    set out [file join $root build predict]
+    if {[made build/predict/tt_s21.csv] && [file exists [file join $out tt.log]]} {
+        puts "agreement.test: reading make's run of predict -bench in $out"
+        return [list $out [read_text [file join $out tt.log]]]
+    }
     set out [file join [temporaryDirectory] predict]
     puts "agreement.test: running predict -bench into $out"
     set printed [exec tclsh [file join $root bin friar-ladder] predict -sizes $sizes_path -tables $tables -corner tt \
         -out $out -bench [file join $out ngspice_tt]]
-    set file [open [file join $out tt_s21.svg]]
-    set text [read $file]
-    close $file
+    return [list $out $printed]
+}
+
+test predict-bench {predict -bench plots the predicted and ngspice S21 and K together and prints the worst difference} -body {
+    lassign [bench_run] out printed
+    set text [read_text [file join $out tt_s21.svg]]
     set curves {}
     foreach source {prediction ngspice} {
         foreach name {s21_db k} {

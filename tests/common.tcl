@@ -86,3 +86,72 @@ proc near {found wanted tolerance} {
     }
     return "found $found, wanted $wanted within [expr {$tolerance * 100}]%"
 }
+
+# Sizings that suites share
+
+# Folder of the size step's run on a specification, named by a hash of the
+# specification, the tables with the bias records, the tool and tclsh
+# A changed input gives a new folder, so a kept run is never stale, and
+# the folder lies outside every suite's own, which each suite empties.
+proc sizing_folder {spec} {
+    global root
+    set inputs [list $spec [file join $root bin friar-ladder]]
+    lappend inputs {*}[lsort [glob [file join $root lib ladder *.tcl]]]
+    lappend inputs {*}[lsort [glob -type f [file join $root tables *] [file join $root tables * *]]]
+    set sums [exec sha1sum {*}$inputs]
+    set hash [lindex [exec sha1sum << "[info patchlevel]\n$sums"] 0]
+    return [file join $root build tests sizings [file rootname [file tail $spec]]-$hash]
+}
+
+# Command line that sizes a specification into its shared folder
+proc sizing_command {spec folder} {
+    global root
+    list [info nameofexecutable] [file join $root bin friar-ladder] size -spec $spec -tables [file join $root tables] \
+        -out [file join $folder dist_amp.tcl]
+}
+
+# Keep what a sizing printed and its exit code, the code last so that it
+# marks a whole run
+# A run that a signal ended is not kept, because it says nothing of the inputs.
+proc keep_sizing {folder output options} {
+    set errorcode [expr {[dict exists $options -errorcode] ? [dict get $options -errorcode] : "NONE"}]
+    switch -- [lindex $errorcode 0] {
+        NONE { set code 0 }
+        CHILDSTATUS { set code [lindex $errorcode 2] }
+        default { return }
+    }
+    file mkdir $folder
+    set file [open [file join $folder printed.txt] w]
+    puts -nonewline $file $output
+    close $file
+    set file [open [file join $folder code] w]
+    puts $file $code
+    close $file
+}
+
+# Exit code and printed output of a kept sizing, or nothing where none is kept
+proc kept_sizing {folder} {
+    if {![file exists [file join $folder code]]} {
+        return {}
+    }
+    list [string trim [read_text [file join $folder code]]] [read_text [file join $folder printed.txt]]
+}
+
+# Runs that make has just done
+
+# Whether make holds a target of the committed specification up to date
+# MAKEFLAGS is cleared, so that the variables of an enclosing make test do
+# not reach make -q.
+proc made {target} {
+    global root
+    expr {![catch {exec env -u MAKEFLAGS make -C $root -q --no-print-directory SPEC=spec/dist_amp.spec \
+        BUILD=build TABLES=tables $target 2>@1}]}
+}
+
+# Text of a file
+proc read_text {path} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    return $text
+}

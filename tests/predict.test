@@ -11,22 +11,39 @@ set sizes_path [file join $root build size dist_amp.tcl]
 set tables [file join $root tables]
 
 # Size eight stages at 10 GHz while the other cases run, because it takes about a minute
-set far_path [file join [temporaryDirectory] stages8_10ghz.tcl]
-puts "predict.test: sizing eight stages at 10 GHz into $far_path"
-set far_pipe [open |[list [info nameofexecutable] [file join $root bin friar-ladder] size \
-    -spec [file join $root tests cases sweep stages8_10ghz.spec] -tables $tables -out $far_path 2>@1] r]
+# The run is kept for sweep.test, which sizes the same specification.
+set far_spec [file join $root tests cases sweep stages8_10ghz.spec]
+set far_folder [sizing_folder $far_spec]
+set far_path [file join $far_folder dist_amp.tcl]
+if {[kept_sizing $far_folder] ne ""} {
+    puts "predict.test: eight stages at 10 GHz taken from the shared sizing in $far_folder"
+    set far_pipe ""
+} else {
+    puts "predict.test: sizing eight stages at 10 GHz into $far_path"
+    set far_pipe [open |[concat [sizing_command $far_spec $far_folder] [list 2>@1]] r]
+}
 
 # Wait for that sizing and give its sizes file
 proc far_sizes {} {
-    global far_pipe far_path
+    global far_pipe far_path far_folder
     if {$far_pipe ne ""} {
         puts "predict.test: waiting for the sizing of eight stages at 10 GHz"
         set log [read $far_pipe]
         set pipe $far_pipe
         set far_pipe ""
-        if {[catch {close $pipe}]} {
-            error "predict.test: the sizing of eight stages at 10 GHz stopped: [lindex [split [string trim $log] "\n"] end]"
-        }
+        catch {close $pipe} message options
+        keep_sizing $far_folder $log $options
+        set ended 1
+    }
+    set kept [kept_sizing $far_folder]
+    if {$kept eq ""} {
+        error "predict.test: the sizing of eight stages at 10 GHz was ended by a signal"
+    }
+    lassign $kept code log
+    if {$code != 0} {
+        error "predict.test: the sizing of eight stages at 10 GHz stopped: [lindex [split [string trim $log] "\n"] end]"
+    }
+    if {[info exists ended]} {
         puts "predict.test: sized eight stages at 10 GHz"
     }
     return $far_path
@@ -421,6 +438,22 @@ test missing-table {a missing table fails} -body {
 test unknown-corner {a corner that has no table fails} -body {
     ::ladder::predict::main [list -sizes $sizes_path -corner nokit -out [temporaryDirectory]]
 } -returnCodes error -result {predict: no corner nokit, expected one of tt slow_hot fast_cold}
+
+test bound-kept {a bound of the amplifier is kept by its inputs, the values' own mutual inductances left out} -body {
+    set sizes [::ladder::check::read_sizes $sizes_path]
+    set values [::ladder::predict::amplifier_values $sizes $tables tt]
+    set stations [::ladder::predict::stations $values {25e9 30e9 31.5e9 35e9}]
+    set ::ladder::predict::found_bounds [dict create]
+    set first [::ladder::predict::amplifier_bound $sizes $values $stations 1 1.0]
+    set other [::ladder::predict::amplifier_values $sizes $tables tt 0.5]
+    set again [::ladder::predict::amplifier_bound $sizes $other $stations 1 1.0]
+    set kept [dict size $::ladder::predict::found_bounds]
+    set tighter [::ladder::predict::amplifier_bound $sizes $values $stations 1 1.2]
+    set wider [::ladder::predict::amplifier_bound $sizes $values [lrange $stations 0 1] 1 1.0]
+    set ::ladder::predict::found_bounds [dict create]
+    set fresh [::ladder::predict::amplifier_bound $sizes $values $stations 1 1.0]
+    list $kept [expr {$again eq $first}] [expr {$fresh eq $first}] [expr {$tighter < $first}] [expr {$wider ne $first}]
+} -result {1 1 1 1 1}
 
 foreach {value outcome} {
     1.2    refused
@@ -927,6 +960,5 @@ test compare-no-s21 {curves without S21 cannot be compared} -body {
 
 # Wait for the sizing where no case took it, so that it does not outlive the suite
 catch far_sizes
-file delete $far_path [file rootname $far_path].report
 
 finish

@@ -7,15 +7,13 @@ package require ladder::netlist
 package require ladder::sparam
 namespace import ::ladder::matrix::*
 
-set friar [file join $root bin friar-ladder]
 set tables [file join $root tables]
 set cases [file join $root tests cases sweep]
 
 # Run the sizings two at a time, because each takes up to a minute and CI has two cores
 proc start {name} {
-    global friar tables cases pipes began
-    set command [list [info nameofexecutable] $friar size -spec [file join $cases $name.spec] -tables $tables \
-        -out [file join [temporaryDirectory] $name.tcl]]
+    global cases pipes began shared
+    set command [sizing_command [file join $cases $name.spec] $shared($name)]
     set pipe [open |[concat $command [list 2>@1]] r]
     fconfigure $pipe -blocking 0
     fileevent $pipe readable [list collect $name $pipe]
@@ -23,15 +21,16 @@ proc start {name} {
     incr pipes
 }
 
-# Gather the output of one sizing, and start the next when it ends
+# Gather the output of one sizing, keep it for the other suites, and start the next when it ends
 proc collect {name pipe} {
-    global output code queue pipes began
+    global output code queue pipes began shared
     append output($name) [read $pipe]
     if {![eof $pipe]} {
         return
     }
     fconfigure $pipe -blocking 1
-    set code($name) [catch {close $pipe}]
+    set code($name) [catch {close $pipe} message options]
+    keep_sizing $shared($name) $output($name) $options
     incr pipes -1
     puts [format "sweep.test: %s %s in %.0f s" $name [expr {$code($name) ? "stopped" : "sized"}] \
         [expr {([clock milliseconds] - $began($name)) / 1000.0}]]
@@ -39,6 +38,12 @@ proc collect {name pipe} {
         set queue [lassign $queue next]
         start $next
     }
+}
+
+# Sizes file of a case
+proc sizes_path {name} {
+    global shared
+    file join $shared($name) dist_amp.tcl
 }
 
 # Outcome of a case, sized or the last line that the step printed
@@ -60,9 +65,21 @@ foreach name $names {
         error "sweep.test: [file join $cases $name.spec] is missing"
     }
 }
-puts "sweep.test: sizing [llength $names] specifications, two at a time"
+
+# Take the sizings that another suite ran on the same inputs
 set suite_began [clock milliseconds]
-set queue $names
+set queue {}
+foreach name $names {
+    set shared($name) [sizing_folder [file join $cases $name.spec]]
+    set kept [kept_sizing $shared($name)]
+    if {$kept eq ""} {
+        lappend queue $name
+        continue
+    }
+    lassign $kept code($name) output($name)
+    puts "sweep.test: $name taken from the shared sizing in $shared($name)"
+}
+puts "sweep.test: sizing [llength $queue] specifications, two at a time"
 set pipes 0
 foreach first [lrange $queue 0 1] {
     set queue [lrange $queue 1 end]
@@ -92,7 +109,7 @@ foreach {stages outcome} {
 # A sized case holds K and the bandwidth at every corner, and its sizes read back
 foreach stages {4 5 6 7 8} {
     test stages-$stages-rows "$stages stages at 20 GHz hold K of 1.2 and 20 GHz at every corner" -body {
-        set sizes [::ladder::check::read_sizes [file join [temporaryDirectory] stages${stages}_20ghz.tcl]]
+        set sizes [::ladder::check::read_sizes [sizes_path stages${stages}_20ghz]]
         set held {}
         dict for {corner figures} [dict get $sizes coupling corners] {
             lappend held [expr {[dict get $figures k_least] >= 1.2 && [dict get $figures bw_3db_ghz] >= 20}]
@@ -119,7 +136,7 @@ test stages8-10ghz {8 stages at 10 GHz size} -body {
 # The chain's S12 lies 0.5 GHz from a null at 29.5 GHz, where the model's
 # small differences from the tables move the null, so 45 GHz is taken.
 test stages8-10ghz-s12 {8 stages at 10 GHz give ngspice's S12 at 45 GHz and fast_cold within 25%} -body {
-    set sizes [::ladder::check::read_sizes [file join [temporaryDirectory] stages8_10ghz.tcl]]
+    set sizes [::ladder::check::read_sizes [sizes_path stages8_10ghz]]
     set folder [file join [temporaryDirectory] far]
     file mkdir $folder
     set control {"sp lin 3 44e9 46e9" "set wr_singlescale" "set wr_vecnames" "wrdata s.txt S_1_1 S_2_1 S_1_2 S_2_2"}
@@ -141,6 +158,34 @@ test stages8-10ghz-s12 {8 stages at 10 GHz give ngspice's S12 at 45 GHz and fast
 } -cleanup {
     file delete -force [file join [temporaryDirectory] far]
 } -result ok
+
+# Shared sizings
+
+test shared-folder {a specification gives the same shared folder again, and another once one value changes} -body {
+    set path [file join [temporaryDirectory] shared.spec]
+    file copy -force [file join $cases stages4_20ghz.spec] $path
+    set first [sizing_folder $path]
+    set again [sizing_folder $path]
+    set text [read_text $path]
+    regsub -line {^bandwidth_ghz\s+\S+} $text "bandwidth_ghz 21" text
+    set file [open $path w]
+    puts -nonewline $file $text
+    close $file
+    list [expr {$again eq $first}] [expr {[sizing_folder $path] ne $first}]
+} -result {1 1}
+
+test shared-kept {a sizing that a signal ended is not kept, and one that exited is kept with its code} -body {
+    set folder [file join [temporaryDirectory] kept]
+    keep_sizing $folder "size: started\n" {-code 1 -errorcode {CHILDKILLED 123 SIGKILL {killed}}}
+    set killed [kept_sizing $folder]
+    keep_sizing $folder "size: stopped\n" {-code 1 -errorcode {CHILDSTATUS 123 1}}
+    list $killed [kept_sizing $folder]
+} -result [list {} [list 1 "size: stopped\n"]]
+
+test shared-garbled {a kept code without the printed output fails} -body {
+    file delete [file join [temporaryDirectory] kept printed.txt]
+    kept_sizing [file join [temporaryDirectory] kept]
+} -returnCodes error -match glob -result {couldn't open *printed.txt*}
 
 puts [format "sweep.test: %.0f s in all" [expr {([clock milliseconds] - $suite_began) / 1000.0}]]
 finish

@@ -19,6 +19,9 @@ namespace eval ::ladder::predict {
 
     # Band of the S21 comparison with ngspice in Hz
     variable compare_band {1e9 20e9}
+
+    # Bounds of the amplifier already found, by what each is found from
+    variable found_bounds [dict create]
 }
 
 # Complex helpers on {re im}
@@ -1073,8 +1076,17 @@ proc ::ladder::predict::amplifier_falls {sizes values stations limit k} {
 }
 
 # Bound on the pairs' k in one sense for the amplifier, as bound gives it for the ideal lines
+# Each bound is kept, because a process that predicts a corner again with
+# another k of the pairs finds the same bounds. The search sets the pairs'
+# mutual inductances itself, so the values' own are left out of the key.
 proc ::ladder::predict::amplifier_bound {sizes values stations {sense 1} {limit 1.0} {steps 40}} {
-    return [search_bound [list ::ladder::predict::amplifier_falls $sizes $values $stations $limit] $sense $steps]
+    variable found_bounds
+    set key [list $sizes [dict remove $values mutuals] $stations $sense $limit $steps $::ladder::sparam::stability_band]
+    if {![dict exists $found_bounds $key]} {
+        dict set found_bounds $key \
+            [search_bound [list ::ladder::predict::amplifier_falls $sizes $values $stations $limit] $sense $steps]
+    }
+    return [dict get $found_bounds $key]
 }
 
 # S parameters of the netlisted amplifier from ngspice's S-parameter bench at a corner
