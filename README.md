@@ -29,7 +29,7 @@ Neither needs PDK_ROOT or PDK in your environment, because the Makefile passes P
 | `make bench` | prints the gain cell's Y-parameters on the schematic and on the extraction | build/bench/ |
 | `make signoff` | runs `signoff run signoff/dist_amp.toml` on what `make` built | build/signoff/ |
 
-`make size` takes about two minutes, most of it in the mutual inductances of the planned floorplan and the windows of the bias law, and `make` about seven and a half minutes (444 s on commit 22ef8aa, run on two cores of an 8-core machine), of which the bias DC records and the wake bench's voltage records take the most. With the committed specification, every target that needs a netlist (`make`, `make netlist`, `make check`, `make predict`, `make layout`, `make pex` and `make bench`) writes xschem/, netlist/, benches/*.sp and models/dist_amp_k.spice again from the sizes. These files are committed, so `git diff` shows whether a change to the tool moved them, and CI fails when they differ from the rebuilt ones.
+`make size` takes a little over a minute (65 s to 95 s for `tclsh bin/friar-ladder size` pinned to one core with taskset on commit fa91863, against 92 s to 103 s on commit d3c7301), most of it in the windows of the bias law, the K bounds of the coupled pairs and the mutual inductances of the planned floorplan. `make` takes about eight minutes (480 s for all 22 outputs with `make` pinned to one core on commit fa91863), of which the wake bench's voltage records, the predictions' bounds on k, the sizing and the bias DC records take the most. With the committed specification, every target that needs a netlist (`make`, `make netlist`, `make check`, `make predict`, `make layout`, `make pex` and `make bench`) writes xschem/, netlist/, benches/*.sp and models/dist_amp_k.spice again from the sizes. These files are committed, so `git diff` shows whether a change to the tool moved them, and CI fails when they differ from the rebuilt ones.
 
 The sizing reads the committed tables in tables/, while `make tables` characterises again into build/tables/, and signoff's rebuilt check holds the two equal. After a change to the characterisation, refresh the committed tables with `make tables && cp build/tables/*.csv tables/`, then run `make` so that everything is sized again from them.
 
