@@ -29,7 +29,7 @@ Neither needs PDK_ROOT or PDK in your environment, because the Makefile passes P
 | `make bench` | prints the gain cell's Y-parameters on the schematic and on the extraction | build/bench/ |
 | `make signoff` | runs `signoff run signoff/dist_amp.toml` on what `make` built | build/signoff/ |
 
-`make size` takes about two minutes, most of it in the mutual inductances of the planned floorplan and the windows of the bias law, and `make` about seven and a half minutes (444 s on commit 22ef8aa, run on two cores of an 8-core machine), of which the bias DC records and the wake bench's voltage records take the most. With the committed specification, every target that needs a netlist (`make`, `make netlist`, `make check`, `make predict`, `make layout`, `make pex` and `make bench`) writes xschem/, netlist/, benches/*.sp and models/dist_amp_k.spice again from the sizes. These files are committed, so `git diff` shows whether a change to the tool moved them, and CI fails when they differ from the rebuilt ones.
+`make size` takes a little over a minute (65 s to 95 s for `tclsh bin/friar-ladder size` pinned to one core with taskset on commit fa91863, against 92 s to 103 s on commit d3c7301), most of it in the windows of the bias law, the K bounds of the coupled pairs and the mutual inductances of the planned floorplan. `make` takes about eight minutes (480 s for all 22 outputs with `make` pinned to one core on commit fa91863), of which the wake bench's voltage records, the predictions' bounds on k, the sizing and the bias DC records take the most. With the committed specification, every target that needs a netlist (`make`, `make netlist`, `make check`, `make predict`, `make layout`, `make pex` and `make bench`) writes xschem/, netlist/, benches/*.sp and models/dist_amp_k.spice again from the sizes. These files are committed, so `git diff` shows whether a change to the tool moved them, and CI fails when they differ from the rebuilt ones.
 
 The sizing reads the committed tables in tables/, while `make tables` characterises again into build/tables/, and signoff's rebuilt check holds the two equal. After a change to the characterisation, refresh the committed tables with `make tables && cp build/tables/*.csv tables/`, then run `make` so that everything is sized again from them.
 
@@ -60,6 +60,8 @@ A missed binding row makes `signoff sim` exit 1. `--corner tt` runs a single cor
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is not a sign-off.
 
 A test case that fails today and is kept stands in tests/misses with its reason. The run counts it as a listed miss and prints the list, and a listed case that passes fails the run until its line is removed. tests/run prints every case as it ends and the time each suite took.
+
+Some runs are shared rather than repeated. `make size` and `make predict` keep what their steps print in build/size/dist_amp.log and build/predict/CORNER.log. The size suite reads the committed specification's sizing from build/size/ and the agreement suite the prediction at tt from build/predict/ while `make -q` finds them up to date, and otherwise each runs the step itself. A suite that sizes a specification of tests/cases/ keeps the run in build/tests/sizings/, in a folder named by a hash of the specification, the tables, the bias records and the tool, so the predict and sweep suites size eight stages at 10 GHz once and a changed input is sized again. .ci/run prints the time of each phase (make, the held diff of the views, make test and the sign-off) as it ends.
 
 ## Where things are
 
