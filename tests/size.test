@@ -324,6 +324,92 @@ foreach {stages target outcome} {
     } -match glob -result [expr {$outcome eq "sized" ? "sized ok 1" : $outcome}]
 }
 
+# M1 from the prediction
+
+# Eight stages at 10 GHz, whose widest M1 the formula takes
+set eight [::ladder::size::size [dict replace $spec stages 8 bandwidth_ghz 10] [file join $root tables]]
+puts "size.test: choosing M1 of eight stages at 10 GHz from the prediction"
+set chosen [::ladder::size::predicted $eight [file join $root tables]]
+
+test prediction-fingers {the prediction takes 16 fingers of eight stages at 10 GHz where the formula took 45} -body {
+    list [dict get $eight m1 ng] [dict get $chosen m1 ng] [dict get $chosen m1 l_um] [dict get $chosen targets gm_corner] \
+        [dict get $chosen targets formula_m1 ng] [expr {[dict get $chosen lines cg_ff] <= 0.97 * [dict get $chosen targets cg_max_ff]}]
+} -result {45 16 0.13 slow_hot 45 1}
+
+test prediction-hand {the chosen M1 at each corner's constant-gm current gives a predicted S21 of 8.5 dB at the worst within 0.02 dB} -body {
+    # Predict the mid-band S21 of the uncoupled amplifier directly at the
+    # budgets' currents, which the constant-gm bias sets from the gm at tt
+    package require ladder::predict
+    set uncoupled [::ladder::size::provisional $chosen]
+    set gains {}
+    dict for {corner setting} $::ladder::size::corners {
+        set model [::ladder::predict::gain_model $uncoupled [file join $root tables] $setting]
+        set gain [::ladder::predict::mid_band_db $model [expr {[dict get $chosen budgets $corner current_ma] * 1e-3}]]
+        puts [format "size.test: %s at %.3f mA, predicted S21 %.3f dB" $corner [dict get $chosen budgets $corner current_ma] $gain]
+        lappend gains $gain
+    }
+    set least [tcl::mathfunc::min {*}$gains]
+    list [expr {abs($least - 8.5) <= 0.02}] [expr {[lindex $gains 1] == $least}]
+} -result {1 1}
+
+test prediction-least {16 fingers cost less current than 15 and 17 and than the formula's 45} -body {
+    set tables [::ladder::size::corner_tables [file join $root tables]]
+    set costs {}
+    foreach count {15 16 17 45} {
+        lappend costs [::ladder::size::finger_cost [dict get $chosen spec] $tables [file join $root tables] 0.13 $count]
+    }
+    puts "size.test: currents at tt of 15, 16, 17 and 45 fingers, [lmap cost $costs {format %.4f [expr {$cost * 1e3}]}] mA"
+    lassign $costs fifteen sixteen seventeen widest
+    list [expr {$sixteen < $fifteen}] [expr {$sixteen < $seventeen}] [expr {$sixteen < 0.9 * $widest}]
+} -result {1 1 1}
+
+test prediction-past-widest {one finger past the formula's widest M1 costs Inf, because its gate section does not hold} -body {
+    set tables [::ladder::size::corner_tables [file join $root tables]]
+    set folder [file join $root tables]
+    list [string is double -strict [::ladder::size::finger_cost [dict get $chosen spec] $tables $folder 0.13 45]] \
+        [::ladder::size::finger_cost [dict get $chosen spec] $tables $folder 0.13 46]
+} -result {1 Inf}
+
+test prediction-settle-limit {the formula's 45 fingers settle over the gate section's 97% at the prediction's gm, and the chosen 16 under it} -body {
+    set tables [::ladder::size::corner_tables [file join $root tables]]
+    set target [expr {0.97 * [dict get $chosen targets cg_max_ff] * 1e-15}]
+    set found {}
+    foreach count {45 16} {
+        set settled [::ladder::size::settle [dict get $chosen spec] $tables [file join $root tables] 0.13 $count]
+        puts [format "size.test: %d fingers settle at %.1f fF against %.1f fF" $count \
+            [expr {[dict get $settled point cg] * 1e15}] [expr {$target * 1e15}]]
+        lappend found [expr {[dict get $settled point cg] > $target}]
+    }
+    set found
+} -result {1 0}
+
+test prediction-worst-order {the corner that asks the most gm is kept whichever order the corners come in} -body {
+    set found {}
+    foreach order {{tt slow_hot fast_cold} {fast_cold slow_hot tt} {fast_cold tt}} {
+        set worst [::ladder::size::predicted_gm $chosen [file join $root tables] $order]
+        lappend found [dict get $worst corner] [format %.3f [expr {[dict get $worst gm_tt] * 1e3}]]
+    }
+    list [lindex $found 0] [lindex $found 2] [expr {[lindex $found 1] == [lindex $found 3]}] [lindex $found 4] \
+        [expr {[lindex $found 5] < [lindex $found 1]}]
+} -result {slow_hot slow_hot 1 tt 1}
+
+test prediction-unknown-corner {a corner that the sizing does not know fails} -body {
+    ::ladder::size::predicted_gm $chosen [file join $root tables] nokit
+} -returnCodes error -result {size: no corner or crossing nokit, only tt, slow_hot, fast_cold, slow_cold, fast_hot_low, ss_bcs, ff_wcs, slow_cold_high, slow_hot_high}
+
+test prediction-no-m1 {sizes without M1 fail} -body {
+    ::ladder::size::predicted [dict remove $eight m1] [file join $root tables]
+} -returnCodes error -result {size: the sizes hold no m1}
+
+test prediction-tables-missing {a folder without the tables fails} -body {
+    ::ladder::size::predicted $eight [file join $root tests cases]
+} -returnCodes error -match glob -result {tables: * is missing}
+
+test prediction-committed {the step's sizes keep the formula's 18 fingers of the committed specification and name the prediction's corner} -body {
+    set built [::ladder::check::read_sizes [file join $root build size dist_amp.tcl]]
+    list [dict get $built m1 ng] [dict get $built targets formula_m1 ng] [dict get $built targets gm_corner]
+} -result {18 18 slow_hot}
+
 test tables-missing {a missing table stops the sizing} -body {
     ::ladder::size::size $spec [file join $root tests cases]
 } -returnCodes error -match glob -result {tables: * is missing}

@@ -115,6 +115,22 @@ test stages8-10ghz {8 stages at 10 GHz size} -body {
     outcome stages8_10ghz
 } -result sized
 
+test stages8-10ghz-windows {8 stages at 10 GHz take M1 from the prediction, and the windows of the three corners hold the law} -body {
+    set sizes [::ladder::check::read_sizes [file join [temporaryDirectory] stages8_10ghz.tcl]]
+    set held [dict create]
+    foreach row [dict get $sizes bias rows] {
+        if {[dict get $row name] in {tt slow_hot fast_cold}} {
+            puts [format "sweep.test: 8 stages at 10 GHz, %s window %.3f mA to %.3f mA, law's cells %.3f mA" \
+                [dict get $row name] [expr {[dict get $row least] * 1e3}] [expr {[dict get $row greatest] * 1e3}] \
+                [expr {[dict get $row current] * 1e3}]]
+            dict set held [dict get $row name] [expr {[dict get $row least] <= [dict get $row current]
+                && [dict get $row current] <= [dict get $row greatest]}]
+        }
+    }
+    list [expr {[dict get $sizes m1 ng] < [dict get $sizes targets formula_m1 ng]}] \
+        [lmap corner {tt slow_hot fast_cold} {expr {[dict exists $held $corner] ? [dict get $held $corner] : "missing"}}]
+} -result {1 {1 1 1}}
+
 # Compare S12 far above the band with ngspice on the ideal-line netlist
 # The chain's S12 lies 0.5 GHz from a null at 29.5 GHz, where the model's
 # small differences from the tables move the null, so 45 GHz is taken.

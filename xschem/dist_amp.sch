@@ -33,7 +33,7 @@ C {inductor2.sym} 480 0 0 0 {name=LGH1
 spiceprefix=X
 w=14e-6
 s=2.1e-6
-d=29.11e-6
+d=29.36e-6
 nr_r=2
 }
 C {lab_pin.sym} 480 -30 0 0 {name=l5 lab=gin}
@@ -41,9 +41,9 @@ C {lab_pin.sym} 480 30 0 0 {name=l6 lab=g1}
 C {lab_pin.sym} 510 30 0 1 {name=l7 lab=VSS}
 C {inductor2.sym} 720 0 0 0 {name=LG1
 spiceprefix=X
-w=10e-6
+w=11e-6
 s=2.1e-6
-d=23.48e-6
+d=22.61e-6
 nr_r=3
 }
 C {lab_pin.sym} 720 -30 0 0 {name=l8 lab=g1}
@@ -51,9 +51,9 @@ C {lab_pin.sym} 720 30 0 0 {name=l9 lab=g2}
 C {lab_pin.sym} 750 30 0 1 {name=l10 lab=VSS}
 C {inductor2.sym} 960 0 0 0 {name=LG2
 spiceprefix=X
-w=10e-6
+w=11e-6
 s=2.1e-6
-d=23.48e-6
+d=22.61e-6
 nr_r=3
 }
 C {lab_pin.sym} 960 -30 0 0 {name=l11 lab=g2}
@@ -61,9 +61,9 @@ C {lab_pin.sym} 960 30 0 0 {name=l12 lab=g3}
 C {lab_pin.sym} 990 30 0 1 {name=l13 lab=VSS}
 C {inductor2.sym} 1200 0 0 0 {name=LG3
 spiceprefix=X
-w=10e-6
+w=11e-6
 s=2.1e-6
-d=23.48e-6
+d=22.61e-6
 nr_r=3
 }
 C {lab_pin.sym} 1200 -30 0 0 {name=l14 lab=g3}
@@ -73,7 +73,7 @@ C {inductor2.sym} 1440 0 0 0 {name=LGH2
 spiceprefix=X
 w=14e-6
 s=2.1e-6
-d=29.11e-6
+d=29.36e-6
 nr_r=2
 }
 C {lab_pin.sym} 1440 -30 0 0 {name=l17 lab=g4}
@@ -94,7 +94,7 @@ C {inductor2.sym} 0 200 0 0 {name=LDH1
 spiceprefix=X
 w=14e-6
 s=2.1e-6
-d=29.11e-6
+d=29.36e-6
 nr_r=2
 }
 C {lab_pin.sym} 0 170 0 0 {name=l22 lab=din}
@@ -102,9 +102,9 @@ C {lab_pin.sym} 0 230 0 0 {name=l23 lab=d1}
 C {lab_pin.sym} 30 230 0 1 {name=l24 lab=VSS}
 C {inductor2.sym} 240 200 0 0 {name=LD1
 spiceprefix=X
-w=10e-6
+w=11e-6
 s=2.1e-6
-d=23.48e-6
+d=22.61e-6
 nr_r=3
 }
 C {lab_pin.sym} 240 170 0 0 {name=l25 lab=d1}
@@ -112,9 +112,9 @@ C {lab_pin.sym} 240 230 0 0 {name=l26 lab=d2}
 C {lab_pin.sym} 270 230 0 1 {name=l27 lab=VSS}
 C {inductor2.sym} 480 200 0 0 {name=LD2
 spiceprefix=X
-w=10e-6
+w=11e-6
 s=2.1e-6
-d=23.48e-6
+d=22.61e-6
 nr_r=3
 }
 C {lab_pin.sym} 480 170 0 0 {name=l28 lab=d2}
@@ -122,9 +122,9 @@ C {lab_pin.sym} 480 230 0 0 {name=l29 lab=d3}
 C {lab_pin.sym} 510 230 0 1 {name=l30 lab=VSS}
 C {inductor2.sym} 720 200 0 0 {name=LD3
 spiceprefix=X
-w=10e-6
+w=11e-6
 s=2.1e-6
-d=23.48e-6
+d=22.61e-6
 nr_r=3
 }
 C {lab_pin.sym} 720 170 0 0 {name=l31 lab=d3}
@@ -134,7 +134,7 @@ C {inductor2.sym} 960 200 0 0 {name=LDH2
 spiceprefix=X
 w=14e-6
 s=2.1e-6
-d=29.11e-6
+d=29.36e-6
 nr_r=2
 }
 C {lab_pin.sym} 960 170 0 0 {name=l34 lab=d4}
@@ -168,8 +168,8 @@ C {lab_pin.sym} 1600 240 0 0 {name=l44 lab=vcas}
 C {lab_pin.sym} 1600 260 0 0 {name=l45 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CP1
 model=cap_cmim
-w=8.68e-6
-l=8.68e-6
+w=8.64e-6
+l=8.64e-6
 m=1
 spiceprefix=X
 }
@@ -182,8 +182,8 @@ C {lab_pin.sym} 160 440 0 0 {name=l50 lab=vcas}
 C {lab_pin.sym} 160 460 0 0 {name=l51 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 480 400 0 0 {name=CP2
 model=cap_cmim
-w=8.68e-6
-l=8.68e-6
+w=8.64e-6
+l=8.64e-6
 m=1
 spiceprefix=X
 }
@@ -196,8 +196,8 @@ C {lab_pin.sym} 640 440 0 0 {name=l56 lab=vcas}
 C {lab_pin.sym} 640 460 0 0 {name=l57 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 960 400 0 0 {name=CP3
 model=cap_cmim
-w=8.68e-6
-l=8.68e-6
+w=8.64e-6
+l=8.64e-6
 m=1
 spiceprefix=X
 }
@@ -210,8 +210,8 @@ C {lab_pin.sym} 1120 440 0 0 {name=l62 lab=vcas}
 C {lab_pin.sym} 1120 460 0 0 {name=l63 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1440 400 0 0 {name=CP4
 model=cap_cmim
-w=8.68e-6
-l=8.68e-6
+w=8.64e-6
+l=8.64e-6
 m=1
 spiceprefix=X
 }

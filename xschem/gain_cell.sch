@@ -23,9 +23,9 @@ C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
 C {inductor2.sym} 240 0 0 0 {name=Lm
 spiceprefix=X
-w=18e-6
+w=17e-6
 s=2.1e-6
-d=72.81e-6
+d=73.15e-6
 nr_r=1
 }
 C {lab_pin.sym} 240 -30 0 0 {name=l5 lab=mid2}

@@ -269,7 +269,9 @@ proc ::ladder::size::spiral_for {inductance {most_turns 3} {widths {}}} {
 }
 
 # Gate section of one M1, settled with its spiral and the gm that its loss asks for
-proc ::ladder::size::design_point {spec table length fingers} {
+# A gm at tt, where given, replaces the formula's, and the gm at slow_hot is
+# then that gm under the constant-gm bias.
+proc ::ladder::size::design_point {spec table length fingers {held_gm ""}} {
     variable corners
     variable finger
     variable m1_vds
@@ -297,6 +299,9 @@ proc ::ladder::size::design_point {spec table length fingers} {
         set loss_db [expr {20 / log(10) * $stages * [dict get $spiral r] / (2 * $z0)}]
         set gain_db [expr {[dict get $spec s21_mid_db] + $gain_margin + $loss_db + $feed_loss_db}]
         set gm_slow [expr {2.0 / ($stages * $z0) * pow(10, $gain_db / 20)}]
+        if {$held_gm ne ""} {
+            set gm_slow [expr {$held_gm / $spread}]
+        }
         set gm_tt [expr {$gm_slow * $spread}]
         set density [density_for $table $length $width $gm_tt]
         set point [::ladder::tables::lookup $table $length $m1_vds $density]
@@ -317,38 +322,32 @@ proc ::ladder::size::table_name {setting} {
     return [::ladder::characterise::table_name [dict get $setting section] [dict get $setting temperature]]
 }
 
-# Size the amplifier from a specification and a folder of tables
-proc ::ladder::size::size {spec folder {lengths {}}} {
+# Least line cutoff in Hz, the gate section's greatest capacitance in F and the design's share of it
+proc ::ladder::size::cutoff {spec} {
     variable fc_ratio
     variable cg_fill
-    variable corners
-    variable m1_vds
-    variable m2_vds
-    variable finger
-    variable tap_wiring
-    variable midpoint_wiring
-    variable gain_margin
-    variable cascode_tau
-    variable bypass_side
-    variable mim_area
-    variable mim_edge
-    variable rppd_sheet
-    variable rppd_ends
-    set pi [expr {acos(-1.0)}]
+    set fc_min [expr {$fc_ratio * [dict get $spec bandwidth_ghz] * 1e9}]
+    set cg_max [expr {1 / (acos(-1.0) * [dict get $spec z0_ohm] * $fc_min)}]
+    return [list $fc_min $cg_max [expr {$cg_fill * $cg_max}]]
+}
 
+# Tables of the sizing's corners, by corner
+proc ::ladder::size::corner_tables {folder} {
+    variable corners
     set tables [dict create]
     dict for {corner setting} $corners {
         dict set tables $corner [::ladder::tables::read_table [file join $folder [table_name $setting]]]
     }
+    return $tables
+}
+
+# Size the amplifier from a specification and a folder of tables
+proc ::ladder::size::size {spec folder {lengths {}}} {
+    set tables [corner_tables $folder]
     set tt [dict get $tables tt]
-    set stages [dict get $spec stages]
-    set z0 [dict get $spec z0_ohm]
-    set bandwidth [expr {[dict get $spec bandwidth_ghz] * 1e9}]
 
     # Hold the gate section under the cutoff's capacitance
-    set fc_min [expr {$fc_ratio * $bandwidth}]
-    set cg_max [expr {1 / ($pi * $z0 * $fc_min)}]
-    set cg_target [expr {$cg_fill * $cg_max}]
+    lassign [cutoff $spec] fc_min cg_max cg_target
 
     # Take the widest M1 of each length that the gate section holds
     # More fingers always take more input capacitance and less current for
@@ -401,10 +400,28 @@ proc ::ladder::size::size {spec folder {lengths {}}} {
         }
         error $text
     }
+    return [lay_out $spec $tables $choice]
+}
+
+# Lines, cell, feed and constant-gm budgets around one design point of M1
+proc ::ladder::size::lay_out {spec tables choice} {
+    variable corners
+    variable m1_vds
+    variable m2_vds
+    variable tap_wiring
+    variable midpoint_wiring
+    variable cascode_tau
+    variable bypass_side
+    variable rppd_sheet
+    variable rppd_ends
+    set pi [expr {acos(-1.0)}]
+    set tt [dict get $tables tt]
+    set stages [dict get $spec stages]
+    set z0 [dict get $spec z0_ohm]
+    lassign [cutoff $spec] fc_min cg_max
     dict with choice {}
 
     set half [spiral_for [expr {$lg / 2}]]
-    dict with choice {}
 
     # Pad the drain tap so that Cd equals Cg
     set m2 [::ladder::tables::lookup $tt $length $m2_vds $density]
@@ -467,6 +484,183 @@ proc ::ladder::size::size {spec folder {lengths {}}} {
         cascode [dict create r_ohm $resistor r_w_um 1.0 r_l_um $resistor_length bypass_pf [expr {$bypass * 1e12}] \
             bypass_side_um $bypass_side tau_ns [expr {$resistor * $bypass * 1e9}]] \
         budgets $budgets]
+}
+
+# Sizes that the prediction can read before the law is fitted
+# The amplifier's devices need a law and RD, and the coupling cards a
+# floorplan. The prediction reads neither the law nor RD's width, so an
+# empty law, RD for the constant-gm currents and uncoupled pairs stand in.
+proc ::ladder::size::provisional {sizes} {
+    set current 0.0
+    dict for {corner budget} [dict get $sizes budgets] {
+        set current [expr {max($current, [dict get $budget current_ma] * 1e-3)}]
+    }
+    set sizes [with_rd $sizes [expr {[dict get $sizes spec stages] * $current}]]
+    dict set sizes bias {}
+    dict set sizes coupling [dict create k 0.0 k_model 0.0 k_half 0.0 sense -1 bound 0.0 gap_um 2.1 mirror 0 \
+        corners {} strays {} strays_left_out {}]
+    return $sizes
+}
+
+# gm at tt in S that a constant-gm bias needs for the gain row, by the prediction
+# Each corner's least cell current for the row with its margin gives M1's
+# gm there, which the constant-gm bias takes back to tt through rppd. Of
+# the corners given (every one by default), the one that asks the most is
+# kept, with its name and current.
+proc ::ladder::size::predicted_gm {sizes folder {chosen {}}} {
+    variable corners
+    variable gain_margin
+    variable m1_vds
+    package require ladder::predict
+    if {$chosen eq ""} {
+        set chosen [dict keys $corners]
+    }
+    set sizes [provisional $sizes]
+    set level [expr {[dict get $sizes spec s21_mid_db] + $gain_margin}]
+    set width [dict get $sizes m1 w_um]
+    set found ""
+    foreach corner $chosen {
+        set setting [case $corner]
+        set model [::ladder::predict::gain_model $sizes $folder $setting]
+        set guess [expr {[dict get $sizes budgets $corner current_ma] * 1e-3}]
+        set least [::ladder::predict::least_current $model $level $guess]
+        set point [::ladder::tables::lookup [dict get $model table] [dict get $sizes m1 l_um] $m1_vds \
+            [expr {$least / $width * 1e6}]]
+        set gm [expr {$width * [gm_effective $point] * [resistor $setting]}]
+        if {$found eq "" || $gm > [dict get $found gm_tt]} {
+            set found [dict create gm_tt $gm corner $corner current $least]
+        }
+    }
+    return $found
+}
+
+# Current in A at tt of an M1 of a count of fingers, for the gm that the prediction asks at slow_hot
+# The count is laid out at the formula's gm, and only slow_hot is
+# predicted, because it asked the most of the three corners for every count
+# tried. A count whose gate section does not hold, whose M1 cannot give a
+# gm that the formula or the prediction asks, whose midpoint no Lm
+# resonates, whose drain tap is over the gate tap or whose amplifier no
+# current brings to the row costs Inf. Any other failure stops the step.
+proc ::ladder::size::finger_cost {spec tables folder length count} {
+    set tt [dict get $tables tt]
+    lassign [cutoff $spec] fc_min cg_max cg_target
+    set refused {{message} {
+        expr {[string match "size: * cannot give * even at the table's greatest current density" $message]
+            || [string match "size: no spiral *, which Lm needs to resonate the midpoint at *" $message]
+            || [string match "size: the drain tap holds *" $message]
+            || [string match "predict: no cell current from * gives a mid-band S21 of *" $message]}
+    }}
+    set cost Inf
+    if {[catch {
+        set point [design_point $spec $tt $length $count]
+        if {[dict get $point cg] <= $cg_target} {
+            set gm [dict get [predicted_gm [lay_out $spec $tables $point] $folder slow_hot] gm_tt]
+            set density [density_for $tt $length [dict get $point width] $gm]
+            set cost [expr {[dict get $point width] * $density * 1e-6}]
+        }
+    } message options] && ![apply $refused $message]} {
+        return -options $options $message
+    }
+    return $cost
+}
+
+# Sizes of an M1 of a count of fingers settled at the gm that the prediction asks at the worst corner
+# The lines follow M1's input capacitance at that gm, and the gm follows
+# the lines, so the two are iterated from the formula's gm. Returns the
+# sizes, the design point and the worst corner's figures.
+proc ::ladder::size::settle {spec tables folder length fingers} {
+    set tt [dict get $tables tt]
+    set need [dict get [predicted_gm [lay_out $spec $tables [design_point $spec $tt $length $fingers]] $folder] gm_tt]
+    for {set round 0} {$round < 10} {incr round} {
+        set point [design_point $spec $tt $length $fingers $need]
+        set sizes [lay_out $spec $tables $point]
+        set found [predicted_gm $sizes $folder]
+        if {abs([dict get $found gm_tt] - $need) < 1e-3 * $need} {
+            return [dict create sizes $sizes point $point found $found]
+        }
+        set need [dict get $found gm_tt]
+    }
+    error [format "size: the gm that the prediction asks of %d fingers at L %g um did not settle" $fingers $length]
+}
+
+# Sizes with M1 chosen again from the prediction of the amplifier
+# The formula's gm leaves out what long lines lose towards their band edge,
+# so the formula's widest M1 can need far more current than it says, and a
+# narrower one whose lines cut off higher can need less. The length stays
+# the formula's, and no count of fingers wider than the formula's is tried.
+proc ::ladder::size::predicted {sizes folder} {
+    foreach key {spec m1 lines lm feed budgets} {
+        if {![dict exists $sizes $key]} {
+            error "size: the sizes hold no $key"
+        }
+    }
+    set spec [dict get $sizes spec]
+    set tables [corner_tables $folder]
+    set length [dict get $sizes m1 l_um]
+    set top [dict get $sizes m1 ng]
+    set formula [dict get $sizes m1]
+    lassign [cutoff $spec] fc_min cg_max cg_target
+    puts [format "size: M1 from the amplifier's prediction, up to %d fingers at L %g um" $top $length]
+
+    # Cost each count once
+    set cost {{count} {
+        upvar spec spec tables tables length length folder folder costs costs
+        if {![info exists costs($count)]} {
+            set costs($count) [finger_cost $spec $tables $folder $length $count]
+        }
+        return $costs($count)
+    } ::ladder::size}
+
+    # Search the counts for the least current
+    # The current falls and then rises with the fingers, so a ternary
+    # search over whole counts finds the least.
+    set low 1
+    set high $top
+    while {$high - $low > 2} {
+        set first [expr {$low + ($high - $low) / 3}]
+        set second [expr {$high - ($high - $low) / 3}]
+        if {[apply $cost $first] < [apply $cost $second]} {
+            set high [expr {$second - 1}]
+        } else {
+            set low [expr {$first + 1}]
+        }
+    }
+    set fingers $low
+    for {set count [expr {$low + 1}]} {$count <= $high} {incr count} {
+        if {[apply $cost $count] < [apply $cost $fingers]} {
+            set fingers $count
+        }
+    }
+    if {[apply $cost $fingers] == Inf} {
+        error [format "size: no M1 of up to %d fingers at L %g um gives the gm that the prediction asks at slow_hot" \
+            $top $length]
+    }
+
+    # Settle the chosen M1, narrower where its gate section no longer holds
+    while {$fingers > 0} {
+        set settled [settle $spec $tables $folder $length $fingers]
+        if {[dict get $settled point cg] <= $cg_target} {
+            break
+        }
+        puts [format "size: %d fingers hold %.1f fF at the prediction's gm, over %.1f fF" $fingers \
+            [expr {[dict get $settled point cg] * 1e15}] [expr {$cg_target * 1e15}]]
+        incr fingers -1
+    }
+    if {$fingers == 0} {
+        error [format "size: no M1 at L %g um holds the gate section under %.0f fF at the gm that the prediction asks" \
+            $length [expr {$cg_target * 1e15}]]
+    }
+
+    # Keep the corner that set the gm and the formula's M1 beside it
+    set sizes [dict get $settled sizes]
+    set found [dict get $settled found]
+    dict set sizes targets gm_corner [dict get $found corner]
+    dict set sizes targets formula_m1 [dict create ng [dict get $formula ng] w_um [dict get $formula w_um] \
+        density_ua_per_um [dict get $formula density_ua_per_um] current_ma [dict get $formula current_ma]]
+    puts [format "size: M1 %g um (%d fingers) at %.1f uA/um and %.2f mA at tt, for the gain row at %s by the prediction" \
+        [dict get $sizes m1 w_um] $fingers [dict get $sizes m1 density_ua_per_um] [dict get $sizes m1 current_ma] \
+        [dict get $found corner]]
+    return $sizes
 }
 
 # Current, gain, power and headroom of one corner at a cell current in A
@@ -625,9 +819,18 @@ proc ::ladder::size::report {sizes} {
     set m1 [dict get $sizes m1]
     set lines [dict get $sizes lines]
     set targets [dict get $sizes targets]
-    lappend out [format "size: M1 and M2 %s um (%d fingers) at L %s um, sized at %.1f uA/um, VGS %.3f V and %.2f mA at tt under a constant-gm bias that meets the gain row at slow_hot" \
+    set line [format "size: M1 and M2 %s um (%d fingers) at L %s um, sized at %.1f uA/um, VGS %.3f V and %.2f mA at tt under a constant-gm bias that meets the gain row at" \
         [dict get $m1 w_um] [dict get $m1 ng] [dict get $m1 l_um] [dict get $m1 density_ua_per_um] \
         [dict get $m1 vgs_v] [dict get $m1 current_ma]]
+    if {[dict exists $targets gm_corner]} {
+        set formula [dict get $targets formula_m1]
+        append line [format " %s by the prediction, where the formula's gm gave %s um (%d fingers) at %.1f uA/um and %.2f mA" \
+            [dict get $targets gm_corner] [dict get $formula w_um] [dict get $formula ng] \
+            [dict get $formula density_ua_per_um] [dict get $formula current_ma]]
+    } else {
+        append line " slow_hot"
+    }
+    lappend out $line
     lappend out [format "size: Cg %.1f fF (limit %.1f fF for fc %.0f GHz), Lg %.1f pH, pad %.1f fF on each drain tap" \
         [dict get $lines cg_ff] [dict get $targets cg_max_ff] [dict get $targets fc_min_ghz] \
         [dict get $lines lg_ph] [dict get $lines pad_ff]]
@@ -776,7 +979,7 @@ proc ::ladder::size::main {arguments} {
     set spec [::ladder::spec::read_spec $given(spec)]
     package require ladder::bias
     set records [::ladder::bias::read_records $given(records)]
-    set sizes [size $spec $given(tables)]
+    set sizes [predicted [size $spec $given(tables)] $given(tables)]
 
     # Start from the formula's law, which the first amplifier is written from
     set law [::ladder::bias::fit $sizes $given(tables)]
