@@ -15,9 +15,9 @@ Every view of the cell is written from the sizing (build/size/dist_amp.tcl, writ
 
 | Device | Size | Sizing |
 |---|---|---|
-| M1 | sg13_lv_nmos, W 99 um (18 fingers of 5.5 um), L 0.13 um | The widest M1 in fingers of 5.5 um whose gate section stays under the cutoff's capacitance (Cg 197.9 fF against 212.2 fF). It is sized for 4.60 mA at tt at a VGS of 0.666 V, the current of a constant-gm bias that meets the gain row at slow_hot, and the bias law then sets a lower current at tt (the sizing report). |
+| M1 | sg13_lv_nmos, W 99 um (18 fingers of 5.5 um), L 0.13 um | The widest M1 in fingers of 5.5 um whose gate section stays under the cutoff's capacitance, which is also the count of least current by the prediction (Cg 199.3 fF against 212.2 fF). It is sized for 4.03 mA at tt at a VGS of 0.649 V, the current of a constant-gm bias that meets the gain row at slow_hot by the prediction, and the bias law then sets the current of each corner (the sizing report). |
 | M2 | sg13_lv_nmos, W 99 um (18 fingers of 5.5 um), L 0.13 um | As wide as M1, so that M2's source presents about 1/gm to Lm and its drain capacitance stays near M1's. |
-| Lm | inductor2, one turn, w 18 um, s 2.1 um, d 72.81 um, nr_r 1 | 149.8 pH against 170.2 fF at the midpoint, which resonate at 30 GHz. The octagon is 108.81 um across on TopMetal2 and reaches a metal Q of 21.9. |
+| Lm | inductor2, one turn, w 17 um, s 2.1 um, d 73.15 um, nr_r 1 | 151.7 pH against 168.9 fF at the midpoint, which resonate at 30 GHz. The octagon is 107.15 um across on TopMetal2 and reaches a metal Q of 21.1. |
 | R1 | rppd, w 1 um, l 3.7 um, no bends | 1032 ohm from the kit's expression (260 ohm per square and 70 ohm um at the ends). |
 | C1 | cap_cmim, 30 um by 30 um | 1.35 pF (1.5 fF per um2 and 40 aF per um of edge, as the kit's model has them), the largest single MIM that the generator draws. With R1 the time constant is 1.40 ns, under the 1.5 ns that each cell's cascode gate may take at wake. |
 
@@ -63,4 +63,4 @@ The extraction holds 74 fF of wiring capacitance, and signoff's pex check passes
 
 The figures come from `make bench` on the working tree on top of commit 4fb9969. The bench holds G at 0.64 V, under the sizing's VGS of 0.666 V, so the cell draws 3.78 mA rather than the sizing's 4.60 mA. A test steps G by 10 mV on the schematic and compares the gate charge and the settled drain current step with the bench's input capacitance and its Y21 at 100 MHz. They agree within 5% (164.2 fF and 31.1 mS by the step).
 
-The extraction adds about 9 fF at the input and 3.5 degrees of phase at 10 GHz. Its largest wiring capacitances are 24 fF from M1's drain to ground (lead LB and its via stack), 18 fF from M2's drain to its source and 7 fF on the gate. The sizing counts 169.2 fF for M1 in a gate section of 197.9 fF, beside the line spiral's 18.7 fF and 10 fF of tap wiring. With the extraction's 173.9 fF in place of M1's share, the section comes to 202.6 fF, which is still under the limit of 212.2 fF. Only tt at 27 C was run.
+The extraction adds about 9 fF at the input and 3.5 degrees of phase at 10 GHz. Its largest wiring capacitances are 24 fF from M1's drain to ground (lead LB and its via stack), 18 fF from M2's drain to its source and 7 fF on the gate. The sizing counts 169.2 fF for M1 in a gate section of 197.9 fF, beside the line spiral's 18.7 fF and 10 fF of tap wiring. With the extraction's 173.9 fF in place of M1's share, the section comes to 202.6 fF, which is still under the limit of 212.2 fF. Only tt at 27 C was run. The bench was not run again on the sizes of commit 7c025d3, which size M1 at 4.03 mA with a 17 um Lm and count 168.0 fF for M1 beside a line spiral of 21.3 fF. The same 8.7 fF of extraction would bring that section to 208.0 fF, still under the limit.

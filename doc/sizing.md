@@ -27,12 +27,17 @@ The gate section may hold at most Cg = 1/(pi Z0 fc) with fc at 1.5 times the tar
 
 For each length of the tables, the tool takes the widest M1, in fingers of 5.5 um, whose gate section still fits, because for the same gm a wider device runs at a lower current density and takes less current. It then keeps the length of least current. Each candidate is settled with its own spiral, because the spiral's capacitance and loss follow Lg. Where the least outer width swaps back and forth between two strip widths, each moving Cg to where the other one wins, the wider strip is held and the section settles on it.
 
+The formula's gm leaves out what the lines lose towards their band edge, so the step then chooses M1 once more from the prediction of the amplifier without coupling (the transmission-matrix prediction that the bias law below takes its windows from). It keeps the formula's length and prices every count of fingers up to the formula's widest by its current at tt for the gm at which the prediction gives slow_hot the gain row with 0.5 dB in hand. The current falls and then rises with the count, so a ternary search finds the least. The chosen M1's gm and its lines are then settled on each other at the gm that the worst of the three corners asks under the constant-gm bias, so that the lines, the pad and Lm are sized at the current density that the prediction asks for. The report's first line gives the formula's M1 beside the chosen one.
+
+For the committed specification the prediction keeps the formula's 18 fingers and sizes them at 40.7 uA/um and 4.03 mA at tt, where the formula asked 46.5 uA/um and 4.60 mA. For eight stages at 10 GHz, whose least S21 from 1 GHz to 10 GHz lies at the band edge, it takes 16 fingers in place of the formula's 45, and their lines cut off near 37 GHz rather than 15 GHz. The least cell current that the prediction allows at tt then falls from 2.10 mA (commit e62d8c8) to 1.40 mA (commit 7c025d3).
+
 Every specification inside the ranges either sizes or stops with the limit that it runs into:
 
 | Stop | Limit | Example |
 |---|---|---|
 | gate section | no M1 of any length holds the gate section under the cutoff's capacitance and still gives the gm of the mid-band row after line loss | two stages at 20 GHz, which need 74.0 mS a cell |
 | Lm | no spiral has the metal Q that Lm needs at the line cutoff | six stages at 40 GHz, or any design at 1 GHz |
+| prediction's gm | no count of fingers up to the formula's widest gives the gm that the prediction asks at slow_hot, or holds its gate section once that gm has settled | none of the cases of tests/sweep.test |
 | gm at a pairing | M1 cannot give the mid-band row's gm at one of the bias law's pairings | three stages at 25 GHz, 39.0 mS at ss and 85 C |
 | bias window | no blend of PTAT and flat current keeps tt, slow_hot and fast_cold inside their windows of cell current, first by the formula and then by the prediction | three stages at 20 GHz |
 | coupling | no coupling holds K of 1.2 and the bandwidth at every corner | two stages at 10 GHz, where S11 rises above 0 dB near 14 GHz with the pairs placed apart, and eight stages at 25 GHz, short of the bandwidth |
@@ -49,7 +54,7 @@ At the committed targets four to eight stages size, and two and three stages sto
 | 7 | | | sized | | |
 | 8 | sized | sized | sized | coupling | coupling |
 
-With the windows from the prediction (commit e62d8c8), eight stages at 10 GHz stop on the bias window, because the prediction asks for more cell current than the formula (2.10 mA against 1.62 mA at tt) while M1 is still chosen for the formula's gm, which leaves fast_cold a window of 1.982 mA to 1.990 mA. tests/sweep.test lists that case as a miss. tests/sweep.test sizes every stage count at 20 GHz and holds each to its outcome in the table. It also sizes two and eight stages at 10 GHz, which once stopped on faults of the tool. Eight stages size there, and two stages are a listed miss, because the suite expects them to size and they stop on K. tests/size.test sizes a sweep of the lines and cells alone and holds each outcome to sized or one of the first two stops.
+With M1 chosen from the prediction, `bash tests/run tests/sweep.test` on commit 7c025d3 sized the 20 GHz column and two and eight stages at 10 GHz again, with the outcomes of the table. The other cases were not sized again. tests/sweep.test sizes every stage count at 20 GHz and holds each to its outcome in the table. It also sizes two and eight stages at 10 GHz, which once stopped on faults of the tool, and eight stages later stopped on the bias window while M1 was still chosen for the formula's gm. Eight stages size there, with windows of 1.40 mA to 2.10 mA at tt, 1.52 mA to 2.35 mA at slow_hot and 1.28 mA to 1.92 mA at fast_cold, which hold the law. Two stages are a listed miss, because the suite expects them to size and they stop on K. tests/size.test sizes a sweep of the lines and cells alone and holds each outcome to sized or one of the first two stops. It also holds the choice of eight stages at 10 GHz to a hand check, in which the prediction of the uncoupled amplifier at each corner's constant-gm current gives 9.71 dB at tt, 8.51 dB at slow_hot and 10.50 dB at fast_cold, so the worst corner meets 8.5 dB within 0.02 dB.
 
 | Part | Rule |
 |---|---|
@@ -62,26 +67,26 @@ With the windows from the prediction (commit e62d8c8), eight stages at 10 GHz st
 
 ## Sizing report
 
-The committed specification gives this report (`make size` on commit 6b6441c):
+The committed specification gives this report (`make size` on commit 7c025d3):
 
 | Part | Size |
 |---|---|
-| M1 and M2 | 99 um (18 fingers) at L 0.13 um, sized at 46.5 uA/um, VGS 0.666 V and 4.60 mA at tt under a constant-gm bias that meets the gain row at slow_hot |
-| Gate section | Cg 197.9 fF against a limit of 212.2 fF, Lg 494.9 pH, fc 32.2 GHz |
-| Drain pad | 114.3 fF on each drain tap |
-| Line spiral | w 10 um, s 2.1 um, d 23.48 um, three turns, 92 um across, metal Q 21.0, 18.7 fF |
-| Half-section spiral | w 14 um, s 2.1 um, d 29.11 um, two turns, 89 um across, metal Q 21.5 |
-| Lm | 149.8 pH against 170.2 fF, w 18 um, d 72.81 um, one turn, metal Q 21.9 |
-| Drain feed | RD 50 ohm beside a 16.1 nH choke (w 4 um, d 160 um, seven turns, 241 um across, 12.80 ohm at DC); RD 10 um by 1.65 um with 29 contacts at each end, for at most 4.75 mA |
+| M1 and M2 | 99 um (18 fingers) at L 0.13 um, sized at 40.7 uA/um, VGS 0.649 V and 4.03 mA at tt under a constant-gm bias that meets the gain row at slow_hot by the prediction (the formula's gm gave the same 18 fingers at 46.5 uA/um and 4.60 mA) |
+| Gate section | Cg 199.3 fF against a limit of 212.2 fF, Lg 498.2 pH, fc 31.9 GHz |
+| Drain pad | 113.3 fF on each drain tap |
+| Line spiral | w 11 um, s 2.1 um, d 22.61 um, three turns, 97 um across, metal Q 22.5, 21.3 fF |
+| Half-section spiral | w 14 um, s 2.1 um, d 29.36 um, two turns, 90 um across, metal Q 21.6 |
+| Lm | 151.7 pH against 168.9 fF, w 17 um, d 73.15 um, one turn, metal Q 21.1 |
+| Drain feed | RD 50 ohm beside a 16.1 nH choke (w 4 um, d 160 um, seven turns, 241 um across, 12.80 ohm at DC); RD 10 um by 1.65 um with 29 contacts at each end, for at most 4.64 mA |
 | Cascode gate | 1032 ohm and 1.35 pF, 1.40 ns |
 
 | Corner | gm | Cells' current | Cin | S21, formula | S21, prediction | Power | Headroom |
 |---|---|---|---|---|---|---|---|
-| tt | 31.47 mS | 4.04 mA | 168.0 fF | 8.71 dB | 9.83 dB | 35.23 mW | 1.79 V |
-| slow_hot | 29.87 mS | 4.33 mA | 162.5 fF | 8.26 dB | 9.20 dB | 33.98 mW | 1.57 V |
-| fast_cold | 31.03 mS | 3.48 mA | 175.8 fF | 8.58 dB | 8.79 dB | 33.48 mW | 2.01 V |
+| tt | 31.04 mS | 3.94 mA | 167.8 fF | 8.58 dB | 9.72 dB | 34.39 mW | 1.79 V |
+| slow_hot | 29.49 mS | 4.23 mA | 162.2 fF | 8.14 dB | 9.09 dB | 33.11 mW | 1.57 V |
+| fast_cold | 30.56 mS | 3.40 mA | 175.7 fF | 8.44 dB | 8.66 dB | 32.66 mW | 2.01 V |
 
-The budgets are at the cells' currents of the bias cell as built, from the bias law below and the bias DC records, and are no simulation of the amplifier apart from the prediction's S21. The formula's S21 takes the line loss and the feed's loss. The headroom is what the drain-line supply leaves after the header's 50 mV and the drop across RD beside the choke's metal. The report marks every corner that a row does not allow, and none is marked. Under constant gm (the budgets that `::ladder::size::size` gives before the law is fitted) the fast_cold budget would be 4.84 mA and 45.3 mW, over the power row (design review S1). The gain cell's schematic and layout are written from these sizes (99 um of M1 and M2, Lm of 72.81 um inner width), so every view of the cell follows the sizing. RD is sized for the greatest current that the bias DC records give at any case, 4.75 mA at ff, bcs, 85 C and 2.2 V, and `make check` holds RD's current at every case to the rppd limits.
+The budgets are at the cells' currents of the bias cell as built, from the bias law below and the bias DC records, and are no simulation of the amplifier apart from the prediction's S21. The formula's S21 takes the line loss and the feed's loss. The headroom is what the drain-line supply leaves after the header's 50 mV and the drop across RD beside the choke's metal. The report marks every corner that a row does not allow, and none is marked. Under constant gm the fast_cold budget would be 4.84 mA and 45.2 mW at the formula's gm, over the power row (design review S1), and 4.24 mA and 39.97 mW at the prediction's gm, under the row but without the 2 mW that the law keeps in hand (the budgets that `::ladder::size::size` and `::ladder::size::predicted` give before the law is fitted). The gain cell's schematic and layout are written from these sizes (99 um of M1 and M2, Lm of 73.15 um inner width), so every view of the cell follows the sizing. RD is sized for the greatest current that the bias DC records give at any case, 4.64 mA at ff, bcs, 85 C and 2.2 V, and `make check` holds RD's current at every case to the rppd limits.
 
 The power counts every supply: the four cells at the drain-line supply, the bias cell's draws from the drain-line supply and from VDD, and 0.1 mW for the enable driver and its keepers. The bias cell's draws and the cells' current come from the bias DC bench at each case (make bias-records), which feeds four cascodes of the sizing's width on the chosen drain feed behind a 2.7 ohm header. At tt it gives 16.15 mA for the four cells, 1.12 mA from the drain-line supply and 0.49 mA from VDD. The power bench on the schematic at tt gives a figure within 0.3 mW of the budget, which tests/size.test holds.
 
@@ -103,20 +108,20 @@ After the lines are sized, `make size` picks the sense and size of k for the cou
 
 The planned floorplan has the gate spirals in a lower row and the drain spirals in an upper row, turned by 180 degrees, with a column pitch of the widest spiral plus 128 um for a gain cell, and each cell's Lm midway between the rows. The centre line of every planned spiral is a chain of closed octagons joined by short radial steps, with an underpass and two leads of 20 um. The step computes the mutual inductance of every pair of spirals in this floorplan and reports each |k| above 0.005. The facing half sections are in the prediction. The couplings between each Lm and the line spirals are reported but are not in the prediction, because its chain has no place for a coupling into a cell (a listed miss of the tests).
 
-The committed specification gives this choice (`make size` on commit 5a92735, at the bias law's currents):
+The committed specification gives this choice (`make size` on commit 7c025d3, at the bias law's currents):
 
 | Figure | Value |
 |---|---|
-| k of the coupled pairs | -0.0320 by the model, negative sense, facing spirals unmirrored at a gap of 2.1 um |
-| Bound for K 1.2 over the corners | -0.0657 (with the half sections uncoupled) |
-| k of the facing half sections | -0.0252 |
-| Strays of each Lm to the line spirals | -0.0117 to -0.0164, not in the prediction |
+| k of the coupled pairs | -0.0316 by the model, negative sense, facing spirals unmirrored at a gap of 2.1 um |
+| Bound for K 1.2 over the corners | -0.0814 (with the half sections uncoupled) |
+| k of the facing half sections | -0.0200 |
+| Strays of each Lm to the line spirals | -0.0104 to -0.0157, not in the prediction |
 
 | Corner | Least K | At | Mid-band S21 | Bandwidth |
 |---|---|---|---|---|
-| tt | 1.517 | 26.25 GHz | 9.67 dB | 28.53 GHz |
-| slow_hot | 1.675 | 26.50 GHz | 9.10 dB | 28.89 GHz |
-| fast_cold | 1.536 | 26.00 GHz | 9.65 dB | 28.27 GHz |
+| tt | 1.701 | 26.25 GHz | 9.05 dB | 28.56 GHz |
+| slow_hot | 1.827 | 26.50 GHz | 8.64 dB | 28.84 GHz |
+| fast_cold | 1.802 | 26.25 GHz | 8.77 dB | 28.45 GHz |
 
 Under the constant-gm currents of commit fbf0131 the bound was -0.0397, set by fast_cold, whose least K was 1.255; the bias law's lower current at fast_cold moved it. The positive sense would allow only +0.0106 (mirrored spirals 29.75 um apart), which gave 8.56 dB at slow_hot against 8.86 dB in the negative sense (`::ladder::couple::choose` with the positive sense alone, on the constant-gm sizes of commit ff73452; not run again at the law's currents). Note that the multi-turn line spirals are not drawn yet, so the floorplan and its paths are the plan that the layout must follow.
 
@@ -132,21 +137,21 @@ The law is fitted in two steps. The first takes each pairing's window from the g
 
 For each share a from 0 to 1 in steps of 0.01 the step keeps I0 inside the windows of tt, slow_hot and fast_cold and, where it can, inside those of the required crossings slow_cold, fast_hot_low, ss_bcs and ff_wcs. A share that holds every required crossing is taken first, and of those PTAT alone, then the share and I0 that fit the most pairings. This is the law that the windows want. The bias cell is built PTAT alone, so the step then fits I0 once more with the share held at the built one, and the bias cell's schematic and benches are written from that.
 
-The report prints, for every corner and crossing and then for every other pairing, the window, the law's current and the cells' current at it, S21 by the formula and by the prediction, the power by the formula and counted over every supply, and the same current, S21 and power for the bias cell as built. A case is marked UNDER or OVER where a margin is not met. The committed specification gives (`make size` on commit 6b6441c):
+The report prints, for every corner and crossing and then for every other pairing, the window, the law's current and the cells' current at it, S21 by the formula and by the prediction, the power by the formula and counted over every supply, and the same current, S21 and power for the bias cell as built. A case is marked UNDER or OVER where a margin is not met. The committed specification gives (`make size` on commit 7c025d3):
 
 | Case | Window | Law, cells | Predicted S21 | Counted power | As built, cells | S21 | Power |
 |---|---|---|---|---|---|---|---|
-| tt | 3.215 to 4.193 mA | 3.853 mA | 9.59 dB | 33.75 mW | 4.037 mA | 9.83 dB | 35.23 mW |
-| slow_hot | 3.798 to 4.677 mA | 3.819 mA | 8.53 dB | 30.29 mW | 4.331 mA | 9.20 dB | 33.98 mW |
-| fast_cold | 3.309 to 3.820 mA | 3.770 mA | 9.23 dB | 36.03 mW | 3.480 mA | 8.79 dB | 33.48 mW |
-| slow_cold | 2.943 to 4.788 mA | 3.045 mA | 8.70 dB | 23.83 mW | 2.810 mA | 8.23 dB (UNDER) | 22.14 mW |
-| fast_hot_low | 4.068 to 4.605 mA | 4.682 mA | 9.24 dB | 37.08 mW (OVER) | 5.310 mA | 9.89 dB | 41.59 mW (OVER) |
-| ss_bcs | 4.228 to 4.613 mA | 4.588 mA | 8.88 dB | 36.33 mW | 5.203 mA | 9.47 dB | 40.76 mW (OVER) |
-| ff_wcs | 3.008 to 3.866 mA | 3.140 mA | 8.76 dB | 30.04 mW | 2.899 mA | 8.27 dB (UNDER) | 27.91 mW |
+| tt | 3.210 to 4.205 mA | 3.849 mA | 9.59 dB | 33.63 mW | 3.945 mA | 9.72 dB | 34.39 mW |
+| slow_hot | 3.794 to 4.696 mA | 3.802 mA | 8.51 dB | 30.02 mW | 4.232 mA | 9.09 dB | 33.11 mW |
+| fast_cold | 3.308 to 3.832 mA | 3.785 mA | 9.26 dB | 36.05 mW | 3.400 mA | 8.66 dB | 32.66 mW |
+| slow_cold | 2.939 to 4.797 mA | 3.057 mA | 8.72 dB | 23.84 mW | 2.746 mA | 8.11 dB (UNDER) | 21.61 mW |
+| fast_hot_low | 4.066 to 4.625 mA | 4.661 mA | 9.22 dB | 36.76 mW (OVER) | 5.188 mA | 9.77 dB | 40.56 mW (OVER) |
+| ss_bcs | 4.226 to 4.643 mA | 4.567 mA | 8.87 dB | 35.94 mW | 5.084 mA | 9.37 dB | 39.67 mW (OVER) |
+| ff_wcs | 3.004 to 3.876 mA | 3.154 mA | 8.79 dB | 30.06 mW | 2.833 mA | 8.14 dB (UNDER) | 27.24 mW |
 
-The law that the windows want is 53% PTAT and 47% flat with I0 = 3.856 mA, which holds the three corners and fits 55 of the 81 pairings. With three spreads of the cells' power in hand no blend holds every required crossing, so the step holds the corners alone, and the law leaves fast_hot_low 1.7% over its window's top. Before that margin was kept (commit e62d8c8), 57% PTAT and 43% flat held all four required crossings. PTAT alone cannot hold them, because its current at ss, bcs and 85 C is about 1.84 times that at ss, wcs and -40 C, while the windows allow about 4.613 / 2.943 = 1.57. The bias cell as built is PTAT alone at I0 = 4.037 mA, which holds the three corners and fits 39 of the 81 pairings, but leaves slow_cold and ff_wcs short of the gain margin (8.23 dB and 8.27 dB predicted, still over the 8 dB row) and fast_hot_low and ss_bcs over the power row. The flat share of the law is what the bias reference must add to hold the crossings.
+The law that the windows want is 51% PTAT and 49% flat with I0 = 3.850 mA, which holds the three corners and fits 56 of the 81 pairings. With three spreads of the cells' power in hand no blend holds every required crossing, so the step holds the corners alone, and the law leaves fast_hot_low 0.8% over its window's top. Before that margin was kept (commit e62d8c8), 57% PTAT and 43% flat held all four required crossings. PTAT alone cannot hold them, because its current at ss, bcs and 85 C is about 1.84 times that at ss, wcs and -40 C, while the windows allow about 4.643 / 2.939 = 1.58. The bias cell as built is PTAT alone at I0 = 3.982 mA, which holds the three corners and fits 40 of the 81 pairings, but leaves slow_cold and ff_wcs short of the gain margin (8.11 dB and 8.14 dB predicted, still over the 8 dB row), fast_hot_low over the power row and ss_bcs short of its power margin. The flat share of the law is what the bias reference must add to hold the crossings.
 
-The formula lies 0.2 dB to 1.2 dB under the prediction at these cases, so windows taken from it ask for more current than the gain row needs. The prediction agrees with the S-parameter bench within 0.3 dB at slow_hot (tests/windows.test), and the counted power with the power bench within 0.3 mW at tt (tests/size.test).
+The formula lies 0.2 dB to 1.1 dB under the prediction at these cases, so windows taken from it ask for more current than the gain row needs. The prediction agrees with the S-parameter bench within 0.3 dB at slow_hot (tests/windows.test), and the counted power with the power bench within 0.3 mW at tt (tests/size.test).
 
 ## Invariant check
 
