@@ -5,6 +5,16 @@
 * L follows the current-sheet expression for octagons of Mohan, Hershenson,
 * Boyd and Lee, "Simple Accurate Expressions for Planar Spiral Inductances"
 * (1999). A K card addresses the inductor as l.<instance path>.l1.
+
+* Take TopMetal2's 3800 ppm/K about 27 C (SG13G2 Process Specification, section 2.13)
+* The cards set tnom as the kit's models do, so that a deck's .options tnom
+* cannot move it, and stand outside the subcircuit because ngspice does not
+* find an inductor's model inside one.
+.model inductor2_metal r tnom=27 tc1=3.8e-3
+* Scale r2 and l2 as sqrt(rho), a surface impedance, as 20 GHz skin depth (0.65 um) is under the 3 um metal
+.model inductor2_skin r tnom=27 tc1=1.9e-3 tc2=-1.805e-6
+.model inductor2_skin_l l tnom=27 tc1=1.9e-3 tc2=-1.805e-6
+
 .subckt inductor2 la lb sub w=0 s=0 d=0 nr_r=0
 
 * Keep the sizes finite for the checks below
@@ -53,9 +63,9 @@ r_refused_nr_r_not_whole check_turns sub {1 + 0 * sqrt(1e-6 - abs(nr_r - int(nr_
 r_refused_topmetal2_q_under_20_at_20ghz check_q sub {1 + 0 * sqrt(qmetal - 20)}
 
 l1 la mid {lseries}
-r1 mid ac {rdc}
-r2 ac lb {rpar}
-l2 ac lb {lpar}
+r1 mid ac inductor2_metal r={rdc}
+r2 ac lb inductor2_skin r={rpar}
+l2 ac lb inductor2_skin_l {lpar}
 c1 la sub {cval / 2}
 c2 lb sub {cval / 2}
 .ends inductor2

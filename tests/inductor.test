@@ -136,6 +136,61 @@ test resistance-hand {R for Q = 20 at 20 GHz} -body {
     near [resistance 18 2.1 72 1] [expr {2 * $pi * 20e9 * 147.976e-12 / 20}] 1e-4
 } -result ok
 
+# Line spiral's DC resistance by hand at a temperature in C
+# 11 mohm per square over centre lines of 8 tan(22.5) (dout - w - 2 t (w + s))
+# for t = 0 to 2, dout 91.82 um, w 10 um, and 3800 ppm/K about 27 C
+proc line_by_hand {temperature} {
+    global pi
+    set length 0.0
+    foreach turn {0 1 2} {
+        set length [expr {$length + 8 * tan($pi / 8) * (91.82 - 10 - 2 * $turn * 12.1)}]
+    }
+    return [expr {0.011 * $length / 10 * (1 + 3.8e-3 * ($temperature - 27))}]
+}
+
+test resistance-dc-cold {the line spiral's DC R at -40 C by hand} -body {
+    list [near [dc_resistance 10 2.1 23.42 3 -40] [line_by_hand -40] 1e-9] [near [line_by_hand -40] 0.46967 1e-4]
+} -result {ok ok}
+
+test resistance-dc-hot {the line spiral's DC R at 85 C by hand} -body {
+    list [near [dc_resistance 10 2.1 23.42 3 85] [line_by_hand 85] 1e-9] [near [line_by_hand 85] 0.76896 1e-4]
+} -result {ok ok}
+
+test resistance-dc-sign {the DC R rises with temperature, 22.04% from 27 C to 85 C and 25.46% down to -40 C} -body {
+    set cold [dc_resistance 10 2.1 23.42 3 -40]
+    set typical [dc_resistance 10 2.1 23.42 3]
+    set hot [dc_resistance 10 2.1 23.42 3 85]
+    list [expr {$cold < $typical && $typical < $hot}] [near [expr {$hot / $typical}] 1.2204 1e-9] \
+        [near [expr {$cold / $typical}] 0.7454 1e-9]
+} -result {1 ok ok}
+
+test resistance-hot {R at 20 GHz at 85 C: the metal's part by 1.2204 and the added part by 1.10413} -body {
+    # The added part moves as sqrt(rho) to second order: 1 + 1.9e-3 58 - 1.805e-6 58^2
+    set stated [expr {2 * $pi * 20e9 * 147.976e-12 / 20}]
+    set metal [expr {0.011 * 298.2338 / 18}]
+    near [resistance 18 2.1 72 1 85] [expr {$metal * 1.2204 + ($stated - $metal) * 1.10412798}] 1e-4
+} -result ok
+
+test resistance-cold {R at 20 GHz at -40 C: the metal's part by 0.7454 and the added part by 0.86460} -body {
+    set stated [expr {2 * $pi * 20e9 * 147.976e-12 / 20}]
+    set metal [expr {0.011 * 298.2338 / 18}]
+    near [resistance 18 2.1 72 1 -40] [expr {$metal * 0.7454 + ($stated - $metal) * 0.864597355}] 1e-4
+} -result ok
+
+test resistance-corner-holds {the series impedance's real part at 20 GHz is R at each temperature} -body {
+    lmap temperature {-40 27 85} {
+        near [lindex [series_impedance 18 2.1 72 1 20e9 $temperature] 0] [resistance 18 2.1 72 1 $temperature] 1e-9
+    }
+} -result {ok ok ok}
+
+test resistance-temperature-garbled {a temperature that is not a number fails} -body {
+    dc_resistance 10 2.1 23.42 3 hot
+} -returnCodes error -result {inductor2: the temperature hot is not a number}
+
+test resistance-temperature-missing {an empty temperature fails} -body {
+    resistance 18 2.1 72 1 ""
+} -returnCodes error -result {inductor2: the temperature  is not a number}
+
 test capacitance-hand {C from the drawn area} -body {
     # 298.23 um of centre line, 18 um wide, 3.2612 aF/um2
     near [capacitance 18 2.1 72 1] [expr {298.2338 * 18 * 3.2612e-18}] 1e-4

@@ -98,6 +98,97 @@ echo \"drop \$&drop\"
     near [figure $log drop] [expr {1e-3 * 0.011 * $length / 10}] 1e-4
 } -result ok
 
+# Temperature
+
+# Line spiral's DC resistance by hand at a temperature in C, 3800 ppm/K about 27 C
+proc line_by_hand {temperature} {
+    global pi
+    set length 0.0
+    foreach turn {0 1 2} {
+        set length [expr {$length + 8 * tan($pi / 8) * (91.82 - 10 - 2 * $turn * 12.1)}]
+    }
+    return [expr {0.011 * $length / 10 * (1 + 3.8e-3 * ($temperature - 27))}]
+}
+
+# Drop in ohm of 1 A through the line spiral at a temperature, with any option lines before
+proc line_drop {name temperature {options {}}} {
+    global line
+    set log [spice $name "x1 la 0 0 inductor2 $line
+i1 0 la dc 1
+$options
+.temp $temperature
+.control
+set num_threads=1
+op
+let drop = v(la)
+echo \"drop \$&drop\"
+.endc
+.end"]
+    return [figure $log drop]
+}
+
+test model-dc-cold {the line spiral's DC R at -40 C by hand and against the Tcl model} -body {
+    set drop [line_drop dc_cold -40]
+    list [near $drop [line_by_hand -40] 1e-6] [near $drop [dc_resistance 10 2.1 23.42 3 -40] 1e-6]
+} -result {ok ok}
+
+test model-dc-hot {the line spiral's DC R at 85 C by hand and against the Tcl model} -body {
+    set drop [line_drop dc_hot 85]
+    list [near $drop [line_by_hand 85] 1e-6] [near $drop [dc_resistance 10 2.1 23.42 3 85] 1e-6]
+} -result {ok ok}
+
+test model-dc-sign {the DC R at 85 C is 1.2204 times 27 C's and at -40 C 0.7454 times} -body {
+    set typical [line_drop dc_typical 27]
+    set hot [line_drop dc_sign_hot 85]
+    set cold [line_drop dc_sign_cold -40]
+    list [expr {$cold < $typical && $typical < $hot}] [near [expr {$hot / $typical}] 1.2204 1e-6] \
+        [near [expr {$cold / $typical}] 0.7454 1e-6]
+} -result {1 ok ok}
+
+test model-tnom {a deck's .options tnom=28 leaves the model's reference at 27 C} -body {
+    near [line_drop dc_tnom 85 ".options tnom=28"] [line_by_hand 85] 1e-6
+} -result ok
+
+# Take the series branch's impedance at a temperature and a frequency
+proc branch {name temperature frequency} {
+    global line
+    set log [spice $name "x1 la lb 0 inductor2 $line
+vlb lb 0 dc 0
+i1 0 la dc 0 ac 1
+.temp $temperature
+.control
+set num_threads=1
+ac lin 1 $frequency $frequency
+let z = v(la) / i(vlb)
+let zr = real(z)
+let zi = imag(z)
+echo \"zr \$&zr\"
+echo \"zi \$&zi\"
+.endc
+.end"]
+    return [list [figure $log zr] [figure $log zi]]
+}
+
+test model-r-hot {R and X at 20 GHz and 1 GHz at 85 C against the Tcl model} -body {
+    set found {}
+    foreach frequency {20e9 1e9} {
+        lassign [branch r_hot_$frequency 85 $frequency] zr zi
+        lassign [series_impedance 10 2.1 23.42 3 $frequency 85] re im
+        lappend found [near $zr $re 0.002] [near $zi $im 0.002]
+    }
+    set found
+} -result {ok ok ok ok}
+
+test model-r-cold {R and X at 20 GHz and 1 GHz at -40 C against the Tcl model} -body {
+    set found {}
+    foreach frequency {20e9 1e9} {
+        lassign [branch r_cold_$frequency -40 $frequency] zr zi
+        lassign [series_impedance 10 2.1 23.42 3 $frequency -40] re im
+        lappend found [near $zr $re 0.002] [near $zi $im 0.002]
+    }
+    set found
+} -result {ok ok ok ok}
+
 # Take the series branch's current at LB, where the shunt capacitance sees no voltage
 test model-q-20 {the line spiral's Q at 20 GHz is the stated 20} -body {
     set log [spice q "x1 la lb 0 inductor2 $line

@@ -21,6 +21,10 @@ namespace eval ::ladder::inductor {
     variable tm2_sheet 0.011
     variable tm2_thickness 3.0e-6
 
+    # Temperature coefficient of TopMetal2's sheet resistance in 1/K, about 27 C
+    variable tm2_tc 3.8e-3
+    variable tnom 27.0
+
     # Plate capacitances of the stack under TopMetal2 in aF/um2, substrate first
     variable stack_caps {37.0 68.0 68.0 68.0 68.0 42.5 13.0}
 
@@ -86,8 +90,43 @@ proc ::ladder::inductor::inductance {w s d nr} {
         * (log($c2 / $rho) + $c3 * $rho + $c4 * $rho * $rho)}]
 }
 
-# Series resistance in ohm for the stated Q
-proc ::ladder::inductor::resistance {w s d nr} {
+# Rise of a temperature in C over 27 C
+proc ::ladder::inductor::rise {temperature} {
+    variable tnom
+    if {![string is double -strict $temperature]} {
+        error "inductor2: the temperature $temperature is not a number"
+    }
+    return [expr {$temperature - $tnom}]
+}
+
+# Factor of TopMetal2's resistivity at a temperature in C against 27 C
+proc ::ladder::inductor::metal_factor {temperature} {
+    variable tm2_tc
+    return [expr {1 + $tm2_tc * [rise $temperature]}]
+}
+
+# Factor of the added resistance at a temperature in C against 27 C
+# The skin depth at 20 GHz (0.65 um) is well under the 3 um of metal, so the
+# added part follows the square root of the resistivity, as a surface
+# impedance does. It is taken to second order, as the model's tc1 and tc2.
+proc ::ladder::inductor::skin_factor {temperature} {
+    variable tm2_tc
+    set rise [rise $temperature]
+    return [expr {1 + $tm2_tc / 2 * $rise - $tm2_tc * $tm2_tc / 8 * $rise * $rise}]
+}
+
+# Series resistance in ohm at 20 GHz, where the stated Q holds at 27 C
+# Away from 27 C the metal's DC part and the added part each move by their
+# own factor.
+proc ::ladder::inductor::resistance {w s d nr {temperature 27}} {
+    set metal [dc_resistance $w $s $d $nr]
+    set added [added_resistance $w $s $d $nr]
+    return [expr {[stated_resistance $w $s $d $nr] + $metal * ([metal_factor $temperature] - 1) \
+        + $added * ([skin_factor $temperature] - 1)}]
+}
+
+# Series resistance in ohm of the stated Q at 20 GHz
+proc ::ladder::inductor::stated_resistance {w s d nr} {
     variable pi
     variable q_stated
     variable f_q
@@ -95,18 +134,20 @@ proc ::ladder::inductor::resistance {w s d nr} {
 }
 
 # Resistance of the drawn TopMetal2 at DC in ohm
-proc ::ladder::inductor::dc_resistance {w s d nr} {
+proc ::ladder::inductor::dc_resistance {w s d nr {temperature 27}} {
     variable tm2_sheet
     set shape [geometry $w $s $d $nr]
-    return [expr {$tm2_sheet * [dict get $shape length] / [dict get $shape w]}]
+    return [expr {$tm2_sheet * [dict get $shape length] / [dict get $shape w] * [metal_factor $temperature]}]
 }
 
 # Resistance in ohm that the model adds to the metal's at 20 GHz
-proc ::ladder::inductor::added_resistance {w s d nr} {
-    return [expr {max([resistance $w $s $d $nr] - [dc_resistance $w $s $d $nr], 1e-6)}]
+proc ::ladder::inductor::added_resistance {w s d nr {temperature 27}} {
+    set added [expr {max([stated_resistance $w $s $d $nr] - [dc_resistance $w $s $d $nr], 1e-6)}]
+    return [expr {$added * [skin_factor $temperature]}]
 }
 
 # Inductance in H of the model's series inductor, which K cards couple
+# It is the element's value, which does not move with temperature.
 proc ::ladder::inductor::series_inductance {w s d nr} {
     variable pi
     variable f_q
@@ -118,11 +159,12 @@ proc ::ladder::inductor::series_inductance {w s d nr} {
 # adds the rest of the stated R at 20 GHz, where their corner lies. L gives
 # back the reactance that the pair adds there, so the inductance is L at
 # 20 GHz and rises towards DC by the added resistance over 2 pi 20 GHz.
-proc ::ladder::inductor::series_impedance {w s d nr f} {
+# Temperature scales Rp and Lp alike, so their corner stays at 20 GHz.
+proc ::ladder::inductor::series_impedance {w s d nr f {temperature 27}} {
     variable pi
     variable f_q
-    set rdc [dc_resistance $w $s $d $nr]
-    set rp [expr {2 * [added_resistance $w $s $d $nr]}]
+    set rdc [dc_resistance $w $s $d $nr $temperature]
+    set rp [expr {2 * [added_resistance $w $s $d $nr $temperature]}]
     set x [expr {double($f) / $f_q}]
     set series [series_inductance $w $s $d $nr]
     set re [expr {$rdc + $rp * $x * $x / (1 + $x * $x)}]
@@ -198,10 +240,10 @@ proc ::ladder::inductor::check {w s d nr} {
     return $q
 }
 
-# L, R, C and metal Q of one spiral
-proc ::ladder::inductor::model {w s d nr} {
+# L, R at a temperature in C, C and metal Q of one spiral
+proc ::ladder::inductor::model {w s d nr {temperature 27}} {
     set q [check $w $s $d $nr]
-    return [dict create l [inductance $w $s $d $nr] r [resistance $w $s $d $nr] \
+    return [dict create l [inductance $w $s $d $nr] r [resistance $w $s $d $nr $temperature] \
         c [capacitance $w $s $d $nr] q_metal $q]
 }
 
