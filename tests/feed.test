@@ -57,11 +57,17 @@ test rd-share-hand {RD alone takes all; beside the 16 nH choke it takes 12.80 / 
         [expr {$metal > 12.7 && $metal < 12.9}]
 } -result {1.0 ok 1}
 
-test rd-current-hand {RD's greatest current is at 85 C with bcs rppd, where the law is highest and RD least} -body {
+test rd-share-hot {at 85 C the choke's metal is 1.2204 times its 27 C value, so RD takes more} -body {
+    set metal [expr {[::ladder::inductor::dc_resistance 4 2.1 160 7] * 1.2204}]
+    set hot [::ladder::feed::rd_share choke16 50.0 85]
+    list [near $hot [expr {$metal / ($metal + 50)}] 1e-12] [expr {$hot > [::ladder::feed::rd_share choke16 50.0]}]
+} -result {ok 1}
+
+test rd-current-hand {RD's greatest current is at 85 C with bcs rppd, where the law is highest, RD least and the choke's metal most} -body {
     set ptat [dict get $sizes bias ptat]
     set scale [dict get $sizes bias scale]
     set law [expr {$scale * ($ptat * (85 + 273.15) / 300.15 + 1 - $ptat) / 0.91055}]
-    set metal [::ladder::inductor::dc_resistance 4 2.1 160 7]
+    set metal [expr {[::ladder::inductor::dc_resistance 4 2.1 160 7] * 1.2204}]
     set hand [expr {4 * $law * $metal / ($metal + 50 * 0.91055)}]
     near [::ladder::feed::rd_current $sizes choke16] $hand 1e-9
 } -result ok

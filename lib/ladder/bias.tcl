@@ -109,8 +109,8 @@ proc ::ladder::bias::figures {sizes folder pairing current} {
     set point [::ladder::tables::lookup [table $folder $pairing] [dict get $m1 l_um] [dict get $m1 vds_v] \
         [expr {$current / $width * 1e6}]]
     set gm [expr {$width * [::ladder::size::gm_effective $point]}]
-    set gain [expr {20 * log10($stages * $gm * $z0 / 2) - [dict get $sizes targets line_loss_db] \
-        - $::ladder::size::feed_loss_db}]
+    set loss [::ladder::size::sizes_loss_db $sizes [dict get $pairing temperature]]
+    set gain [expr {20 * log10($stages * $gm * $z0 / 2) - $loss - $::ladder::size::feed_loss_db}]
     set power [expr {($stages * $current * [dict get $pairing supply] + [bias_power $sizes $pairing]) * 1e3}]
     return [list $gain $power]
 }
@@ -129,8 +129,8 @@ proc ::ladder::bias::window {sizes folder pairing} {
     set m1 [dict get $sizes m1]
     set stages [dict get $sizes spec stages]
     set z0 [dict get $sizes spec z0_ohm]
-    set gain [expr {[dict get $sizes spec s21_mid_db] + $gain_margin + [dict get $sizes targets line_loss_db] \
-        + $::ladder::size::feed_loss_db}]
+    set loss [::ladder::size::sizes_loss_db $sizes [dict get $pairing temperature]]
+    set gain [expr {[dict get $sizes spec s21_mid_db] + $gain_margin + $loss + $::ladder::size::feed_loss_db}]
     set gm [expr {2.0 / ($stages * $z0) * pow(10, $gain / 20)}]
     set density [::ladder::size::density_for [table $folder $pairing] [dict get $m1 l_um] [dict get $m1 w_um] $gm]
     set least [expr {[dict get $m1 w_um] * $density * 1e-6}]

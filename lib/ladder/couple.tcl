@@ -184,12 +184,12 @@ proc ::ladder::couple::strays {sizes gap mirror} {
 proc ::ladder::couple::judge {sizes folder k k_half} {
     variable k_limit
     set frequencies [::ladder::predict::grid]
-    set line [::ladder::predict::line_values $sizes]
-    dict set line k $k
-    dict set line k_half $k_half
     set corners [dict create]
     set refused {}
     foreach corner [dict keys [dict get $sizes budgets]] {
+        set line [::ladder::predict::line_values $sizes [dict get $sizes budgets $corner temperature]]
+        dict set line k $k
+        dict set line k_half $k_half
         set cell [::ladder::predict::cell_values $sizes $folder $corner]
         set curves [::ladder::predict::sweep $line $cell $frequencies]
         lassign [::ladder::sparam::k_min_at $curves] least where
@@ -248,8 +248,6 @@ proc ::ladder::couple::choose {sizes folder {senses {-1 1}}} {
     variable margin
     variable least_gap
     set frequencies [::ladder::predict::grid]
-    set line [::ladder::predict::line_values $sizes]
-    dict set line k_half 0.0
     set candidates {}
     foreach sense $senses {
         puts "size: coupling in the [expr {$sense > 0 ? "positive" : "negative"}] sense"
@@ -257,6 +255,8 @@ proc ::ladder::couple::choose {sizes folder {senses {-1 1}}} {
         # Take a share of the least bound over the corners
         set edge ""
         dict for {corner budget} [dict get $sizes budgets] {
+            set line [::ladder::predict::line_values $sizes [dict get $budget temperature]]
+            dict set line k_half 0.0
             set cell [::ladder::predict::cell_values $sizes $folder $corner]
             set bound [::ladder::predict::bound $line $cell $frequencies $sense $k_limit]
             if {$bound ne "" && ($edge eq "" || abs($bound) < abs($edge))} {

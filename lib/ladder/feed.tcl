@@ -263,19 +263,20 @@ proc ::ladder::feed::run_deck {folder text} {
     return $figures
 }
 
-# Share of the cells' DC current that flows through RD beside the feed's choke
-proc ::ladder::feed::rd_share {name rd_ohm} {
+# Share of the cells' DC current that flows through RD beside the feed's choke at a temperature in C
+proc ::ladder::feed::rd_share {name rd_ohm {temperature 27}} {
     set choke [dict get $::ladder::size::feeds $name]
     if {$choke eq ""} {
         return 1.0
     }
-    set metal [::ladder::inductor::dc_resistance [dict get $choke w] [dict get $choke s] [dict get $choke d] [dict get $choke nr_r]]
+    set metal [::ladder::inductor::dc_resistance [dict get $choke w] [dict get $choke s] [dict get $choke d] \
+        [dict get $choke nr_r] $temperature]
     return [expr {$metal / ($metal + $rd_ohm)}]
 }
 
 # Greatest DC current through RD of any pairing under the bias law in A
 # RD takes each pairing's rppd against its typical value, and the choke's
-# metal its typical sheet resistance.
+# metal its typical sheet resistance at the pairing's temperature.
 proc ::ladder::feed::rd_current {sizes name} {
     set stages [dict get $sizes spec stages]
     set z0 [dict get $sizes spec z0_ohm]
@@ -283,7 +284,7 @@ proc ::ladder::feed::rd_current {sizes name} {
     foreach pairing [::ladder::bias::pairings $sizes] {
         set ratio [dict get $::ladder::size::rppd_ratio [dict get $pairing corner] [dict get $pairing temperature]]
         set current [expr {$stages * [::ladder::bias::law [dict get $sizes bias ptat] [dict get $sizes bias scale] $pairing] \
-            * [rd_share $name [expr {$z0 * $ratio}]]}]
+            * [rd_share $name [expr {$z0 * $ratio}] [dict get $pairing temperature]]}]
         set greatest [expr {max($greatest, $current)}]
     }
     return $greatest

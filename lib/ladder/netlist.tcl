@@ -16,18 +16,21 @@ namespace eval ::ladder::netlist {
 # With the constant loss, R follows L. With the model's, R is the metal's DC
 # resistance and a resistor of twice the rest beside an inductor that puts
 # its corner at 20 GHz, as in models/inductor2.spice, and L gives back the
-# reactance that the pair adds there.
-proc ::ladder::netlist::series {name a b l r spiral loss} {
+# reactance that the pair adds there at 27 C. The cards carry no temperature
+# coefficient, so the metal and the pair are written at the deck's
+# temperature in C, as the model's coefficients would give them.
+proc ::ladder::netlist::series {name a b l r spiral loss {temperature 27}} {
     switch -- $loss {
         constant {
             return [list [format "l$name $a ${name}m %.6g" $l] [format "r$name ${name}m $b %.6g" $r]]
         }
         model {
             set omega [expr {2 * acos(-1.0) * 20e9}]
-            set rdc [::ladder::inductor::dc_resistance [dict get $spiral w_um] [dict get $spiral s_um] \
-                [dict get $spiral d_um] [dict get $spiral nr_r]]
-            set extra [expr {max($r - $rdc, 1e-6)}]
-            return [list [format "l$name $a ${name}m %.6g" [expr {$l - $extra / $omega}]] \
+            set geometry [::ladder::size::spiral_geometry $spiral]
+            set rdc [::ladder::inductor::dc_resistance {*}$geometry $temperature]
+            set extra [::ladder::inductor::added_resistance {*}$geometry $temperature]
+            set held [::ladder::inductor::added_resistance {*}$geometry]
+            return [list [format "l$name $a ${name}m %.6g" [expr {$l - $held / $omega}]] \
                 [format "r$name ${name}m ${name}n %.6g" $rdc] [format "rp$name ${name}n $b %.6g" [expr {2 * $extra}]] \
                 [format "lp$name ${name}n $b %.6g" [expr {2 * $extra / $omega}]]]
         }
@@ -52,8 +55,9 @@ proc ::ladder::netlist::series {name a b l r spiral loss} {
 proc ::ladder::netlist::ideal {sizes folder corner options} {
     variable vcas
     variable coupling
-    set line [::ladder::predict::line_values $sizes]
     set cell [::ladder::predict::cell_values $sizes $folder $corner]
+    set temperature [dict get $sizes budgets $corner temperature]
+    set line [::ladder::predict::line_values $sizes $temperature]
     set m1 [dict get $sizes m1]
     set stages [dict get $line stages]
     set z0 [dict get $line z0]
@@ -97,10 +101,10 @@ proc ::ladder::netlist::ideal {sizes folder corner options} {
     set half [dict get $sizes lines half_spiral]
     set full [dict get $sizes lines spiral]
     lappend lines "* Half sections" \
-        {*}[series gh1 gin g1 [dict get $line lg_half] [dict get $line r_half] $half $model] \
-        {*}[series dh1 din d1 [dict get $line ld_half] [dict get $line r_half] $half $model] \
-        {*}[series gh2 g$stages gout [dict get $line lg_half] [dict get $line r_half] $half $model] \
-        {*}[series dh2 d$stages dout [dict get $line ld_half] [dict get $line r_half] $half $model]
+        {*}[series gh1 gin g1 [dict get $line lg_half] [dict get $line r_half] $half $model $temperature] \
+        {*}[series dh1 din d1 [dict get $line ld_half] [dict get $line r_half] $half $model $temperature] \
+        {*}[series gh2 g$stages gout [dict get $line lg_half] [dict get $line r_half] $half $model $temperature] \
+        {*}[series dh2 d$stages dout [dict get $line ld_half] [dict get $line r_half] $half $model $temperature]
     if {[dict get $line k_half] != 0} {
         lappend lines [format "kh1 lgh1 ldh1 %.6g" [dict get $line k_half]] [format "kh2 lgh2 ldh2 %.6g" [dict get $line k_half]]
     }
@@ -112,8 +116,8 @@ proc ::ladder::netlist::ideal {sizes folder corner options} {
     for {set index 1} {$index < $stages} {incr index} {
         set next [expr {$index + 1}]
         lappend lines \
-            {*}[series g$index g$index g$next [dict get $line lg] [dict get $line r] $full $model] \
-            {*}[series d$index d$index d$next [dict get $line ld] [dict get $line r] $full $model]
+            {*}[series g$index g$index g$next [dict get $line lg] [dict get $line r] $full $model $temperature] \
+            {*}[series d$index d$index d$next [dict get $line ld] [dict get $line r] $full $model $temperature]
         if {$k != 0} {
             lappend lines [format "k$index lg$index ld$index %.6g" $mutual_k]
         }

@@ -114,11 +114,11 @@ proc ::ladder::predict::cell_values {sizes folder corner} {
     set budget [dict get $sizes budgets $corner]
     set name [::ladder::characterise::table_name [dict get $budget section] [dict get $budget temperature]]
     set table [::ladder::tables::read_table [file join $folder $name]]
-    return [cell_values_at $sizes $table [expr {[dict get $budget current_ma] * 1e-3}]]
+    return [cell_values_at $sizes $table [expr {[dict get $budget current_ma] * 1e-3}] [dict get $budget temperature]]
 }
 
-# Cell values from the sizes and one table at a cell current in A
-proc ::ladder::predict::cell_values_at {sizes table current} {
+# Cell values from the sizes and one table at a cell current in A, Lm's R at a temperature in C
+proc ::ladder::predict::cell_values_at {sizes table current {temperature 27}} {
     set m1 [dict get $sizes m1]
     set width [dict get $m1 w_um]
     set length [dict get $m1 l_um]
@@ -140,13 +140,13 @@ proc ::ladder::predict::cell_values_at {sizes table current} {
         cgd2 [expr {[dict get $two cgd_ff_per_um] * $width * 1e-15}] \
         cdd2 [expr {[dict get $two cdd_ff_per_um] * $width * 1e-15}] \
         lm [expr {[dict get $sizes lm lm_ph] * 1e-12}] \
-        rm [dict get $lm r_ohm] \
+        rm [::ladder::inductor::resistance {*}[::ladder::size::spiral_geometry $lm] $temperature] \
         c_x [expr {[dict get $sizes lm midpoint_wiring_ff] * 1e-15 + $c_lm}] \
         c_y $c_lm]
 }
 
-# Line values from the sizes: series L and R, and tap capacitance beside the cells
-proc ::ladder::predict::line_values {sizes} {
+# Line values from the sizes: series L, R at a temperature in C, and tap capacitance beside the cells
+proc ::ladder::predict::line_values {sizes {temperature 27}} {
     set lines [dict get $sizes lines]
     set spiral [dict get $lines spiral]
     set half [dict get $lines half_spiral]
@@ -156,9 +156,9 @@ proc ::ladder::predict::line_values {sizes} {
     return [dict create \
         stages [dict get $sizes spec stages] z0 [dict get $sizes spec z0_ohm] \
         lg [expr {[dict get $lines lg_ph] * 1e-12}] ld [expr {[dict get $lines ld_ph] * 1e-12}] \
-        r [dict get $spiral r_ohm] \
+        r [::ladder::inductor::resistance {*}[::ladder::size::spiral_geometry $spiral] $temperature] \
         lg_half [expr {[dict get $lines lg_ph] * 1e-12 / 2}] ld_half [expr {[dict get $lines ld_ph] * 1e-12 / 2}] \
-        r_half [dict get $half r_ohm] \
+        r_half [::ladder::inductor::resistance {*}[::ladder::size::spiral_geometry $half] $temperature] \
         tap_gate $tap_gate tap_drain $tap_drain \
         k [expr {[dict exists $sizes coupling] ? [dict get $sizes coupling k_model] : 0.0}] \
         k_half [expr {[dict exists $sizes coupling] ? [dict get $sizes coupling k_half] : 0.0}]]
@@ -452,17 +452,17 @@ proc ::ladder::predict::rppd {parameters setting} {
     return [::ladder::size::rppd_ohms [micro [dict get $parameters w]] [micro [dict get $parameters l]] $setting]
 }
 
-# Sizes of an inductor2 spiral in um, its series inductance and its capacitance
-proc ::ladder::predict::spiral_parts {parameters} {
+# Sizes of an inductor2 spiral in um, its series inductance and its capacitance, at a temperature in C
+proc ::ladder::predict::spiral_parts {parameters {temperature 27}} {
     set geometry [lmap name {w s d} {micro [dict get $parameters $name]}]
     lappend geometry [dict get $parameters nr_r]
     return [dict create geometry $geometry ls [::ladder::inductor::series_inductance {*}$geometry] \
-        c [::ladder::inductor::capacitance {*}$geometry]]
+        c [::ladder::inductor::capacitance {*}$geometry] temperature $temperature]
 }
 
-# Series impedance {re im} of a spiral at a frequency, by the model's Tcl twin
+# Series impedance {re im} of a spiral at a frequency and its temperature, by the model's Tcl twin
 proc ::ladder::predict::spiral_impedance {parts frequency} {
-    return [::ladder::inductor::series_impedance {*}[dict get $parts geometry] $frequency]
+    return [::ladder::inductor::series_impedance {*}[dict get $parts geometry] $frequency [dict get $parts temperature]]
 }
 
 # Mutual inductances of the coupling cards, each {first second henries}
@@ -507,6 +507,7 @@ proc ::ladder::predict::amplifier_values_at {sizes setting cell corner {k ""}} {
     package require ladder::amp
     package require ladder::gaincell
     set stages [dict get $sizes spec stages]
+    set temperature [dict get $setting temperature]
 
     # Index the devices of the amplifier and of its gain cell
     set devices [dict create]
@@ -535,12 +536,12 @@ proc ::ladder::predict::amplifier_values_at {sizes setting cell corner {k ""}} {
     lappend names LGH2 LDH2
     foreach {gate drain} $names {
         foreach name [list $gate $drain] {
-            dict set spirals [string tolower $name] [spiral_parts [apply $parameters $name inductor2]]
+            dict set spirals [string tolower $name] [spiral_parts [apply $parameters $name inductor2] $temperature]
         }
         lappend sections [list [string tolower $gate] [string tolower $drain]]
     }
-    dict set spirals lch [spiral_parts [apply $parameters LCH inductor2]]
-    dict set spirals lm [spiral_parts [apply $parameters Lm inductor2]]
+    dict set spirals lch [spiral_parts [apply $parameters LCH inductor2] $temperature]
+    dict set spirals lm [spiral_parts [apply $parameters Lm inductor2] $temperature]
 
     # Keep only the netlist's capacitance at M1's drain and M2's source
     set half_lm [expr {[dict get $spirals lm c] / 2}]
@@ -572,7 +573,8 @@ proc ::ladder::predict::gain_model {sizes folder setting} {
     set name [::ladder::characterise::table_name [dict get $setting section] [dict get $setting temperature]]
     set table [::ladder::tables::read_table [file join $folder $name]]
     set reference [expr {[dict get $sizes m1 current_ma] * 1e-3}]
-    set values [amplifier_values_at $sizes $setting [cell_values_at $sizes $table $reference] [dict get $setting section]]
+    set values [amplifier_values_at $sizes $setting \
+        [cell_values_at $sizes $table $reference [dict get $setting temperature]] [dict get $setting section]]
     set frequencies {}
     lassign $::ladder::sparam::mid_band low high
     for {set frequency $low} {$frequency <= $high * (1 + 1e-9)} {set frequency [expr {$frequency + 250e6}]} {

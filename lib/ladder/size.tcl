@@ -294,7 +294,7 @@ proc ::ladder::size::design_point {spec table length fingers} {
         if {$round == 10 && $widths eq ""} {
             set widths [expr {int([tcl::mathfunc::max {*}[lrange $seen 5 end]])}]
         }
-        set loss_db [expr {20 / log(10) * $stages * [dict get $spiral r] / (2 * $z0)}]
+        set loss_db [line_loss_db $stages $z0 [spiral_geometry $spiral] [dict get $corners slow_hot temperature]]
         set gain_db [expr {[dict get $spec s21_mid_db] + $gain_margin + $loss_db + $feed_loss_db}]
         set gm_slow [expr {2.0 / ($stages * $z0) * pow(10, $gain_db / 20)}]
         set gm_tt [expr {$gm_slow * $spread}]
@@ -444,7 +444,8 @@ proc ::ladder::size::size {spec folder {lengths {}}} {
         set table [dict get $tables $corner]
         set gm [expr {$gm_tt / [resistor $setting]}]
         set corner_current [expr {$width * [density_for $table $length $width $gm] * 1e-6}]
-        dict set budgets $corner [corner_budget $spec $table $setting $length $width $corner_current $loss_db $feed]
+        dict set budgets $corner [corner_budget $spec $table $setting $length $width $corner_current \
+            [spiral_geometry $spiral] $feed]
     }
 
     return [dict create \
@@ -470,10 +471,11 @@ proc ::ladder::size::size {spec folder {lengths {}}} {
 }
 
 # Current, gain, power and headroom of one corner at a cell current in A
-# The gain takes the line's loss and the feed's, the power counts the cells
-# and the bias cell on both supplies, and the headroom is what the drain line
-# keeps of the supply after the header and the feed's DC path.
-proc ::ladder::size::corner_budget {spec table setting length width current loss_db feed} {
+# The gain takes the line's loss at the corner's temperature and the feed's,
+# the power counts the cells and the bias cell on both supplies, and the
+# headroom is what the drain line keeps of the supply after the header and
+# the feed's DC path. spiral is the line spiral's {w s d nr_r} in um.
+proc ::ladder::size::corner_budget {spec table setting length width current spiral feed} {
     variable m1_vds
     variable header_drop
     variable feed_loss_db
@@ -482,7 +484,8 @@ proc ::ladder::size::corner_budget {spec table setting length width current loss
     set point [::ladder::tables::lookup $table $length $m1_vds [expr {$current / $width * 1e6}]]
     set gm [expr {$width * [gm_effective $point]}]
     set supply [expr {[dict get $spec vdrain_v] * [dict get $setting supply]}]
-    set path [feed_path_ohm $feed [expr {$z0 * [resistor $setting]}]]
+    set path [feed_path_ohm $feed [expr {$z0 * [resistor $setting]}] [dict get $setting temperature]]
+    set loss_db [line_loss_db $stages $z0 $spiral [dict get $setting temperature]]
     return [dict create section [dict get $setting section] temperature [dict get $setting temperature] \
         gm_ms [expr {$gm * 1e3}] current_ma [expr {$current * 1e3}] vgs_v [dict get $point vgs_v] \
         cin_ff [expr {$width * ([dict get $point cgg_ff_per_um] + [dict get $point cgd_ff_per_um])}] \
@@ -514,12 +517,12 @@ proc ::ladder::size::feed_record {z0} {
     return $record
 }
 
-# DC resistance from VDL to the drain line: RD of rd ohm beside the choke
-proc ::ladder::size::feed_path_ohm {feed rd} {
+# DC resistance from VDL to the drain line: RD of rd ohm beside the choke at a temperature in C
+proc ::ladder::size::feed_path_ohm {feed rd {temperature 27}} {
     if {![dict exists $feed choke]} {
         return $rd
     }
-    set metal [dict get $feed choke rdc_ohm]
+    set metal [::ladder::inductor::dc_resistance {*}[spiral_geometry [dict get $feed choke]] $temperature]
     return [expr {$rd * $metal / ($rd + $metal)}]
 }
 
@@ -533,7 +536,7 @@ proc ::ladder::size::law_budgets {sizes folder} {
         set pairing [dict get $named $corner]
         set current [::ladder::bias::law [dict get $sizes bias ptat] [dict get $sizes bias scale] $pairing]
         dict set budgets $corner [corner_budget [dict get $sizes spec] [::ladder::bias::table $folder $pairing] $setting \
-            [dict get $sizes m1 l_um] [dict get $sizes m1 w_um] $current [dict get $sizes targets line_loss_db] \
+            [dict get $sizes m1 l_um] [dict get $sizes m1 w_um] $current [spiral_geometry [dict get $sizes lines spiral]] \
             [dict get $sizes feed]]
     }
     return $budgets
@@ -579,7 +582,7 @@ proc ::ladder::size::case_budgets {sizes folder rows} {
         set pairing [dict get $found pairing]
         set budget [corner_budget [dict get $sizes spec] [::ladder::bias::table $folder $pairing] $setting \
             [dict get $sizes m1 l_um] [dict get $sizes m1 w_um] [dict get $found built] \
-            [dict get $sizes targets line_loss_db] [dict get $sizes feed]]
+            [spiral_geometry [dict get $sizes lines spiral]] [dict get $sizes feed]]
         dict set budget power_mw [dict get $found built_mw]
         dict set budget predicted_db [dict get $found built_db]
         dict set budgets $corner $budget
@@ -592,6 +595,28 @@ proc ::ladder::size::spiral_record {spiral} {
     return [dict create w_um [dict get $spiral w] s_um [dict get $spiral s] d_um [dict get $spiral d] \
         nr_r [dict get $spiral nr_r] dout_um [dict get $spiral dout] l_ph [expr {[dict get $spiral l] * 1e12}] \
         r_ohm [dict get $spiral r] c_ff [expr {[dict get $spiral c] * 1e15}] q_metal [dict get $spiral q_metal]]
+}
+
+# Sizes {w s d nr_r} in um of a spiral, from the sizing's dictionary or from a record of the sizes
+proc ::ladder::size::spiral_geometry {spiral} {
+    if {[dict exists $spiral w_um]} {
+        return [list [dict get $spiral w_um] [dict get $spiral s_um] [dict get $spiral d_um] [dict get $spiral nr_r]]
+    }
+    return [list [dict get $spiral w] [dict get $spiral s] [dict get $spiral d] [dict get $spiral nr_r]]
+}
+
+# Mid-band loss in dB of the lines' spirals at a temperature in C
+# Each line spiral is taken at its R of 20 GHz, which is the cautious reading
+# below that frequency.
+proc ::ladder::size::line_loss_db {stages z0 spiral temperature} {
+    set r [::ladder::inductor::resistance {*}$spiral $temperature]
+    return [expr {20 / log(10) * $stages * $r / (2 * $z0)}]
+}
+
+# Mid-band loss in dB of the sized lines at a temperature in C
+proc ::ladder::size::sizes_loss_db {sizes temperature} {
+    return [line_loss_db [dict get $sizes spec stages] [dict get $sizes spec z0_ohm] \
+        [spiral_geometry [dict get $sizes lines spiral]] $temperature]
 }
 
 # Full sections of both lines between neighbouring taps

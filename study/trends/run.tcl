@@ -21,11 +21,12 @@ set options {
 array set given [::cmdline::getoptions argv $options "tclsh study/trends/run.tcl ?options?"]
 cd $root
 
-# Take line values with the half sections uncoupled
+# Take line values at the corner's temperature with the half sections uncoupled
 # The sizes can carry a layout's stray coupling of the half sections, and the
 # study leaves it out so that the full sections' k is the only coupling swept.
 proc study_line {sizes} {
-    set line [::ladder::predict::line_values $sizes]
+    global given
+    set line [::ladder::predict::line_values $sizes [dict get $::ladder::size::corners $given(corner) temperature]]
     dict set line k_half 0.0
     return $line
 }
