@@ -146,7 +146,7 @@ proc draw_npn_array {left base above} {
 # both.
 set lv_row {{MR1_1 MR1_2 MR2_1 MR2_2 N11 N14 N15}}
 set hv_nmos_row {{N1 N2 N4 N5 N6 N7 N8 N16 N17 N13 N12}}
-set small_pmos_row {{P6 P7 P8 P12} {P10} {P11} {P13}}
+set small_pmos_row {{P6 P14 P7 P8 P12} {P10} {P11} {P13}}
 set mirror_row {{P1 P2 P4 P3 P5}}
 
 # Count the nets of each channel before drawing, which sets its height
