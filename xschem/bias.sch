@@ -1031,7 +1031,19 @@ C {lab_pin.sym} 1700 2630 0 1 {name=l443 lab=s}
 C {lab_pin.sym} 1660 2600 0 0 {name=l444 lab=HOLD}
 C {lab_pin.sym} 1700 2570 0 1 {name=l445 lab=VDL}
 C {lab_pin.sym} 1700 2600 0 1 {name=l446 lab=VDL}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2800 0 0 {name=N4
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2800 0 0 {name=P14
+l=2u
+w=10u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 2830 0 1 {name=l447 lab=VDL}
+C {lab_pin.sym} -20 2800 0 0 {name=l448 lab=s}
+C {lab_pin.sym} 20 2770 0 1 {name=l449 lab=VDL}
+C {lab_pin.sym} 20 2800 0 1 {name=l450 lab=VDL}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 2800 0 0 {name=N4
 l=1u
 w=4u
 ng=1
@@ -1039,23 +1051,23 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 2770 0 1 {name=l447 lab=s}
-C {lab_pin.sym} -20 2800 0 0 {name=l448 lab=ns}
-C {lab_pin.sym} 20 2830 0 1 {name=l449 lab=VSS}
-C {lab_pin.sym} 20 2800 0 1 {name=l450 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 240 2800 0 0 {name=N5
-l=0.45u
-w=4u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 260 2770 0 1 {name=l451 lab=c1}
-C {lab_pin.sym} 220 2800 0 0 {name=l452 lab=s}
+C {lab_pin.sym} 260 2770 0 1 {name=l451 lab=s}
+C {lab_pin.sym} 220 2800 0 0 {name=l452 lab=ns}
 C {lab_pin.sym} 260 2830 0 1 {name=l453 lab=VSS}
 C {lab_pin.sym} 260 2800 0 1 {name=l454 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 480 2800 0 0 {name=P7
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 2800 0 0 {name=N5
+l=0.45u
+w=20u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 500 2770 0 1 {name=l455 lab=c1}
+C {lab_pin.sym} 460 2800 0 0 {name=l456 lab=s}
+C {lab_pin.sym} 500 2830 0 1 {name=l457 lab=VSS}
+C {lab_pin.sym} 500 2800 0 1 {name=l458 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 2800 0 0 {name=P7
 l=0.45u
 w=2u
 ng=1
@@ -1063,23 +1075,23 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 500 2830 0 1 {name=l455 lab=holdb}
-C {lab_pin.sym} 460 2800 0 0 {name=l456 lab=HOLD}
-C {lab_pin.sym} 500 2770 0 1 {name=l457 lab=VDL}
-C {lab_pin.sym} 500 2800 0 1 {name=l458 lab=VDL}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 2800 0 0 {name=N6
-l=0.45u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 740 2770 0 1 {name=l459 lab=holdb}
+C {lab_pin.sym} 740 2830 0 1 {name=l459 lab=holdb}
 C {lab_pin.sym} 700 2800 0 0 {name=l460 lab=HOLD}
-C {lab_pin.sym} 740 2830 0 1 {name=l461 lab=VSS}
-C {lab_pin.sym} 740 2800 0 1 {name=l462 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 2800 0 0 {name=P8
+C {lab_pin.sym} 740 2770 0 1 {name=l461 lab=VDL}
+C {lab_pin.sym} 740 2800 0 1 {name=l462 lab=VDL}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 2800 0 0 {name=N6
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 980 2770 0 1 {name=l463 lab=holdb}
+C {lab_pin.sym} 940 2800 0 0 {name=l464 lab=HOLD}
+C {lab_pin.sym} 980 2830 0 1 {name=l465 lab=VSS}
+C {lab_pin.sym} 980 2800 0 1 {name=l466 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2800 0 0 {name=P8
 l=0.45u
 w=2u
 ng=1
@@ -1087,11 +1099,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 2830 0 1 {name=l463 lab=c1}
-C {lab_pin.sym} 940 2800 0 0 {name=l464 lab=holdb}
-C {lab_pin.sym} 980 2770 0 1 {name=l465 lab=VDL}
-C {lab_pin.sym} 980 2800 0 1 {name=l466 lab=VDL}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2800 0 0 {name=N7
+C {lab_pin.sym} 1220 2830 0 1 {name=l467 lab=c1}
+C {lab_pin.sym} 1180 2800 0 0 {name=l468 lab=holdb}
+C {lab_pin.sym} 1220 2770 0 1 {name=l469 lab=VDL}
+C {lab_pin.sym} 1220 2800 0 1 {name=l470 lab=VDL}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 2800 0 0 {name=N7
 l=0.45u
 w=1u
 ng=1
@@ -1099,23 +1111,23 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 2770 0 1 {name=l467 lab=s}
-C {lab_pin.sym} 1180 2800 0 0 {name=l468 lab=HOLD}
-C {lab_pin.sym} 1220 2830 0 1 {name=l469 lab=VSS}
-C {lab_pin.sym} 1220 2800 0 1 {name=l470 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 2800 0 0 {name=N8
-l=0.45u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1460 2770 0 1 {name=l471 lab=b}
+C {lab_pin.sym} 1460 2770 0 1 {name=l471 lab=s}
 C {lab_pin.sym} 1420 2800 0 0 {name=l472 lab=HOLD}
 C {lab_pin.sym} 1460 2830 0 1 {name=l473 lab=VSS}
 C {lab_pin.sym} 1460 2800 0 1 {name=l474 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 2800 0 0 {name=N16
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 2800 0 0 {name=N8
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1700 2770 0 1 {name=l475 lab=b}
+C {lab_pin.sym} 1660 2800 0 0 {name=l476 lab=HOLD}
+C {lab_pin.sym} 1700 2830 0 1 {name=l477 lab=VSS}
+C {lab_pin.sym} 1700 2800 0 1 {name=l478 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3000 0 0 {name=N16
 l=0.45u
 w=2u
 ng=1
@@ -1123,11 +1135,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1700 2770 0 1 {name=l475 lab=ns}
-C {lab_pin.sym} 1660 2800 0 0 {name=l476 lab=HOLD}
-C {lab_pin.sym} 1700 2830 0 1 {name=l477 lab=VSS}
-C {lab_pin.sym} 1700 2800 0 1 {name=l478 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 3000 0 0 {name=P4
+C {lab_pin.sym} 20 2970 0 1 {name=l479 lab=ns}
+C {lab_pin.sym} -20 3000 0 0 {name=l480 lab=HOLD}
+C {lab_pin.sym} 20 3030 0 1 {name=l481 lab=VSS}
+C {lab_pin.sym} 20 3000 0 1 {name=l482 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 3000 0 0 {name=P4
 l=1u
 w=100u
 ng=10
@@ -1135,11 +1147,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 3030 0 1 {name=l479 lab=ns}
-C {lab_pin.sym} -20 3000 0 0 {name=l480 lab=c1}
-C {lab_pin.sym} 20 2970 0 1 {name=l481 lab=VDL}
-C {lab_pin.sym} 20 3000 0 1 {name=l482 lab=VDL}
-C {sg13g2_pr/sg13_hv_nmos.sym} 240 3000 0 0 {name=N1
+C {lab_pin.sym} 260 3030 0 1 {name=l483 lab=ns}
+C {lab_pin.sym} 220 3000 0 0 {name=l484 lab=c1}
+C {lab_pin.sym} 260 2970 0 1 {name=l485 lab=VDL}
+C {lab_pin.sym} 260 3000 0 1 {name=l486 lab=VDL}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 3000 0 0 {name=N1
 l=1u
 w=4u
 ng=1
@@ -1147,11 +1159,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 260 2970 0 1 {name=l483 lab=ns}
-C {lab_pin.sym} 220 3000 0 0 {name=l484 lab=ns}
-C {lab_pin.sym} 260 3030 0 1 {name=l485 lab=VSS}
-C {lab_pin.sym} 260 3000 0 1 {name=l486 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 480 3000 0 0 {name=N2
+C {lab_pin.sym} 500 2970 0 1 {name=l487 lab=ns}
+C {lab_pin.sym} 460 3000 0 0 {name=l488 lab=ns}
+C {lab_pin.sym} 500 3030 0 1 {name=l489 lab=VSS}
+C {lab_pin.sym} 500 3000 0 1 {name=l490 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 3000 0 0 {name=N2
 l=1u
 w=20u
 ng=5
@@ -1159,11 +1171,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 500 2970 0 1 {name=l487 lab=vgi}
-C {lab_pin.sym} 460 3000 0 0 {name=l488 lab=ns}
-C {lab_pin.sym} 500 3030 0 1 {name=l489 lab=VSS}
-C {lab_pin.sym} 500 3000 0 1 {name=l490 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 3000 0 0 {name=P3
+C {lab_pin.sym} 740 2970 0 1 {name=l491 lab=vgi}
+C {lab_pin.sym} 700 3000 0 0 {name=l492 lab=ns}
+C {lab_pin.sym} 740 3030 0 1 {name=l493 lab=VSS}
+C {lab_pin.sym} 740 3000 0 1 {name=l494 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 3000 0 0 {name=P3
 l=1u
 w=420u
 ng=42
@@ -1171,23 +1183,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 740 3030 0 1 {name=l491 lab=dr}
-C {lab_pin.sym} 700 3000 0 0 {name=l492 lab=c1}
-C {lab_pin.sym} 740 2970 0 1 {name=l493 lab=VDL}
-C {lab_pin.sym} 740 3000 0 1 {name=l494 lab=VDL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 3000 0 0 {name=MR1_1
-l=0.13u
-w=5.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 980 2970 0 1 {name=l495 lab=xr}
-C {lab_pin.sym} 940 3000 0 0 {name=l496 lab=vgi}
-C {lab_pin.sym} 980 3030 0 1 {name=l497 lab=VSS}
-C {lab_pin.sym} 980 3000 0 1 {name=l498 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3000 0 0 {name=MR1_2
+C {lab_pin.sym} 980 3030 0 1 {name=l495 lab=dr}
+C {lab_pin.sym} 940 3000 0 0 {name=l496 lab=c1}
+C {lab_pin.sym} 980 2970 0 1 {name=l497 lab=VDL}
+C {lab_pin.sym} 980 3000 0 1 {name=l498 lab=VDL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3000 0 0 {name=MR1_1
 l=0.13u
 w=5.5u
 ng=1
@@ -1199,7 +1199,7 @@ C {lab_pin.sym} 1220 2970 0 1 {name=l499 lab=xr}
 C {lab_pin.sym} 1180 3000 0 0 {name=l500 lab=vgi}
 C {lab_pin.sym} 1220 3030 0 1 {name=l501 lab=VSS}
 C {lab_pin.sym} 1220 3000 0 1 {name=l502 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 3000 0 0 {name=MR2_1
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 3000 0 0 {name=MR1_2
 l=0.13u
 w=5.5u
 ng=1
@@ -1207,11 +1207,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1460 2970 0 1 {name=l503 lab=dr}
-C {lab_pin.sym} 1420 3000 0 0 {name=l504 lab=VCAS}
-C {lab_pin.sym} 1460 3030 0 1 {name=l505 lab=xr}
+C {lab_pin.sym} 1460 2970 0 1 {name=l503 lab=xr}
+C {lab_pin.sym} 1420 3000 0 0 {name=l504 lab=vgi}
+C {lab_pin.sym} 1460 3030 0 1 {name=l505 lab=VSS}
 C {lab_pin.sym} 1460 3000 0 1 {name=l506 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 3000 0 0 {name=MR2_2
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 3000 0 0 {name=MR2_1
 l=0.13u
 w=5.5u
 ng=1
@@ -1223,7 +1223,19 @@ C {lab_pin.sym} 1700 2970 0 1 {name=l507 lab=dr}
 C {lab_pin.sym} 1660 3000 0 0 {name=l508 lab=VCAS}
 C {lab_pin.sym} 1700 3030 0 1 {name=l509 lab=xr}
 C {lab_pin.sym} 1700 3000 0 1 {name=l510 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3200 0 0 {name=N11
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3200 0 0 {name=MR2_2
+l=0.13u
+w=5.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 3170 0 1 {name=l511 lab=dr}
+C {lab_pin.sym} -20 3200 0 0 {name=l512 lab=VCAS}
+C {lab_pin.sym} 20 3230 0 1 {name=l513 lab=xr}
+C {lab_pin.sym} 20 3200 0 1 {name=l514 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 3200 0 0 {name=N11
 l=0.13u
 w=40u
 ng=8
@@ -1231,11 +1243,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 3170 0 1 {name=l511 lab=VDD}
-C {lab_pin.sym} -20 3200 0 0 {name=l512 lab=dr}
-C {lab_pin.sym} 20 3230 0 1 {name=l513 lab=vgi}
-C {lab_pin.sym} 20 3200 0 1 {name=l514 lab=VSS}
-C {sg13g2_pr/rppd.sym} 240 3200 0 0 {name=RI
+C {lab_pin.sym} 260 3170 0 1 {name=l515 lab=VDD}
+C {lab_pin.sym} 220 3200 0 0 {name=l516 lab=dr}
+C {lab_pin.sym} 260 3230 0 1 {name=l517 lab=vgi}
+C {lab_pin.sym} 260 3200 0 1 {name=l518 lab=VSS}
+C {sg13g2_pr/rppd.sym} 480 3200 0 0 {name=RI
 w=1e-6
 l=7.42e-6
 model=rppd
@@ -1244,9 +1256,9 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 240 3170 0 0 {name=l515 lab=vgi}
-C {lab_pin.sym} 240 3230 0 0 {name=l516 lab=VGB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 3200 0 0 {name=N14
+C {lab_pin.sym} 480 3170 0 0 {name=l519 lab=vgi}
+C {lab_pin.sym} 480 3230 0 0 {name=l520 lab=VGB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 3200 0 0 {name=N14
 l=0.13u
 w=2u
 ng=1
@@ -1254,23 +1266,23 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 500 3170 0 1 {name=l517 lab=dr}
-C {lab_pin.sym} 460 3200 0 0 {name=l518 lab=dr}
-C {lab_pin.sym} 500 3230 0 1 {name=l519 lab=dc}
-C {lab_pin.sym} 500 3200 0 1 {name=l520 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 3200 0 0 {name=N15
-l=0.13u
-w=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 740 3170 0 1 {name=l521 lab=dc}
-C {lab_pin.sym} 700 3200 0 0 {name=l522 lab=dc}
-C {lab_pin.sym} 740 3230 0 1 {name=l523 lab=vgi}
+C {lab_pin.sym} 740 3170 0 1 {name=l521 lab=dr}
+C {lab_pin.sym} 700 3200 0 0 {name=l522 lab=dr}
+C {lab_pin.sym} 740 3230 0 1 {name=l523 lab=dc}
 C {lab_pin.sym} 740 3200 0 1 {name=l524 lab=VSS}
-C {sg13g2_pr/rppd.sym} 960 3200 0 0 {name=RA
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 3200 0 0 {name=N15
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 980 3170 0 1 {name=l525 lab=dc}
+C {lab_pin.sym} 940 3200 0 0 {name=l526 lab=dc}
+C {lab_pin.sym} 980 3230 0 1 {name=l527 lab=vgi}
+C {lab_pin.sym} 980 3200 0 1 {name=l528 lab=VSS}
+C {sg13g2_pr/rppd.sym} 1200 3200 0 0 {name=RA
 w=1e-6
 l=28.02e-6
 model=rppd
@@ -1279,9 +1291,9 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 960 3170 0 0 {name=l525 lab=VLINE}
-C {lab_pin.sym} 960 3230 0 0 {name=l526 lab=t}
-C {sg13g2_pr/rppd.sym} 1200 3200 0 0 {name=RB
+C {lab_pin.sym} 1200 3170 0 0 {name=l529 lab=VLINE}
+C {lab_pin.sym} 1200 3230 0 0 {name=l530 lab=t}
+C {sg13g2_pr/rppd.sym} 1440 3200 0 0 {name=RB
 w=1e-6
 l=189.08e-6
 model=rppd
@@ -1290,9 +1302,9 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1200 3170 0 0 {name=l527 lab=t}
-C {lab_pin.sym} 1200 3230 0 0 {name=l528 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 3200 0 0 {name=P10
+C {lab_pin.sym} 1440 3170 0 0 {name=l531 lab=t}
+C {lab_pin.sym} 1440 3230 0 0 {name=l532 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 3200 0 0 {name=P10
 l=0.45u
 w=2u
 ng=1
@@ -1300,11 +1312,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1460 3230 0 1 {name=l529 lab=gp}
-C {lab_pin.sym} 1420 3200 0 0 {name=l530 lab=gp}
-C {lab_pin.sym} 1460 3170 0 1 {name=l531 lab=t}
-C {lab_pin.sym} 1460 3200 0 1 {name=l532 lab=t}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 3200 0 0 {name=N12
+C {lab_pin.sym} 1700 3230 0 1 {name=l533 lab=gp}
+C {lab_pin.sym} 1660 3200 0 0 {name=l534 lab=gp}
+C {lab_pin.sym} 1700 3170 0 1 {name=l535 lab=t}
+C {lab_pin.sym} 1700 3200 0 1 {name=l536 lab=t}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3400 0 0 {name=N12
 l=1u
 w=0.8u
 ng=1
@@ -1312,11 +1324,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1700 3170 0 1 {name=l533 lab=gp}
-C {lab_pin.sym} 1660 3200 0 0 {name=l534 lab=ns}
-C {lab_pin.sym} 1700 3230 0 1 {name=l535 lab=VSS}
-C {lab_pin.sym} 1700 3200 0 1 {name=l536 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 3400 0 0 {name=P11
+C {lab_pin.sym} 20 3370 0 1 {name=l537 lab=gp}
+C {lab_pin.sym} -20 3400 0 0 {name=l538 lab=ns}
+C {lab_pin.sym} 20 3430 0 1 {name=l539 lab=VSS}
+C {lab_pin.sym} 20 3400 0 1 {name=l540 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 3400 0 0 {name=P11
 l=0.45u
 w=30u
 ng=3
@@ -1324,11 +1336,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 3430 0 1 {name=l537 lab=n11}
-C {lab_pin.sym} -20 3400 0 0 {name=l538 lab=gp}
-C {lab_pin.sym} 20 3370 0 1 {name=l539 lab=VCAS}
-C {lab_pin.sym} 20 3400 0 1 {name=l540 lab=VCAS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 240 3400 0 0 {name=N13
+C {lab_pin.sym} 260 3430 0 1 {name=l541 lab=n11}
+C {lab_pin.sym} 220 3400 0 0 {name=l542 lab=gp}
+C {lab_pin.sym} 260 3370 0 1 {name=l543 lab=VCAS}
+C {lab_pin.sym} 260 3400 0 1 {name=l544 lab=VCAS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 3400 0 0 {name=N13
 l=0.45u
 w=20u
 ng=2
@@ -1336,11 +1348,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 260 3370 0 1 {name=l541 lab=n11}
-C {lab_pin.sym} 220 3400 0 0 {name=l542 lab=holdb}
-C {lab_pin.sym} 260 3430 0 1 {name=l543 lab=VSS}
-C {lab_pin.sym} 260 3400 0 1 {name=l544 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 480 3400 0 0 {name=P5
+C {lab_pin.sym} 500 3370 0 1 {name=l545 lab=n11}
+C {lab_pin.sym} 460 3400 0 0 {name=l546 lab=holdb}
+C {lab_pin.sym} 500 3430 0 1 {name=l547 lab=VSS}
+C {lab_pin.sym} 500 3400 0 1 {name=l548 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 3400 0 0 {name=P5
 l=1u
 w=300u
 ng=30
@@ -1348,11 +1360,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 500 3430 0 1 {name=l545 lab=np5}
-C {lab_pin.sym} 460 3400 0 0 {name=l546 lab=c1}
-C {lab_pin.sym} 500 3370 0 1 {name=l547 lab=VDL}
-C {lab_pin.sym} 500 3400 0 1 {name=l548 lab=VDL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 3400 0 0 {name=P13
+C {lab_pin.sym} 740 3430 0 1 {name=l549 lab=np5}
+C {lab_pin.sym} 700 3400 0 0 {name=l550 lab=c1}
+C {lab_pin.sym} 740 3370 0 1 {name=l551 lab=VDL}
+C {lab_pin.sym} 740 3400 0 1 {name=l552 lab=VDL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 3400 0 0 {name=P13
 l=0.45u
 w=20u
 ng=2
@@ -1360,11 +1372,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 740 3430 0 1 {name=l549 lab=VCAS}
-C {lab_pin.sym} 700 3400 0 0 {name=l550 lab=HOLD}
-C {lab_pin.sym} 740 3370 0 1 {name=l551 lab=np5}
-C {lab_pin.sym} 740 3400 0 1 {name=l552 lab=VCAS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 3400 0 0 {name=N17
+C {lab_pin.sym} 980 3430 0 1 {name=l553 lab=VCAS}
+C {lab_pin.sym} 940 3400 0 0 {name=l554 lab=HOLD}
+C {lab_pin.sym} 980 3370 0 1 {name=l555 lab=np5}
+C {lab_pin.sym} 980 3400 0 1 {name=l556 lab=VCAS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3400 0 0 {name=N17
 l=0.45u
 w=1u
 ng=1
@@ -1372,11 +1384,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 3370 0 1 {name=l553 lab=np5}
-C {lab_pin.sym} 940 3400 0 0 {name=l554 lab=HOLD}
-C {lab_pin.sym} 980 3430 0 1 {name=l555 lab=VSS}
-C {lab_pin.sym} 980 3400 0 1 {name=l556 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 3400 0 0 {name=P12
+C {lab_pin.sym} 1220 3370 0 1 {name=l557 lab=np5}
+C {lab_pin.sym} 1180 3400 0 0 {name=l558 lab=HOLD}
+C {lab_pin.sym} 1220 3430 0 1 {name=l559 lab=VSS}
+C {lab_pin.sym} 1220 3400 0 1 {name=l560 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 3400 0 0 {name=P12
 l=0.45u
 w=2u
 ng=1
@@ -1384,7 +1396,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 3430 0 1 {name=l557 lab=gp}
-C {lab_pin.sym} 1180 3400 0 0 {name=l558 lab=holdb}
-C {lab_pin.sym} 1220 3370 0 1 {name=l559 lab=VDL}
-C {lab_pin.sym} 1220 3400 0 1 {name=l560 lab=VDL}
+C {lab_pin.sym} 1460 3430 0 1 {name=l561 lab=gp}
+C {lab_pin.sym} 1420 3400 0 0 {name=l562 lab=holdb}
+C {lab_pin.sym} 1460 3370 0 1 {name=l563 lab=VDL}
+C {lab_pin.sym} 1460 3400 0 1 {name=l564 lab=VDL}

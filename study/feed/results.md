@@ -2,17 +2,17 @@
 
 | Feed | Corner | RD | Drain line | VCAS window | VCAS | Least Vds - Vdsat | RD current | Mid-band S21 | Lost S21 | Greatest S22 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ideal | tt | ideal 50 ohm | 2.000 V | 1.350 to 2.130 V | 1.740 V | 0.750 V | none | 9.86 dB | 0.00 dB | -16.52 dB |
-| ideal | slow_hot | ideal 50 ohm | 1.800 V | 1.210 to 2.070 V | 1.640 V | 0.651 V | none | 9.44 dB | 0.00 dB | -16.37 dB |
-| ideal | fast_cold | ideal 50 ohm | 2.200 V | 1.495 to 2.065 V | 1.780 V | 0.895 V | none | 9.68 dB | 0.00 dB | -17.00 dB |
-| rd | tt | 23.8 by 4.31 um, 50.0 ohm | 1.160 V | 0.975 to 1.490 V | 1.233 V | 0.305 V | 15.93 mA | 9.61 dB | 0.25 dB | -16.02 dB |
-| rd | slow_hot | 23.8 by 4.31 um, 55.1 ohm | 0.809 V | 1.060 to 1.225 V | 1.143 V | 0.149 V | 17.13 mA | 8.74 dB | 0.70 dB | -14.47 dB |
-| rd | fast_cold | 23.8 by 4.31 um, 45.1 ohm | 1.538 V | 0.915 to 1.825 V | 1.370 V | 0.502 V | 13.85 mA | 9.45 dB | 0.23 dB | -18.28 dB |
-| choke16 | tt | 10 by 1.65 um, 49.8 ohm | 1.794 V | 1.145 to 2.135 V | 1.640 V | 0.640 V | 3.25 mA | 9.81 dB | 0.05 dB | -15.03 dB |
-| choke16 | slow_hot | 10 by 1.65 um, 54.3 ohm | 1.576 V | 1.020 to 1.980 V | 1.500 V | 0.514 V | 3.27 mA | 9.29 dB | 0.15 dB | -14.51 dB |
-| choke16 | fast_cold | 10 by 1.65 um, 45.6 ohm | 2.024 V | 1.350 to 2.070 V | 1.710 V | 0.786 V | 3.03 mA | 9.56 dB | 0.11 dB | -15.19 dB |
-| choke26 | tt | 10 by 1.65 um, 49.8 ohm | 1.751 V | 1.100 to 2.125 V | 1.613 V | 0.622 V | 4.13 mA | 9.77 dB | 0.09 dB | -15.16 dB |
-| choke26 | slow_hot | 10 by 1.65 um, 54.3 ohm | 1.527 V | 1.020 to 1.925 V | 1.473 V | 0.487 V | 4.17 mA | 9.23 dB | 0.21 dB | -14.22 dB |
-| choke26 | fast_cold | 10 by 1.65 um, 45.6 ohm | 1.988 V | 1.310 to 2.070 V | 1.690 V | 0.769 V | 3.83 mA | 9.64 dB | 0.04 dB | -16.47 dB |
+| ideal | tt | ideal 50 ohm | 2.000 V | 1.345 to 2.130 V | 1.737 V | 0.753 V | none | 9.84 dB | 0.00 dB | -16.53 dB |
+| ideal | slow_hot | ideal 50 ohm | 1.800 V | 1.210 to 2.065 V | 1.638 V | 0.650 V | none | 9.36 dB | 0.00 dB | -16.60 dB |
+| ideal | fast_cold | ideal 50 ohm | 2.200 V | 1.500 to 2.065 V | 1.783 V | 0.897 V | none | 9.71 dB | 0.00 dB | -16.69 dB |
+| rd | tt | 23.8 by 4.31 um, 50.0 ohm | 1.165 V | 0.975 to 1.495 V | 1.235 V | 0.307 V | 15.86 mA | 9.60 dB | 0.24 dB | -16.03 dB |
+| rd | slow_hot | 23.8 by 4.31 um, 55.1 ohm | 0.815 V | 1.060 to 1.225 V | 1.143 V | 0.150 V | 17.05 mA | 8.68 dB | 0.68 dB | -14.70 dB |
+| rd | fast_cold | 23.8 by 4.31 um, 45.1 ohm | 1.542 V | 0.920 to 1.830 V | 1.375 V | 0.508 V | 13.79 mA | 9.43 dB | 0.28 dB | -17.97 dB |
+| choke16 | tt | 10 by 1.65 um, 49.8 ohm | 1.797 V | 1.145 to 2.135 V | 1.640 V | 0.642 V | 3.24 mA | 9.79 dB | 0.05 dB | -15.00 dB |
+| choke16 | slow_hot | 10 by 1.65 um, 54.3 ohm | 1.548 V | 1.020 to 1.945 V | 1.483 V | 0.498 V | 3.81 mA | 9.22 dB | 0.15 dB | -14.73 dB |
+| choke16 | fast_cold | 10 by 1.65 um, 45.6 ohm | 2.055 V | 1.380 to 2.065 V | 1.723 V | 0.809 V | 2.38 mA | 9.59 dB | 0.13 dB | -14.88 dB |
+| choke26 | tt | 10 by 1.65 um, 49.8 ohm | 1.753 V | 1.100 to 2.125 V | 1.613 V | 0.624 V | 4.11 mA | 9.75 dB | 0.09 dB | -15.17 dB |
+| choke26 | slow_hot | 10 by 1.65 um, 54.3 ohm | 1.494 V | 1.020 to 1.880 V | 1.450 V | 0.465 V | 4.81 mA | 9.16 dB | 0.21 dB | -14.48 dB |
+| choke26 | fast_cold | 10 by 1.65 um, 45.6 ohm | 2.024 V | 1.350 to 2.070 V | 1.710 V | 0.791 V | 3.06 mA | 9.65 dB | 0.07 dB | -16.14 dB |
 
-Chosen: choke16, with 9.29 dB of mid-band S21 at slow_hot, 0.15 dB less than the current-source feed.
+Chosen: choke16, with 9.22 dB of mid-band S21 at slow_hot, 0.15 dB less than the current-source feed.

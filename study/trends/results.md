@@ -5,40 +5,40 @@ Corner tt, predicted stability bound on k 0.0164.
 
 | Case | Lm | k | Bandwidth, ngspice | Peak, ngspice | Bandwidth, prediction | Peak, prediction | Least K, ngspice | Least K, prediction | Mid-band S21, ngspice | S21 difference 1 to 20 GHz |
 |---|---|---|---|---|---|---|---|---|---|---|
-| no_lm | shorted | 0.0 | 26.91 GHz | +0.00 dB at 10.00 GHz | 29.23 GHz | +0.00 dB at 10.00 GHz | 14.851 | 15.818 | 8.24 dB | 0.07 dB |
-| lm | kept | 0.0 | 31.34 GHz, not flat (peak) | +1.30 dB at 23.50 GHz | 31.59 GHz, not flat (peak) | +1.51 dB at 23.75 GHz | 4.876 | 4.676 | 8.87 dB | 0.04 dB |
-| lm_k | kept | 0.0082 | 31.53 GHz, not flat (peak) | +2.24 dB at 30.00 GHz | 31.71 GHz, not flat (peak) | +3.44 dB at 30.25 GHz | 4.744 | 3.360 | 8.81 dB | 0.04 dB |
-| lm_k_past | kept | 0.0328 | 31.48 GHz, not flat (peak) | +19.51 dB at 30.25 GHz | 31.60 GHz, not flat (peak) | +16.03 dB at 30.50 GHz | -0.296 | -0.496 | 8.65 dB | 0.04 dB |
+| no_lm | shorted | 0.0 | 26.89 GHz | +0.00 dB at 10.00 GHz | 29.19 GHz | +0.00 dB at 10.00 GHz | 14.845 | 15.815 | 8.24 dB | 0.07 dB |
+| lm | kept | 0.0 | 31.31 GHz, not flat (peak) | +1.30 dB at 23.50 GHz | 31.56 GHz, not flat (peak) | +1.50 dB at 23.75 GHz | 4.881 | 4.685 | 8.87 dB | 0.04 dB |
+| lm_k | kept | 0.0082 | 31.50 GHz, not flat (peak) | +2.23 dB at 30.00 GHz | 31.68 GHz, not flat (peak) | +3.41 dB at 30.25 GHz | 4.753 | 3.370 | 8.82 dB | 0.04 dB |
+| lm_k_past | kept | 0.0328 | 31.45 GHz, not flat (peak) | +21.53 dB at 30.25 GHz | 31.57 GHz, not flat (peak) | +15.87 dB at 30.50 GHz | -0.293 | -0.497 | 8.66 dB | 0.04 dB |
 
 ## Bounds on k
 
 | Sizing | Line cutoff | Positive, ngspice | Positive, prediction | Negative, ngspice | Negative, prediction |
 |---|---|---|---|---|---|
-| product | 32.2 GHz | 0.0197 | 0.0164 | -0.1475 | -0.1381 |
-| paper | 56.7 GHz | 0.0631 | 0.0387 | -0.3858 | -0.3728 |
+| product | 32.1 GHz | 0.0197 | 0.0164 | -0.1474 | -0.138 |
+| paper | 56.7 GHz | 0.0627 | 0.0381 | -0.3855 | -0.3725 |
 
 ## Paper-like sizing
 
-6 stages of 9 fingers (49.5 um), Cg 112.2 fF, Lg 280.5 pH, pad 57.1 fF, Lm 238.9 pH.
+6 stages of 9 fingers (49.5 um), Cg 112.3 fF, Lg 280.9 pH, pad 57.2 fF, Lm 238.7 pH.
 
 | Case | Lm | k | Bandwidth, ngspice | Peak, ngspice | Bandwidth, prediction | Peak, prediction | Least K, ngspice | Least K, prediction | Least K 60 to 120 GHz, prediction | Mid-band S21, ngspice | S21 difference 1 to 20 GHz |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| paper_no_lm | shorted | 0.0 | 25.64 GHz | +0.00 dB at 10.00 GHz | 26.69 GHz | +0.00 dB at 10.00 GHz | 36.242 | 40.472 | 285.102 | 5.52 dB | 0.11 dB |
-| paper_lm | kept | 0.0 | 48.10 GHz | +0.00 dB at 10.00 GHz | 50.65 GHz | +0.08 dB at 40.75 GHz | 13.130 | 11.636 | 7121.397 | 6.08 dB | 0.07 dB |
-| paper_pos_10 | kept | 0.0063 | 48.90 GHz | +0.00 dB at 10.00 GHz | 50.67 GHz, not flat (dip -1.26 dB) | +0.30 dB at 40.75 GHz | 10.755 | 7.496 | 3400.802 | 6.04 dB | 0.07 dB |
-| paper_pos_25 | kept | 0.0158 | 49.24 GHz | +0.00 dB at 10.00 GHz | 50.65 GHz | +0.63 dB at 40.75 GHz | 5.575 | 3.793 | 2299.720 | 5.99 dB | 0.07 dB |
-| paper_pos_50 | kept | 0.0316 | 49.34 GHz, not flat (dip -1.61 dB) | +0.43 dB at 40.00 GHz | 50.51 GHz, not flat (peak) | +1.31 dB at 48.25 GHz | 2.661 | 1.694 | 1857.879 | 5.91 dB | 0.07 dB |
-| paper_pos_75 | kept | 0.0473 | 49.27 GHz, not flat (dip -1.32 dB) | +0.94 dB at 40.00 GHz | 50.29 GHz, not flat (peak) | +5.69 dB at 53.50 GHz | 1.611 | -0.389 | 1708.681 | 5.83 dB | 0.06 dB |
-| paper_pos_95 | kept | 0.0600 | 49.16 GHz, not flat (peak) | +1.46 dB at 47.25 GHz | 50.08 GHz, not flat (peak) | +9.25 dB at 53.00 GHz | 1.095 | -2.204 | 1598.374 | 5.76 dB | 0.06 dB |
-| paper_pos_200 | kept | 0.1263 | 48.22 GHz, not flat (peak) | +14.40 dB at 46.75 GHz | 48.84 GHz, not flat (peak) | +13.25 dB at 47.50 GHz | -2.823 | -8.007 | 800.136 | 5.39 dB | 0.05 dB |
-| paper_neg_50 | kept | -0.1929 | 27.89 GHz | +0.00 dB at 10.00 GHz | 29.23 GHz | +0.00 dB at 10.00 GHz | 1.189 | 1.159 | 3.306 | 7.02 dB | 0.14 dB |
-| paper_neg_95 | kept | -0.3665 | 21.11 GHz | +0.44 dB at 10.00 GHz | 22.23 GHz | +0.54 dB at 10.00 GHz | 1.004 | 1.001 | 2.240 | 7.34 dB | 0.26 dB |
-| paper_neg_200 | kept | -0.7715 | 15.29 GHz, not flat (peak) | +1.98 dB at 10.00 GHz | 15.70 GHz, not flat (peak) | +2.17 dB at 10.00 GHz | 0.971 | 0.955 | 2.594 | 7.39 dB | 0.92 dB |
+| paper_no_lm | shorted | 0.0 | 25.63 GHz | +0.00 dB at 10.00 GHz | 26.69 GHz | +0.00 dB at 10.00 GHz | 36.225 | 40.454 | 290.653 | 5.53 dB | 0.11 dB |
+| paper_lm | kept | 0.0 | 48.18 GHz | +0.00 dB at 10.00 GHz | 50.62 GHz | +0.08 dB at 40.75 GHz | 13.124 | 11.631 | 7377.161 | 6.08 dB | 0.07 dB |
+| paper_pos_10 | kept | 0.0063 | 48.90 GHz | +0.00 dB at 10.00 GHz | 50.64 GHz, not flat (dip -1.24 dB) | +0.30 dB at 40.75 GHz | 10.753 | 7.467 | 3516.244 | 6.05 dB | 0.07 dB |
+| paper_pos_25 | kept | 0.0157 | 49.21 GHz | +0.00 dB at 10.00 GHz | 50.62 GHz | +0.63 dB at 40.75 GHz | 5.605 | 3.794 | 2375.440 | 6.00 dB | 0.07 dB |
+| paper_pos_50 | kept | 0.0313 | 49.31 GHz, not flat (dip -1.60 dB) | +0.42 dB at 40.00 GHz | 50.48 GHz, not flat (peak) | +1.33 dB at 48.25 GHz | 2.686 | 1.701 | 1907.085 | 5.91 dB | 0.07 dB |
+| paper_pos_75 | kept | 0.0470 | 49.24 GHz, not flat (dip -1.31 dB) | +0.94 dB at 40.00 GHz | 50.26 GHz, not flat (peak) | +5.84 dB at 53.25 GHz | 1.610 | -0.440 | 1742.802 | 5.83 dB | 0.06 dB |
+| paper_pos_95 | kept | 0.0596 | 49.13 GHz, not flat (peak) | +1.49 dB at 47.25 GHz | 50.05 GHz, not flat (peak) | +11.44 dB at 53.00 GHz | 1.094 | -2.302 | 1626.297 | 5.76 dB | 0.06 dB |
+| paper_pos_200 | kept | 0.1254 | 48.20 GHz, not flat (peak) | +14.12 dB at 46.75 GHz | 48.81 GHz, not flat (peak) | +12.96 dB at 47.50 GHz | -2.902 | -8.212 | 822.433 | 5.40 dB | 0.05 dB |
+| paper_neg_50 | kept | -0.1928 | 27.87 GHz | +0.00 dB at 10.00 GHz | 29.21 GHz | +0.00 dB at 10.00 GHz | 1.189 | 1.159 | 3.372 | 7.03 dB | 0.14 dB |
+| paper_neg_95 | kept | -0.3662 | 21.11 GHz | +0.44 dB at 10.00 GHz | 22.23 GHz | +0.54 dB at 10.00 GHz | 1.004 | 1.001 | 2.239 | 7.34 dB | 0.26 dB |
+| paper_neg_200 | kept | -0.7710 | 15.29 GHz, not flat (peak) | +1.97 dB at 10.00 GHz | 15.70 GHz, not flat (peak) | +2.17 dB at 10.00 GHz | 0.971 | 0.955 | 2.569 | 7.39 dB | 0.92 dB |
 
 ## Trends on the paper-like sizing
 
 | Trend | ngspice | Holds, ngspice | Prediction | Holds, prediction |
 |---|---|---|---|---|
-| Lm widens the bandwidth | 25.64 GHz to 48.10 GHz | yes | 26.69 GHz to 50.65 GHz | yes |
-| A moderate k widens it further | 48.10 GHz to 49.24 GHz at k 0.0158 (+1.13 GHz) | yes | 50.65 GHz to 50.65 GHz at k 0.0158 (-0.00 GHz) | no |
-| A k past the bound drives K below 1 | least K -2.823 at k 0.1263 | yes | least K -8.007 at k 0.1263 | yes |
+| Lm widens the bandwidth | 25.63 GHz to 48.18 GHz | yes | 26.69 GHz to 50.62 GHz | yes |
+| A moderate k widens it further | 48.18 GHz to 49.21 GHz at k 0.0157 (+1.03 GHz) | yes | 50.62 GHz to 50.62 GHz at k 0.0157 (-0.00 GHz) | no |
+| A k past the bound drives K below 1 | least K -2.902 at k 0.1254 | yes | least K -8.212 at k 0.1254 | yes |
