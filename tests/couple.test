@@ -94,23 +94,27 @@ test spacing-zero-unreachable {pairs that still couple above the stray limit at 
 # Stability margin
 
 puts "couple.test: finding the K 1.2 bound at each corner"
-set line [::ladder::predict::line_values $bare]
 set bounds [dict create]
 foreach corner {tt slow_hot fast_cold} {
+    set line [::ladder::predict::line_values $bare [dict get $bare budgets $corner temperature]]
     dict set bounds $corner [::ladder::predict::bound $line [::ladder::predict::cell_values $bare $tables $corner] \
         [::ladder::predict::grid] -1 1.2]
 }
 
-# The corner of the tightest bound, and the bound itself
-set tightest [lindex [lsort -real -decreasing -stride 2 -index 1 $bounds] 0]
+# The corner of the tightest bound, the bound itself and the next one
+# The bounds of tt and fast_cold lie within 1% of each other, so the case
+# just past the tightest takes the middle between it and the next.
+set order [lsort -real -decreasing -stride 2 -index 1 $bounds]
+set tightest [lindex $order 0]
 set tight [dict get $bounds $tightest]
+set next [lindex $order 3]
 
 test judge-inside {just inside the tightest K 1.2 bound, no corner is refused} -body {
     dict get [::ladder::couple::judge $bare $tables [expr {0.98 * $tight}] 0.0] refused
 } -result {}
 
 test judge-past {just past the tightest K 1.2 bound, that corner alone is refused} -body {
-    set refused [dict get [::ladder::couple::judge $bare $tables [expr {1.02 * $tight}] 0.0] refused]
+    set refused [dict get [::ladder::couple::judge $bare $tables [expr {($tight + $next) / 2}] 0.0] refused]
     list [llength $refused] [string match "K 1.1* at $tightest" [lindex $refused 0]]
 } -result {1 1}
 
@@ -206,10 +210,11 @@ for {set step 0} {$step <= 236} {incr step} {
     lappend frequencies [expr {1e9 + $step * 250e6}]
 }
 set tt_cell [::ladder::predict::cell_values $bare $tables tt]
+set tt_line [::ladder::predict::line_values $bare [dict get $bare budgets tt temperature]]
 foreach sense {1 -1} {
     puts "couple.test: finding the bound in sense $sense by ngspice"
     set simulated [::ladder::predict::search_bound ngspice_falls $sense]
-    set predicted [::ladder::predict::bound $line $tt_cell $frequencies $sense 1.0]
+    set predicted [::ladder::predict::bound $tt_line $tt_cell $frequencies $sense 1.0]
     puts [format "couple.test: bound %+.4f by ngspice, %+.4f by the prediction" $simulated $predicted]
     test bound-ngspice-$sense "the predicted bound in sense $sense lies within 20% of ngspice's at tt" -body {
         near $predicted $simulated 0.2

@@ -359,6 +359,26 @@ test ngspice-agreement-documented {the prediction lies within 0.3 dB of ngspice,
     expr {$gap <= 0.3 ? "ok" : "$gap dB apart"}
 } -result ok
 
+test line-values-temperature {the lines and Lm take their R at the corner's temperature, more at 85 C and less at -40 C} -body {
+    set sizes [::ladder::check::read_sizes $sizes_path]
+    set found {}
+    foreach corner {fast_cold tt slow_hot} temperature {-40 27 85} {
+        set line [::ladder::predict::line_values $sizes $temperature]
+        set cell [::ladder::predict::cell_values $sizes $tables $corner]
+        foreach key {spiral half_spiral} name {r r_half} {
+            set spiral [dict get $sizes lines $key]
+            lappend found [near [dict get $line $name] [::ladder::inductor::resistance [dict get $spiral w_um] \
+                [dict get $spiral s_um] [dict get $spiral d_um] [dict get $spiral nr_r] $temperature] 1e-12]
+        }
+        set lm [dict get $sizes lm spiral]
+        lappend found [near [dict get $cell rm] [::ladder::inductor::resistance [dict get $lm w_um] [dict get $lm s_um] \
+            [dict get $lm d_um] [dict get $lm nr_r] $temperature] 1e-12]
+        lappend resistances [dict get $line r]
+    }
+    lassign $resistances cold typical hot
+    list [lsort -unique $found] [expr {$cold < $typical && $typical < $hot}]
+} -result {ok 1}
+
 test bound-sides {K holds just under the bound and falls just over it} -body {
     set sizes [::ladder::check::read_sizes $sizes_path]
     set cell [::ladder::predict::cell_values $sizes $tables tt]
@@ -392,7 +412,7 @@ test bound-sense {a sense other than 1 or -1 fails} -body {
 test bound-slow-hot {the bound is found at slow_hot, where K comes back above 1 at large k} -body {
     set sizes [::ladder::check::read_sizes $sizes_path]
     set cell [::ladder::predict::cell_values $sizes $tables slow_hot]
-    set line [::ladder::predict::line_values $sizes]
+    set line [::ladder::predict::line_values $sizes 85]
     set frequencies [::ladder::predict::grid]
     dict set line k 0.99
     set far [::ladder::sparam::k_min [::ladder::predict::sweep $line $cell $frequencies]]

@@ -114,6 +114,42 @@ test hand-gain {the gain at tt from the same table values} -body {
     near [dict get $sizes budgets tt gain_db] $hand 1e-6
 } -result ok
 
+# Line spiral's R at 20 GHz by hand at a temperature: the metal's DC part
+# by 1 + 3.8e-3 (T - 27), the rest of the stated Q's R by its square root to
+# second order, 1 + 1.9e-3 (T - 27) - 1.805e-6 (T - 27)^2
+proc line_r {sizes metal added} {
+    global pi
+    set spiral [dict get $sizes lines spiral]
+    set stated [expr {2 * $pi * 20e9 * [dict get $spiral l_ph] * 1e-12 / 20}]
+    set rdc [::ladder::inductor::dc_resistance [dict get $spiral w_um] [dict get $spiral s_um] [dict get $spiral d_um] \
+        [dict get $spiral nr_r]]
+    return [expr {$rdc * $metal + ($stated - $rdc) * $added}]
+}
+
+test hand-gain-slow-hot {the gain at slow_hot takes the line spiral's R at 85 C} -body {
+    set gm [expr {[dict get $sizes budgets slow_hot gm_ms] * 1e-3}]
+    set r [line_r $sizes 1.2204 1.10412798]
+    set hand [expr {20 * log10(4 * $gm * 50 / 2) - 8.685889638 * 4 * $r / 100 - 0.17}]
+    list [near [dict get $sizes budgets slow_hot gain_db] $hand 1e-6] \
+        [near [dict get $sizes targets line_loss_db] [expr {8.685889638 * 4 * $r / 100}] 1e-6]
+} -result {ok ok}
+
+test hand-gain-fast-cold {the gain at fast_cold takes the line spiral's R at -40 C} -body {
+    set gm [expr {[dict get $sizes budgets fast_cold gm_ms] * 1e-3}]
+    set r [line_r $sizes 0.7454 0.864597355]
+    set hand [expr {20 * log10(4 * $gm * 50 / 2) - 8.685889638 * 4 * $r / 100 - 0.17}]
+    near [dict get $sizes budgets fast_cold gain_db] $hand 1e-6
+} -result ok
+
+test line-loss-order {the line loses most at 85 C and least at -40 C} -body {
+    set found {}
+    foreach temperature {-40 27 85} {
+        lappend found [::ladder::size::sizes_loss_db $sizes $temperature]
+    }
+    lassign $found cold typical hot
+    expr {$cold < $typical && $typical < $hot}
+} -result 1
+
 test hand-power {the power at tt from the same table values} -body {
     # Four cells at W times the density of the tt table from 2.0 V, and the
     # bias cell's 1.083 mA from 2.0 V and 0.488 mA from 1.2 V
@@ -206,7 +242,7 @@ proc marked {report} {
 
 test report-over {the report names the corner over the power row under constant gm} -body {
     ::ladder::size::report $sizes
-} -match glob -result {*OVER power at fast_cold is 45.2 mW, above the 40 mW row*}
+} -match glob -result {*OVER power at fast_cold is 46.4 mW, above the 40 mW row*}
 
 test report-under {a row just above the budget's gain at slow_hot marks that corner alone} -body {
     set copy $sizes
@@ -283,15 +319,20 @@ test lengths-order {the least current is picked whichever length comes first} -b
         lappend found [dict get $other m1 l_um] [format %.2f [dict get $other m1 current_ma]]
     }
     set found
-} -result {0.13 3.57 0.13 3.57 0.13 3.57}
+} -result {0.13 3.75 0.13 3.75 0.13 3.75}
 
-test lengths-each {each other length alone takes more current than the pick} -body {
+# With the line's R at 85 C, L 0.3 um alone no longer reaches slow_hot's gm
+test lengths-each {each other length alone takes more current than the pick, or cannot give the gm} -body {
     set found {}
     foreach length {0.2 0.3} {
-        lappend found [format %.2f [dict get [::ladder::size::size $slower [file join $root tables] $length] m1 current_ma]]
+        if {[catch {::ladder::size::size $slower [file join $root tables] $length} other]} {
+            lappend found [expr {[string match {*cannot give * mS in *mos_ss_85C.csv*} $other] ? "refused" : $other}]
+        } else {
+            lappend found [format %.2f [dict get $other m1 current_ma]]
+        }
     }
     set found
-} -result {4.63 8.26}
+} -result {4.89 refused}
 
 test spiral-widths-order {the least outer width is picked whichever strip width comes first} -body {
     set forward [::ladder::size::spiral_for 494e-12 3 {14 10 12}]

@@ -131,7 +131,7 @@ test stages8-10ghz-s12 {8 stages at 10 GHz give ngspice's S12 at 45 GHz and fast
     puts "sweep.test: running the 8-stage ideal-line netlist through ngspice"
     exec sh -c "cd '$folder' && PDK=ihp-sg13g2 ngspice -b deck.sp > run.log 2>&1"
     set simulated [::ladder::sparam::read_wrdata [file join $folder s.txt] {s11 s21 s12 s22}]
-    set predicted [::ladder::predict::sweep [::ladder::predict::line_values $sizes] \
+    set predicted [::ladder::predict::sweep [::ladder::predict::line_values $sizes [dict get $sizes budgets fast_cold temperature]] \
         [::ladder::predict::cell_values $sizes $tables fast_cold] [dict get $simulated freq]]
     set spice [abs [lindex [dict get $simulated s12] 1]]
     set chain [abs [lindex [dict get $predicted s12] 1]]
