@@ -23,7 +23,7 @@ The file holds one key and one value to a line, with comments after `#`. It is r
 
 ## How the amplifier is sized
 
-The gate section may hold at most Cg = 1/(pi Z0 fc) with fc at 1.5 times the target bandwidth, and the tool aims at 97% of that. Cg is M1's input capacitance W (Cgg + Cgd), the spiral's own capacitance and 10 fF of tap wiring. The gm that the cells need comes from the mid-band row at slow_hot, S21 = n gm Z0 / 2, with 0.5 dB of margin, the line loss of n R / (2 Z0) nepers at the inductor model's R (Q = 20 at 20 GHz) and the 0.17 dB that the chosen drain feed loses at slow_hot on the feed bench. M1 is chosen for a constant-gm bias set by rppd, which holds gm to the resistor; rppd reads 11.0% high at wcs and 85 C and 10.6% low at bcs and -40 C (an ngspice operating point of a 2 um by 20 um rppd), so gm at tt is 11.0% above the slow_hot need. The step then fits the bias law (below) and works out the budgets of the three corners at the law's currents.
+The gate section may hold at most Cg = 1/(pi Z0 fc) with fc at 1.5 times the target bandwidth, and the tool aims at 97% of that. Cg is M1's input capacitance W (Cgg + Cgd), the spiral's own capacitance and 10 fF of tap wiring. The gm that the cells need comes from the mid-band row at slow_hot, S21 = n gm Z0 / 2, with 0.5 dB of margin, the line loss of n R / (2 Z0) nepers at the inductor model's R (Q = 20 at 20 GHz and 27 C, taken at 85 C with TopMetal2's temperature coefficient) and the 0.17 dB that the chosen drain feed loses at slow_hot on the feed bench. M1 is chosen for a constant-gm bias set by rppd, which holds gm to the resistor; rppd reads 11.0% high at wcs and 85 C and 10.6% low at bcs and -40 C (an ngspice operating point of a 2 um by 20 um rppd), so gm at tt is 11.0% above the slow_hot need. The step then fits the bias law (below) and works out the budgets of the three corners at the law's currents.
 
 For each length of the tables, the tool takes the widest M1, in fingers of 5.5 um, whose gate section still fits, because for the same gm a wider device runs at a lower current density and takes less current. It then keeps the length of least current. Each candidate is settled with its own spiral, because the spiral's capacitance and loss follow Lg. Where the least outer width swaps back and forth between two strip widths, each moving Cg to where the other one wins, the wider strip is held and the section settles on it.
 
@@ -81,7 +81,7 @@ The committed specification gives this report (`make size` on commit 6b6441c):
 | slow_hot | 29.87 mS | 4.33 mA | 162.5 fF | 8.26 dB | 9.20 dB | 33.98 mW | 1.57 V |
 | fast_cold | 31.03 mS | 3.48 mA | 175.8 fF | 8.58 dB | 8.79 dB | 33.48 mW | 2.01 V |
 
-The budgets are at the cells' currents of the bias cell as built, from the bias law below and the bias DC records, and are no simulation of the amplifier apart from the prediction's S21. The formula's S21 takes the line loss and the feed's loss. The headroom is what the drain-line supply leaves after the header's 50 mV and the drop across RD beside the choke's metal. The report marks every corner that a row does not allow, and none is marked. Under constant gm (the budgets that `::ladder::size::size` gives before the law is fitted) the fast_cold budget would be 4.84 mA and 45.3 mW, over the power row (design review S1). The gain cell's schematic and layout are written from these sizes (99 um of M1 and M2, Lm of 72.81 um inner width), so every view of the cell follows the sizing. RD is sized for the greatest current that the bias DC records give at any case, 4.75 mA at ff, bcs, 85 C and 2.2 V, and `make check` holds RD's current at every case to the rppd limits.
+The budgets are at the cells' currents of the bias cell as built, from the bias law below and the bias DC records, and are no simulation of the amplifier apart from the prediction's S21. The formula's S21 takes the line loss at the corner's temperature and the feed's loss. The headroom is what the drain-line supply leaves after the header's 50 mV and the drop across RD beside the choke's metal. The report marks every corner that a row does not allow, and none is marked. Under constant gm (the budgets that `::ladder::size::size` gives before the law is fitted) the fast_cold budget would be 4.84 mA and 45.3 mW, over the power row (design review S1). The gain cell's schematic and layout are written from these sizes (99 um of M1 and M2, Lm of 72.81 um inner width), so every view of the cell follows the sizing. RD is sized for the greatest current that the bias DC records give at any case, 4.75 mA at ff, bcs, 85 C and 2.2 V, and `make check` holds RD's current at every case to the rppd limits.
 
 The power counts every supply: the four cells at the drain-line supply, the bias cell's draws from the drain-line supply and from VDD, and 0.1 mW for the enable driver and its keepers. The bias cell's draws and the cells' current come from the bias DC bench at each case (make bias-records), which feeds four cascodes of the sizing's width on the chosen drain feed behind a 2.7 ohm header. At tt it gives 16.15 mA for the four cells, 1.12 mA from the drain-line supply and 0.49 mA from VDD. The power bench on the schematic at tt gives a figure within 0.3 mW of the budget, which tests/size.test holds.
 
