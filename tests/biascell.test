@@ -142,7 +142,7 @@ test netlist-matches-tool {xschem's netlist of the written schematic holds the t
     set a [device_lines $committed]
     set b [device_lines $tool]
     list [llength $a] [expr {$a eq $b}]
-} -result {141 1}
+} -result {143 1}
 
 test schematic-ports {the schematic has the seven ports and a label on every pin} -body {
     set text [::ladder::biascell::schematic $design]
