@@ -76,7 +76,7 @@ puts [format "sweep.test: every sizing ended after %.0f s" [expr {([clock millis
 # Stage counts at the committed targets
 
 foreach {stages outcome} {
-    2   {size: no M1 in *206 fF*74.0 mS*}
+    2   {size: no M1 in *206 fF*77.6 mS*}
     3   {size: no blend of PTAT and flat current holds tt, slow_hot and fast_cold in their windows}
     4   sized
     5   sized
