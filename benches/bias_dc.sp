@@ -45,9 +45,9 @@ xprobe rp 0 0 rppd w=2u l=20u mm_ok=0
 set num_threads=1
 op
 let icell = i(vcell) * 1e3
-* Law: 3.982 mA (1 T / 300.15 K + 0) / (R / R at typical and 27 C)
+* Law: 3.965 mA (1 T / 300.15 K + 0) / (R / R at typical and 27 C)
 let ratio = (1 / (-i(vprobe))) / 2619.5
-let law = 3.98244 * (1 * (v(tk) + 273.15) / 300.15 + 0) / ratio
+let law = 3.96536 * (1 * (v(tk) + 273.15) / 300.15 + 0) / ratio
 let err = 100 * (icell / law - 1)
 let idl = i(vbias) * 1e3
 let idd = i(vbvdd) * 1e3

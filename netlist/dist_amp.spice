@@ -4,17 +4,17 @@
 *.PININFO IN:B OUT:B EN:B VDD:B VDDL:B VSS:B
 XCIN IN gin cap_cmim w=145.62e-6 l=145.62e-6 m=1
 XCOUT dout OUT cap_cmim w=145.62e-6 l=145.62e-6 m=1
-XLGH1 gin g1 VSS inductor2 w=14e-6 s=2.1e-6 d=29.36e-6 nr_r=2
-XLG1 g1 g2 VSS inductor2 w=11e-6 s=2.1e-6 d=22.61e-6 nr_r=3
-XLG2 g2 g3 VSS inductor2 w=11e-6 s=2.1e-6 d=22.61e-6 nr_r=3
-XLG3 g3 g4 VSS inductor2 w=11e-6 s=2.1e-6 d=22.61e-6 nr_r=3
-XLGH2 g4 gout VSS inductor2 w=14e-6 s=2.1e-6 d=29.36e-6 nr_r=2
+XLGH1 gin g1 VSS inductor2 w=14e-6 s=2.1e-6 d=29.37e-6 nr_r=2
+XLG1 g1 g2 VSS inductor2 w=11e-6 s=2.1e-6 d=22.62e-6 nr_r=3
+XLG2 g2 g3 VSS inductor2 w=11e-6 s=2.1e-6 d=22.62e-6 nr_r=3
+XLG3 g3 g4 VSS inductor2 w=11e-6 s=2.1e-6 d=22.62e-6 nr_r=3
+XLGH2 g4 gout VSS inductor2 w=14e-6 s=2.1e-6 d=29.37e-6 nr_r=2
 XRG gout vgb VSS rppd w=10e-6 l=1.65e-6 m=1 b=0
-XLDH1 din d1 VSS inductor2 w=14e-6 s=2.1e-6 d=29.36e-6 nr_r=2
-XLD1 d1 d2 VSS inductor2 w=11e-6 s=2.1e-6 d=22.61e-6 nr_r=3
-XLD2 d2 d3 VSS inductor2 w=11e-6 s=2.1e-6 d=22.61e-6 nr_r=3
-XLD3 d3 d4 VSS inductor2 w=11e-6 s=2.1e-6 d=22.61e-6 nr_r=3
-XLDH2 d4 dout VSS inductor2 w=14e-6 s=2.1e-6 d=29.36e-6 nr_r=2
+XLDH1 din d1 VSS inductor2 w=14e-6 s=2.1e-6 d=29.37e-6 nr_r=2
+XLD1 d1 d2 VSS inductor2 w=11e-6 s=2.1e-6 d=22.62e-6 nr_r=3
+XLD2 d2 d3 VSS inductor2 w=11e-6 s=2.1e-6 d=22.62e-6 nr_r=3
+XLD3 d3 d4 VSS inductor2 w=11e-6 s=2.1e-6 d=22.62e-6 nr_r=3
+XLDH2 d4 dout VSS inductor2 w=14e-6 s=2.1e-6 d=29.37e-6 nr_r=2
 XRD din vdl VSS rppd w=10e-6 l=1.65e-6 m=1 b=0
 XLCH din vdl VSS inductor2 w=4e-6 s=2.1e-6 d=160e-6 nr_r=7
 xcell1 g1 d1 vcas VSS gain_cell

@@ -33,7 +33,7 @@ C {inductor2.sym} 480 0 0 0 {name=LGH1
 spiceprefix=X
 w=14e-6
 s=2.1e-6
-d=29.36e-6
+d=29.37e-6
 nr_r=2
 }
 C {lab_pin.sym} 480 -30 0 0 {name=l5 lab=gin}
@@ -43,7 +43,7 @@ C {inductor2.sym} 720 0 0 0 {name=LG1
 spiceprefix=X
 w=11e-6
 s=2.1e-6
-d=22.61e-6
+d=22.62e-6
 nr_r=3
 }
 C {lab_pin.sym} 720 -30 0 0 {name=l8 lab=g1}
@@ -53,7 +53,7 @@ C {inductor2.sym} 960 0 0 0 {name=LG2
 spiceprefix=X
 w=11e-6
 s=2.1e-6
-d=22.61e-6
+d=22.62e-6
 nr_r=3
 }
 C {lab_pin.sym} 960 -30 0 0 {name=l11 lab=g2}
@@ -63,7 +63,7 @@ C {inductor2.sym} 1200 0 0 0 {name=LG3
 spiceprefix=X
 w=11e-6
 s=2.1e-6
-d=22.61e-6
+d=22.62e-6
 nr_r=3
 }
 C {lab_pin.sym} 1200 -30 0 0 {name=l14 lab=g3}
@@ -73,7 +73,7 @@ C {inductor2.sym} 1440 0 0 0 {name=LGH2
 spiceprefix=X
 w=14e-6
 s=2.1e-6
-d=29.36e-6
+d=29.37e-6
 nr_r=2
 }
 C {lab_pin.sym} 1440 -30 0 0 {name=l17 lab=g4}
@@ -94,7 +94,7 @@ C {inductor2.sym} 0 200 0 0 {name=LDH1
 spiceprefix=X
 w=14e-6
 s=2.1e-6
-d=29.36e-6
+d=29.37e-6
 nr_r=2
 }
 C {lab_pin.sym} 0 170 0 0 {name=l22 lab=din}
@@ -104,7 +104,7 @@ C {inductor2.sym} 240 200 0 0 {name=LD1
 spiceprefix=X
 w=11e-6
 s=2.1e-6
-d=22.61e-6
+d=22.62e-6
 nr_r=3
 }
 C {lab_pin.sym} 240 170 0 0 {name=l25 lab=d1}
@@ -114,7 +114,7 @@ C {inductor2.sym} 480 200 0 0 {name=LD2
 spiceprefix=X
 w=11e-6
 s=2.1e-6
-d=22.61e-6
+d=22.62e-6
 nr_r=3
 }
 C {lab_pin.sym} 480 170 0 0 {name=l28 lab=d2}
@@ -124,7 +124,7 @@ C {inductor2.sym} 720 200 0 0 {name=LD3
 spiceprefix=X
 w=11e-6
 s=2.1e-6
-d=22.61e-6
+d=22.62e-6
 nr_r=3
 }
 C {lab_pin.sym} 720 170 0 0 {name=l31 lab=d3}
@@ -134,7 +134,7 @@ C {inductor2.sym} 960 200 0 0 {name=LDH2
 spiceprefix=X
 w=14e-6
 s=2.1e-6
-d=29.36e-6
+d=29.37e-6
 nr_r=2
 }
 C {lab_pin.sym} 960 170 0 0 {name=l34 lab=d4}

@@ -25,7 +25,7 @@ C {inductor2.sym} 240 0 0 0 {name=Lm
 spiceprefix=X
 w=17e-6
 s=2.1e-6
-d=73.15e-6
+d=73.14e-6
 nr_r=1
 }
 C {lab_pin.sym} 240 -30 0 0 {name=l5 lab=mid2}
