@@ -319,8 +319,10 @@ $(BUILD)/pex/bias.spice: magic/extract_bias.tcl magic/common.tcl $(BUILD)/gds/bi
 bench: netlist pex
 	tclsh benches/gain_cell_y.tcl schematic=$(VIEWS)/netlist/gain_cell.spice extracted=$(BUILD)/pex/gain_cell.spice
 
+# Run two suites at a time, the longest first
+TEST_JOBS ?= 2
 test: all
-	bash tests/run
+	TEST_JOBS=$(TEST_JOBS) bash tests/run
 
 # Sign off what make built from the committed specification
 ifeq ($(SPEC) $(BUILD) $(VIEWS_ROOT),spec/dist_amp.spec build $(CURDIR))

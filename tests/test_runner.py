@@ -10,8 +10,8 @@ cases = os.path.join("tests", "cases", "runner")
 
 
 # Run tests/run on the runner cases named, with a misses file
-def run(*names, misses=os.path.join(cases, "misses")):
-    environment = dict(os.environ, MISSES=misses)
+def run(*names, misses=os.path.join(cases, "misses"), jobs="1"):
+    environment = dict(os.environ, MISSES=misses, TEST_JOBS=jobs)
     done = subprocess.run(["bash", "tests/run", *[os.path.join(cases, name) for name in names]],
                           cwd=root, env=environment, capture_output=True, text=True, timeout=300)
     lines = done.stdout.strip().splitlines()
@@ -55,6 +55,23 @@ def garbled_misses():
     code, lines = run("miss.test", misses=path)
     assert code == 1, code
     assert lines[-1] == "0 passed, 1 failed, 0 listed misses", lines[-1]
+
+
+@case("two suites at a time give the same tally, each line under its suite's name")
+def two_jobs():
+    code, lines = run("no_tally.test", "miss.test", "crash.test", jobs="2")
+    assert code == 1, code
+    assert lines[-1] == "2 passed, 2 failed, 1 listed misses", lines[-1]
+    assert any(line.startswith("miss.test: MISS listed") for line in lines), lines
+    assert "tests/cases/runner/no_tally.test ended without a tally (exit 0)" in lines, lines
+
+
+@case("a count of jobs that is not a whole number fails the run")
+def garbled_jobs():
+    for jobs in ("two", "0", "-1"):
+        code, lines = run("miss.test", jobs=jobs)
+        assert code == 1, (jobs, code)
+        assert lines[-1].startswith("TEST_JOBS must be"), (jobs, lines[-1])
 
 
 sys.exit(tally())
