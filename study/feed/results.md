@@ -2,17 +2,17 @@
 
 | Feed | Corner | RD | Drain line | VCAS window | VCAS | Least Vds - Vdsat | RD current | Mid-band S21 | Lost S21 | Greatest S22 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ideal | tt | ideal 50 ohm | 2.000 V | 1.350 to 2.130 V | 1.740 V | 0.751 V | none | 9.86 dB | 0.00 dB | -16.63 dB |
-| ideal | slow_hot | ideal 50 ohm | 1.800 V | 1.210 to 2.070 V | 1.640 V | 0.651 V | none | 9.44 dB | 0.00 dB | -16.47 dB |
-| ideal | fast_cold | ideal 50 ohm | 2.200 V | 1.495 to 2.065 V | 1.780 V | 0.896 V | none | 9.68 dB | 0.00 dB | -17.12 dB |
-| rd | tt | 23.8 by 4.31 um, 50.0 ohm | 1.154 V | 0.975 to 1.490 V | 1.233 V | 0.304 V | 15.93 mA | 9.61 dB | 0.25 dB | -16.08 dB |
-| rd | slow_hot | 23.8 by 4.31 um, 55.1 ohm | 0.803 V | 1.060 to 1.220 V | 1.140 V | 0.146 V | 17.12 mA | 8.72 dB | 0.72 dB | -14.51 dB |
-| rd | fast_cold | 23.8 by 4.31 um, 45.1 ohm | 1.533 V | 0.910 to 1.820 V | 1.365 V | 0.497 V | 13.85 mA | 9.44 dB | 0.24 dB | -18.37 dB |
-| choke16 | tt | 10 by 1.65 um, 49.8 ohm | 1.788 V | 1.135 to 2.135 V | 1.635 V | 0.639 V | 3.25 mA | 9.81 dB | 0.05 dB | -15.13 dB |
-| choke16 | slow_hot | 10 by 1.65 um, 54.3 ohm | 1.570 V | 1.020 to 1.975 V | 1.498 V | 0.512 V | 3.27 mA | 9.29 dB | 0.15 dB | -14.61 dB |
-| choke16 | fast_cold | 10 by 1.65 um, 45.6 ohm | 2.019 V | 1.340 to 2.070 V | 1.705 V | 0.786 V | 3.03 mA | 9.55 dB | 0.13 dB | -15.30 dB |
-| choke26 | tt | 10 by 1.65 um, 49.8 ohm | 1.745 V | 1.095 to 2.120 V | 1.608 V | 0.621 V | 4.13 mA | 9.77 dB | 0.10 dB | -15.14 dB |
-| choke26 | slow_hot | 10 by 1.65 um, 54.3 ohm | 1.521 V | 1.020 to 1.915 V | 1.468 V | 0.483 V | 4.17 mA | 9.22 dB | 0.22 dB | -14.22 dB |
-| choke26 | fast_cold | 10 by 1.65 um, 45.6 ohm | 1.982 V | 1.305 to 2.075 V | 1.690 V | 0.764 V | 3.83 mA | 9.63 dB | 0.04 dB | -16.43 dB |
+| ideal | tt | ideal 50 ohm | 2.000 V | 1.345 to 2.130 V | 1.737 V | 0.754 V | none | 9.83 dB | 0.00 dB | -16.64 dB |
+| ideal | slow_hot | ideal 50 ohm | 1.800 V | 1.210 to 2.065 V | 1.638 V | 0.650 V | none | 9.36 dB | 0.00 dB | -16.71 dB |
+| ideal | fast_cold | ideal 50 ohm | 2.200 V | 1.500 to 2.065 V | 1.783 V | 0.897 V | none | 9.71 dB | 0.00 dB | -16.80 dB |
+| rd | tt | 23.8 by 4.31 um, 50.0 ohm | 1.158 V | 0.975 to 1.490 V | 1.233 V | 0.305 V | 15.86 mA | 9.59 dB | 0.25 dB | -16.09 dB |
+| rd | slow_hot | 23.8 by 4.31 um, 55.1 ohm | 0.807 V | 1.060 to 1.220 V | 1.140 V | 0.146 V | 17.05 mA | 8.67 dB | 0.70 dB | -14.75 dB |
+| rd | fast_cold | 23.8 by 4.31 um, 45.1 ohm | 1.536 V | 0.915 to 1.825 V | 1.370 V | 0.503 V | 13.79 mA | 9.41 dB | 0.30 dB | -18.04 dB |
+| choke16 | tt | 10 by 1.65 um, 49.8 ohm | 1.790 V | 1.135 to 2.135 V | 1.635 V | 0.640 V | 3.24 mA | 9.79 dB | 0.05 dB | -15.12 dB |
+| choke16 | slow_hot | 10 by 1.65 um, 54.3 ohm | 1.541 V | 1.020 to 1.935 V | 1.478 V | 0.493 V | 3.81 mA | 9.21 dB | 0.15 dB | -14.84 dB |
+| choke16 | fast_cold | 10 by 1.65 um, 45.6 ohm | 2.049 V | 1.375 to 2.065 V | 1.720 V | 0.806 V | 2.38 mA | 9.58 dB | 0.13 dB | -15.02 dB |
+| choke26 | tt | 10 by 1.65 um, 49.8 ohm | 1.746 V | 1.095 to 2.120 V | 1.608 V | 0.622 V | 4.11 mA | 9.74 dB | 0.09 dB | -15.15 dB |
+| choke26 | slow_hot | 10 by 1.65 um, 54.3 ohm | 1.487 V | 1.020 to 1.870 V | 1.445 V | 0.460 V | 4.80 mA | 9.15 dB | 0.21 dB | -14.48 dB |
+| choke26 | fast_cold | 10 by 1.65 um, 45.6 ohm | 2.018 V | 1.340 to 2.070 V | 1.705 V | 0.790 V | 3.06 mA | 9.64 dB | 0.07 dB | -16.11 dB |
 
-Chosen: choke16, with 9.29 dB of mid-band S21 at slow_hot, 0.15 dB less than the current-source feed.
+Chosen: choke16, with 9.21 dB of mid-band S21 at slow_hot, 0.15 dB less than the current-source feed.

@@ -5,40 +5,40 @@ Corner tt, predicted stability bound on k 0.0163.
 
 | Case | Lm | k | Bandwidth, ngspice | Peak, ngspice | Bandwidth, prediction | Peak, prediction | Least K, ngspice | Least K, prediction | Mid-band S21, ngspice | S21 difference 1 to 20 GHz |
 |---|---|---|---|---|---|---|---|---|---|---|
-| no_lm | shorted | 0.0 | 26.94 GHz | +0.00 dB at 10.00 GHz | 29.21 GHz | +0.00 dB at 10.00 GHz | 14.711 | 15.688 | 8.23 dB | 0.07 dB |
-| lm | kept | 0.0 | 31.09 GHz, not flat (peak) | +1.37 dB at 23.25 GHz | 31.32 GHz, not flat (peak) | +1.57 dB at 23.50 GHz | 4.812 | 4.632 | 8.85 dB | 0.04 dB |
-| lm_k | kept | 0.0082 | 31.27 GHz, not flat (peak) | +2.35 dB at 29.75 GHz | 31.44 GHz, not flat (peak) | +3.53 dB at 30.00 GHz | 4.692 | 3.337 | 8.80 dB | 0.04 dB |
-| lm_k_past | kept | 0.0326 | 31.21 GHz, not flat (peak) | +20.00 dB at 30.00 GHz | 31.33 GHz, not flat (peak) | +15.79 dB at 30.25 GHz | -0.284 | -0.479 | 8.64 dB | 0.04 dB |
+| no_lm | shorted | 0.0 | 26.94 GHz | +0.00 dB at 10.00 GHz | 29.20 GHz | +0.00 dB at 10.00 GHz | 14.711 | 15.688 | 8.23 dB | 0.07 dB |
+| lm | kept | 0.0 | 31.08 GHz, not flat (peak) | +1.37 dB at 23.25 GHz | 31.32 GHz, not flat (peak) | +1.57 dB at 23.50 GHz | 4.813 | 4.633 | 8.85 dB | 0.04 dB |
+| lm_k | kept | 0.0082 | 31.26 GHz, not flat (peak) | +2.35 dB at 29.75 GHz | 31.44 GHz, not flat (peak) | +3.53 dB at 30.00 GHz | 4.693 | 3.338 | 8.80 dB | 0.04 dB |
+| lm_k_past | kept | 0.0326 | 31.21 GHz, not flat (peak) | +20.34 dB at 30.00 GHz | 31.32 GHz, not flat (peak) | +15.76 dB at 30.25 GHz | -0.283 | -0.479 | 8.64 dB | 0.04 dB |
 
 ## Bounds on k
 
 | Sizing | Line cutoff | Positive, ngspice | Positive, prediction | Negative, ngspice | Negative, prediction |
 |---|---|---|---|---|---|
 | product | 31.9 GHz | 0.0195 | 0.0163 | -0.1446 | -0.1354 |
-| paper | 57.1 GHz | 0.0654 | 0.0417 | -0.3868 | -0.3742 |
+| paper | 57.1 GHz | 0.0654 | 0.0416 | -0.3868 | -0.3742 |
 
 ## Paper-like sizing
 
-6 stages of 9 fingers (49.5 um), Cg 111.5 fF, Lg 278.7 pH, pad 56.6 fF, Lm 240.1 pH.
+6 stages of 9 fingers (49.5 um), Cg 111.5 fF, Lg 278.8 pH, pad 56.6 fF, Lm 240.0 pH.
 
 | Case | Lm | k | Bandwidth, ngspice | Peak, ngspice | Bandwidth, prediction | Peak, prediction | Least K, ngspice | Least K, prediction | Least K 60 to 120 GHz, prediction | Mid-band S21, ngspice | S21 difference 1 to 20 GHz |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| paper_no_lm | shorted | 0.0 | 25.64 GHz | +0.00 dB at 10.00 GHz | 26.68 GHz | +0.00 dB at 10.00 GHz | 36.322 | 40.556 | 259.806 | 5.51 dB | 0.11 dB |
-| paper_lm | kept | 0.0 | 47.51 GHz | +0.00 dB at 10.00 GHz | 50.81 GHz | +0.08 dB at 40.75 GHz | 13.161 | 11.665 | 5932.529 | 6.07 dB | 0.07 dB |
-| paper_pos_10 | kept | 0.0065 | 48.88 GHz | +0.00 dB at 10.00 GHz | 50.83 GHz | +0.30 dB at 41.00 GHz | 10.621 | 7.513 | 2827.407 | 6.03 dB | 0.07 dB |
-| paper_pos_25 | kept | 0.0164 | 49.33 GHz | +0.00 dB at 10.00 GHz | 50.81 GHz, not flat (dip -1.03 dB) | +0.65 dB at 41.00 GHz | 5.400 | 3.771 | 1946.543 | 5.98 dB | 0.07 dB |
-| paper_pos_50 | kept | 0.0327 | 49.47 GHz | +0.45 dB at 40.00 GHz | 50.67 GHz, not flat (peak) | +1.23 dB at 41.00 GHz | 2.577 | 1.693 | 1635.858 | 5.89 dB | 0.06 dB |
-| paper_pos_75 | kept | 0.0491 | 49.41 GHz, not flat (dip -1.36 dB) | +0.99 dB at 40.25 GHz | 50.45 GHz, not flat (peak) | +3.99 dB at 53.75 GHz | 1.600 | -0.091 | 1551.187 | 5.81 dB | 0.06 dB |
-| paper_pos_95 | kept | 0.0622 | 49.29 GHz, not flat (peak) | +1.43 dB at 40.25 GHz | 50.23 GHz, not flat (peak) | +12.53 dB at 53.25 GHz | 1.093 | -1.850 | 1471.320 | 5.74 dB | 0.06 dB |
-| paper_pos_200 | kept | 0.1309 | 48.33 GHz, not flat (peak) | +14.47 dB at 46.75 GHz | 48.95 GHz, not flat (peak) | +13.35 dB at 47.50 GHz | -2.455 | -7.040 | 697.505 | 5.35 dB | 0.05 dB |
-| paper_neg_50 | kept | -0.1934 | 27.98 GHz | +0.00 dB at 10.00 GHz | 29.33 GHz | +0.00 dB at 10.00 GHz | 1.189 | 1.159 | 3.000 | 7.02 dB | 0.14 dB |
-| paper_neg_95 | kept | -0.3674 | 21.13 GHz | +0.43 dB at 10.00 GHz | 22.25 GHz | +0.53 dB at 10.00 GHz | 1.004 | 1.002 | 2.241 | 7.34 dB | 0.26 dB |
-| paper_neg_200 | kept | -0.7735 | 15.32 GHz, not flat (peak) | +1.98 dB at 10.00 GHz | 15.73 GHz, not flat (peak) | +2.17 dB at 10.00 GHz | 0.971 | 0.956 | 2.708 | 7.39 dB | 0.92 dB |
+| paper_no_lm | shorted | 0.0 | 25.64 GHz | +0.00 dB at 10.00 GHz | 26.68 GHz | +0.00 dB at 10.00 GHz | 36.319 | 40.553 | 260.658 | 5.51 dB | 0.11 dB |
+| paper_lm | kept | 0.0 | 47.53 GHz | +0.00 dB at 10.00 GHz | 50.80 GHz | +0.08 dB at 40.75 GHz | 13.160 | 11.663 | 5972.745 | 6.07 dB | 0.07 dB |
+| paper_pos_10 | kept | 0.0065 | 48.89 GHz | +0.00 dB at 10.00 GHz | 50.83 GHz | +0.30 dB at 41.00 GHz | 10.620 | 7.508 | 2845.374 | 6.03 dB | 0.07 dB |
+| paper_pos_25 | kept | 0.0163 | 49.33 GHz | +0.00 dB at 10.00 GHz | 50.81 GHz, not flat (dip -1.03 dB) | +0.65 dB at 41.00 GHz | 5.432 | 3.789 | 1961.759 | 5.98 dB | 0.07 dB |
+| paper_pos_50 | kept | 0.0327 | 49.47 GHz | +0.45 dB at 40.00 GHz | 50.66 GHz, not flat (peak) | +1.23 dB at 41.00 GHz | 2.576 | 1.691 | 1643.143 | 5.90 dB | 0.06 dB |
+| paper_pos_75 | kept | 0.0490 | 49.40 GHz, not flat (dip -1.36 dB) | +0.99 dB at 40.25 GHz | 50.44 GHz, not flat (peak) | +4.09 dB at 53.50 GHz | 1.602 | -0.100 | 1556.713 | 5.81 dB | 0.06 dB |
+| paper_pos_95 | kept | 0.0621 | 49.29 GHz, not flat (peak) | +1.42 dB at 40.00 GHz | 50.22 GHz, not flat (peak) | +13.17 dB at 53.25 GHz | 1.093 | -1.864 | 1475.780 | 5.74 dB | 0.06 dB |
+| paper_pos_200 | kept | 0.1308 | 48.33 GHz, not flat (peak) | +14.54 dB at 46.75 GHz | 48.95 GHz, not flat (peak) | +13.35 dB at 47.50 GHz | -2.466 | -7.061 | 700.488 | 5.35 dB | 0.05 dB |
+| paper_neg_50 | kept | -0.1934 | 27.98 GHz | +0.00 dB at 10.00 GHz | 29.33 GHz | +0.00 dB at 10.00 GHz | 1.189 | 1.159 | 3.009 | 7.02 dB | 0.14 dB |
+| paper_neg_95 | kept | -0.3674 | 21.13 GHz | +0.43 dB at 10.00 GHz | 22.25 GHz | +0.53 dB at 10.00 GHz | 1.004 | 1.001 | 2.241 | 7.34 dB | 0.26 dB |
+| paper_neg_200 | kept | -0.7735 | 15.32 GHz, not flat (peak) | +1.98 dB at 10.00 GHz | 15.73 GHz, not flat (peak) | +2.17 dB at 10.00 GHz | 0.971 | 0.955 | 2.705 | 7.39 dB | 0.92 dB |
 
 ## Trends on the paper-like sizing
 
 | Trend | ngspice | Holds, ngspice | Prediction | Holds, prediction |
 |---|---|---|---|---|
-| Lm widens the bandwidth | 25.64 GHz to 47.51 GHz | yes | 26.68 GHz to 50.81 GHz | yes |
-| A moderate k widens it further | 47.51 GHz to 49.47 GHz at k 0.0327 (+1.96 GHz) | yes | 50.81 GHz to 50.83 GHz at k 0.0065 (+0.03 GHz) | yes |
-| A k past the bound drives K below 1 | least K -2.455 at k 0.1309 | yes | least K -7.040 at k 0.1309 | yes |
+| Lm widens the bandwidth | 25.64 GHz to 47.53 GHz | yes | 26.68 GHz to 50.80 GHz | yes |
+| A moderate k widens it further | 47.53 GHz to 49.47 GHz at k 0.0327 (+1.94 GHz) | yes | 50.80 GHz to 50.83 GHz at k 0.0065 (+0.03 GHz) | yes |
+| A k past the bound drives K below 1 | least K -2.466 at k 0.1308 | yes | least K -7.061 at k 0.1308 | yes |
