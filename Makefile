@@ -16,17 +16,25 @@ MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 SPEC ?= spec/dist_amp.spec
 TABLES ?= tables
 BUILD ?= build
-# The bias DC records are held to the committed ones only for the committed
-# specification, whose sizes they were made from.
+# The committed specification is sized from the committed bias DC records.
+# Another one is sized from records of its own, because the committed ones
+# hold only the committed supplies and design. Two passes under BUILD/first
+# and BUILD/second measure them: the first is sized at the formula's law
+# with no records, and the second from the first's records. A build's
+# rebuilt records are held to those that its sizing read (AGAINST), except
+# on the passes.
+# The bias cell's draw from VDL follows its mirror, which moves by several
+# fingers between the formula's law and the built one, so the first pass's
+# records do not yet hold against the design's own.
 ifeq ($(SPEC),spec/dist_amp.spec)
 VIEWS ?= .
-AGAINST = -against $(RECORDS)
+RECORDS ?= $(TABLES)/bias/bias_dc.csv
 else
 VIEWS ?= $(BUILD)/views
-AGAINST =
+RECORDS ?= $(BUILD)/second/bias_dc/records.csv
 endif
+AGAINST ?= $(RECORDS)
 SIZES := $(BUILD)/size/dist_amp.tcl
-RECORDS ?= $(TABLES)/bias/bias_dc.csv
 VIEWS_ROOT := $(abspath $(VIEWS))
 
 # Remove the target of a rule that fails, so that the next run makes it again
@@ -90,7 +98,9 @@ help:
 	@echo "make signoff    signoff run signoff/dist_amp.toml on what make built"
 	@echo "make clean      remove $(BUILD)"
 	@echo "Variables: SPEC (spec/dist_amp.spec), BUILD (build), TABLES (tables), VIEWS (the project for the"
-	@echo "committed specification, BUILD/views for another), PDK_ROOT (/opt/pdk), PYTHON_EXE, JOBS (2)."
+	@echo "committed specification, BUILD/views for another), RECORDS (the bias DC records that the sizing"
+	@echo "reads, tables/bias/bias_dc.csv for the committed specification and two passes' own under BUILD for"
+	@echo "another), PDK_ROOT (/opt/pdk), PYTHON_EXE, JOBS (2)."
 	@echo "With the committed specification, make, make netlist, make check, make predict and make layout"
 	@echo "rewrite xschem/, netlist/, benches/*.sp and models/dist_amp_k.spice from the sizes."
 
@@ -107,18 +117,33 @@ size: $(SIZES)
 	@cat $(BUILD)/size/dist_amp.report
 
 $(SIZES): $(SPEC) $(TABLES)/*.csv $(RECORDS) bin/friar-ladder lib/ladder/*.tcl
-	tclsh bin/friar-ladder size -spec $(SPEC) -tables $(TABLES) -records $(RECORDS) -out $@
+	tclsh bin/friar-ladder size -spec $(SPEC) -tables $(TABLES) $(if $(RECORDS),-records $(RECORDS),-first) -out $@
+
+# Measure another specification's own records on two passes, each sized,
+# netlisted and run in a build folder of its own
+ifneq ($(SPEC),spec/dist_amp.spec)
+PASS_SOURCES := $(SPEC) $(TABLES)/*.csv bin/friar-ladder lib/ladder/*.tcl benches/bias_dc_records.tcl \
+    models/inductor2.spice xschem/inductor2.sym
+$(BUILD)/first/bias_dc/records.csv: $(PASS_SOURCES)
+	@echo "make: first pass of $(SPEC) in $(BUILD)/first, at the formula's law"
+	$(MAKE) --no-print-directory SPEC=$(SPEC) BUILD=$(BUILD)/first VIEWS=$(BUILD)/first/views RECORDS= AGAINST= $@
+
+$(BUILD)/second/bias_dc/records.csv: $(BUILD)/first/bias_dc/records.csv $(PASS_SOURCES)
+	@echo "make: second pass of $(SPEC) in $(BUILD)/second, from the first pass's records"
+	$(MAKE) --no-print-directory SPEC=$(SPEC) BUILD=$(BUILD)/second VIEWS=$(BUILD)/second/views \
+	    RECORDS=$(BUILD)/first/bias_dc/records.csv AGAINST= $@
+endif
 
 # Run the bias DC bench at every pairing and crossing, and hold its records
-# to the committed ones that the sizing read
+# to those that the sizing read
 # A disagreement stops make and leaves the rebuilt records beside, to be
-# copied over the committed ones before sizing again.
+# copied over the ones that the sizing read before sizing again.
 bias-records: $(BUILD)/bias_dc/records.csv
 
-$(BUILD)/bias_dc/records.csv: $(SIZES) $(RECORDS) $(VIEWS)/netlist/bias.spice $(VIEWS)/benches/bias_dc.sp \
-        benches/bias_dc_records.tcl lib/ladder/*.tcl models/inductor2.spice
+$(BUILD)/bias_dc/records.csv: $(SIZES) $(RECORDS) $(foreach cell,$(CELLS),$(VIEWS)/netlist/$(cell).spice) \
+        $(VIEWS)/benches/bias_dc.sp benches/bias_dc_records.tcl lib/ladder/*.tcl models/inductor2.spice
 	tclsh benches/bias_dc_records.tcl -sizes $(SIZES) -views $(VIEWS) -spec $(SPEC) -work $(BUILD)/bias_dc \
-	    -out $@ $(AGAINST)
+	    -out $@ $(if $(AGAINST),-against $(AGAINST))
 
 # Run the feed bench, which also holds the sizing's feed and loss to its own
 feed: $(BUILD)/feed/results.md

@@ -236,4 +236,49 @@ test out-reported {the step names every file it wrote} -body {
     list $code [string equal $named [lmap path [::ladder::schematic::paths bias] {file join $views $path}]] [files_under $caller]
 } -result {0 1 {}}
 
+
+# Default paths from another folder
+
+test defaults-at-root {size, check, predict and characterise give every default path under the project root} -body {
+    set top [file normalize $root]
+    set found {}
+    foreach {step option path} [list \
+            size spec spec/dist_amp.spec size tables tables size records tables/bias/bias_dc.csv \
+            size out build/size/dist_amp.tcl check sizes build/size/dist_amp.tcl \
+            predict sizes build/size/dist_amp.tcl predict tables tables predict out build/predict \
+            characterise out build/tables characterise work build/characterise] {
+        set output [lindex [run $caller $step -help] 1]
+        if {![regexp -line "^ -$option value +.* <[file join $top $path]>\$" $output]} {
+            lappend found "$step -$option"
+        }
+    }
+    set found
+} -result {}
+
+test check-elsewhere {check run from another folder reads the project's sizes and writes nothing there} -body {
+    lassign [run $caller check -invariants z0,phase,fc] code output errors
+    list $code [regexp -all -line {^PASS } $output] $errors [files_under $caller]
+} -result {0 3 {} {}}
+
+test predict-elsewhere {predict run from another folder reads the project's sizes and tables} -body {
+    set out [file join [temporaryDirectory] predicted]
+    lassign [run $caller predict -corner tt -out $out] code output errors
+    list $code $errors [file exists [file join $out tt_s21.csv]] [files_under $caller]
+} -result {0 {} 1 {}}
+
+test size-elsewhere {size run from another folder reads the project's specification and records} -body {
+    # Stop the sizing at its first table, after the records are read
+    set out [file join [temporaryDirectory] sized dist_amp.tcl]
+    set empty [fresh no_tables]
+    lassign [run $caller size -tables $empty -out $out] code output errors
+    list $code [string match "size: bias DC records of 4 stages, *, from [file join $root tables bias bias_dc.csv]" [string trim $output]] \
+        [string match "tables: *no_tables* is missing*" $errors] [file exists $out] [files_under $caller]
+} -result {1 1 1 0 {}}
+
+test characterise-elsewhere {characterise run from another folder refuses an unknown corner and writes nothing there} -body {
+    lassign [run $caller characterise -corners nokit:27] code output errors
+    list $code $errors [files_under $caller]
+} -result {1 {characterise: the kit has no corner nokit
+} {}}
+
 finish

@@ -7,11 +7,15 @@ set build [file join [temporaryDirectory] build]
 set views [file join $build views]
 
 # Run make in the project with the case's specification and build folder
-# Returns the exit code and the output, stderr included.
+# The case keeps the committed supplies, so it is sized from the committed
+# records, which hold its cases, rather than measuring its own on two
+# passes; tests/records.test measures a case's own. Returns the exit code
+# and the output, stderr included.
 proc run_make {args} {
     global root case build
-    puts "running make SPEC=$case BUILD=... $args"
-    set status [catch {exec make -C $root --no-print-directory SPEC=$case BUILD=$build {*}$args 2>@1} output options]
+    puts "running make SPEC=$case BUILD=... RECORDS=tables/bias/bias_dc.csv $args"
+    set status [catch {exec make -C $root --no-print-directory SPEC=$case BUILD=$build RECORDS=tables/bias/bias_dc.csv \
+        {*}$args 2>@1} output options]
     set code 0
     if {$status} {
         set code [lindex [dict get $options -errorcode] 2]

@@ -443,6 +443,30 @@ proc ::ladder::bias::read_records {path} {
     return $rows
 }
 
+# Design that a records file names on its second comment line, or nothing
+proc ::ladder::bias::records_design {path} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    if {[regexp -line {^# (\d+ stages, .*)$} $text -> design]} {
+        return $design
+    }
+    return ""
+}
+
+# Cases of the sizes that the records lack
+# The sizes need only their specification here, so the records can be
+# judged before the sizing runs.
+proc ::ladder::bias::lacking {records sizes} {
+    set found {}
+    foreach pairing [cases $sizes] {
+        if {[catch {record $records $sizes $pairing}]} {
+            lappend found $pairing
+        }
+    }
+    return $found
+}
+
 # Record of a pairing
 proc ::ladder::bias::record {records sizes pairing} {
     foreach row $records {

@@ -5,6 +5,9 @@ package require cmdline
 namespace eval ::ladder::characterise {
     namespace export main sections_in_kit deck parse write_table run
 
+    # Find the project root from this file, never from the current folder
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+
     # Corners and temperatures of the tables
     variable sections {mos_tt mos_ss mos_ff mos_sf mos_fs}
     variable temperatures {-40 27 85}
@@ -318,12 +321,12 @@ proc ::ladder::characterise::collect {pipe staging total} {
 proc ::ladder::characterise::main {arguments} {
     variable sections
     variable temperatures
-    set options {
-        {corners.arg "" "corners as section:temperature, for example mos_tt:27, default every one"}
-        {out.arg "build/tables" "folder for the tables"}
-        {work.arg "build/characterise" "folder for the runs"}
-        {jobs.arg 2 "workers, one ngspice run each"}
-    }
+    variable root
+    set options [list \
+        {corners.arg "" "corners as section:temperature, for example mos_tt:27, default every one"} \
+        [list out.arg [file join $root build tables] "folder for the tables"] \
+        [list work.arg [file join $root build characterise] "folder for the runs"] \
+        {jobs.arg 2 "workers, one ngspice run each"}]
     set usage "characterise ?options?"
     array set given [::cmdline::getoptions arguments $options $usage]
     if {[llength $arguments] > 0} {

@@ -5,6 +5,9 @@ package require cmdline
 namespace eval ::ladder::check {
     namespace export read_sizes read_records judge main
 
+    # Find the project root from this file, never from the current folder
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+
     # Limits of the invariants
     variable z0_tolerance 0.10
     variable phase_tolerance 0.05
@@ -276,9 +279,10 @@ proc ::ladder::check::judge {sizes records} {
 
 # Command line of the step
 proc ::ladder::check::main {arguments} {
+    variable root
     set every {z0 phase fc voltages currents}
     set options [list \
-        {sizes.arg "build/size/dist_amp.tcl" "sizes file"} \
+        [list sizes.arg [file join $root build size dist_amp.tcl] "sizes file"] \
         {op.arg "" "operating-point records, separated by commas"} \
         [list invariants.arg [join $every ,] "invariants to judge, separated by commas"]]
     array set given [::cmdline::getoptions arguments $options "check ?options?"]

@@ -1294,16 +1294,16 @@ proc ::ladder::predict::write_svg {path sources title {names {s21_db s11_db s22_
 
 # Command line of the step
 proc ::ladder::predict::main {arguments} {
-    set options {
-        {sizes.arg "build/size/dist_amp.tcl" "sizes file"}
-        {tables.arg "tables" "folder of the characterisation tables"}
-        {corner.arg "tt" "corner of the tables"}
-        {k.arg "" "coupling factor of every coupled pair, the sizes' own by default"}
-        {out.arg "build/predict" "folder for the curve and the plot"}
-        {bench.arg "" "folder for an ngspice run of the S-parameter bench to plot beside the prediction, none by default"}
-        {views.arg "" "folder of the netlists and testbenches that the bench runs on, the project by default"}
-        {spec.arg "" "specification whose supplies the bench takes, spec/dist_amp.spec by default"}
-    }
+    variable root
+    set options [list \
+        [list sizes.arg [file join $root build size dist_amp.tcl] "sizes file"] \
+        [list tables.arg [file join $root tables] "folder of the characterisation tables"] \
+        {corner.arg "tt" "corner of the tables"} \
+        {k.arg "" "coupling factor of every coupled pair, the sizes' own by default"} \
+        [list out.arg [file join $root build predict] "folder for the curve and the plot"] \
+        {bench.arg "" "folder for an ngspice run of the S-parameter bench to plot beside the prediction, none by default"} \
+        {views.arg "" "folder of the netlists and testbenches that the bench runs on, the project by default"} \
+        {spec.arg "" "specification whose supplies the bench takes, spec/dist_amp.spec by default"}]
     array set given [::cmdline::getoptions arguments $options "predict ?options?"]
     if {[llength $arguments] > 0} {
         error "predict: unknown argument $arguments"

@@ -11,7 +11,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2` (the Makefile takes /op
     make        # the main job: every view of spec/dist_amp.spec, from the tables to the extractions
     make test   # the tests, ending in a line 'N passed, N failed, N listed misses'
 
-Neither needs PDK_ROOT or PDK in your environment, because the Makefile passes PDK_ROOT and PDK=ihp-sg13g2 to every tool it runs. `make` ends with a line that counts the outputs it made and those that were up to date. A tool that fails prints the lines of its log that say why, and the target of a failed rule is removed, so the next `make` runs it again. `make help` lists every target and variable, and `tclsh bin/friar-ladder -help` lists the steps of the tool (each step takes -help too).
+Neither needs PDK_ROOT or PDK in your environment, because the Makefile passes PDK_ROOT and PDK=ihp-sg13g2 to every tool it runs. `make` ends with a line that counts the outputs it made and those that were up to date. A tool that fails prints the lines of its log that say why, and the target of a failed rule is removed, so the next `make` runs it again. `make help` lists every target and variable, and `tclsh bin/friar-ladder -help` lists the steps of the tool (each step takes -help too). A step takes every path that it is not given from the project, whatever folder you run it from.
 
 ## Targets
 
@@ -20,7 +20,7 @@ Neither needs PDK_ROOT or PDK in your environment, because the Makefile passes P
 | `make tables` | characterises sg13_lv_nmos at every corner in ngspice | build/tables/ |
 | `make size` | sizes the amplifier from the specification and the committed tables, picks the coupled pairs and the bias law, sizes the enable driver from the wake budget, and prints the sizing report | build/size/dist_amp.tcl and dist_amp.report |
 | `make feed` | runs the drain-feed bench of study/feed/ at tt, slow_hot and fast_cold, and stops when the sizing took another feed than the bench chooses | build/feed/ |
-| `make bias-records` | runs the bias DC bench at every pairing and crossing, and stops when the records no longer match the committed ones in tables/bias/ that the sizing read | build/bias_dc/ |
+| `make bias-records` | runs the bias DC bench at every pairing and crossing, and stops when the records no longer match those that the sizing read (the committed ones in tables/bias/ for the committed specification) | build/bias_dc/ |
 | `make check` | holds the sizes to the line invariants, then the operating points of the gain cell and of the chosen feed and the greatest voltages over the wake bench's enable edges at fast_cold to the voltage and current invariants | build/op/ |
 | `make predict` | predicts the S-parameters and K of each corner and plots S21 and K beside the S-parameter bench's | build/predict/ (CSV and SVG) |
 | `make trends` | runs the trend study of study/trends/ | build/trends/results.md |
@@ -37,7 +37,9 @@ To size and check another specification without touching the committed one, give
 
     make SPEC=my.spec BUILD=build/my check
 
-The views of another specification are written under BUILD/views rather than into the project, and `make signoff` refuses such a build, because signoff/dist_amp.toml reads the project's own views. Note that the sizing of another specification still reads the bias DC records of the committed design (the bias cell's draws and the cells' current against the reference at each case), and its own records are written to BUILD/bias_dc/ without being held to them.
+The views of another specification are written under BUILD/views rather than into the project, and `make signoff` refuses such a build, because signoff/dist_amp.toml reads the project's own views.
+
+Another specification is sized on bias DC records of its own (the bias cell's draws and the cells' current against the reference at each case), because the committed records hold only the committed design at the committed supplies. Before it sizes, make measures them on two passes, each sized, netlisted and run on the bias DC bench at every case in a folder of its own. The first pass (BUILD/first) is sized at the formula's bias law, which needs no records. The second (BUILD/second) is sized from the first pass's records, because the bias cell's mirror, and with it the draw from VDL, moves by several fingers between the formula's law and the built one. The sizing then reads the second pass's records, and `make bias-records` holds the rebuilt ones to them. To size from other records, give them as RECORDS, for example `RECORDS=tables/bias/bias_dc.csv` for a specification with the committed supplies. The size step refuses records that lack a case of the specification, and it names the design that they were measured on.
 
 The sizing reads the bias cell's currents at every case from tables/bias/bias_dc.csv, which `make bias-records` writes again from the bias cell that the sizes give. When a change of the sizes moves them, make stops, names each case that moved and leaves the new records in build/bias_dc/records.rebuilt.csv. Copy them over tables/bias/bias_dc.csv and run `make` again, which sizes from them. The records settle in one or two such rounds, because they depend on the sizes only through the mirror's whole fingers and RD's drawn size, and signoff's rebuilt check holds the committed file equal to the rebuilt one.
 

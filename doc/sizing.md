@@ -2,7 +2,7 @@
 
 The sizing tool turns spec/dist_amp.spec and the characterisation tables into every device, section and coupling of the amplifier. `make size` runs
 
-    bin/friar-ladder size -spec spec/dist_amp.spec -tables tables -out build/size/dist_amp.tcl
+    bin/friar-ladder size -spec spec/dist_amp.spec -tables tables -records tables/bias/bias_dc.csv -out build/size/dist_amp.tcl
 
 and writes the sizing report beside the sizes (build/size/dist_amp.report). The step itself prints a short summary: the bias law, each corner's current and power, the coupled pairs' k, any corner that a row does not allow, and where the report was written. `make size` prints the whole report every time, also when nothing had to be sized again, and `make check` holds the result to the five invariants.
 
@@ -129,6 +129,8 @@ The law is fitted in two steps. The first takes each pairing's window from the g
 - The least cell current is the one whose predicted mid-band S21 (the least S21 from 1 GHz to 10 GHz at 250 MHz steps, by the transmission-matrix prediction of the amplifier as the schematic step writes it, coupling cards included) holds 8 dB with 0.5 dB in hand. It depends on the process, the passives and the temperature, so the 27 such triples are searched once each.
 - The greatest cell current is the one whose power holds 40 mW with 2 mW in hand, or with three spreads of the cells' power over mismatch in hand where that is more. The power counts the cells at the supply, the bias cell's draws from VDL and VDD as the bias DC bench records them at that case, and 0.1 mW kept for the enable driver and its keepers. The spread is that of the four cells' current together over 300 mismatch samples at tt, 3.50% (the bias cell notes, Mismatch), so three spreads pass 2 mW wherever the cells draw more than 19 mW, which is every corner and crossing.
 - The records give each case's cells' current against the PTAT reference that the bias cell aims for, so the rise of the cell current with VDDL, the replica's and mirror's errors and the HBT corner are all in the figure. They are read from tables/bias/bias_dc.csv, one line for each of the 81 pairings and for slow_cold_high and slow_hot_high, whose supplies split. The HBT corner is taken with the passives.
+
+The step reads the records before it sizes and names the design that they were measured on (their second comment line). Records that lack a case of the specification's supplies are refused there, with the count of cases missing and the first of them, and a garbled or missing file stops the step with its line and field. Once sized, the step notes when its own stages, M1, mirror or RD differ from the design that the records name. With `-first` the step reads no records and writes the first pass alone, at the formula's law, with the enable driver sized from it. make measures another specification's own records on such a pass and on a second one sized from them, as the README's Targets section describes.
 
 For each share a from 0 to 1 in steps of 0.01 the step keeps I0 inside the windows of tt, slow_hot and fast_cold and, where it can, inside those of the required crossings slow_cold, fast_hot_low, ss_bcs and ff_wcs. A share that holds every required crossing is taken first, and of those PTAT alone, then the share and I0 that fit the most pairings. This is the law that the windows want. The bias cell is built PTAT alone, so the step then fits I0 once more with the share held at the built one, and the bias cell's schematic and benches are written from that.
 
