@@ -39,7 +39,7 @@ To size and check another specification without touching the committed one, give
 
 The views of another specification are written under BUILD/views rather than into the project, and `make signoff` refuses such a build, because signoff/dist_amp.toml reads the project's own views.
 
-Another specification is sized on bias DC records of its own (the bias cell's draws and the cells' current against the reference at each case), because the committed records hold only the committed design at the committed supplies. Before it sizes, make measures them on two passes, each sized, netlisted and run on the bias DC bench at every case in a folder of its own. The first pass (BUILD/first) is sized at the formula's bias law, which needs no records. The second (BUILD/second) is sized from the first pass's records, because the bias cell's mirror, and with it the draw from VDL, moves by several fingers between the formula's law and the built one. The sizing then reads the second pass's records, and `make bias-records` holds the rebuilt ones to them. To size from other records, give them as RECORDS, for example `RECORDS=tables/bias/bias_dc.csv` for a specification with the committed supplies. The size step refuses records that lack a case of the specification, and it names the design that they were measured on.
+Another specification is sized on bias DC records of its own (the bias cell's draws and the cells' current against the reference at each case), because the committed records hold only the committed design at the committed supplies. Before it sizes, make measures them on two passes, each sized, netlisted and run on the bias DC bench at every case in a folder of its own. The first pass (BUILD/first) is sized at the formula's bias law, which needs no records. The second (BUILD/second) is sized from the first pass's records, because the bias cell's mirror, and with it the draw from VDL, moves by several fingers between the formula's law and the built one. The sizing then reads the second pass's records, and `make bias-records` holds the rebuilt ones to them. For the 1.8 V case of tests/records.test the two passes took 435 s of the 520 s of `make size`, and `make check` took 489 s more (the suite on commit 2cf59e1, pinned to one core of an 8-core machine). To size from other records, give them as RECORDS, for example `RECORDS=tables/bias/bias_dc.csv` for a specification with the committed supplies. The size step refuses records that lack a case of the specification, and it names the design that they were measured on.
 
 The sizing reads the bias cell's currents at every case from tables/bias/bias_dc.csv, which `make bias-records` writes again from the bias cell that the sizes give. When a change of the sizes moves them, make stops, names each case that moved and leaves the new records in build/bias_dc/records.rebuilt.csv. Copy them over tables/bias/bias_dc.csv and run `make` again, which sizes from them. The records settle in one or two such rounds, because they depend on the sizes only through the mirror's whole fingers and RD's drawn size, and signoff's rebuilt check holds the committed file equal to the rebuilt one.
 
