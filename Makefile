@@ -177,7 +177,7 @@ netlist: $(foreach cell,$(CELLS),$(VIEWS)/netlist/$(cell).spice) $(foreach bench
 
 # Write each cell's schematic and symbol from the sizes
 SCHEMATIC_TOOL := bin/friar-ladder lib/ladder/schematic.tcl lib/ladder/xschem.tcl lib/ladder/files.tcl
-$(VIEWS)/xschem/bias.sch: $(SIZES) lib/ladder/biascell.tcl lib/ladder/biasbench.tcl $(SCHEMATIC_TOOL)
+$(VIEWS)/xschem/bias.sch: $(SIZES) lib/ladder/biascell.tcl lib/ladder/biasbench.tcl lib/ladder/driver.tcl $(SCHEMATIC_TOOL)
 	tclsh bin/friar-ladder schematic -cell bias -sizes $(SIZES) -out $(VIEWS)
 
 # The amplifier's step also writes its testbenches and coupling cards

@@ -46,6 +46,12 @@ xm1_4 x4 vgb 0 0 sg13_lv_nmos w=99u l=0.13u ng=18
 xr4 vcas g4 0 rppd w=1u l=3.7u
 xc4 g4 0 cap_cmim w=30u l=30u
 
+* State with EN low from the sizes, the starting guess of the operating
+* point that the release starts from
+.nodeset v(xdrv.enb)=1.2 v(xdrv.xa)=2 v(xdrv.xb)=0 v(xdrv.b1)=0 v(xdrv.b2)=2
++ v(xdrv.b3)=0 v(xdrv.hg)=2 v(xdrv.holdb)=0 v(hold)=2 v(xdrv.holdd)=0
++ v(vdl)=0 v(line)=0 v(vgb)=0.6466 v(vcas)=1.154
+
 .control
 set num_threads=1
 tran 20p 1350n 900n

@@ -253,11 +253,175 @@ test decks-no-stages {no stage, or a count that is no number, fails} -body {
         [catch {::ladder::biasbench::decks [dict set copy spec stages four]} message] $message
 } -result {1 {biasbench: 0 stages is no count of cells} 1 {biasbench: four stages is no count of cells}}
 
+# Starting guesses of the decks' operating points
+
+# Nodes and volts of a deck's one .nodeset card, its continuation lines joined
+proc nodeset_of {deck} {
+    set cards {}
+    set open 0
+    foreach line [split $deck "\n"] {
+        if {[string match ".nodeset *" $line]} {
+            lappend cards [string range $line 9 end]
+            set open 1
+        } elseif {$open && [string match "+ *" $line]} {
+            lset cards end "[lindex $cards end] [string range $line 2 end]"
+        } else {
+            set open 0
+        }
+    }
+    if {[llength $cards] != 1} {
+        error "the deck holds [llength $cards] .nodeset cards, not one"
+    }
+    set found [dict create]
+    foreach part [regexp -all -inline {\S+} [lindex $cards 0]] {
+        if {![regexp {^v\(([\w.]+)\)=(\S+)$} $part -> node volts] || ![string is double -strict $volts]} {
+            error "cannot read $part in the .nodeset card"
+        }
+        dict set found $node $volts
+    }
+    return $found
+}
+
+# Nets of a deck's cards before .control, with the inner nets of the bias
+# cell and the enable driver as xdut.NET and xdrv.NET where the deck places them
+proc deck_nets {deck} {
+    global design sizes
+    set inner [dict create xdut [list [::ladder::biascell::devices $design] $::ladder::biascell::ports] \
+        xdrv [list [::ladder::driver::devices $sizes] $::ladder::driver::ports]]
+    set nets {}
+    foreach line [split $deck "\n"] {
+        if {$line eq ".control"} {
+            break
+        }
+        if {![regexp {^([vrbx])(\w*)\s+(.*)$} $line -> kind name rest]} {
+            continue
+        }
+        set words [lsearch -all -inline -not -glob [regexp -all -inline {\S+} $rest] *=*]
+        lappend nets {*}[expr {$kind eq "x" ? [lrange $words 0 end-1] : [lrange $words 0 1]}]
+        if {$kind eq "x" && [dict exists $inner x$name]} {
+            lassign [dict get $inner x$name] devices ports
+            foreach device $devices {
+                foreach net [dict values [lindex $device 2]] {
+                    if {$net ni $ports} {
+                        lappend nets x$name.[string tolower $net]
+                    }
+                }
+            }
+        }
+    }
+    return [lsort -unique $nets]
+}
+
+# Nodes and volts of a deck's .nodeset, which must name only nets of the deck
+proc checked_nodeset {deck} {
+    set nets [deck_nets $deck]
+    set state [nodeset_of $deck]
+    set unknown {}
+    foreach node [dict keys $state] {
+        if {$node ni $nets} {
+            lappend unknown $node
+        }
+    }
+    if {[llength $unknown] > 0} {
+        error "the .nodeset names [join $unknown {, }], which the deck lacks"
+    }
+    return $state
+}
+
+# Each volts of a state against the hand's, within the card's four digits
+proc against_hand {state hand} {
+    if {[dict keys $state] ne [dict keys $hand]} {
+        return "nodes [dict keys $state], wanted [dict keys $hand]"
+    }
+    set found {}
+    dict for {node volts} $hand {
+        set value [dict get $state $node]
+        lappend found $node [expr {$volts == 0 ? ($value == 0 ? "ok" : "found $value") : [near $value $volts 5e-4]}]
+    }
+    return $found
+}
+
+package require ladder::driver
+set decks [::ladder::biasbench::decks $sizes]
+
+test nodeset-dc-hand {the DC bench's guess is the settled state at tt that the sizes give, on nets of the deck} -body {
+    # Four cells at the law's 27 C current and the budget's 1.083 mA of
+    # bias through the 2.7 ohm header from 2.0 V, then through RD of 50 ohm
+    # beside the choke's DC resistance; VGB is M1's VGS at tt, and VCAS
+    # 0.87 of the line less 20 uA through the divider's 6.4 kohm
+    set cells [expr {4 * [dict get $sizes bias scale]}]
+    set vdl [expr {2.0 - 2.7 * ($cells + 1.083e-3)}]
+    set choke [dict get $sizes feed choke rdc_ohm]
+    set line [expr {$vdl - $cells * 50.0 * $choke / (50.0 + $choke)}]
+    against_hand [checked_nodeset [dict get $decks benches/bias_dc.sp]] [dict create vdl $vdl line $line \
+        vgb [dict get $sizes budgets tt vgs_v] vcas [expr {0.87 * $line - 20e-6 * 6400}]]
+} -result {vdl ok line ok vgb ok vcas ok}
+
+test nodeset-release-hand {the release bench's guess is the driver asleep with the keepers' levels, on nets of the deck} -body {
+    # EN low: enb at VDD, xa and every second buffer output at VDDL, HOLD
+    # high, VDL and the line down; VCAS at 0.546 of VDDL plus the keeper's lift
+    set vgb [dict get $sizes budgets tt vgs_v]
+    set vcas [expr {0.546 * 2.0 + [dict get $sizes driver keeper vcas lift_mv] * 1e-3}]
+    against_hand [checked_nodeset [dict get $decks benches/bias_release.sp]] [dict create xdrv.enb 1.2 xdrv.xa 2.0 \
+        xdrv.xb 0 xdrv.b1 0 xdrv.b2 2.0 xdrv.b3 0 xdrv.hg 2.0 xdrv.holdb 0 hold 2.0 xdrv.holdd 0 \
+        vdl 0 line 0 vgb $vgb vcas $vcas]
+} -result {xdrv.enb ok xdrv.xa ok xdrv.xb ok xdrv.b1 ok xdrv.b2 ok xdrv.b3 ok xdrv.hg ok xdrv.holdb ok hold ok xdrv.holdd ok vdl ok line ok vgb ok vcas ok}
+
+test nodeset-supply {a drain-line supply of 2.2 V lifts VDL and the line 0.2 V, VCAS 0.174 V, HOLD to 2.2 V and the keeper's VCAS 0.109 V} -body {
+    set changed [changed_decks {spec vdrain_v 2.2}]
+    set found {}
+    foreach path {benches/bias_dc.sp benches/bias_release.sp} {
+        set was [nodeset_of [dict get $decks $path]]
+        set now [nodeset_of [dict get $changed $path]]
+        foreach node {vdl line vcas hold xdrv.xa} {
+            if {[dict exists $was $node]} {
+                lappend found $node [format %.3f [expr {[dict get $now $node] - [dict get $was $node]}]]
+            }
+        }
+    }
+    set found
+} -cleanup {
+    removeFile changed_sizes.tcl
+} -result {vdl 0.200 line 0.200 vcas 0.174 vdl 0.000 line 0.000 vcas 0.109 hold 0.200 xdrv.xa 0.200}
+
+test nodeset-buffer {a buffer of two inverters puts b1 low and the header's gate high} -body {
+    set copy $sizes
+    dict set copy driver buffer stages [lrange [dict get $sizes driver buffer stages] 0 1]
+    set state [nodeset_of [dict get [::ladder::biasbench::decks $copy] benches/bias_release.sp]]
+    list [dict get $state xdrv.b1] [dict get $state xdrv.hg] [dict exists $state xdrv.b2]
+} -result {0 2 0}
+
+test nodeset-unknown-node {a guess for a net that the deck lacks fails} -body {
+    set deck [string map {v(line)= v(xdut.nokit)=} [dict get $decks benches/bias_dc.sp]]
+    checked_nodeset $deck
+} -returnCodes error -result {the .nodeset names xdut.nokit, which the deck lacks}
+
+test nodeset-driver-net-in-dc {a guess for the driver's net in the DC bench, which has no driver, fails} -body {
+    set deck [string map {v(vgb)= v(xdrv.xa)=} [dict get $decks benches/bias_dc.sp]]
+    checked_nodeset $deck
+} -returnCodes error -result {the .nodeset names xdrv.xa, which the deck lacks}
+
+test nodeset-garbled {a garbled value or a missing card fails} -body {
+    set deck [dict get $decks benches/bias_dc.sp]
+    list [catch {nodeset_of [regsub {v\(vgb\)=\S+} $deck {v(vgb)=0.64x}]} message] $message \
+        [catch {nodeset_of [regsub -line {^\.nodeset .*$} $deck {}]} message] $message
+} -result {1 {cannot read v(vgb)=0.64x in the .nodeset card} 1 {the deck holds 0 .nodeset cards, not one}}
+
+test decks-no-budget {sizes without M1's VGS at tt or without the driver's buffer fail} -body {
+    set copy $sizes
+    dict set copy budgets tt [dict remove [dict get $sizes budgets tt] vgs_v]
+    set other $sizes
+    dict set other driver [dict remove [dict get $sizes driver] buffer]
+    list [catch {::ladder::biasbench::decks $copy} message] $message \
+        [catch {::ladder::biasbench::decks $other} message] $message
+} -result {1 {biasbench: the sizes hold no budgets tt vgs_v} 1 {biasbench: the sizes hold no driver buffer stages}}
+
 # DC bench at tt, run by ngspice outside signoff
 
 proc bias_dc {} {
-    global root
+    global root dc_log
     set log [::ladder::bench::run $root bias_dc.sp tt [file join [temporaryDirectory] bias_dc]]
+    set dc_log $log
     set figures [dict create]
     foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $log] {
         dict set figures $name $value
@@ -268,6 +432,10 @@ proc bias_dc {} {
     return $figures
 }
 set dc [bias_dc]
+
+test dc-op-direct {ngspice finds the DC bench's operating point at tt from its guess, without stepping gmin or the sources} -body {
+    regexp -all -line {gmin stepping|source stepping|Transient op} $dc_log
+} -result 0
 
 test dc-dvbe-hand {the difference of the two VBE across R1 within 15% of VT ln 8 = 53.8 mV at 27 C} -body {
     set hand [expr {8.617333e-5 * 300.15 * log(8) * 1e3}]

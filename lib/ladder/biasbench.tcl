@@ -32,7 +32,9 @@ proc ::ladder::biasbench::check_sizes {sizes} {
         }
     }
     foreach path {{spec stages} {m1 w_um} {m1 l_um} {m1 ng} {m2 w_um} {m2 l_um} {m2 ng} {feed rd_w_um} {feed rd_l_um}
-            {cascode r_ohm} {cascode r_w_um} {cascode r_l_um} {cascode bypass_side_um} {bias ptat} {bias scale}} {
+            {cascode r_ohm} {cascode r_w_um} {cascode r_l_um} {cascode bypass_side_um} {bias ptat} {bias scale}
+            {spec vdrain_v} {spec vdd_v} {feed rd_ohm} {budgets tt vgs_v} {driver buffer stages}
+            {driver keeper vcas share} {driver keeper vcas lift_mv}} {
         if {![dict exists $sizes {*}$path]} {
             error "biasbench: the sizes hold no [join $path { }]"
         }
@@ -99,6 +101,61 @@ proc ::ladder::biasbench::reverse_end {sizes read} {
     return $lines
 }
 
+# Settled state of the DC bench at tt from the sizes, node to volts
+# VCAS is taken as the divider's tap less the level-shift current through
+# the divider, since P10 and P11 run at the same current density.
+proc ::ladder::biasbench::settled {sizes} {
+    package require ladder::biascell
+    variable header_ohm
+    set stages [dict get $sizes spec stages]
+    set cells [expr {$stages * [dict get $sizes bias scale]}]
+    set feed [dict get $sizes feed]
+    set vdl [expr {[dict get $sizes spec vdrain_v] - $header_ohm * ($cells + $::ladder::size::bias_vdl_current)}]
+    set line [expr {$vdl - $cells * [::ladder::size::feed_path_ohm $feed [dict get $feed rd_ohm]]}]
+    set vcas [expr {$::ladder::biascell::divider_share * $line
+        - $::ladder::biascell::shift_current * $::ladder::biascell::divider_parallel}]
+    return [dict create vdl $vdl line $line vgb [dict get $sizes budgets tt vgs_v] vcas $vcas]
+}
+
+# State of the release bench while EN is low, node to volts
+# The driver's logic sits at its rails from the sizing's supplies, VDL and
+# the drain line are down, and the keepers hold VGB at M1's VGS at tt and
+# VCAS at the divider's share of VDDL lifted by the diode's core current.
+proc ::ladder::biasbench::asleep {sizes} {
+    package require ladder::driver
+    set vddl [dict get $sizes spec vdrain_v]
+    set levels [dict create 0 0.0 VDD [dict get $sizes spec vdd_v] VDDL $vddl]
+    set state [dict create]
+    dict for {net level} [::ladder::driver::asleep $sizes] {
+        set node [expr {$net eq "HOLD" ? "hold" : "xdrv.$net"}]
+        dict set state $node [dict get $levels $level]
+    }
+    set keeper [dict get $sizes driver keeper vcas]
+    dict set state vdl 0.0
+    dict set state line 0.0
+    dict set state vgb [dict get $sizes budgets tt vgs_v]
+    dict set state vcas [expr {[dict get $keeper share] * $vddl + [dict get $keeper lift_mv] * 1e-3}]
+    return $state
+}
+
+# Lines of the card that sets each node of a state as its starting guess
+# From these few nodes ngspice finds both benches' operating points at tt
+# and fast_cold without stepping gmin. Guesses for the reference's inner
+# nodes as well sent more of the bias DC records' cases back to gmin
+# stepping, and at 85 C the kit's npn13G2 returns NaN on the first
+# iteration whatever the guess, so ngspice still steps gmin there.
+proc ::ladder::biasbench::nodeset {state} {
+    set parts {}
+    dict for {node volts} $state {
+        lappend parts [format "v(%s)=%.4g" $node $volts]
+    }
+    set lines {}
+    for {set index 0} {$index < [llength $parts]} {incr index 5} {
+        lappend lines [join [lrange $parts $index [expr {$index + 4}]] " "]
+    }
+    return [list ".nodeset [lindex $lines 0]" {*}[lmap line [lrange $lines 1 end] {string cat "+ " $line}]]
+}
+
 # Text of the DC bench
 proc ::ladder::biasbench::dc_deck {sizes} {
     variable header_ohm
@@ -157,6 +214,9 @@ proc ::ladder::biasbench::dc_deck {sizes} {
         "btemp tk 0 v=temper" \
         "vprobe rp 0 dc 1" \
         [format "xprobe rp 0 0 rppd w=%gu l=%gu mm_ok=0" $probe_w_um $probe_l_um] \
+        "" \
+        "* Settled state at tt from the sizes, the operating point's starting guess" \
+        {*}[nodeset [settled $sizes]] \
         "" \
         ".control" \
         "set num_threads=1" \
@@ -266,6 +326,10 @@ proc ::ladder::biasbench::release_deck {sizes} {
     }
 
     lappend lines "" \
+        "* State with EN low from the sizes, the starting guess of the operating" \
+        "* point that the release starts from" \
+        {*}[nodeset [asleep $sizes]] \
+        "" \
         ".control" \
         "set num_threads=1" \
         "tran 20p 1350n 900n" \

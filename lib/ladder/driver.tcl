@@ -326,6 +326,20 @@ proc ::ladder::driver::devices {sizes} {
     return $found
 }
 
+# Levels of the logic nets while EN is low, each net to 0, VDD or VDDL
+# The level shifter holds xa at VDDL, and the buffer's outputs alternate
+# from there to the header's gate.
+proc ::ladder::driver::asleep {sizes} {
+    set found [dict create enb VDD xa VDDL xb 0]
+    set stages [dict get $sizes driver buffer stages]
+    set level VDDL
+    for {set index 1} {$index <= [llength $stages]} {incr index} {
+        set level [expr {$level eq "VDDL" ? 0 : "VDDL"}]
+        dict set found [expr {$index == [llength $stages] ? "hg" : "b$index"}] $level
+    }
+    return [dict merge $found [dict create holdb 0 HOLD VDDL holdd 0]]
+}
+
 # Subcircuit text of the cell, in the form that xschem writes
 proc ::ladder::driver::spice {sizes} {
     variable ports
