@@ -325,6 +325,10 @@ proc ::ladder::biasbench::release_deck {sizes} {
             "xc$index g$index 0 cap_cmim w=${side}u l=${side}u"
     }
 
+    # Give the transient a step limit of 200 ps, because without one ngspice
+    # holds the step to the 20 ps print step through the microsecond of sleep.
+    # On the extracted cells at tt this ran eight times faster than 20 ps and
+    # moved M2's greatest Vds by 4.5 mV and a settling time by 0.2 ns.
     lappend lines "" \
         "* State with EN low from the sizes, the starting guess of the operating" \
         "* point that the release starts from" \
@@ -332,7 +336,7 @@ proc ::ladder::biasbench::release_deck {sizes} {
         "" \
         ".control" \
         "set num_threads=1" \
-        "tran 20p 1350n 900n" \
+        "tran 20p 1350n 900n 200p" \
         "meas tran vcas_hold_max_v max v(vcas) from=900n to=1000n" \
         "meas tran vgb_hold_max_v max v(vgb) from=900n to=1000n" \
         "let m2vds = v(line) - v(x1)" \
