@@ -42,7 +42,7 @@ vprobe rp 0 dc 1
 xprobe rp 0 0 rppd w=2u l=20u mm_ok=0
 
 * Settled state at tt from the sizes, the operating point's starting guess
-.nodeset v(vdl)=1.954 v(line)=1.792 v(vgb)=0.6466 v(vcas)=1.431
+.nodeset v(vdl)=1.954 v(line)=1.793 v(vgb)=0.6466 v(vcas)=1.432
 
 .control
 set num_threads=1

@@ -54,7 +54,7 @@ xc4 g4 0 cap_cmim w=30u l=30u
 
 .control
 set num_threads=1
-tran 20p 1350n 900n
+tran 20p 1350n 900n 200p
 meas tran vcas_hold_max_v max v(vcas) from=900n to=1000n
 meas tran vgb_hold_max_v max v(vgb) from=900n to=1000n
 let m2vds = v(line) - v(x1)
