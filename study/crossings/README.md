@@ -38,21 +38,21 @@ signoff writes its deck and log to OUT/CASE/BENCH/signoff/spec/BENCH/CORNER_SETT
 
 | Case | S21 (dB) | Bandwidth (GHz) | S11 (dB) | S22 (dB) | K | Power (mW) | Misses |
 |---|---|---|---|---|---|---|---|
-| slow_cold | 8.22 | 28.22 | -19.40 | -15.13 | 2.292 | 22.07 | none |
-| fast_hot_low | 10.05 | 28.53 | -19.24 | -16.64 | 1.371 | 41.60 | power |
-| ss_bcs | 9.63 | 29.13 | -19.86 | -16.57 | 1.491 | 40.92 | power |
-| ff_wcs | 8.34 | 28.19 | -19.25 | -15.27 | 2.225 | 27.86 | none |
-| slow_cold_high | 8.41 | 28.43 | -19.52 | -15.23 | 2.252 | 27.38 | none |
-| slow_hot_high | 9.49 | 28.41 | -19.50 | -14.77 | 1.780 | 42.19 | power |
-| slow_hot_vdd_high | 9.49 | 28.41 | -19.50 | -14.77 | 1.778 | 42.35 | power |
-| ss_bcs_high | 9.81 | 29.41 | -19.91 | -16.43 | 1.443 | 51.09 | power |
-| fast_hot_high | 10.24 | 28.85 | -19.57 | -16.50 | 1.319 | 51.94 | power |
+| slow_cold | 8.11 | 28.42 | -19.73 | -15.02 | 2.246 | 21.55 | none |
+| fast_hot_low | 9.86 | 28.15 | -19.79 | -18.23 | 1.480 | 40.50 | power |
+| ss_bcs | 9.39 | 28.75 | -20.49 | -18.48 | 1.634 | 39.57 | none |
+| ff_wcs | 8.22 | 28.40 | -19.58 | -15.16 | 2.183 | 27.23 | none |
+| slow_cold_high | 8.31 | 28.63 | -19.88 | -15.12 | 2.206 | 26.73 | none |
+| slow_hot_high | 9.30 | 28.03 | -19.60 | -15.23 | 1.924 | 41.15 | power |
+| slow_hot_vdd_high | 9.31 | 28.03 | -19.60 | -15.23 | 1.923 | 41.30 | power |
+| ss_bcs_high | 9.65 | 29.01 | -20.64 | -18.09 | 1.560 | 49.80 | power |
+| fast_hot_high | 10.07 | 28.48 | -20.27 | -17.82 | 1.426 | 50.60 | power |
 
-These figures come from `bash study/crossings/run.sh` on the tree of commit 6b6441c before it was committed, with the schematic's netlists of that commit.
+These figures come from `bash study/crossings/run.sh` on commit ebcfced, with the schematic's netlists of that commit, after M1 was chosen from the prediction and TopMetal2's temperature coefficient was taken into the spiral model.
 
-Two required crossings miss the power row, fast_hot_low and ss_bcs, and every case at 85 C and 2.2 V misses it by more. The bias cell is PTAT alone, so its current at 85 C with bcs passives is about 1.3 times that at 27 C, while the gain at slow_cold and ff_wcs stops a lower scale. The sizing's windows from the prediction want a law of 53% PTAT and 47% flat (the sizing notes, Bias law), so the bias reference must add the flat share to mend them, and until then the two crossings are listed under unbuilt:study:crossings with these figures. Since the sizing keeps three spreads of the cells' power over mismatch in hand, the built law is 4.037 mA at 27 C in place of 4.133 mA, which took about 1.6 mW off fast_hot_low (43.22 mW on commit e62d8c8) and 0.6 mW off ss_bcs (41.57 mW), and slow_cold from 8.43 dB to 8.22 dB. The sizing's own figures agree with the study where they overlap: it predicts 8.23 dB at slow_cold and counts 41.59 mW at fast_hot_low and 40.76 mW at ss_bcs, where the power bench has no 2.7 ohm header and so draws a little more.
+One required crossing misses the power row, fast_hot_low at 40.50 mW, and every case at 85 C and 2.2 V misses it by more. The bias cell is PTAT alone, so its current at 85 C with bcs passives is about 1.3 times that at 27 C, while the gain at slow_cold and ff_wcs stops a lower scale. The sizing's windows from the prediction want a law of 57% PTAT and 43% flat (the sizing notes, Bias law), so the bias reference must add the flat share to mend it, and until then fast_hot_low is listed under unbuilt:study:crossings with its figure. ss_bcs now draws 39.57 mW, under the row, since the lines are sized at a lower current density and the built law is 3.965 mA at 27 C. The sizing's own figures agree with the study where they overlap: it predicts 8.14 dB at slow_cold and counts 40.54 mW at fast_hot_low and 39.65 mW at ss_bcs, where the power bench has no 2.7 ohm header and so draws a little more.
 
-The three audit cases (ss or ff at 85 C and 2.2 V) are reported pairings outside the required set. An audit of the netlist of an earlier law gave 46.3, 56.1 and 57.9 mW at them, and this design draws 42.35, 51.09 and 51.94 mW.
+The three audit cases (ss or ff at 85 C and 2.2 V) are reported pairings outside the required set. An audit of the netlist of an earlier law gave 46.3, 56.1 and 57.9 mW at them, and this design draws 41.30, 49.80 and 50.60 mW.
 
 ## Enable driver
 
