@@ -1,6 +1,6 @@
 # Benches
 
-benches/ holds the decks that measure the gain cell, the bias cell and the amplifier, and the Tcl scripts that run some of them outside signoff. The five decks of the amplifier (sparam.sp, power.sp, noise.sp, linearity.sp and wake.sp) are netlisted by xschem from the testbenches xschem/tb_NAME.sch, which `tclsh bin/friar-ladder schematic -cell dist_amp` writes from the sizes. The two decks of the bias cell (bias_dc.sp and bias_release.sp) are written as text by `tclsh bin/friar-ladder schematic -cell bias`, also from the sizes, which give them the cascodes' sizes and count, RD, the choke, the cascode gates' resistors and bypasses, and the bias law. The sizes hold no header and no bypass for VGB, so the tool keeps the 2.7 ohm header and the 80 um cap_cmim on VGB that the decks were written with. The first line of each of these six decks says how it was written. `make netlist` rewrites them and CI holds them to the committed ones, so you change them in lib/ladder/testbench.tcl and lib/ladder/biasbench.tcl and never by hand. Every other file here is written by hand.
+benches/ holds the decks that measure the gain cell, the bias cell and the amplifier, and the Tcl scripts that run some of them outside signoff. The five decks of the amplifier (sparam.sp, power.sp, noise.sp, linearity.sp and wake.sp) are netlisted by xschem from the testbenches xschem/tb_NAME.sch, which `tclsh bin/friar-ladder schematic -cell dist_amp` writes from the sizes. The two decks of the bias cell (bias_dc.sp and bias_release.sp) are written as text by `tclsh bin/friar-ladder schematic -cell bias`, also from the sizes, which give them the cascodes' sizes and count, RD, the choke, the cascode gates' resistors and bypasses, and the bias law. Each also carries a .nodeset, the starting guess of ngspice's operating point, which the tool works out from the sizes: the DC bench's settled state at tt, and for the release bench the state with EN low that the release starts from. The sizes hold no header and no bypass for VGB, so the tool keeps the 2.7 ohm header and the 80 um cap_cmim on VGB that the decks were written with. The first line of each of these six decks says how it was written. `make netlist` rewrites them and CI holds them to the committed ones, so you change them in lib/ladder/testbench.tcl and lib/ladder/biasbench.tcl and never by hand. Every other file here is written by hand.
 
 ## Running a bench
 

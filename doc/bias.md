@@ -70,7 +70,7 @@ magic/extract_bias.tcl extracts a copy of the views, merges the MOS fingers of e
 
 ## Bench results
 
-The benches are in signoff's deck form and are declared in signoff/dist_amp.toml. In `signoff run signoff/dist_amp.toml` on commit 6b6441c, DRC passes, LVS matches 141 devices and the 7 ports in their order, and pex finds 1149 fF and no resistors of wiring. On that extraction the three rows of the cell are met: the cell current within 3% of the law (+0.32%, -0.53% and -1.07% at tt, slow_hot and fast_cold), the bias from VDL under 1.3 mA (1.147, 1.206 and 1.025 mA) and VCAS under 1.32 V while HOLD is high (1.191, 1.072 and 1.310 V). On the extraction the release times are 10.3 ns to 63.9 ns for VGB and 8.1 ns to 42.6 ns for VCAS over the three corners and holds, against 7.4 ns to 26.8 ns and 8.0 ns to 26.8 ns for the single pair and the shorter mirror of commit d41a1f3: the 108 npn13G2 units load the base and collector nodes and the 1 um mirror loads c1, so the start-up takes longer. Two start-ups of 8 um and 16 um in place of N5's 4 um made it no faster at every corner (ngspice on the release bench outside signoff, commit 6b6441c with N5 changed). signoff notes that both benches reach their operating point only through ngspice's transient fallback. The release times and the mismatch spread are not met and have no rows; their figures stand in the bias cell's row of signoff/pending.
+The benches are in signoff's deck form and are declared in signoff/dist_amp.toml. In `signoff run signoff/dist_amp.toml` on commit 6b6441c, DRC passes, LVS matches 141 devices and the 7 ports in their order, and pex finds 1149 fF and no resistors of wiring. On that extraction the three rows of the cell are met: the cell current within 3% of the law (+0.32%, -0.53% and -1.07% at tt, slow_hot and fast_cold), the bias from VDL under 1.3 mA (1.147, 1.206 and 1.025 mA) and VCAS under 1.32 V while HOLD is high (1.191, 1.072 and 1.310 V). On the extraction the release times are 10.3 ns to 63.9 ns for VGB and 8.1 ns to 42.6 ns for VCAS over the three corners and holds, against 7.4 ns to 26.8 ns and 8.0 ns to 26.8 ns for the single pair and the shorter mirror of commit d41a1f3: the 108 npn13G2 units load the base and collector nodes and the 1 um mirror loads c1, so the start-up takes longer. Two start-ups of 8 um and 16 um in place of N5's 4 um made it no faster at every corner (ngspice on the release bench outside signoff, commit 6b6441c with N5 changed). signoff notes that on the extraction both benches reach their operating point only through ngspice's transient fallback, which Operating points below explains. The release times and the mismatch spread are not met and have no rows; their figures stand in the bias cell's row of signoff/pending.
 
 benches/bias_dc.sp feeds four cascodes of the sizing's 99 um on a drain line with RD beside the 16.1 nH choke, and works out the law's current at the corner from the temperature and a probe rppd. It prints cell 1's error against the law (cell_err_pct) and that of the four cells together (cells_err_pct). On the schematic (`signoff sim signoff/dist_amp.toml bias_dc --corner CORNER --schematic` on commit 6b6441c):
 
@@ -103,6 +103,16 @@ With the rebuilt reference (`signoff sim signoff/dist_amp.toml bias_release --co
 Since the enable driver was built, the release bench runs through it: EN drives the driver, whose header switches VDL and whose HOLD releases the cell, and its keepers hold VGB and VCAS while HOLD is high. VGB carries the amplifier's 31.8 pF and VDL its six 70 um cap_cmim. The settling times now run from each rise of EN, and a time of 0 means that the node never left 1% of its final value, because the keeper held it there. On the schematic (`signoff sim signoff/dist_amp.toml bias_release --schematic`, commit 22ef8aa) VGB settles in 0 ns to 1.7 ns, 0 ns to 34.1 ns and 0 ns to 53.0 ns at tt, slow_hot and fast_cold, the slow cases being a slow drift from the keeper's level to the loop's through RI and the bypass, and VCAS in 15.3 ns to 18.7 ns, 12.5 ns to 29.4 ns and 14.0 ns to 31.8 ns from the keeper's level up to its working level. VCAS while HOLD is high is the keeper's, 1.174 V, 1.078 V and 1.266 V. The amplifier's wake does not wait for these settlings, because the keepers hold both biases close enough for the output to lie within 1 dB (the enable driver notes).
 
 VCAS stays at or under 1.32 V while HOLD is high at every corner, and the start-up restarts the reference after each hold without VDL rising. VCAS rises from its hold level after each release, a step that is largest at slow_hot where VDL is 1.8 V, and P5's 0.3 mA is its only pull-up; this is read from the circuit, not isolated by a run.
+
+## Operating points
+
+Both decks carry a .nodeset, the starting guess of ngspice's operating point, which the tool works out from the sizes. The DC bench's guess is its settled state at tt. VDL and the drain line lie below the 2.0 V supply by the cells' current at the law's 27 C value through the header and the feed, VGB is M1's VGS at tt, and VCAS is the divider's tap less the level-shift current through the divider. The release bench's guess is the state with EN low that the release starts from. The driver's logic sits at its rails, HOLD at VDDL, VDL and the line at ground, VGB at M1's VGS and VCAS at the VCAS keeper's level, so the bench still starts from the off state and shows the start-up. Guesses for the reference's inner nodes as well sent more of the bias DC records' cases back to gmin stepping, so the guesses are kept to these few nodes.
+
+On the schematic, ngspice now finds the operating point of both benches directly at tt and fast_cold, where it stepped gmin before. At slow_hot it still steps gmin, because at 85 C the kit's npn13G2 model returns NaN on its first iteration whatever the guess. A lone diode-connected npn13G2 at 8 uA does the same at 65 C and above, though not at 60 C (ngspice outside signoff). No run on the schematic fell back to a transient operating point, with or without the guess. Of the 83 cases of the bias DC records (`make`), 41 find their point directly against 10 before, and the other 42, among them all 28 at 85 C, step gmin.
+
+The guess leaves the figures as they were. At all three corners (`signoff sim signoff/dist_amp.toml BENCH --schematic --corner CORNER`, commit d3c7301 before and bc64a95 after), the cell current, the law, the bias from VDL, VGB and VCAS of the DC bench and every settling time and hold level of the release bench are unchanged to signoff's printed digits. Only five inner voltages of the DC bench at tt (cells_err_pct, both VDS of the replica, cell 1's M1 VDS and M2 VGD) move by one in their fifth digit, and six VDL currents of the records by one in theirs, within ngspice's default tolerance. With `.option reltol=1e-5` added, the DC bench at tt still finds its point directly and gives the earlier figures to signoff's printed digits (ngspice outside signoff on signoff's deck of commit bc64a95).
+
+On the extraction the transient fallback remains, and its cause lies in the extraction, not in the guess. Through it the DC bench's figures at the three corners and the release bench's at tt are the same as before the guess (`signoff sim` without `--schematic`, the same commits). Magic extracts the body of each rppd (R1, RA, RI and the eight segments of RB) as a net of its own, such as rb_3/a_n100_n2364#, that carries only wiring capacitance, so every DC method of ngspice meets a singular matrix there and only the transient method, in which the capacitors conduct, gets through. With `.option rshunt=1e15` added to copies of signoff's extracted DC decks (ngspice outside signoff, commit bc64a95), the point was found directly at tt and fast_cold and by gmin stepping at slow_hot, as on the schematic. The fallback does not settle the point fully. The shunted decks read the cell current at -1.272%, -1.374% and -2.223% of the law and the bias from VDL at 1.073, 1.103 and 0.944 mA at tt, slow_hot and fast_cold, against -1.317%, -1.384% and -2.255% and 1.096, 1.083 and 0.969 mA through the fallback.
 
 ## Mismatch
 
@@ -168,7 +178,7 @@ At the crossings the cell current strays up to 7.9% from the law, mostly because
 
 ## Tests
 
-tests/biascell.test holds the sizes to hand calculations (the 1/9 replica, R1 of 537.8 ohm, P3's trimmed fingers, the 12 and 96 npn13G2 units and the four one-finger replica devices, rppd length just at and under its least), refuses sizes without a law or with an odd finger count and an unknown cell, holds the committed netlist's devices, nets and sizes to the tool's own, and runs the DC bench at tt in ngspice: ΔVBE within 15% of VT ln 8, the cell within 3% of the law, the bias from VDL under 1.3 mA, and the draws from VDL and VDD within 2% of the figures that the sizing's power budget takes at 27 C. It also holds that a bench run outside signoff takes the MOS, resistor, capacitor and npn13G2 sections of the locked corners. The records themselves are judged by `make check`, whose voltage invariant has its own tests.
+tests/biascell.test holds the sizes to hand calculations (the 1/9 replica, R1 of 537.8 ohm, P3's trimmed fingers, the 12 and 96 npn13G2 units and the four one-finger replica devices, rppd length just at and under its least), refuses sizes without a law or with an odd finger count and an unknown cell, holds the committed netlist's devices, nets and sizes to the tool's own, and runs the DC bench at tt in ngspice: ΔVBE within 15% of VT ln 8, the cell within 3% of the law, the bias from VDL under 1.3 mA, and the draws from VDL and VDD within 2% of the figures that the sizing's power budget takes at 27 C. It also holds that a bench run outside signoff takes the MOS, resistor, capacitor and npn13G2 sections of the locked corners. The two decks' .nodeset cards are held to the sizes by hand and must name only nets of their deck, a garbled or missing card fails, and the DC bench at tt must find its operating point without stepping gmin. The records themselves are judged by `make check`, whose voltage invariant has its own tests.
 
 ## Not done
 
@@ -179,3 +189,4 @@ tests/biascell.test holds the sizes to hand calculations (the 1/9 replica, R1 of
 - The cell current within 3% over ten mismatch samples; the analysis under Mismatch shows 1.8% out of reach while the cell's own M1 and the replica spread as they do.
 - M2 within its rating at ss with VDDL 2.2 V and VDD 1.08 V over the rising edge of EN (1.394 V at -40 C and 1.348 V at 85 C on the wake bench, the enable driver notes); with the keepers the cells conduct in sleep, so no held M2 sees VDL, but the line steps up before VCAS.
 - The replica's drain is not held at VLINE.
+- An operating point on the extraction without the transient fallback, which needs the extraction to put the rppd bodies' capacitance on nets with a DC path.
