@@ -30,7 +30,7 @@ test coupling-side {CIN of 31.83 pF, 5 ohm at 1 GHz: 1.5 fF/um2 s2 + 0.16 fF/um 
 
 test line-spirals {the full sections take the line spiral and the ends the half spiral} -body {
     list [lindex [device LG2] 3] [lindex [device LDH1] 3] [lindex [device LCH] 3]
-} -result {{w 11u s 2.1u d 22.61u nr_r 3} {w 14u s 2.1u d 29.36u nr_r 2} {w 4u s 2.1u d 160u nr_r 7}}
+} -result {{w 11u s 2.1u d 22.62u nr_r 3} {w 14u s 2.1u d 29.37u nr_r 2} {w 4u s 2.1u d 160u nr_r 7}}
 
 test reverse-end {RD beside the choke ends the drain line on the switched vdl, and RG the gate line on VGB} -body {
     list [lindex [device RD] 2] [lindex [device LCH] 2] [lindex [device RG] 2]

@@ -44,9 +44,9 @@ test devices-m2 {M2 is as wide as M1 in as many fingers} -body {
     lindex [device M2] 3
 } -result {w 99u l 0.13u ng 18}
 
-test devices-lm {Lm is one turn 17 um wide, 2.1 um between the leads, 73.15 um inside (107.15 - 2 x 17)} -body {
+test devices-lm {Lm is one turn 17 um wide, 2.1 um between the leads, 73.14 um inside (107.14 - 2 x 17)} -body {
     lindex [device Lm] 3
-} -result {w 17u s 2.1u d 73.15u nr_r 1}
+} -result {w 17u s 2.1u d 73.14u nr_r 1}
 
 test devices-r1 {R1 is 1 um by 3.7 um: (1032 ohm x 1 um - 70 ohm um) / 260 ohm = 3.70 um} -body {
     lindex [device R1] 3
@@ -87,7 +87,7 @@ test views-keys {the views hold the four ports, a schematic and a summary} -body
 
 test views-summary {the summary names the sizes} -body {
     dict get [::ladder::gaincell::views $sizes] summary
-} -result {gain_cell with M1 99 um (18 fingers of 5.5 um, l 0.13 um), M2 99 um (18 fingers of 5.5 um, l 0.13 um), Lm w 17 um s 2.1 um d 73.15 um, R1 1 um by 3.7 um, C1 30 um square}
+} -result {gain_cell with M1 99 um (18 fingers of 5.5 um, l 0.13 um), M2 99 um (18 fingers of 5.5 um, l 0.13 um), Lm w 17 um s 2.1 um d 73.14 um, R1 1 um by 3.7 um, C1 30 um square}
 
 test schematic-labels {every pin of the schematic has a label} -body {
     set pins 0

@@ -133,7 +133,7 @@ test stages8-10ghz {8 stages at 10 GHz size} -body {
 } -result sized
 
 test stages8-10ghz-windows {8 stages at 10 GHz take M1 from the prediction, and the windows of the three corners hold the law} -body {
-    set sizes [::ladder::check::read_sizes [file join [temporaryDirectory] stages8_10ghz.tcl]]
+    set sizes [::ladder::check::read_sizes [sizes_path stages8_10ghz]]
     set held [dict create]
     foreach row [dict get $sizes bias rows] {
         if {[dict get $row name] in {tt slow_hot fast_cold}} {

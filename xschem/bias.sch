@@ -1057,8 +1057,8 @@ C {lab_pin.sym} 260 2830 0 1 {name=l453 lab=VSS}
 C {lab_pin.sym} 260 2800 0 1 {name=l454 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 2800 0 0 {name=N5
 l=0.45u
-w=20u
-ng=2
+w=6u
+ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X

@@ -617,22 +617,25 @@ proc ::ladder::size::predicted {sizes folder} {
 
     # Search the counts for the least current
     # The current falls and then rises with the fingers, so a ternary
-    # search over whole counts finds the least.
+    # search over whole counts finds the least. Only whole multiples of the
+    # bias cell's replica are searched, because the replica mirrors M1.
+    package require ladder::biascell
+    set step $::ladder::biascell::replica_fingers
     set low 1
-    set high $top
+    set high [expr {$top / $step}]
     while {$high - $low > 2} {
         set first [expr {$low + ($high - $low) / 3}]
         set second [expr {$high - ($high - $low) / 3}]
-        if {[apply $cost $first] < [apply $cost $second]} {
+        if {[apply $cost [expr {$first * $step}]] < [apply $cost [expr {$second * $step}]]} {
             set high [expr {$second - 1}]
         } else {
             set low [expr {$first + 1}]
         }
     }
-    set fingers $low
-    for {set count [expr {$low + 1}]} {$count <= $high} {incr count} {
-        if {[apply $cost $count] < [apply $cost $fingers]} {
-            set fingers $count
+    set fingers [expr {$low * $step}]
+    for {set index [expr {$low + 1}]} {$index <= $high} {incr index} {
+        if {[apply $cost [expr {$index * $step}]] < [apply $cost $fingers]} {
+            set fingers [expr {$index * $step}]
         }
     }
     if {[apply $cost $fingers] == Inf} {
@@ -648,9 +651,9 @@ proc ::ladder::size::predicted {sizes folder} {
         }
         puts [format "size: %d fingers hold %.1f fF at the prediction's gm, over %.1f fF" $fingers \
             [expr {[dict get $settled point cg] * 1e15}] [expr {$cg_target * 1e15}]]
-        incr fingers -1
+        incr fingers -$step
     }
-    if {$fingers == 0} {
+    if {$fingers <= 0} {
         error [format "size: no M1 at L %g um holds the gate section under %.0f fF at the gm that the prediction asks" \
             $length [expr {$cg_target * 1e15}]]
     }
