@@ -115,7 +115,7 @@ XQ2_96 c1 b e2 VSS npn13G2 Nx=1
 XR1 e2 VSS VSS rppd w=2e-6 l=3.87e-6 m=1 b=0
 XP6 s HOLD VDL VDL sg13_hv_pmos w=1u l=1u ng=1 m=1
 XP14 VDL s VDL VDL sg13_hv_pmos w=10u l=2u ng=1 m=1
-XN4 s ns VSS VSS sg13_hv_nmos w=4u l=1u ng=1 m=1
+XN4 s ns VSS VSS sg13_hv_nmos w=8u l=1u ng=1 m=1
 XN5 c1 s VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1 m=1
 XP7 holdb HOLD VDL VDL sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 XN6 holdb HOLD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1

@@ -1045,7 +1045,7 @@ C {lab_pin.sym} 20 2770 0 1 {name=l449 lab=VDL}
 C {lab_pin.sym} 20 2800 0 1 {name=l450 lab=VDL}
 C {sg13g2_pr/sg13_hv_nmos.sym} 240 2800 0 0 {name=N4
 l=1u
-w=4u
+w=8u
 ng=1
 m=1
 model=sg13_hv_nmos

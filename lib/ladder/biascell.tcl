@@ -144,12 +144,14 @@ proc ::ladder::biascell::devices {design} {
     # P14 is a gate capacitor that lifts s as VDL rises at a release, so that
     # N5 starts the core earlier than P6 alone, and VCAS lifts the cascodes'
     # gates while the drain line rises. It draws nothing once VDL has settled.
+    # N4 is 8 um to hold s firmly against P14 while the core runs, because
+    # with 4 um the linearity bench at slow_hot ran about nine times slower.
     # N5's width is a narrow choice at fast_cold (wake bench): 4 um left M2 of
     # cell 1 at 1.348 V, 6 um gives 1.314 V against the 1.32 V rating, and
     # 8 um or more overshoots the core, so that the first wake took 34 ns.
     apply $add P6 sg13_hv_pmos {D s G HOLD S VDL B VDL} {w 1u l 1u ng 1}
     apply $add P14 sg13_hv_pmos {D VDL G s S VDL B VDL} {w 10u l 2u ng 1}
-    apply $add N4 sg13_hv_nmos {D s G ns S VSS B VSS} {w 4u l 1u ng 1}
+    apply $add N4 sg13_hv_nmos {D s G ns S VSS B VSS} {w 8u l 1u ng 1}
     apply $add N5 sg13_hv_nmos {D c1 G s S VSS B VSS} {w 6u l 0.45u ng 1}
 
     # HOLD, high in sleep on VDDL's level while VDL is down: an inverter on

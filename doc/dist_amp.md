@@ -66,26 +66,28 @@ The figures of the sparam, noise and linearity benches come from the curves they
 
 ## Results on the schematic
 
-The figures below come from `signoff sim signoff/dist_amp.toml BENCH --schematic` of the sparam, power and wake benches on commit 22ef8aa, with the enable driver, and of the noise and linearity benches on commit 14d073b, before the driver, which prints the figures of each corner on a line of its own, and `--corner C` runs one corner alone. Note that `signoff run signoff/dist_amp.toml --only spec` prints only the worst value and the range of each row. The spec/values.csv that either command leaves holds each corner's value of the rows without mismatch samples, but mid-band S21 and power only at the samples at tt and S11 at 1 GHz not at all. The layout is not drawn, so signoff holds the schematic to each row.
+The figures below come from `signoff run signoff/dist_amp.toml` on commit ebcfced, with M1 chosen from the prediction, TopMetal2's temperature coefficient in the spiral model and the enable driver, except where a row names another run. `signoff sim signoff/dist_amp.toml BENCH --schematic` prints the figures of each corner on a line of its own, and `--corner C` runs one corner alone. Note that `signoff run signoff/dist_amp.toml --only spec` prints only the worst value and the range of each row. The spec/values.csv that either command leaves holds each corner's value of the rows without mismatch samples, but mid-band S21 and power only at the samples at tt and S11 at 1 GHz not at all. The layout is not drawn, so signoff holds the schematic to each row.
+
+Commit cf1b7aa then narrowed the bias cell's start-up device N5 from 20 um to 6 um, because the wider start-up left the first wake at fast_cold at the whole window of 60 ns (the bias cell notes, Start-up). N5 is off once the core runs, so the rows measured at the operating point are those of commit ebcfced, and the wake row comes from the wake bench on the netlist of commit cf1b7aa (ngspice outside signoff, with the bench's post script). The linearity bench at slow_hot did not finish in that run, and the IIP3 at slow_hot is not given.
 
 | Figure | Limit | tt | slow_hot | fast_cold |
 |---|---|---|---|---|
-| Mid-band S21 | at least 8 dB | 9.78 dB | 9.10 dB | 8.95 dB |
-| 3-dB bandwidth | at least 20 GHz | 28.5 GHz | 28.2 GHz | 29.2 GHz |
-| Greatest S11, 1 GHz to 20 GHz | at most -10 dB | -20.04 dB | -19.61 dB | -20.00 dB |
-| S11 at 1 GHz | | -20.67 dB | -19.61 dB | -20.00 dB |
-| Greatest S22, 1 GHz to 20 GHz | at most -10 dB | -16.90 dB | -14.67 dB | -17.07 dB |
-| Least Rollett K, 10 MHz to 60 GHz | at least 1 | 1.729 | 1.863 | 1.847 |
-| Group-delay ripple (stretch) | at most 20 ps | 31.3 ps | 36.6 ps | 26.8 ps |
-| Power, with the enable driver | at most 40 mW | 34.34 mW | 33.04 mW | 32.63 mW |
-| Wake (commit 73e5239) | at most 20 ns | 3.0 ns | 13.0 ns | 1.6 ns |
+| Mid-band S21 | at least 8 dB | 9.78 dB | 9.07 dB | 9.00 dB |
+| 3-dB bandwidth | at least 20 GHz | 28.3 GHz | 27.8 GHz | 29.2 GHz |
+| Greatest S11, 1 GHz to 20 GHz | at most -10 dB | -20.23 dB | -19.49 dB | -19.70 dB |
+| S11 at 1 GHz | | -20.67 dB | -19.49 dB | -19.70 dB |
+| Greatest S22, 1 GHz to 20 GHz | at most -10 dB | -17.11 dB | -15.11 dB | -16.67 dB |
+| Least Rollett K, 10 MHz to 60 GHz | at least 1 | 1.733 | 1.962 | 1.729 |
+| Group-delay ripple (stretch) | at most 20 ps | 31.4 ps | 35.6 ps | 27.9 ps |
+| Power, with the enable driver | at most 40 mW | 34.34 mW | 33.02 mW | 32.66 mW |
+| Wake (commit cf1b7aa) | at most 20 ns | 2.4 ns | 8.2 ns | 1.6 ns |
 | Power-down current (stretch) | at most 10 uA | 25.4 uA | 25.1 uA | 25.3 uA |
-| Greatest noise figure, 1 GHz to 20 GHz (stretch), before the driver | at most 6 dB | 4.59 dB | 4.81 dB | 4.23 dB |
-| IIP3 (stretch), before the driver | at least 0 dBm | 8.70 dBm | 9.14 dBm | 6.02 dBm |
+| Greatest noise figure, 1 GHz to 20 GHz (stretch) | at most 6 dB | 4.34 dB | 4.69 dB | 3.90 dB |
+| IIP3 (stretch) | at least 0 dBm | 8.57 dBm | not run | 5.71 dBm |
 
 `friar-ladder predict` models the same netlist (the prediction notes), and its S21 lies within 0.19, 0.20 and 0.21 dB of the bench's from 1 GHz to 20 GHz at tt, slow_hot and fast_cold (`make predict`, commit 14d073b). `make predict` plots the two S21 curves and K together in build/predict/CORNER_s21.svg.
 
-Over ten mismatch samples at tt the least mid-band S21 is 9.36 dB and the greatest 10.11 dB, and the power lies from 32.1 mW to 36.4 mW (commit 22ef8aa). Both spreads come from the bias cell (the bias cell notes, Mismatch). The law that the sizing builds fell from 4.037 mA to 3.983 mA at 27 C when the bias cell's hold divider went, which lowered the gain by about 0.1 dB.
+Over ten mismatch samples at tt the least mid-band S21 is 9.41 dB and the greatest 10.16 dB, and the power lies from 32.5 mW to 36.5 mW (commit ebcfced). Both spreads come from the bias cell (the bias cell notes, Mismatch). The law that the bias cell builds is 3.965 mA at 27 C.
 
 ## Faults
 
