@@ -24,7 +24,7 @@ The schematic places every device on a grid and joins each pin to its net by a l
 
 The pair is built of unit instances (each Nx = 1) because the kit's npn13G2 model draws an independent 10% emitter-area spread for each instance whatever its Nx, so only the count of instances lowers the spread of ΔVBE (see Mismatch below). At 8.3 uA a unit on Q1's side, ΔVBE is 55.3 mV at tt, nearer VT ln 8 = 53.8 mV than the 58.2 mV of the single Q1 at 100 uA that the cell had before.
 
-**Start-up.** A weak PMOS (P6) lifts node s while the core is off, and N5 (6 um by 0.45 um) then draws current from P1's gate, which turns the mirror on. Once the core runs, N4, a copy of the core current, pulls s low. P14, a 10 um by 2 um PMOS with its gate on s and the rest on VDL, couples s up as VDL rises at a wake, so the core starts sooner than by P6 alone and VCAS lifts the cascodes' gates while the drain line rises. It draws no current once VDL has settled. The start-up acts on every fall of HOLD and does not depend on VDL rising. An earlier draft that sensed the base node held a second stable point with the start-up half on at ss and 85 C, and sensing the core current does not.
+**Start-up.** A weak PMOS (P6) lifts node s while the core is off, and N5 (6 um by 0.45 um) then draws current from P1's gate, which turns the mirror on. Once the core runs, N4 (8 um by 1 um), a copy of the core current, pulls s low. P14, a 10 um by 2 um PMOS with its gate on s and the rest on VDL, couples s up as VDL rises at a wake, so the core starts sooner than by P6 alone and VCAS lifts the cascodes' gates while the drain line rises. It draws no current once VDL has settled. The start-up acts on every fall of HOLD and does not depend on VDL rising. An earlier draft that sensed the base node held a second stable point with the start-up half on at ss and 85 C, and sensing the core current does not.
 
 N5's width is a narrow choice. Once the spirals took TopMetal2's temperature coefficient, the drain line at fast_cold rings higher at a wake, and the wake bench at fast_cold gives these figures for M2 of cell 1 and for the wake (ngspice on the wake bench outside signoff, on the netlist of commit ebcfced with N5 and P14 changed):
 
@@ -38,7 +38,7 @@ N5's width is a narrow choice. Once the spirals took TopMetal2's temperature coe
 | 20 um in two fingers | 10 um by 2 um | 1.285 V | 60 ns, the whole window |
 | 20 um in two fingers | none | 1.329 V | 46.2 ns |
 
-From 8 um on, the start-up overshoots the core after a settled sleep and VGB takes tens of ns to come back, so the output stays more than 1 dB from its gain. The cell is built with 6 um, which leaves 6 mV under the rating at fast_cold. At the crossing slow_cold_high (ss, -40 C, VDD 1.08 V, VDDL 2.2 V) the same netlist wakes in 24.4 ns and M2 sees 1.423 V, both out of bounds, and that crossing is listed with these figures.
+From 8 um on, the start-up overshoots the core after a settled sleep and VGB takes tens of ns to come back, so the output stays more than 1 dB from its gain. The cell is built with 6 um. With N4 at 4 um, P14's coupling left s loosely held while the core ran, the linearity bench at slow_hot ran about nine times slower than without P14 (1.1 ns of its 20 ns a minute against 10 ns, ngspice on signoff's deck outside signoff), and at the crossing slow_cold_high (ss, -40 C, VDD 1.08 V, VDDL 2.2 V) the first wake took 24.4 ns. N4 of 8 um holds s firmly: the linearity bench runs at its old pace, and the wake bench gives M2 1.3195 V and a wake of 1.6 ns at fast_cold, 2.6 ns at tt, 9.4 ns at slow_hot and 2.2 ns at slow_cold_high, where M2 sees 1.428 V (ngspice on the wake bench, the netlist of commit 8072483). The margin at fast_cold is half a mV, and slow_cold_high stays listed with its figure.
 
 **Replica mirror.** P3 (42 fingers) copies the core current into a replica of the gain cell's cascode, M1 and M2 with two of the cell's eighteen 5.5 um fingers each and Lm left out, whose M2 takes VCAS. Each replica finger is a device of its own (MR1_1, MR1_2, MR2_1, MR2_2), because the kit draws the length spread once for each instance, so two one-finger devices spread less in sum than one of two fingers. The replica's drain drives the follower N11 (sg13_lv_nmos, 40 um, from VDD), which sets VGB, so the loop holds the replica at the reference current with M1 at the same VDS as in the cells. N2 sinks five times the core current from VGB. Two diode-connected devices from the replica drain to VGB hold N11's gate within its 1.32 V rating while the replica is still off after a release. The replica's drain sits at VGB plus N11's VGS (about 1.2 V to 1.35 V at the three corners), not at VLINE as the plan asks; the DC bench shows the cell current within 1.4% of the law at the three corners regardless. The drain difference alone made a cell on the line draw 0.87%, 0.38% and 1.26% more at tt, slow_hot and fast_cold than the same cell with its drain at the replica's level (a fifth cascode added to the DC bench for the purpose, ngspice outside signoff on the netlist of commit d41a1f3, before the reference was rebuilt).
 

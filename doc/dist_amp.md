@@ -68,7 +68,7 @@ The figures of the sparam, noise and linearity benches come from the curves they
 
 The figures below come from `signoff run signoff/dist_amp.toml` on commit ebcfced, with M1 chosen from the prediction, TopMetal2's temperature coefficient in the spiral model and the enable driver, except where a row names another run. `signoff sim signoff/dist_amp.toml BENCH --schematic` prints the figures of each corner on a line of its own, and `--corner C` runs one corner alone. Note that `signoff run signoff/dist_amp.toml --only spec` prints only the worst value and the range of each row. The spec/values.csv that either command leaves holds each corner's value of the rows without mismatch samples, but mid-band S21 and power only at the samples at tt and S11 at 1 GHz not at all. The layout is not drawn, so signoff holds the schematic to each row.
 
-Commit cf1b7aa then narrowed the bias cell's start-up device N5 from 20 um to 6 um, because the wider start-up left the first wake at fast_cold at the whole window of 60 ns (the bias cell notes, Start-up). N5 is off once the core runs, so the rows measured at the operating point are those of commit ebcfced, and the wake row comes from the wake bench on the netlist of commit cf1b7aa (ngspice outside signoff, with the bench's post script). The linearity bench at slow_hot did not finish in that run, and the IIP3 at slow_hot is not given.
+Commits cf1b7aa and 8072483 then narrowed the bias cell's start-up device N5 from 20 um to 6 um, because the wider start-up left the first wake at fast_cold at the whole window of 60 ns, and widened N4 to 8 um (the bias cell notes, Start-up). Both act only while the core starts, so the rows measured at the operating point are taken from commit ebcfced, and the wake row comes from the wake bench on the netlist of commit 8072483 (ngspice outside signoff, with the bench's post script). The linearity bench at slow_hot did not finish in the run of commit ebcfced, and the IIP3 at slow_hot is not given here.
 
 | Figure | Limit | tt | slow_hot | fast_cold |
 |---|---|---|---|---|
@@ -80,7 +80,7 @@ Commit cf1b7aa then narrowed the bias cell's start-up device N5 from 20 um to 6 
 | Least Rollett K, 10 MHz to 60 GHz | at least 1 | 1.733 | 1.962 | 1.729 |
 | Group-delay ripple (stretch) | at most 20 ps | 31.4 ps | 35.6 ps | 27.9 ps |
 | Power, with the enable driver | at most 40 mW | 34.34 mW | 33.02 mW | 32.66 mW |
-| Wake (commit cf1b7aa) | at most 20 ns | 2.4 ns | 8.2 ns | 1.6 ns |
+| Wake (commit 8072483) | at most 20 ns | 2.6 ns | 9.4 ns | 1.6 ns |
 | Power-down current (stretch) | at most 10 uA | 25.4 uA | 25.1 uA | 25.3 uA |
 | Greatest noise figure, 1 GHz to 20 GHz (stretch) | at most 6 dB | 4.34 dB | 4.69 dB | 3.90 dB |
 | IIP3 (stretch) | at least 0 dBm | 8.57 dBm | not run | 5.71 dBm |

@@ -49,11 +49,11 @@ lib/ladder/wake.tcl fits the output and the tone with a sine and a quadratic tre
 
 | Corner | wake_ns | Settled sleep | After 5 ns | After 50 ns | After 1 us | S21 at 5 GHz |
 |---|---|---|---|---|---|---|
-| tt | 2.4 | 1.8 | 0 | 2.4 | 1.8 | 9.89 dB |
-| slow_hot | 8.2 | 3.4 | 0 | 8.2 | 3.8 | 9.52 dB |
+| tt | 2.6 | 1.8 | 0 | 2.6 | 1.8 | 9.89 dB |
+| slow_hot | 9.4 | 3.4 | 0 | 9.4 | 5.8 | 9.52 dB |
 | fast_cold | 1.6 | 1.4 | 1.2 | 1.6 | 1.4 | 9.59 dB |
 
-These figures come from the wake bench with its post script on the netlist of commit cf1b7aa (ngspice through the sizing's bench runner, outside signoff). After a sleep of 5 ns the header has hardly opened at tt and slow_hot, so the output never leaves the band. At slow_hot the 50 ns sleep is the slowest case, because VCAS followed the falling line down and the keeper's follower, which runs at 1 uA, brings it back only slowly. The bias cell's start-up sets the first wake at the cold corners, and a start-up device N5 of 8 um or more made it 34 ns to 60 ns at fast_cold (the bias cell notes, Start-up).
+These figures come from the wake bench with its post script on the netlist of commit 8072483 (ngspice through the sizing's bench runner, outside signoff). After a sleep of 5 ns the header has hardly opened at tt and slow_hot, so the output never leaves the band. At slow_hot the 50 ns sleep is the slowest case, because VCAS followed the falling line down and the keeper's follower, which runs at 1 uA, brings it back only slowly. The bias cell's start-up sets the first wake at the cold corners, and a start-up device N5 of 8 um or more made it 34 ns to 60 ns at fast_cold (the bias cell notes, Start-up).
 
 The figure was read a second way at tt, as a check of the post script. study/wake/hand_reading.tcl takes the output's extrema, each against the mean of its two neighbours so that the wake pulse's drift cancels, and finds the last extremum outside 1 dB 2.45 ns, 1.96 ns, 2.66 ns and 2.45 ns after the four edges (`tclsh study/wake/hand_reading.tcl` on the tt run of commit 22ef8aa), against 1.8 ns, 1.4 ns, 3.0 ns and 1.8 ns from the post script, whose figure ends at a whole cycle of 200 ps. A reading of the extrema without that correction puts the last swing out of band at 6.9 ns, because the pulse's slope adds to the first swings.
 
@@ -63,7 +63,7 @@ The power bench measures the supply current again with EN low. On the schematic 
 
 ## Voltages over both edges
 
-`make check` runs the wake bench at fast_cold through benches/wake_records.tcl and holds the greatest Vgs, Vgd and Vds of cell 1's M1 and M2 and of the VCAS keeper's follower over every edge to the voltage invariant. At fast_cold M2 reaches 1.314 V of Vds, 6 mV under the rating, with the spirals' temperature coefficient and the start-up of commit cf1b7aa (`make check`). At slow_cold_high M2 reaches 1.423 V of Vds for a few ns after EN rises, over the 1.32 V rating, and the first wake there takes 24.4 ns (ngspice on the wake bench, the netlist of commit cf1b7aa), because the drain line reaches about 2 V within 2 ns while the bias cell's VCAS source only starts 3 ns to 4 ns later. That case is a listed miss of tests/driver.test. Coupling VDL onto VCAS through 1 pF brought M2 to 1.25 V there, but it put 1.35 V to 1.40 V across the replica's M2 in the bias cell, whose drain has no supply until the reference runs, so it was not kept.
+`make check` runs the wake bench at fast_cold through benches/wake_records.tcl and holds the greatest Vgs, Vgd and Vds of cell 1's M1 and M2 and of the VCAS keeper's follower over every edge to the voltage invariant. At fast_cold M2 reaches 1.3195 V of Vds, half a mV under the rating, with the spirals' temperature coefficient and the start-up of commit 8072483 (ngspice on the wake bench through the sizing's bench runner). At slow_cold_high M2 reaches 1.428 V of Vds for a few ns after EN rises, over the 1.32 V rating, while the wake there is 2.2 ns (the same run on the netlist of commit 8072483), because the drain line reaches about 2 V within 2 ns while the bias cell's VCAS source only starts 3 ns to 4 ns later. That case is a listed miss of tests/driver.test. Coupling VDL onto VCAS through 1 pF brought M2 to 1.25 V there, but it put 1.35 V to 1.40 V across the replica's M2 in the bias cell, whose drain has no supply until the reference runs, so it was not kept.
 
 The bias cell's release bench now runs through the driver as well. Its stand-in for the drain line has no line sections, pads or COUT, so the line steps faster than in the amplifier, and it puts 1.356 V across M2 at fast_cold. The voltage check therefore reads the wake bench, which runs the amplifier as it is built.
 
@@ -73,6 +73,6 @@ tests/driver.test holds the sizes to hand calculations (the header's width and d
 
 ## Not done
 
-- M2 within its rating and the wake within 20 ns at slow_cold_high (1.423 V and 24.4 ns on the netlist of commit cf1b7aa).
+- M2 within its rating at slow_cold_high (1.428 V on the netlist of commit 8072483), and more than half a mV of margin at fast_cold.
 - The power-down current within 10 uA (25 uA).
 - The wake on the extraction of the whole amplifier, which is not drawn.
