@@ -60,13 +60,13 @@ The enable driver's crossings run through `tclsh study/crossings/driver.tcl [OUT
 
 | Case | Gate and HOLD at power-up | VDL at power-up | Enable to HOLD | Enable to header | Enable to VDL at 90% | Wake | After a settled sleep | After 50 ns | M2 Vds | M2 Vgs |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | VDDL | 5.0 mV | 0.29 ns | 1.30 ns | 1.97 ns | 3.0 ns | 1.8 ns | 3.0 ns | 1.231 V | 1.175 V |
-| slow_hot | VDDL | 4.6 mV | 0.48 ns | 1.96 ns | 2.97 ns | 12.6 ns | 3.2 ns | 12.6 ns | 1.242 V | 1.078 V |
-| fast_cold | VDDL | 5.4 mV | 0.19 ns | 0.89 ns | 1.34 ns | 1.6 ns | 1.4 ns | 1.6 ns | 1.301 V | 1.266 V |
-| split_vdd_high | VDDL | 4.7 mV | 0.28 ns | 1.47 ns | 2.26 ns | 5.6 ns | 2.4 ns | 5.6 ns | 1.172 V | 1.063 V |
-| split_vdd_low | VDDL | 5.3 mV | 0.33 ns | 1.24 ns | 1.81 ns | 2.2 ns | 1.8 ns | 2.2 ns | 1.307 V | 1.286 V |
-| slow_cold_high | VDDL | 5.4 mV | 0.38 ns | 1.28 ns | 1.86 ns | 2.2 ns | 1.8 ns | 2.2 ns | 1.394 V | 1.264 V |
-| slow_hot_high | VDDL | 5.3 mV | 0.46 ns | 1.59 ns | 2.32 ns | 3.0 ns | 2.2 ns | 3.0 ns | 1.348 V | 1.302 V |
+| tt | VDDL | 5.0 mV | 0.29 ns | 1.30 ns | 1.97 ns | 2.6 ns | 1.8 ns | 2.6 ns | 1.209 V | 1.175 V |
+| slow_hot | VDDL | 4.6 mV | 0.48 ns | 1.96 ns | 2.97 ns | 9.4 ns | 3.4 ns | 9.4 ns | 1.188 V | 1.078 V |
+| fast_cold | VDDL | 5.4 mV | 0.19 ns | 0.89 ns | 1.34 ns | 1.6 ns | 1.4 ns | 1.6 ns | 1.319 V | 1.266 V |
+| split_vdd_high | VDDL | 4.7 mV | 0.28 ns | 1.47 ns | 2.26 ns | 4.4 ns | 2.4 ns | 4.4 ns | 1.150 V | 1.063 V |
+| split_vdd_low | VDDL | 5.3 mV | 0.33 ns | 1.24 ns | 1.81 ns | 2.0 ns | 1.8 ns | 2.0 ns | 1.274 V | 1.286 V |
+| slow_cold_high | VDDL | 5.4 mV | 0.38 ns | 1.28 ns | 1.86 ns | 2.2 ns | 1.8 ns | 2.2 ns | 1.428 V | 1.264 V |
+| slow_hot_high | VDDL | 5.3 mV | 0.46 ns | 1.59 ns | 2.32 ns | 2.8 ns | 2.2 ns | 2.8 ns | 1.269 V | 1.302 V |
 
-These figures come from `tclsh study/crossings/driver.tcl` on commit 22ef8aa. In every case the level shifter comes up off as VDDL rises with EN low, with the header's gate and HOLD at VDDL within 0.1%, VDL under 6 mV and no current from VDD into VDDL's wells, and the header closes within 2 ns of EN's rise. The wake row holds at every case. M2's Vds and Vgs are the greatest of cell 1 over every edge of the wake bench. At slow_cold_high and slow_hot_high, with VDD at 1.08 V and VDDL at 2.2 V, M2 sees 1.394 V and 1.348 V of Vds for a few ns after EN rises, over the 1.32 V rating, because the drain line reaches about 2 V within 2 ns while the bias cell's VCAS source starts 3 ns to 4 ns later. These two cases are listed under unbuilt:study:crossings, and slow_cold_high is a listed miss of tests/driver.test.
+These figures come from `tclsh study/crossings/driver.tcl build/crossings_driver_final` on commit 8072483. In every case the level shifter comes up off as VDDL rises with EN low, with the header's gate and HOLD at VDDL within 0.1%, VDL under 6 mV and no current from VDD into VDDL's wells, and the header closes within 2 ns of EN's rise. The wake row holds at every case. M2's Vds and Vgs are the greatest of cell 1 over every edge of the wake bench. At slow_cold_high, with VDD at 1.08 V, VDDL at 2.2 V and -40 C, M2 sees 1.428 V of Vds for a few ns after EN rises, over the 1.32 V rating, because the drain line reaches about 2 V within 2 ns while the bias cell's VCAS source starts later. That case is listed under unbuilt:study:crossings and is a listed miss of tests/driver.test. At fast_cold M2 sees 1.3195 V, half a mV under the rating.
 
