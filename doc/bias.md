@@ -114,7 +114,7 @@ On the extraction the release took longer: VGB 7.3 ns to 13.4 ns and VCAS 10.6 n
 
 With the rebuilt reference (`signoff sim signoff/dist_amp.toml bias_release --corner CORNER --schematic` on commit 6b6441c) VGB settles in 23.4 ns to 36.8 ns, 35.6 ns to 47.4 ns and 11.5 ns to 20.7 ns at tt, slow_hot and fast_cold, and VCAS in 13.6 ns to 34.5 ns, 20.9 ns to 41.6 ns and 7.5 ns to 22.4 ns, and `make check` reads M2's VDS at 1.305 V at fast_cold.
 
-Since the enable driver was built, the release bench runs through it: EN drives the driver, whose header switches VDL and whose HOLD releases the cell, and its keepers hold VGB and VCAS while HOLD is high. VGB carries the amplifier's 31.8 pF and VDL its six 70 um cap_cmim. The settling times now run from each rise of EN, and a time of 0 means that the node never left 1% of its final value, because the keeper held it there. On the schematic (`signoff sim signoff/dist_amp.toml bias_release --schematic`, commit 22ef8aa) VGB settles in 0 ns to 1.7 ns, 0 ns to 34.1 ns and 0 ns to 53.0 ns at tt, slow_hot and fast_cold, the slow cases being a slow drift from the keeper's level to the loop's through RI and the bypass, and VCAS in 15.3 ns to 18.7 ns, 12.5 ns to 29.4 ns and 14.0 ns to 31.8 ns from the keeper's level up to its working level. VCAS while HOLD is high is the keeper's, 1.174 V, 1.078 V and 1.266 V. The amplifier's wake does not wait for these settlings, because the keepers hold both biases close enough for the output to lie within 1 dB (the enable driver notes).
+Since the enable driver was built, the release bench runs through it: EN drives the driver, whose header switches VDL and whose HOLD releases the cell, and its keepers hold VGB and VCAS while HOLD is high. VGB carries the amplifier's 31.8 pF and VDL its six 70 um cap_cmim. The settling times now run from each rise of EN, and a time of 0 means that the node never left 1% of its final value, because the keeper held it there. On the schematic (`signoff sim signoff/dist_amp.toml bias_release --schematic`, commit 8072483) VGB settles in 0 ns to 35.5 ns, 0 ns and 0 ns to 60.7 ns at tt, slow_hot and fast_cold, the slow cases being a slow drift from the keeper's level to the loop's through RI and the bypass, and VCAS in 11.1 ns to 15.6 ns, 12.7 ns to 26.7 ns and 14.3 ns to 35.1 ns from the keeper's level up to its working level. VCAS while HOLD is high is the keeper's, 1.174 V, 1.078 V and 1.266 V. The bench's stand-in line puts 1.306 V, 1.283 V and 1.370 V across M2, which the voltage check does not read (the enable driver notes). The amplifier's wake does not wait for these settlings, because the keepers hold both biases close enough for the output to lie within 1 dB (the enable driver notes).
 
 The release bench limits ngspice's transient step to 200 ps. Without a limit of its own, ngspice holds the step to the 20 ps print step through the whole microsecond of sleep, and one corner on the extracted cells took 12 min on one core. On signoff's deck of the extraction at tt (commit f43034b, ngspice outside signoff) the limit of 200 ps cut the run to 1.5 min, moved M2's greatest VDS from 1.456 V to 1.460 V and the slowest settling time from 27.33 ns to 27.52 ns, and a limit of 100 ps gave 1.459 V and 27.51 ns in 2.8 min.
 
