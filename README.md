@@ -63,7 +63,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 
 A test case that fails today and is kept stands in tests/misses with its reason. The run counts it as a listed miss and prints the list, and a listed case that passes fails the run until its line is removed. tests/run prints every case as it ends and the time each suite took. `make test` runs two suites at a time, the longest first, and each line then begins with the name of its suite. Set TEST_JOBS=1 to run them one at a time.
 
-Some runs are shared rather than repeated. `make size` and `make predict` keep what their steps print in build/size/dist_amp.log and build/predict/CORNER.log. The size suite reads the committed specification's sizing from build/size/ and the agreement suite the prediction at tt from build/predict/ while `make -q` finds them up to date, and otherwise each runs the step itself. A suite that sizes a specification of tests/cases/ keeps the run in build/tests/sizings/, in a folder named by a hash of the specification, the tables, the bias records and the tool, so the predict and sweep suites size eight stages at 10 GHz once and a changed input is sized again. .ci/run prints the time of each phase (make, the held diff of the views, make test and the sign-off) as it ends.
+Some runs are shared rather than repeated. `make size` and `make predict` keep what their steps print in build/size/dist_amp.log and build/predict/CORNER.log. The size suite reads the committed specification's sizing from build/size/ and the agreement suite the prediction at tt from build/predict/ while `make -q` finds them up to date, and otherwise each runs the step itself. A suite that sizes a specification of tests/cases/ keeps the run in build/tests/sizings/, in a folder named by a hash of the specification, the tables, the bias records and the tool, so the predict and sweep suites size eight stages at 10 GHz once and a changed input is sized again. .ci/run prints the time of each phase (make, the held diff of the views, make test and the sign-off) as it ends. On a clean clone pinned to two cores with an empty HOME, commit f43034b took 4124 s in all, of which make and make test took 1618 s on commit d3c7301, the sign-off's spec check 1809 s (a third of it the release bench on the extracted bias cell, held to a 20 ps step) and its faults 745 s. Commit 8072483 took 491 s for make and 743 s for make test there. Its sign-off was not timed on two cores.
 
 ## Where things are
 
