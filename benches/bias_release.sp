@@ -51,6 +51,7 @@ xc4 g4 0 cap_cmim w=30u l=30u
 .nodeset v(xdrv.enb)=1.2 v(xdrv.xa)=2 v(xdrv.xb)=0 v(xdrv.b1)=0 v(xdrv.b2)=2
 + v(xdrv.b3)=0 v(xdrv.hg)=2 v(xdrv.holdb)=0 v(hold)=2 v(xdrv.holdd)=0
 + v(vdl)=0 v(line)=0 v(vgb)=0.6466 v(vcas)=1.154
+.option rshunt=1e15
 
 .control
 set num_threads=1

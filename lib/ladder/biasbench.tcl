@@ -329,10 +329,14 @@ proc ::ladder::biasbench::release_deck {sizes} {
     # holds the step to the 20 ps print step through the microsecond of sleep.
     # On the extracted cells at tt this ran eight times faster than 20 ps and
     # moved M2's greatest Vds by 4.5 mV and a settling time by 0.2 ns.
+    # Shunt every node to ground through 1e15 ohm, because the extraction
+    # leaves each rppd body as a node with only capacitors, and at fast_cold
+    # no method found the operating point on it without the shunt.
     lappend lines "" \
         "* State with EN low from the sizes, the starting guess of the operating" \
         "* point that the release starts from" \
         {*}[nodeset [asleep $sizes]] \
+        ".option rshunt=1e15" \
         "" \
         ".control" \
         "set num_threads=1" \
