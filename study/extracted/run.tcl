@@ -314,110 +314,113 @@ proc ::extracted::least_s21_ghz {folder} {
     format %.2f [expr {$where / 1e9}]
 }
 
-# Run one case in this process, as the parent asks
-set script [file normalize [info script]]
-if {[lindex $argv 0] eq "-case"} {
-    lassign $argv - out name
-    set figures [::extracted::run_case $root $out $name [dict get [::extracted::cases] $name]]
-    ::ladder::files::write_text [file join $out runs $name figures] "$figures\n"
-    exit 0
-}
-
-# Options
-set out [file join $root build extracted]
-set jobs 4
-set only {}
-set words $argv
-while {[llength $words]} {
-    set words [lassign $words word]
-    switch -- $word {
-        -jobs {set words [lassign $words jobs]}
-        -only {set words [lassign $words list]; set only [split $list ,]}
-        default {set out [file normalize $word]}
+# Run the study when this file is the script, not when a test sources it
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    # Run one case in this process, as the parent asks
+    set script [file normalize [info script]]
+    if {[lindex $argv 0] eq "-case"} {
+        lassign $argv - out name
+        set figures [::extracted::run_case $root $out $name [dict get [::extracted::cases] $name]]
+        ::ladder::files::write_text [file join $out runs $name figures] "$figures\n"
+        exit 0
     }
-}
-if {![info exists env(PDK_ROOT)]} {
-    puts stderr "extracted: PDK_ROOT is not set"
-    exit 2
-}
-set cases [::extracted::cases]
-if {[llength $only]} {
-    foreach name $only {
-        if {![dict exists $cases $name]} {
-            puts stderr "extracted: no case $name, only [join [dict keys $cases] {, }]"
-            exit 2
+
+    # Options
+    set out [file join $root build extracted]
+    set jobs 4
+    set only {}
+    set words $argv
+    while {[llength $words]} {
+        set words [lassign $words word]
+        switch -- $word {
+            -jobs {set words [lassign $words jobs]}
+            -only {set words [lassign $words list]; set only [split $list ,]}
+            default {set out [file normalize $word]}
         }
     }
-    set cases [dict filter $cases script {name case} {expr {$name in $only}}]
-}
+    if {![info exists env(PDK_ROOT)]} {
+        puts stderr "extracted: PDK_ROOT is not set"
+        exit 2
+    }
+    set cases [::extracted::cases]
+    if {[llength $only]} {
+        foreach name $only {
+            if {![dict exists $cases $name]} {
+                puts stderr "extracted: no case $name, only [join [dict keys $cases] {, }]"
+                exit 2
+            }
+        }
+        set cases [dict filter $cases script {name case} {expr {$name in $only}}]
+    }
 
-# The enable driver's extraction is signoff's, from its pex check
-set pex [file join $out signoff]
-cd $root
-if {[catch {exec signoff run signoff/dist_amp.toml --only pex --out $pex 2>@1} log]} {
-    puts stderr "extracted: signoff's pex check failed:\n$log"
-    exit 1
-}
-set pex [file join $pex netlists]
-foreach variant [dict keys $::extracted::variants] {
-    if {[catch {::extracted::views $root $out $pex $variant} message]} {
-        puts stderr $message
+    # The enable driver's extraction is signoff's, from its pex check
+    set pex [file join $out signoff]
+    cd $root
+    if {[catch {exec signoff run signoff/dist_amp.toml --only pex --out $pex 2>@1} log]} {
+        puts stderr "extracted: signoff's pex check failed:\n$log"
         exit 1
     }
-}
-set commit [exec git -C $root rev-parse --short HEAD]
-if {[exec git -C $root status --porcelain --untracked-files=no] ne ""} {
-    append commit " with changes"
-}
-puts "extracted: [dict size $cases] cases into $out at commit $commit, $jobs at a time"
+    set pex [file join $pex netlists]
+    foreach variant [dict keys $::extracted::variants] {
+        if {[catch {::extracted::views $root $out $pex $variant} message]} {
+            puts stderr $message
+            exit 1
+        }
+    }
+    set commit [exec git -C $root rev-parse --short HEAD]
+    if {[exec git -C $root status --porcelain --untracked-files=no] ne ""} {
+        append commit " with changes"
+    }
+    puts "extracted: [dict size $cases] cases into $out at commit $commit, $jobs at a time"
 
-# Run the cases, jobs at a time, each in a process of its own
-set pending [dict keys $cases]
-set running [dict create]
-set failed {}
-proc finished {channel name} {
-    global running failed
-    if {![eof $channel]} {
-        read $channel
-        return
+    # Run the cases, jobs at a time, each in a process of its own
+    set pending [dict keys $cases]
+    set running [dict create]
+    set failed {}
+    proc finished {channel name} {
+        global running failed
+        if {![eof $channel]} {
+            read $channel
+            return
+        }
+        fconfigure $channel -blocking 1
+        if {[catch {close $channel} message]} {
+            puts stderr "extracted: $name failed:\n$message"
+            lappend failed $name
+        } else {
+            puts "extracted: $name done"
+        }
+        dict unset running $name
     }
-    fconfigure $channel -blocking 1
-    if {[catch {close $channel} message]} {
-        puts stderr "extracted: $name failed:\n$message"
-        lappend failed $name
-    } else {
-        puts "extracted: $name done"
+    while {[llength $pending] || [dict size $running]} {
+        while {[dict size $running] < $jobs && [llength $pending]} {
+            set pending [lassign $pending name]
+            puts "extracted: $name started"
+            set channel [open "|tclsh $script -case $out $name 2>@1" r]
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list finished $channel $name]
+            dict set running $name $channel
+        }
+        vwait running
     }
-    dict unset running $name
-}
-while {[llength $pending] || [dict size $running]} {
-    while {[dict size $running] < $jobs && [llength $pending]} {
-        set pending [lassign $pending name]
-        puts "extracted: $name started"
-        set channel [open "|tclsh $script -case $out $name 2>@1" r]
-        fconfigure $channel -blocking 0
-        fileevent $channel readable [list finished $channel $name]
-        dict set running $name $channel
-    }
-    vwait running
-}
 
-# One line a case, read from the figures that each run wrote
-set lines [list "# tclsh study/extracted/run.tcl at commit $commit"]
-foreach name [dict keys $cases] {
-    set path [file join $out runs $name figures]
-    if {$name in $failed || ![file exists $path]} {
-        lappend lines "$name  FAILED, see [file join $out runs $name run.log]"
-        continue
+    # One line a case, read from the figures that each run wrote
+    set lines [list "# tclsh study/extracted/run.tcl at commit $commit"]
+    foreach name [dict keys $cases] {
+        set path [file join $out runs $name figures]
+        if {$name in $failed || ![file exists $path]} {
+            lappend lines "$name  FAILED, see [file join $out runs $name run.log]"
+            continue
+        }
+        set file [open $path]
+        set figures [string trim [read $file]]
+        close $file
+        lappend lines "$name  $figures"
     }
-    set file [open $path]
-    set figures [string trim [read $file]]
-    close $file
-    lappend lines "$name  $figures"
-}
-::ladder::files::write_text [file join $out results.txt] "[join $lines \n]\n"
-puts [join $lines "\n"]
-if {[llength $failed]} {
-    puts stderr "extracted: FAILED, [llength $failed] cases did not run: [join $failed {, }]"
-    exit 1
+    ::ladder::files::write_text [file join $out results.txt] "[join $lines \n]\n"
+    puts [join $lines "\n"]
+    if {[llength $failed]} {
+        puts stderr "extracted: FAILED, [llength $failed] cases did not run: [join $failed {, }]"
+        exit 1
+    }
 }
