@@ -229,4 +229,4 @@ A review of the bias reference and of the sizing's power window against the sche
      - high
      - The VGB keeper tracks VGB within about 50 mV, the VCAS keeper stays at or under 1.32 V, and in sleep no path runs from VGB or VCAS to ground or into VDL.
      - The wake bench at every corner from a settled sleep, the power-down current, and the voltage check on sleep and on the wake maxima.
-     - N9, P9 and the hold divider are gone from the bias cell, P5 feeds VCAS through P13 (its well on VCAS, its gate on HOLD), P11 sinks through N13, and HOLD comes from VDDL's domain, so it stays high while VDL is down. The VGB keeper lies within 20 mV of the running VGB and the VCAS keeper at 1.06 V to 1.25 V over the corners, and the sleep puts 1.266 V at most across M2 at fast_cold. The wake and power-down figures are under B2 and B3.
+     - N9, P9 and the hold divider are gone from the bias cell, P5 feeds VCAS through P13 (its well on VCAS, its gate on HOLD), P11 sinks through N13, and HOLD comes from VDDL's domain, so it stays high while VDL is down. The VGB keeper lies within 20 mV of the running VGB and the VCAS keeper at 1.06 V to 1.25 V over the corners, and the sleep puts 1.266 V at most across M2 at fast_cold. The wake and power-down figures are under B2 and B3. Under mismatch the VGB keeper does not hold: over ten of the kit's samples its level in sleep lies up to 40 mV from each sample's running VGB, and the slowest sample wakes in 36.6 ns at tt on the schematic and in up to 139.4 ns with the cells' extractions (the study of the amplifier on its cells' extractions, commit b79279a). With the extractions HOLD also rises too late at slow_hot for the VCAS keeper to act within a 50 ns sleep, and that wake takes 28.0 ns (the enable driver notes, Wake on the extractions and under mismatch).

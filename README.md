@@ -79,7 +79,7 @@ Some runs are shared rather than repeated. `make size` and `make predict` keep w
 | magic/ | the Magic layout and extraction scripts and the KLayout script that draws the inductor spirals |
 | benches/ | bench decks (those of the amplifier netlisted from its testbenches) and the scripts that run them |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
-| study/ | the PFEED probe, the feed bench's report and the trend study, each with a short report |
+| study/ | studies run outside CI, each with a short report: the PFEED probe, the feed bench's report, the trends, the corners' crossings, a second reading of the wake, and the amplifier on its cells' extractions |
 | tests/ | the tests, run by tests/run, with the project's own inputs in tests/cases/, files drawn by the kit in tests/fixtures/ and planted faults in tests/faults/ |
 | doc/ | the design notes, the inductor model and the design review table |
 

@@ -103,9 +103,9 @@ The figures in the right-hand column come from ngspice runs outside signoff: for
 
 ## Not done
 
-- The layout of the amplifier, so no row is held on an extraction yet.
+- The layout of the amplifier, so no row is held on an extraction yet. With the drawn cells' extractions in the amplifier's schematic, the crossings slow_cold, slow_cold_high and ff_wcs fail the mid-band S21 row (7.76, 7.95 and 7.87 dB), and the wake fails at slow_hot after the 50 ns sleep (28.0 ns) and under mismatch at every corner (the study of the amplifier on its cells' extractions, commit b79279a).
 - The power-down current within its stretch row (25 uA against 10 uA), and M2 within its rating over the rising edge at slow_cold_high and slow_hot_high (the enable driver notes).
 - The noise and linearity benches run again with the driver.
 - The group-delay ripple (a stretch row) is 24 ps to 37 ps against 20 ps. In the capacitor runs above it moved from 15 ps to 47 ps with the VGB bypass alone, so the bypass's resonance with the gate line's end sets much of it; where in the band the ripple peaks was not looked at.
 - The choke's stray coupling to the line spirals, which is not in the floorplan.
-- A lower cell current. The sizing's budget gives mid-band S21 of 9.12, 8.54 and 9.22 dB at tt, slow_hot and fast_cold (the sizing report), 0.4 dB (fast_cold) to 1.3 dB (tt) under the schematic's figures above, so the law's current could come down and take the power's mismatch spread under the row. The sizing has not been recalibrated against the bench.
+- A lower cell current. The sizing's budget gives mid-band S21 of 9.12, 8.54 and 9.22 dB at tt, slow_hot and fast_cold (the sizing report), 0.4 dB (fast_cold) to 1.3 dB (tt) under the schematic's figures above, so the law's current could come down and take the power's mismatch spread under the row. The sizing has not been recalibrated against the bench. With the extracted gain cell the cold crossings already miss the S21 row, so the current cannot come down until that is mended.

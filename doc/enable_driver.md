@@ -1,6 +1,6 @@
 # Enable driver
 
-The enable driver switches the amplifier on and off from a 1.2 V logic input. When EN rises, an sg13_hv_pmos header joins the drain-line supply VDDL to the switched node VDL and HOLD falls, which releases the bias cell. When EN falls, the header opens and HOLD rises, and two keepers hold the gate-line bias VGB and the cascode bias VCAS near their working levels, so that the gate line, CIN and every cascode gate stay charged through the sleep. The amplifier then wakes in a few ns, with no bias node to recharge from ground.
+The enable driver switches the amplifier on and off from a 1.2 V logic input. When EN rises, an sg13_hv_pmos header joins the drain-line supply VDDL to the switched node VDL and HOLD falls, which releases the bias cell. When EN falls, the header opens and HOLD rises, and two keepers hold the gate-line bias VGB and the cascode bias VCAS near their working levels, so that the gate line, CIN and every cascode gate stay charged through the sleep. On the schematic and without mismatch the amplifier then wakes in a few ns, with no bias node to recharge from ground. With the drawn cells' extractions at slow_hot, and under mismatch, it does not (Wake on the extractions and under mismatch, below).
 
 `friar-ladder size` sizes the driver from the wake budget and the current at slow_hot, and prints each size with its reason. `friar-ladder schematic -cell enable_driver` writes xschem/enable_driver.sch and its symbol, `make netlist` netlists them into netlist/enable_driver.spice, and `make layout` draws the cell with magic/enable_driver.tcl.
 
@@ -57,6 +57,12 @@ These figures come from the wake bench with its post script on the netlist of co
 
 The figure was read a second way at tt, as a check of the post script. study/wake/hand_reading.tcl takes the output's extrema, each against the mean of its two neighbours so that the wake pulse's drift cancels, and finds the last extremum outside 1 dB 2.45 ns, 1.96 ns, 2.66 ns and 2.45 ns after the four edges (`tclsh study/wake/hand_reading.tcl` on the tt run of commit 22ef8aa), against 1.8 ns, 1.4 ns, 3.0 ns and 1.8 ns from the post script, whose figure ends at a whole cycle of 200 ps. A reading of the extrema without that correction puts the last swing out of band at 6.9 ns, because the pulse's slope adds to the first swings.
 
+## Wake on the extractions and under mismatch
+
+The study of the amplifier on its cells' extractions (`tclsh study/extracted/run.tcl` on commit b79279a, the netlists of commit bb15ad9) runs the same wake bench with the gain cell and bias cell of `make pex` and the enable driver of signoff's pex check in the amplifier's schematic. It wakes in 6.0, 28.0 and 1.8 ns at tt, slow_hot and fast_cold, so slow_hot fails the 20 ns row after the 50 ns sleep. On the extractions HOLD rises through half of VDDL about twice as late after EN falls as on the schematic (76.1 ns against 37.3 ns at slow_hot). Through the 50 ns sleep the VCAS keeper, which HOLD switches on through holdd, therefore stays off, VCAS follows the falling drain line down to 0.744 V (0.864 V on the schematic), and the output stays more than 1 dB low for 28 ns after EN rises. HOLD rises through a weak PMOS, and the extractions put 30.8 fF of wiring on HOLD in the bias cell and 39.1 fF in the driver. A HOLD that rises within the sleep at slow_hot on the drawn cells, or a wake that does not need it, is not yet designed.
+
+The same study runs one wake from a settled sleep under the kit's mismatch sections, ten samples with seeds 1 to 10 as signoff draws them. The keeper's diode MK9 is a single sg13_lv_nmos of 0.5 um by 0.13 um, so the VGB that it holds in sleep lies from the sample's running VGB by -37.5 mV to +27.8 mV at tt, -40.1 mV to +24.1 mV at slow_hot and -35.6 mV to +30.4 mV at fast_cold with the extractions, and -32.0 mV to +18.3 mV at tt on the schematic, a sigma of 15 mV to 19 mV. After the wake VGB comes back to its running level slowly (1/e of the step after 107 ns in the sample of -37.5 mV at tt), so the samples furthest from it wake late: 36.6 ns at tt on the schematic, and 81.2 ns, 139.4 ns and 102.0 ns at tt, slow_hot and fast_cold with the extractions, all over the 20 ns row. A sample above its running VGB wakes late as well, because the gain then starts high: in the sample of +30.4 mV at fast_cold the output lies 1.4 dB to 1.8 dB over the enabled S21 in the first 15 ns. The same seed gives the schematic and the extraction different draws, since the two netlists name and order their devices differently.
+
 ## Power and power-down current
 
 The power bench measures the supply current again with EN low. On the schematic (`signoff sim signoff/dist_amp.toml power --schematic`, commit 22ef8aa), the amplifier with its driver draws 34.34 mW, 33.04 mW and 32.63 mW at tt, slow_hot and fast_cold and at most 36.44 mW over ten mismatch samples at tt, and 25.4 uA, 25.1 uA and 25.3 uA with EN low, nearly all from VDDL. The power-down current misses its stretch limit of 10 uA. The VGB keeper's diode takes 12 uA, the VCAS keeper's divider about 8 uA and the PTAT core with its copies about 4 uA, and a smaller diode would move the VGB keeper further from the cells' VGB.
@@ -75,4 +81,5 @@ tests/driver.test holds the sizes to hand calculations (the header's width and d
 
 - M2 within its rating at slow_cold_high (1.428 V on the netlist of commit 8072483), and more than half a mV of margin at fast_cold.
 - The power-down current within 10 uA (25 uA).
-- The wake on the extraction of the whole amplifier, which is not drawn.
+- The wake on the extraction of the whole amplifier, which is not drawn. With the cells' extractions in the schematic the wake fails at slow_hot after the 50 ns sleep (28.0 ns).
+- The wake under mismatch: a VGB keeper that holds each sample's VGB within a few mV, or a wake that does not depend on it.
