@@ -61,7 +61,7 @@ The figure was read a second way at tt, as a check of the post script. study/wak
 
 The study of the amplifier on its cells' extractions (`tclsh study/extracted/run.tcl` on commit b79279a, the netlists of commit bb15ad9) runs the same wake bench with the gain cell and bias cell of `make pex` and the enable driver of signoff's pex check in the amplifier's schematic. It wakes in 6.0, 28.0 and 1.8 ns at tt, slow_hot and fast_cold, so slow_hot fails the 20 ns row after the 50 ns sleep. On the extractions HOLD rises through half of VDDL about twice as late after EN falls as on the schematic (76.1 ns against 37.3 ns at slow_hot). Through the 50 ns sleep the VCAS keeper, which HOLD switches on through holdd, therefore stays off, VCAS follows the falling drain line down to 0.744 V (0.864 V on the schematic), and the output stays more than 1 dB low for 28 ns after EN rises. HOLD rises through a weak PMOS, and the extractions put 30.8 fF of wiring on HOLD in the bias cell and 39.1 fF in the driver. A HOLD that rises within the sleep at slow_hot on the drawn cells, or a wake that does not need it, is not yet designed.
 
-The same study runs one wake from a settled sleep under the kit's mismatch sections, ten samples with seeds 1 to 10 as signoff draws them. The keeper's diode MK9 is a single sg13_lv_nmos of 0.5 um by 0.13 um, so the VGB that it holds in sleep lies from the sample's running VGB by -37.5 mV to +27.8 mV at tt, -40.1 mV to +24.1 mV at slow_hot and -35.6 mV to +30.4 mV at fast_cold with the extractions, and -32.0 mV to +18.3 mV at tt on the schematic, a sigma of 15 mV to 19 mV. After the wake VGB comes back to its running level slowly (1/e of the step after 107 ns in the sample of -37.5 mV at tt), so the samples furthest from it wake late: 36.6 ns at tt on the schematic, and 81.2 ns, 139.4 ns and 102.0 ns at tt, slow_hot and fast_cold with the extractions, all over the 20 ns row. A sample above its running VGB wakes late as well, because the gain then starts high: in the sample of +30.4 mV at fast_cold the output lies 1.4 dB to 1.8 dB over the enabled S21 in the first 15 ns. The same seed gives the schematic and the extraction different draws, since the two netlists name and order their devices differently.
+The same study runs one wake from a settled sleep under the kit's mismatch sections, ten samples with seeds 1 to 10 as signoff draws them. The keeper's diode MK9 is a single sg13_lv_nmos of 0.5 um by 0.13 um, and the VGB that the keeper holds in sleep lies from the sample's running VGB by -37.5 mV to +27.8 mV at tt, -40.1 mV to +24.1 mV at slow_hot and -35.6 mV to +30.4 mV at fast_cold with the extractions, and -32.0 mV to +18.3 mV at tt on the schematic, a sigma of 15 mV to 19 mV. How much of that is MK9's own spread and how much the running VGB's (the bias cell's replica and the cells' M1) was not separated. After the wake VGB comes back to its running level slowly (1/e of the step after 107 ns in the sample of -37.5 mV at tt), so the samples furthest from it wake late: 36.6 ns at tt on the schematic, and 81.2 ns, 139.4 ns and 102.0 ns at tt, slow_hot and fast_cold with the extractions, all over the 20 ns row. A sample above its running VGB wakes late as well, because the gain then starts high: in the sample of +30.4 mV at fast_cold the output lies 1.4 dB to 1.8 dB over the enabled S21 in the first 15 ns. The same seed gives the schematic and the extraction different draws, since the two netlists name and order their devices differently.
 
 ## Power and power-down current
 

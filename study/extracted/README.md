@@ -82,7 +82,7 @@ One wake from a settled sleep for each of ten mismatch samples. VGB offset is th
 | 10 | -32.0 / **36.6** | -12.4 / 5.6 | -15.2 / 17.8 | -10.6 / 2.8 |
 | sigma of the offset | 15.2 mV | 19.0 mV | 18.5 mV | 19.3 mV |
 
-The wake fails the 20 ns row under mismatch at every corner with the extractions and at tt on the schematic. The keeper's diode MK9 is a single sg13_lv_nmos of 0.5 um by 0.13 um, and its VGS sets the VGB that the keeper holds in sleep. After the wake VGB moves to the sample's running level slowly: in sample 2 at tt with the extractions 1/e of the step is left after 107 ns. A low VGB starts the gain low and a high one starts it high; in sample 6 at fast_cold the output lies 1.4 dB to 1.8 dB over the enabled S21 for the first 15 ns. The same seed gives the schematic and the extraction different draws, since the two netlists name and order their devices differently, so the columns are not the same samples. Sample 6 at tt with the extractions took 80 min of the run's time in ngspice, against about 18 min for the others.
+The wake fails the 20 ns row under mismatch at every corner with the extractions and at tt on the schematic. The keeper's diode MK9 is a single sg13_lv_nmos of 0.5 um by 0.13 um, and its VGS sets the VGB that the keeper holds in sleep, while the running VGB spreads with the bias cell; the two shares were not separated. After the wake VGB moves to the sample's running level slowly: in sample 2 at tt with the extractions 1/e of the step is left after 107 ns. A low VGB starts the gain low and a high one starts it high; in sample 6 at fast_cold the output lies 1.4 dB to 1.8 dB over the enabled S21 for the first 15 ns. The same seed gives the schematic and the extraction different draws, since the two netlists name and order their devices differently, so the columns are not the same samples. Sample 6 at tt with the extractions took 80 min of the run's time in ngspice, against about 18 min for the others.
 
 ## Not done
 
