@@ -158,11 +158,22 @@ test least-s21-none {a file with no row from 1 GHz to 10 GHz fails} -body {
     write_file [file join $folder high.txt] [list "frequency S_1_1 S_1_1 S_2_1 S_2_1 S_1_2 S_1_2 S_2_2 S_2_2" \
         "20e9 0.1 0 1 0 0.001 0 0.1 0" "30e9 0.1 0 1 0 0.001 0 0.1 0"]
     ::extracted::least_s21_ghz $folder
-} -returnCodes error -match glob -result {*no row from 1 GHz to 10 GHz*}
+} -returnCodes error -match glob -result {*no grid point lies from 1 GHz to 10 GHz*}
 
 test least-s21-missing {a run without high.txt fails} -body {
     ::extracted::least_s21_ghz [file join $work none]
 } -returnCodes error -match glob -result {*high.txt*}
+
+# Settings
+test mismatch-settings {each corner takes the kit's mismatch sections of its MOS, passives and HBT, with its own temperature and supplies} -body {
+    lmap corner {tt slow_hot fast_cold} {::extracted::mismatch_setting $corner}
+} -result {{section mos_tt_mismatch temperature 27 rppd typ_mismatch hbt typ_mismatch supply 1.0}\
+ {section mos_ss_mismatch temperature 85 rppd wcs_mismatch hbt wcs_mismatch supply 0.9}\
+ {section mos_ff_mismatch temperature -40 rppd bcs_mismatch hbt bcs_mismatch supply 1.1}}
+
+test mismatch-nokit-corner {a corner that the sizing does not have fails} -body {
+    ::extracted::mismatch_setting nokit_corner
+} -returnCodes error -match glob -result {*no corner or crossing nokit_corner*}
 
 # Decks
 test wake-deck-single {the single wake keeps the tone on, drops the probes and draws one sample} -body {

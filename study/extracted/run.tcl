@@ -37,14 +37,8 @@ namespace eval ::extracted {
         }
     }
 
-    # Settings of the cases that are not corners or crossings of the sizing:
-    # the three corners with the kit's mismatch sections, one seed a sample
-    # as signoff draws its samples
-    variable mismatch {
-        tt        {section mos_tt_mismatch temperature 27  rppd typ_mismatch hbt typ_mismatch supply 1.0}
-        slow_hot  {section mos_ss_mismatch temperature 85  rppd wcs_mismatch hbt wcs_mismatch supply 0.9}
-        fast_cold {section mos_ff_mismatch temperature -40 rppd bcs_mismatch hbt bcs_mismatch supply 1.1}
-    }
+    # Mismatch samples at each corner, one seed a sample as signoff draws
+    # its samples
     variable samples 10
 
     # Corners and crossings of the S-parameter cases
@@ -56,7 +50,8 @@ namespace eval ::extracted {
     variable long_fall 237.1e-9
 
     # Length of the single wake from a settled sleep in the mismatch cases,
-    # in ns, long enough for a time constant of about 64 ns
+    # in ns; RI and CGB alone give 64 ns, and the slowest return of VGB seen
+    # took about 107 ns to 1/e
     variable single_ns 400
 
     # A shunt on every node, as in the bias cell's release bench
@@ -191,6 +186,21 @@ proc ::extracted::at {times values time} {
     error "extracted: the curve ends at [lindex $times end] s, before $time s"
 }
 
+# A corner of the sizing with the kit's mismatch sections of its MOS,
+# passives and HBT
+proc ::extracted::mismatch_setting {corner} {
+    set setting [::ladder::size::case $corner]
+    foreach key {section rppd hbt} {
+        dict append setting $key _mismatch
+    }
+    return $setting
+}
+
+# The bias nodes that the study's wake decks write to bias.txt
+proc ::extracted::read_bias {folder} {
+    ::ladder::wrdata::read_real [file join $folder bias.txt] time {v(xdut.hold) v(xdut.vcas) v(xdut.vgb) v(xdut.vdl)}
+}
+
 # Figures of the bias nodes: how long HOLD takes to cross half VDDL after EN
 # falls into the sleep of 1 us, whether it crosses within the sleep of 50 ns
 # (1 or 0), and the least VCAS in that sleep
@@ -198,7 +208,7 @@ proc ::extracted::sleep_figures {folder vdrain} {
     variable sleep50
     variable long_fall
     lassign $sleep50 fall rise
-    set curves [::ladder::wrdata::read_real [file join $folder bias.txt] time {v(xdut.hold) v(xdut.vcas) v(xdut.vgb) v(xdut.vdl)}]
+    set curves [read_bias $folder]
     set times [dict get $curves time]
     set hold [dict get $curves v(xdut.hold)]
     set vcas [dict get $curves v(xdut.vcas)]
@@ -236,7 +246,7 @@ proc ::extracted::rising {times values level start} {
 # VGB in the settled sleep (just before EN rises) and at the end of a
 # single wake
 proc ::extracted::vgb_levels {folder} {
-    set curves [::ladder::wrdata::read_real [file join $folder bias.txt] time {v(xdut.hold) v(xdut.vcas) v(xdut.vgb) v(xdut.vdl)}]
+    set curves [read_bias $folder]
     set times [dict get $curves time]
     set vgb [dict get $curves v(xdut.vgb)]
     dict create vgb_sleep_v [format %.4f [at $times $vgb 1.9e-9]] vgb_awake_v [format %.4f [lindex $vgb end]]
@@ -244,13 +254,12 @@ proc ::extracted::vgb_levels {folder} {
 
 # Run one case and return its figures as a dict
 proc ::extracted::run_case {root out name case} {
-    variable mismatch
     lassign $case variant bench corner seed
     set views [file join $out views $variant]
     set folder [file join $out runs $name]
     set options [list -views $views]
     if {$seed ne ""} {
-        lappend options -setting [dict get $mismatch $corner]
+        lappend options -setting [mismatch_setting $corner]
     }
     switch $bench {
         sparam {
@@ -293,23 +302,19 @@ proc ::extracted::run_case {root out name case} {
     error "extracted: no bench $bench"
 }
 
-# Frequency in GHz of the least S21 from 1 GHz to 10 GHz
+# Frequency in GHz of the least S21 in the mid-band of the S21 row, read
+# from the bench's sweep from 1 GHz
 proc ::extracted::least_s21_ghz {folder} {
-    set names {s11 s21 s12 s22}
-    set curves [::ladder::sparam::read_wrdata [file join $folder high.txt] $names]
+    set curves [::ladder::sparam::read_wrdata [file join $folder high.txt] {s11 s21 s12 s22}]
+    set frequencies [dict get $curves freq]
+    set values [dict get $curves s21]
     set least ""
-    foreach frequency [dict get $curves freq] value [dict get $curves s21] {
-        if {$frequency < 1e9 * (1 - 1e-6) || $frequency > 10e9 * (1 + 1e-6)} {
-            continue
-        }
-        set size [::ladder::matrix::abs $value]
+    foreach index [::ladder::sparam::band $curves {*}$::ladder::sparam::mid_band s21_mid] {
+        set size [::ladder::matrix::abs [lindex $values $index]]
         if {$least eq "" || $size < $least} {
             set least $size
-            set where $frequency
+            set where [lindex $frequencies $index]
         }
-    }
-    if {$least eq ""} {
-        error "extracted: $folder/high.txt has no row from 1 GHz to 10 GHz"
     }
     format %.2f [expr {$where / 1e9}]
 }
